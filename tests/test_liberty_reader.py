@@ -59,6 +59,26 @@ def test_unknown_time_unit_is_refused(tmp_path):
         read_library(path)
 
 
+@pytest.mark.parametrize("name, line, found", [
+    ("voltage_unit_1kv.lib", 3, "1kV"),
+    ("voltage_unit_number.lib", 4, "1"),
+])
+def test_unknown_voltage_unit_is_refused(name, line, found):
+    path = CASES / name
+    with pytest.raises(LibertyError, match="voltage_unit") as error:
+        read_library(path)
+    assert (error.value.file, error.value.line, error.value.text) == (str(path), line, found)
+    assert f"{path}:{line}:" in str(error.value)
+
+
+def test_cell_without_area_is_refused():
+    path = CASES / "no_area.lib"
+    with pytest.raises(LibertyError, match="cell has no area") as error:
+        read_library(path)
+    assert (error.value.file, error.value.line, error.value.text) == (str(path), 7, "x")
+    assert f"{path}:7:" in str(error.value)
+
+
 def test_tree_keeps_files_lines_and_unknown_statements():
     document = parse_file(CASES / "units_10ps_ff.lib")
     library = document.libraries()[0]

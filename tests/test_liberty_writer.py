@@ -4,13 +4,14 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from sourceslew.liberty.model import Cell, Header, Library, Pin, Table, TimingGroup
-from sourceslew.liberty.reader import read_library
+from sourceslew.liberty.reader import parse_file, read_library
 from sourceslew.liberty.writer import THRESHOLDS, format_library, write_library
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,6 +115,39 @@ def test_round_trip(tmp_path):
                 for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     same_table(getattr(timing, name), getattr(timing_original, name))
     assert back.cells[0].pins[1].timing[0].cell_rise.values[0, 0] < 0
+
+
+def test_voltage_map_at_a_low_supply(tmp_path):
+    library = synthetic_library()
+    library.header = replace(library.header, name="sourceslew_test__ss_n40C_1v28", corner="ss_n40C_1v28",
+                             voltage=1.28, temperature=-40.0)
+    path = write_library(library, tmp_path / "ss_n40C_1v28.lib")
+    group = parse_file(path).libraries()[0]
+
+    rails = {}
+    for attribute in group.attributes("voltage_map"):
+        name, voltage = attribute.value
+        assert name not in rails, f"voltage_map names {name} twice"
+        rails[name] = float(voltage)
+    assert rails == {"VPWR": 1.28, "VPB": 1.28, "VGND": 0.0, "VNB": 0.0}
+    assert read_library(path).header.voltage == 1.28
+
+    supply = {"primary_power": 1.28, "nwell": 1.28, "primary_ground": 0.0, "pwell": 0.0}
+    for cell in group.groups("cell"):
+        pg_pins = cell.groups("pg_pin")
+        assert sorted(pg.name for pg in pg_pins) == ["VGND", "VNB", "VPB", "VPWR"]
+        for pg in pg_pins:
+            assert pg.value("voltage_name") == pg.name
+            assert rails[pg.value("voltage_name")] == supply[pg.value("pg_type")], (cell.name, pg.name)
+
+
+@pytest.mark.parametrize("area", [None, 0.0, -1.0, float("nan")])
+def test_cell_without_area_is_not_written(tmp_path, area):
+    library = synthetic_library()
+    library.cells[0] = replace(library.cells[0], area=area)
+    with pytest.raises(ValueError, match=f"cell {library.cells[0].name} has no area"):
+        write_library(library, tmp_path / "no_area.lib")
+    assert not (tmp_path / "no_area.lib").exists()
 
 
 def test_text_form():

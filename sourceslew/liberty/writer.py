@@ -159,6 +159,8 @@ def _write_pin(out, pin):
 
 def _write_cell(out, cell):
     out.line()
+    if cell.area is None or not cell.area > 0:
+        raise ValueError(f"cell {cell.name} has no area to write ({cell.area!r})")
     out.open("cell", _quote(cell.name))
     out.simple("area", _number(cell.area))
     for pg in cell.pg_pins:
