@@ -6,17 +6,51 @@ import os
 import shlex
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from sourceslew import config as configuration
 from sourceslew.characterise import library
-from sourceslew.characterise.flow import CharacteriseError, Characteriser
+from sourceslew.characterise.deck import template_path
+from sourceslew.characterise.flow import CharacteriseError, Characteriser, Interrupted
 from sourceslew.characterise.kit import Kit, KitError
 from sourceslew.liberty.writer import write_library
 
 
 def _list(text):
     return [item for item in text.split(",") if item]
+
+
+def _workers(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} workers: at least one is needed")
+    return value
+
+
+def writable(folder, option):
+    """Make the folder and write a file in it, so that a result is never lost after the simulation."""
+    folder = Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        with tempfile.NamedTemporaryFile(dir=folder, prefix=".sourceslew-"):
+            pass
+    except OSError as error:
+        raise OptionError(f"{option}: cannot write in {folder}: {error.strerror or error}") from None
+
+
+def report_file(path):
+    path = Path(path)
+    if path.is_dir():
+        raise OptionError(f"--report: {path} is a folder, not a file")
+    writable(path.parent, "--report")
+
+
+class OptionError(ValueError):
+    pass
 
 
 def commit():
@@ -44,6 +78,15 @@ def _comments(name, corner, result, command, kit):
     ]
 
 
+def centre_text(miss):
+    """The largest centre error of a group, as the report gives it."""
+    if miss is None:
+        return "no centre checked"
+    x, y = miss.point
+    return (f"largest centre error {miss.error * 1e12:.3g} ps ({miss.error_pct:.2f}%, {miss.ratio:.2f} of the bound) "
+            f"in {miss.table} at {x * 1e12:.5g} ps, {y * 1e15:.5g} fF")
+
+
 def _summary(result, omitted):
     stats = result.stats
     lines = [f"corner {result.corner.name}",
@@ -58,9 +101,10 @@ def _summary(result, omitted):
         limits = result.limits[cell]
         lines.append(f"  {cell}: largest load {limits.max_load * 1e15:.5g} fF")
         for group in groups:
-            state = "written" if group.ok else "left out"
+            state = "written" if group.ok else "missed"
             lines.append(f"    {group.group.key}: {len(group.plan.index_1)} by {len(group.plan.index_2)} grid, "
-                         f"{group.passes} passes, {len(group.simulated)} points a series, {state}")
+                         f"{group.passes} passes, {len(group.simulated)} points a series, "
+                         f"{centre_text(group.worst_centre)}, {state}")
     for item in omitted:
         lines.append(f"  left out: {item.key}  {item.reason}")
     return lines
@@ -75,24 +119,49 @@ def characterise(arguments):
         config.build["sample_cells"] if replay else config.build["cells"])
     command = "sourceslew characterise " + " ".join(shlex.quote(word) for word in sys.argv[2:])
     build = Path(arguments.build)
+
+    # everything that can be refused is refused before the first simulation
+    if not corners:
+        raise OptionError("--corners names no corner")
+    if not cells:
+        raise OptionError("--cells names no cell")
+    for name in corners:
+        config.corner(name)
+    for cell in cells + ["inv_1"]:
+        config.cell(cell)
+        template_path(cell)
+        kit.subckt(cell)
+        kit.area(cell)
+    kit.ngspice_init()
+    indices = {}
+    if replay:
+        for name in corners:
+            source = Path(arguments.replay) / f"{library.library_name(name, sample=True)}.lib"
+            if not source.is_file():
+                raise OptionError(f"--replay: {source} is missing")
+            indices[name] = library.replay_indices(source, cells, config.grid["significant_digits"])
+    writable(build, "--build")
+    if not replay:
+        writable(arguments.out, "--out")
+    if replay or any(cell in cells for cell in config.build["sample_cells"]):
+        writable(arguments.sample_out, "--sample-out")
+    if arguments.report:
+        report_file(arguments.report)
+
     report = []
     failed = False
     for name in corners:
         corner = config.corner(name)
-        indices = None
-        if replay:
-            source = Path(arguments.replay) / f"{library.library_name(name, sample=True)}.lib"
-            if not source.is_file():
-                raise CharacteriseError(f"replay needs {source}")
-            indices = library.replay_indices(source, cells, config.grid["significant_digits"])
-        characteriser = Characteriser(config, kit, corner, cells, arguments.workers, build, sys.stderr, indices)
+        characteriser = Characteriser(config, kit, corner, cells, arguments.workers, build, sys.stderr,
+                                      indices.get(name))
         result = characteriser.run()
 
         outputs = []
         if not replay:
             name_full = library.library_name(name)
             outputs.append((Path(arguments.out) / f"{name_full}.lib", name_full, cells))
-        sample_cells = [cell for cell in config.build["sample_cells"] if cell in cells]
+        # a replay writes the cells it replayed into the sample library
+        sample_cells = cells if replay else [cell for cell in config.build["sample_cells"] if cell in cells]
         if sample_cells:
             name_sample = library.library_name(name, sample=True)
             outputs.append((Path(arguments.sample_out) / f"{name_sample}.lib", name_sample, sample_cells))
@@ -130,6 +199,17 @@ def study(arguments):
     config = configuration.load()
     kit = Kit(**config.kit)
     corners = _list(arguments.corners) if arguments.corners else config.build["corners"]
+    if not corners:
+        raise OptionError("--corners names no corner")
+    for name in corners:
+        config.corner(name)
+        lib = Path(arguments.lib_dir) / f"{library.library_name(name)}.lib"
+        if not lib.is_file():
+            raise OptionError(f"--lib-dir: {lib} is missing")
+    kit.ngspice_init()
+    writable(arguments.build, "--build")
+    if arguments.report:
+        report_file(arguments.report)
     report = Path(arguments.report) if arguments.report else None
     title = f"{STUDIES[arguments.study]}, commit {commit()}"
     module = {"pincap": pincap, "limits": limits}[arguments.study]
@@ -160,10 +240,7 @@ def guard(arguments):
                                      for pin in cell.pins for timing in pin.timing} for cell in written.cells}
     wanted = {kit.cell_name(cell): [f"{group.pin}/{group.output}/{group.sense}"
                                     for group in groups(config.cell(cell))] for cell in config.build["cells"]}
-    expected = pending.omissions(present, wanted, list(config.corners))
-    unlisted, stale = pending.compare_omissions(rows, expected)
-    problems += [f"{key} is left out of the libraries but has no row" for key in unlisted]
-    problems += [f"{key} has a row but is written in the libraries" for key in stale]
+    problems += pending.omission_problems(rows, present, wanted, list(config.corners))
     for problem in problems:
         print(f"guard: {problem}", file=sys.stderr)
     print(f"guard: {len(rows)} pending rows, {len(problems)} problems")
@@ -177,7 +254,7 @@ def main(argv=None):
     run = commands.add_parser("characterise", help="characterise cells in ngspice and write Liberty")
     run.add_argument("--corners", help="comma-separated corner names (default: the built corners)")
     run.add_argument("--cells", help="comma-separated cell names (default: the configured cells)")
-    run.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+    run.add_argument("--workers", type=_workers, default=os.cpu_count() or 1, help="ngspice processes at once")
     run.add_argument("--build", default="build", help="folder for runs and raw results")
     run.add_argument("--out", default="lib", help="folder for the libraries")
     run.add_argument("--sample-out", default="lib/sample", help="folder for the sample libraries")
@@ -191,7 +268,7 @@ def main(argv=None):
         one = which.add_parser(name, help=title)
         one.add_argument("--corners", help="comma-separated corner names (default: the built corners)")
         one.add_argument("--lib-dir", default="lib")
-        one.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+        one.add_argument("--workers", type=_workers, default=os.cpu_count() or 1)
         one.add_argument("--build", default="build/studies")
         one.add_argument("--report", default=f"build/studies/{name}.txt")
         one.set_defaults(handler=study)
@@ -204,6 +281,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
+    except Interrupted as error:
+        print(f"sourceslew: {error}", file=sys.stderr)
+        return 130
+    except KeyboardInterrupt:
+        print("sourceslew: interrupted; no ngspice run was going on", file=sys.stderr)
+        return 130
     except (CharacteriseError, KitError, configuration.ConfigError, ValueError) as error:
         print(f"sourceslew: {error}", file=sys.stderr)
         return 2

@@ -62,31 +62,41 @@ def accuracy_rows(rows):
     return bad
 
 
-def omissions(present, wanted, corners):
-    """Row keys for what the written libraries leave out.
+def omission_problems(rows, present, wanted, corners):
+    """What the omission rows and the written libraries disagree on, as lines; none when they agree.
 
     present: {corner: {cell: set of arc names}} of every written library (a corner with no library
-    is absent). wanted: {cell: arc names} from the configuration. An arc name is
-    PIN/OUTPUT/SENSE, as in the keys arc:CELL/PIN/OUTPUT/SENSE/CORNER.
+    is absent). wanted: {cell: arc names} from the configuration. An arc name is PIN/OUTPUT/SENSE,
+    as in the keys arc:CELL/PIN/OUTPUT/SENSE/CORNER. A cell with an arc left out is left out whole,
+    so a missing cell needs its row sourceslew:liberty:CELL/CORNER/present and at least one arc row
+    naming the arc that missed, and a written cell must hold every arc.
     """
-    out = []
+    keys = {row.key for row in rows}
+    problems = []
+    allowed = set()
     for corner in corners:
         if corner not in present:
-            out.append(f"sourceslew:liberty:{corner}/present")
+            key = f"sourceslew:liberty:{corner}/present"
+            allowed.add(key)
+            if key not in keys:
+                problems.append(f"{key} is left out of the libraries but has no row")
             continue
         for cell, arcs in wanted.items():
-            if cell not in present[corner]:
-                out.append(f"sourceslew:liberty:{cell}/{corner}/present")
-                arcs_present = set()
-            else:
-                arcs_present = present[corner][cell]
-            out += [f"arc:{cell}/{arc}/{corner}" for arc in arcs if arc not in arcs_present]
-    return out
-
-
-def compare_omissions(rows, expected):
-    """(keys with no row, omission rows whose part is written after all)."""
-    keys = {row.key for row in rows}
-    listed = {key for key in keys if key.startswith("arc:") or
-              (key.startswith("sourceslew:liberty:") and key.endswith("/present"))}
-    return sorted(set(expected) - keys), sorted(listed - set(expected))
+            arc_keys = [f"arc:{cell}/{arc}/{corner}" for arc in arcs]
+            if cell in present[corner]:
+                problems += [f"{cell} is written at {corner} without its {arc} arc; a cell with an arc left out "
+                             f"must be left out whole" for arc in arcs if arc not in present[corner][cell]]
+                continue
+            key = f"sourceslew:liberty:{cell}/{corner}/present"
+            allowed.add(key)
+            allowed.update(arc_keys)
+            if key not in keys:
+                problems.append(f"{key} is left out of the libraries but has no row")
+            if not keys & set(arc_keys):
+                problems.append(f"{cell} is left out at {corner}, but no arc:{cell}/.../{corner} row names the arc "
+                                f"that missed")
+    for key in sorted(keys):
+        listed = key.startswith("arc:") or (key.startswith("sourceslew:liberty:") and key.endswith("/present"))
+        if listed and key not in allowed:
+            problems.append(f"{key} has a row, but nothing it names is left out of the libraries")
+    return problems

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from sourceslew.characterise.flow import CharacteriseError, converged, timing_sample
+from sourceslew.characterise.flow import CharacteriseError, Sample, convergence_problems, converged, timing_sample
 
 PCT, FS = 0.2, 10.0
 PS = 1e-12
@@ -28,6 +28,37 @@ def test_converged_limits(first, second, agree, swap):
 @pytest.mark.parametrize("coarse, fine", [(math.nan, 1e-10), (1e-10, math.nan), (math.inf, 1e-10)])
 def test_converged_refuses_non_finite(coarse, fine):
     assert converged(coarse, fine, PCT, FS) is False
+
+
+# the repeat compares the output transition under the same bound as the delay
+@pytest.mark.parametrize("first, second, agree", [
+    (400.81, 400.0, False),      # 810 fs, past 0.2% of either
+    (400.79, 400.0, True),       # 790 fs, inside 0.2% of either
+    (3.0105, 3.0, False),        # 10.5 fs, past 10 fs and 0.2%
+    (3.0095, 3.0, True),         # 9.5 fs
+])
+@pytest.mark.parametrize("swap", [False, True])
+def test_repeat_judges_the_transition(first, second, agree, swap):
+    coarse, fine = (second, first) if swap else (first, second)
+    found = convergence_problems(Sample(50 * PS, coarse * PS), Sample(50 * PS, fine * PS), PCT, FS)
+    if agree:
+        assert found == []
+    else:
+        [problem] = found
+        assert problem.startswith("transition ")
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_repeat_names_both_figures_when_both_move(swap):
+    coarse, fine = Sample(100.3 * PS, 400.0 * PS), Sample(100.0 * PS, 401.0 * PS)
+    if swap:
+        coarse, fine = fine, coarse
+    found = convergence_problems(coarse, fine, PCT, FS)
+    assert [problem.split()[0] for problem in found] == ["delay", "transition"]
+
+
+def test_repeat_of_equal_points_passes():
+    assert convergence_problems(Sample(-1.2 * PS, 3.0 * PS), Sample(-1.2 * PS, 3.0 * PS), PCT, FS) == []
 
 
 VDD = 1.8

@@ -181,18 +181,29 @@ def everything(plan):
     return True
 
 
-@pytest.mark.parametrize("share_1, share_2, axis", [(3.0, 1.5, 1), (1.5, 3.0, 2)])
-def test_refine_splits_the_worse_axis(share_1, share_2, axis):
+@pytest.mark.parametrize("share_1, share_2, axes", [
+    (0.9, 0.6, {1}),           # neither midpoint misses: the worse axis
+    (0.6, 0.9, {2}),
+    (3.0, 0.5, {1}),           # one misses: that axis alone
+    (0.5, 3.0, {2}),
+    (1.01, 0.99, {1}),         # just past the bound on one axis, just inside on the other
+    (0.99, 1.01, {2}),
+    (3.0, 1.5, {1, 2}),        # both miss: both axes
+    (1.5, 3.0, {1, 2}),
+])
+def test_refine_splits_the_axes_that_miss(share_1, share_2, axes):
     cell = (1, 0)
     tables = {"cell_rise": axis_table(PLAN, cell, share_1, share_2)}
     new, capped = refine(PLAN, tables, [miss(cell, 2.0)], PCT, ABS, 14, everything)
     assert capped is None
-    if axis == 1:
+    if 1 in axes:
         assert new.index_1 == (5e-12, 2e-11, PLAN.mid_1()[1], 8e-11)
-        assert new.index_2 == PLAN.index_2
     else:
         assert new.index_1 == PLAN.index_1
+    if 2 in axes:
         assert new.index_2 == (5e-16, PLAN.mid_2()[0], 4e-15, 3.2e-14)
+    else:
+        assert new.index_2 == PLAN.index_2
 
 
 @pytest.mark.parametrize("limit, split", [(3, False), (4, True)])
@@ -208,7 +219,7 @@ def test_refine_respects_points_an_axis(limit, split):
 
 def test_refine_respects_fits():
     cell = (0, 1)
-    tables = {"cell_rise": axis_table(PLAN, cell, 3.0, 1.5)}
+    tables = {"cell_rise": axis_table(PLAN, cell, 3.0, 0.5)}
     seen = []
 
     def refuse(plan):
@@ -224,8 +235,8 @@ def test_refine_respects_fits():
 @pytest.mark.parametrize("reverse", [False, True])
 def test_refine_takes_the_worst_miss_first(ratios, axis, reverse):
     # cell (0, 0) wants axis 1 and cell (1, 1) axis 2, and the series has room for one more point
-    table = axis_table(PLAN, (0, 0), 3.0, 1.5)
-    table.update({point: value for point, value in axis_table(PLAN, (1, 1), 1.5, 3.0).items()
+    table = axis_table(PLAN, (0, 0), 3.0, 0.5)
+    table.update({point: value for point, value in axis_table(PLAN, (1, 1), 0.5, 3.0).items()
                   if value != smooth(*point)})
     misses = [miss((0, 0), ratios[0]), miss((1, 1), ratios[1])]
     if reverse:

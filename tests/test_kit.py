@@ -14,13 +14,13 @@ def real_kit():
     return Kit(**KIT)
 
 
-def kit_copy(tmp_path):
+def kit_copy(tmp_path, name=None):
     """A kit folder of symlinks to the real kit's files, which a test can then break."""
     real = real_kit()
     root = tmp_path / "pdk"
-    files = [real.models, real.netlist, real.lef, *sorted((real.reference / "lib").glob("*.lib"))]
+    files = [real.models, real.netlist, real.lef, real.spinit, *sorted((real.reference / "lib").glob("*.lib"))]
     for path in files:
-        link = root / real.pdk / path.relative_to(real.root)
+        link = root / (name or real.pdk) / path.relative_to(real.root)
         link.parent.mkdir(parents=True, exist_ok=True)
         link.symlink_to(path)
     return root, real
@@ -63,7 +63,7 @@ def test_missing_cell_library_raises(tmp_path):
         Kit(**KIT, pdk_root=root)
 
 
-@pytest.mark.parametrize("which", ["models", "netlist", "lef"])
+@pytest.mark.parametrize("which", ["models", "netlist", "lef", "spinit"])
 @pytest.mark.parametrize("how", ["removed", "folder"])
 def test_missing_kit_file_raises(tmp_path, which, how):
     root, real = kit_copy(tmp_path)
@@ -74,6 +74,25 @@ def test_missing_kit_file_raises(tmp_path, which, how):
     with pytest.raises(KitError) as error:
         Kit(**KIT, pdk_root=root)
     assert str(link) in str(error.value)
+
+
+def test_kit_without_ngspice_initialisation_raises(tmp_path):
+    root, real = kit_copy(tmp_path, "nokit")
+    spinit = root / "nokit" / real.spinit.relative_to(real.root)
+    spinit.unlink()
+    with pytest.raises(KitError, match="ngspice initialisation missing from kit 'nokit'") as error:
+        Kit(**{**KIT, "pdk": "nokit"}, pdk_root=root)
+    assert str(spinit) in str(error.value)
+
+
+@pytest.mark.parametrize("text", ["", "* comments only\n*\n"])
+def test_ngspice_initialisation_with_no_command_raises(tmp_path, text):
+    root, real = kit_copy(tmp_path, "nokit")
+    spinit = root / "nokit" / real.spinit.relative_to(real.root)
+    spinit.unlink()
+    spinit.write_text(text)
+    with pytest.raises(KitError, match="holds no command"):
+        Kit(**{**KIT, "pdk": "nokit"}, pdk_root=root).ngspice_init()
 
 
 def test_cell_missing_from_the_netlist_raises(tmp_path):

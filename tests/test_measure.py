@@ -186,7 +186,7 @@ def test_dc_levels_of_inv_1_from_ngspice(tmp_path):
 
     started = time.monotonic()
     job = runner.Job(deck, tmp_path / "w0", kit.subckt("inv_1").text)
-    [(text, _)] = runner.run([job], 1, "dc", io.StringIO()).values()
+    [(text, _)] = runner.run([job], 1, runner.spiceinit(kit.ngspice_init()), "dc", io.StringIO()).values()
     assert time.monotonic() - started < 30
 
     results = parse(text, deck.expected)

@@ -61,22 +61,50 @@ def test_release_and_omission_rows_are_not_accuracy_rows(tmp_path):
 
 WANTED = {"sky130_fd_sc_hd__a21oi_1": ["A1/Y/negative_unate", "B1/Y/negative_unate"],
           "sky130_fd_sc_hd__inv_1": ["A/Y/negative_unate"]}
+CORNERS = ["tt_025C_1v80", "ss_n40C_1v28"]
+WHOLE = {"tt_025C_1v80": {"sky130_fd_sc_hd__a21oi_1": {"A1/Y/negative_unate", "B1/Y/negative_unate"},
+                          "sky130_fd_sc_hd__inv_1": {"A/Y/negative_unate"}}}
+CORNER_ROW = "sourceslew:liberty:ss_n40C_1v28/present  not built\n"
+INV_ROW = "sourceslew:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present  left out whole\n"
+INV_ARC = "arc:sky130_fd_sc_hd__inv_1/A/Y/negative_unate/tt_025C_1v80  cell_fall 2.15%\n"
 
 
-def test_omissions_of_corner_cell_and_arc():
-    present = {"tt_025C_1v80": {"sky130_fd_sc_hd__a21oi_1": {"A1/Y/negative_unate"}}}
-    expected = pending.omissions(present, WANTED, ["tt_025C_1v80", "ss_n40C_1v28"])
-    assert expected == ["arc:sky130_fd_sc_hd__a21oi_1/B1/Y/negative_unate/tt_025C_1v80",
-                        "sourceslew:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present",
-                        "arc:sky130_fd_sc_hd__inv_1/A/Y/negative_unate/tt_025C_1v80",
-                        "sourceslew:liberty:ss_n40C_1v28/present"]
+def problems(tmp_path, text, present):
+    return pending.omission_problems(_rows(tmp_path, "release:x  y\n" + text), present, WANTED, CORNERS)
 
 
-def test_omission_rows_must_match_the_libraries_both_ways(tmp_path):
-    rows = _rows(tmp_path, "arc:sky130_fd_sc_hd__inv_1/A/Y/negative_unate/tt_025C_1v80  2.15%\n"
-                           "sourceslew:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present  left out\n")
-    unlisted, stale = pending.compare_omissions(
-        rows, ["arc:sky130_fd_sc_hd__a21oi_1/B1/Y/negative_unate/tt_025C_1v80",
-               "arc:sky130_fd_sc_hd__inv_1/A/Y/negative_unate/tt_025C_1v80"])
-    assert unlisted == ["arc:sky130_fd_sc_hd__a21oi_1/B1/Y/negative_unate/tt_025C_1v80"]
-    assert stale == ["sourceslew:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present"]
+def without_inv_1():
+    return {"tt_025C_1v80": {"sky130_fd_sc_hd__a21oi_1": WHOLE["tt_025C_1v80"]["sky130_fd_sc_hd__a21oi_1"]}}
+
+
+def test_whole_libraries_with_the_corner_row_agree(tmp_path):
+    assert problems(tmp_path, CORNER_ROW, WHOLE) == []
+
+
+def test_a_corner_without_library_needs_its_row(tmp_path):
+    [problem] = problems(tmp_path, "", WHOLE)
+    assert problem.startswith("sourceslew:liberty:ss_n40C_1v28/present is left out")
+
+
+def test_a_cell_left_out_needs_its_row_and_an_arc_row(tmp_path):
+    assert problems(tmp_path, CORNER_ROW + INV_ROW + INV_ARC, without_inv_1()) == []
+    [problem] = problems(tmp_path, CORNER_ROW + INV_ARC, without_inv_1())
+    assert "sky130_fd_sc_hd__inv_1/tt_025C_1v80/present is left out" in problem
+    [problem] = problems(tmp_path, CORNER_ROW + INV_ROW, without_inv_1())
+    assert "no arc:sky130_fd_sc_hd__inv_1/.../tt_025C_1v80 row" in problem
+
+
+def test_a_written_cell_missing_an_arc_is_refused(tmp_path):
+    present = {"tt_025C_1v80": {"sky130_fd_sc_hd__a21oi_1": {"A1/Y/negative_unate"},
+                                "sky130_fd_sc_hd__inv_1": {"A/Y/negative_unate"}}}
+    text = CORNER_ROW + "arc:sky130_fd_sc_hd__a21oi_1/B1/Y/negative_unate/tt_025C_1v80  2.23%\n"
+    found = problems(tmp_path, text, present)
+    assert any("written at tt_025C_1v80 without its B1/Y/negative_unate arc" in problem for problem in found)
+    assert any(problem.startswith("arc:sky130_fd_sc_hd__a21oi_1/B1/Y/negative_unate/tt_025C_1v80 has a row")
+               for problem in found)
+
+
+@pytest.mark.parametrize("row", [INV_ROW, INV_ARC, "arc:sky130_fd_sc_hd__inv_1/B/Y/negative_unate/tt_025C_1v80  x\n"])
+def test_a_row_for_what_is_written_is_stale(tmp_path, row):
+    [problem] = problems(tmp_path, CORNER_ROW + row, WHOLE)
+    assert problem.startswith(row.split()[0] + " has a row, but nothing it names is left out")

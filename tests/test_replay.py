@@ -58,7 +58,7 @@ def test_replay_simulates_grid_points_only(tmp_path, monkeypatch):
     requested = []
 
     def fake_prerun():
-        characteriser.max_transition = 7.7356e-10
+        characteriser.plan.max_transition = 7.7356e-10
         characteriser.limits["a21oi_1"] = prerun.CellLimits(3.5045e-14, 4e-11, [])
 
     def fake_simulate(stage, requests):

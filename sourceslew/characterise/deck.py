@@ -28,11 +28,15 @@ def probe(pin):
     return f"v{pin.lower()}p"
 
 
+class DeckError(ValueError):
+    pass
+
+
 def template_path(cell):
     short = cell.split("__")[-1]
     path = DECKS / f"{short}.sp"
     if not path.is_file():
-        raise FileNotFoundError(f"no deck template for {cell}: {path}")
+        raise DeckError(f"cell {short} has no deck template: {path} is missing")
     return path
 
 
@@ -81,19 +85,51 @@ class Deck:
 WORKING_VECTORS = ("k", "id", "ramp", "load", "step", "stop", "endat", "n", "lo", "hi", "window", "worst")
 
 
-def control_loop(block, prefix):
-    """A while loop over the block's points: alterparam, reset, analysis, measures.
+def exact(value):
+    """A number written in full, for values that ngspice reads from the deck text."""
+    return repr(float(value))
+
+
+def pwl_vector(pin):
+    return f"pwl_{node(pin)}"
+
+
+def set_levels(levels, switching, hold):
+    """Lines that give every input its start level; the switching pin's ramp end is left to the loop.
+
+    alter changes a source in place, so no reset is needed and the models stay loaded. The analyses
+    start from a fresh operating point, so a point does not depend on the points before it.
+    """
+    lines = []
+    for pin, (start, end) in levels.items():
+        if pin == switching:
+            vector = pwl_vector(pin)
+            lines += [f"let {vector}[1] = {exact(start)}", f"let {vector}[2] = {exact(hold)}",
+                      f"let {vector}[3] = {exact(start)}", f"let {vector}[5] = {exact(end)}"]
+        elif start != end:
+            raise ValueError(f"input {pin} moves from {start} to {end} but is not the switching pin")
+        else:
+            lines.append(f"alter @{driver(pin)}[pwl] = [ 0 {exact(start)} 1 {exact(start)} ]")
+    return lines
+
+
+def ramp_lines(pin, hold, ramp="ramp"):
+    """Lines that end the switching pin's ramp at hold plus the vector `ramp` and apply it."""
+    vector = pwl_vector(pin)
+    return [f"let {vector}[4] = {exact(hold)} + {ramp}", f"alter @{driver(pin)}[pwl] = {vector}"]
+
+
+def control_loop(block, prefix, hold):
+    """A while loop over the block's points: alter of the ramp and the load, analysis, measures.
 
     Returns (vectors to compose before any analysis, loop lines).
     """
     points = block.points
-    uniform = all(point.levels == points[0].levels for point in points)
+    uniform = all(point.levels == points[0].levels and point.pin == points[0].pin for point in points)
     if not uniform:
-        raise ValueError(f"{block.label}: points of one loop must share their input levels")
-    lines = [f"* {block.label}"]
-    for pin, (start, end) in points[0].levels.items():
-        lines.append(f"alterparam {node(pin)}_0 = {spice_number(start)}")
-        lines.append(f"alterparam {node(pin)}_1 = {spice_number(end)}")
+        raise ValueError(f"{block.label}: points of one loop must share their input levels and switching pin")
+    switching = points[0].pin if block.analysis == "tran" else None
+    lines = [f"* {block.label}"] + set_levels(points[0].levels, switching, hold)
 
     columns = {"id": [point.id for point in points]}
     if block.analysis == "tran":
@@ -116,10 +152,9 @@ def control_loop(block, prefix):
 
     body = ["echo @point $&id begin"]
     if block.analysis == "tran":
-        body += [f"alterparam {node(points[0].pin)}_t = $&ramp", "alterparam cl = $&load", "reset",
-                 "tran $&step $&stop 0 $&step"]
+        body += ramp_lines(switching, hold) + ["alter cl = load", "tran $&step $&stop 0 $&step"]
     else:
-        body += ["reset", "op"]
+        body += ["op"]
     body += list(block.measures.lines)
     body.append("echo @point $&id end")
     lines += [indent + line for line in body]
@@ -128,10 +163,14 @@ def control_loop(block, prefix):
     return vectors, lines
 
 
-def fill(template, corner, models, subckt_file, hold, control, extra=None, vectors=()):
-    """Deck text from a template: kit, corner and the .control body substituted."""
+def fill(template, corner, models, subckt_file, control, extra=None, vectors=(), pins=()):
+    """Deck text from a template: kit, corner and the .control body substituted.
+
+    pins: the inputs whose PWL the control body sets from a vector.
+    """
     text = Path(template).read_text()
-    head = ["set noaskquit"] + [f"let {name} = 0" for name in WORKING_VECTORS] + list(vectors)
+    head = (["set noaskquit"] + [f"let {name} = 0" for name in WORKING_VECTORS]
+            + [f"let {pwl_vector(pin)} = vector(6)" for pin in pins] + list(vectors))
     fields = {
         "CORNER": corner.name,
         "MODELS": str(models),
@@ -139,7 +178,6 @@ def fill(template, corner, models, subckt_file, hold, control, extra=None, vecto
         "SUBCKT": str(subckt_file),
         "TEMP": spice_number(corner.temp),
         "VDD": spice_number(corner.vdd),
-        "HOLD": spice_number(hold),
         "CONTROL": "\n".join(head + ["echo @deck begin"] + list(control) + ["echo @deck end", "quit"]),
     }
     fields.update(extra or {})
@@ -152,19 +190,27 @@ def fill(template, corner, models, subckt_file, hold, control, extra=None, vecto
 
 
 def build(cell, corner, models, subckt_file, blocks, hold):
-    """Deck for one cell, corner and worker, with the measures expected of each point."""
+    """Deck for one cell, corner and worker, with the measures expected of each point.
+
+    Every block sets every input, so no level is carried over from the block before.
+    """
     control = []
     vectors = []
     expected = {}
+    pins = None
     for index, block in enumerate(blocks):
         if not block.points:
             continue
-        block_vectors, lines = control_loop(block, f"b{index}")
+        block_pins = sorted(block.points[0].levels)
+        if pins is not None and block_pins != pins:
+            raise ValueError(f"{block.label}: sets inputs {block_pins}, where the deck's other blocks set {pins}")
+        pins = block_pins
+        block_vectors, lines = control_loop(block, f"b{index}", hold)
         vectors += block_vectors
         control += lines
         for point in block.points:
             if point.id in expected:
                 raise ValueError(f"point id {point.id} appears twice in one deck")
             expected[point.id] = list(block.measures.names)
-    text = fill(template_path(cell), corner, models, subckt_file, hold, control, vectors=vectors)
+    text = fill(template_path(cell), corner, models, subckt_file, control, vectors=vectors, pins=pins or ())
     return Deck(cell, corner.name, text, expected)

@@ -1,6 +1,5 @@
-"""Characterisation of a set of cells at one corner."""
+"""Running: the characterisation of a set of cells at one corner, from the DC check to the tables."""
 
-import hashlib
 import json
 import math
 import time
@@ -8,15 +7,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from sourceslew.characterise import measure, prerun, runner
-from sourceslew.characterise.arcs import EDGES, groups as cell_groups
-from sourceslew.characterise.deck import (DECKS, Block, Deck, Measures, Point, build, control_loop, driver, fill,
-                                          node, probe, quantise, spice_number, template_path)
-from sourceslew.characterise.grid import Plan, centre_misses, geometric, refine
+from sourceslew.characterise.arcs import EDGES
+from sourceslew.characterise.deck import node, quantise, spice_number
+from sourceslew.characterise.grid import Plan, centre_errors, geometric, refine
+from sourceslew.characterise.plan import Planner
 from sourceslew.characterise.store import Store, point_key
-from sourceslew.liberty.function import sensitising_states, vectors
-
-# bump when a measure statement changes, so that stored points are simulated again
-MEASURE_VERSION = "2"
+from sourceslew.liberty.function import vectors
 
 
 class CharacteriseError(RuntimeError):
@@ -28,6 +24,10 @@ class FunctionMismatch(CharacteriseError):
 
 
 class ConvergenceError(CharacteriseError):
+    pass
+
+
+class Interrupted(CharacteriseError):
     pass
 
 
@@ -61,6 +61,7 @@ class GroupResult:
     failures: list = field(default_factory=list)   # failed points
     capped: str = ""                               # which refinement cap stopped it
     simulated: set = field(default_factory=set)    # (transition, load) points simulated for the group
+    worst_centre: object = None                    # grid.Miss with the largest share of its bound
 
     @property
     def ok(self):
@@ -82,7 +83,7 @@ class CornerResult:
 
 
 def converged(coarse, fine, error_pct, error_fs):
-    """Quarter-step repeat: the delays agree within error_pct of the finer one or error_fs."""
+    """Quarter-step repeat: the two values agree within error_pct of the finer one or error_fs."""
     return abs(coarse - fine) <= max(error_pct / 100.0 * abs(fine), error_fs * 1e-15)
 
 
@@ -114,16 +115,24 @@ def timing_sample(values, vdd, output_edge, derate, rail_pct):
     return Sample(values["delay"], transition, values["first"] != values["last"])
 
 
-def split(items, workers):
-    """Contiguous chunks of near-equal count."""
-    workers = max(1, min(workers, len(items)))
-    size, extra = divmod(len(items), workers)
-    chunks, start = [], 0
-    for worker in range(workers):
-        end = start + size + (1 if worker < extra else 0)
-        chunks.append(items[start:end])
-        start = end
-    return [chunk for chunk in chunks if chunk]
+def convergence_problems(coarse, fine, error_pct, error_fs):
+    """What the quarter-step repeat moved past its bound: delay, transition or both."""
+    problems = []
+    for name in ("delay", "transition"):
+        first, second = getattr(coarse, name), getattr(fine, name)
+        if not converged(first, second, error_pct, error_fs):
+            problems.append(f"{name} {first * 1e12:.6g} ps, and {second * 1e12:.6g} ps at a quarter of the step")
+    return problems
+
+
+def deck_transient_seconds(results):
+    """ngspice's transient time of a deck: its rusage counter runs on over every analysis of the deck."""
+    return max((result.transient_seconds for result in results.values()), default=0.0)
+
+
+def function_depends(function, pin, state):
+    values = dict(state)
+    return function.evaluate({**values, pin: 0}) != function.evaluate({**values, pin: 1})
 
 
 class Characteriser:
@@ -131,96 +140,72 @@ class Characteriser:
         self.config = config
         self.kit = kit
         self.corner = corner
-        self.cells = [config.cell(cell).name for cell in cells]
+        self.plan = Planner(config, kit, corner, cells)
+        self.cells = self.plan.cells
+        self.groups = self.plan.groups
         self.workers = workers
         self.build = Path(build_dir)
         self.stream = stream
         self.replay = replay
-        self.digits = config.grid["significant_digits"]
-        self.shipped, self.thresholds, self.derate = kit.thresholds(corner)
-        self.subckts = {cell: kit.subckt(cell) for cell in self.cells + ["inv_1"]}
-        self.groups = {cell: cell_groups(config.cell(cell)) for cell in self.cells}
-        self.hold = quantise(config.transient["hold_ps"] * 1e-12, self.digits)
+        self.digits = self.plan.digits
         self.store = Store(self.build / "char")
         self.runs = self.build / "run" / corner.name
         self.samples = {}
-        self.known = {cell: self.store.load(corner.name, cell, self.deck_hash(cell)) for cell in self.cells}
+        self.known = {cell: self.store.load(corner.name, cell, self.plan.deck_hash(cell)) for cell in self.cells}
         self.stats = {"transient_seconds": 0.0, "ngspice_seconds": 0.0, "points_run": 0, "points_reused": 0,
                       "prerun_points": 0, "convergence": []}
-        self.max_transition = None
-        self.limits = {}
         self.capacitance = {}
 
-    # levels and ramps
+    @property
+    def max_transition(self):
+        return self.plan.max_transition
 
-    def level(self, percent):
-        return percent / 100.0 * self.corner.vdd
-
-    def input_level(self, edge):
-        return self.level(self.thresholds[f"input_threshold_pct_{edge}"])
-
-    def output_level(self, edge):
-        return self.level(self.thresholds[f"output_threshold_pct_{edge}"])
-
-    def slew_levels(self, edge):
-        return (self.level(self.thresholds[f"slew_lower_threshold_pct_{edge}"]),
-                self.level(self.thresholds[f"slew_upper_threshold_pct_{edge}"]))
-
-    def ramp(self, transition, edge):
-        """0 to 100% duration of a linear ramp whose table transition is `transition`."""
-        span = (self.thresholds[f"slew_upper_threshold_pct_{edge}"]
-                - self.thresholds[f"slew_lower_threshold_pct_{edge}"]) / 100.0
-        return quantise(transition * self.derate / span, self.digits)
-
-    def deck_hash(self, cell):
-        parts = [template_path(cell).read_text(), self.subckts[cell].text, self.corner.name,
-                 json.dumps([self.thresholds, self.derate, self.config.transient, self.config.dc,
-                             self.config.capacitance, self.hold, str(self.kit.models), runner.SPICEINIT,
-                             MEASURE_VERSION],
-                            sort_keys=True)]
-        return hashlib.sha256("\n".join(parts).encode()).hexdigest()[:16]
+    @property
+    def limits(self):
+        return self.plan.limits
 
     # running
 
-    def _run(self, stage, decks):
-        """Run (cell, worker, Deck) triples and parse each log: [(cell, worker, deck, {id: PointResult})]."""
-        jobs = [runner.Job(deck, self.runs / stage / cell / f"w{worker}", self.subckts[deck.cell].text)
+    def _run(self, stage, decks, finished=None):
+        """Run (cell, worker, Deck) triples; without `finished`, parse each log and return
+        [(cell, worker, deck, {id: PointResult})]."""
+        jobs = [runner.Job(deck, self.runs / stage / cell / f"w{worker}", self.plan.subckts[deck.cell].text)
                 for cell, worker, deck in decks]
-        logs = runner.run(jobs, self.workers, f"{self.corner.name} {stage}", self.stream)
-        out = []
-        for index, (cell, worker, deck) in enumerate(decks):
-            text, seconds = logs[index]
-            results = measure.parse(text, deck.expected)
-            self.stats["ngspice_seconds"] += seconds
-            self.stats["transient_seconds"] += sum(result.transient_seconds for result in results.values())
-            out.append((cell, worker, deck, results))
-        return out
+        out = {}
 
-    def _deck(self, cell, blocks):
-        return build(cell, self.corner, self.kit.models, "cell.spice", blocks, self.hold)
+        def parsed(index, text, seconds, complete):
+            self.stats["ngspice_seconds"] += seconds
+            if finished is not None:
+                finished(index, text, complete)
+                return
+            if complete:
+                cell, worker, deck = decks[index]
+                results = measure.parse(text, deck.expected)
+                self.stats["transient_seconds"] += deck_transient_seconds(results)
+                out[index] = (cell, worker, deck, results)
+
+        try:
+            runner.run(jobs, self.workers, self.plan.init, f"{self.corner.name} {stage}", self.stream, parsed)
+        except runner.Interrupted:
+            stored = self.stats["points_run"]
+            raise Interrupted(f"interrupted at {self.corner.name} {stage}; {stored} points of this run are stored "
+                              f"in {self.store.folder}, and a rerun reuses them") from None
+        return [out[index] for index in sorted(out)]
 
     # DC function check
 
     def dc_check(self):
-        decks = []
+        decks, layouts = [], []
         for cell in self.cells:
-            cell_config = self.config.cell(cell)
-            blocks = []
-            for point, vector in enumerate(vectors(cell_config.inputs)):
-                levels = {pin: (level * self.corner.vdd, level * self.corner.vdd) for pin, level in vector.items()}
-                names = [f"out{node(pin)}" for pin in cell_config.outputs]
-                lines = []
-                for pin in cell_config.outputs:
-                    lines += [f"let out{node(pin)}_$&id = v({node(pin)})", f"print out{node(pin)}_$&id"]
-                label = " ".join(f"{pin}={level}" for pin, level in vector.items())
-                blocks.append(Block(f"vector {label}", [Point(point, levels, None)], Measures(names, lines), "op"))
-            decks.append((cell, 0, self._deck(cell, blocks)))
+            deck, points = self.plan.dc_deck(cell)
+            decks.append((cell, 0, deck))
+            layouts.append(points)
 
         problems = []
         tolerance = self.config.dc["rail_pct"] / 100.0 * self.corner.vdd
-        for cell, _, deck, results in self._run("dc", decks):
+        for (cell, _, _, results), points in zip(self._run("dc", decks), layouts):
             cell_config = self.config.cell(cell)
-            for point, vector in enumerate(vectors(cell_config.inputs)):
+            for point, vector in points:
                 result = results[point]
                 label = " ".join(f"{pin}={level}" for pin, level in vector.items())
                 if not result.ok:
@@ -238,134 +223,43 @@ class Characteriser:
 
     # pre-run
 
-    def _candidates(self, cell):
-        out = []
-        for group in self.groups[cell]:
-            for series in group.series():
-                out.append((series.levels(self.corner.vdd), series.pin, series.output, series.input_edge,
-                            series.output_edge))
-        return out
-
     def prerun(self):
         settings = self.config.prerun
-        transient = self.config.transient
-        slow_ramp = self.ramp(settings["slow_input_ps"] * 1e-12, "rise")
-        span = (self.thresholds["slew_upper_threshold_pct_rise"]
-                - self.thresholds["slew_lower_threshold_pct_rise"]) / 100.0
-        control, expected, ids = prerun.fanout_control(
-            EDGES, slow_ramp, settings["settle_iterations"], self.slew_levels, 1.0 / span,
-            transient["step_divisor"], settings["window_ramps"])
-        loads = "\n".join(f"XL{index} y vgnd vnb vpb vpwr l{index} sky130_fd_sc_hd__inv_1"
-                          for index in range(settings["fanout"]))
-        text = fill(DECKS / "fanout.sp", self.corner, self.kit.models, "cell.spice", self.hold, control,
-                    {"FANOUT": settings["fanout"], "LOADS": loads})
-        [(_, _, _, results)] = self._run("fanout", [("inv_1", 0, Deck("inv_1", self.corner.name, text, expected))])
-        self.stats["prerun_points"] += len(expected)
+        deck, ids = self.plan.fanout_deck()
+        [(_, _, _, results)] = self._run("fanout", [("inv_1", 0, deck)])
+        self.stats["prerun_points"] += len(deck.expected)
         settled = {}
         for edge, edge_ids in ids.items():
             for item in edge_ids:
                 if not results[item].ok:
                     raise CharacteriseError(f"fanout pre-run point {item} failed: {'; '.join(results[item].errors)}")
-            settled[edge] = results[edge_ids[-1]].values["slew"] / self.derate
-        self.fanout_transition = settled
+            settled[edge] = results[edge_ids[-1]].values["slew"] / self.plan.derate
         self.stats.update({f"fanout_{edge}_ps": value * 1e12 for edge, value in settled.items()})
-        self.max_transition = quantise(settings["max_transition_factor"] * max(settled.values()), self.digits)
+        self.plan.max_transition = quantise(settings["max_transition_factor"] * max(settled.values()), self.digits)
 
-        decks = []
-        layouts = {}
+        decks, layouts = [], {}
         for cell in self.cells:
-            control, expected, layout, vectors = self._limits_and_capacitance(cell)
-            decks.append((cell, 0, Deck(cell, self.corner.name,
-                                        fill(template_path(cell), self.corner, self.kit.models, "cell.spice",
-                                             self.hold, control, vectors=vectors), expected)))
-            layouts[cell] = layout
+            deck, layouts[cell] = self.plan.limits_deck(cell)
+            decks.append((cell, 0, deck))
         for cell, _, deck, results in self._run("prerun", decks):
             self.stats["prerun_points"] += len(deck.expected)
             step_ids, light_ids, capacitance_points = layouts[cell]
-            target = self.max_transition * self.derate
-            low, high, steps = prerun.replay_bisection(
+            target = self.max_transition * self.plan.derate
+            low, _, steps, heavy = prerun.replay_bisection(
                 results, step_ids, target, settings["bisection_min_load_ff"] * 1e-15,
                 settings["bisection_max_load_ff"] * 1e-15)
             for item in light_ids:
                 if not results[item].ok:
                     raise CharacteriseError(f"{cell} light point {item} failed: {'; '.join(results[item].errors)}")
-            light = max(results[item].values["slew"] for item in light_ids) / self.derate
-            self.limits[cell] = prerun.CellLimits(quantise(low, self.digits), light, steps)
-            self.capacitance[cell] = self._pin_capacitance(cell, results, capacitance_points, "source")
-
-    def _limits_and_capacitance(self, cell):
-        settings = self.config.prerun
-        transient = self.config.transient
-        candidates = []
-        fast = []
-        light_load = self.config.grid["min_load_ff"] * 1e-15
-        fast_transition = self.config.grid["min_transition_ps"] * 1e-12
-        for levels, pin, output, input_edge, output_edge in self._candidates(cell):
-            slow = self.ramp(self.max_transition, input_edge)
-            candidates.append((levels, pin, slow, output, output_edge, self.slew_levels(output_edge)))
-            quick = self.ramp(fast_transition, input_edge)
-            stop = quantise(self.hold + quick + self.max_transition, self.digits)
-            fast.append((levels, pin, quick, output, output_edge, self.slew_levels(output_edge), light_load, stop,
-                         quantise(quick / 4, self.digits)))
-        control, expected, step_ids, light_ids = prerun.limits_control(
-            candidates, self.max_transition * self.derate, settings["bisection_min_load_ff"] * 1e-15,
-            settings["bisection_max_load_ff"] * 1e-15, settings["bisection_steps"], self.hold,
-            transient["settle_transitions"], transient["step_divisor"], 10e-15, fast)
-        first = max(expected) + 1
-        blocks, points = self.capacitance_blocks(cell, self.config.capacitance["ramp_ps"] * 1e-12,
-                                                 self.config.capacitance["load_ff"] * 1e-15, "source", first)
-        vectors = []
-        for index, block in enumerate(blocks):
-            block_vectors, lines = control_loop(block, f"c{index}")
-            vectors += block_vectors
-            control += lines
-            for point in block.points:
-                expected[point.id] = list(block.measures.names)
-        return control, expected, (step_ids, light_ids, points), vectors
+            light = [results[item].values["slew"] / self.plan.derate for item in light_ids]
+            keys = [series.key for group in self.groups[cell] for series in group.series()]
+            series = {key: (fast, slow / self.plan.derate) for key, fast, slow in zip(keys, light, heavy)}
+            self.plan.limits[cell] = prerun.CellLimits(quantise(low, self.digits), max(light), steps, series)
+            self.capacitance[cell] = self.pin_capacitance(cell, results, capacitance_points, "source")
 
     # pin capacitance
 
-    def capacitance_blocks(self, cell, transition, load, route, first_id):
-        """One point per input pin, sensitising side state and edge, integrating the input's current.
-
-        route 'source' integrates the driving source's current, route 'probe' the current through
-        the 0 V probe in series with the pin.
-        """
-        cell_config = self.config.cell(cell)
-        blocks, points = [], []
-        point = first_id
-        for pin in cell_config.inputs:
-            states = []
-            for function in cell_config.outputs.values():
-                for group in sensitising_states(function, pin, cell_config.inputs).values():
-                    for state in group:
-                        if state not in states:
-                            states.append(state)
-            for state in states:
-                for edge in EDGES:
-                    start = 0.0 if edge == "rise" else self.corner.vdd
-                    levels = {pin: (start, self.corner.vdd - start)}
-                    levels.update({other: (level * self.corner.vdd, level * self.corner.vdd)
-                                   for other, level in state.items()})
-                    ramp = self.ramp(transition, edge)
-                    stop = quantise(self.hold + ramp + self.max_transition, self.digits)
-                    step = quantise(ramp / self.config.transient["step_divisor"], self.digits)
-                    source = driver(pin) if route == "source" else probe(pin)
-                    lines = [f"meas tran charge_$&id integ i({source}) from={spice_number(self.hold)} to=$&stop"]
-                    names = ["charge"]
-                    for output in cell_config.outputs:
-                        lines += [f"meas tran start{node(output)}_$&id find v({node(output)}) at=0",
-                                  f"meas tran end{node(output)}_$&id find v({node(output)}) at=$&endat"]
-                        names += [f"start{node(output)}", f"end{node(output)}"]
-                    lines.append("rusage trantime")
-                    side = "".join(f"{other}{level}" for other, level in state.items()) or "none"
-                    item = Point(point, levels, pin, ramp, load, step, stop)
-                    blocks.append(Block(f"capacitance {pin} {edge} {side}", [item], Measures(names, lines)))
-                    points.append((point, pin, edge, side, route, levels))
-                    point += 1
-        return blocks, points
-
-    def _pin_capacitance(self, cell, results, points, route):
+    def pin_capacitance(self, cell, results, points, route):
         """Charge over swing per pin and edge, the largest over the sensitising states."""
         cell_config = self.config.cell(cell)
         found = {}
@@ -398,46 +292,13 @@ class Characteriser:
 
     # timing points
 
-    def estimate(self, cell, ramp, load):
-        """Expected output transition of a point, from the pre-run; sets the step and the window.
-
-        A slow input on a light load gives an output edge far shorter than the ramp but longer than
-        the light-load value, so a share of the ramp is added.
-        """
-        limits = self.limits[cell]
-        load_term = (self.max_transition - limits.light_transition) * max(load, 0.0) / limits.max_load
-        return limits.light_transition + load_term + self.config.transient["ramp_share"] * ramp
-
-    def timing_point(self, cell, series, transition, load, point):
-        ramp = self.ramp(transition, series.input_edge)
-        expected = self.estimate(cell, ramp, load)
-        step = quantise(expected / self.config.transient["step_divisor"], self.digits)
-        stop = quantise(self.hold + ramp + self.config.transient["settle_transitions"] * expected, self.digits)
-        return Point(point, series.levels(self.corner.vdd), series.pin, ramp, load, step, stop)
-
-    def timing_measures(self, series):
-        vin = spice_number(self.input_level(series.input_edge))
-        edge = series.output_edge
-        vout = spice_number(self.output_level(edge))
-        low, high = self.slew_levels(edge)
-        first, second = (low, high) if edge == "rise" else (high, low)
-        pin, out = node(series.pin), node(series.output)
-        lines = [
-            f"meas tran delay_$&id trig v({pin}) val={vin} {series.input_edge}=1 targ v({out}) val={vout} {edge}=last",
-            f"meas tran first_$&id when v({out})={vout} {edge}=1",
-            f"meas tran last_$&id when v({out})={vout} {edge}=last",
-            f"meas tran slew_$&id trig v({out}) val={spice_number(first)} {edge}=last "
-            f"targ v({out}) val={spice_number(second)} {edge}=last",
-            f"meas tran start_$&id find v({out}) at=0",
-            f"meas tran end_$&id find v({out}) at=$&endat",
-            "rusage trantime",
-        ]
-        return Measures(["delay", "first", "last", "slew", "start", "end"], lines)
-
     def simulate(self, stage, requests):
-        """Simulate every (series, transition, load) not known yet; returns failures by series key."""
+        """Simulate every (series, transition, load) not known yet; returns failures by series key.
+
+        Each deck's points are stored as the deck ends. On an interrupt, the points of a stopped deck
+        whose blocks ended are stored too, provided its quarter-step pair ended and agreed.
+        """
         decks = []
-        layouts = []
         for cell, wanted in requests.items():
             todo = []
             for series, transition, load in wanted:
@@ -450,75 +311,84 @@ class Characteriser:
                     self.stats["points_reused"] += 1
                     continue
                 todo.append((series, transition, load))
-            for worker, chunk in enumerate(split(todo, self.workers)):
-                blocks, index = [], {}
-                point = 0
-                by_series = {}
-                for series, transition, load in chunk:
-                    by_series.setdefault(series, []).append((transition, load))
-                for series, pairs in by_series.items():
-                    points = []
-                    for transition, load in pairs:
-                        item = self.timing_point(cell, series, transition, load, point)
-                        points.append(item)
-                        index[point] = (series, transition, load, item)
-                        point += 1
-                    blocks.append(Block(series.key, points, self.timing_measures(series)))
-                # quarter-step repeat of the slowest input against its output edge, where delays cross zero
-                pick = max(index, key=lambda item: index[item][3].ramp / index[item][3].step)
-                series, transition, load, original = index[pick]
-                repeat = Point(point, original.levels, original.pin, original.ramp, original.load,
-                               quantise(original.step / self.config.transient["convergence_step_ratio"], self.digits),
-                               original.stop)
-                blocks.append(Block(f"{series.key} quarter step", [repeat], self.timing_measures(series)))
-                decks.append((cell, worker, self._deck(cell, blocks)))
-                layouts.append((index, pick, point))
+            decks += self.plan.timing_decks(cell, list(dict.fromkeys(todo)), self.workers)
 
         failures = {}
-        rows = {}
-        deck_hashes = {cell: self.deck_hash(cell) for cell in requests}
-        for (cell, worker, deck, results), (index, pick, repeat) in zip(self._run(stage, decks), layouts):
-            for point, (series, transition, load, item) in index.items():
+        deck_hashes = {cell: self.plan.deck_hash(cell) for cell in requests}
+
+        def finished(index, text, complete):
+            timing = decks[index]
+            results = measure.parse(text, timing.deck.expected, complete)
+            self.stats["transient_seconds"] += deck_transient_seconds(results)
+            samples = {}
+            errors = {}
+            for point, (series, transition, load, _) in timing.points.items():
                 result = results[point]
                 try:
                     if not result.ok:
                         raise CharacteriseError("; ".join(result.errors))
-                    sample = timing_sample(result.values, self.corner.vdd, series.output_edge, self.derate,
-                                           self.config.dc["rail_pct"])
+                    samples[point] = timing_sample(result.values, self.corner.vdd, series.output_edge,
+                                                   self.plan.derate, self.config.dc["rail_pct"])
                 except CharacteriseError as error:
-                    failures.setdefault(series.key, []).append(
-                        f"{series.key} at {transition * 1e12:.5g} ps, {load * 1e15:.5g} fF: {error}")
+                    errors[point] = str(error)
+            fine = results[timing.fine]
+            if fine.ok:
+                series = timing.points[timing.coarse][0]
+                try:
+                    fine_sample = timing_sample(fine.values, self.corner.vdd, series.output_edge, self.plan.derate,
+                                                self.config.dc["rail_pct"])
+                except CharacteriseError as error:
+                    errors[timing.fine] = str(error)
+            else:
+                errors[timing.fine] = "; ".join(fine.errors)
+            checked = timing.coarse in samples and timing.fine not in errors
+            if not complete and not checked:
+                return
+            if complete:
+                self._check_convergence(timing, samples, errors, fine_sample if checked else None)
+            elif convergence_problems(samples[timing.coarse], fine_sample, self.config.transient["convergence_error_pct"],
+                                      self.config.transient["convergence_error_fs"]):
+                return
+
+            rows = []
+            for point, (series, transition, load, item) in timing.points.items():
+                if point in errors:
+                    if complete:
+                        failures.setdefault(series.key, []).append(
+                            f"{series.key} at {transition * 1e12:.5g} ps, {load * 1e15:.5g} fF: {errors[point]}")
                     continue
+                sample = samples[point]
                 self.samples[point_key(series.key, "delay", transition, load)] = sample
                 self.stats["points_run"] += 1
-                rows.setdefault((cell, worker), []).append({
+                rows.append({
                     "series": series.key, "kind": "delay", "tin": spice_number(transition),
                     "index2": spice_number(load), "load": spice_number(item.load), "ramp": spice_number(item.ramp),
                     "step": spice_number(item.step), "stop": spice_number(item.stop), "delay": repr(sample.delay),
                     "transition": repr(sample.transition), "glitch": "1" if sample.glitch else "0",
-                    "deck_hash": deck_hashes[cell]})
-            self._check_convergence(cell, worker, results, pick, repeat, index)
-        for (cell, worker), cell_rows in rows.items():
-            self.store.append(self.corner.name, cell, worker, cell_rows)
+                    "deck_hash": deck_hashes[timing.cell]})
+            self.store.append(self.corner.name, timing.cell, timing.worker, rows)
+
+        if decks:
+            self._run(stage, [(timing.cell, timing.worker, timing.deck) for timing in decks], finished)
         return failures
 
-    def _check_convergence(self, cell, worker, results, pick, repeat, index):
+    def _check_convergence(self, timing, samples, errors, fine):
         settings = self.config.transient
-        label = f"{self.corner.name} {cell} worker {worker}"
-        for item in (pick, repeat):
-            if not results[item].ok:
-                raise ConvergenceError(f"{label}: quarter-step check could not run, point {item} failed: "
-                                       f"{'; '.join(results[item].errors)}")
-        coarse = results[pick].values["delay"]
-        fine = results[repeat].values["delay"]
-        series, transition, load, _ = index[pick]
-        self.stats["convergence"].append({"cell": cell, "worker": worker, "series": series.key,
-                                          "transition": transition, "load": load, "delay": coarse,
-                                          "quarter_step_delay": fine})
-        if not converged(coarse, fine, settings["convergence_error_pct"], settings["convergence_error_fs"]):
-            raise ConvergenceError(
-                f"{label}: {series.key} at {transition * 1e12:.5g} ps, {load * 1e15:.5g} fF gives "
-                f"{coarse * 1e12:.6g} ps, and {fine * 1e12:.6g} ps at a quarter of the step")
+        label = f"{self.corner.name} {timing.cell} worker {timing.worker}"
+        for point in (timing.coarse, timing.fine):
+            if point in errors:
+                raise ConvergenceError(f"{label}: quarter-step check could not run, point {point} failed: "
+                                       f"{errors[point]}")
+        coarse = samples[timing.coarse]
+        series, transition, load, _ = timing.points[timing.coarse]
+        self.stats["convergence"].append({
+            "cell": timing.cell, "worker": timing.worker, "series": series.key, "transition": transition,
+            "load": load, "delay": coarse.delay, "quarter_step_delay": fine.delay,
+            "transition_out": coarse.transition, "quarter_step_transition": fine.transition})
+        problems = convergence_problems(coarse, fine, settings["convergence_error_pct"], settings["convergence_error_fs"])
+        if problems:
+            raise ConvergenceError(f"{label}: {series.key} at {transition * 1e12:.5g} ps, {load * 1e15:.5g} fF gives "
+                                   + "; ".join(problems))
 
     def _simulate_groups(self, stage, wanted):
         """Simulate the points each group wants on all of its series; returns the groups with no failure."""
@@ -599,7 +469,9 @@ class Characteriser:
             missed = []
             for cell, result in active:
                 result.tables, result.states = self.group_tables(result.group, result.plan.checked())
-                result.misses = centre_misses(result.plan, result.tables, error_pct, error_abs)
+                errors = centre_errors(result.plan, result.tables, error_pct, error_abs)
+                result.worst_centre = max(errors, key=lambda item: item.ratio)
+                result.misses = [item for item in errors if item.missed]
                 if not result.misses:
                     continue
                 if number == grid["max_passes"]:
@@ -607,7 +479,7 @@ class Characteriser:
                     continue
                 missed.append((cell, result))
 
-            # midpoints of the missed cells, to choose the axis to split
+            # midpoints of the missed cells, to choose the axes to split
             wanted = {}
             for cell, result in missed:
                 points = [point for miss in result.misses for point in result.plan.cell_midpoints(miss.cell)]
@@ -638,8 +510,8 @@ class Characteriser:
         points = len(self.samples) + self.stats["prerun_points"]
         self.stats["wall_seconds"] = time.monotonic() - started
         self._write_states(results)
-        return CornerResult(self.corner, self.shipped, self.thresholds, self.derate, self.max_transition,
-                            self.limits, self.capacitance, results, points, self.stats)
+        return CornerResult(self.corner, self.plan.shipped, self.plan.thresholds, self.plan.derate,
+                            self.max_transition, self.limits, self.capacitance, results, points, self.stats)
 
     def _write_states(self, results):
         for cell, group_results in results.items():
@@ -652,8 +524,3 @@ class Characteriser:
             path = self.build / "char" / self.corner.name / cell / "states.json"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(out, indent=1) + "\n")
-
-
-def function_depends(function, pin, state):
-    values = dict(state)
-    return function.evaluate({**values, pin: 0}) != function.evaluate({**values, pin: 1})

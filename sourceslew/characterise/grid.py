@@ -99,13 +99,22 @@ class Miss:
     def error_pct(self):
         return 100.0 * self.error / abs(self.simulated) if self.simulated else math.inf
 
+    @property
+    def missed(self):
+        return self.error > self.allowed
+
 
 def allowed_error(simulated, error_pct, error_abs):
     return max(error_pct / 100.0 * abs(simulated), error_abs)
 
 
 def centre_misses(plan, tables, error_pct, error_abs):
-    """Grid cells whose centre the bilinear interpolation of the four corners misses.
+    """Grid cells whose centre the bilinear interpolation of the four corners misses."""
+    return [item for item in centre_errors(plan, tables, error_pct, error_abs) if item.missed]
+
+
+def centre_errors(plan, tables, error_pct, error_abs):
+    """The interpolation error at every cell centre of every table, as Miss records.
 
     tables maps a table name to {(x, y): simulated value} holding at least every point of the plan.
     """
@@ -118,8 +127,7 @@ def centre_misses(plan, tables, error_pct, error_abs):
                 simulated = table[(x, y)]
                 interpolated = bilinear(plan.index_1, plan.index_2, grid, x, y)
                 allowed = allowed_error(simulated, error_pct, error_abs)
-                if abs(interpolated - simulated) > allowed:
-                    misses.append(Miss(name, (i, j), (x, y), simulated, interpolated, allowed))
+                misses.append(Miss(name, (i, j), (x, y), simulated, interpolated, allowed))
     return misses
 
 
@@ -142,8 +150,19 @@ def axis_errors(plan, tables, cell, error_pct, error_abs):
     return worst_1, worst_2
 
 
+def splits(plan, tables, cell, error_pct, error_abs):
+    """The intervals a missed grid cell splits: [(axis, interval)].
+
+    Each axis whose midpoints miss their bound is split, because a split of the other axis leaves
+    that error in every new cell. Where neither does, the axis whose midpoints miss more is split.
+    """
+    error_1, error_2 = axis_errors(plan, tables, cell, error_pct, error_abs)
+    both = [(axis, cell[axis - 1]) for axis, error in ((1, error_1), (2, error_2)) if error > 1.0]
+    return both or [(1, cell[0]) if error_1 >= error_2 else (2, cell[1])]
+
+
 def refine(plan, tables, misses, error_pct, error_abs, max_points_axis, fits):
-    """The next plan: each missed cell splits the interval of the axis whose midpoints miss more.
+    """The next plan: each missed cell splits the intervals that splits() gives, at their midpoints.
 
     The midpoints of every missed cell must be in tables. Splits are taken worst miss first, and a
     split that would take its axis past max_points_axis, or for which fits(plan) is false, is left
@@ -151,9 +170,8 @@ def refine(plan, tables, misses, error_pct, error_abs, max_points_axis, fits):
     """
     wanted = {}
     for miss in sorted(misses, key=lambda item: -item.ratio):
-        error_1, error_2 = axis_errors(plan, tables, miss.cell, error_pct, error_abs)
-        split = (1, miss.cell[0]) if error_1 >= error_2 else (2, miss.cell[1])
-        wanted.setdefault(split, miss.ratio)
+        for split in splits(plan, tables, miss.cell, error_pct, error_abs):
+            wanted.setdefault(split, miss.ratio)
     mids = {1: plan.mid_1(), 2: plan.mid_2()}
     axes = {1: list(plan.index_1), 2: list(plan.index_2)}
     stopped = None

@@ -65,12 +65,20 @@ class Kit:
         self.models = self._file(self.root / models, "device models")
         self.netlist = self._file(self.reference / "spice" / f"{library}.spice", "cell netlists")
         self.lef = self._file(self.reference / "lef" / f"{library}.lef", "cell LEF")
+        self.spinit = self._file(self.root / "libs.tech" / "ngspice" / "spinit", "ngspice initialisation")
         self._subckts = None
 
     def _file(self, path, what):
         if not path.is_file():
             raise KitError(f"{what} missing from kit {self.pdk!r}: {path}")
         return path
+
+    def ngspice_init(self):
+        """The kit's own ngspice initialisation, as the kit ships it."""
+        text = self.spinit.read_text()
+        if not any(line.strip() and not line.lstrip().startswith("*") for line in text.splitlines()):
+            raise KitError(f"ngspice initialisation {self.spinit} holds no command")
+        return text
 
     def cell_name(self, cell):
         return cell if cell.startswith(self.library + "__") else f"{self.library}__{cell}"

@@ -41,8 +41,11 @@ def arc_key(cell, group, corner):
 
 
 def build(corner_result, kit, config, cells, comments, name):
-    """The Library of the given cells. An arc that missed or failed is left out, and a cell with no
-    arc left is left out whole; both are returned as omissions."""
+    """The Library of the given cells, and the omissions.
+
+    A cell with an arc that missed or failed is left out whole, because OpenSTA finds no path through
+    an input that has no arc and says nothing. Each such arc and the cell are returned as omissions.
+    """
     corner = corner_result.corner
     header = Header(name=name, corner=corner.name, process=1.0, voltage=corner.vdd, temperature=corner.temp,
                     thresholds=dict(corner_result.thresholds),
@@ -51,19 +54,22 @@ def build(corner_result, kit, config, cells, comments, name):
     written, omitted = [], []
     for cell in cells:
         full = kit.cell_name(cell)
-        kept = []
-        for result in corner_result.groups.get(cell, []):
+        results = corner_result.groups.get(cell, [])
+        missed = []
+        for result in results:
             reason = arc_reason(result)
-            if reason is None:
-                kept.append(result)
-            else:
+            if reason is not None:
+                arc = f"{result.group.pin} to {result.group.output} {result.group.sense}"
                 omitted.append(Omission(arc_key(full, result.group, corner.name), full, corner.name,
-                                        f"{result.group.pin} to {result.group.output} {result.group.sense}: {reason}"))
-        if not kept:
+                                        f"{arc}: {reason}"))
+                missed.append(f"{arc} ({reason})")
+        if not results:
+            missed.append("no arc was characterised")
+        if missed:
             omitted.append(Omission(f"sourceslew:liberty:{full}/{corner.name}/present", full, corner.name,
-                                    "no arc of the cell passed"))
+                                    "left out whole: " + "; ".join(missed)))
             continue
-        written.append(_cell(corner_result, kit, config.cell(cell), kept))
+        written.append(_cell(corner_result, kit, config.cell(cell), results))
     return Library(header, written), omitted
 
 

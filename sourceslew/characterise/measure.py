@@ -36,7 +36,7 @@ class PointResult:
     id: int
     values: dict = field(default_factory=dict)
     errors: list = field(default_factory=list)
-    transient_seconds: float = 0.0
+    transient_seconds: float = 0.0   # ngspice's running total at the end of the point
 
     @property
     def ok(self):
@@ -55,13 +55,15 @@ def _number(text):
     return value if math.isfinite(value) else None
 
 
-def parse(log, expected):
+def parse(log, expected, complete=True):
     """Results of every expected point: {id: PointResult}.
 
     expected maps each point id to the names of its measures. Lines before '@deck begin' are
     ngspice's start-up output; an 'Error' among them, a missing '@deck begin' or '@deck end', an
     unrecognised line between the blocks or a non-zero exit status (a line '@exit N' that the
-    runner appends) fails every point of the deck.
+    runner appends) fails every point of the deck. complete=False reads the log of a run that was
+    stopped on purpose: the missing '@deck end' and the exit status are then expected, and only the
+    points whose blocks ended are kept.
     """
     lines = [line.strip() for line in log.splitlines()]
     results = {point: PointResult(point) for point in expected}
@@ -72,9 +74,10 @@ def parse(log, expected):
     except ValueError:
         first = None
         deck_errors.append("no '@deck begin' in the log")
-    if "@deck end" not in lines:
+    if complete and "@deck end" not in lines:
         deck_errors.append("no '@deck end' in the log")
-    deck_errors.extend(f"ngspice exit status {line.split()[1]}" for line in lines if line.startswith("@exit "))
+    if complete:
+        deck_errors.extend(f"ngspice exit status {line.split()[1]}" for line in lines if line.startswith("@exit "))
     if first is not None:
         for number, line in enumerate(lines[:first], 1):
             if line.startswith("Error") or line.startswith("ERROR"):
@@ -113,6 +116,8 @@ def parse(log, expected):
             current = None
             continue
         if current is None:
+            if not complete and line.startswith("@exit "):
+                continue
             if not _noise(line):
                 deck_errors.append(f"line {number}: unrecognised line outside a point: {line}")
             continue
@@ -122,7 +127,7 @@ def parse(log, expected):
             continue
         seconds = _TRANTIME.match(line)
         if seconds and _number(seconds.group(1)) is not None:
-            result.transient_seconds += _number(seconds.group(1))
+            result.transient_seconds = _number(seconds.group(1))
             continue
         value = _VALUE.match(line)
         failed = _FAILED.match(line) or _ERROR.match(line)
@@ -142,6 +147,8 @@ def parse(log, expected):
         else:
             result.errors.append(f"line {number}: unrecognised line: {line}")
 
+    if current is not None:
+        results[current].errors.append("block not ended at the end of the log")
     for point, result in results.items():
         if point not in seen_blocks:
             result.errors.append("no block in the log")

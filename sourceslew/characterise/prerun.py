@@ -6,16 +6,17 @@ from the printed values and must agree with what ngspice decided.
 """
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
-from sourceslew.characterise.deck import node, spice_number
+from sourceslew.characterise.deck import exact, node, ramp_lines, set_levels, spice_number
 
 
 @dataclass
 class CellLimits:
     max_load: float          # total output capacitance at which the slowest edge reaches max_transition
     light_transition: float  # slowest output transition at the fastest input and lightest load
-    bisection: list          # (load, worst transition) of every step
+    bisection: list          # (load, worst measured transition) of every step
+    series: dict = field(default_factory=dict)   # series key -> (light-load, largest-load) transition
 
 
 class PrerunError(RuntimeError):
@@ -28,7 +29,8 @@ def slew_measure(name, output, edge, low, high):
             f"targ v({output}) val={spice_number(second)} {edge}=last")
 
 
-def fanout_control(edges, slow_ramp, iterations, slew_levels, ramp_factor, divisor, window, first_id=0):
+def fanout_control(edges, slow_ramp, iterations, slew_levels, ramp_factor, divisor, window, vdd, hold,
+                   first_id=0):
     """Settle the output transition of the fanout stage: each input ramp is the last output's.
 
     Each transient runs for `window` input ramps.
@@ -40,17 +42,16 @@ def fanout_control(edges, slow_ramp, iterations, slew_levels, ramp_factor, divis
     ids = {}
     point = first_id
     for edge in edges:
-        start, end = ("vdd", "0") if edge == "rise" else ("0", "vdd")
+        levels = {"A": (vdd, 0.0) if edge == "rise" else (0.0, vdd)}
         low, high = slew_levels(edge)
-        lines += [f"* fanout stage, output {edge}",
-                  f"alterparam a_0 = {start}", f"alterparam a_1 = {end}",
+        lines += [f"* fanout stage, output {edge}", *set_levels(levels, "A", hold),
                   f"let ramp = {spice_number(slow_ramp)}", "let n = 0",
                   f"while n < {iterations}",
                   f"  let id = {point} + n",
                   f"  let step = ramp / {divisor}",
                   f"  let stop = ramp * {window}",
                   "  echo @point $&id begin",
-                  "  alterparam a_t = $&ramp", "  reset",
+                  *[f"  {line}" for line in ramp_lines("A", hold)],
                   "  tran $&step $&stop 0 $&step",
                   "  " + slew_measure("slew", "y", edge, low, high),
                   "  rusage trantime",
@@ -89,15 +90,12 @@ def limits_control(candidates, target, low_load, high_load, steps, hold, settle,
     for c, (levels, pin, ramp, output, edge, slew_levels) in enumerate(candidates):
         low, high = slew_levels
         lines += [f"  * candidate {c}: {pin} to {output} {edge}"]
-        for name, (start, end) in levels.items():
-            lines += [f"  alterparam {node(name)}_0 = {spice_number(start)}",
-                      f"  alterparam {node(name)}_1 = {spice_number(end)}"]
-        lines += [f"  alterparam {node(pin)}_t = {spice_number(ramp)}",
-                  "  alterparam cl = $&load",
+        lines += [f"  {line}" for line in set_levels(levels, pin, hold) + ramp_lines(pin, hold, exact(ramp))]
+        lines += ["  alter cl = load",
                   f"  let id = {first_id} + n * {count} + {c}",
                   f"  let stop = {spice_number(hold + ramp)} + {settle} * window",
                   f"  let step = ({spice_number(ramp)} + window) / {divisor}",
-                  "  echo @point $&id begin", "  reset",
+                  "  echo @point $&id begin",
                   "  tran $&step $&stop 0 $&step",
                   "  " + slew_measure("slew", node(output), edge, low, high),
                   "  let load_$&id = load", "  print load_$&id",
@@ -115,13 +113,10 @@ def limits_control(candidates, target, low_load, high_load, steps, hold, settle,
     for levels, pin, ramp, output, edge, slew_levels, load, stop, step in fast_candidates:
         low, high = slew_levels
         lines += [f"* light point: {pin} to {output} {edge}"]
-        for name, (start, end) in levels.items():
-            lines += [f"alterparam {node(name)}_0 = {spice_number(start)}",
-                      f"alterparam {node(name)}_1 = {spice_number(end)}"]
-        lines += [f"alterparam {node(pin)}_t = {spice_number(ramp)}",
-                  f"alterparam cl = {spice_number(load)}",
+        lines += set_levels(levels, pin, hold) + ramp_lines(pin, hold, exact(ramp))
+        lines += [f"alter cl = {exact(load)}",
                   f"let id = {point}",
-                  "echo @point $&id begin", "reset",
+                  "echo @point $&id begin",
                   f"tran {spice_number(step)} {spice_number(stop)} 0 {spice_number(step)}",
                   slew_measure("slew", node(output), edge, low, high),
                   "rusage trantime",
@@ -133,9 +128,13 @@ def limits_control(candidates, target, low_load, high_load, steps, hold, settle,
 
 
 def replay_bisection(results, step_ids, target, low_load, high_load):
-    """Redo the bisection from the printed values; fails where ngspice's loads disagree."""
+    """Redo the bisection from the printed values; fails where ngspice's loads disagree.
+
+    Returns (low, high, [(load, worst slew)], slews of every candidate at the load `low`).
+    """
     low, high = low_load, high_load
     steps = []
+    at_low = None
     for ids in step_ids:
         for item in ids:
             if not results[item].ok:
@@ -144,12 +143,14 @@ def replay_bisection(results, step_ids, target, low_load, high_load):
         printed = results[ids[0]].values["load"]
         if abs(printed - load) > 1e-5 * load:
             raise PrerunError(f"bisection step loads disagree: ngspice {printed:.6e}, replay {load:.6e}")
-        worst = max(results[item].values["slew"] for item in ids)
+        slews = [results[item].values["slew"] for item in ids]
+        worst = max(slews)
         steps.append((load, worst))
         if worst > target:
             high = load
         else:
             low = load
+            at_low = slews
     if low == low_load:
         raise PrerunError(f"the output transition exceeds max_transition at every load down to {low_load:.3e} F")
-    return low, high, steps
+    return low, high, steps, at_low

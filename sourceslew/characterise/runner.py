@@ -2,20 +2,26 @@
 
 import os
 import shutil
+import signal
 import subprocess
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-
-SPICEINIT = "set num_threads=1\n"
+# ngspice sets its own OpenMP thread count (two in every run seen), which overrides OMP_NUM_THREADS,
+# and its spinning threads stall when workers fill every core
+THREADS = "set num_threads=1\n"
 
 
 class RunError(RuntimeError):
     pass
+
+
+class Interrupted(RuntimeError):
+    """The run was stopped by an interrupt after every ngspice process it started had ended."""
 
 
 @dataclass
@@ -27,6 +33,12 @@ class Job:
     @property
     def log_path(self):
         return self.folder / "run.log"
+
+
+def spiceinit(kit_text):
+    """The run folder's .spiceinit: the kit's own ngspice initialisation, then one thread."""
+    text = kit_text if kit_text.endswith("\n") else kit_text + "\n"
+    return text + THREADS
 
 
 def ngspice():
@@ -48,38 +60,49 @@ def _points_done(path):
     return sum(1 for line in text.splitlines() if line.startswith("@point ") and line.endswith(" end"))
 
 
-def run(jobs, workers, label="", stream=sys.stderr):
+def run(jobs, workers, init, label="", stream=sys.stderr, finished=None):
     """Run every job, at most `workers` at once, and return {job index: (log text, wall seconds)}.
 
-    Progress (points done of points planned) is printed while the runs go on.
+    init is the text of each run folder's .spiceinit. finished(index, text, seconds, complete) is
+    called in this thread as each job ends. On an interrupt every ngspice process of the run is
+    killed, finished() is called with complete=False for each job that had started, and
+    Interrupted is raised.
     """
     binary = ngspice()
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     planned = sum(len(job.deck.expected) for job in jobs)
     logs = {}
-    finished = threading.Event()
+    processes = {}
+    stopping = threading.Event()
+    guard = threading.Lock()
+    done_reporting = threading.Event()
 
     def one(index):
         job = jobs[index]
         job.folder.mkdir(parents=True, exist_ok=True)
-        # ngspice sets its own OpenMP thread count (two in every run seen), which overrides
-        # OMP_NUM_THREADS, and its spinning threads stall when workers fill every core
-        (job.folder / ".spiceinit").write_text(SPICEINIT)
+        (job.folder / ".spiceinit").write_text(init)
         (job.folder / "cell.spice").write_text(job.subckt_text)
         (job.folder / "deck.sp").write_text(job.deck.text)
         started = time.monotonic()
         with open(job.log_path, "w") as log:
-            process = subprocess.run(binary + ["-b", "deck.sp"], cwd=job.folder, stdout=log,
-                                     stderr=subprocess.STDOUT, env=environment)
+            with guard:
+                if stopping.is_set():
+                    return None
+                # a session of its own, so that a Ctrl-C at the terminal reaches this process only,
+                # which then stops every run it started
+                process = subprocess.Popen(binary + ["-b", "deck.sp"], cwd=job.folder, stdout=log,
+                                           stderr=subprocess.STDOUT, env=environment, start_new_session=True)
+                processes[index] = process
+            status = process.wait()
         seconds = time.monotonic() - started
         text = job.log_path.read_text(errors="replace")
-        if process.returncode != 0:
-            text += f"\n@exit {process.returncode}\n"
-        logs[index] = (text, seconds)
+        if status != 0:
+            text += f"\n@exit {status}\n"
+        return text, seconds
 
     def report():
         last = None
-        while not finished.wait(2.0):
+        while not done_reporting.wait(2.0):
             done = sum(_points_done(job.log_path) for job in jobs)
             if done != last:
                 print(f"{label}: {done}/{planned} points", file=stream, flush=True)
@@ -87,11 +110,43 @@ def run(jobs, workers, label="", stream=sys.stderr):
 
     monitor = threading.Thread(target=report, daemon=True)
     monitor.start()
+    pool = ThreadPoolExecutor(max_workers=max(1, workers))
+    futures = {pool.submit(one, index): index for index in range(len(jobs))}
+    pending = set(futures)
     try:
-        with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-            list(pool.map(one, range(len(jobs))))
+        while pending:
+            ended, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for future in ended:
+                index = futures[future]
+                logs[index] = future.result()
+                if finished is not None:
+                    finished(index, *logs[index], True)
+    except BaseException as error:
+        # a second Ctrl-C must not cut the clean-up short
+        main = threading.current_thread() is threading.main_thread()
+        previous = signal.signal(signal.SIGINT, signal.SIG_IGN) if main else None
+        try:
+            with guard:
+                stopping.set()
+                for process in processes.values():
+                    if process.poll() is None:
+                        process.kill()
+            pool.shutdown(wait=True, cancel_futures=True)
+            if isinstance(error, KeyboardInterrupt) and finished is not None:
+                for future, index in futures.items():
+                    if index in logs or future.cancelled() or future.exception() is not None:
+                        continue
+                    if future.result() is not None:
+                        finished(index, *future.result(), False)
+        finally:
+            if main:
+                signal.signal(signal.SIGINT, previous)
+        if isinstance(error, KeyboardInterrupt):
+            raise Interrupted(f"{label}: interrupted") from None
+        raise
     finally:
-        finished.set()
+        done_reporting.set()
+        pool.shutdown(wait=True)
         monitor.join()
     done = sum(_points_done(job.log_path) for job in jobs)
     print(f"{label}: {done}/{planned} points", file=stream, flush=True)

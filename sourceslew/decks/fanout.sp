@@ -3,15 +3,14 @@
 .include "@SUBCKT@"
 .temp @TEMP@
 .option noinit
-.param vdd=@VDD@ td=@HOLD@
-.param a_0=0 a_1=0 a_t=1n
+.param vdd=@VDD@
 
 VPWR vpwr 0 {vdd}
 VPB vpb 0 {vdd}
 VGND vgnd 0 0
 VNB vnb 0 0
 
-VA a 0 PWL(0 {a_0} {td} {a_0} {td+a_t} {a_1})
+VA a 0 PWL(0 0 1 0)
 XDUT a vgnd vnb vpb vpwr y sky130_fd_sc_hd__inv_1
 @LOADS@
 

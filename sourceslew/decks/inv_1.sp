@@ -3,8 +3,7 @@
 .include "@SUBCKT@"
 .temp @TEMP@
 .option noinit
-.param vdd=@VDD@ td=@HOLD@ cl=1f
-.param a_0=0 a_1=0 a_t=1n
+.param vdd=@VDD@
 
 VPWR vpwr 0 {vdd}
 VPB vpb 0 {vdd}
@@ -12,11 +11,11 @@ VGND vgnd 0 0
 VNB vnb 0 0
 
 * input driver and its 0 V current probe
-VA a_drv 0 PWL(0 {a_0} {td} {a_0} {td+a_t} {a_1})
+VA a_drv 0 PWL(0 0 1 0)
 VAP a_drv a 0
 
 XDUT a vgnd vnb vpb vpwr y sky130_fd_sc_hd__inv_1
-CL y 0 {cl}
+CL y 0 1f
 
 .control
 @CONTROL@

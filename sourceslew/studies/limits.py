@@ -17,7 +17,8 @@ from pathlib import Path
 
 from sourceslew.characterise import prerun
 from sourceslew.characterise.deck import quantise
-from sourceslew.characterise.flow import Characteriser, CharacteriseError, point_key
+from sourceslew.characterise.flow import Characteriser, CharacteriseError
+from sourceslew.characterise.store import point_key
 from sourceslew.studies import finish, written_library
 from sourceslew.studies.pincap import second_route
 
@@ -66,7 +67,7 @@ def run(config, kit, corners, lib_dir, workers, build_dir, report, title):
         cells = [cell.name.split("__")[-1] for cell in written.cells]
         characteriser = Characteriser(config, kit, corner, sorted(set(cells) | {"inv_1"}), workers,
                                       Path(build_dir) / "limits", sys.stderr)
-        characteriser.max_transition = top
+        characteriser.plan.max_transition = top
 
         # max_capacitance of each written output
         for cell in written.cells:

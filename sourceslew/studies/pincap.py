@@ -9,7 +9,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from sourceslew.characterise.deck import build
 from sourceslew.characterise.flow import Characteriser, CharacteriseError
 from sourceslew.studies import finish, written_library
 
@@ -51,17 +50,17 @@ def second_route(config, kit, corner, cells, max_transition, workers, build_dir)
     """Second-route pin capacitances of each cell: {cell: {pin: PinCapacitance}}."""
     settings = config.capacitance
     characteriser = Characteriser(config, kit, corner, cells, workers, build_dir, sys.stderr)
-    characteriser.max_transition = max_transition
+    characteriser.plan.max_transition = max_transition
     decks, layouts = [], {}
     for cell in characteriser.cells:
-        blocks, points = characteriser.capacitance_blocks(
+        blocks, points = characteriser.plan.capacitance_blocks(
             cell, settings["ramp_ps"] * 1e-12 * settings["check_ramp_ratio"], settings["check_load_ff"] * 1e-15,
             "probe", 0)
-        decks.append((cell, 0, build(cell, corner, kit.models, "cell.spice", blocks, characteriser.hold)))
+        decks.append((cell, 0, characteriser.plan.deck(cell, blocks)))
         layouts[cell] = points
     out = {}
     for cell, _, _, results in characteriser._run("pincap", decks):
-        out[cell] = characteriser._pin_capacitance(cell, results, layouts[cell], "probe")
+        out[cell] = characteriser.pin_capacitance(cell, results, layouts[cell], "probe")
     return out
 
 
