@@ -105,6 +105,13 @@ def _summary(result, omitted):
             lines.append(f"    {group.group.key}: {len(group.plan.index_1)} by {len(group.plan.index_2)} grid, "
                          f"{group.passes} passes, {len(group.simulated)} points a series, "
                          f"{centre_text(group.worst_centre)}, {state}")
+            for edge, spread in group.spread.items():
+                if spread is None:
+                    continue
+                x, y = spread.point
+                lines.append(f"      {len(group.group.states)} side states, cell_{edge}: the fastest lies up to "
+                             f"{100 * spread.share:.1f}% below the slowest ({spread.fastest * 1e12:.4g} against "
+                             f"{spread.slowest * 1e12:.4g} ps at {x * 1e12:.5g} ps, {y * 1e15:.5g} fF)")
     for item in omitted:
         lines.append(f"  left out: {item.key}  {item.reason}")
     return lines
@@ -159,16 +166,17 @@ def characterise(arguments):
         outputs = []
         if not replay:
             name_full = library.library_name(name)
-            outputs.append((Path(arguments.out) / f"{name_full}.lib", name_full, cells))
+            outputs.append((Path(arguments.out) / f"{name_full}.lib", name_full, cells, None))
         # a replay writes the cells it replayed into the sample library
         sample_cells = cells if replay else [cell for cell in config.build["sample_cells"] if cell in cells]
         if sample_cells:
             name_sample = library.library_name(name, sample=True)
-            outputs.append((Path(arguments.sample_out) / f"{name_sample}.lib", name_sample, sample_cells))
+            outputs.append((Path(arguments.sample_out) / f"{name_sample}.lib", name_sample, sample_cells,
+                            config.build.get("sample_arcs")))
         omitted_all = []
-        for path, lib_name, lib_cells in outputs:
+        for path, lib_name, lib_cells, arcs in outputs:
             comments = _comments(lib_name, corner, result, command, kit)
-            model, omitted = library.build(result, kit, config, lib_cells, comments, lib_name)
+            model, omitted = library.build(result, kit, config, lib_cells, comments, lib_name, arcs)
             path.parent.mkdir(parents=True, exist_ok=True)
             write_library(model, path)
             print(f"wrote {path} ({len(model.cells)} cells)", file=sys.stderr)

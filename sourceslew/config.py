@@ -4,6 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from sourceslew.characterise.arcs import groups
 from sourceslew.characterise.kit import Corner, KitError
 from sourceslew.liberty.function import Function
 
@@ -37,6 +38,7 @@ class Config:
     capacitance: dict
     studies: dict
     dc: dict
+    budget: dict
     cells: dict              # short name -> CellConfig
     corners: dict            # name -> Corner
 
@@ -78,13 +80,20 @@ def load(config_path=CONFIG, limits_path=LIMITS):
 
     try:
         config = Config(data["kit"], data["build"], data["grid"], data["prerun"], data["transient"],
-                        data["capacitance"], data["studies"], data["dc"], cells, corners)
+                        data["capacitance"], data["studies"], data["dc"], data["budget"], cells, corners)
     except KeyError as missing:
         raise ConfigError(f"section {missing} missing from {config_path}") from None
     for name in config.build["corners"]:
         config.corner(name)
     for name in config.build["cells"] + config.build["sample_cells"]:
         config.cell(name)
+    for name, arcs in config.build.get("sample_arcs", {}).items():
+        if name not in config.build["sample_cells"]:
+            raise ConfigError(f"sample_arcs names {name}, which is not a sample cell")
+        known = [group.key for group in groups(config.cell(name))]
+        unknown = [arc for arc in arcs if arc not in known]
+        if not arcs or unknown:
+            raise ConfigError(f"sample_arcs of {name} must name some of {', '.join(known)}; found {arcs}")
     return config
 
 

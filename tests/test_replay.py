@@ -82,3 +82,38 @@ def test_replay_simulates_grid_points_only(tmp_path, monkeypatch):
     [group] = result.groups["a21oi_1"]
     assert group.ok and group.passes == 1
     assert (group.plan.index_1, group.plan.index_2) == (index_1, index_2)
+
+
+def test_sample_keeps_the_arcs_named_for_it(tmp_path, monkeypatch):
+    config = configuration.load()
+    kit = Kit(**config.kit)
+    grid = ((5e-12, 3.1e-11, 7.7356e-10), (5e-16, 1.1e-14, 3.5045e-14))
+    replay = {"a21oi_1": {"A1-Y-negative_unate": grid, "B1-Y-negative_unate": grid}}
+    characteriser = Characteriser(config, kit, config.corner("tt_025C_1v80"), ["a21oi_1"], 1, tmp_path,
+                                  sys.stderr, replay)
+
+    def fake_prerun():
+        characteriser.plan.max_transition = 7.7356e-10
+        characteriser.plan.limits["a21oi_1"] = prerun.CellLimits(3.5045e-14, 4e-11, [])
+        characteriser.capacitance["a21oi_1"] = {pin: flow.PinCapacitance(2e-15, 2e-15, "", "")
+                                                for pin in ("A1", "A2", "B1")}
+
+    def fake_simulate(stage, requests):
+        for wanted in requests.values():
+            for series, transition, load in wanted:
+                key = flow.point_key(series.key, "delay", transition, load)
+                characteriser.samples[key] = Sample(transition + load * 1e3, 1e-11)
+        return {}
+
+    monkeypatch.setattr(characteriser, "dc_check", lambda: None)
+    monkeypatch.setattr(characteriser, "prerun", fake_prerun)
+    monkeypatch.setattr(characteriser, "simulate", fake_simulate)
+    result = characteriser.run()
+
+    whole, omitted = library.build(result, kit, config, ["a21oi_1"], ["test"], "test")
+    assert omitted == []
+    assert [timing.related_pin for timing in whole.cells[0].pins[-1].timing] == ["A1", "B1"]
+    kept, omitted = library.build(result, kit, config, ["a21oi_1"], ["test"], "test",
+                                  {"a21oi_1": ["B1-Y-negative_unate"]})
+    assert omitted == []
+    assert [timing.related_pin for timing in kept.cells[0].pins[-1].timing] == ["B1"]

@@ -4,7 +4,7 @@ import pytest
 
 from sourceslew import config as configuration
 from sourceslew.characterise.arcs import groups
-from sourceslew.characterise.flow import CharacteriseError, Sample, worst_state
+from sourceslew.characterise.flow import CharacteriseError, Sample, state_spread, worst_state
 from sourceslew.liberty.function import Function, FunctionError, sensitising_states, vectors
 
 
@@ -136,3 +136,25 @@ def test_worst_state_with_negative_delays(delays, winner):
 def test_worst_state_without_candidates_raises(candidates):
     with pytest.raises(CharacteriseError):
         worst_state(candidates)
+
+
+# spread of the side states, as the report gives it
+WIDE = ((5e-12, 5e-16), [5.25e-11, 2.54e-11, 3.30e-11])       # fastest 51.6% below the slowest
+NARROW = ((7.7e-10, 3.5e-14), [4.0e-10, 3.9e-10, 3.8e-10])    # 5% below
+
+
+@pytest.mark.parametrize("order", [[WIDE, NARROW], [NARROW, WIDE]])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_state_spread_takes_the_widest_point(order, reverse):
+    delays = {point: list(reversed(values)) if reverse else values for point, values in order}
+    spread = state_spread(delays)
+    assert spread.point == (5e-12, 5e-16)
+    assert (spread.fastest, spread.slowest) == (2.54e-11, 5.25e-11)
+    assert spread.share == pytest.approx(1 - 2.54 / 5.25)
+
+
+def test_state_spread_skips_points_with_no_positive_delay():
+    spread = state_spread({(1e-9, 1e-15): [-2e-12, -1e-12], (5e-12, 5e-16): [2e-12, 1e-12]})
+    assert spread.point == (5e-12, 5e-16) and spread.share == pytest.approx(0.5)
+    assert state_spread({(1e-9, 1e-15): [-2e-12, 0.0]}) is None
+    assert state_spread({}) is None

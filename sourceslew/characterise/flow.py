@@ -62,6 +62,7 @@ class GroupResult:
     capped: str = ""                               # which refinement cap stopped it
     simulated: set = field(default_factory=set)    # (transition, load) points simulated for the group
     worst_centre: object = None                    # grid.Miss with the largest share of its bound
+    spread: dict = field(default_factory=dict)     # rise, fall -> Spread of the side states
 
     @property
     def ok(self):
@@ -80,6 +81,28 @@ class CornerResult:
     groups: dict             # cell -> [GroupResult]
     points: int
     stats: dict
+
+
+@dataclass
+class Spread:
+    """The grid point where the fastest side state lies furthest below the slowest, as a share."""
+    share: float
+    point: tuple
+    fastest: float
+    slowest: float
+
+
+def state_spread(delays):
+    """Spread of {point: [delay of each state]}; points whose slowest delay is not positive are skipped."""
+    found = None
+    for point, values in delays.items():
+        slowest, fastest = max(values), min(values)
+        if slowest <= 0:
+            continue
+        share = 1.0 - fastest / slowest
+        if found is None or share > found.share:
+            found = Spread(share, point, fastest, slowest)
+    return found
 
 
 def converged(coarse, fine, error_pct, error_fs):
@@ -422,6 +445,17 @@ class Characteriser:
                 states[edge][(x, y)] = key
         return result_tables, states
 
+    def group_spread(self, group, points):
+        """How far the fastest side state lies below the slowest, per output edge, over the points."""
+        if len(group.states) < 2:
+            return {}
+        out = {}
+        for edge in EDGES:
+            series_list = group.series(output_edge=edge)
+            out[edge] = state_spread({(x, y): [self.samples[point_key(series.key, "delay", x, y)].delay
+                                               for series in series_list] for x, y in points})
+        return out
+
     def run(self):
         started = time.monotonic()
         self.dc_check()
@@ -464,6 +498,7 @@ class Characteriser:
             if self.replay is not None:
                 for cell, result in active:
                     result.tables, result.states = self.group_tables(result.group, result.plan.grid())
+                    result.spread = self.group_spread(result.group, result.plan.grid())
                 break
 
             missed = []
@@ -472,6 +507,7 @@ class Characteriser:
                 errors = centre_errors(result.plan, result.tables, error_pct, error_abs)
                 result.worst_centre = max(errors, key=lambda item: item.ratio)
                 result.misses = [item for item in errors if item.missed]
+                result.spread = self.group_spread(result.group, result.plan.grid())
                 if not result.misses:
                     continue
                 if number == grid["max_passes"]:

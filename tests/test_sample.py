@@ -1,0 +1,117 @@
+"""The committed CI sample, held by count against the CI budget."""
+
+from pathlib import Path
+
+import pytest
+
+from sourceslew import config as configuration
+from sourceslew.characterise.sample import SampleError, point_budget, sample_points
+from sourceslew.liberty.model import Cell, Header, Library, Pin, Table, TimingGroup
+from sourceslew.liberty.reader import LibertyError
+from sourceslew.liberty.writer import write_library
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = configuration.load()
+THRESHOLDS = {f"{kind}_pct_{edge}": value
+              for kind, value in (("input_threshold", 50.0), ("output_threshold", 50.0),
+                                  ("slew_lower_threshold", 20.0), ("slew_upper_threshold", 80.0))
+              for edge in ("rise", "fall")}
+BUDGET = {"ci_minutes": 60, "cores": 2, "other_minutes": 32, "margin_minutes": 10, "point_seconds": 0.05}
+
+
+def test_committed_sample_fits_the_ci_budget():
+    count = sample_points(ROOT / "lib" / "sample", CONFIG, CONFIG.build["corners"])
+    limit = point_budget(CONFIG.budget)
+    assert set(count.by_file) == {str(ROOT / "lib" / "sample" / f"sourceslew_hd_sample_{corner}.lib")
+                                  for corner in CONFIG.build["corners"]}
+    assert count.points <= limit, f"the sample replays {count.points} points, the CI budget allows {limit}"
+
+
+def test_budget_by_hand():
+    # (60 - 32 - 10) minutes on two cores at 50 ms a point
+    assert point_budget(BUDGET) == 43200
+
+
+@pytest.mark.parametrize("change", [{"other_minutes": 50}, {"margin_minutes": 28}, {"point_seconds": 0.0},
+                                    {"cores": 0}])
+def test_a_budget_that_leaves_nothing_fails(change):
+    with pytest.raises(SampleError, match="leaves nothing"):
+        point_budget({**BUDGET, **change})
+
+
+def sample(folder, corner, index_1, index_2, pin="B1"):
+    """An a21oi_1 sample with one group; B1 to Y has six series, A1 to Y two."""
+    values = [[1e-11 * (row + 1) + 1e-12 * column for column in range(len(index_2))] for row in range(len(index_1))]
+    tables = {name: Table(index_1, index_2, values)
+              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    pins = [Pin(name, "input", 2e-15, 2e-15, 2e-15) for name in ("A1", "A2", "B1")]
+    pins.append(Pin("Y", "output", function="!((A1&A2)|B1)", max_capacitance=index_2[-1],
+                    timing=[TimingGroup(pin, "negative_unate", **tables)]))
+    header = Header("sample", corner, 1.0, 1.8, 25.0, THRESHOLDS, 1.0, index_1[-1], ["test library"])
+    folder.mkdir(parents=True, exist_ok=True)
+    write_library(Library(header, [Cell("sky130_fd_sc_hd__a21oi_1", 4.3792, pins)]),
+                  folder / f"sourceslew_hd_sample_{corner}.lib")
+
+
+def axis(count, low):
+    return [low * 1.5 ** step for step in range(count)]
+
+
+def test_count_sums_every_series_over_the_corners(tmp_path):
+    sample(tmp_path, "tt_025C_1v80", axis(4, 5e-12), axis(3, 5e-16))
+    sample(tmp_path, "ss_n40C_1v20", axis(5, 5e-12), axis(2, 5e-16), pin="A1")
+    count = sample_points(tmp_path, CONFIG, ["tt_025C_1v80", "ss_n40C_1v20"])
+    assert count.points == 4 * 3 * 6 + 5 * 2 * 2
+
+
+@pytest.mark.parametrize("rows, passes", [(10, True), (11, False)])
+def test_just_past_the_budget(tmp_path, rows, passes):
+    # 10 by 6 by six series is 360 points; a budget of 360 points at 1 s a point on one core
+    budget = {"ci_minutes": 16, "cores": 1, "other_minutes": 5, "margin_minutes": 5, "point_seconds": 1.0}
+    sample(tmp_path, "tt_025C_1v80", axis(rows, 5e-12), axis(6, 5e-16))
+    count = sample_points(tmp_path, CONFIG, ["tt_025C_1v80"])
+    assert (count.points <= point_budget(budget)) is passes
+
+
+def test_a_missing_sample_file_fails(tmp_path):
+    sample(tmp_path, "tt_025C_1v80", axis(4, 5e-12), axis(3, 5e-16))
+    with pytest.raises(SampleError, match="ss_n40C_1v20.lib of a built corner is missing"):
+        sample_points(tmp_path, CONFIG, ["tt_025C_1v80", "ss_n40C_1v20"])
+
+
+def test_a_garbled_sample_file_fails(tmp_path):
+    sample(tmp_path, "tt_025C_1v80", axis(4, 5e-12), axis(3, 5e-16))
+    path = tmp_path / "sourceslew_hd_sample_tt_025C_1v80.lib"
+    path.write_text(path.read_text().replace("index_1", "index_1 ((", 1))
+    with pytest.raises(LibertyError):
+        sample_points(tmp_path, CONFIG, ["tt_025C_1v80"])
+
+
+def test_a_group_the_function_does_not_give_fails(tmp_path):
+    sample(tmp_path, "tt_025C_1v80", axis(4, 5e-12), axis(3, 5e-16), pin="A3")
+    with pytest.raises(SampleError, match="A3-Y-negative_unate"):
+        sample_points(tmp_path, CONFIG, ["tt_025C_1v80"])
+
+
+def config_with(tmp_path, line):
+    text = (ROOT / "config" / "library.toml").read_text()
+    text = text.replace('sample_cells = ["a21oi_1"]\n', f'sample_cells = ["a21oi_1"]\n{line}\n')
+    path = tmp_path / "library.toml"
+    path.write_text(text)
+    return configuration.load(path)
+
+
+
+@pytest.mark.parametrize("line, ok", [
+    ('sample_arcs = { a21oi_1 = ["A1-Y-negative_unate", "B1-Y-negative_unate"] }', True),
+    ('sample_arcs = { a21oi_1 = ["A3-Y-negative_unate"] }', False),
+    ('sample_arcs = { a21oi_1 = [] }', False),
+    ('sample_arcs = { inv_1 = ["A-Y-negative_unate"] }', False),
+])
+def test_sample_arcs_must_name_arcs_of_a_sample_cell(tmp_path, line, ok):
+    if ok:
+        assert config_with(tmp_path, line).build["sample_arcs"]["a21oi_1"] == ["A1-Y-negative_unate",
+                                                                              "B1-Y-negative_unate"]
+        return
+    with pytest.raises(configuration.ConfigError, match="sample_arcs"):
+        config_with(tmp_path, line)
