@@ -1,7 +1,7 @@
 # sourceslew: `make` characterises the library, `make test` runs everything CI runs
 
 PYTHON ?= python3
-VENV := build/venv
+VENV ?= build/venv
 BIN := $(VENV)/bin
 WORKERS ?= $(shell nproc)
 

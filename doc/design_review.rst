@@ -5,7 +5,9 @@ Each finding below is a case against the first plan, on ordinary operation, on l
 mode changes, or on the budgets. It names the case that fails, its severity, what was done, and the
 test or run that covers it. A part that is not built yet is covered by its row in signoff/pending,
 which carries the rule the finding adds. R13 to R15 were found by reading the plan and were not
-simulated. R16 was found by the first characterisation run.
+simulated. R16 was found by the first characterisation run, R17 by a second testbench of a21oi_1
+with its own decks and measures, and R18 to R21 by a review of the second change to the plan, with
+OpenSTA 3.1.0, ngspice and Yosys run on small cases.
 
 .. list-table::
    :header-rows: 1
@@ -122,15 +124,65 @@ simulated. R16 was found by the first characterisation run.
        an input transition where the two delays differ by more than the bound.
      - not built: release:study/three_state_disable (rule in its row)
    * - R16
-     - inv_1 A to Y at both corners and a21oi_1 B1 to Y at ss_n40C_1v20 still miss the refinement
-       bound (2% or 0.8 ps at every cell centre) when refinement stops at its caps. The knee where
-       the output edge stops following the load and starts following the input runs diagonally
-       through the grid, so rectilinear refinement needs points on both axes across it. At
-       ss_n40C_1v20 the rise tables of inv_1 do not change with the input below about 0.7 ns, where
-       four of the six base points lie, while its fall tables need their points there.
+     - inv_1 A to Y at both corners and a21oi_1 B1 to Y at ss_n40C_1v20 missed the refinement bound
+       (2% or 0.8 ps at every cell centre) when refinement stopped at its first caps (14 points an
+       axis, 400 a series, four passes). The knee where the output edge stops following the load and
+       starts following the input runs diagonally through the grid, so rectilinear refinement needs
+       points on both axes across it.
      - high
-     - None yet. The arcs are left out of the libraries with their measured error, and inv_1, which
-       has no other arc, is left out whole. signoff's own arcs check (5% or 2 ps) passes every arc
-       that is written.
-     - rows arc:... and sourceslew:liberty:...inv_1.../present in signoff/pending;
-       reports/characterise.txt
+     - The caps follow from need. With them lifted the arcs needed at most 18 points an axis, 433
+       points a series and four refinement passes, and the caps are now 36, 800 and 10. Every axis
+       whose midpoints miss the bound is split. Every arc of both libraries meets the bound, and inv_1
+       is written at both corners.
+     - tests/test_refinement.py (a diagonal knee refined to the bound within the caps, and a listed
+       miss with each cap one short); reports/characterise.txt, which gives each arc's grid, passes,
+       points and largest centre error
+   * - R17
+     - a21oi_1 B1 to Y is written in its slowest side state (A1=1, A2=0), as signoff expects of a
+       timing group without ``when``. The other states are faster, by up to 51.6% in cell_rise at
+       tt_025C_1v80 (25.4 ps against 52.5 ps at 5 ps and 0.5 fF, the make lib run in
+       reports/characterise.txt; the second testbench found 52%), so a best arrival through B1 is
+       later than the circuit's.
+     - high
+     - Planned for the calculator: a conditional timing group with ``when`` and ``sdf_cond`` for each
+       side state beside the default group, so that the early analysis sees the fastest state.
+     - not built: release:side_state_arcs; the spread of every group is in reports/characterise.txt
+   * - R18
+     - A cell with a default B1 to Y group (0.50 ns) and conditional groups of 0.20, 0.40 and 0.45 ns:
+       with A1=0 and A2=1 set as constants OpenSTA 3.1.0 reports 0.40 ns late and early and drops the
+       default, and with no constants its early pass takes the default's slew too. A calculator that
+       drops only the groups whose ``when`` is false and uses the conditional groups alone for early
+       paths would be 17% off OpenSTA on fa_2 A to SUM with B and CIN tied low at ss_n40C_1v20.
+     - high
+     - Both passes use every group of the pin pair, the default included. Where constants make some
+       ``when`` true, the groups whose ``when`` is false and the default are dropped.
+     - not built: release:side_state_arcs and release:calculator (rule in the side-state row)
+   * - R19
+     - signoff checks a default group against its slowest state only when it has no conditional
+       twins. With twins it brackets the default between the fastest and slowest state, so any fa_2
+       SUM fall default from 2.73 to 4.61 ns would pass, and the default is what late timing uses on
+       every instance whose side inputs are free.
+     - high
+     - The project checks that each default entry equals the largest conditional entry at the same
+       point, refines the default's own tables, and simulates path study cases with free side inputs
+       in the slowest state.
+     - not built: release:side_state_arcs (rule in its row), release:study/path_spice
+   * - R20
+     - A node with ``.ic`` still starts at the old value after ``alterparam`` or ``alter`` without
+       ``reset``, so ebufn_2's enable points of the second edge would start at their final rail, fail,
+       and take the cell out.
+     - medium
+     - Decks set ramps and loads with ``alter`` and issue no ``reset``, because no deck sets an
+       initial condition yet. The enable deck will issue one ``reset`` at the start of each block whose
+       precharge level differs from the block before.
+     - tests/test_deck.py (points after others equal decks of their own); the enable deck test is in
+       release:cell/ebufn_2
+   * - R21
+     - With the caps set from need and no number on the sample, a sample of a21oi_1 and ebufn_2 at
+       three corners at 24 points an axis costs about 30 minutes at planning costs, and CI reaches 62
+       minutes; reporting the CI time after each change finds that only after a failed landing.
+     - medium
+     - The committed sample is held by count against the CI budget and the measured cost of a point.
+       A sample cell whose grids would pass it keeps fewer arcs, named in ``sample_arcs`` of
+       config/library.toml.
+     - tests/test_sample.py

@@ -40,8 +40,8 @@ cells that are built, and declares each cell's function.
      - -40
      - built
 
-The cells built are inv_1 (Y = !A) and a21oi_1 (Y = !((A1&A2)|B1)). mux2i_1, fa_2, nor3_4,
-clkbuf_8, ebufn_2 and nand2_1 stand in signoff/pending.
+Both built libraries hold inv_1 (Y = !A) and a21oi_1 (Y = !((A1&A2)|B1)), every arc of each.
+mux2i_1, fa_2, nor3_4, clkbuf_8, ebufn_2 and nand2_1 stand in signoff/pending.
 
 Kit inputs
 ----------
@@ -64,6 +64,9 @@ library folder, netlist, LEF, model file or cell stops the run with the path tha
        ss_n40C_1v20). The header is read up to the first cell group and nothing else is taken.
    * - libs.tech/combined/sky130.lib.spice
      - device models, section tt or ss
+   * - libs.tech/ngspice/spinit
+     - the kit's ngspice settings (``ngbehavior=hsa``, ``ng_nomodcheck``), copied line for line into
+       every run folder's .spiceinit at run time
 
 DC function check
 -----------------
@@ -75,15 +78,27 @@ the run with the vectors that disagree.
 Decks and runs
 --------------
 
-sourceslew/decks holds one deck template per cell. Each input pin is driven by a PWL source with
-parameters for its start level, end level and ramp, followed by a 0 V source in series with the pin
-that serves as a current probe. The load is a capacitor with a parameter value. The ``.control``
-block is written for each deck: one ``while`` loop per series walks its points with ``alterparam``,
-``reset``, ``tran`` and ``meas``. fanout.sp holds inv_1 driving its fanout for the pre-run.
+sourceslew/decks holds one deck template per cell. Each input pin is driven by a PWL source,
+followed by a 0 V source in series with the pin that serves as a current probe, and the load is a
+capacitor. The ``.control`` block is written for each deck. Each block (one series, or one DC vector)
+first sets the PWL of every input with ``alter``, and a ``while`` loop then walks its points: the
+ramp of the switching pin and the load are set with ``alter``, followed by ``tran`` and ``meas``.
+``alter`` changes a source in place, so the circuit is never set up again and the models stay
+loaded for the whole deck. Every transient starts from its own operating point, so a point gives
+the same result in a deck of many points as in a deck of its own (tests/test_deck.py compares four
+points to 1e-9). No deck sets an initial condition yet, so no deck issues a ``reset``. fanout.sp
+holds inv_1 driving its fanout for the pre-run.
 
 A deck holds the points of one cell at one corner for one worker. Points are split among the
-workers by count, each worker has its own run folder, and each ngspice process runs with
-OMP_NUM_THREADS=1 and its models loaded once. Four ngspice behaviours shape the decks:
+workers by count, with at least 60 points a deck, because loading the models takes about 2 s of
+ngspice time, as long as some 60 points. Each worker has its own run folder, and each ngspice
+process runs with OMP_NUM_THREADS=1 and its models loaded once. The run folder's .spiceinit holds the
+lines of the kit's libs.tech/ngspice/spinit, read when the run starts, followed by
+``set num_threads=1``. The kit's models are written for ``ngbehavior=hsa``. Without it, a21oi_1's
+rising tables at ss_n40C_1v20 come out about 1.2% fast (max_transition there was 7242.8 ps in the
+libraries made without the kit's settings and is 7330 ps with them). A kit without the file stops the
+run before any simulation. Five ngspice behaviours
+shape the decks:
 
 * ``$&`` substitution keeps six significant digits, so every simulated value (index values, ramps,
   steps, stop times) is quantised to five significant digits before it is written. The index values
@@ -93,10 +108,12 @@ OMP_NUM_THREADS=1 and its models loaded once. Four ngspice behaviours shape the 
   control block.
 * ngspice buffers stdout but not stderr when both go to a file, so an error could land in the log
   ahead of its point. The runner starts ngspice under ``stdbuf -o0 -e0``.
-* ngspice sets its own OpenMP thread count (two threads in every run seen without ``num_threads``), which overrides
-  OMP_NUM_THREADS. With two workers on two cores the spinning threads slowed each transient about
-  a hundredfold (23 s instead of 0.1 s a point in a CI run on two cores). Each run folder therefore
-  holds a .spiceinit with ``set num_threads=1``.
+* ngspice sets its own OpenMP thread count (two threads in every run seen without ``num_threads``),
+  which overrides OMP_NUM_THREADS. With two workers on two cores the spinning threads slowed each
+  transient about a hundredfold (23 s instead of 0.1 s a point in a CI run on two cores). The
+  .spiceinit therefore ends with ``set num_threads=1``.
+* ``rusage trantime`` gives the transient time of the whole process so far, not of the last
+  analysis, so the time of a deck is its last reading.
 
 Measurements
 ------------
@@ -136,14 +153,17 @@ threshold more than once, the last crossing is taken and the point is flagged in
 Transient step and convergence
 ------------------------------
 
-The expected output transition of a point is the pre-run's light-load transition, plus a load term
-that reaches max_transition at the largest load, plus 0.1 of the input ramp (a slow input on a light
-load gives an output edge far shorter than the ramp). The largest step is 1/160 of it, and the window
-runs to the end of the ramp plus eight expected transitions.
+The expected output transition of a point is its series' light-load transition, plus a load term
+that reaches the series' own transition at the largest load, plus 0.1 of the input ramp (a slow input
+on a light load gives an output edge far shorter than the ramp). Both transitions of every series
+come from the pre-run. The largest step is 1/160 of the expected transition, and the window runs to
+the end of the ramp plus eight expected transitions. An estimate from the slowest series alone gave
+a21oi_1 B1 to Y rising with A1 and A2 low at ss_n40C_1v20 a 9 ps step for a 47 ps edge, and its
+transition moved by 0.8% at a quarter of that step.
 
-Every deck repeats one point at a quarter of its step: the point with the slowest input against its
-step, which is where delays cross zero. The run stops when the two delays differ by more than 0.2%
-of the finer one or 10 fs, whichever is larger.
+Every deck opens with one point and its repeat at a quarter of the step: the point with the slowest
+input against its step, which is where delays cross zero. The run stops when the two delays or the
+two transitions differ by more than 0.2% of the finer one or 10 fs, whichever is larger.
 
 Side states
 -----------
@@ -152,7 +172,12 @@ For each input and output, the Boolean difference of the output function gives e
 the other inputs in which the input changes the output, and its sense. The assignments of one sense
 make one timing group. Its tables hold, point by point, the largest delay over its states, with the
 transition of the state that gave it; the state chosen at each grid point is kept in
-build/char/CORNER/CELL/states.json.
+build/char/CORNER/CELL/states.json. The report gives, for every group of more than one state and
+each output edge, the grid point where the fastest state lies furthest below the slowest. A group
+without ``when`` makes a best arrival late by that much (a21oi_1 B1 to Y, 51.6% in cell_rise at
+tt_025C_1v80). tests/test_side_state_spread.py simulates that point again with a deck of its own and
+compares both delays within 1%. Conditional groups for each state are listed in signoff/pending
+(release:side_state_arcs).
 
 Pre-run
 -------
@@ -178,7 +203,7 @@ The same deck measures the light-load transition (5 ps input, 0.5 fF) and the pi
      - 72.5
      - 35.045
    * - ss_n40C_1v20
-     - 7242.8
+     - 7330
      - 56.918
      - 22.721
 
@@ -190,19 +215,58 @@ Grid and refinement
 index_1 runs geometrically from 5 ps to max_transition and index_2 from 0.5 fF to the cell's
 largest load, six points each. Every grid cell's centre is simulated, and where bilinear
 interpolation of its four corners misses the centre by more than 2% or 0.8 ps, whichever is larger,
-in any of the four tables, the four midpoints on the cell's edges are simulated and the interval of
-the axis whose midpoints miss more is split at its midpoint. The pass repeats. Refinement stops at
-14 points on an axis, four refinement passes or 400 simulated points for a series, and splits are
-taken worst miss first until a cap is reached. An arc that still misses is left out of the library
-and listed in signoff/pending with its worst centre error; a cell with no arc left is left out whole.
-All tables of a timing group share their index values, and each table writes its own.
+in any of the four tables, the four midpoints on the cell's edges are simulated. Every axis whose
+midpoints miss the same bound is split at its midpoint, because a split of the other axis alone
+leaves that error in each new cell. Where neither does, the axis whose midpoints miss more is split.
+The pass repeats. Splits are taken worst miss first until a cap is reached. An arc that still misses
+at a cap is left out of the library with its worst centre error, and so is its cell, whole. Both are
+listed in signoff/pending. All tables of a timing group share their index values, and each table
+writes its own.
+
+The caps are cost limits by count, set from what the arcs need. With the caps lifted, the make lib
+run recorded in reports/characterise.txt needed at most 18 points an axis (inv_1 index_1 at
+ss_n40C_1v20), 4 refinement passes after the base pass (a21oi_1 B1 to Y at ss_n40C_1v20, reported as
+5 passes) and 433 points a series (inv_1 at ss_n40C_1v20). The caps are about twice that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cap
+     - value
+     - needed
+   * - points an axis
+     - 36
+     - 18
+   * - refinement passes
+     - 10
+     - 4
+   * - simulated points a series
+     - 800
+     - 433
+
+The first caps (14 points an axis, 400 points a series, four passes) stopped inv_1 short of the bound
+at both corners, because the knee where the output edge stops following the load and starts
+following the input runs diagonally through the grid. Four split rules were run on both cells at
+both corners with the caps lifted. The rule above needed 6,912 points over all series, the worse axis
+alone 6,922, and both axes wherever the two midpoint errors lie within a factor of 2 (or 4) of each
+other 7,968 (or more), so splitting both axes of every cell costs points here. tests/test_refinement.py
+refines an analytic surface with a diagonal knee to the bound within the caps, and with each cap one
+short of what it needs the arc ends as a listed miss.
 
 Results and resumption
 ----------------------
 
 Each point is kept in build/char/CORNER/CELL/workerN.csv with its deck hash, a hash of the template,
-the cell netlist, the corner, the thresholds and the transient and measurement settings. A rerun
-skips points already present with the same hash.
+the cell netlist, the corner, the kit's ngspice settings, the thresholds and the transient and
+measurement settings. The points of a deck are written when its ngspice run ends. A rerun skips
+points already present with the same hash.
+
+Ctrl-C kills every ngspice process of the run (each runs in a session of its own, so only
+sourceslew sees the terminal's interrupt), stores the points of the stopped decks whose blocks ended,
+provided the deck's quarter-step pair ended and agreed, and exits with status 130 and one line. The
+rerun reuses those points, and the library it writes equals that of an uninterrupted run
+(tests/test_interrupt.py). Options, output folders, deck templates, cells, corners and kit files are
+checked before the first simulation.
 
 Liberty writer
 --------------
@@ -215,11 +279,18 @@ and VNB, default_max_transition, and the templates delay_template (input_net_tra
 total_output_net_capacitance) and disable_template. No wire_load group is written. Each cell has
 area, the four pg_pin groups, and pins with direction, capacitances, related power and ground pins,
 function and max_capacitance, and timing groups with related_pin, timing_sense, timing_type and the
-four tables.
+four tables. A cell with an arc that missed or failed is left out whole, because OpenSTA finds no
+path through an input that has no arc and gives no warning.
 
 A sample (a21oi_1 at each built corner) is also written to lib/sample. CI characterises it again
 from its committed index values, with no refinement (``--replay lib/sample``), and ``signoff``'s
-rebuilt check compares the two.
+rebuilt check compares the two. The sample is held by count: tests/test_sample.py sums index_1 by
+index_2 by the series of every group of the committed sample files and fails past the points that
+the CI budget allows. The budget ([budget] in config/library.toml) is 60 minutes on two cores, less
+32 minutes planned for the other steps and a 10 minute margin, at 0.047 s of ngspice process time a
+replayed point (pre-run and model loads included, measured with two workers on two cores). That
+allows 45,957 points, and the committed sample holds 2,310. A sample cell whose grids would pass it
+keeps fewer arcs, named in ``sample_arcs`` of config/library.toml.
 
 Studies
 -------
