@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import shlex
+import signal
 import subprocess
 import sys
 import tempfile
@@ -234,7 +235,7 @@ def guard(arguments):
     kit = Kit(**config.kit)
     path = Path(arguments.pending)
     print(f"{path}:")
-    print(path.read_text() if path.is_file() else "(missing)", end="")
+    print(path.read_text() if path.is_file() else "(missing)\n", end="")
     rows = pending.parse(path)
     problems = [f"row {row.key} holds an accuracy check open: {row.reason}" for row in pending.accuracy_rows(rows)]
     present = {}
@@ -287,6 +288,13 @@ def main(argv=None):
     check.set_defaults(handler=guard)
 
     arguments = parser.parse_args(argv)
+
+    # a kill or a closed terminal stops the run as Ctrl-C does, so that no ngspice run is left behind
+    def stop(number, frame):
+        raise KeyboardInterrupt
+
+    for number in (signal.SIGTERM, signal.SIGHUP):
+        signal.signal(number, stop)
     try:
         return arguments.handler(arguments)
     except Interrupted as error:

@@ -7,6 +7,8 @@ import sys
 import time
 from pathlib import Path
 
+import pytest
+
 from sourceslew.liberty.model import Cell, Header, Library, Pin, Table, TimingGroup
 from sourceslew.liberty.writer import write_library
 
@@ -62,6 +64,21 @@ def ngspice_under(folder):
     return found
 
 
+def interrupt(tmp_path, build_name, number):
+    """Start the replay, send `number` part way through its timing deck, and return (status, stderr)."""
+    build = tmp_path / build_name
+    process = subprocess.Popen(command(tmp_path, build_name), stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               text=True)
+    for _ in range(6000):
+        if points_done(build) >= 21 or process.poll() is not None:
+            break
+        time.sleep(0.01)
+    assert process.poll() is None, "the run ended before it could be interrupted"
+    process.send_signal(number)
+    _, stderr = process.communicate()
+    return process.returncode, stderr
+
+
 def library_text(build):
     text = (build / "lib" / f"sourceslew_hd_sample_{CORNER}.lib").read_text()
     return "\n".join(line for line in text.splitlines() if "made by:" not in line)
@@ -76,15 +93,8 @@ def test_interrupt_stores_points_and_the_rerun_reuses_them(tmp_path):
 
     # interrupted part way through the timing deck
     build = tmp_path / "cut"
-    process = subprocess.Popen(command(tmp_path, "cut"), stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    for _ in range(6000):
-        if points_done(build) >= 21 or process.poll() is not None:
-            break
-        time.sleep(0.01)
-    assert process.poll() is None, "the run ended before it could be interrupted"
-    process.send_signal(signal.SIGINT)
-    _, stderr = process.communicate()
-    assert process.returncode == 130
+    status, stderr = interrupt(tmp_path, "cut", signal.SIGINT)
+    assert status == 130
     assert "Traceback" not in stderr
     last = stderr.strip().splitlines()[-1]
     assert last.startswith(f"sourceslew: interrupted at {CORNER} replay;")
@@ -99,3 +109,12 @@ def test_interrupt_stores_points_and_the_rerun_reuses_them(tmp_path):
     assert rerun.returncode == 0, rerun.stderr
     assert f"reused {stored}," in rerun.stdout
     assert library_text(build) == library_text(tmp_path / "whole")
+
+
+@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGHUP])
+def test_a_kill_stops_the_ngspice_runs_too(tmp_path, number):
+    sample(tmp_path / "replay")
+    status, stderr = interrupt(tmp_path, "killed", number)
+    assert status == 130 and "Traceback" not in stderr
+    assert stderr.strip().splitlines()[-1].startswith(f"sourceslew: interrupted at {CORNER} replay;")
+    assert ngspice_under(tmp_path / "killed") == []
