@@ -31,6 +31,29 @@ def _library(path, shared=True):
     return index_1, index_2
 
 
+def fake_run(characteriser, monkeypatch, requested=None):
+    """The characteriser's own loop over a21oi_1, with a pre-run and points made up here."""
+    def fake_prerun():
+        characteriser.plan.max_transition = 7.7356e-10
+        characteriser.plan.limits["a21oi_1"] = prerun.CellLimits(3.5045e-14, 4e-11, [])
+        characteriser.capacitance["a21oi_1"] = {pin: flow.PinCapacitance(2e-15, 2e-15, "", "")
+                                                for pin in ("A1", "A2", "B1")}
+
+    def fake_simulate(stage, requests):
+        for wanted in requests.values():
+            for series, transition, load in wanted:
+                if requested is not None:
+                    requested.append((stage, series.key, transition, load))
+                key = flow.point_key(series.key, "delay", transition, load)
+                characteriser.samples[key] = Sample(transition + load * 1e3, 1e-11)
+        return {}
+
+    monkeypatch.setattr(characteriser, "dc_check", lambda: None)
+    monkeypatch.setattr(characteriser, "prerun", fake_prerun)
+    monkeypatch.setattr(characteriser, "simulate", fake_simulate)
+    return characteriser.run()
+
+
 def test_replay_indices_read_back_exactly(tmp_path):
     path = tmp_path / "sample.lib"
     index_1, index_2 = _library(path)
@@ -56,23 +79,7 @@ def test_replay_simulates_grid_points_only(tmp_path, monkeypatch):
     characteriser = Characteriser(config, kit, config.corner("tt_025C_1v80"), ["a21oi_1"], 1, tmp_path,
                                   sys.stderr, replay)
     requested = []
-
-    def fake_prerun():
-        characteriser.plan.max_transition = 7.7356e-10
-        characteriser.limits["a21oi_1"] = prerun.CellLimits(3.5045e-14, 4e-11, [])
-
-    def fake_simulate(stage, requests):
-        for cell, wanted in requests.items():
-            for series, transition, load in wanted:
-                requested.append((stage, series.key, transition, load))
-                key = flow.point_key(series.key, "delay", transition, load)
-                characteriser.samples[key] = Sample(transition + load * 1e3, 1e-11)
-        return {}
-
-    monkeypatch.setattr(characteriser, "dc_check", lambda: None)
-    monkeypatch.setattr(characteriser, "prerun", fake_prerun)
-    monkeypatch.setattr(characteriser, "simulate", fake_simulate)
-    result = characteriser.run()
+    result = fake_run(characteriser, monkeypatch, requested)
 
     assert {stage for stage, *_ in requested} == {"replay"}
     assert {(transition, load) for _, _, transition, load in requested} == {
@@ -92,23 +99,7 @@ def test_sample_keeps_the_arcs_named_for_it(tmp_path, monkeypatch):
     characteriser = Characteriser(config, kit, config.corner("tt_025C_1v80"), ["a21oi_1"], 1, tmp_path,
                                   sys.stderr, replay)
 
-    def fake_prerun():
-        characteriser.plan.max_transition = 7.7356e-10
-        characteriser.plan.limits["a21oi_1"] = prerun.CellLimits(3.5045e-14, 4e-11, [])
-        characteriser.capacitance["a21oi_1"] = {pin: flow.PinCapacitance(2e-15, 2e-15, "", "")
-                                                for pin in ("A1", "A2", "B1")}
-
-    def fake_simulate(stage, requests):
-        for wanted in requests.values():
-            for series, transition, load in wanted:
-                key = flow.point_key(series.key, "delay", transition, load)
-                characteriser.samples[key] = Sample(transition + load * 1e3, 1e-11)
-        return {}
-
-    monkeypatch.setattr(characteriser, "dc_check", lambda: None)
-    monkeypatch.setattr(characteriser, "prerun", fake_prerun)
-    monkeypatch.setattr(characteriser, "simulate", fake_simulate)
-    result = characteriser.run()
+    result = fake_run(characteriser, monkeypatch)
 
     whole, omitted = library.build(result, kit, config, ["a21oi_1"], ["test"], "test")
     assert omitted == []

@@ -150,7 +150,7 @@ def convergence_problems(coarse, fine, error_pct, error_fs):
 
 def deck_transient_seconds(results):
     """ngspice's transient time of a deck: its rusage counter runs on over every analysis of the deck."""
-    return max((result.transient_seconds for result in results.values()), default=0.0)
+    return max(result.transient_seconds for result in results.values())
 
 
 def function_depends(function, pin, state):

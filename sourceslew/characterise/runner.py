@@ -15,6 +15,8 @@ from pathlib import Path
 # and its spinning threads stall when workers fill every core
 THREADS = "set num_threads=1\n"
 
+STOPS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
+
 
 class RunError(RuntimeError):
     pass
@@ -122,9 +124,9 @@ def run(jobs, workers, init, label="", stream=sys.stderr, finished=None):
                 if finished is not None:
                     finished(index, *logs[index], True)
     except BaseException as error:
-        # a second Ctrl-C must not cut the clean-up short
+        # a second Ctrl-C or kill must not cut the clean-up short
         main = threading.current_thread() is threading.main_thread()
-        previous = signal.signal(signal.SIGINT, signal.SIG_IGN) if main else None
+        previous = {number: signal.signal(number, signal.SIG_IGN) for number in STOPS} if main else {}
         try:
             with guard:
                 stopping.set()
@@ -139,8 +141,8 @@ def run(jobs, workers, init, label="", stream=sys.stderr, finished=None):
                     if future.result() is not None:
                         finished(index, *future.result(), False)
         finally:
-            if main:
-                signal.signal(signal.SIGINT, previous)
+            for number, handler in previous.items():
+                signal.signal(number, handler)
         if isinstance(error, KeyboardInterrupt):
             raise Interrupted(f"{label}: interrupted") from None
         raise

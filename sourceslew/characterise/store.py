@@ -1,6 +1,7 @@
 """Raw results per point, one CSV per corner, cell and worker under build/char."""
 
 import csv
+import io
 from pathlib import Path
 
 from sourceslew.characterise.deck import spice_number
@@ -32,12 +33,14 @@ class Store:
         return rows
 
     def append(self, corner, cell, worker, rows):
+        """Add rows to the worker's file in one write, so that an interrupt leaves no part of a row."""
         path = self.folder / corner / cell / f"worker{worker}.csv"
         path.parent.mkdir(parents=True, exist_ok=True)
-        new = not path.exists()
+        text = io.StringIO()
+        writer = csv.DictWriter(text, fieldnames=FIELDS)
+        if not path.exists():
+            writer.writeheader()
+        for row in rows:
+            writer.writerow({name: row.get(name, "") for name in FIELDS})
         with open(path, "a", newline="") as handle:
-            writer = csv.DictWriter(handle, fieldnames=FIELDS)
-            if new:
-                writer.writeheader()
-            for row in rows:
-                writer.writerow({name: row.get(name, "") for name in FIELDS})
+            handle.write(text.getvalue())
