@@ -261,11 +261,11 @@ the cell netlist, the corner, the kit's ngspice settings, the thresholds and the
 measurement settings. The points of a deck are written when its ngspice run ends. A rerun skips
 points already present with the same hash.
 
-Ctrl-C kills every ngspice process of the run (each runs in a session of its own, so only
-sourceslew sees the terminal's interrupt), stores the points of the stopped decks whose blocks ended,
-provided the deck's quarter-step pair ended and agreed, and exits with status 130 and one line. The
-rerun reuses those points, and the library it writes equals that of an uninterrupted run
-(tests/test_interrupt.py). Options, output folders, deck templates, cells, corners and kit files are
+Ctrl-C, a kill (SIGTERM) or a closed terminal (SIGHUP) kills every ngspice process of the run (each
+runs in a session of its own, so only sourceslew sees the terminal's interrupt), stores the points of
+the stopped decks whose blocks ended, provided the deck's quarter-step pair ended and agreed, and
+exits with status 130 and one line. The rerun reuses those points, and the library it writes equals
+that of an uninterrupted run (tests/test_interrupt.py). Options, output folders, deck templates, cells, corners and kit files are
 checked before the first simulation.
 
 Liberty writer
