@@ -22,6 +22,16 @@ def _list(text):
     return [item for item in text.split(",") if item]
 
 
+def _corners(arguments, config):
+    """The corners named by --corners, or the built ones; an unknown name is refused."""
+    corners = _list(arguments.corners) if arguments.corners else config.build["corners"]
+    if not corners:
+        raise OptionError("--corners names no corner")
+    for name in corners:
+        config.corner(name)
+    return corners
+
+
 def _workers(text):
     try:
         value = int(text)
@@ -121,7 +131,7 @@ def _summary(result, omitted):
 def characterise(arguments):
     config = configuration.load()
     kit = Kit(**config.kit)
-    corners = _list(arguments.corners) if arguments.corners else config.build["corners"]
+    corners = _corners(arguments, config)
     replay = arguments.replay is not None
     cells = _list(arguments.cells) if arguments.cells else (
         config.build["sample_cells"] if replay else config.build["cells"])
@@ -129,12 +139,8 @@ def characterise(arguments):
     build = Path(arguments.build)
 
     # everything that can be refused is refused before the first simulation
-    if not corners:
-        raise OptionError("--corners names no corner")
     if not cells:
         raise OptionError("--cells names no cell")
-    for name in corners:
-        config.corner(name)
     for cell in cells + ["inv_1"]:
         config.cell(cell)
         template_path(cell)
@@ -207,11 +213,8 @@ def study(arguments):
 
     config = configuration.load()
     kit = Kit(**config.kit)
-    corners = _list(arguments.corners) if arguments.corners else config.build["corners"]
-    if not corners:
-        raise OptionError("--corners names no corner")
+    corners = _corners(arguments, config)
     for name in corners:
-        config.corner(name)
         lib = Path(arguments.lib_dir) / f"{library.library_name(name)}.lib"
         if not lib.is_file():
             raise OptionError(f"--lib-dir: {lib} is missing")

@@ -266,7 +266,7 @@ class Characteriser:
             decks.append((cell, 0, deck))
         for cell, _, deck, results in self._run("prerun", decks):
             self.stats["prerun_points"] += len(deck.expected)
-            step_ids, light_ids, capacitance_points = layouts[cell]
+            step_ids, light_ids, keys, capacitance_points = layouts[cell]
             target = self.max_transition * self.plan.derate
             low, _, steps, heavy = prerun.replay_bisection(
                 results, step_ids, target, settings["bisection_min_load_ff"] * 1e-15,
@@ -275,7 +275,6 @@ class Characteriser:
                 if not results[item].ok:
                     raise CharacteriseError(f"{cell} light point {item} failed: {'; '.join(results[item].errors)}")
             light = [results[item].values["slew"] / self.plan.derate for item in light_ids]
-            keys = [series.key for group in self.groups[cell] for series in group.series()]
             series = {key: (fast, slow / self.plan.derate) for key, fast, slow in zip(keys, light, heavy)}
             self.plan.limits[cell] = prerun.CellLimits(quantise(low, self.digits), max(light), steps, series)
             self.capacitance[cell] = self.pin_capacitance(cell, results, capacitance_points, "source")
@@ -343,9 +342,11 @@ class Characteriser:
             timing = decks[index]
             results = measure.parse(text, timing.deck.expected, complete)
             self.stats["transient_seconds"] += deck_transient_seconds(results)
-            samples = {}
-            errors = {}
-            for point, (series, transition, load, _) in timing.points.items():
+            # the table points and the quarter-step repeat, which shares the coarse point's series
+            series_of = {point: entry[0] for point, entry in timing.points.items()}
+            series_of[timing.fine] = series_of[timing.coarse]
+            samples, errors = {}, {}
+            for point, series in series_of.items():
                 result = results[point]
                 try:
                     if not result.ok:
@@ -354,23 +355,11 @@ class Characteriser:
                                                    self.plan.derate, self.config.dc["rail_pct"])
                 except CharacteriseError as error:
                     errors[point] = str(error)
-            fine = results[timing.fine]
-            if fine.ok:
-                series = timing.points[timing.coarse][0]
-                try:
-                    fine_sample = timing_sample(fine.values, self.corner.vdd, series.output_edge, self.plan.derate,
-                                                self.config.dc["rail_pct"])
-                except CharacteriseError as error:
-                    errors[timing.fine] = str(error)
-            else:
-                errors[timing.fine] = "; ".join(fine.errors)
-            checked = timing.coarse in samples and timing.fine not in errors
-            if not complete and not checked:
-                return
             if complete:
-                self._check_convergence(timing, samples, errors, fine_sample if checked else None)
-            elif convergence_problems(samples[timing.coarse], fine_sample, self.config.transient["convergence_error_pct"],
-                                      self.config.transient["convergence_error_fs"]):
+                self._check_convergence(timing, samples, errors)
+            elif timing.coarse in errors or timing.fine in errors or convergence_problems(
+                    samples[timing.coarse], samples[timing.fine], self.config.transient["convergence_error_pct"],
+                    self.config.transient["convergence_error_fs"]):
                 return
 
             rows = []
@@ -395,14 +384,14 @@ class Characteriser:
             self._run(stage, [(timing.cell, timing.worker, timing.deck) for timing in decks], finished)
         return failures
 
-    def _check_convergence(self, timing, samples, errors, fine):
+    def _check_convergence(self, timing, samples, errors):
         settings = self.config.transient
         label = f"{self.corner.name} {timing.cell} worker {timing.worker}"
         for point in (timing.coarse, timing.fine):
             if point in errors:
                 raise ConvergenceError(f"{label}: quarter-step check could not run, point {point} failed: "
                                        f"{errors[point]}")
-        coarse = samples[timing.coarse]
+        coarse, fine = samples[timing.coarse], samples[timing.fine]
         series, transition, load, _ = timing.points[timing.coarse]
         self.stats["convergence"].append({
             "cell": timing.cell, "worker": timing.worker, "series": series.key, "transition": transition,

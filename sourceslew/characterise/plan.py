@@ -120,14 +120,19 @@ class Planner:
         return Deck("inv_1", self.corner.name, text, expected), ids
 
     def limits_deck(self, cell):
-        """Largest load, light-load transition and pin capacitance of a cell: (deck, layout)."""
+        """Largest load, light-load transition and pin capacitance of a cell.
+
+        Returns (deck, (bisection ids by step, light-point ids, series keys in candidate order,
+        capacitance points)).
+        """
         settings = self.config.prerun
         transient = self.config.transient
-        candidates, fast = [], []
+        candidates, fast, keys = [], [], []
         light_load = self.config.grid["min_load_ff"] * 1e-15
         fast_transition = self.config.grid["min_transition_ps"] * 1e-12
         for group in self.groups[cell]:
             for series in group.series():
+                keys.append(series.key)
                 levels = series.levels(self.corner.vdd)
                 output_levels = self.slew_levels(series.output_edge)
                 slow = self.ramp(self.max_transition, series.input_edge)
@@ -152,7 +157,7 @@ class Planner:
                 expected[point.id] = list(block.measures.names)
         text = fill(self.templates[cell], self.corner, self.kit.models, "cell.spice", control,
                     vectors=vectors_before, pins=self.config.cell(cell).inputs)
-        return Deck(cell, self.corner.name, text, expected), (step_ids, light_ids, points)
+        return Deck(cell, self.corner.name, text, expected), (step_ids, light_ids, keys, points)
 
     # pin capacitance
 
