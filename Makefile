@@ -5,7 +5,7 @@ VENV ?= build/venv
 BIN := $(VENV)/bin
 WORKERS ?= $(shell nproc)
 
-.PHONY: all lib venv test unit sample studies signoff guard clean
+.PHONY: all lib venv test unit sample studies signoff guard reference clean
 
 all: lib
 
@@ -33,11 +33,15 @@ studies: venv
 	$(BIN)/sourceslew study pincap --workers $(WORKERS)
 	$(BIN)/sourceslew study limits --workers $(WORKERS)
 
-signoff:
+signoff: venv
 	signoff run signoff/sourceslew.toml
+	$(BIN)/sourceslew reference --signoff build/signoff/sourceslew --out build/reference.txt
 
 guard: venv
 	$(BIN)/sourceslew guard signoff/pending
+
+reference: venv
+	$(BIN)/sourceslew reference --signoff build/signoff/sourceslew --out reports/reference.txt
 
 clean:
 	rm -rf build

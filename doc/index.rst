@@ -335,3 +335,25 @@ library has no row, or when a row names a part that is written after all.
 signoff/pending is the one list of what is not built or not met. Rows keyed
 sourceslew:CHECK:ITEM are signoff's, release:PART a part not built yet, arc:CELL/PIN/OUTPUT/SENSE/CORNER
 an arc left out, and miss:TEST a test kept as an expected failure.
+
+Error against the kit's tables
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make reference`` (``sourceslew reference --signoff build/signoff/sourceslew --out
+reports/reference.txt``) writes the committed report reports/reference.txt from a signoff run. It
+reads the run's report.json and, for each corner that signoff's reference check compared,
+models/reference.CORNER.csv, which holds one row per table entry with our value and the kit's in ps.
+The error of an entry is ``|own - kit| / |kit|`` in percent.
+
+The median per corner is signoff's own figure (kit_median_error_CORNER_KIND_pct in report.json),
+with the bound and the count of entries taken from the text of its item. It is not recomputed from
+the CSV, whose values are rounded. A corner that signoff did not compare is listed with the reason
+given in its note. For each compared corner the report then gives one row per cell and table kind
+(cell_rise, cell_fall, rise_transition, fall_transition) with the count of entries, the median and
+largest error, and the arc, index and both values of the entry with the largest error. Of equal
+errors, the first in the CSV is given. The first line names the command, the report.json that was
+read and its version and verdict.
+
+A missing report.json or figure, a missing CSV of a compared corner, or a CSV with another header,
+no entries, a row that does not parse, a value that is not a number or a kit value of zero stops the
+command with one line naming the file and line, and exit status 1.

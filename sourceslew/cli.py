@@ -110,7 +110,9 @@ def _summary(result, omitted):
              f"{stats['ngspice_seconds']:.1f} s, characteriser wall time {stats['wall_seconds']:.1f} s"]
     for cell, groups in result.groups.items():
         limits = result.limits[cell]
-        lines.append(f"  {cell}: largest load {limits.max_load * 1e15:.5g} fF")
+        loads = [value for group in groups for value in group.plan.index_2]
+        span = (f", index_2 {min(loads) * 1e15:.5g} to {max(loads) * 1e15:.5g} fF" if loads else "")
+        lines.append(f"  {cell}: largest load {limits.max_load * 1e15:.5g} fF{span}")
         for group in groups:
             state = "written" if group.ok else "missed"
             lines.append(f"    {group.group.key}: {len(group.plan.index_1)} by {len(group.plan.index_2)} grid, "
@@ -259,6 +261,26 @@ def guard(arguments):
     return 1 if problems else 0
 
 
+def reference(arguments):
+    from sourceslew.reference import ReportError, report
+
+    out = Path(arguments.out)
+    if out.is_dir():
+        raise OptionError(f"--out: {out} is a folder, not a file")
+    writable(out.parent, "--out")
+    command = "sourceslew reference " + shlex.join(["--signoff", arguments.signoff, "--out", arguments.out])
+    # a bad signoff run exits with 1, as a check that fails, and not with 2 as a refused option does
+    try:
+        text = report(arguments.signoff, command)
+    except ReportError as error:
+        print(f"sourceslew: {error}", file=sys.stderr)
+        return 1
+    out.write_text(text)
+    print(text, end="")
+    print(f"wrote {out}", file=sys.stderr)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sourceslew")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -289,6 +311,11 @@ def main(argv=None):
     check.add_argument("pending", nargs="?", default="signoff/pending")
     check.add_argument("--lib-dir", default="lib")
     check.set_defaults(handler=guard)
+
+    compare = commands.add_parser("reference", help="report our tables' error against the kit's from a signoff run")
+    compare.add_argument("--signoff", default="build/signoff/sourceslew", help="folder of the signoff run")
+    compare.add_argument("--out", default="reports/reference.txt", help="file for the report")
+    compare.set_defaults(handler=reference)
 
     arguments = parser.parse_args(argv)
 

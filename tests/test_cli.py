@@ -1,16 +1,21 @@
 """Options refused before the first simulation, each with a one-line error and no run folder."""
 
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from sourceslew import cli
 from sourceslew import config as configuration
-from sourceslew.liberty.function import Function
+from sourceslew.characterise.deck import template_path
 
 
 def characterise(tmp_path, *options):
     build = tmp_path / "build"
-    arguments = ["characterise", "--corners", "tt_025C_1v80", "--cells", "inv_1", "--build", str(build),
-                 "--out", str(tmp_path / "lib"), "--sample-out", str(tmp_path / "sample"), *options]
+    arguments = ["characterise", "--corners", "tt_025C_1v80", "--cells", "inv_1", "--workers", "1",
+                 "--build", str(build), "--out", str(tmp_path / "lib"), "--sample-out", str(tmp_path / "sample"),
+                 *options]
     return cli.main(arguments), build
 
 
@@ -19,6 +24,7 @@ def refused(capsys, build, text):
     assert error and error[-1].startswith("sourceslew") and text in error[-1], error
     assert "Traceback" not in "\n".join(error)
     assert not (build / "run").exists()
+    return error
 
 
 @pytest.mark.parametrize("workers, text", [("0", "at least one"), ("-1", "at least one"), ("two", "whole number")])
@@ -53,19 +59,44 @@ def test_a_report_that_is_a_folder_is_refused(tmp_path, capsys):
     ("--cells", "inv_1,inv_9", "cell 'inv_9' is not in the library configuration"),
 ])
 def test_unknown_corner_or_cell_is_refused_before_any_corner_runs(tmp_path, capsys, option, value, text):
-    arguments = ["characterise", "--build", str(tmp_path / "build"), "--out", str(tmp_path / "lib"),
+    arguments = ["characterise", "--workers", "1", "--build", str(tmp_path / "build"), "--out", str(tmp_path / "lib"),
                  "--sample-out", str(tmp_path / "sample"), option, value]
     assert cli.main(arguments) == 2
     refused(capsys, tmp_path / "build", text)
 
 
-def test_a_configured_cell_without_deck_template_is_refused(tmp_path, capsys, monkeypatch):
-    config = configuration.load()
-    config.cells["nand2_1"] = configuration.CellConfig("nand2_1", ["A", "B"], {"Y": Function("!(A&B)")})
-    monkeypatch.setattr(configuration, "load", lambda: config)
-    status, build = characterise(tmp_path, "--cells", "inv_1,nand2_1")
+def test_a_configured_cell_without_deck_template_is_refused(tmp_path, capsys, monkeypatch, nokit_config):
+    monkeypatch.setattr(configuration, "load", lambda: nokit_config)
+    status, build = characterise(tmp_path, "--cells", "inv_1,nokit_1")
     assert status == 2
-    refused(capsys, build, "cell nand2_1 has no deck template")
+    refused(capsys, build, "cell nokit_1 has no deck template")
+
+
+@pytest.mark.parametrize("cells", [["--cells", "nokit_1"], ["--cells", "inv_1,nokit_1"], []])
+def test_a_configured_cell_that_the_kit_lacks_is_refused(tmp_path, capsys, monkeypatch, nokit_config, cells):
+    # a template stands in for the missing one, so that the kit is asked for the cell
+    inv_1 = template_path("inv_1")
+    monkeypatch.setattr(cli, "template_path", lambda cell: inv_1)
+    monkeypatch.setattr(configuration, "load", lambda: nokit_config)
+    nokit_config.build["cells"] = [*nokit_config.build["cells"], "nokit_1"]
+    build = tmp_path / "build"
+    arguments = ["characterise", "--corners", "tt_025C_1v80", "--workers", "1", "--build", str(build),
+                 "--out", str(tmp_path / "lib"), "--sample-out", str(tmp_path / "sample"), *cells]
+    assert cli.main(arguments) == 2
+    error = refused(capsys, build, "cell sky130_fd_sc_hd__nokit_1 has no .subckt in")
+    assert len(error) == 1
+
+
+def test_an_unknown_cell_is_refused_by_the_installed_command(tmp_path):
+    build = tmp_path / "build"
+    command = [Path(sys.executable).with_name("sourceslew"), "characterise", "--corners", "tt_025C_1v80",
+               "--cells", "nokit_1", "--workers", "1", "--build", build, "--out", tmp_path / "lib",
+               "--sample-out", tmp_path / "sample"]
+    run = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 2
+    assert run.stderr.splitlines() == ["sourceslew: cell 'nokit_1' is not in the library configuration"]
+    assert run.stdout == ""
+    assert not build.exists()
 
 
 def test_a_replay_folder_without_the_corner_is_refused(tmp_path, capsys):

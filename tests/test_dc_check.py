@@ -1,4 +1,4 @@
-"""The DC function check against the declared function, on inv_1 in ngspice."""
+"""The DC function check against the declared function, on small cells in ngspice."""
 
 import io
 
@@ -10,9 +10,15 @@ from sourceslew.characterise.kit import Kit
 from sourceslew.liberty.function import Function
 
 
-def characteriser(config, build):
-    return Characteriser(config, Kit(**config.kit), config.corner("tt_025C_1v80"), ["inv_1"], 1, build,
+def characteriser(config, build, cells=("inv_1",)):
+    return Characteriser(config, Kit(**config.kit), config.corner("tt_025C_1v80"), list(cells), 1, build,
                          io.StringIO())
+
+
+def disagreeing(message, cell):
+    """The input vectors of a cell that the mismatch names."""
+    lines = message.splitlines()[1:]
+    return {line.strip()[len(cell) + 1:].split(":")[0] for line in lines if line.strip().startswith(cell + " ")}
 
 
 def test_wrong_function_stops_the_run(tmp_path):
@@ -29,3 +35,32 @@ def test_wrong_function_stops_the_run(tmp_path):
 def test_true_function_passes(tmp_path):
     characteriser(configuration.load(), tmp_path).dc_check()
     assert (tmp_path / "run" / "tt_025C_1v80" / "dc" / "inv_1" / "w0" / "run.log").is_file()
+
+
+def test_nor3_4_missing_an_input_stops_the_run(tmp_path, monkeypatch):
+    config = configuration.load()
+    config.cell("nor3_4").outputs = {"Y": Function("!(A|B)")}
+    run = characteriser(config, tmp_path, ["nor3_4"])
+    monkeypatch.setattr(run, "prerun", lambda: pytest.fail("the pre-run started after a failed DC check"))
+    with pytest.raises(FunctionMismatch) as error:
+        run.run()
+    message = str(error.value)
+    assert disagreeing(message, "nor3_4") == {"A=0 B=0 C=1"}
+    assert "nor3_4 A=0 B=0 C=1: Y is" in message and "Y = !(A|B) gives 1.8 V" in message
+    assert not (tmp_path / "run" / "tt_025C_1v80" / "fanout").exists()
+
+
+def test_clkbuf_8_of_the_wrong_sense_stops_the_run(tmp_path):
+    config = configuration.load()
+    config.cell("clkbuf_8").outputs = {"X": Function("!A")}
+    with pytest.raises(FunctionMismatch) as error:
+        characteriser(config, tmp_path, ["clkbuf_8"]).dc_check()
+    message = str(error.value)
+    assert disagreeing(message, "clkbuf_8") == {"A=0", "A=1"}
+    assert "X = !A gives 1.8 V" in message and "X = !A gives 0 V" in message
+
+
+def test_new_cells_pass_with_their_true_functions(tmp_path):
+    characteriser(configuration.load(), tmp_path, ["nand2_1", "nor3_4", "clkbuf_8"]).dc_check()
+    for cell in ("nand2_1", "nor3_4", "clkbuf_8"):
+        assert (tmp_path / "run" / "tt_025C_1v80" / "dc" / cell / "w0" / "run.log").is_file()

@@ -57,8 +57,8 @@ def test_blocks_that_set_other_inputs_are_refused():
 
 
 def test_a_cell_without_template_is_refused():
-    with pytest.raises(DeckError, match="nand2_1 has no deck template"):
-        template_path("sky130_fd_sc_hd__nand2_1")
+    with pytest.raises(DeckError, match="nokit_1 has no deck template"):
+        template_path("sky130_fd_sc_hd__nokit_1")
 
 
 def test_points_after_others_equal_fresh_decks(tmp_path):

@@ -1,10 +1,12 @@
 """Access to the process kit: its files, cell netlists, areas and the shipped thresholds."""
 
+import io
 import re
 
 import pytest
 
 from sourceslew import config as configuration
+from sourceslew.characterise.flow import Characteriser
 from sourceslew.characterise.kit import THRESHOLD_NAMES, Kit, KitError, parse_corner_name
 
 KIT = configuration.load().kit
@@ -104,6 +106,24 @@ def test_cell_missing_from_the_netlist_raises(tmp_path):
     assert kit.subckt("a21oi_1").name == "sky130_fd_sc_hd__a21oi_1"
     with pytest.raises(KitError, match="sky130_fd_sc_hd__inv_1"):
         kit.subckt("inv_1")
+
+
+@pytest.mark.parametrize("name", ["nokit_1", "sky130_fd_sc_hd__nokit_1"])
+def test_cell_not_in_the_kit_raises(name):
+    kit = real_kit()
+    with pytest.raises(KitError) as error:
+        kit.subckt(name)
+    assert str(error.value) == f"cell sky130_fd_sc_hd__nokit_1 has no .subckt in {kit.netlist}"
+    with pytest.raises(KitError, match="sky130_fd_sc_hd__nokit_1"):
+        kit.area(name)
+
+
+def test_characteriser_of_a_cell_not_in_the_kit_raises_before_any_run(tmp_path, nokit_config):
+    kit = Kit(**nokit_config.kit)
+    with pytest.raises(KitError, match="sky130_fd_sc_hd__nokit_1 has no .subckt"):
+        Characteriser(nokit_config, kit, nokit_config.corner("tt_025C_1v80"), ["inv_1", "nokit_1"], 1, tmp_path,
+                      io.StringIO())
+    assert not (tmp_path / "run").exists()
 
 
 def test_cell_without_ends_raises(tmp_path):

@@ -1,6 +1,13 @@
+import io
+from types import SimpleNamespace
+
 import pytest
 
-from sourceslew.characterise.flow import CharacteriseError, PinCapacitance
+from sourceslew import config as configuration
+from sourceslew.characterise import library
+from sourceslew.characterise.flow import CharacteriseError, Characteriser, PinCapacitance
+from sourceslew.characterise.kit import Kit
+from sourceslew.characterise.measure import PointResult
 from sourceslew.liberty.model import Pin
 from sourceslew.studies.pincap import compare
 
@@ -49,3 +56,83 @@ def test_a_missing_figure_fails():
     second = {"A": PinCapacitance(2e-15, 2e-15, "none", "none")}
     with pytest.raises(CharacteriseError, match="no rise_capacitance"):
         compare("tt_025C_1v80", "inv_1", written, second, BOUND)
+
+
+# rise and fall figures of nor3_4 in F: A rise larger, B fall larger, C a tie
+NOR3_4 = {"A": (4.6e-15, 4.2e-15), "B": (4.1e-15, 4.5e-15), "C": (4.3e-15, 4.3e-15)}
+NOR3_4_STATES = {"A": "B0C0", "B": "A0C0", "C": "A0B0"}
+
+
+def measured(tmp_path, cell, figures, route):
+    """pin_capacitance of a cell from charges that give each pin its (rise, fall) figure."""
+    config = configuration.load()
+    corner = config.corner("tt_025C_1v80")
+    run = Characteriser(config, Kit(**config.kit), corner, [cell], 1, tmp_path, io.StringIO())
+    run.plan.max_transition = 1.5e-9
+    _, points = run.plan.capacitance_blocks(cell, 1e-10, 5e-16, route, 0)
+    results = {}
+    for point, pin, edge, _, _, levels in points:
+        swing = levels[pin][1] - levels[pin][0]
+        charge = figures[pin][0 if edge == "rise" else 1] * swing * (-1 if route == "source" else 1)
+        values = {"charge": charge}
+        for output in config.cell(cell).outputs:
+            values.update({f"start{output.lower()}": corner.vdd, f"end{output.lower()}": 0.0})
+        results[point] = PointResult(point, values)
+    return points, run.pin_capacitance(cell, results, points, route)
+
+
+@pytest.mark.parametrize("route", ["source", "probe"])
+def test_nor3_4_keeps_each_edge_of_its_one_state(tmp_path, route):
+    points, found = measured(tmp_path, "nor3_4", NOR3_4, route)
+    assert sorted((pin, edge, side) for _, pin, edge, side, _, _ in points) == sorted(
+        (pin, edge, side) for pin, side in NOR3_4_STATES.items() for edge in ("rise", "fall"))
+    assert {pin: (value.rise, value.fall) for pin, value in found.items()} == NOR3_4
+    assert {pin: value.capacitance for pin, value in found.items()} == {"A": 4.6e-15, "B": 4.5e-15, "C": 4.3e-15}
+    assert all(value.rise_state == value.fall_state == NOR3_4_STATES[pin] for pin, value in found.items())
+
+
+def test_clkbuf_8_tie_of_rise_and_fall(tmp_path):
+    _, found = measured(tmp_path, "clkbuf_8", {"A": (2.3e-15, 2.3e-15)}, "source")
+    assert found == {"A": PinCapacitance(2.3e-15, 2.3e-15, "none", "none")}
+    assert found["A"].capacitance == 2.3e-15
+
+
+def test_written_capacitance_is_the_larger_edge():
+    config = configuration.load()
+    second = {pin: PinCapacitance(rise, fall, NOR3_4_STATES[pin], NOR3_4_STATES[pin])
+              for pin, (rise, fall) in NOR3_4.items()}
+    result = SimpleNamespace(capacitance={"nor3_4": second}, limits={"nor3_4": SimpleNamespace(max_load=1e-13)})
+    cell = library._cell(result, Kit(**config.kit), config.cell("nor3_4"), [])
+    pins = {pin.name: pin for pin in cell.pins if pin.direction == "input"}
+    assert {pin: (item.capacitance, item.rise_capacitance, item.fall_capacitance) for pin, item in pins.items()} == {
+        "A": (4.6e-15, 4.6e-15, 4.2e-15), "B": (4.5e-15, 4.1e-15, 4.5e-15), "C": (4.3e-15, 4.3e-15, 4.3e-15)}
+
+
+def nor3_4_written():
+    return {pin: Pin(pin, "input", max(rise, fall), rise, fall) for pin, (rise, fall) in NOR3_4.items()}
+
+
+def test_nor3_4_each_edge_against_its_own_figure():
+    second = {pin: PinCapacitance(rise, fall, "", "") for pin, (rise, fall) in NOR3_4.items()}
+    items = compare("tt_025C_1v80", "nor3_4", nor3_4_written(), second, BOUND)
+    assert [(item.pin, item.edge) for item in items] == [(pin, edge) for pin in "ABC" for edge in ("rise", "fall")]
+    assert all(item.ok(BOUND) and item.error_pct == 0.0 for item in items)
+
+
+def test_nor3_4_swapped_edges_miss_except_the_tie():
+    second = {pin: PinCapacitance(fall, rise, "", "") for pin, (rise, fall) in NOR3_4.items()}
+    items = compare("tt_025C_1v80", "nor3_4", nor3_4_written(), second, BOUND)
+    assert {(item.pin, item.edge) for item in items if not item.ok(BOUND)} == {
+        ("A", "rise"), ("A", "fall"), ("B", "rise"), ("B", "fall")}
+
+
+@pytest.mark.parametrize("rise, fall, missed", [
+    (2.3e-15, 2.3e-15, set()),
+    (2.3e-15, 2.4e-15, {"fall"}),
+    (2.4e-15, 2.3e-15, {"rise"}),
+])
+def test_clkbuf_8_tie_against_the_second_route(rise, fall, missed):
+    written = {"A": Pin("A", "input", 2.3e-15, 2.3e-15, 2.3e-15)}
+    second = {"A": PinCapacitance(rise, fall, "none", "none")}
+    items = compare("tt_025C_1v80", "clkbuf_8", written, second, BOUND)
+    assert {item.edge for item in items if not item.ok(BOUND)} == missed

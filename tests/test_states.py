@@ -1,10 +1,14 @@
 """Liberty functions, sensitising states, timing groups and the choice of the worst state."""
 
+import io
+
 import pytest
 
 from sourceslew import config as configuration
 from sourceslew.characterise.arcs import groups
-from sourceslew.characterise.flow import CharacteriseError, Sample, state_spread, worst_state
+from sourceslew.characterise.flow import CharacteriseError, Characteriser, Sample, state_spread, worst_state
+from sourceslew.characterise.kit import Kit
+from sourceslew.characterise.store import point_key
 from sourceslew.liberty.function import Function, FunctionError, sensitising_states, vectors
 
 
@@ -158,3 +162,77 @@ def test_state_spread_skips_points_with_no_positive_delay():
     assert spread.point == (5e-12, 5e-16) and spread.share == pytest.approx(0.5)
     assert state_spread({(1e-9, 1e-15): [-2e-12, 0.0]}) is None
     assert state_spread({}) is None
+
+
+@pytest.mark.parametrize("cell, pin, state", [
+    ("nand2_1", "A", {"B": 1}),
+    ("nand2_1", "B", {"A": 1}),
+    ("nor3_4", "A", {"B": 0, "C": 0}),
+    ("nor3_4", "B", {"A": 0, "C": 0}),
+    ("nor3_4", "C", {"A": 0, "B": 0}),
+])
+def test_one_sensitising_state_an_arc(cell, pin, state):
+    config = configuration.load().cell(cell)
+    assert sensitising_states(config.outputs["Y"], pin, config.inputs) == {"negative_unate": [state]}
+
+
+def test_groups_of_the_new_cells():
+    config = configuration.load()
+    found = {(cell, group.key): group.states for cell in ("nand2_1", "nor3_4") for group in groups(config.cell(cell))}
+    assert found == {
+        ("nand2_1", "A-Y-negative_unate"): [(("B", 1),)],
+        ("nand2_1", "B-Y-negative_unate"): [(("A", 1),)],
+        ("nor3_4", "A-Y-negative_unate"): [(("B", 0), ("C", 0))],
+        ("nor3_4", "B-Y-negative_unate"): [(("A", 0), ("C", 0))],
+        ("nor3_4", "C-Y-negative_unate"): [(("A", 0), ("B", 0))],
+    }
+
+    assert sensitising_states(config.cell("clkbuf_8").outputs["X"], "A", ["A"]) == {"positive_unate": [{}]}
+    [buffer] = groups(config.cell("clkbuf_8"))
+    assert (buffer.key, buffer.sense, buffer.states) == ("A-X-positive_unate", "positive_unate", [()])
+    assert [item.key for item in buffer.series(output_edge="rise")] == ["A-X-rise-none"]
+    assert [item.key for item in buffer.series(output_edge="fall")] == ["A-X-fall-none"]
+
+
+POINT = (1e-11, 1e-15)
+
+
+def characteriser(tmp_path, cell, delays):
+    """A characteriser of one cell at tt_025C_1v80 holding a (delay, transition) of each series at POINT."""
+    config = configuration.load()
+    found = Characteriser(config, Kit(**config.kit), config.corner("tt_025C_1v80"), [cell], 1, tmp_path,
+                          io.StringIO())
+    found.samples = {point_key(key, "delay", *POINT): Sample(*value) for key, value in delays.items()}
+    return found
+
+
+@pytest.mark.parametrize("cell, pin, to_fall, to_rise", [
+    ("nand2_1", "B", "B-Y-rise-A1", "B-Y-fall-A1"),
+    ("nor3_4", "C", "C-Y-rise-A0B0", "C-Y-fall-A0B0"),
+    ("clkbuf_8", "A", "A-X-fall-none", "A-X-rise-none"),
+])
+def test_single_state_fills_the_tables_of_its_output_edge(tmp_path, cell, pin, to_fall, to_rise):
+    run = characteriser(tmp_path, cell, {to_fall: (3.1e-11, 4.0e-11), to_rise: (2.2e-11, 5.0e-11)})
+    [group] = [group for group in run.groups[cell] if group.pin == pin]
+    tables, states = run.group_tables(group, [POINT])
+    assert (tables["cell_fall"][POINT], tables["fall_transition"][POINT], states["fall"][POINT]) == \
+        (3.1e-11, 4.0e-11, to_fall)
+    assert (tables["cell_rise"][POINT], tables["rise_transition"][POINT], states["rise"][POINT]) == \
+        (2.2e-11, 5.0e-11, to_rise)
+    assert run.group_spread(group, [POINT]) == {}
+
+
+NOR = ("A-Y-fall-B0C0", "B-Y-fall-A0C0")
+NAND = ("A-Y-rise-B1", "B-Y-rise-A1")
+
+
+@pytest.mark.parametrize("keys", [NOR, NAND])
+def test_worst_state_of_two_with_new_pin_names(keys):
+    larger = (keys[0], Sample(4.2e-11, 3.0e-11))
+    smaller = (keys[1], Sample(4.1e-11, 6.0e-11))
+    assert worst_state([larger, smaller]) == larger
+    assert worst_state([smaller, larger]) == larger
+    first = (keys[0], Sample(4.2e-11, 3.0e-11))
+    second = (keys[1], Sample(4.2e-11, 6.0e-11))
+    assert worst_state([first, second]) == first
+    assert worst_state([second, first]) == second

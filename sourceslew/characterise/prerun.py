@@ -8,7 +8,7 @@ from the printed values and must agree with what ngspice decided.
 import math
 from dataclasses import dataclass, field
 
-from sourceslew.characterise.deck import exact, node, ramp_lines, set_levels, spice_number
+from sourceslew.characterise.deck import exact, node, quantise, ramp_lines, set_levels, spice_number
 
 
 @dataclass
@@ -72,7 +72,11 @@ def limits_control(candidates, target, low_load, high_load, steps, hold, settle,
     candidates: (levels, pin, ramp, output, edge, slew_levels) at the slow input. The first step
     simulates the geometric middle of [low_load, high_load]; a step whose worst measured transition
     exceeds `target` (in measured seconds) lowers the top of the bracket, any other raises the
-    bottom. The window grows with the load past `pivot_load`, so a heavy load still completes.
+    bottom. The window grows with the load past `pivot_load`, or past the bracket's bottom once a
+    step has passed there, since an edge grows about in proportion to its load. The
+    time step stays that of an edge of `target`, because the bracket is decided by edges near it. A
+    step taken from the grown window put clkbuf_8's edge at 556.5 fF at 773.56 ps at tt_025C_1v80,
+    where the timing deck gives 737.95 ps.
     fast_candidates: the same at the fastest input and lightest load, for the light transition.
     Returns (control lines, {id: names}, [[ids of step n]], [ids of the light points]).
     """
@@ -81,8 +85,12 @@ def limits_control(candidates, target, low_load, high_load, steps, hold, settle,
              "let n = 0", f"while n < {steps}",
              "  let load = sqrt(lo * hi)",
              f"  let window = {spice_number(target)}",
-             f"  if load > {spice_number(pivot_load)}",
-             f"    let window = {spice_number(target)} * load / {spice_number(pivot_load)}",
+             f"  let base = {spice_number(pivot_load)}",
+             "  if lo > base",
+             "    let base = lo",
+             "  end",
+             "  if load > base",
+             f"    let window = {spice_number(target)} * load / base",
              "  end",
              "  let worst = 0"]
     expected = {}
@@ -94,7 +102,7 @@ def limits_control(candidates, target, low_load, high_load, steps, hold, settle,
         lines += ["  alter cl = load",
                   f"  let id = {first_id} + n * {count} + {c}",
                   f"  let stop = {spice_number(hold + ramp)} + {settle} * window",
-                  f"  let step = ({spice_number(ramp)} + window) / {divisor}",
+                  f"  let step = {spice_number(quantise((ramp + target) / divisor))}",
                   "  echo @point $&id begin",
                   "  tran $&step $&stop 0 $&step",
                   "  " + slew_measure("slew", node(output), edge, low, high),
