@@ -7,7 +7,8 @@ test or run that covers it. A part that is not built yet is covered by its row i
 which carries the rule the finding adds. R13 to R15 were found by reading the plan and were not
 simulated. R16 was found by the first characterisation run, R17 by a second testbench of a21oi_1
 with its own decks and measures, and R18 to R21 by a review of the second change to the plan, with
-OpenSTA 3.1.0, ngspice and Yosys run on small cases.
+OpenSTA 3.1.0, ngspice and Yosys run on small cases. R22 was found by the limits study on the first
+run of clkbuf_8.
 
 .. list-table::
    :header-rows: 1
@@ -186,3 +187,13 @@ OpenSTA 3.1.0, ngspice and Yosys run on small cases.
        A sample cell whose grids would pass it keeps fewer arcs, named in ``sample_arcs`` of
        config/library.toml.
      - tests/test_sample.py
+   * - R22
+     - The pre-run's bisection took its time step as 1/160 of its window, and the window grows with
+       the load past 10 fF for weak cells. clkbuf_8 is strong, so at 556.5 fF its 774 ps edge had a
+       window 56 times too long and a step to match. The pre-run put that edge at 773.56 ps where the
+       timing deck gives 737.95 ps, and max_capacitance at tt_025C_1v80 came out 4.6% low.
+     - high
+     - The step is that of an edge of max_transition at every load. The window grows from the
+       bracket's bottom once a step has passed there, which keeps the heavy steps short. clkbuf_8's
+       max_capacitance at tt_025C_1v80 is 583.62 fF, within 0.01% in the limits study.
+     - the limits study at every corner; tests/test_limits.py (the step does not grow with the load)

@@ -33,15 +33,37 @@ cells that are built, and declares each cell's function.
      - ss
      - 1.28
      - -40
-     - not built (signoff/pending)
+     - built
    * - ss_n40C_1v20
      - ss
      - 1.20
      - -40
      - built
 
-Both built libraries hold inv_1 (Y = !A) and a21oi_1 (Y = !((A1&A2)|B1)), every arc of each.
-mux2i_1, fa_2, nor3_4, clkbuf_8, ebufn_2 and nand2_1 stand in signoff/pending.
+Every built library holds the cells below, every arc of each. mux2i_1, fa_2 and ebufn_2 stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - function
+     - arcs
+   * - inv_1
+     - Y = !A
+     - A to Y, negative_unate
+   * - a21oi_1
+     - Y = !((A1&A2)|B1)
+     - A1, A2 and B1 to Y, negative_unate
+   * - nand2_1
+     - Y = !(A&B)
+     - A and B to Y, negative_unate
+   * - nor3_4
+     - Y = !(A|B|C)
+     - A, B and C to Y, negative_unate
+   * - clkbuf_8
+     - X = A
+     - A to X, positive_unate
 
 Kit inputs
 ----------
@@ -88,6 +110,35 @@ loaded for the whole deck. Every transient starts from its own operating point, 
 the same result in a deck of many points as in a deck of its own (tests/test_deck.py compares four
 points to 1e-9). No deck sets an initial condition yet, so no deck issues a ``reset``. fanout.sp
 holds inv_1 driving its fanout for the pre-run.
+
+The earlier loop set ramps and loads with ``alterparam``, which takes effect only after a ``reset``
+that sets the circuit up again. Both loops were run on the same points: four replays each of
+lib/sample (a21oi_1 at tt_025C_1v80, 1202 timing points, one worker) at commit 628442b, with the
+``reset`` loop applied as a patch, in turn. Every stored delay and transition was identical to the
+printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - loop
+     - ngspice process time (s)
+     - transient time (s)
+     - transient share
+     - process time a point (ms)
+   * - ``alterparam`` and ``reset``
+     - 69.7
+     - 36.2
+     - 0.52
+     - 58.0
+   * - ``alter``
+     - 58.3
+     - 36.0
+     - 0.62
+     - 48.5
+
+The ``reset`` costs about 9.4 ms a point. Note that under the kit's ngspice settings every ``reset``
+prints ``option SCALE: Scale is set to 1e-06 ...`` four times, a line the log parser does not admit
+yet. ``rusage trantime`` restarts at a ``reset``, so a deck with resets must sum its readings.
 
 A deck holds the points of one cell at one corner for one worker. Points are split among the
 workers by count, with at least 60 points a deck, because loading the models takes about 2 s of
@@ -189,23 +240,44 @@ output edge settled by feeding its own transition back as the input four times, 
 The largest load of a cell is found by 14 steps of bisection (geometric, from 0.5 fF to 2 pF) on
 the slowest output transition over all of its series at an input of max_transition. The bisection
 runs as a ``.control`` loop, and its steps are replayed from the printed values, which must agree.
+The window of a step is eight times max_transition, stretched by the ratio of its load to the larger
+of 10 fF and the bracket's bottom once a step has passed there, so that a weak cell's edge at a heavy
+load still ends inside it. The time step is 1/160 of the input ramp plus max_transition at every load.
+A step taken from the stretched window put clkbuf_8's edge at 556.5 fF 4.8% slow at tt_025C_1v80
+(R22 of the design review).
 The same deck measures the light-load transition (5 ps input, 0.5 fF) and the pin capacitances.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - max_transition (ps)
-     - inv_1 largest load (fF)
-     - a21oi_1 largest load (fF)
-   * - tt_025C_1v80
+   * - figure
+     - tt_025C_1v80
+     - ss_n40C_1v28
+     - ss_n40C_1v20
+   * - max_transition (ps)
      - 773.56
-     - 72.5
-     - 35.045
-   * - ss_n40C_1v20
+     - 3925.1
      - 7330
+   * - inv_1 largest load (fF)
+     - 72.537
+     - 58.259
      - 56.918
+   * - a21oi_1 largest load (fF)
+     - 35.045
+     - 23.817
      - 22.721
+   * - nand2_1 largest load (fF)
+     - 71.588
+     - 57.555
+     - 56.259
+   * - nor3_4 largest load (fF)
+     - 91.789
+     - 58.643
+     - 55.551
+   * - clkbuf_8 largest load (fF)
+     - 583.62
+     - 464.96
+     - 454.49
 
 These figures are those of the run recorded in reports/characterise.txt.
 
@@ -223,10 +295,10 @@ at a cap is left out of the library with its worst centre error, and so is its c
 listed in signoff/pending. All tables of a timing group share their index values, and each table
 writes its own.
 
-The caps are cost limits by count, set from what the arcs need. With the caps lifted, the make lib
-run recorded in reports/characterise.txt needed at most 18 points an axis (inv_1 index_1 at
-ss_n40C_1v20), 4 refinement passes after the base pass (a21oi_1 B1 to Y at ss_n40C_1v20, reported as
-5 passes) and 433 points a series (inv_1 at ss_n40C_1v20). The caps are about twice that.
+The caps are cost limits by count, set from what the arcs need. In the make lib run recorded in
+reports/characterise.txt no arc reached a cap. The arcs needed at most 18 points an axis (inv_1
+index_1 at ss_n40C_1v20), 4 refinement passes after the base pass (a21oi_1 B1 to Y at ss_n40C_1v20,
+reported as 5 passes) and 433 points a series (inv_1 at ss_n40C_1v20). The caps are about twice that.
 
 .. list-table::
    :header-rows: 1
@@ -289,14 +361,15 @@ index_2 by the series of every group of the committed sample files and fails pas
 the CI budget allows. The budget ([budget] in config/library.toml) is 60 minutes on two cores, less
 32 minutes planned for the other steps and a 10 minute margin, at 0.047 s of ngspice process time a
 replayed point (pre-run and model loads included, measured with two workers on two cores). That
-allows 45,957 points, and the committed sample holds 2,310. A sample cell whose grids would pass it
+allows 45,957 points, and the committed sample holds 3,248 at three corners. A sample cell whose grids would pass it
 keeps fewer arcs, named in ``sample_arcs`` of config/library.toml.
 
 Studies
 -------
 
-The studies are product code in sourceslew/studies, run by make test. Each prints a short report
-naming its commit and library file and exits non-zero on a miss.
+The studies are product code in sourceslew/studies, run by make test. Each covers every cell of the
+written library at every built corner, prints a short report naming its commit and library file
+and exits non-zero on a miss.
 
 .. list-table::
    :header-rows: 1

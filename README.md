@@ -4,11 +4,12 @@ sourceslew characterises sky130_fd_sc_hd cells in ngspice at supplies the kit do
 
 | file | cells |
 |---|---|
-| lib/sourceslew_hd_tt_025C_1v80.lib | sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__a21oi_1 |
-| lib/sourceslew_hd_ss_n40C_1v20.lib | sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__a21oi_1 |
-| lib/sample/sourceslew_hd_sample_CORNER.lib | sky130_fd_sc_hd__a21oi_1, the sample that CI characterises again |
+| lib/sourceslew_hd_tt_025C_1v80.lib | inv_1, a21oi_1, nand2_1, nor3_4, clkbuf_8 |
+| lib/sourceslew_hd_ss_n40C_1v28.lib | inv_1, a21oi_1, nand2_1, nor3_4, clkbuf_8 |
+| lib/sourceslew_hd_ss_n40C_1v20.lib | inv_1, a21oi_1, nand2_1, nor3_4, clkbuf_8 |
+| lib/sample/sourceslew_hd_sample_CORNER.lib | a21oi_1, the sample that CI characterises again |
 
-The corner ss_n40C_1v28 and the other cells of the design are not built yet. Everything of the design that is not built or not met is listed in signoff/pending.
+Cell names are those of sky130_fd_sc_hd (sky130_fd_sc_hd__inv_1 and so on). ss_n40C_1v28 is the kit's lowest shipped corner, and signoff compares the tables there and at tt_025C_1v80 with the kit's own. The cells are simulated from the kit's netlist without layout parasitics, so signoff's bound for a plain netlist applies, a median error of at most 25%. The signoff run recorded in reports/reference.txt gives 10.9% at tt_025C_1v80 and 22.8% at ss_n40C_1v28, and the median and largest error of every cell and table kind. mux2i_1, fa_2 and ebufn_2 are not built yet. Everything of the design that is not built or not met is listed in signoff/pending.
 
 ## Set-up
 
@@ -17,7 +18,7 @@ The machine needs Python 3.11 or newer with its venv module (the package is test
     make          # venv under build/, characterises the configured cells at the built corners, writes lib/
     make test     # everything CI runs
 
-`make` runs one ngspice process per core. `make WORKERS=4` sets another count. The run recorded in reports/characterise.txt took 1 min 37 s with eight workers (its two corners report 40 s and 56 s of wall time). `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
+`make` runs one ngspice process per core. `make WORKERS=4` sets another count. The run recorded in reports/characterise.txt took 5 min 5 s with seven workers (its three corners report 97 s, 98 s and 109 s of wall time). `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
 
 ## Sign-off
 
@@ -27,12 +28,13 @@ The project needs the machine's `signoff` command. It re-simulates every written
 
 After `make`, the command is build/venv/bin/sourceslew.
 
-    sourceslew characterise [--corners tt_025C_1v80,ss_n40C_1v20] [--cells inv_1,a21oi_1] [--workers N] [--report FILE]
+    sourceslew characterise [--corners tt_025C_1v80,ss_n40C_1v28] [--cells inv_1,nand2_1] [--workers N] [--report FILE]
 
 prints the points done of the points planned while ngspice runs, writes lib/sourceslew_hd_CORNER.lib and the sample lib/sample/sourceslew_hd_sample_CORNER.lib, and keeps the raw result of every point in build/char as CSV, written as each ngspice run ends. A rerun skips points already simulated with the same deck. Ctrl-C stops every ngspice run and keeps the points finished so far, which the rerun reuses. With `--replay lib/sample` only the cells of the sample libraries are simulated, at their committed index values and with no refinement. Options, output folders, deck templates and kit files are checked before the first simulation.
 
     sourceslew study pincap     # pin capacitances against a second simulation route
     sourceslew study limits     # max_capacitance and default_max_transition against second simulations
     sourceslew guard            # prints signoff/pending and refuses rows that hold an accuracy check open
+    sourceslew reference        # error against the kit's tables from the last signoff run (make reference)
 
 The reference manual is in doc/.
