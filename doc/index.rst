@@ -415,7 +415,11 @@ Error against the kit's tables
 ``make reference`` (``sourceslew reference --signoff build/signoff/sourceslew --out
 reports/reference.txt``) writes the committed report reports/reference.txt from a signoff run. It
 reads the run's report.json and, for each corner that signoff's reference check compared,
-models/reference.CORNER.csv, which holds one row per table entry with our value and the kit's in ps.
+models/reference.CORNER.csv, which holds one row per entry of our tables (index gives the index_1 and
+index_2 positions, from 0) with its value and the kit's table at the same transition and load in ps.
+signoff compares only the entries inside the kit's index ranges. In the recorded run it left out the
+5 ps row of every table (the kit's index_1 starts at 10 ps) and, at ss_n40C_1v28, the largest load of
+nor3_4 and of clkbuf_8.
 The error of an entry is ``|own - kit| / |kit|`` in percent.
 
 The median per corner is signoff's own figure (kit_median_error_CORNER_KIND_pct in report.json),
