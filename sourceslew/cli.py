@@ -98,6 +98,21 @@ def centre_text(miss):
             f"in {miss.table} at {x * 1e12:.5g} ps, {y * 1e15:.5g} fF")
 
 
+def state_counts(group):
+    """{table: [(side state, entries)]} of a group's tables, every state of the table's edge named, most first."""
+    out = {}
+    for table, chosen in group.states.items():
+        edge = "rise" if "rise" in table else "fall"
+        counts = {series.side: 0 for series in group.group.series(output_edge=edge)}
+        for key in chosen.values():
+            side = key.split("-", 3)[3]
+            if side not in counts:
+                raise ValueError(f"{group.group.key}: table entry from {key}, which is not a series of the group")
+            counts[side] += 1
+        out[table] = sorted(counts.items(), key=lambda item: (-item[1], item[0]))
+    return out
+
+
 def _summary(result, omitted):
     stats = result.stats
     lines = [f"corner {result.corner.name}",
@@ -109,15 +124,18 @@ def _summary(result, omitted):
              f"  ngspice transient time {stats['transient_seconds']:.1f} s, ngspice process time "
              f"{stats['ngspice_seconds']:.1f} s, characteriser wall time {stats['wall_seconds']:.1f} s"]
     for cell, groups in result.groups.items():
-        limits = result.limits[cell]
-        loads = [value for group in groups for value in group.plan.index_2]
-        span = (f", index_2 {min(loads) * 1e15:.5g} to {max(loads) * 1e15:.5g} fF" if loads else "")
-        lines.append(f"  {cell}: largest load {limits.max_load * 1e15:.5g} fF{span}")
+        for output, limits in result.limits[cell].items():
+            loads = [value for group in groups if group.group.output == output for value in group.plan.index_2]
+            span = (f", index_2 {min(loads) * 1e15:.5g} to {max(loads) * 1e15:.5g} fF" if loads else "")
+            lines.append(f"  {cell} {output}: largest load {limits.max_load * 1e15:.5g} fF{span}")
         for group in groups:
             state = "written" if group.ok else "missed"
             lines.append(f"    {group.group.key}: {len(group.plan.index_1)} by {len(group.plan.index_2)} grid, "
                          f"{group.passes} passes, {len(group.simulated)} points a series, "
                          f"{centre_text(group.worst_centre)}, {state}")
+            for table, counts in state_counts(group).items():
+                text = ", ".join(f"{side} {count}" for side, count in counts)
+                lines.append(f"      entries by side state, {table}: {text}")
             for edge, spread in group.spread.items():
                 if spread is None:
                     continue

@@ -64,3 +64,28 @@ def test_new_cells_pass_with_their_true_functions(tmp_path):
     characteriser(configuration.load(), tmp_path, ["nand2_1", "nor3_4", "clkbuf_8"]).dc_check()
     for cell in ("nand2_1", "nor3_4", "clkbuf_8"):
         assert (tmp_path / "run" / "tt_025C_1v80" / "dc" / cell / "w0" / "run.log").is_file()
+
+
+def test_mux2i_1_and_fa_2_pass_with_their_true_functions(tmp_path):
+    config = configuration.load()
+    assert config.cell("fa_2").outputs["SUM"].text == "A^B^CIN"
+    characteriser(config, tmp_path, ["mux2i_1", "fa_2"]).dc_check()
+    for cell in ("mux2i_1", "fa_2"):
+        assert (tmp_path / "run" / "tt_025C_1v80" / "dc" / cell / "w0" / "run.log").is_file()
+
+
+@pytest.mark.parametrize("wrong, vectors", [
+    # CIN left out: every vector with CIN high disagrees
+    ("A^B", {"A=0 B=0 C=1", "A=0 B=1 C=1", "A=1 B=0 C=1", "A=1 B=1 C=1"}),
+    # the carry's function in SUM's place: all but A=B=CIN disagree
+    ("(A&B)|(A&CIN)|(B&CIN)", {"A=0 B=0 C=1", "A=0 B=1 C=0", "A=1 B=0 C=0", "A=0 B=1 C=1", "A=1 B=0 C=1",
+                               "A=1 B=1 C=0"}),
+], ids=["A^B", "carry"])
+def test_fa_2_wrong_sum_stops_the_run(tmp_path, wrong, vectors):
+    config = configuration.load()
+    config.cell("fa_2").outputs = {"COUT": Function("(A&B)|(A&CIN)|(B&CIN)"), "SUM": Function(wrong)}
+    with pytest.raises(FunctionMismatch) as error:
+        characteriser(config, tmp_path, ["fa_2"]).dc_check()
+    message = str(error.value)
+    assert disagreeing(message, "fa_2") == {vector.replace("C=", "CIN=") for vector in vectors}
+    assert "COUT" not in message and f"SUM = {wrong} gives" in message

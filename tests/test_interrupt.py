@@ -69,10 +69,9 @@ def interrupt(tmp_path, build_name, number):
     build = tmp_path / build_name
     process = subprocess.Popen(command(tmp_path, build_name), stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                                text=True)
-    for _ in range(6000):
-        if points_done(build) >= 21 or process.poll() is not None:
-            break
-        time.sleep(0.01)
+    # no time limit: the run ends on its own, and on a loaded core its pre-run may take minutes
+    while points_done(build) < 21 and process.poll() is None:
+        time.sleep(0.05)
     assert process.poll() is None, "the run ended before it could be interrupted"
     process.send_signal(number)
     _, stderr = process.communicate()

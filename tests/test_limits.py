@@ -1,5 +1,9 @@
 import pytest
 
+from sourceslew import config as configuration
+from sourceslew.characterise.kit import Kit
+from sourceslew.characterise.plan import Planner
+from sourceslew.characterise.prerun import SeriesLoad, limits_control, output_limits
 from sourceslew.studies.limits import Check
 
 
@@ -24,11 +28,59 @@ def test_swapped_edge_is_caught():
 
 
 def test_bisection_step_does_not_grow_with_the_window():
-    from sourceslew.characterise.prerun import limits_control
-
     candidate = ({"A": (0.0, 1.8)}, "A", 1e-9, "X", "rise", (0.36, 1.44))
-    lines, _, _, _ = limits_control([candidate], 7.8e-10, 0.5e-15, 2000e-15, 14, 20e-12, 8, 160, 10e-15, [])
+    lines, _, _, _ = limits_control([candidate], 7.8e-10, 0.5e-15, 2000e-15, 14, 20e-12, 8, 160, 10e-15, [],
+                                    outputs=["X"])
     steps = [line.strip() for line in lines if line.strip().startswith("let step")]
     windows = [line.strip() for line in lines if line.strip().startswith("let window")]
     assert steps == ["let step = 1.1125e-11"]   # (1 ns + 0.78 ns) / 160
     assert any("load" in line for line in windows)
+
+
+def series_load(key, output, load, light=1e-11, heavy=7.7e-10, delay=2e-11):
+    return SeriesLoad(key, output, load, [(load, heavy)], heavy, light, delay)
+
+
+@pytest.mark.parametrize("flipped", [False, True])
+def test_largest_load_of_an_output_is_the_least_over_its_series(flipped):
+    found = [series_load("A-SUM-rise-B0CIN0", "SUM", 9.1e-14, light=2.1e-11, delay=1.7e-10),
+             series_load("A-SUM-fall-B1CIN0", "SUM", 8.7e-14, light=2.6e-11),
+             series_load("A-COUT-rise-B0CIN1", "COUT", 1.31e-13, light=1.9e-11),
+             series_load("B-COUT-fall-A1CIN0", "COUT", 1.42e-13, light=2.2e-11)]
+    if flipped:
+        found.reverse()
+    limits = output_limits(found, 5)
+    assert (limits["SUM"].max_load, limits["COUT"].max_load) == (8.7e-14, 1.31e-13)
+    assert (limits["SUM"].light_transition, limits["COUT"].light_transition) == (2.6e-11, 2.2e-11)
+    assert limits["SUM"].bisection == [(8.7e-14, 7.7e-10)]
+    assert limits["SUM"].series == {"A-SUM-rise-B0CIN0": (2.1e-11, 7.7e-10, 9.1e-14),
+                                    "A-SUM-fall-B1CIN0": (2.6e-11, 7.7e-10, 8.7e-14)}
+    assert limits["SUM"].delays == {"A-SUM-rise-B0CIN0": 1.7e-10, "A-SUM-fall-B1CIN0": 2e-11}
+
+
+def test_largest_load_tie_goes_to_the_first_series():
+    first = series_load("S-Y-rise-A01A10", "Y", 5.5e-14)
+    second = series_load("S-Y-fall-A01A10", "Y", 5.5e-14)
+    second.steps = [(5.5e-14, 7.6e-10)]
+    assert output_limits([first, second], 5)["Y"].bisection == [(5.5e-14, 7.7e-10)]
+    assert output_limits([second, first], 5)["Y"].bisection == [(5.5e-14, 7.6e-10)]
+
+
+def test_each_series_has_its_own_bisection_and_both_outputs_carry_its_load():
+    config = configuration.load()
+    planner = Planner(config, Kit(**config.kit), config.corner("tt_025C_1v80"), ["fa_2"])
+    planner.max_transition = 7.7356e-10
+    decks = planner.limits_decks("fa_2", 6)
+    layouts = [layout for _, layout in decks]
+    keys = [key for layout in layouts for key in layout]
+    assert len(decks) == 6 and len(keys) == len(set(keys)) == 36
+    for deck, layout in decks:
+        lines = [line.strip() for line in deck.text.splitlines()]
+        for key, (output, step_ids, light_id) in layout.items():
+            assert len(step_ids) == config.prerun["bisection_steps"] and light_id in deck.expected
+            start = lines.index(f"* largest load of {key}")
+            body = lines[start:start + 40]
+            assert "alter clcout = load" in body and "alter clsum = load" in body
+            first = next(number for number in range(start, len(lines)) if lines[number].startswith("* light point"))
+            light = lines[first:first + 12]
+            assert "alter clcout = 5e-16" in light and "alter clsum = 5e-16" in light

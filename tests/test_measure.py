@@ -182,7 +182,7 @@ def test_dc_levels_of_inv_1_from_ngspice(tmp_path):
     measures = Measures(["outy"], ["let outy_$&id = v(y)", "print outy_$&id"])
     blocks = [Block(f"vector A={level}", [Point(level, {"A": (level * vdd, level * vdd)}, None)], measures, "op")
               for level in (0, 1)]
-    deck = build("inv_1", corner, kit.models, "cell.spice", blocks, quantise(20e-12))
+    deck = build("inv_1", corner, kit.models, "cell.spice", blocks, quantise(20e-12), ["Y"])
 
     started = time.monotonic()
     job = runner.Job(deck, tmp_path / "w0", kit.subckt("inv_1").text)
@@ -193,3 +193,23 @@ def test_dc_levels_of_inv_1_from_ngspice(tmp_path):
     assert results[0].ok and results[1].ok, text
     assert results[0].values["outy"] == pytest.approx(vdd, abs=0.01 * vdd)
     assert results[1].values["outy"] == pytest.approx(0.0, abs=0.01 * vdd)
+
+
+@pytest.mark.parametrize("cut", ["@point", "@point 4", "@point 4 begin", "@point 4 begin\nDoing analysis at",
+                                 "@point 4 begin\n" + DELAY.format(id=4)[:20]])
+def test_a_stopped_run_cut_mid_line_keeps_its_ended_points(cut):
+    """ngspice's echo writes word by word, so a kill can leave '@point 4' of '@point 4 begin'."""
+    stopped = "\n".join([HEAD, "@deck begin", block(3), cut])
+    text = runner.log_text(stopped, -9)
+    assert text == stopped[:stopped.rfind("\n") + 1] + "@exit -9\n"
+    results = parse(text, EXPECTED, complete=False)
+    assert results[3].ok, results[3].errors
+    assert not results[4].ok
+
+
+def test_a_cut_line_is_dropped_only_from_a_failed_run():
+    whole = log(block(3), block(4))
+    assert runner.log_text(whole, 0) == whole
+    assert runner.log_text(whole, 1) == whole + "@exit 1\n"
+    assert runner.log_text("@deck begin\n@point 3", 1) == "@deck begin\n@exit 1\n"
+    failed(parse(runner.log_text(whole, 1), EXPECTED), 3, "ngspice exit status 1")

@@ -101,7 +101,8 @@ def test_written_capacitance_is_the_larger_edge():
     config = configuration.load()
     second = {pin: PinCapacitance(rise, fall, NOR3_4_STATES[pin], NOR3_4_STATES[pin])
               for pin, (rise, fall) in NOR3_4.items()}
-    result = SimpleNamespace(capacitance={"nor3_4": second}, limits={"nor3_4": SimpleNamespace(max_load=1e-13)})
+    result = SimpleNamespace(capacitance={"nor3_4": second},
+                             limits={"nor3_4": {"Y": SimpleNamespace(max_load=1e-13)}})
     cell = library._cell(result, Kit(**config.kit), config.cell("nor3_4"), [])
     pins = {pin.name: pin for pin in cell.pins if pin.direction == "input"}
     assert {pin: (item.capacitance, item.rise_capacitance, item.fall_capacitance) for pin, item in pins.items()} == {

@@ -29,7 +29,7 @@ def characterise(tmp_path, **caps):
 
     def fake_prerun():
         characteriser.plan.max_transition = MAX_TRANSITION
-        characteriser.plan.limits["inv_1"] = prerun.CellLimits(MAX_LOAD, 4e-11, [])
+        characteriser.plan.limits["inv_1"] = {"Y": prerun.CellLimits(MAX_LOAD, 4e-11, [])}
 
     def fake_simulate(stage, requests):
         for wanted in requests.values():

@@ -35,7 +35,7 @@ def fake_run(characteriser, monkeypatch, requested=None):
     """The characteriser's own loop over a21oi_1, with a pre-run and points made up here."""
     def fake_prerun():
         characteriser.plan.max_transition = 7.7356e-10
-        characteriser.plan.limits["a21oi_1"] = prerun.CellLimits(3.5045e-14, 4e-11, [])
+        characteriser.plan.limits["a21oi_1"] = {"Y": prerun.CellLimits(3.5045e-14, 4e-11, [])}
         characteriser.capacitance["a21oi_1"] = {pin: flow.PinCapacitance(2e-15, 2e-15, "", "")
                                                 for pin in ("A1", "A2", "B1")}
 

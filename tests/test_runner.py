@@ -13,7 +13,7 @@ def test_each_run_folder_holds_the_kit_settings_and_one_thread(tmp_path):
     corner = config.corner("tt_025C_1v80")
     block = Block("vector A=0", [Point(0, {"A": (0.0, 0.0)}, None)],
                   Measures(["outy"], ["let outy_$&id = v(y)", "print outy_$&id"]), "op")
-    deck = build("inv_1", corner, kit.models, "cell.spice", [block], 2e-11)
+    deck = build("inv_1", corner, kit.models, "cell.spice", [block], 2e-11, ["Y"])
     job = runner.Job(deck, tmp_path / "w0", kit.subckt("inv_1").text)
     logs = runner.run([job], 1, runner.spiceinit(kit.ngspice_init()), "test", sys.stderr)
 

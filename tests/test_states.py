@@ -215,15 +215,26 @@ def test_single_state_fills_the_tables_of_its_output_edge(tmp_path, cell, pin, t
     run = characteriser(tmp_path, cell, {to_fall: (3.1e-11, 4.0e-11), to_rise: (2.2e-11, 5.0e-11)})
     [group] = [group for group in run.groups[cell] if group.pin == pin]
     tables, states = run.group_tables(group, [POINT])
-    assert (tables["cell_fall"][POINT], tables["fall_transition"][POINT], states["fall"][POINT]) == \
-        (3.1e-11, 4.0e-11, to_fall)
-    assert (tables["cell_rise"][POINT], tables["rise_transition"][POINT], states["rise"][POINT]) == \
-        (2.2e-11, 5.0e-11, to_rise)
+    assert (tables["cell_fall"][POINT], tables["fall_transition"][POINT]) == (3.1e-11, 4.0e-11)
+    assert (tables["cell_rise"][POINT], tables["rise_transition"][POINT]) == (2.2e-11, 5.0e-11)
+    assert states == {"cell_fall": {POINT: to_fall}, "fall_transition": {POINT: to_fall},
+                      "cell_rise": {POINT: to_rise}, "rise_transition": {POINT: to_rise}}
     assert run.group_spread(group, [POINT]) == {}
 
 
 NOR = ("A-Y-fall-B0C0", "B-Y-fall-A0C0")
 NAND = ("A-Y-rise-B1", "B-Y-rise-A1")
+
+
+@pytest.mark.parametrize("keys", [NOR, NAND])
+def test_largest_transition_of_two_in_both_orders(keys):
+    larger = (keys[0], Sample(4.1e-11, 6.0e-11))
+    smaller = (keys[1], Sample(4.2e-11, 3.0e-11))
+    assert worst_state([larger, smaller], "transition") == larger
+    assert worst_state([smaller, larger], "transition") == larger
+    tie = (keys[1], Sample(4.2e-11, 6.0e-11))
+    assert worst_state([larger, tie], "transition") == larger
+    assert worst_state([tie, larger], "transition") == tie
 
 
 @pytest.mark.parametrize("keys", [NOR, NAND])

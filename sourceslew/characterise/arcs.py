@@ -26,9 +26,12 @@ class Series:
         return self.input_edge if self.sense == "positive_unate" else flip(self.input_edge)
 
     @property
+    def side(self):
+        return "".join(f"{pin}{level}" for pin, level in self.state) or "none"
+
+    @property
     def key(self):
-        side = "".join(f"{pin}{level}" for pin, level in self.state) or "none"
-        return f"{self.pin}-{self.output}-{self.input_edge}-{side}"
+        return f"{self.pin}-{self.output}-{self.input_edge}-{self.side}"
 
     def levels(self, vdd):
         """Start and end level of every input pin."""

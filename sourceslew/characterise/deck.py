@@ -28,6 +28,11 @@ def probe(pin):
     return f"v{pin.lower()}p"
 
 
+def capacitor(output):
+    """The load capacitor of an output pin in a deck template."""
+    return f"cl{output.lower()}"
+
+
 class DeckError(ValueError):
     pass
 
@@ -50,6 +55,7 @@ class Point:
     load: float = 0.0        # external capacitor (F)
     step: float = 0.0        # largest transient step (s)
     stop: float = 0.0        # transient stop time (s)
+    output: str = None       # output measured, None for a point that measures no output edge
 
 
 @dataclass
@@ -119,15 +125,26 @@ def ramp_lines(pin, hold, ramp="ramp"):
     return [f"let {vector}[4] = {exact(hold)} + {ramp}", f"alter @{driver(pin)}[pwl] = {vector}"]
 
 
-def control_loop(block, prefix, hold):
+def load_lines(outputs, load="load"):
+    """Lines that give every output's capacitor the load: an output that is not measured carries the
+    same load as the one that is, as signoff's arcs check loads them (R27)."""
+    return [f"alter {capacitor(output)} = {load}" for output in outputs]
+
+
+def control_loop(block, prefix, hold, outputs):
     """A while loop over the block's points: alter of the ramp and the load, analysis, measures.
 
+    outputs: the cell's output pins, each of which carries the point's load.
     Returns (vectors to compose before any analysis, loop lines).
     """
     points = block.points
-    uniform = all(point.levels == points[0].levels and point.pin == points[0].pin for point in points)
+    uniform = all(point.levels == points[0].levels and point.pin == points[0].pin
+                  and point.output == points[0].output for point in points)
     if not uniform:
-        raise ValueError(f"{block.label}: points of one loop must share their input levels and switching pin")
+        raise ValueError(f"{block.label}: points of one loop must share their input levels, switching pin "
+                         f"and loaded output")
+    if points[0].output is not None and points[0].output not in outputs:
+        raise ValueError(f"{block.label}: loads output {points[0].output}, which is not one of {list(outputs)}")
     switching = points[0].pin if block.analysis == "tran" else None
     lines = [f"* {block.label}"] + set_levels(points[0].levels, switching, hold)
 
@@ -152,7 +169,7 @@ def control_loop(block, prefix, hold):
 
     body = ["echo @point $&id begin"]
     if block.analysis == "tran":
-        body += ramp_lines(switching, hold) + ["alter cl = load", "tran $&step $&stop 0 $&step"]
+        body += ramp_lines(switching, hold) + load_lines(outputs) + ["tran $&step $&stop 0 $&step"]
     else:
         body += ["op"]
     body += list(block.measures.lines)
@@ -189,10 +206,11 @@ def fill(template, corner, models, subckt_file, control, extra=None, vectors=(),
     return text
 
 
-def build(cell, corner, models, subckt_file, blocks, hold):
+def build(cell, corner, models, subckt_file, blocks, hold, outputs):
     """Deck for one cell, corner and worker, with the measures expected of each point.
 
-    Every block sets every input, so no level is carried over from the block before.
+    Every block sets every input, and every point every output's load, so nothing is carried over
+    from the block before.
     """
     control = []
     vectors = []
@@ -205,7 +223,7 @@ def build(cell, corner, models, subckt_file, blocks, hold):
         if pins is not None and block_pins != pins:
             raise ValueError(f"{block.label}: sets inputs {block_pins}, where the deck's other blocks set {pins}")
         pins = block_pins
-        block_vectors, lines = control_loop(block, f"b{index}", hold)
+        block_vectors, lines = control_loop(block, f"b{index}", hold, outputs)
         vectors += block_vectors
         control += lines
         for point in block.points:

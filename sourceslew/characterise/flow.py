@@ -14,6 +14,8 @@ from sourceslew.characterise.plan import Planner
 from sourceslew.characterise.store import Store, point_key
 from sourceslew.liberty.function import vectors
 
+TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
 
 class CharacteriseError(RuntimeError):
     pass
@@ -55,7 +57,7 @@ class GroupResult:
     group: object
     plan: Plan
     tables: dict = field(default_factory=dict)     # cell_rise ... fall_transition -> {(x, y): value}
-    states: dict = field(default_factory=dict)     # rise, fall -> {(x, y): series key}
+    states: dict = field(default_factory=dict)     # cell_rise ... fall_transition -> {(x, y): series key}
     passes: int = 0
     misses: list = field(default_factory=list)     # grid.Miss of the last pass, when refinement ran out
     failures: list = field(default_factory=list)   # failed points
@@ -110,11 +112,12 @@ def converged(coarse, fine, error_pct, error_fs):
     return abs(coarse - fine) <= max(error_pct / 100.0 * abs(fine), error_fs * 1e-15)
 
 
-def worst_state(candidates):
-    """(series key, Sample) with the largest delay; the first one wins a tie."""
+def worst_state(candidates, figure="delay"):
+    """(series key, Sample) with the largest delay, or the largest `figure` of the Sample; the first
+    one wins a tie."""
     best = None
     for key, sample in candidates:
-        if best is None or sample.delay > best[1].delay:
+        if best is None or getattr(sample, figure) > getattr(best[1], figure):
             best = (key, sample)
     if best is None:
         raise CharacteriseError("no state to pick from")
@@ -192,7 +195,8 @@ class Characteriser:
     def _run(self, stage, decks, finished=None):
         """Run (cell, worker, Deck) triples; without `finished`, parse each log and return
         [(cell, worker, deck, {id: PointResult})]."""
-        jobs = [runner.Job(deck, self.runs / stage / cell / f"w{worker}", self.plan.subckts[deck.cell].text)
+        jobs = [runner.Job(deck, self.runs / stage / cell / f"w{worker}", self.plan.subckts[deck.cell].text,
+                           len(deck.expected) * self.plan.devices[deck.cell])
                 for cell, worker, deck in decks]
         out = {}
 
@@ -260,24 +264,40 @@ class Characteriser:
         self.stats.update({f"fanout_{edge}_ps": value * 1e12 for edge, value in settled.items()})
         self.plan.max_transition = quantise(settings["max_transition_factor"] * max(settled.values()), self.digits)
 
-        decks, layouts = [], {}
+        decks, layouts = [], []
         for cell in self.cells:
-            deck, layouts[cell] = self.plan.limits_deck(cell)
-            decks.append((cell, 0, deck))
-        for cell, _, deck, results in self._run("prerun", decks):
+            cell_decks = self.plan.limits_decks(cell, self.workers)
+            for worker, (deck, layout) in enumerate(cell_decks):
+                decks.append((cell, worker, deck))
+                layouts.append(("limits", layout))
+            deck, points = self.plan.capacitance_deck(cell)
+            decks.append((cell, len(cell_decks), deck))
+            layouts.append(("capacitance", points))
+        found = {cell: [] for cell in self.cells}
+        target = self.max_transition * self.plan.derate
+        for (cell, _, deck, results), (kind, layout) in zip(self._run("prerun", decks), layouts):
             self.stats["prerun_points"] += len(deck.expected)
-            step_ids, light_ids, keys, capacitance_points = layouts[cell]
-            target = self.max_transition * self.plan.derate
-            low, _, steps, heavy = prerun.replay_bisection(
-                results, step_ids, target, settings["bisection_min_load_ff"] * 1e-15,
-                settings["bisection_max_load_ff"] * 1e-15)
-            for item in light_ids:
-                if not results[item].ok:
-                    raise CharacteriseError(f"{cell} light point {item} failed: {'; '.join(results[item].errors)}")
-            light = [results[item].values["slew"] / self.plan.derate for item in light_ids]
-            series = {key: (fast, slow / self.plan.derate) for key, fast, slow in zip(keys, light, heavy)}
-            self.plan.limits[cell] = prerun.CellLimits(quantise(low, self.digits), max(light), steps, series)
-            self.capacitance[cell] = self.pin_capacitance(cell, results, capacitance_points, "source")
+            if kind == "capacitance":
+                self.capacitance[cell] = self.pin_capacitance(cell, results, layout, "source")
+                continue
+            for key, (output, step_ids, light_id) in layout.items():
+                try:
+                    low, _, steps, [heavy] = prerun.replay_bisection(
+                        results, [[item] for item in step_ids], target, settings["bisection_min_load_ff"] * 1e-15,
+                        settings["bisection_max_load_ff"] * 1e-15)
+                except prerun.PrerunError as error:
+                    raise CharacteriseError(f"{cell} {key} largest load: {error}") from None
+                if not results[light_id].ok:
+                    raise CharacteriseError(f"{cell} {key} light point {light_id} failed: "
+                                            f"{'; '.join(results[light_id].errors)}")
+                light = results[light_id].values["slew"] / self.plan.derate
+                found[cell].append(prerun.SeriesLoad(key, output, low, steps, heavy / self.plan.derate, light,
+                                                     results[light_id].values["delay"]))
+        for cell in self.cells:
+            self.plan.limits[cell] = prerun.output_limits(found[cell], self.digits)
+            missing = set(self.config.cell(cell).outputs) - set(self.plan.limits[cell])
+            if missing:
+                raise CharacteriseError(f"{cell}: no series switches {', '.join(sorted(missing))}")
 
     # pin capacitance
 
@@ -422,16 +442,22 @@ class Characteriser:
     # tables
 
     def group_tables(self, group, points):
-        result_tables = {"cell_rise": {}, "rise_transition": {}, "cell_fall": {}, "fall_transition": {}}
-        states = {"rise": {}, "fall": {}}
+        """The four tables of a group and, for each entry, the series that gave it.
+
+        Each table takes its own largest value over the group's states: the transition tables are not
+        those of the slowest state, whose transition jumps where two states' delays cross (R26).
+        """
+        result_tables = {name: {} for name in TABLE_NAMES}
+        states = {name: {} for name in TABLE_NAMES}
         for edge in EDGES:
             series_list = group.series(output_edge=edge)
             for x, y in points:
-                key, sample = worst_state(
-                    (series.key, self.samples[point_key(series.key, "delay", x, y)]) for series in series_list)
-                result_tables[f"cell_{edge}"][(x, y)] = sample.delay
-                result_tables[f"{edge}_transition"][(x, y)] = sample.transition
-                states[edge][(x, y)] = key
+                candidates = [(series.key, self.samples[point_key(series.key, "delay", x, y)])
+                              for series in series_list]
+                for name, figure in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "transition")):
+                    key, sample = worst_state(candidates, figure)
+                    result_tables[name][(x, y)] = getattr(sample, figure)
+                    states[name][(x, y)] = key
         return result_tables, states
 
     def group_spread(self, group, points):
@@ -455,10 +481,10 @@ class Characteriser:
         for cell in self.cells:
             index_1 = geometric(grid["min_transition_ps"] * 1e-12, self.max_transition, grid["base_points"],
                                 self.digits)
-            index_2 = geometric(grid["min_load_ff"] * 1e-15, self.limits[cell].max_load, grid["base_points"],
-                                self.digits)
             results[cell] = []
             for group in self.groups[cell]:
+                index_2 = geometric(grid["min_load_ff"] * 1e-15, self.limits[cell][group.output].max_load,
+                                    grid["base_points"], self.digits)
                 if self.replay is not None:
                     # a group left out of the committed sample is left out of its replay too
                     replayed = self.replay.get(cell, {}).get(group.key)
@@ -532,6 +558,12 @@ class Characteriser:
                 result.misses = []
                 active.append((cell, result))
 
+        # the states of the table entries; the cell centres were checked but are not written
+        for group_results in results.values():
+            for result in group_results:
+                grid = result.plan.grid()
+                result.states = {table: {point: chosen[point] for point in grid if point in chosen}
+                                 for table, chosen in result.states.items()}
         points = len(self.samples) + self.stats["prerun_points"]
         self.stats["wall_seconds"] = time.monotonic() - started
         self._write_states(results)
@@ -544,8 +576,8 @@ class Characteriser:
             for result in group_results:
                 if result.ok:
                     out[result.group.key] = {
-                        edge: [[spice_number(x), spice_number(y), key] for (x, y), key in states.items()]
-                        for edge, states in result.states.items()}
+                        table: [[spice_number(x), spice_number(y), key] for (x, y), key in states.items()]
+                        for table, states in result.states.items()}
             path = self.build / "char" / self.corner.name / cell / "states.json"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(out, indent=1) + "\n")

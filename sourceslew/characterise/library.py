@@ -86,7 +86,8 @@ def _cell(corner_result, kit, cell_config, results):
     for output, function in cell_config.outputs.items():
         timing = [_timing(result) for result in results if result.group.output == output]
         pins.append(Pin(output, "output", function=function.text,
-                        max_capacitance=corner_result.limits[cell_config.name].max_load, timing=timing))
+                        max_capacitance=corner_result.limits[cell_config.name][output].max_load,
+                        timing=timing))
     return Cell(kit.cell_name(cell_config.name), kit.area(cell_config.name), pins)
 
 

@@ -2,16 +2,19 @@
 
 import hashlib
 import json
+import math
 from dataclasses import dataclass
 
 from sourceslew.characterise import prerun, runner
 from sourceslew.characterise.arcs import EDGES, groups as cell_groups
-from sourceslew.characterise.deck import (DECKS, Block, Deck, Measures, Point, build, control_loop, driver, fill,
+from sourceslew.characterise.deck import (DECKS, Block, Deck, Measures, Point, build, driver, fill,
                                           node, probe, quantise, spice_number, template_path)
 from sourceslew.liberty.function import sensitising_states, vectors
 
 # bump when a measure statement changes, so that stored points are simulated again
 MEASURE_VERSION = "4"
+# how the outputs are loaded, part of what a stored point depends on
+LOADS = "every output carries the point's load"
 
 
 @dataclass
@@ -47,11 +50,14 @@ class Planner:
         self.shipped, self.thresholds, self.derate = kit.thresholds(corner)
         self.init = runner.spiceinit(kit.ngspice_init())
         self.subckts = {cell: kit.subckt(cell) for cell in self.cells + ["inv_1"]}
+        # devices of each netlist, the measure of a point's cost that orders the runs
+        self.devices = {cell: sum(1 for line in subckt.text.splitlines() if line[:1].upper() in ("X", "M"))
+                        for cell, subckt in self.subckts.items()}
         self.templates = {cell: template_path(cell) for cell in self.cells + ["inv_1"]}
         self.groups = {cell: cell_groups(config.cell(cell)) for cell in self.cells}
         self.hold = quantise(config.transient["hold_ps"] * 1e-12, self.digits)
         self.max_transition = None
-        self.limits = {}         # cell -> prerun.CellLimits
+        self.limits = {}         # cell -> {output: prerun.CellLimits}
 
     # levels and ramps
 
@@ -80,12 +86,22 @@ class Planner:
         """Everything that a stored point of the cell depends on."""
         parts = [self.templates[cell].read_text(), self.subckts[cell].text, self.corner.name, self.init,
                  json.dumps([self.thresholds, self.derate, self.config.transient, self.config.dc,
-                             self.config.capacitance, self.hold, str(self.kit.models), MEASURE_VERSION],
+                             self.config.capacitance, self.hold, str(self.kit.models), MEASURE_VERSION, LOADS],
                             sort_keys=True)]
         return hashlib.sha256("\n".join(parts).encode()).hexdigest()[:16]
 
+    def min_points_deck(self, cell):
+        """Fewest points a deck of the cell holds: a model load's worth of ngspice time, with a point's
+        cost taken as growing with the devices of the netlist."""
+        build = self.config.build
+        share = min(1.0, build["min_points_devices"] / self.devices[cell])
+        return max(1, math.ceil(build["min_points_deck"] * share))
+
+    def outputs(self, cell):
+        return list(self.config.cell(cell).outputs)
+
     def deck(self, cell, blocks):
-        return build(cell, self.corner, self.kit.models, "cell.spice", blocks, self.hold)
+        return build(cell, self.corner, self.kit.models, "cell.spice", blocks, self.hold, self.outputs(cell))
 
     # DC function check
 
@@ -119,45 +135,50 @@ class Planner:
                     {"FANOUT": settings["fanout"], "LOADS": loads}, pins=["A"])
         return Deck("inv_1", self.corner.name, text, expected), ids
 
-    def limits_deck(self, cell):
-        """Largest load, light-load transition and pin capacitance of a cell.
+    def limits_decks(self, cell, workers):
+        """Largest load, light-load transition and delay of every series of a cell, split among workers.
 
-        Returns (deck, (bisection ids by step, light-point ids, series keys in candidate order,
-        capacitance points)).
+        Each series has a bisection of its own, so a cell of many series spreads over the workers.
+        Returns [(deck, {series key: (output, bisection ids by step, light-point id)})].
         """
         settings = self.config.prerun
         transient = self.config.transient
-        candidates, fast, keys = [], [], []
         light_load = self.config.grid["min_load_ff"] * 1e-15
         fast_transition = self.config.grid["min_transition_ps"] * 1e-12
-        for group in self.groups[cell]:
-            for series in group.series():
-                keys.append(series.key)
+        every = [series for group in self.groups[cell] for series in group.series()]
+        per_series = settings["bisection_steps"] + 1
+        count = min(workers, -(-len(every) * per_series // self.min_points_deck(cell)))
+        out = []
+        for chunk in split(every, count):
+            control, expected, layout = [], {}, {}
+            for series in chunk:
                 levels = series.levels(self.corner.vdd)
                 output_levels = self.slew_levels(series.output_edge)
                 slow = self.ramp(self.max_transition, series.input_edge)
-                candidates.append((levels, series.pin, slow, series.output, series.output_edge, output_levels))
                 quick = self.ramp(fast_transition, series.input_edge)
                 stop = quantise(self.hold + quick + self.max_transition, self.digits)
-                fast.append((levels, series.pin, quick, series.output, series.output_edge, output_levels,
-                             light_load, stop, quantise(quick / 4, self.digits)))
-        control, expected, step_ids, light_ids = prerun.limits_control(
-            candidates, self.max_transition * self.derate, settings["bisection_min_load_ff"] * 1e-15,
-            settings["bisection_max_load_ff"] * 1e-15, settings["bisection_steps"], self.hold,
-            transient["settle_transitions"], transient["step_divisor"], 10e-15, fast)
-        first = max(expected) + 1
+                candidate = (levels, series.pin, slow, series.output, series.output_edge, output_levels)
+                fast = (levels, series.pin, quick, series.output, series.output_edge, output_levels, light_load, stop,
+                        quantise(quick / 4, self.digits),
+                        (series.input_edge, self.input_level(series.input_edge), self.output_level(series.output_edge)))
+                lines, ids, step_ids, [light_id] = prerun.limits_control(
+                    [candidate], self.max_transition * self.derate, settings["bisection_min_load_ff"] * 1e-15,
+                    settings["bisection_max_load_ff"] * 1e-15, settings["bisection_steps"], self.hold,
+                    transient["settle_transitions"], transient["step_divisor"], 10e-15, [fast],
+                    max(expected, default=-1) + 1, outputs=self.outputs(cell))
+                control += [f"* largest load of {series.key}"] + lines
+                expected.update(ids)
+                layout[series.key] = (series.output, [ids_of_step[0] for ids_of_step in step_ids], light_id)
+            text = fill(self.templates[cell], self.corner, self.kit.models, "cell.spice", control,
+                        pins=self.config.cell(cell).inputs)
+            out.append((Deck(cell, self.corner.name, text, expected), layout))
+        return out
+
+    def capacitance_deck(self, cell):
+        """Pin capacitance by the driving source's charge: (deck, capacitance points)."""
         blocks, points = self.capacitance_blocks(cell, self.config.capacitance["ramp_ps"] * 1e-12,
-                                                 self.config.capacitance["load_ff"] * 1e-15, "source", first)
-        vectors_before = []
-        for index, block in enumerate(blocks):
-            block_vectors, lines = control_loop(block, f"c{index}", self.hold)
-            vectors_before += block_vectors
-            control += lines
-            for point in block.points:
-                expected[point.id] = list(block.measures.names)
-        text = fill(self.templates[cell], self.corner, self.kit.models, "cell.spice", control,
-                    vectors=vectors_before, pins=self.config.cell(cell).inputs)
-        return Deck(cell, self.corner.name, text, expected), (step_ids, light_ids, keys, points)
+                                                 self.config.capacitance["load_ff"] * 1e-15, "source", 0)
+        return self.deck(cell, blocks), points
 
     # pin capacitance
 
@@ -203,26 +224,31 @@ class Planner:
 
     # timing points
 
-    def estimate(self, cell, ramp, load, series=None):
+    def estimate(self, cell, ramp, load, series):
         """Expected output transition of a point, from the pre-run; sets the step and the window.
 
-        The series' own light-load and largest-load transitions are used where the pre-run measured
-        them, because a fast side state on the slowest state's estimate gets too coarse a step (a21oi_1
+        The series' own light-load transition and its transition at its own largest load are used
+        where the pre-run measured them, the load term growing in proportion to the load, because a fast side state on the slowest state's estimate gets too coarse a step (a21oi_1
         B1 to Y rising with A1 and A2 low at ss_n40C_1v20: a 47 ps edge on a 9 ps step moved 0.8% at a
         quarter of it). A slow input on a light load gives an output edge far shorter than the ramp
         but longer than the light-load value, so a share of the ramp is added.
         """
-        limits = self.limits[cell]
-        light, heavy = limits.series.get(series, (limits.light_transition, self.max_transition))
-        load_term = (heavy - light) * max(load, 0.0) / limits.max_load
+        limits = self.limits[cell][series.output]
+        light, heavy, at_load = limits.series.get(series.key, (limits.light_transition, self.max_transition,
+                                                               limits.max_load))
+        load_term = (heavy - light) * max(load, 0.0) / at_load
         return light + load_term + self.config.transient["ramp_share"] * ramp
 
     def timing_point(self, cell, series, transition, load, point):
         ramp = self.ramp(transition, series.input_edge)
-        expected = self.estimate(cell, ramp, load, series.key)
-        step = quantise(expected / self.config.transient["step_divisor"], self.digits)
-        stop = quantise(self.hold + ramp + self.config.transient["settle_transitions"] * expected, self.digits)
-        return Point(point, series.levels(self.corner.vdd), series.pin, ramp, load, step, stop)
+        expected = self.estimate(cell, ramp, load, series)
+        settings = self.config.transient
+        step = quantise(expected / settings["step_divisor"], self.digits)
+        # an output that follows internal stages (fa_2 SUM) starts to move a delay after the input
+        delay = max(self.limits[cell][series.output].delays.get(series.key, 0.0), 0.0)
+        stop = quantise(self.hold + ramp + settings["settle_delays"] * delay + settings["settle_transitions"] * expected,
+                        self.digits)
+        return Point(point, series.levels(self.corner.vdd), series.pin, ramp, load, step, stop, series.output)
 
     def timing_measures(self, series):
         vin = spice_number(self.input_level(series.input_edge))
@@ -252,7 +278,7 @@ class Planner:
         """
         out = []
         ratio = self.config.transient["convergence_step_ratio"]
-        decks = min(workers, -(-len(todo) // self.config.build["min_points_deck"]))
+        decks = min(workers, -(-len(todo) // self.min_points_deck(cell)))
         for worker, chunk in enumerate(split(todo, decks)):
             points = {}
             by_series = {}
@@ -264,7 +290,7 @@ class Planner:
             series, _, _, original = points[coarse]
             fine = len(points)
             repeat = Point(fine, original.levels, original.pin, original.ramp, original.load,
-                           quantise(original.step / ratio, self.digits), original.stop)
+                           quantise(original.step / ratio, self.digits), original.stop, original.output)
             blocks = [Block(f"{series.key} quarter step", [original, repeat], self.timing_measures(series))]
             for each, items in by_series.items():
                 items = [item for item in items if item.id != coarse]

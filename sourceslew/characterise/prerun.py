@@ -8,19 +8,51 @@ from the printed values and must agree with what ngspice decided.
 import math
 from dataclasses import dataclass, field
 
-from sourceslew.characterise.deck import exact, node, quantise, ramp_lines, set_levels, spice_number
+from sourceslew.characterise.deck import exact, load_lines, node, quantise, ramp_lines, set_levels, spice_number
 
 
 @dataclass
 class CellLimits:
+    """Limits of one output pin of a cell."""
     max_load: float          # total output capacitance at which the slowest edge reaches max_transition
     light_transition: float  # slowest output transition at the fastest input and lightest load
-    bisection: list          # (load, worst measured transition) of every step
-    series: dict = field(default_factory=dict)   # series key -> (light-load, largest-load) transition
+    bisection: list          # (load, measured transition) of every step of the series that set max_load
+    # series key -> (light-load transition, transition at the series' own largest load, that load)
+    series: dict = field(default_factory=dict)
+    delays: dict = field(default_factory=dict)   # series key -> light-load delay
 
 
-class PrerunError(RuntimeError):
-    pass
+@dataclass
+class SeriesLoad:
+    """The pre-run of one series: its own largest load and the transitions it measured."""
+    key: str
+    output: str
+    max_load: float          # bottom of the series' bisection bracket
+    steps: list              # (load, measured transition) of every step
+    heavy: float             # transition at max_load
+    light: float             # transition at the fastest input and lightest load
+    light_delay: float       # delay at the fastest input and lightest load
+
+
+def output_limits(found, digits):
+    """{output: CellLimits} from the series' own searches, in series order.
+
+    An output's largest load is the least over the series that switch it, which is where the
+    slowest of them reaches max_transition; the first series wins a tie.
+    """
+    by_output = {}
+    for item in found:
+        by_output.setdefault(item.output, []).append(item)
+    out = {}
+    for output, items in by_output.items():
+        least = items[0]
+        for item in items[1:]:
+            if item.max_load < least.max_load:
+                least = item
+        out[output] = CellLimits(quantise(least.max_load, digits), max(item.light for item in items), least.steps,
+                                 {item.key: (item.light, item.heavy, item.max_load) for item in items},
+                                 {item.key: item.light_delay for item in items})
+    return out
 
 
 def slew_measure(name, output, edge, low, high):
@@ -66,10 +98,11 @@ def fanout_control(edges, slow_ramp, iterations, slew_levels, ramp_factor, divis
 
 
 def limits_control(candidates, target, low_load, high_load, steps, hold, settle, divisor, pivot_load,
-                   fast_candidates, first_id=0):
-    """Bisection on the load for the slowest output transition over every candidate.
+                   fast_candidates, first_id=0, *, outputs):
+    """Bisection on the load of one output for the slowest output transition over every candidate.
 
-    candidates: (levels, pin, ramp, output, edge, slew_levels) at the slow input. The first step
+    candidates: (levels, pin, ramp, output, edge, slew_levels) at the slow input, all of one
+    output; every output of the cell carries the step's load. The first step
     simulates the geometric middle of [low_load, high_load]; a step whose worst measured transition
     exceeds `target` (in measured seconds) lowers the top of the bracket, any other raises the
     bottom. The window grows with the load past `pivot_load`, or past the bracket's bottom once a
@@ -77,10 +110,14 @@ def limits_control(candidates, target, low_load, high_load, steps, hold, settle,
     time step stays that of an edge of `target`, because the bracket is decided by edges near it. A
     step taken from the grown window put clkbuf_8's edge at 556.5 fF at 773.56 ps at tt_025C_1v80,
     where the timing deck gives 737.95 ps.
-    fast_candidates: the same at the fastest input and lightest load, for the light transition.
+    fast_candidates: the same at the fastest input and lightest load, with the stop time, the step and
+    (input edge, input threshold, output threshold), for the light transition and delay.
     Returns (control lines, {id: names}, [[ids of step n]], [ids of the light points]).
     """
     count = len(candidates)
+    loaded = {candidate[3] for candidate in candidates} | {candidate[3] for candidate in fast_candidates}
+    if len(loaded) != 1 or not loaded <= set(outputs):
+        raise PrerunError(f"a bisection loads one output of {list(outputs)}, not {sorted(loaded)}")
     lines = [f"let lo = {spice_number(low_load)}", f"let hi = {spice_number(high_load)}",
              "let n = 0", f"while n < {steps}",
              "  let load = sqrt(lo * hi)",
@@ -99,8 +136,8 @@ def limits_control(candidates, target, low_load, high_load, steps, hold, settle,
         low, high = slew_levels
         lines += [f"  * candidate {c}: {pin} to {output} {edge}"]
         lines += [f"  {line}" for line in set_levels(levels, pin, hold) + ramp_lines(pin, hold, exact(ramp))]
-        lines += ["  alter cl = load",
-                  f"  let id = {first_id} + n * {count} + {c}",
+        lines += [f"  {line}" for line in load_lines(outputs)]
+        lines += [f"  let id = {first_id} + n * {count} + {c}",
                   f"  let stop = {spice_number(hold + ramp)} + {settle} * window",
                   f"  let step = {spice_number(quantise((ramp + target) / divisor))}",
                   "  echo @point $&id begin",
@@ -118,18 +155,19 @@ def limits_control(candidates, target, low_load, high_load, steps, hold, settle,
 
     light_ids = []
     point = first_id + steps * count
-    for levels, pin, ramp, output, edge, slew_levels, load, stop, step in fast_candidates:
+    for levels, pin, ramp, output, edge, slew_levels, load, stop, step, (input_edge, vin, vout) in fast_candidates:
         low, high = slew_levels
         lines += [f"* light point: {pin} to {output} {edge}"]
-        lines += set_levels(levels, pin, hold) + ramp_lines(pin, hold, exact(ramp))
-        lines += [f"alter cl = {exact(load)}",
-                  f"let id = {point}",
+        lines += set_levels(levels, pin, hold) + ramp_lines(pin, hold, exact(ramp)) + load_lines(outputs, exact(load))
+        lines += [f"let id = {point}",
                   "echo @point $&id begin",
                   f"tran {spice_number(step)} {spice_number(stop)} 0 {spice_number(step)}",
                   slew_measure("slew", node(output), edge, low, high),
+                  f"meas tran delay_$&id trig v({node(pin)}) val={spice_number(vin)} {input_edge}=1 "
+                  f"targ v({node(output)}) val={spice_number(vout)} {edge}=last",
                   "rusage trantime",
                   "echo @point $&id end"]
-        expected[point] = ["slew"]
+        expected[point] = ["slew", "delay"]
         light_ids.append(point)
         point += 1
     return lines, expected, step_ids, light_ids

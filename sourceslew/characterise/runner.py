@@ -31,6 +31,7 @@ class Job:
     deck: object             # deck.Deck
     folder: Path
     subckt_text: str
+    cost: float = 0.0        # expected ngspice time, in any unit; the costliest jobs start first
 
     @property
     def log_path(self):
@@ -62,11 +63,26 @@ def _points_done(path):
     return sum(1 for line in text.splitlines() if line.startswith("@point ") and line.endswith(" end"))
 
 
+def log_text(text, status):
+    """The log as the parser reads it: a non-zero exit status is appended as a line '@exit N'.
+
+    ngspice's echo writes a line a word at a time to the unbuffered output, so a process killed part
+    way can leave its last line cut short ('@point 22' of '@point 22 begin'). A last line without
+    its newline is therefore dropped.
+    """
+    if status == 0:
+        return text
+    if not text.endswith("\n"):
+        text = text[:text.rfind("\n") + 1]
+    return text + f"@exit {status}\n"
+
+
 def run(jobs, workers, init, label="", stream=sys.stderr, finished=None):
     """Run every job, at most `workers` at once, and return {job index: (log text, wall seconds)}.
 
     init is the text of each run folder's .spiceinit. finished(index, text, seconds, complete) is
-    called in this thread as each job ends. On an interrupt every ngspice process of the run is
+    called in this thread as each job ends. Jobs start in order of falling cost, the order given
+    where costs tie, so that a long job does not start last. On an interrupt every ngspice process of the run is
     killed, finished() is called with complete=False for each job that had started, and
     Interrupted is raised.
     """
@@ -97,10 +113,7 @@ def run(jobs, workers, init, label="", stream=sys.stderr, finished=None):
                 processes[index] = process
             status = process.wait()
         seconds = time.monotonic() - started
-        text = job.log_path.read_text(errors="replace")
-        if status != 0:
-            text += f"\n@exit {status}\n"
-        return text, seconds
+        return log_text(job.log_path.read_text(errors="replace"), status), seconds
 
     def report():
         last = None
@@ -113,7 +126,8 @@ def run(jobs, workers, init, label="", stream=sys.stderr, finished=None):
     monitor = threading.Thread(target=report, daemon=True)
     monitor.start()
     pool = ThreadPoolExecutor(max_workers=max(1, workers))
-    futures = {pool.submit(one, index): index for index in range(len(jobs))}
+    order = sorted(range(len(jobs)), key=lambda index: -jobs[index].cost)
+    futures = {pool.submit(one, index): index for index in order}
     pending = set(futures)
     try:
         while pending:

@@ -19,7 +19,7 @@ VB1 b1_drv 0 PWL(0 0 1 0)
 VB1P b1_drv b1 0
 
 XDUT a1 a2 b1 vgnd vnb vpb vpwr y sky130_fd_sc_hd__a21oi_1
-CL y 0 1f
+CLY y 0 1f
 
 .control
 @CONTROL@

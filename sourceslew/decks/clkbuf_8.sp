@@ -15,7 +15,7 @@ VA a_drv 0 PWL(0 0 1 0)
 VAP a_drv a 0
 
 XDUT a vgnd vnb vpb vpwr x sky130_fd_sc_hd__clkbuf_8
-CL x 0 1f
+CLX x 0 1f
 
 .control
 @CONTROL@

@@ -15,7 +15,7 @@ VA a_drv 0 PWL(0 0 1 0)
 VAP a_drv a 0
 
 XDUT a vgnd vnb vpb vpwr y sky130_fd_sc_hd__inv_1
-CL y 0 1f
+CLY y 0 1f
 
 .control
 @CONTROL@

@@ -17,7 +17,7 @@ VB b_drv 0 PWL(0 0 1 0)
 VBP b_drv b 0
 
 XDUT a b vgnd vnb vpb vpwr y sky130_fd_sc_hd__nand2_1
-CL y 0 1f
+CLY y 0 1f
 
 .control
 @CONTROL@

@@ -19,7 +19,7 @@ VC c_drv 0 PWL(0 0 1 0)
 VCP c_drv c 0
 
 XDUT a b c vgnd vnb vpb vpwr y sky130_fd_sc_hd__nor3_4
-CL y 0 1f
+CLY y 0 1f
 
 .control
 @CONTROL@

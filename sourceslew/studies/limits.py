@@ -41,10 +41,12 @@ class Check:
         return self.error_pct <= self.bound_pct
 
 
-def slowest(characteriser, cell, transition, load):
-    """Slowest output transition over every series of the cell, with the series that gave it."""
+def slowest(characteriser, cell, output, transition, load):
+    """Slowest transition of an output over every series that switches it, with the series that gave it."""
     requests = {cell: [(series, transition, load) for group in characteriser.groups[cell]
-                       for series in group.series()]}
+                       if group.output == output for series in group.series()]}
+    if not requests[cell]:
+        raise CharacteriseError(f"limits study: no input of {cell} switches {output}")
     failures = characteriser.simulate("limits", requests)
     if failures:
         raise CharacteriseError("; ".join(line for lines in failures.values() for line in lines))
@@ -77,9 +79,9 @@ def run(config, kit, corners, lib_dir, workers, build_dir, report, title):
                     continue
                 if not pin.max_capacitance:
                     raise CharacteriseError(f"limits study: {cell.name} {pin.name} has no max_capacitance")
-                characteriser.limits[short] = prerun.CellLimits(pin.max_capacitance,
-                                                                settings["light_share"] * top, [])
-                transition, series = slowest(characteriser, short, top, pin.max_capacitance)
+                characteriser.limits.setdefault(short, {})[pin.name] = prerun.CellLimits(
+                    pin.max_capacitance, settings["light_share"] * top, [])
+                transition, series = slowest(characteriser, short, pin.name, top, pin.max_capacitance)
                 checks.append(Check(name, f"{short} {pin.name} max_capacitance", top, transition,
                                     settings["max_capacitance_error_pct"],
                                     f"{pin.max_capacitance * 1e15:.5g} fF gives {transition * 1e12:.5g} ps "
@@ -89,8 +91,8 @@ def run(config, kit, corners, lib_dir, workers, build_dir, report, title):
         pin = second_route(config, kit, corner, ["inv_1"], top, workers, Path(build_dir) / "limits")["inv_1"]["A"]
         load = quantise(config.prerun["fanout"] * pin.capacitance)
         half = quantise(top / config.prerun["max_transition_factor"])
-        characteriser.limits["inv_1"] = prerun.CellLimits(load, settings["light_share"] * top, [])
-        transition, series = slowest(characteriser, "inv_1", half, load)
+        characteriser.limits["inv_1"] = {"Y": prerun.CellLimits(load, settings["light_share"] * top, [])}
+        transition, series = slowest(characteriser, "inv_1", "Y", half, load)
         checks.append(Check(name, "default_max_transition", half, transition,
                             settings["max_transition_error_pct"],
                             f"inv_1 into {config.prerun['fanout']} x {pin.capacitance * 1e15:.4g} fF lumped, "
