@@ -152,3 +152,39 @@ def test_a_small_pass_of_fa_2_spreads_over_workers():
     assert len(planner.timing_decks("fa_2", todo, 7)) == 4
     [b1] = [group for group in planner.groups["a21oi_1"] if group.pin == "B1"]
     assert len(planner.timing_decks("a21oi_1", [(b1.series()[0], x, y) for _, x, y in todo], 7)) == 1
+
+
+def edge_planner(slow_light):
+    """mux2i_1 with S to Y falling measured at 49.6 ps (or `slow_light`) at the slowest input."""
+    planner = Planner(CONFIG, KIT, CONFIG.corner("ss_n40C_1v28"), ["mux2i_1"])
+    planner.max_transition = 3.9251e-9
+    series = Series("mux2i_1", "S", "Y", "negative_unate", (("A0", 1), ("A1", 0)), "rise")
+    slow_ramp = planner.ramp(3.9251e-9, "rise")
+    planner.limits["mux2i_1"] = {"Y": CellLimits(5e-14, 3e-11, [], {series.key: (3e-11, 3.9e-9, 5e-14)},
+                                                 {series.key: 1e-10},
+                                                 {series.key: (8.3e-12, 3e-11, slow_ramp, slow_light)})}
+    return planner, series
+
+
+def test_a_sharp_edge_at_a_slow_input_holds_the_step():
+    planner, series = edge_planner(4.96e-11)
+    item = planner.timing_point("mux2i_1", series, 3.9251e-9, 5e-16, 0)
+    edge = 4.96e-11 + (3.9e-9 - 3e-11) * 5e-16 / 5e-14
+    assert item.step == pytest.approx(edge / 40, rel=1e-4)
+    assert item.step < planner.estimate("mux2i_1", item.ramp, 5e-16, series) / 160
+
+
+def test_a_slow_edge_leaves_the_step_of_the_estimate():
+    planner, series = edge_planner(1.2e-9)
+    item = planner.timing_point("mux2i_1", series, 3.9251e-9, 5e-16, 0)
+    assert item.step == pytest.approx(planner.estimate("mux2i_1", item.ramp, 5e-16, series) / 160, rel=1e-4)
+
+
+def test_the_edge_runs_linear_in_the_ramp_between_the_two_inputs():
+    planner, series = edge_planner(4.96e-11)
+    _, fast, slow_ramp, slow = planner.limits["mux2i_1"]["Y"].edges[series.key]
+    middle = (8.3e-12 + slow_ramp) / 2
+    assert planner.edge("mux2i_1", middle, 0.0, series) == pytest.approx((fast + slow) / 2)
+    assert planner.edge("mux2i_1", 2 * slow_ramp, 0.0, series) == pytest.approx(slow)
+    other = Series("mux2i_1", "A0", "Y", "negative_unate", (("A1", 0), ("S", 0)), "rise")
+    assert planner.edge("mux2i_1", middle, 0.0, other) is None

@@ -37,13 +37,13 @@ def test_bisection_step_does_not_grow_with_the_window():
     assert any("load" in line for line in windows)
 
 
-def series_load(key, output, load, light=1e-11, heavy=7.7e-10, delay=2e-11):
-    return SeriesLoad(key, output, load, [(load, heavy)], heavy, light, delay)
+def series_load(key, output, load, light=1e-11, heavy=7.7e-10, delay=2e-11, slow_delay=1e-11):
+    return SeriesLoad(key, output, load, [(load, heavy)], heavy, light, delay, 8.3e-12, 1.29e-9, 1.5e-10, slow_delay)
 
 
 @pytest.mark.parametrize("flipped", [False, True])
 def test_largest_load_of_an_output_is_the_least_over_its_series(flipped):
-    found = [series_load("A-SUM-rise-B0CIN0", "SUM", 9.1e-14, light=2.1e-11, delay=1.7e-10),
+    found = [series_load("A-SUM-rise-B0CIN0", "SUM", 9.1e-14, light=2.1e-11, delay=1.7e-10, slow_delay=1.9e-10),
              series_load("A-SUM-fall-B1CIN0", "SUM", 8.7e-14, light=2.6e-11),
              series_load("A-COUT-rise-B0CIN1", "COUT", 1.31e-13, light=1.9e-11),
              series_load("B-COUT-fall-A1CIN0", "COUT", 1.42e-13, light=2.2e-11)]
@@ -55,7 +55,9 @@ def test_largest_load_of_an_output_is_the_least_over_its_series(flipped):
     assert limits["SUM"].bisection == [(8.7e-14, 7.7e-10)]
     assert limits["SUM"].series == {"A-SUM-rise-B0CIN0": (2.1e-11, 7.7e-10, 9.1e-14),
                                     "A-SUM-fall-B1CIN0": (2.6e-11, 7.7e-10, 8.7e-14)}
-    assert limits["SUM"].delays == {"A-SUM-rise-B0CIN0": 1.7e-10, "A-SUM-fall-B1CIN0": 2e-11}
+    # the larger light-load delay of the two inputs
+    assert limits["SUM"].delays == {"A-SUM-rise-B0CIN0": 1.9e-10, "A-SUM-fall-B1CIN0": 2e-11}
+    assert limits["SUM"].edges["A-SUM-fall-B1CIN0"] == (8.3e-12, 2.6e-11, 1.29e-9, 1.5e-10)
 
 
 def test_largest_load_tie_goes_to_the_first_series():
@@ -76,8 +78,10 @@ def test_each_series_has_its_own_bisection_and_both_outputs_carry_its_load():
     assert len(decks) == 6 and len(keys) == len(set(keys)) == 36
     for deck, layout in decks:
         lines = [line.strip() for line in deck.text.splitlines()]
-        for key, (output, step_ids, light_id) in layout.items():
-            assert len(step_ids) == config.prerun["bisection_steps"] and light_id in deck.expected
+        for key, (output, step_ids, light_ids, ramps) in layout.items():
+            assert len(step_ids) == config.prerun["bisection_steps"] and len(light_ids) == 2
+            assert all(deck.expected[item] == ["slew", "delay"] for item in light_ids)
+            assert ramps[0] < ramps[1]
             start = lines.index(f"* largest load of {key}")
             body = lines[start:start + 40]
             assert "alter clcout = load" in body and "alter clsum = load" in body

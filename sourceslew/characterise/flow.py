@@ -156,6 +156,11 @@ def deck_transient_seconds(results):
     return max(result.transient_seconds for result in results.values())
 
 
+def same_window(row, item):
+    """A stored point is reused only where it was simulated with the step and stop planned now."""
+    return (row["step"], row["stop"]) == (spice_number(item.step), spice_number(item.stop))
+
+
 def function_depends(function, pin, state):
     values = dict(state)
     return function.evaluate({**values, pin: 0}) != function.evaluate({**values, pin: 1})
@@ -280,19 +285,21 @@ class Characteriser:
             if kind == "capacitance":
                 self.capacitance[cell] = self.pin_capacitance(cell, results, layout, "source")
                 continue
-            for key, (output, step_ids, light_id) in layout.items():
+            for key, (output, step_ids, light_ids, ramps) in layout.items():
                 try:
                     low, _, steps, [heavy] = prerun.replay_bisection(
                         results, [[item] for item in step_ids], target, settings["bisection_min_load_ff"] * 1e-15,
                         settings["bisection_max_load_ff"] * 1e-15)
                 except prerun.PrerunError as error:
                     raise CharacteriseError(f"{cell} {key} largest load: {error}") from None
-                if not results[light_id].ok:
-                    raise CharacteriseError(f"{cell} {key} light point {light_id} failed: "
-                                            f"{'; '.join(results[light_id].errors)}")
-                light = results[light_id].values["slew"] / self.plan.derate
-                found[cell].append(prerun.SeriesLoad(key, output, low, steps, heavy / self.plan.derate, light,
-                                                     results[light_id].values["delay"]))
+                for light_id in light_ids:
+                    if not results[light_id].ok:
+                        raise CharacteriseError(f"{cell} {key} light point {light_id} failed: "
+                                                f"{'; '.join(results[light_id].errors)}")
+                fast, slow = (results[light_id].values for light_id in light_ids)
+                found[cell].append(prerun.SeriesLoad(
+                    key, output, low, steps, heavy / self.plan.derate, fast["slew"] / self.plan.derate,
+                    fast["delay"], ramps[0], ramps[1], slow["slew"] / self.plan.derate, slow["delay"]))
         for cell in self.cells:
             self.plan.limits[cell] = prerun.output_limits(found[cell], self.digits)
             missing = set(self.config.cell(cell).outputs) - set(self.plan.limits[cell])
@@ -348,7 +355,7 @@ class Characteriser:
                 if key in self.samples:
                     continue
                 row = self.known[cell].get(key)
-                if row is not None:
+                if row is not None and same_window(row, self.plan.timing_point(cell, series, transition, load, 0)):
                     self.samples[key] = Sample(float(row["delay"]), float(row["transition"]), row["glitch"] == "1")
                     self.stats["points_reused"] += 1
                     continue

@@ -139,7 +139,8 @@ class Planner:
         """Largest load, light-load transition and delay of every series of a cell, split among workers.
 
         Each series has a bisection of its own, so a cell of many series spreads over the workers.
-        Returns [(deck, {series key: (output, bisection ids by step, light-point id)})].
+        Returns [(deck, {series key: (output, bisection ids by step, light-point ids at the fastest
+        and the slowest input, (fastest ramp, slowest ramp))})].
         """
         settings = self.config.prerun
         transient = self.config.transient
@@ -158,17 +159,24 @@ class Planner:
                 quick = self.ramp(fast_transition, series.input_edge)
                 stop = quantise(self.hold + quick + self.max_transition, self.digits)
                 candidate = (levels, series.pin, slow, series.output, series.output_edge, output_levels)
+                thresholds = (series.input_edge, self.input_level(series.input_edge),
+                              self.output_level(series.output_edge))
+                # the same step at both inputs: a cell of internal stages gives a sharp edge at a slow input
+                light_step = quantise(quick / 4, self.digits)
                 fast = (levels, series.pin, quick, series.output, series.output_edge, output_levels, light_load, stop,
-                        quantise(quick / 4, self.digits),
-                        (series.input_edge, self.input_level(series.input_edge), self.output_level(series.output_edge)))
-                lines, ids, step_ids, [light_id] = prerun.limits_control(
+                        light_step, thresholds)
+                slow_stop = quantise(self.hold + slow + self.max_transition, self.digits)
+                slow_light = (levels, series.pin, slow, series.output, series.output_edge, output_levels, light_load,
+                              slow_stop, light_step, thresholds)
+                lines, ids, step_ids, light_ids = prerun.limits_control(
                     [candidate], self.max_transition * self.derate, settings["bisection_min_load_ff"] * 1e-15,
                     settings["bisection_max_load_ff"] * 1e-15, settings["bisection_steps"], self.hold,
-                    transient["settle_transitions"], transient["step_divisor"], 10e-15, [fast],
+                    transient["settle_transitions"], transient["step_divisor"], 10e-15, [fast, slow_light],
                     max(expected, default=-1) + 1, outputs=self.outputs(cell))
                 control += [f"* largest load of {series.key}"] + lines
                 expected.update(ids)
-                layout[series.key] = (series.output, [ids_of_step[0] for ids_of_step in step_ids], light_id)
+                layout[series.key] = (series.output, [ids_of_step[0] for ids_of_step in step_ids], light_ids,
+                                      (quick, slow))
             text = fill(self.templates[cell], self.corner, self.kit.models, "cell.spice", control,
                         pins=self.config.cell(cell).inputs)
             out.append((Deck(cell, self.corner.name, text, expected), layout))
@@ -239,11 +247,32 @@ class Planner:
         load_term = (heavy - light) * max(load, 0.0) / at_load
         return light + load_term + self.config.transient["ramp_share"] * ramp
 
+    def edge(self, cell, ramp, load, series):
+        """Output transition of a point from the series' light-load transitions at the fastest and
+        the slowest input, linear in the ramp between them, and the load term; None where the
+        pre-run did not measure the series.
+
+        A cell of internal stages gives a sharp edge at a slow input (mux2i_1 S to Y falling with A0
+        high at ss_n40C_1v28: 49.6 ps at a 3925 ps input), which the share of the ramp in the
+        estimate does not see; its step is held to a share of this edge.
+        """
+        limits = self.limits[cell][series.output]
+        if series.key not in limits.edges or series.key not in limits.series:
+            return None
+        fast_ramp, fast, slow_ramp, slow = limits.edges[series.key]
+        light, heavy, at_load = limits.series[series.key]
+        share = min(max((ramp - fast_ramp) / (slow_ramp - fast_ramp), 0.0), 1.0)
+        return fast + (slow - fast) * share + (heavy - light) * max(load, 0.0) / at_load
+
     def timing_point(self, cell, series, transition, load, point):
         ramp = self.ramp(transition, series.input_edge)
         expected = self.estimate(cell, ramp, load, series)
         settings = self.config.transient
-        step = quantise(expected / settings["step_divisor"], self.digits)
+        step = expected / settings["step_divisor"]
+        edge = self.edge(cell, ramp, load, series)
+        if edge is not None:
+            step = min(step, edge / settings["edge_divisor"])
+        step = quantise(step, self.digits)
         # an output that follows internal stages (fa_2 SUM) starts to move a delay after the input
         delay = max(self.limits[cell][series.output].delays.get(series.key, 0.0), 0.0)
         stop = quantise(self.hold + ramp + settings["settle_delays"] * delay + settings["settle_transitions"] * expected,

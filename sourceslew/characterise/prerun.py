@@ -19,7 +19,9 @@ class CellLimits:
     bisection: list          # (load, measured transition) of every step of the series that set max_load
     # series key -> (light-load transition, transition at the series' own largest load, that load)
     series: dict = field(default_factory=dict)
-    delays: dict = field(default_factory=dict)   # series key -> light-load delay
+    delays: dict = field(default_factory=dict)   # series key -> larger light-load delay of the two inputs
+    # series key -> (fastest ramp, its light-load transition, slowest ramp, its light-load transition)
+    edges: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -32,6 +34,10 @@ class SeriesLoad:
     heavy: float             # transition at max_load
     light: float             # transition at the fastest input and lightest load
     light_delay: float       # delay at the fastest input and lightest load
+    fast_ramp: float         # ramp of the fastest input
+    slow_ramp: float         # ramp of the slowest input
+    slow_light: float        # transition at the slowest input and lightest load
+    slow_delay: float        # delay at the slowest input and lightest load
 
 
 def output_limits(found, digits):
@@ -51,7 +57,9 @@ def output_limits(found, digits):
                 least = item
         out[output] = CellLimits(quantise(least.max_load, digits), max(item.light for item in items), least.steps,
                                  {item.key: (item.light, item.heavy, item.max_load) for item in items},
-                                 {item.key: item.light_delay for item in items})
+                                 {item.key: max(item.light_delay, item.slow_delay) for item in items},
+                                 {item.key: (item.fast_ramp, item.light, item.slow_ramp, item.slow_light)
+                                  for item in items})
     return out
 
 
@@ -110,8 +118,9 @@ def limits_control(candidates, target, low_load, high_load, steps, hold, settle,
     time step stays that of an edge of `target`, because the bracket is decided by edges near it. A
     step taken from the grown window put clkbuf_8's edge at 556.5 fF at 773.56 ps at tt_025C_1v80,
     where the timing deck gives 737.95 ps.
-    fast_candidates: the same at the fastest input and lightest load, with the stop time, the step and
-    (input edge, input threshold, output threshold), for the light transition and delay.
+    fast_candidates: the same at the lightest load, with the stop time, the step and (input edge,
+    input threshold, output threshold), for the light-load transition and delay (the pre-run gives
+    each series one at the fastest and one at the slowest input).
     Returns (control lines, {id: names}, [[ids of step n]], [ids of the light points]).
     """
     count = len(candidates)
