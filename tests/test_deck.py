@@ -188,3 +188,13 @@ def test_the_edge_runs_linear_in_the_ramp_between_the_two_inputs():
     assert planner.edge("mux2i_1", 2 * slow_ramp, 0.0, series) == pytest.approx(slow)
     other = Series("mux2i_1", "A0", "Y", "negative_unate", (("A1", 0), ("S", 0)), "rise")
     assert planner.edge("mux2i_1", middle, 0.0, other) is None
+
+
+@pytest.mark.parametrize("step", [1.2e-12, 1e-16, 2e-11])
+def test_the_final_level_is_read_inside_the_window(step):
+    from sourceslew.characterise.deck import end_time, spice_number
+
+    item = Point(0, {"A1": (0.0, 1.8)}, "A1", 6.5418e-9, 5e-16, step, 1.3379e-8, "Y")
+    written = float(spice_number(end_time(item)))
+    assert written < item.stop
+    assert written <= item.stop - step and item.stop - written <= max(step, 1.4e-3 * item.stop)

@@ -131,6 +131,13 @@ def load_lines(outputs, load="load"):
     return [f"alter {capacitor(output)} = {load}" for output in outputs]
 
 
+def end_time(point):
+    """Where the output's final level is read: a step before the stop, and at least a thousandth of
+    the window, because a step below the fifth digit of the stop rounds to the stop itself, which
+    the transient may not reach (mux2i_1 at ss_n40C_1v28, a 1.2 ps step in a 13 ns window)."""
+    return quantise(point.stop - max(point.step, 1e-3 * point.stop))
+
+
 def control_loop(block, prefix, hold, outputs):
     """A while loop over the block's points: alter of the ramp and the load, analysis, measures.
 
@@ -152,7 +159,7 @@ def control_loop(block, prefix, hold, outputs):
     if block.analysis == "tran":
         columns.update(ramp=[point.ramp for point in points], load=[point.load for point in points],
                        step=[point.step for point in points], stop=[point.stop for point in points],
-                       endat=[quantise(point.stop - point.step) for point in points])
+                       endat=[end_time(point) for point in points])
     # compose of a single value gives a scalar, which cannot be indexed, so one point is written out
     single = len(points) == 1
     vectors = []
