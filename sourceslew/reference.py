@@ -171,10 +171,16 @@ def read_table(path):
         kit = _number(path, line, row, "kit_ps")
         if kit == 0:
             raise ReportError(f"{path}:{line}: kit_ps is zero, so the error has no value")
+        # the CSV names a pin pair's positive_unate and negative_unate groups alike (fa_2 A-SUM), so an
+        # entry may come twice; the second is marked, and a third fails
         key = tuple(row[:5])
-        if key in seen:
-            raise ReportError(f"{path}:{line}: repeats the entry of line {seen[key]}")
-        seen[key] = line
+        before = seen.setdefault(key, [])
+        if len(before) == 2:
+            raise ReportError(f"{path}:{line}: repeats the entry of lines {before[0]} and {before[1]}; a pin pair "
+                              f"has at most a group of each sense")
+        if before:
+            arc = f"{arc} (second group)"
+        before.append(line)
         entries.append(Entry(line, cell, arc, timing_type, table, index, own, kit))
     if not entries:
         raise ReportError(f"{path}:2: no entries after the header")

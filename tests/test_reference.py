@@ -123,7 +123,6 @@ def test_a_broken_table_fails_naming_file_and_line(run, tmp_path, capsys, case, 
     ("sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_rise,1 3, 16,20", "own_ps ' 16'"),
     ("sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_rise,1 3,16,inf", "kit_ps 'inf'"),
     ("sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_rise,1 3,16,-0", "kit_ps is zero"),
-    ("sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_rise,1 0,16,20", "repeats the entry of line 2"),
     (",A-Y,combinational,cell_rise,1 3,16,20", "cell '' is empty"),
     ('sky130_fd_sc_hd__inv_1,"A-Y,combinational,cell_rise,1 3,16,20', "not CSV"),
 ])
@@ -183,3 +182,15 @@ def test_a_figure_that_is_not_a_finite_number_fails(run, tmp_path, capsys, value
     status, _, captured = generate(run, tmp_path, capsys)
     failed(status, captured, "figures.kit_median_error_tt_025C_1v80_plain_pct of item tt_025C_1v80/plain is missing "
                              "or not a number")
+
+
+def test_an_entry_may_come_twice_and_not_three_times(run, tmp_path, capsys):
+    """A pin pair with a group of each sense (fa_2 A-SUM) gives two rows of the same arc and index."""
+    path = run / "models" / TABLE
+    first = path.read_text().splitlines()[1]
+    path.write_text(path.read_text() + first + "\n")
+    status, out, captured = generate(run, tmp_path, capsys)
+    assert status == 0, captured.err
+    path.write_text(path.read_text() + first + "\n")
+    status, out, captured = generate(run, tmp_path, capsys)
+    failed(status, captured, f"{path}:6: repeats the entry of lines 2 and 5")
