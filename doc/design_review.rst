@@ -8,7 +8,8 @@ which carries the rule the finding adds. R13 to R15 were found by reading the pl
 simulated. R16 was found by the first characterisation run, R17 by a second testbench of a21oi_1
 with its own decks and measures, and R18 to R21 by a review of the second change to the plan, with
 OpenSTA 3.1.0, ngspice and Yosys run on small cases. R22 was found by the limits study on the first
-run of clkbuf_8.
+run of clkbuf_8, R23, R24, R26, R27 and R28 by the first runs of mux2i_1 and fa_2, and R25 while
+looking into a failure of tests/test_interrupt.py in which a stopped deck kept no points.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +198,79 @@ run of clkbuf_8.
        bracket's bottom once a step has passed there, which keeps the heavy steps short. clkbuf_8's
        max_capacitance at tt_025C_1v80 is 583.62 fF, within 0.01% in the limits study.
      - the limits study at every corner; tests/test_limits.py (the step does not grow with the load)
+   * - R23
+     - The window of a timing point was the input ramp and eight expected output transitions. fa_2's
+       SUM follows internal stages and starts to move a delay after the input: in the first run at
+       tt_025C_1v80, A, B and CIN to SUM negative_unate failed at 5 ps and 0.5 fF, SUM having fallen
+       only from 1.8 V to 1.64 V when a 0.19 ns window ended, and the three arcs and the cell were
+       left out.
+     - high
+     - The pre-run's light point of each series measures its delay as well, and the window of every
+       point of the series adds two of those delays (``settle_delays`` in config/library.toml).
+       In the make lib run recorded in reports/characterise.txt, A rising with B low and CIN high
+       gives SUM's fall 269.8 ps after the input at 5 ps and 0.5 fF, with a 28.5 ps transition, at
+       tt_025C_1v80.
+     - tests/test_deck.py (the window of a series with a delay, and of one without)
+   * - R24
+     - The pre-run ran one ``.control`` bisection over all series of a cell in one process. fa_2 has
+       36 series, 564 pre-run points at about 0.55 s each at tt_025C_1v80 (191 in the first 105 s),
+       about five minutes a corner on one core while the other cells end in seconds.
+     - medium
+     - Each series has a bisection of its own, split among the workers by count, and an output's
+       largest load is the least over its series. The pre-run of mux2i_1 and fa_2 at tt_025C_1v80
+       took 70 s on six workers. The runs start costliest first (points times devices).
+     - tests/test_limits.py (least load in both orders, a tie, each series' deck with the other output
+       idle)
+   * - R25
+     - ngspice's ``echo`` writes a line word by word to the unbuffered output (three writes for
+       ``@point 22 begin``), so a kill can cut the line short. The parser read ``@point 4`` as an
+       unrecognised line outside a point and failed every point of the stopped deck, so an interrupt
+       kept none of its points and the rerun simulated them again. Whether that cut caused the test
+       failure is not known: the failure did not come back, and the test's wait of 6000 polls of 10 ms
+       also ran out on one loaded core, interrupting the run before its first timing points.
+     - low
+     - The runner drops the last line of a run with a non-zero exit status when it has no newline.
+       The test waits until 21 points have ended or the run has ended, with no other limit.
+     - tests/test_measure.py (a stopped log cut in five places keeps its ended point)
+   * - R26
+     - A group's transition tables held the transition of the state with the largest delay. Where
+       two states' delays cross, that transition jumps: fa_2 B to SUM negative_unate, SUM falling at
+       tt_025C_1v80, A0 CIN1 gives 421.81 ps and 76.01 ps at 282.22 ps and 18.959 fF, and A1 CIN0
+       425.52 ps and 82.47 ps at 297.57 ps (first run, COUT at 0.5 fF). The centre between them
+       missed its fall_transition by 3.27 ps (3.92%) after 800 points a series, and fa_2 was left out.
+     - high
+     - Each table takes its own largest value over the states, so a transition table holds the
+       largest transition, whichever state gave the delay; both are continuous in the point. The
+       late pass keeps the largest slew at a pin, and a larger input slew gives the next stage a
+       larger delay, so the table errs late. The state of every entry of each table is kept.
+     - tests/test_two_sense.py (the slower state and the larger transition from different states,
+       in both orders)
+   * - R27
+     - A point loaded only the output it measured, and fa_2's other output held 0.5 fF. SUM depends
+       on COUT's load where COUT switches too: CIN falling with A low and B high at 5 ps and
+       46.629 fF at tt_025C_1v80 gives SUM's rise 538.82 ps with COUT at 0.5 fF and 518.79 ps with
+       COUT at 46.629 fF (a second simulation of that point with both loads). signoff's arcs check
+       loads every output with the point's load and gave 518.9 to 520.4 ps at that grid point, so
+       every SUM negative_unate table ran up to 3.7% slow of it.
+     - medium
+     - Every output carries the point's load, in the timing points, the pre-run and the capacitance
+       points. NLDM has no axis for the other output's load, so a SUM that drives a heavy net while
+       COUT drives a light one, or the reverse, is timed with that error.
+     - tests/test_deck.py and tests/test_limits.py (both capacitors take the point's load)
+   * - R28
+     - The step was 1/160 of an estimate that adds 0.1 of the input ramp to the light-load transition,
+       as a single stage's edge slows with its input. mux2i_1 S to Y falling with A0 high and A1 low
+       goes through an internal stage and stays sharp: at ss_n40C_1v28, a 3925 ps input and 0.5 fF
+       its edge is 49.6 ps, the step was 4.09 ps or more (the ramp's share alone, 0.1 of 6542 ps over
+       160), and the quarter-step repeat moved the transition by 0.27%, past the 0.2% bound, which
+       stopped the run. At the same input a21oi_1's edges are 235 ps
+       and more on steps of 4.3 to 6.3 ps.
+     - high
+     - The pre-run measures each series' light-load transition at the slowest input as well, and a
+       point's step is held to 1/40 of the edge that those transitions give, linear in the ramp, with
+       the load term. A stored point is reused only at the step and stop planned now. The larger of
+       the two light-load delays also widens every window of the series, which made a replayed point
+       of the CI sample cost 0.378 s of ngspice process time against 0.047 s; a window that follows
+       the ramp is not built yet.
+     - tests/test_deck.py (a sharp edge holds the step, a slow one leaves it, the edge between the
+       two inputs); tests/test_two_sense.py (a stored point of another step is simulated again)

@@ -40,8 +40,7 @@ cells that are built, and declares each cell's function.
      - -40
      - built
 
-Every built library holds the cells below, every arc of each. mux2i_1, fa_2 and ebufn_2 stand in
-signoff/pending.
+Every built library holds the cells below, every arc of each. ebufn_2 stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -64,6 +63,12 @@ signoff/pending.
    * - clkbuf_8
      - X = A
      - A to X, positive_unate
+   * - mux2i_1
+     - Y = !((A0&!S)|(A1&S))
+     - A0 and A1 to Y, negative_unate; S to Y, positive_unate and negative_unate
+   * - fa_2
+     - COUT = (A&B)|(A&CIN)|(B&CIN), SUM = A^B^CIN
+     - A, B and CIN to COUT, positive_unate; A, B and CIN to SUM, positive_unate and negative_unate
 
 Kit inputs
 ----------
@@ -101,8 +106,11 @@ Decks and runs
 --------------
 
 sourceslew/decks holds one deck template per cell. Each input pin is driven by a PWL source,
-followed by a 0 V source in series with the pin that serves as a current probe, and the load is a
-capacitor. The ``.control`` block is written for each deck. Each block (one series, or one DC vector)
+followed by a 0 V source in series with the pin that serves as a current probe, and each output
+has its load capacitor, named CL and the pin (CLY; CLCOUT and CLSUM in fa_2). Every output carries
+the point's load, whichever output the point measures, as signoff's arcs check loads a cell. The load
+of the other output matters: fa_2's SUM falls 3.7% later with COUT at 0.5 fF than with COUT at the
+same 46.6 fF (R27 of the design review). The ``.control`` block is written for each deck. Each block (one series, or one DC vector)
 first sets the PWL of every input with ``alter``, and a ``while`` loop then walks its points: the
 ramp of the switching pin and the load are set with ``alter``, followed by ``tran`` and ``meas``.
 ``alter`` changes a source in place, so the circuit is never set up again and the models stay
@@ -141,7 +149,8 @@ prints ``option SCALE: Scale is set to 1e-06 ...`` four times, a line the log pa
 yet. ``rusage trantime`` restarts at a ``reset``, so a deck with resets must sum its readings.
 
 A deck holds the points of one cell at one corner for one worker. Points are split among the
-workers by count, with at least 60 points a deck, because loading the models takes about 2 s of
+workers by count, with at least 60 points a deck, and the decks start in order of their points times
+the devices of the cell's netlist, costliest first, because loading the models takes about 2 s of
 ngspice time, as long as some 60 points. Each worker has its own run folder, and each ngspice
 process runs with OMP_NUM_THREADS=1 and its models loaded once. The run folder's .spiceinit holds the
 lines of the kit's libs.tech/ngspice/spinit, read when the run starts, followed by
@@ -187,7 +196,7 @@ Measurements
    * - capacitance
      - the larger of rise_capacitance and fall_capacitance
    * - max_capacitance
-     - the largest index_2 entry of the cell (see Pre-run)
+     - the largest index_2 entry of each output pin's timing groups (see Pre-run)
 
 The input ramp is linear from 0 to 100% of the swing, and its duration is the index value times
 slew_derate_from_library over the difference of the slew thresholds (index/0.6 with the kit's
@@ -204,13 +213,21 @@ threshold more than once, the last crossing is taken and the point is flagged in
 Transient step and convergence
 ------------------------------
 
-The expected output transition of a point is its series' light-load transition, plus a load term
-that reaches the series' own transition at the largest load, plus 0.1 of the input ramp (a slow input
+The expected output transition of a point is its series' light-load transition, plus a load term in
+proportion to the load that reaches the series' own transition at its own largest load, plus 0.1 of
+the input ramp (a slow input
 on a light load gives an output edge far shorter than the ramp). Both transitions of every series
 come from the pre-run. The largest step is 1/160 of the expected transition, and the window runs to
 the end of the ramp plus eight expected transitions. An estimate from the slowest series alone gave
 a21oi_1 B1 to Y rising with A1 and A2 low at ss_n40C_1v20 a 9 ps step for a 47 ps edge, and its
 transition moved by 0.8% at a quarter of that step.
+
+The step is also held to 1/40 of the edge that the series' own light-load transitions give: the one
+at the fastest input and the one at the slowest input, linear in the ramp between them, plus the
+load term. A cell of internal stages gives a sharp edge at a slow input, which the share of the ramp
+does not see: mux2i_1 S to Y falling with A0 high and A1 low gives a 49.6 ps edge at a 3925 ps input
+at ss_n40C_1v28, where the estimate's share of the 6542 ps ramp alone set a step of 4.09 ps or more,
+and the transition moved 0.27% at a quarter of the step (R28 of the design review).
 
 Every deck opens with one point and its repeat at a quarter of the step: the point with the slowest
 input against its step, which is where delays cross zero. The run stops when the two delays or the
@@ -221,9 +238,16 @@ Side states
 
 For each input and output, the Boolean difference of the output function gives every assignment of
 the other inputs in which the input changes the output, and its sense. The assignments of one sense
-make one timing group. Its tables hold, point by point, the largest delay over its states, with the
-transition of the state that gave it; the state chosen at each grid point is kept in
-build/char/CORNER/CELL/states.json. The report gives, for every group of more than one state and
+make one timing group. Each of its tables holds, point by point, its own largest value over the
+states: cell_rise and cell_fall the largest delay, rise_transition and fall_transition the largest
+transition, which need not come from the state of the largest delay (R26 of the design review: the
+transition of the slowest state jumps where two states' delays cross, and no grid interpolates a
+jump). The state that gave each table entry is kept in build/char/CORNER/CELL/states.json, and the
+report gives, for every group and table, how many entries each state supplied, every state of the
+group named. Where an input switches the
+output in both senses (mux2i_1 S, fa_2 A, B and CIN to SUM), each sense has its group, from the
+states of that sense only, and both are written with the same related_pin. A sense with no state
+gets no group. The report also gives, for every group of more than one state and
 each output edge, the grid point where the fastest state lies furthest below the slowest. A group
 without ``when`` makes a best arrival late by that much (a21oi_1 B1 to Y, 51.6% in cell_rise at
 tt_025C_1v80). tests/test_side_state_spread.py simulates that point again with a deck of its own and
@@ -237,15 +261,21 @@ max_transition of a corner is twice the output transition of inv_1 driving 16 in
 output edge settled by feeding its own transition back as the input four times, starting from a
 1 ns input. The larger edge is taken.
 
-The largest load of a cell is found by 14 steps of bisection (geometric, from 0.5 fF to 2 pF) on
-the slowest output transition over all of its series at an input of max_transition. The bisection
-runs as a ``.control`` loop, and its steps are replayed from the printed values, which must agree.
+The largest load of each output pin is where the slowest of the series that switch it reaches
+max_transition at an input of max_transition. Each series has its own search, 14 steps of bisection
+(geometric, from 0.5 fF to 2 pF) on its output transition, and the output's largest load is the least
+over its series. As the output transition grows with the load, that is the load at which a joint
+bisection on the slowest transition over the series would stop. The series are split among the
+workers by count (fa_2 has 36, each a run of 15 points). Each bisection runs as a ``.control``
+loop, and its steps are replayed from the printed values, which must agree.
 The window of a step is eight times max_transition, stretched by the ratio of its load to the larger
 of 10 fF and the bracket's bottom once a step has passed there, so that a weak cell's edge at a heavy
 load still ends inside it. The time step is 1/160 of the input ramp plus max_transition at every load.
 A step taken from the stretched window put clkbuf_8's edge at 556.5 fF 4.8% slow at tt_025C_1v80
 (R22 of the design review).
-The same deck measures the light-load transition (5 ps input, 0.5 fF) and the pin capacitances.
+The deck of a series also measures its light-load transition and delay (0.5 fF) at a 5 ps input and
+at an input of max_transition, and a deck of its own per cell the pin capacitances. fa_2's COUT and SUM each get their own largest load, which
+is that output's max_capacitance and the top of index_2 of its timing groups.
 
 .. list-table::
    :header-rows: 1
@@ -278,6 +308,18 @@ The same deck measures the light-load transition (5 ps input, 0.5 fF) and the pi
      - 583.62
      - 464.96
      - 454.49
+   * - mux2i_1 largest load (fF)
+     - 34.187
+     - 23.529
+     - 22.436
+   * - fa_2 COUT largest load (fF)
+     - 144.91
+     - 115.62
+     - 113.13
+   * - fa_2 SUM largest load (fF)
+     - 144.91
+     - 115.45
+     - 112.96
 
 These figures are those of the run recorded in reports/characterise.txt.
 
@@ -331,7 +373,7 @@ Results and resumption
 Each point is kept in build/char/CORNER/CELL/workerN.csv with its deck hash, a hash of the template,
 the cell netlist, the corner, the kit's ngspice settings, the thresholds and the transient and
 measurement settings. The points of a deck are written when its ngspice run ends. A rerun skips
-points already present with the same hash.
+points already present with the same hash, the same step and the same stop time.
 
 Ctrl-C, a kill (SIGTERM) or a closed terminal (SIGHUP) kills every ngspice process of the run (each
 runs in a session of its own, so only sourceslew sees the terminal's interrupt), stores the points of
@@ -359,9 +401,14 @@ from its committed index values, with no refinement (``--replay lib/sample``), a
 rebuilt check compares the two. The sample is held by count: tests/test_sample.py sums index_1 by
 index_2 by the series of every group of the committed sample files and fails past the points that
 the CI budget allows. The budget ([budget] in config/library.toml) is 60 minutes on two cores, less
-32 minutes planned for the other steps and a 10 minute margin, at 0.047 s of ngspice process time a
-replayed point (pre-run and model loads included, measured with two workers on two cores). That
-allows 45,957 points, and the committed sample holds 3,248 at three corners. A sample cell whose grids would pass it
+32 minutes planned for the other steps and a 10 minute margin, at 0.378 s of ngspice process time a
+replayed point (pre-run and model loads included, measured by make sample with eight workers on eight
+cores at commit 4dccb80). That allows 5,714 points, and the committed sample holds 3,344 at three
+corners. The cost was 0.047 s a point before the pre-run measured each series' light-load delay at
+the slowest input: the window of every point of a series holds twice the larger of its two light-load
+delays, which at a slow corner is far longer than a fast point's edge (a21oi_1 B1 to Y rising with A1
+and A2 low at ss_n40C_1v20: a 4.15 ns window on a 0.13 ps step for a 14.5 ps edge). A window that
+follows the ramp, as the edge does, is not built yet. A sample cell whose grids would pass it
 keeps fewer arcs, named in ``sample_arcs`` of config/library.toml.
 
 Studies
@@ -418,8 +465,11 @@ reads the run's report.json and, for each corner that signoff's reference check 
 models/reference.CORNER.csv, which holds one row per entry of our tables (index gives the index_1 and
 index_2 positions, from 0) with its value and the kit's table at the same transition and load in ps.
 signoff compares only the entries inside the kit's index ranges. In the recorded run it left out the
-5 ps row of every table (the kit's index_1 starts at 10 ps) and, at ss_n40C_1v28, the largest load of
-nor3_4 and of clkbuf_8.
+5 ps row of every table (the kit's index_1 starts at 10 ps) and entries past the kit's largest load or
+transition: the largest load of mux2i_1 and fa_2 at tt_025C_1v80, and at ss_n40C_1v28 that of nor3_4,
+clkbuf_8, mux2i_1 and fa_2 and entries of some slow rows of mux2i_1 and fa_2. The CSV names a pin
+pair's positive_unate and negative_unate groups alike (fa_2 A-SUM), so an entry may come twice, and
+the report marks the second as of the second group; a third fails.
 The error of an entry is ``|own - kit| / |kit|`` in percent.
 
 The median per corner is signoff's own figure (kit_median_error_CORNER_KIND_pct in report.json),

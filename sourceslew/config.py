@@ -54,6 +54,13 @@ class Config:
         return self.corners[name]
 
 
+# settings that divide or size a run: a missing, zero or negative one stops the load
+POSITIVE = {
+    "build": ("min_points_deck", "min_points_devices"),
+    "transient": ("step_divisor", "edge_divisor", "settle_transitions"),
+}
+
+
 def load(config_path=CONFIG, limits_path=LIMITS):
     config_path = Path(config_path)
     limits_path = Path(limits_path)
@@ -83,6 +90,14 @@ def load(config_path=CONFIG, limits_path=LIMITS):
                         data["capacitance"], data["studies"], data["dc"], data["budget"], cells, corners)
     except KeyError as missing:
         raise ConfigError(f"section {missing} missing from {config_path}") from None
+    for section, keys in POSITIVE.items():
+        for key in keys:
+            value = getattr(config, section).get(key)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
+                raise ConfigError(f"[{section}] {key} in {config_path} must be a positive number, not {value!r}")
+    if not isinstance(config.transient.get("settle_delays"), (int, float)) or config.transient["settle_delays"] < 0:
+        raise ConfigError(f"[transient] settle_delays in {config_path} must be a number of 0 or more, "
+                          f"not {config.transient.get('settle_delays')!r}")
     for name in config.build["corners"]:
         config.corner(name)
     for name in config.build["cells"] + config.build["sample_cells"]:

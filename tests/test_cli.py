@@ -1,5 +1,6 @@
 """Options refused before the first simulation, each with a one-line error and no run folder."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -111,3 +112,21 @@ def test_a_study_without_its_library_is_refused(tmp_path, capsys, study):
     status = cli.main(["study", study, "--lib-dir", str(tmp_path), "--build", str(build)])
     assert status == 2
     refused(capsys, build, "--lib-dir:")
+
+
+@pytest.mark.parametrize("old, new, text", [
+    ("edge_divisor = 40\n", "", "[transient] edge_divisor"),
+    ("edge_divisor = 40\n", "edge_divisor = 0\n", "[transient] edge_divisor"),
+    ("min_points_devices = 6\n", "min_points_devices = -6\n", "[build] min_points_devices"),
+    ("settle_delays = 2\n", "settle_delays = -1\n", "[transient] settle_delays"),
+    ("settle_delays = 2\n", "", "[transient] settle_delays"),
+])
+def test_a_missing_or_bad_step_setting_is_refused(tmp_path, old, new, text):
+    from sourceslew import config as configuration
+
+    source = configuration.CONFIG.read_text()
+    assert old in source
+    path = tmp_path / "library.toml"
+    path.write_text(source.replace(old, new))
+    with pytest.raises(configuration.ConfigError, match=re.escape(text)):
+        configuration.load(path)

@@ -18,7 +18,7 @@ The machine needs Python 3.11 or newer with its venv module (the package is test
     make          # venv under build/, characterises the configured cells at the built corners, writes lib/
     make test     # everything CI runs
 
-`make` runs one ngspice process per core. `make WORKERS=4` sets another count. The run recorded in reports/characterise.txt took 5 min 5 s with seven workers (its three corners report 97 s, 98 s and 109 s of wall time). `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
+`make` runs one ngspice process per core. `make WORKERS=4` sets another count. The run recorded in reports/characterise.txt ran with seven workers and simulated ss_n40C_1v20 whole in 1829 s of wall time. It reused the timing points of an earlier run for tt_025C_1v80 and for most of ss_n40C_1v28 (113 s and 289 s). That run, at commit 3ef978f, whose decks differ only in where the final output level is read, simulated tt_025C_1v80 whole in 1417 s. `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
 
 ## Sign-off
 
