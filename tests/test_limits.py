@@ -1,9 +1,11 @@
+from types import SimpleNamespace
+
 import pytest
 
 from sourceslew import config as configuration
 from sourceslew.characterise.kit import Kit
 from sourceslew.characterise.plan import Planner
-from sourceslew.characterise.prerun import SeriesLoad, limits_control, output_limits
+from sourceslew.characterise.prerun import PrerunError, SeriesLoad, limits_control, output_limits, replay_bisection
 from sourceslew.studies.limits import Check
 
 
@@ -88,3 +90,9 @@ def test_each_series_has_its_own_bisection_and_both_outputs_carry_its_load():
             first = next(number for number in range(start, len(lines)) if lines[number].startswith("* light point"))
             light = lines[first:first + 12]
             assert "alter clcout = 5e-16" in light and "alter clsum = 5e-16" in light
+
+
+def test_a_failed_bisection_point_raises_a_prerun_error():
+    results = {0: SimpleNamespace(ok=False, errors=["measure slew_0 failed"], values={})}
+    with pytest.raises(PrerunError, match="bisection point 0 failed: measure slew_0 failed"):
+        replay_bisection(results, [[0]], 7.7e-10, 5e-16, 2e-12)

@@ -24,6 +24,10 @@ class CellLimits:
     edges: dict = field(default_factory=dict)
 
 
+class PrerunError(RuntimeError):
+    pass
+
+
 @dataclass
 class SeriesLoad:
     """The pre-run of one series: its own largest load and the transitions it measured."""
