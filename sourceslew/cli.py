@@ -11,7 +11,7 @@ import tempfile
 from pathlib import Path
 
 from sourceslew import config as configuration
-from sourceslew.characterise import library
+from sourceslew.characterise import library, runner
 from sourceslew.characterise.deck import template_path
 from sourceslew.characterise.flow import CharacteriseError, Characteriser, Interrupted
 from sourceslew.characterise.kit import Kit, KitError
@@ -113,6 +113,12 @@ def state_counts(group):
     return out
 
 
+def ratio_text(stats):
+    if stats["transient_seconds"] <= 0:
+        return "no transient simulated"
+    return f"{stats['ngspice_seconds'] / stats['transient_seconds']:.2f} times the transient time"
+
+
 def _summary(result, omitted):
     stats = result.stats
     lines = [f"corner {result.corner.name}",
@@ -120,9 +126,12 @@ def _summary(result, omitted):
              f"(twice the settled transition of inv_1 driving its fanout: {stats['fanout_rise_ps']:.5g} ps rise, "
              f"{stats['fanout_fall_ps']:.5g} ps fall)",
              f"  simulated points {result.points} (run {stats['points_run']}, reused {stats['points_reused']}, "
-             f"pre-run {stats['prerun_points']})",
+             f"pre-run {stats['prerun_points']}; DC, pre-run and study points reused {stats['other_reused']})",
              f"  ngspice transient time {stats['transient_seconds']:.1f} s, ngspice process time "
-             f"{stats['ngspice_seconds']:.1f} s, characteriser wall time {stats['wall_seconds']:.1f} s"]
+             f"{stats['ngspice_seconds']:.1f} s ({ratio_text(stats)}), characteriser wall time "
+             f"{stats['wall_seconds']:.1f} s",
+             f"  {stats['model_loads']} model loads of {stats['load_seconds']:.1f} s each on average, largest "
+             f"ngspice process {stats['peak_rss_mb']:.0f} MB ({stats['peak_circuit'] or 'none'})"]
     for cell, groups in result.groups.items():
         for output, limits in result.limits[cell].items():
             loads = [value for group in groups if group.group.output == output for value in group.plan.index_2]
@@ -149,7 +158,7 @@ def _summary(result, omitted):
 
 
 def characterise(arguments):
-    config = configuration.load()
+    config = configuration.load(arguments.config)
     kit = Kit(**config.kit)
     corners = _corners(arguments, config)
     replay = arguments.replay is not None
@@ -184,10 +193,12 @@ def characterise(arguments):
 
     report = []
     failed = False
+    progress = runner.Progress(len(corners))
     for name in corners:
         corner = config.corner(name)
+        progress.next_corner(name)
         characteriser = Characteriser(config, kit, corner, cells, arguments.workers, build, sys.stderr,
-                                      indices.get(name))
+                                      indices.get(name), progress)
         result = characteriser.run()
 
         outputs = []
@@ -249,6 +260,38 @@ def study(arguments):
     return 1 if missed else 0
 
 
+def trial(arguments):
+    from sourceslew.characterise import trial as step_trial
+
+    config = configuration.load()
+    kit = Kit(**config.kit)
+    corners = _corners(arguments, config)
+    for name in corners:
+        for path in (Path(arguments.replay) / f"{library.library_name(name, sample=True)}.lib",
+                     Path(arguments.lib_dir) / f"{library.library_name(name)}.lib"):
+            if not path.is_file():
+                raise OptionError(f"{path} is missing")
+    if arguments.ratio <= 1:
+        raise OptionError(f"--ratio {arguments.ratio:g}: the largest step must be more than the fixed step")
+    kit.ngspice_init()
+    writable(arguments.build, "--build")
+    report_file(arguments.report)
+    command = "sourceslew trial " + " ".join(shlex.quote(word) for word in sys.argv[2:])
+    lines, agreed = step_trial.run(config, kit, corners, arguments.replay, arguments.lib_dir, arguments.ratio,
+                                   arguments.workers, arguments.build, sys.stderr)
+    text = f"Step control trial, written by `{command}` at commit {commit()}.\n\n" + "\n".join(lines) + "\n"
+    print(text, end="")
+    Path(arguments.report).write_text(text)
+    return 0 if agreed else 1
+
+
+def _ratio(text):
+    try:
+        return float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+
+
 def guard(arguments):
     from sourceslew import pending
     from sourceslew.characterise.arcs import groups
@@ -306,6 +349,8 @@ def main(argv=None):
     run = commands.add_parser("characterise", help="characterise cells in ngspice and write Liberty")
     run.add_argument("--corners", help="comma-separated corner names (default: the built corners)")
     run.add_argument("--cells", help="comma-separated cell names (default: the configured cells)")
+    run.add_argument("--config", default=str(configuration.CONFIG),
+                     help="library configuration (default: config/library.toml of the repository)")
     run.add_argument("--workers", type=_workers, default=os.cpu_count() or 1, help="ngspice processes at once")
     run.add_argument("--build", default="build", help="folder for runs and raw results")
     run.add_argument("--out", default="lib", help="folder for the libraries")
@@ -324,6 +369,18 @@ def main(argv=None):
         one.add_argument("--build", default="build/studies")
         one.add_argument("--report", default=f"build/studies/{name}.txt")
         one.set_defaults(handler=study)
+
+    steps = commands.add_parser("trial", help="ngspice's own step control against the fixed step, point by point")
+    steps.add_argument("--ratio", type=_ratio, default=2.0,
+                       help="largest step of the step control over the fixed step (default: 2)")
+    steps.add_argument("--corners", help="comma-separated corner names (default: the built corners)")
+    steps.add_argument("--replay", default="lib/sample", help="folder of the sample libraries (default: lib/sample)")
+    steps.add_argument("--lib-dir", default="lib", help="folder of the libraries whose slowest fa_2 and mux2i_1 "
+                                                         "groups are run (default: lib)")
+    steps.add_argument("--workers", type=_workers, default=os.cpu_count() or 1, help="ngspice processes at once")
+    steps.add_argument("--build", default="build/trial", help="folder for runs and raw results (default: build/trial)")
+    steps.add_argument("--report", default="build/trial/steps.txt", help="file for the report")
+    steps.set_defaults(handler=trial)
 
     check = commands.add_parser("guard", help="print the pending list and refuse rows that hold accuracy open")
     check.add_argument("pending", nargs="?", default="signoff/pending")

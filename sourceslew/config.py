@@ -56,8 +56,9 @@ class Config:
 
 # settings that divide or size a run: a missing, zero or negative one stops the load
 POSITIVE = {
-    "build": ("min_points_deck", "min_points_devices"),
-    "transient": ("step_divisor", "edge_divisor", "settle_transitions"),
+    "build": ("min_points_session", "min_points_devices"),
+    "transient": ("step_divisor", "edge_divisor", "settle_transitions", "largest_step_ratio", "reltol",
+                  "repeat_reltol"),
 }
 
 

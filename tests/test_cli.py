@@ -67,7 +67,7 @@ def test_unknown_corner_or_cell_is_refused_before_any_corner_runs(tmp_path, caps
 
 
 def test_a_configured_cell_without_deck_template_is_refused(tmp_path, capsys, monkeypatch, nokit_config):
-    monkeypatch.setattr(configuration, "load", lambda: nokit_config)
+    monkeypatch.setattr(configuration, "load", lambda *arguments: nokit_config)
     status, build = characterise(tmp_path, "--cells", "inv_1,nokit_1")
     assert status == 2
     refused(capsys, build, "cell nokit_1 has no deck template")
@@ -78,7 +78,7 @@ def test_a_configured_cell_that_the_kit_lacks_is_refused(tmp_path, capsys, monke
     # a template stands in for the missing one, so that the kit is asked for the cell
     inv_1 = template_path("inv_1")
     monkeypatch.setattr(cli, "template_path", lambda cell: inv_1)
-    monkeypatch.setattr(configuration, "load", lambda: nokit_config)
+    monkeypatch.setattr(configuration, "load", lambda *arguments: nokit_config)
     nokit_config.build["cells"] = [*nokit_config.build["cells"], "nokit_1"]
     build = tmp_path / "build"
     arguments = ["characterise", "--corners", "tt_025C_1v80", "--workers", "1", "--build", str(build),

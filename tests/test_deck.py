@@ -1,89 +1,63 @@
-"""Deck filling: every input set at each block, ramps and loads by alter, and results that do not
-depend on the points run before them in the same ngspice process."""
-
-import io
+"""Scripts and points as planned: every input and load written into each point, the window and step
+of a point from the pre-run's figures, the repeated point, and how scripts are split among
+sessions. Nothing here runs ngspice."""
 
 import pytest
 
 from sourceslew import config as configuration
-from sourceslew.characterise import runner
 from sourceslew.characterise.arcs import Series
-from sourceslew.characterise.deck import Block, DeckError, Measures, Point, build, template_path
+from sourceslew.characterise.deck import (DeckError, Measures, Point, end_time, point_unit, script_text, spice_number,
+                                          template_path)
 from sourceslew.characterise.kit import Kit
-from sourceslew.characterise.measure import parse
-from sourceslew.characterise.plan import Planner
+from sourceslew.characterise.plan import Planner, repeated
 from sourceslew.characterise.prerun import CellLimits
 
 CONFIG = configuration.load()
 KIT = Kit(**CONFIG.kit)
 CORNER = CONFIG.corner("tt_025C_1v80")
 HOLD = 2e-11
-MEASURES = Measures(["delay"], ["meas tran delay_$&id trig v(a1) val=0.9 rise=1 targ v(y) val=0.9 fall=last"])
+MEASURES = Measures(["delay"], ["meas tran delay_@0@ trig v(a1) val=0.9 rise=1 targ v(y) val=0.9 fall=last"])
 
 
-def point(number, levels, ramp=1e-10, load=1e-15):
-    return Point(number, levels, "A1", ramp, load, 1e-12, 2e-9)
-
-
-def test_every_block_sets_every_input_and_no_reset():
-    first = {"A1": (0.0, 1.8), "A2": (1.8, 1.8), "B1": (0.0, 0.0)}
-    second = {"A1": (1.8, 0.0), "A2": (1.8, 1.8), "B1": (0.0, 0.0)}
-    deck = build("a21oi_1", CORNER, KIT.models, "cell.spice",
-                 [Block("one", [point(0, first), point(1, first)], MEASURES),
-                  Block("two", [point(2, second)], MEASURES)], HOLD, ["Y"])
-    lines = deck.text.splitlines()
-    assert not any(line.strip().startswith(("reset", "alterparam")) for line in lines)
-    for label in ("* one", "* two"):
-        start = lines.index(label)
-        head = lines[start:start + 7]
-        assert "alter @va2[pwl] = [ 0 1.8 1 1.8 ]" in head and "alter @vb1[pwl] = [ 0 0.0 1 0.0 ]" in head
-        assert f"let pwl_a1[2] = {HOLD!r}" in head
-    assert lines.index("let pwl_a1 = vector(6)") < lines.index("echo @deck begin")
-    assert lines.count("  alter cly = load") == 1 and lines.count("alter cly = load") == 1
+def test_every_point_sets_every_input_and_the_load_and_destroys_its_plot():
+    levels = {"A1": (0.0, 1.8), "A2": (1.8, 1.8), "B1": (0.0, 0.0)}
+    unit = point_unit("one", Point(0, levels, "A1", 1e-10, 1e-15, 1e-12, 2e-9, "Y"), MEASURES, ["Y"], HOLD)
+    text, expected, starts = script_text([unit, unit], 0.001, first=7)
+    lines = text.splitlines()
+    assert lines[:4] == ["*ng_script", "option reltol=0.001", "reset", "setplot const"]
+    assert expected == {7: ["delay"], 8: ["delay"]} and starts == [7, 8]
+    body = lines[lines.index("echo @point 8 begin"):lines.index("echo @point 8 end") + 1]
+    assert body == ["echo @point 8 begin",
+                    "alter @va1[pwl] = [ 0.0 0.0 2e-11 0.0 1.2e-10 1.8 ]",
+                    "alter @va2[pwl] = [ 0.0 1.8 1.0 1.8 ]",
+                    "alter @vb1[pwl] = [ 0.0 0.0 1.0 0.0 ]",
+                    "alter cly = 1e-15",
+                    "tran 1e-12 2e-09 0 1e-12",
+                    "meas tran delay_8 trig v(a1) val=0.9 rise=1 targ v(y) val=0.9 fall=last",
+                    "destroy all",
+                    "echo @point 8 end"]
+    assert sum(line == "reset" for line in lines) == 1 and "alterparam" not in text
 
 
 def test_two_outputs_both_carry_the_point_load():
     """fa_2: every point sets COUT's and SUM's capacitor to its load, whichever output it measures."""
     levels = {"A": (0.0, 1.8), "B": (0.0, 0.0), "CIN": (0.0, 0.0)}
-    sum_points = [Point(0, levels, "A", 1e-10, 2e-15, 1e-12, 2e-9, "SUM"),
-                  Point(1, levels, "A", 1e-10, 4e-15, 1e-12, 2e-9, "SUM")]
-    carry = {"A": (0.0, 1.8), "B": (1.8, 1.8), "CIN": (0.0, 0.0)}
-    cout_points = [Point(2, carry, "A", 1e-10, 3e-14, 1e-12, 2e-9, "COUT")]
-    deck = build("fa_2", CORNER, KIT.models, "cell.spice",
-                 [Block("sum", sum_points, MEASURES), Block("cout", cout_points, MEASURES)], HOLD, ["COUT", "SUM"])
-    lines = [line.strip() for line in deck.text.splitlines()]
-    marks = [lines.index("* sum"), lines.index("* cout"), lines.index("echo @deck end")]
-    for start, end in zip(marks, marks[1:]):
-        block = lines[start:end]
-        body = block[block.index("echo @point $&id begin"):block.index("echo @point $&id end")]
-        assert "alter clcout = load" in body and "alter clsum = load" in body
-        assert body.index("alter clsum = load") < body.index("tran $&step $&stop 0 $&step")
-    assert not any(line.startswith(("alter clsum = ", "alter clcout = ")) and not line.endswith("= load")
-                   for line in lines)
+    unit = point_unit("sum", Point(0, levels, "A", 1e-10, 2e-15, 1e-12, 2e-9, "SUM"), MEASURES, ["COUT", "SUM"],
+                      HOLD)
+    assert "alter clcout = 2e-15" in unit.lines and "alter clsum = 2e-15" in unit.lines
+    assert unit.lines.index("alter clsum = 2e-15") < unit.lines.index("tran 1e-12 2e-09 0 1e-12")
 
 
 def test_a_point_loading_an_unknown_output_is_refused():
     levels = {"A": (0.0, 1.8), "B": (0.0, 0.0), "CIN": (0.0, 0.0)}
     with pytest.raises(ValueError, match="loads output CARRY"):
-        build("fa_2", CORNER, KIT.models, "cell.spice",
-              [Block("one", [Point(0, levels, "A", 1e-10, 2e-15, 1e-12, 2e-9, "CARRY")], MEASURES)],
-              HOLD, ["COUT", "SUM"])
+        point_unit("one", Point(0, levels, "A", 1e-10, 2e-15, 1e-12, 2e-9, "CARRY"), MEASURES, ["COUT", "SUM"], HOLD)
 
 
 def test_a_moving_side_input_is_refused():
     levels = {"A1": (0.0, 1.8), "A2": (0.0, 1.8), "B1": (0.0, 0.0)}
     with pytest.raises(ValueError, match="A2 moves"):
-        build("a21oi_1", CORNER, KIT.models, "cell.spice", [Block("one", [point(0, levels)], MEASURES)], HOLD,
-              ["Y"])
-
-
-def test_blocks_that_set_other_inputs_are_refused():
-    whole = {"A1": (0.0, 1.8), "A2": (1.8, 1.8), "B1": (0.0, 0.0)}
-    part = {"A1": (0.0, 1.8), "A2": (1.8, 1.8)}
-    with pytest.raises(ValueError, match="sets inputs"):
-        build("a21oi_1", CORNER, KIT.models, "cell.spice",
-              [Block("one", [point(0, whole)], MEASURES), Block("two", [point(1, part)], MEASURES)], HOLD,
-              ["Y"])
+        point_unit("one", Point(0, levels, "A1", 1e-10, 1e-15, 1e-12, 2e-9, "Y"), MEASURES, ["Y"], HOLD)
 
 
 def test_a_cell_without_template_is_refused():
@@ -91,67 +65,88 @@ def test_a_cell_without_template_is_refused():
         template_path("sky130_fd_sc_hd__nokit_1")
 
 
-def test_points_after_others_equal_fresh_decks(tmp_path):
-    """alter in one process against one deck per point, at two ramps, two loads and both edges."""
-    planner = Planner(CONFIG, KIT, CORNER, ["a21oi_1"])
+def test_a_unit_key_follows_its_own_lines_and_not_its_place():
+    levels = {"A1": (0.0, 1.8), "A2": (1.8, 1.8), "B1": (0.0, 0.0)}
+    unit = point_unit("one", Point(0, levels, "A1", 1e-10, 1e-15, 1e-12, 2e-9, "Y"), MEASURES, ["Y"], HOLD)
+    finer = point_unit("one", Point(0, levels, "A1", 1e-10, 1e-15, 5e-13, 2e-9, "Y"), MEASURES, ["Y"], HOLD)
+    longer = point_unit("one", Point(0, levels, "A1", 1e-10, 1e-15, 1e-12, 3e-9, "Y"), MEASURES, ["Y"], HOLD)
+    assert unit.render(0) != unit.render(5)
+    assert len({unit.key("circuit"), finer.key("circuit"), longer.key("circuit"), unit.key("other")}) == 4
+
+
+# windows and steps
+
+def fa_2_planner(corner=CORNER):
+    planner = Planner(CONFIG, KIT, corner, ["fa_2"])
     planner.max_transition = 7.7e-10
-    planner.limits["a21oi_1"] = {"Y": CellLimits(3.5e-14, 5e-11, [])}
-    rise = Series("a21oi_1", "B1", "Y", "negative_unate", (("A1", 1), ("A2", 0)), "rise")
-    fall = Series("a21oi_1", "A1", "Y", "negative_unate", (("A2", 1), ("B1", 0)), "fall")
-    wanted = [(rise, 5e-12, 5e-16), (rise, 6e-10, 3e-14), (fall, 1e-10, 2e-15), (fall, 6e-10, 3e-14)]
-    points = [planner.timing_point("a21oi_1", series, x, y, number) for number, (series, x, y) in enumerate(wanted)]
-    blocks = [Block("rise", points[:2], planner.timing_measures(rise)),
-              Block("fall", points[2:], planner.timing_measures(fall))]
-    decks = [planner.deck("a21oi_1", blocks)]
-    for number, (series, _, _) in enumerate(wanted):
-        decks.append(planner.deck("a21oi_1", [Block("alone", [points[number]], planner.timing_measures(series))]))
-    jobs = [runner.Job(deck, tmp_path / f"w{index}", KIT.subckt("a21oi_1").text) for index, deck in enumerate(decks)]
-    logs = runner.run(jobs, 2, planner.init, "alter", io.StringIO())
-
-    together = parse(logs[0][0], decks[0].expected)
-    for number in range(len(wanted)):
-        alone = parse(logs[number + 1][0], decks[number + 1].expected)[number]
-        assert together[number].ok and alone.ok, (together[number].errors, alone.errors)
-        for name in ("delay", "slew", "start", "end"):
-            assert together[number].values[name] == pytest.approx(alone.values[name], rel=1e-9, abs=1e-18), name
+    return planner
 
 
-def test_the_window_holds_the_series_light_load_delay():
-    """fa_2 SUM follows internal stages: its window is the ramp, two light-load delays and eight transitions."""
-    planner = Planner(CONFIG, KIT, CORNER, ["fa_2"])
-    planner.max_transition = 7.7e-10
+def test_the_window_holds_the_delay_at_the_point_ramp_and_load():
+    """fa_2 SUM follows internal stages: the window adds two delays, linear in the ramp between the
+    pre-run's fastest and slowest light points, with the edge's load term."""
+    planner = fa_2_planner()
     series = Series("fa_2", "A", "SUM", "negative_unate", (("B", 0), ("CIN", 1)), "rise")
+    fast_ramp, slow_ramp = planner.ramp(5e-12, "rise"), planner.ramp(7.7e-10, "rise")
     planner.limits["fa_2"] = {"SUM": CellLimits(8e-14, 3e-11, [], {series.key: (3e-11, 7.7e-10, 8e-14)},
-                                                {series.key: 1.7e-10}),
+                                                {series.key: (2.7e-10, 1.7e-10)},
+                                                {series.key: (fast_ramp, 3e-11, slow_ramp, 6e-11)}),
                               "COUT": CellLimits(1.2e-13, 3e-11, [])}
-    item = planner.timing_point("fa_2", series, 5e-12, 5e-16, 0)
-    expected = 3e-11 + (7.7e-10 - 3e-11) * 5e-16 / 8e-14 + 0.1 * item.ramp
-    assert item.stop == pytest.approx(HOLD + item.ramp + 2 * 1.7e-10 + 8 * expected, rel=1e-4)
-    assert item.step == pytest.approx(expected / 160, rel=1e-4)
-    assert item.output == "SUM" and item.load == 5e-16
+    for transition, load in ((5e-12, 5e-16), (3e-10, 2e-14), (7.7e-10, 8e-14)):
+        item = planner.timing_point("fa_2", series, transition, load)
+        share = (item.ramp - fast_ramp) / (slow_ramp - fast_ramp)
+        load_term = (7.7e-10 - 3e-11) * load / 8e-14
+        delay = 2.7e-10 + (1.7e-10 - 2.7e-10) * share + load_term
+        expected = 3e-11 + load_term + 0.1 * item.ramp
+        assert item.stop == pytest.approx(HOLD + item.ramp + 2 * delay + 4 * expected, rel=1e-4)
+        assert item.output == "SUM" and item.load == load
+
     # without a measured delay the window is the ramp and the transitions alone
     other = Series("fa_2", "B", "SUM", "negative_unate", (("A", 0), ("CIN", 1)), "rise")
-    planner.limits["fa_2"]["SUM"].delays = {}
-    bare = planner.timing_point("fa_2", other, 5e-12, 5e-16, 1)
-    assert bare.stop == pytest.approx(HOLD + bare.ramp + 8 * (3e-11 + (7.7e-10 - 3e-11) * 5e-16 / 8e-14
-                                                                + 0.1 * bare.ramp), rel=1e-4)
+    bare = planner.timing_point("fa_2", other, 5e-12, 5e-16)
+    assert bare.stop == pytest.approx(HOLD + bare.ramp + 4 * (3e-11 + (7.7e-10 - 3e-11) * 5e-16 / 8e-14
+                                                              + 0.1 * bare.ramp), rel=1e-4)
 
 
-@pytest.mark.parametrize("cell, fewest", [("inv_1", 60), ("a21oi_1", 60), ("mux2i_1", 36), ("fa_2", 12)])
-def test_fewest_points_a_deck_by_the_devices_of_the_cell(cell, fewest):
-    assert Planner(CONFIG, KIT, CORNER, [cell]).min_points_deck(cell) == fewest
+def test_the_window_of_a_fast_point_at_a_slow_corner_by_hand():
+    """a21oi_1 A1 rising, Y falling, at ss_n40C_1v20 in 5 ps into 0.5 fF, with the figures that the
+    pre-run of a replay of lib/sample measured for the series: max_transition 7330 ps, light-load
+    transitions 34.8053 ps and 587.7322 ps and delays 42.90657 ps and 2196.858 ps at ramps of
+    8.3333 ps and 12217 ps, and 7329.201 ps at the series' own largest load of 345.78 fF."""
+    planner = Planner(CONFIG, KIT, CONFIG.corner("ss_n40C_1v20"), ["a21oi_1"])
+    planner.max_transition = 7.33e-9
+    series = Series("a21oi_1", "A1", "Y", "negative_unate", (("A2", 1), ("B1", 0)), "rise")
+    planner.limits["a21oi_1"] = {"Y": CellLimits(2.2721e-14, 5.18098e-10, [],
+                                                 {series.key: (3.48053e-11, 7.329201e-09, 3.4578177e-13)},
+                                                 {series.key: (4.290657e-11, 2.196858e-09)},
+                                                 {series.key: (8.3333e-12, 3.48053e-11, 1.2217e-08, 5.877322e-10)})}
+    item = planner.timing_point("a21oi_1", series, 5e-12, 5e-16)
+    # ramp 5 / 0.6 = 8.3333 ps, the fastest input, so the light-load figures at the fastest input
+    # load term (7329.201 - 34.8053) x 0.5 / 345.78177 = 10.5478 ps
+    # expected edge 34.8053 + 10.5478 + 0.83333 = 46.1864 ps, step 46.1864 / 160 = 0.28867 ps
+    # delay 42.90657 + 10.5478 = 53.4544 ps
+    # stop 20 + 8.3333 + 2 x 53.4544 + 4 x 46.1864 = 319.99 ps
+    assert item.ramp == pytest.approx(8.3333e-12, rel=1e-4)
+    assert item.step == pytest.approx(2.8867e-13, rel=2e-4)
+    assert item.max_step is None
+    assert item.stop == pytest.approx(3.1999e-10, rel=2e-4)
+    # the slowest input's delay in every window of the series gave 20 + 8.3333 + 2 x 2196.858 + 184.75 ps
+    assert item.stop < 4.607e-9 / 14
 
 
-def test_a_small_pass_of_fa_2_spreads_over_workers():
+@pytest.mark.parametrize("cell, fewest", [("inv_1", 80), ("a21oi_1", 80), ("mux2i_1", 48), ("fa_2", 15)])
+def test_fewest_points_that_open_a_session_by_the_devices_of_the_cell(cell, fewest):
+    assert Planner(CONFIG, KIT, CORNER, [cell]).min_points_session(cell) == fewest
+
+
+def test_a_pass_spreads_over_sessions_by_count_and_keeps_those_running():
     planner = Planner(CONFIG, KIT, CORNER, ["fa_2", "a21oi_1"])
-    planner.max_transition = 7.7e-10
-    planner.limits["fa_2"] = {"SUM": CellLimits(8e-14, 3e-11, []), "COUT": CellLimits(1.2e-13, 3e-11, [])}
-    planner.limits["a21oi_1"] = {"Y": CellLimits(3.5e-14, 3e-11, [])}
-    [group] = [group for group in planner.groups["fa_2"] if group.key == "A-SUM-negative_unate"]
-    todo = [(group.series()[0], 5e-12 * (1 + n), 5e-16) for n in range(45)]
-    assert len(planner.timing_decks("fa_2", todo, 7)) == 4
-    [b1] = [group for group in planner.groups["a21oi_1"] if group.pin == "B1"]
-    assert len(planner.timing_decks("a21oi_1", [(b1.series()[0], x, y) for _, x, y in todo], 7)) == 1
+    assert planner.slots("fa_2", 45, 7, 0) == 3
+    assert planner.slots("a21oi_1", 45, 7, 0) == 1
+    # sessions already running cost no load
+    assert planner.slots("a21oi_1", 45, 7, 3) == 3
+    assert planner.slots("a21oi_1", 2, 7, 3) == 2
+    assert planner.slots("fa_2", 45, 2, 0) == 2
 
 
 def edge_planner(slow_light):
@@ -161,14 +156,14 @@ def edge_planner(slow_light):
     series = Series("mux2i_1", "S", "Y", "negative_unate", (("A0", 1), ("A1", 0)), "rise")
     slow_ramp = planner.ramp(3.9251e-9, "rise")
     planner.limits["mux2i_1"] = {"Y": CellLimits(5e-14, 3e-11, [], {series.key: (3e-11, 3.9e-9, 5e-14)},
-                                                 {series.key: 1e-10},
+                                                 {series.key: (1e-10, 1e-10)},
                                                  {series.key: (8.3e-12, 3e-11, slow_ramp, slow_light)})}
     return planner, series
 
 
 def test_a_sharp_edge_at_a_slow_input_holds_the_step():
     planner, series = edge_planner(4.96e-11)
-    item = planner.timing_point("mux2i_1", series, 3.9251e-9, 5e-16, 0)
+    item = planner.timing_point("mux2i_1", series, 3.9251e-9, 5e-16)
     edge = 4.96e-11 + (3.9e-9 - 3e-11) * 5e-16 / 5e-14
     assert item.step == pytest.approx(edge / 40, rel=1e-4)
     assert item.step < planner.estimate("mux2i_1", item.ramp, 5e-16, series) / 160
@@ -176,7 +171,7 @@ def test_a_sharp_edge_at_a_slow_input_holds_the_step():
 
 def test_a_slow_edge_leaves_the_step_of_the_estimate():
     planner, series = edge_planner(1.2e-9)
-    item = planner.timing_point("mux2i_1", series, 3.9251e-9, 5e-16, 0)
+    item = planner.timing_point("mux2i_1", series, 3.9251e-9, 5e-16)
     assert item.step == pytest.approx(planner.estimate("mux2i_1", item.ramp, 5e-16, series) / 160, rel=1e-4)
 
 
@@ -190,10 +185,50 @@ def test_the_edge_runs_linear_in_the_ramp_between_the_two_inputs():
     assert planner.edge("mux2i_1", middle, 0.0, other) is None
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("ratio", [1, 2])
+def test_the_repeated_point_has_the_largest_ramp_over_its_edge(order, ratio, monkeypatch):
+    """S at its slowest input with a sharp edge against a faster input into a heavy load: the first
+    has the larger ratio of ramp to expected edge, whichever of the two comes first. Under ngspice's
+    step control (largest step twice the step) the repeat also runs at a tighter reltol."""
+    planner, series = edge_planner(4.96e-11)
+    monkeypatch.setitem(planner.config.transient, "largest_step_ratio", ratio)
+    chosen = [(series, 3.9251e-9, 5e-16), (series, 1e-9, 4e-14)]
+    todo = []
+    for index in order:
+        item = chosen[index]
+        point = planner.timing_point("mux2i_1", *item)
+        todo.append((*item, point, planner.timing_unit("mux2i_1", series, point)))
+    [script] = planner.timing_scripts("mux2i_1", todo, 1)
+    assert script.points[0][1:3] == (3.9251e-9, 5e-16)
+    coarse = script.points[0][3]
+    [tran] = [line for line in script.fine.lines if line.startswith("tran ")]
+    assert float(tran.split()[1]) == pytest.approx(coarse.step / 4, rel=1e-4)
+    assert float(tran.split()[4]) == pytest.approx(coarse.step * ratio / 4, rel=1e-4)
+
+    # the repeat runs last; under step control after a reset of its own at repeat_reltol
+    text, expected, ids, fine = planner.timing_text(script)
+    assert ids == [0, 1] and fine == 2 and len(expected) == 3
+    lines = text.splitlines()
+    before = lines[lines.index("echo @point 2 begin") - 3:lines.index("echo @point 2 begin")]
+    if ratio == 1:
+        assert before[-1] == f"* {series.key}" and "reset" not in before
+    else:
+        assert before == ["option reltol=0.0001", "reset", f"* {series.key}"]
+
+
+@pytest.mark.parametrize("ratios, index", [([1.0, 2.0], 1), ([2.0, 1.0], 0), ([3.0, 3.0], 0)])
+def test_the_largest_ratio_wins_in_either_order_and_the_first_a_tie(ratios, index):
+    assert repeated(ratios) == index
+
+
+def test_no_point_to_repeat_is_refused():
+    with pytest.raises(ValueError, match="no point"):
+        repeated([])
+
+
 @pytest.mark.parametrize("step", [1.2e-12, 1e-16, 2e-11])
 def test_the_final_level_is_read_inside_the_window(step):
-    from sourceslew.characterise.deck import end_time, spice_number
-
     item = Point(0, {"A1": (0.0, 1.8)}, "A1", 6.5418e-9, 5e-16, step, 1.3379e-8, "Y")
     written = float(spice_number(end_time(item)))
     assert written < item.stop

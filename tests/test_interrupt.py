@@ -1,52 +1,40 @@
-"""Ctrl-C during a characterisation: the ngspice runs stop, the points stored so far are reused."""
+"""Ctrl-C during a characterisation: the ngspice runs stop, the scripts that ended are stored and the
+rerun reuses them.
 
+inv_1 at tt_025C_1v80 is characterised from a three by three grid with one refinement pass, so that
+a run is short and has stages on both sides of a pass boundary. The refinement stops at that cap
+with the arc short of the bound, so the arc and the cell are left out; the report gives every
+group's grid and largest centre error, and the store every simulated measure.
+"""
+
+import json
 import os
 import signal
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
 
-from sourceslew.liberty.model import Cell, Header, Library, Pin, Table, TimingGroup
-from sourceslew.liberty.writer import write_library
-
-THRESHOLDS = {f"{kind}_pct_{edge}": value
-              for kind, value in (("input_threshold", 50.0), ("output_threshold", 50.0),
-                                  ("slew_lower_threshold", 20.0), ("slew_upper_threshold", 80.0))
-              for edge in ("rise", "fall")}
+ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_025C_1v80"
 
 
-def sample(folder):
-    """An inv_1 sample library with an 8 by 8 grid, 128 timing points in one deck."""
-    index_1 = [5e-12, 1e-11, 2e-11, 5e-11, 1e-10, 2e-10, 4e-10, 7.5e-10]
-    index_2 = [5e-16, 1e-15, 2e-15, 5e-15, 1e-14, 2e-14, 4e-14, 7e-14]
-    values = [[1e-11 * (row + 1) + 1e-12 * column for column in range(8)] for row in range(8)]
-    tables = {name: Table(index_1, index_2, values)
-              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    pins = [Pin("A", "input", 2e-15, 2e-15, 2e-15),
-            Pin("Y", "output", function="!A", max_capacitance=7e-14,
-                timing=[TimingGroup("A", "negative_unate", **tables)])]
-    header = Header("sample", CORNER, 1.0, 1.8, 25.0, THRESHOLDS, 1.0, 7.5e-10, ["test library"])
-    folder.mkdir(parents=True)
-    write_library(Library(header, [Cell("sky130_fd_sc_hd__inv_1", 3.7536, pins)]),
-                  folder / f"sourceslew_hd_sample_{CORNER}.lib")
+@pytest.fixture(scope="module")
+def config(tmp_path_factory):
+    text = (ROOT / "config" / "library.toml").read_text()
+    for old, new in (("base_points = 6\n", "base_points = 3\n"), ("max_passes = 10\n", "max_passes = 1\n")):
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path_factory.mktemp("config") / "library.toml"
+    path.write_text(text)
+    return path
 
 
-def command(tmp_path, build):
-    return [sys.executable, "-m", "sourceslew.cli", "characterise", "--cells", "inv_1", "--corners", CORNER,
-            "--replay", str(tmp_path / "replay"), "--workers", "1", "--build", str(tmp_path / build),
-            "--sample-out", str(tmp_path / build / "lib")]
-
-
-def points_done(build):
-    total = 0
-    for log in (build / "run" / CORNER / "replay").glob("*/w*/run.log"):
-        total += sum(1 for line in log.read_text(errors="replace").splitlines()
-                     if line.startswith("@point ") and line.endswith(" end"))
-    return total
+def command(config, build):
+    return [sys.executable, "-m", "sourceslew.cli", "characterise", "--config", str(config), "--cells", "inv_1",
+            "--corners", CORNER, "--workers", "1", "--build", str(build), "--out", str(build / "lib"),
+            "--sample-out", str(build / "sample")]
 
 
 def ngspice_under(folder):
@@ -64,56 +52,62 @@ def ngspice_under(folder):
     return found
 
 
-def interrupt(tmp_path, build_name, number):
-    """Start the replay, send `number` part way through its timing deck, and return (status, stderr)."""
-    build = tmp_path / build_name
-    process = subprocess.Popen(command(tmp_path, build_name), stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                               text=True)
-    # no time limit: the run ends on its own, and on a loaded core its pre-run may take minutes
-    while points_done(build) < 21 and process.poll() is None:
-        time.sleep(0.05)
-    assert process.poll() is None, "the run ended before it could be interrupted"
+def interrupt(config, build, stage, number):
+    """Start the run, send `number` once the stage has started, and return (status, stderr)."""
+    process = subprocess.Popen(command(config, build), stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    lines = []
+    for line in process.stderr:
+        lines.append(line)
+        if f" {stage}: " in line:
+            break
+    assert process.poll() is None, "the run ended before it could be interrupted:\n" + "".join(lines)
     process.send_signal(number)
-    _, stderr = process.communicate()
-    return process.returncode, stderr
+    _, rest = process.communicate()
+    return process.returncode, "".join(lines) + rest
 
 
-def library_text(build):
-    text = (build / "lib" / f"sourceslew_hd_sample_{CORNER}.lib").read_text()
-    return "\n".join(line for line in text.splitlines() if "made by:" not in line)
+def report(stdout):
+    """The corner's report without the lines of times, counts of reused points and processes."""
+    skipped = ("  simulated points", "  ngspice transient time", "  model loads", " model loads of ")
+    return [line for line in stdout.splitlines() if not line.startswith(skipped) and " model loads " not in line]
 
 
-def test_interrupt_stores_points_and_the_rerun_reuses_them(tmp_path):
-    sample(tmp_path / "replay")
+def stored(build):
+    rows = {}
+    for path in (build / "char" / CORNER).glob("*/worker*.jsonl"):
+        for line in path.read_text().splitlines():
+            row = json.loads(line)
+            rows[row["key"]] = row["values"]
+    return rows
 
-    # uninterrupted reference
-    whole = subprocess.run(command(tmp_path, "whole"), capture_output=True, text=True)
+
+def test_an_interrupt_after_a_pass_boundary_keeps_the_passes_that_ended(config, tmp_path):
+    whole = subprocess.run(command(config, tmp_path / "whole"), capture_output=True, text=True)
     assert whole.returncode == 0, whole.stderr
+    assert "pass1: " in whole.stderr and "A-Y-negative_unate: " in whole.stdout
 
-    # interrupted part way through the timing deck
     build = tmp_path / "cut"
-    status, stderr = interrupt(tmp_path, "cut", signal.SIGINT)
-    assert status == 130
+    status, stderr = interrupt(config, build, "pass1", signal.SIGINT)
+    assert status == 130, stderr
     assert "Traceback" not in stderr
-    last = stderr.strip().splitlines()[-1]
-    assert last.startswith(f"sourceslew: interrupted at {CORNER} replay;")
+    assert stderr.strip().splitlines()[-1].startswith(f"sourceslew: interrupted at {CORNER} pass1;")
     assert ngspice_under(build) == []
-    stored = sum(len(path.read_text().splitlines()) - 1 for path in (build / "char").glob("*/*/worker*.csv"))
-    # every ended block but the quarter-step repeat, which is no table point
-    assert 20 <= stored < 128
-    assert not (build / "lib" / f"sourceslew_hd_sample_{CORNER}.lib").exists()
+    kept = stored(build)
+    assert kept and set(kept) < set(stored(tmp_path / "whole"))
 
-    # the rerun takes up the stored points and writes the same library
-    rerun = subprocess.run(command(tmp_path, "cut"), capture_output=True, text=True)
+    # the rerun takes up the DC check, the pre-run, pass 0 and its midpoints, and ends as the whole run
+    rerun = subprocess.run(command(config, build), capture_output=True, text=True)
     assert rerun.returncode == 0, rerun.stderr
-    assert f"reused {stored}," in rerun.stdout
-    assert library_text(build) == library_text(tmp_path / "whole")
+    timing = sum(1 for values in kept.values() if len(values) == 1 and "first" in values[0])
+    reused = int(rerun.stdout.split("reused ")[1].split(",")[0])
+    assert reused == timing > 0
+    assert report(rerun.stdout) == report(whole.stdout)
+    assert stored(build) == stored(tmp_path / "whole")
 
 
 @pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGHUP])
-def test_a_kill_stops_the_ngspice_runs_too(tmp_path, number):
-    sample(tmp_path / "replay")
-    status, stderr = interrupt(tmp_path, "killed", number)
+def test_a_kill_stops_the_ngspice_runs_too(config, tmp_path, number):
+    status, stderr = interrupt(config, tmp_path / "killed", "DC check and fanout", number)
     assert status == 130 and "Traceback" not in stderr
-    assert stderr.strip().splitlines()[-1].startswith(f"sourceslew: interrupted at {CORNER} replay;")
+    assert stderr.strip().splitlines()[-1].startswith(f"sourceslew: interrupted at {CORNER} DC check and fanout;")
     assert ngspice_under(tmp_path / "killed") == []

@@ -5,7 +5,7 @@ import pytest
 from sourceslew import config as configuration
 from sourceslew.characterise.kit import Kit
 from sourceslew.characterise.plan import Planner
-from sourceslew.characterise.prerun import PrerunError, SeriesLoad, limits_control, output_limits, replay_bisection
+from sourceslew.characterise.prerun import PrerunError, SeriesLoad, bisection_unit, output_limits, replay_bisection
 from sourceslew.studies.limits import Check
 
 
@@ -31,8 +31,10 @@ def test_swapped_edge_is_caught():
 
 def test_bisection_step_does_not_grow_with_the_window():
     candidate = ({"A": (0.0, 1.8)}, "A", 1e-9, "X", "rise", (0.36, 1.44))
-    lines, _, _, _ = limits_control([candidate], 7.8e-10, 0.5e-15, 2000e-15, 14, 20e-12, 8, 160, 10e-15, [],
-                                    outputs=["X"])
+    unit = bisection_unit("clkbuf_8", candidate, 7.8e-10, 0.5e-15, 2000e-15, 14, 20e-12, 8, 160, 10e-15,
+                          outputs=["X"])
+    lines = unit.lines
+    assert len(unit.names) == 14
     steps = [line.strip() for line in lines if line.strip().startswith("let step")]
     windows = [line.strip() for line in lines if line.strip().startswith("let window")]
     assert steps == ["let step = 1.1125e-11"]   # (1 ns + 0.78 ns) / 160
@@ -57,8 +59,8 @@ def test_largest_load_of_an_output_is_the_least_over_its_series(flipped):
     assert limits["SUM"].bisection == [(8.7e-14, 7.7e-10)]
     assert limits["SUM"].series == {"A-SUM-rise-B0CIN0": (2.1e-11, 7.7e-10, 9.1e-14),
                                     "A-SUM-fall-B1CIN0": (2.6e-11, 7.7e-10, 8.7e-14)}
-    # the larger light-load delay of the two inputs
-    assert limits["SUM"].delays == {"A-SUM-rise-B0CIN0": 1.9e-10, "A-SUM-fall-B1CIN0": 2e-11}
+    # the light-load delays at the fastest and at the slowest input
+    assert limits["SUM"].delays == {"A-SUM-rise-B0CIN0": (1.7e-10, 1.9e-10), "A-SUM-fall-B1CIN0": (2e-11, 1e-11)}
     assert limits["SUM"].edges["A-SUM-fall-B1CIN0"] == (8.3e-12, 2.6e-11, 1.29e-9, 1.5e-10)
 
 
@@ -74,22 +76,17 @@ def test_each_series_has_its_own_bisection_and_both_outputs_carry_its_load():
     config = configuration.load()
     planner = Planner(config, Kit(**config.kit), config.corner("tt_025C_1v80"), ["fa_2"])
     planner.max_transition = 7.7356e-10
-    decks = planner.limits_decks("fa_2", 6)
-    layouts = [layout for _, layout in decks]
-    keys = [key for layout in layouts for key in layout]
-    assert len(decks) == 6 and len(keys) == len(set(keys)) == 36
-    for deck, layout in decks:
-        lines = [line.strip() for line in deck.text.splitlines()]
-        for key, (output, step_ids, light_ids, ramps) in layout.items():
-            assert len(step_ids) == config.prerun["bisection_steps"] and len(light_ids) == 2
-            assert all(deck.expected[item] == ["slew", "delay"] for item in light_ids)
-            assert ramps[0] < ramps[1]
-            start = lines.index(f"* largest load of {key}")
-            body = lines[start:start + 40]
-            assert "alter clcout = load" in body and "alter clsum = load" in body
-            first = next(number for number in range(start, len(lines)) if lines[number].startswith("* light point"))
-            light = lines[first:first + 12]
-            assert "alter clcout = 5e-16" in light and "alter clsum = 5e-16" in light
+    layout = planner.limits_units("fa_2")
+    assert len(layout) == 36
+    for key, (output, bisection, lights, ramps) in layout.items():
+        assert bisection.label == f"largest load of {key}"
+        assert len(bisection.names) == config.prerun["bisection_steps"]
+        assert [unit.names for unit in lights] == [(("slew", "delay"),)] * 2
+        assert ramps[0] < ramps[1]
+        body = [line.strip() for line in bisection.lines]
+        assert "alter clcout = load" in body and "alter clsum = load" in body
+        for light in lights:
+            assert "alter clcout = 5e-16" in light.lines and "alter clsum = 5e-16" in light.lines
 
 
 def test_a_failed_bisection_point_raises_a_prerun_error():

@@ -1,14 +1,8 @@
-"""The strict ngspice log parser, on written logs and on one real ngspice run."""
-
-import io
-import time
+"""The strict ngspice log parser, on written logs. tests/test_runner.py parses real ones."""
 
 import pytest
 
-from sourceslew import config as configuration
 from sourceslew.characterise import runner
-from sourceslew.characterise.deck import Block, Measures, Point, build, quantise
-from sourceslew.characterise.kit import Kit
 from sourceslew.characterise.measure import parse
 
 HEAD = """
@@ -172,27 +166,6 @@ def test_failed_point_leaves_its_neighbours():
     failed(results, 4, "slew_4 failed")
     assert results[3].ok and results[5].ok
     assert results[5].values == {"delay": 1.2e-11, "slew": 4.5e-11}
-
-
-def test_dc_levels_of_inv_1_from_ngspice(tmp_path):
-    config = configuration.load()
-    kit = Kit(**config.kit)
-    corner = config.corner("tt_025C_1v80")
-    vdd = corner.vdd
-    measures = Measures(["outy"], ["let outy_$&id = v(y)", "print outy_$&id"])
-    blocks = [Block(f"vector A={level}", [Point(level, {"A": (level * vdd, level * vdd)}, None)], measures, "op")
-              for level in (0, 1)]
-    deck = build("inv_1", corner, kit.models, "cell.spice", blocks, quantise(20e-12), ["Y"])
-
-    started = time.monotonic()
-    job = runner.Job(deck, tmp_path / "w0", kit.subckt("inv_1").text)
-    [(text, _)] = runner.run([job], 1, runner.spiceinit(kit.ngspice_init()), "dc", io.StringIO()).values()
-    assert time.monotonic() - started < 30
-
-    results = parse(text, deck.expected)
-    assert results[0].ok and results[1].ok, text
-    assert results[0].values["outy"] == pytest.approx(vdd, abs=0.01 * vdd)
-    assert results[1].values["outy"] == pytest.approx(0.0, abs=0.01 * vdd)
 
 
 @pytest.mark.parametrize("cut", ["@point", "@point 4", "@point 4 begin", "@point 4 begin\nDoing analysis at",

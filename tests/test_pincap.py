@@ -69,22 +69,23 @@ def measured(tmp_path, cell, figures, route):
     corner = config.corner("tt_025C_1v80")
     run = Characteriser(config, Kit(**config.kit), corner, [cell], 1, tmp_path, io.StringIO())
     run.plan.max_transition = 1.5e-9
-    _, points = run.plan.capacitance_blocks(cell, 1e-10, 5e-16, route, 0)
-    results = {}
-    for point, pin, edge, _, _, levels in points:
+    units = run.plan.capacitance_units(cell, 1e-10, 5e-16, route)
+    points = []
+    for number, (_, item) in enumerate(units):
+        pin, edge, _, _, levels = item
         swing = levels[pin][1] - levels[pin][0]
         charge = figures[pin][0 if edge == "rise" else 1] * swing * (-1 if route == "source" else 1)
         values = {"charge": charge}
         for output in config.cell(cell).outputs:
             values.update({f"start{output.lower()}": corner.vdd, f"end{output.lower()}": 0.0})
-        results[point] = PointResult(point, values)
-    return points, run.pin_capacitance(cell, results, points, route)
+        points.append((PointResult(number, values), item))
+    return [item for _, item in units], run.pin_capacitance(cell, points, route)
 
 
 @pytest.mark.parametrize("route", ["source", "probe"])
 def test_nor3_4_keeps_each_edge_of_its_one_state(tmp_path, route):
     points, found = measured(tmp_path, "nor3_4", NOR3_4, route)
-    assert sorted((pin, edge, side) for _, pin, edge, side, _, _ in points) == sorted(
+    assert sorted((pin, edge, side) for pin, edge, side, _, _ in points) == sorted(
         (pin, edge, side) for pin, side in NOR3_4_STATES.items() for edge in ("rise", "fall"))
     assert {pin: (value.rise, value.fall) for pin, value in found.items()} == NOR3_4
     assert {pin: value.capacitance for pin, value in found.items()} == {"A": 4.6e-15, "B": 4.5e-15, "C": 4.3e-15}

@@ -38,7 +38,7 @@ def characterise(tmp_path, **caps):
                 characteriser.samples[point_key(series.key, "delay", x, y)] = Sample(value, 0.8 * value)
         return {}
 
-    characteriser.dc_check = lambda: None
+    characteriser.dc_check = lambda fanout=False: None
     characteriser.prerun = fake_prerun
     characteriser.simulate = fake_simulate
     result = characteriser.run()

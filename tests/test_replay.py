@@ -48,7 +48,7 @@ def fake_run(characteriser, monkeypatch, requested=None):
                 characteriser.samples[key] = Sample(transition + load * 1e3, 1e-11)
         return {}
 
-    monkeypatch.setattr(characteriser, "dc_check", lambda: None)
+    monkeypatch.setattr(characteriser, "dc_check", lambda fanout=False: None)
     monkeypatch.setattr(characteriser, "prerun", fake_prerun)
     monkeypatch.setattr(characteriser, "simulate", fake_simulate)
     return characteriser.run()

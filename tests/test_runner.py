@@ -1,26 +1,156 @@
-import sys
+"""ngspice sessions: the kit's settings in every run folder, scripts sourced into one loaded circuit,
+points that do not depend on the scripts before them, flat memory, and a killed process that fails
+only the script in flight. One inv_1 session at tt_025C_1v80 serves the tests in this file, so
+that they pay few model loads."""
+
+import io
+import re
+import threading
+
+import pytest
 
 from sourceslew import config as configuration
 from sourceslew.characterise import runner
-from sourceslew.characterise.deck import Block, Measures, Point, build
+from sourceslew.characterise.arcs import Series
+from sourceslew.characterise.deck import Point, point_unit
 from sourceslew.characterise.kit import Kit
+from sourceslew.characterise.measure import parse
+from sourceslew.characterise.plan import Planner
+from sourceslew.characterise.prerun import CellLimits
+
+CONFIG = configuration.load()
+KIT = Kit(**CONFIG.kit)
+CORNER = CONFIG.corner("tt_025C_1v80")
+RISE = Series("inv_1", "A", "Y", "negative_unate", (), "fall")
+FALL = Series("inv_1", "A", "Y", "negative_unate", (), "rise")
 
 
-def test_each_run_folder_holds_the_kit_settings_and_one_thread(tmp_path):
-    """The kit's spinit, as shipped, then one OpenMP thread, which ngspice would otherwise set to its own count."""
-    config = configuration.load()
-    kit = Kit(**config.kit)
-    corner = config.corner("tt_025C_1v80")
-    block = Block("vector A=0", [Point(0, {"A": (0.0, 0.0)}, None)],
-                  Measures(["outy"], ["let outy_$&id = v(y)", "print outy_$&id"]), "op")
-    deck = build("inv_1", corner, kit.models, "cell.spice", [block], 2e-11, ["Y"])
-    job = runner.Job(deck, tmp_path / "w0", kit.subckt("inv_1").text)
-    logs = runner.run([job], 1, runner.spiceinit(kit.ngspice_init()), "test", sys.stderr)
+@pytest.fixture(scope="module")
+def planner():
+    planner = Planner(CONFIG, KIT, CORNER, ["inv_1"])
+    planner.max_transition = 7.7356e-10
+    planner.limits["inv_1"] = {"Y": CellLimits(7.2537e-14, 5e-11, [])}
+    return planner
 
-    shipped = (kit.root / "libs.tech" / "ngspice" / "spinit").read_text()
-    written = (tmp_path / "w0" / ".spiceinit").read_text()
-    assert written == shipped + "set num_threads=1\n"
-    assert "set ngbehavior=hsa" in written.splitlines()
-    text, _ = logs[0]
-    assert "@deck end" in text and "outy_0 = " in text
-    assert "Compatibility modes selected: hs a" in text
+
+@pytest.fixture(scope="module")
+def pool(planner, tmp_path_factory):
+    pool = runner.Pool(tmp_path_factory.mktemp("sessions"), planner.init, io.StringIO())
+    yield pool
+    pool.close()
+
+
+def run(pool, planner, units):
+    """Results of the units in one script of the inv_1 session: [[PointResult]] per unit."""
+    text, expected, starts = planner.script(units)
+    found = []
+    pool.run([runner.Script(planner.circuit("inv_1"), 0, text, expected)], 1, "test",
+             lambda index, result: found.append(result))
+    [result] = found
+    parsed = parse(result.text, expected)
+    return [[parsed[start + offset] for offset in range(len(unit.names))] for unit, start in zip(units, starts)], result
+
+
+def timing(planner, series, transition, load):
+    return planner.timing_unit("inv_1", series, planner.timing_point("inv_1", series, transition, load))
+
+
+def test_the_session_folder_holds_the_kit_settings_and_the_dc_levels(pool, planner):
+    units = [unit for unit, _ in planner.dc_units("inv_1")]
+    results, result = run(pool, planner, units)
+    folder = pool.sessions[("inv_1", 0)].folder
+    shipped = (KIT.root / "libs.tech" / "ngspice" / "spinit").read_text()
+    assert (folder / ".spiceinit").read_text() == shipped + "set num_threads=1\n"
+    assert "Compatibility modes selected: hs a" in (folder / "load.log").read_text()
+    assert result.status == 0 and "@deck end" in result.text
+    # A=0 then A=1
+    [low], [high] = results
+    assert low.ok and high.ok, (low.errors, high.errors)
+    assert low.values["outy"] == pytest.approx(CORNER.vdd, abs=0.01 * CORNER.vdd)
+    assert high.values["outy"] == pytest.approx(0.0, abs=0.01 * CORNER.vdd)
+
+
+def test_a_point_gives_the_same_result_after_other_scripts_and_points(pool, planner):
+    """Four points in one script, then each in a script of its own in the same process: the reset at
+    each script and the values written out in each point leave nothing from the points before."""
+    wanted = [(RISE, 5e-12, 5e-16), (RISE, 6e-10, 3e-14), (FALL, 1e-10, 2e-15), (FALL, 6e-10, 3e-14)]
+    units = [timing(planner, *item) for item in wanted]
+    together, _ = run(pool, planner, units)
+    for number, unit in enumerate(units):
+        [[alone]], _ = run(pool, planner, [unit])
+        [point] = together[number]
+        assert point.ok and alone.ok, (point.errors, alone.errors)
+        for name in ("delay", "slew", "start", "end"):
+            assert point.values[name] == pytest.approx(alone.values[name], rel=1e-9, abs=1e-18), name
+    assert pool.stats.loads == 1
+
+
+def test_memory_stays_flat_from_the_tenth_point_to_the_last(pool, planner):
+    """ngspice keeps the plot of every analysis unless it is destroyed, about 3 MB a point."""
+    units = [timing(planner, RISE, 5e-12 * (1 + number % 5), 5e-16 * (1 + number)) for number in range(40)]
+    text, expected, _ = planner.script(units)
+    text = re.sub(r"^(echo @point (\d+) end)$", r"rusage space\n\1", text, flags=re.MULTILINE)
+    found = []
+    pool.run([runner.Script(planner.circuit("inv_1"), 0, text, expected)], 1, "memory",
+             lambda index, result: found.append(result))
+    sizes = [float(value) for value in re.findall(r"^Current ngspice program size =\s*(\S+) MB", found[0].text,
+                                                  re.MULTILINE)]
+    assert len(sizes) == 40
+    assert sizes[-1] == sizes[9], sizes
+
+
+def test_a_killed_process_fails_only_the_script_in_flight(pool, planner):
+    first, _ = run(pool, planner, [timing(planner, RISE, 5e-12, 5e-16)])
+    assert first[0][0].ok
+
+    # a point that runs long, killed once the point before it has ended
+    session = pool.sessions[("inv_1", 0)]
+    slow = Point(0, RISE.levels(CORNER.vdd), "A", 1e-9, 5e-16, 1e-15, 1e-7, "Y")
+    long_unit = point_unit("long", slow, planner.timing_measures(RISE), ["Y"], planner.hold)
+    started = threading.Event()
+    ended = session.points
+
+    def point_ended():
+        ended()
+        started.set()
+
+    session.points = point_ended
+    killer = threading.Thread(target=lambda: started.wait() and pool.kill())
+    killer.start()
+    loads = pool.stats.loads
+    results, result = run(pool, planner, [timing(planner, FALL, 5e-12, 5e-16), long_unit])
+    killer.join()
+    session.points = ended
+    assert result.status != 0 and f"@exit {result.status}" in result.text
+    assert all(not point.ok and any("ngspice exit status" in error for error in point.errors)
+               for points in results for point in points)
+
+    # the next script starts a new process and loads the models again
+    again, result = run(pool, planner, [timing(planner, RISE, 5e-12, 5e-16)])
+    assert result.status == 0 and again[0][0].ok
+    assert again[0][0].values == first[0][0].values
+    assert pool.stats.loads == loads + 1
+
+
+def test_a_circuit_that_ngspice_refuses_is_named_with_its_message(tmp_path):
+    circuit = runner.Circuit("broken", "broken.sp", "* broken\nXDUT a y nosuch\n.control\necho @circuit loaded\n"
+                             ".endc\n.end\n", "")
+    pool = runner.Pool(tmp_path, runner.spiceinit(KIT.ngspice_init()), io.StringIO())
+    try:
+        with pytest.raises(runner.RunError, match=r"deck template broken\.sp: .*nosuch"):
+            pool.run([runner.Script(circuit, 0, "*ng_script\n", {})], 1, "broken", lambda index, result: None)
+    finally:
+        pool.close()
+
+
+def test_progress_counts_the_whole_run_and_never_backwards():
+    progress = runner.Progress(3)
+    progress.next_corner("tt_025C_1v80")
+    progress.planned, progress.done, progress.reused = 120, 40, 15
+    first = progress.line("pass0")
+    assert first.startswith("tt_025C_1v80 (corner 1 of 3) pass0: 40 of 120 points simulated, 15 reused, 0 min ")
+    # a second corner adds to the counts of the first
+    progress.next_corner("ss_n40C_1v28")
+    progress.planned += 60
+    assert progress.line("DC check and fanout").startswith(
+        "ss_n40C_1v28 (corner 2 of 3) DC check and fanout: 40 of 180 points simulated, 15 reused, ")

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from sourceslew import config as configuration
-from sourceslew.characterise.sample import SampleError, point_budget, sample_points
+from sourceslew.characterise.sample import (SampleCount, SampleError, model_loads, replay_seconds, sample_points,
+                                            spare_seconds)
 from sourceslew.liberty.model import Cell, Header, Library, Pin, Table, TimingGroup
 from sourceslew.liberty.reader import LibertyError
 from sourceslew.liberty.writer import write_library
@@ -16,27 +17,43 @@ THRESHOLDS = {f"{kind}_pct_{edge}": value
               for kind, value in (("input_threshold", 50.0), ("output_threshold", 50.0),
                                   ("slew_lower_threshold", 20.0), ("slew_upper_threshold", 80.0))
               for edge in ("rise", "fall")}
-BUDGET = {"ci_minutes": 60, "cores": 2, "other_minutes": 32, "margin_minutes": 10, "point_seconds": 0.05}
+BUDGET = {"ci_minutes": 60, "cores": 2, "other_minutes": 32, "margin_minutes": 10, "point_seconds": 0.05,
+          "load_seconds": 10.0}
 
 
 def test_committed_sample_fits_the_ci_budget():
-    count = sample_points(ROOT / "lib" / "sample", CONFIG, CONFIG.build["corners"])
-    limit = point_budget(CONFIG.budget)
+    budget = CONFIG.budget
+    count = sample_points(ROOT / "lib" / "sample", CONFIG, CONFIG.build["corners"], budget["cores"])
     assert set(count.by_file) == {str(ROOT / "lib" / "sample" / f"sourceslew_hd_sample_{corner}.lib")
                                   for corner in CONFIG.build["corners"]}
-    assert count.points <= limit, f"the sample replays {count.points} points, the CI budget allows {limit}"
+    seconds, spare = replay_seconds(count, budget), spare_seconds(budget)
+    assert seconds <= spare, (f"the sample replays {count.points} points and {count.loads} model loads, "
+                              f"{seconds:.0f} s of ngspice time, where the CI budget leaves {spare:.0f} s")
 
 
 def test_budget_by_hand():
-    # (60 - 32 - 10) minutes on two cores at 50 ms a point
-    assert point_budget(BUDGET) == 43200
+    # (60 - 32 - 10) minutes on two cores; 20,000 points at 50 ms and 14 loads at 10 s
+    assert spare_seconds(BUDGET) == 2160.0
+    assert replay_seconds(SampleCount(20000, 14, {}), BUDGET) == pytest.approx(1140.0)
+
+
+def test_loads_of_each_cell_and_corner_on_each_core_and_the_fanout():
+    # inv_1, nand2_1, a21oi_1 and ebufn_2 at three corners on two cores: 24 loads and 3 of the fanout
+    assert model_loads(4, 3, 2) == 27
+    assert model_loads(1, 1, 1) == 2
+
+
+@pytest.mark.parametrize("points, loads, fits", [(43200, 0, True), (43201, 0, False), (43000, 1, True),
+                                                 (43001, 1, False)])
+def test_just_past_the_budget_in_points_or_loads(points, loads, fits):
+    assert (replay_seconds(SampleCount(points, loads, {}), BUDGET) <= spare_seconds(BUDGET)) is fits
 
 
 @pytest.mark.parametrize("change", [{"other_minutes": 50}, {"margin_minutes": 28}, {"point_seconds": 0.0},
-                                    {"cores": 0}])
+                                    {"load_seconds": 0.0}, {"cores": 0}])
 def test_a_budget_that_leaves_nothing_fails(change):
     with pytest.raises(SampleError, match="leaves nothing"):
-        point_budget({**BUDGET, **change})
+        spare_seconds({**BUDGET, **change})
 
 
 def sample(folder, corner, index_1, index_2, pin="B1"):
@@ -60,23 +77,26 @@ def axis(count, low):
 def test_count_sums_every_series_over_the_corners(tmp_path):
     sample(tmp_path, "tt_025C_1v80", axis(4, 5e-12), axis(3, 5e-16))
     sample(tmp_path, "ss_n40C_1v20", axis(5, 5e-12), axis(2, 5e-16), pin="A1")
-    count = sample_points(tmp_path, CONFIG, ["tt_025C_1v80", "ss_n40C_1v20"])
+    count = sample_points(tmp_path, CONFIG, ["tt_025C_1v80", "ss_n40C_1v20"], 2)
     assert count.points == 4 * 3 * 6 + 5 * 2 * 2
+    # one cell at two corners on two cores, and the fanout at each corner
+    assert count.loads == 2 * (1 * 2 + 1)
 
 
 @pytest.mark.parametrize("rows, passes", [(10, True), (11, False)])
 def test_just_past_the_budget(tmp_path, rows, passes):
-    # 10 by 6 by six series is 360 points; a budget of 360 points at 1 s a point on one core
-    budget = {"ci_minutes": 16, "cores": 1, "other_minutes": 5, "margin_minutes": 5, "point_seconds": 1.0}
+    # 10 by 6 by six series is 360 points at 1 s, and 2 loads at 30 s, against 7 minutes on one core
+    budget = {"ci_minutes": 17, "cores": 1, "other_minutes": 5, "margin_minutes": 5, "point_seconds": 1.0,
+              "load_seconds": 30.0}
     sample(tmp_path, "tt_025C_1v80", axis(rows, 5e-12), axis(6, 5e-16))
-    count = sample_points(tmp_path, CONFIG, ["tt_025C_1v80"])
-    assert (count.points <= point_budget(budget)) is passes
+    count = sample_points(tmp_path, CONFIG, ["tt_025C_1v80"], 1)
+    assert (replay_seconds(count, budget) <= spare_seconds(budget)) is passes
 
 
 def test_a_missing_sample_file_fails(tmp_path):
     sample(tmp_path, "tt_025C_1v80", axis(4, 5e-12), axis(3, 5e-16))
     with pytest.raises(SampleError, match="ss_n40C_1v20.lib of a built corner is missing"):
-        sample_points(tmp_path, CONFIG, ["tt_025C_1v80", "ss_n40C_1v20"])
+        sample_points(tmp_path, CONFIG, ["tt_025C_1v80", "ss_n40C_1v20"], 2)
 
 
 def test_a_garbled_sample_file_fails(tmp_path):
@@ -84,13 +104,13 @@ def test_a_garbled_sample_file_fails(tmp_path):
     path = tmp_path / "sourceslew_hd_sample_tt_025C_1v80.lib"
     path.write_text(path.read_text().replace("index_1", "index_1 ((", 1))
     with pytest.raises(LibertyError):
-        sample_points(tmp_path, CONFIG, ["tt_025C_1v80"])
+        sample_points(tmp_path, CONFIG, ["tt_025C_1v80"], 2)
 
 
 def test_a_group_the_function_does_not_give_fails(tmp_path):
     sample(tmp_path, "tt_025C_1v80", axis(4, 5e-12), axis(3, 5e-16), pin="A3")
     with pytest.raises(SampleError, match="A3-Y-negative_unate"):
-        sample_points(tmp_path, CONFIG, ["tt_025C_1v80"])
+        sample_points(tmp_path, CONFIG, ["tt_025C_1v80"], 2)
 
 
 def config_with(tmp_path, line):
@@ -99,7 +119,6 @@ def config_with(tmp_path, line):
     path = tmp_path / "library.toml"
     path.write_text(text)
     return configuration.load(path)
-
 
 
 @pytest.mark.parametrize("line, ok", [

@@ -9,8 +9,7 @@ import pytest
 from sourceslew import config as configuration
 from sourceslew.characterise import library
 from sourceslew.characterise.arcs import groups
-from sourceslew.characterise.deck import Point
-from sourceslew.characterise.flow import Characteriser, GroupResult, PinCapacitance, Sample, same_window
+from sourceslew.characterise.flow import Characteriser, GroupResult, PinCapacitance, Sample
 from sourceslew.characterise.grid import Plan
 from sourceslew.characterise.kit import Kit
 from sourceslew.characterise.prerun import CellLimits
@@ -177,10 +176,3 @@ def test_mux2i_1_data_inputs_are_written_in_one_sense(tmp_path):
     pins = written(tmp_path, "mux2i_1", {"Y": 6e-14})
     assert sorted((timing.related_pin, timing.timing_sense) for timing in pins["Y"].timing) == [
         ("A0", "negative_unate"), ("A1", "negative_unate"), ("S", "negative_unate"), ("S", "positive_unate")]
-
-
-def test_a_stored_point_of_another_step_is_simulated_again():
-    item = Point(0, {}, "A", 8.3e-12, 5e-16, 1.2345e-13, 4.5678e-10, "SUM")
-    assert same_window({"step": "1.2345e-13", "stop": "4.5678e-10"}, item)
-    assert not same_window({"step": "1.2346e-13", "stop": "4.5678e-10"}, item)
-    assert not same_window({"step": "1.2345e-13", "stop": "4.5679e-10"}, item)

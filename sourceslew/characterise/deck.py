@@ -1,10 +1,20 @@
-"""Filling the per-cell deck templates with a .control loop over points."""
+"""Deck templates filled as circuits, and the control scripts sourced into them.
+
+A circuit is a cell's deck template with the corner, the models and the subckt filled in. It is
+loaded once per ngspice session. A script holds units: a unit is one stored result, either one
+point written out in full or a loop whose points depend on each other (a bisection). The k-th
+point of a unit is written @k@ in its lines and numbered when the script is put together, so a
+unit's key does not depend on where it lands.
+"""
 
 import hashlib
-from dataclasses import dataclass, field
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
+
+_TOKEN = re.compile(r"@(\d+)@")
 
 
 def quantise(value, digits=5):
@@ -14,6 +24,11 @@ def quantise(value, digits=5):
 
 def spice_number(value):
     return f"{value:.5g}"
+
+
+def exact(value):
+    """A number written in full, for values that ngspice reads from the script text."""
+    return repr(float(value))
 
 
 def node(pin):
@@ -56,79 +71,58 @@ class Point:
     step: float = 0.0        # largest transient step (s)
     stop: float = 0.0        # transient stop time (s)
     output: str = None       # output measured, None for a point that measures no output edge
+    max_step: float = None   # largest step where it differs from the printing step
 
 
 @dataclass
 class Measures:
-    """The measure lines of one kind of point, with {id} and the point's numbers substituted."""
+    """The measure lines of one kind of point: its id is written @0@, the time at which the final level
+    is read @endat@ and the stop time @stop@."""
     names: list
     lines: list
 
 
-@dataclass
-class Block:
-    """Points that share their measure statements: one loop in the deck."""
+@dataclass(frozen=True)
+class Unit:
+    """Control lines of one stored result and the measure names of each of its points."""
     label: str
-    points: list
-    measures: Measures
-    analysis: str = "tran"   # tran or op
+    lines: tuple
+    names: tuple             # one list of measure names per point
+
+    def render(self, first):
+        return [_TOKEN.sub(lambda match: str(first + int(match.group(1))), line) for line in self.lines]
+
+    def key(self, circuit):
+        """Hash of the circuit (deck, subckt, ngspice initialisation) and of the unit's own lines."""
+        text = "\n".join([circuit, *self.lines])
+        return hashlib.sha256(text.encode()).hexdigest()[:20]
 
 
-@dataclass
-class Deck:
-    cell: str
-    corner: str
-    text: str
-    expected: dict = field(default_factory=dict)   # point id -> measure names
-
-    @property
-    def hash(self):
-        return hashlib.sha256(self.text.encode()).hexdigest()[:16]
+# Vectors made by let after the first analysis belong to that analysis's plot and are lost with it,
+# so the working vectors of the loops are made in the const plot before any analysis.
+WORKING_VECTORS = ("id", "ramp", "load", "step", "stop", "n", "lo", "hi", "base", "window", "worst")
 
 
-# Vectors made by let or compose after the first analysis belong to that analysis's plot and are
-# lost at the next one, so every working vector is made in the const plot before any analysis.
-WORKING_VECTORS = ("k", "id", "ramp", "load", "step", "stop", "endat", "n", "lo", "hi", "window", "worst")
-
-
-def exact(value):
-    """A number written in full, for values that ngspice reads from the deck text."""
-    return repr(float(value))
-
-
-def pwl_vector(pin):
-    return f"pwl_{node(pin)}"
-
-
-def set_levels(levels, switching, hold):
-    """Lines that give every input its start level; the switching pin's ramp end is left to the loop.
-
-    alter changes a source in place, so no reset is needed and the models stay loaded. The analyses
-    start from a fresh operating point, so a point does not depend on the points before it.
-    """
+def level_lines(levels, switching, hold, ramp):
+    """alter lines that set every input: the switching pin ramps after the hold, the others stay."""
     lines = []
     for pin, (start, end) in levels.items():
         if pin == switching:
-            vector = pwl_vector(pin)
-            lines += [f"let {vector}[1] = {exact(start)}", f"let {vector}[2] = {exact(hold)}",
-                      f"let {vector}[3] = {exact(start)}", f"let {vector}[5] = {exact(end)}"]
+            vector = [0.0, start, hold, start, hold + ramp, end]
         elif start != end:
             raise ValueError(f"input {pin} moves from {start} to {end} but is not the switching pin")
         else:
-            lines.append(f"alter @{driver(pin)}[pwl] = [ 0 {exact(start)} 1 {exact(start)} ]")
+            vector = [0.0, start, 1.0, start]
+        lines.append(f"alter @{driver(pin)}[pwl] = [ " + " ".join(exact(value) for value in vector) + " ]")
     return lines
 
 
-def ramp_lines(pin, hold, ramp="ramp"):
-    """Lines that end the switching pin's ramp at hold plus the vector `ramp` and apply it."""
-    vector = pwl_vector(pin)
-    return [f"let {vector}[4] = {exact(hold)} + {ramp}", f"alter @{driver(pin)}[pwl] = {vector}"]
-
-
-def load_lines(outputs, load="load"):
+def load_lines(outputs, load):
     """Lines that give every output's capacitor the load: an output that is not measured carries the
-    same load as the one that is, as signoff's arcs check loads them (R27)."""
-    return [f"alter {capacitor(output)} = {load}" for output in outputs]
+    same load as the one that is, as signoff's arcs check loads them (R27). load is a number or the
+    name of a vector."""
+    value = load if isinstance(load, str) else exact(load)
+    return [f"alter {capacitor(output)} = {value}" for output in outputs]
 
 
 def end_time(point):
@@ -138,63 +132,66 @@ def end_time(point):
     return quantise(point.stop - max(point.step, 1e-3 * point.stop))
 
 
-def control_loop(block, prefix, hold, outputs):
-    """A while loop over the block's points: alter of the ramp and the load, analysis, measures.
+def tran_line(point):
+    largest = point.step if point.max_step is None else point.max_step
+    return f"tran {spice_number(point.step)} {spice_number(point.stop)} 0 {spice_number(largest)}"
 
-    outputs: the cell's output pins, each of which carries the point's load.
-    Returns (vectors to compose before any analysis, loop lines).
+
+def point_unit(label, point, measures, outputs, hold, analysis="tran"):
+    """One point written out: every input's level, the ramp and the load, the analysis, the measures.
+
+    The plots are destroyed after the measures, because ngspice keeps every analysis's vectors
+    (about 3 MB a point for a21oi_1) until its process ends.
     """
-    points = block.points
-    uniform = all(point.levels == points[0].levels and point.pin == points[0].pin
-                  and point.output == points[0].output for point in points)
-    if not uniform:
-        raise ValueError(f"{block.label}: points of one loop must share their input levels, switching pin "
-                         f"and loaded output")
-    if points[0].output is not None and points[0].output not in outputs:
-        raise ValueError(f"{block.label}: loads output {points[0].output}, which is not one of {list(outputs)}")
-    switching = points[0].pin if block.analysis == "tran" else None
-    lines = [f"* {block.label}"] + set_levels(points[0].levels, switching, hold)
-
-    columns = {"id": [point.id for point in points]}
-    if block.analysis == "tran":
-        columns.update(ramp=[point.ramp for point in points], load=[point.load for point in points],
-                       step=[point.step for point in points], stop=[point.stop for point in points],
-                       endat=[end_time(point) for point in points])
-    # compose of a single value gives a scalar, which cannot be indexed, so one point is written out
-    single = len(points) == 1
-    vectors = []
-    if single:
-        for column, values in columns.items():
-            lines.append(f"let {column} = {spice_number(values[0])}")
-        indent = ""
+    if point.output is not None and point.output not in outputs:
+        raise ValueError(f"{label}: loads output {point.output}, which is not one of {list(outputs)}")
+    lines = ["echo @point @0@ begin"]
+    if analysis == "tran":
+        lines += level_lines(point.levels, point.pin, hold, point.ramp) + load_lines(outputs, point.load)
+        lines.append(tran_line(point))
+        values = {"endat": spice_number(end_time(point)), "stop": spice_number(point.stop)}
     else:
-        for column, values in columns.items():
-            vectors.append(f"compose {prefix}_{column} values " + " ".join(spice_number(v) for v in values))
-        lines += ["let k = 0", f"while k < length({prefix}_id)"]
-        lines += [f"  let {column} = {prefix}_{column}[k]" for column in columns]
-        indent = "  "
-
-    body = ["echo @point $&id begin"]
-    if block.analysis == "tran":
-        body += ramp_lines(switching, hold) + load_lines(outputs) + ["tran $&step $&stop 0 $&step"]
-    else:
-        body += ["op"]
-    body += list(block.measures.lines)
-    body.append("echo @point $&id end")
-    lines += [indent + line for line in body]
-    if not single:
-        lines += ["  let k = k + 1", "end"]
-    return vectors, lines
+        lines += level_lines(point.levels, None, hold, 0.0) + ["op"]
+        values = {}
+    for line in measures.lines:
+        for name, value in values.items():
+            line = line.replace(f"@{name}@", value)
+        lines.append(line)
+    lines += ["destroy all", "echo @point @0@ end"]
+    return Unit(label, tuple(lines), (tuple(measures.names),))
 
 
-def fill(template, corner, models, subckt_file, control, extra=None, vectors=(), pins=()):
-    """Deck text from a template: kit, corner and the .control body substituted.
+def script_head(reltol):
+    """The lines that open every script. Options outlive a script and take effect at a reset, so each
+    script sets them and sets the circuit up again."""
+    return [f"option reltol={spice_number(reltol)}", "reset"]
 
-    pins: the inputs whose PWL the control body sets from a vector.
+
+def script_text(units, reltol, first=0, tail=()):
+    """A script of the units, its points numbered from `first`: (text, {id: names}, [first id of each]).
+
+    tail: (lines, unit) run last, after lines of its own such as other options and a reset.
     """
+    lines = ["*ng_script", *script_head(reltol), "setplot const"] + [f"let {name} = 0" for name in WORKING_VECTORS]
+    lines.append("echo @deck begin")
+    expected, starts = {}, []
+    point = first
+    for head, unit in [((), unit) for unit in units] + list(tail):
+        starts.append(point)
+        lines += list(head)
+        lines.append(f"* {unit.label}")
+        lines += unit.render(point)
+        for names in unit.names:
+            expected[point] = list(names)
+            point += 1
+    lines.append("echo @deck end")
+    return "\n".join(lines) + "\n", expected, starts
+
+
+def fill(template, corner, models, subckt_file, extra=None):
+    """The circuit of a deck template, with kit, corner and subckt filled in and a control block that
+    only marks the end of the load."""
     text = Path(template).read_text()
-    head = (["set noaskquit"] + [f"let {name} = 0" for name in WORKING_VECTORS]
-            + [f"let {pwl_vector(pin)} = vector(6)" for pin in pins] + list(vectors))
     fields = {
         "CORNER": corner.name,
         "MODELS": str(models),
@@ -202,7 +199,7 @@ def fill(template, corner, models, subckt_file, control, extra=None, vectors=(),
         "SUBCKT": str(subckt_file),
         "TEMP": spice_number(corner.temp),
         "VDD": spice_number(corner.vdd),
-        "CONTROL": "\n".join(head + ["echo @deck begin"] + list(control) + ["echo @deck end", "quit"]),
+        "CONTROL": "set noaskquit\necho @circuit loaded",
     }
     fields.update(extra or {})
     for key, value in fields.items():
@@ -211,31 +208,3 @@ def fill(template, corner, models, subckt_file, control, extra=None, vectors=(),
     if leftover:
         raise ValueError(f"unfilled fields {leftover} in deck template {template}")
     return text
-
-
-def build(cell, corner, models, subckt_file, blocks, hold, outputs):
-    """Deck for one cell, corner and worker, with the measures expected of each point.
-
-    Every block sets every input, and every point every output's load, so nothing is carried over
-    from the block before.
-    """
-    control = []
-    vectors = []
-    expected = {}
-    pins = None
-    for index, block in enumerate(blocks):
-        if not block.points:
-            continue
-        block_pins = sorted(block.points[0].levels)
-        if pins is not None and block_pins != pins:
-            raise ValueError(f"{block.label}: sets inputs {block_pins}, where the deck's other blocks set {pins}")
-        pins = block_pins
-        block_vectors, lines = control_loop(block, f"b{index}", hold, outputs)
-        vectors += block_vectors
-        control += lines
-        for point in block.points:
-            if point.id in expected:
-                raise ValueError(f"point id {point.id} appears twice in one deck")
-            expected[point.id] = list(block.measures.names)
-    text = fill(template_path(cell), corner, models, subckt_file, control, vectors=vectors, pins=pins or ())
-    return Deck(cell, corner.name, text, expected)

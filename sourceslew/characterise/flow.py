@@ -10,9 +10,9 @@ from sourceslew.characterise import measure, prerun, runner
 from sourceslew.characterise.arcs import EDGES
 from sourceslew.characterise.deck import node, quantise, spice_number
 from sourceslew.characterise.grid import Plan, centre_errors, geometric, refine
-from sourceslew.characterise.plan import Planner
+from sourceslew.characterise.measure import PointResult
+from sourceslew.characterise.plan import Planner, split
 from sourceslew.characterise.store import Store, point_key
-from sourceslew.liberty.function import vectors
 
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
@@ -151,14 +151,10 @@ def convergence_problems(coarse, fine, error_pct, error_fs):
     return problems
 
 
-def deck_transient_seconds(results):
-    """ngspice's transient time of a deck: its rusage counter runs on over every analysis of the deck."""
-    return max(result.transient_seconds for result in results.values())
-
-
-def same_window(row, item):
-    """A stored point is reused only where it was simulated with the step and stop planned now."""
-    return (row["step"], row["stop"]) == (spice_number(item.step), spice_number(item.stop))
+def script_transient_seconds(results):
+    """ngspice's transient time of a script: its rusage counter restarts at the script's reset and runs
+    on over every analysis after it."""
+    return max((result.transient_seconds for result in results.values()), default=0.0)
 
 
 def function_depends(function, pin, state):
@@ -167,7 +163,7 @@ def function_depends(function, pin, state):
 
 
 class Characteriser:
-    def __init__(self, config, kit, corner, cells, workers, build_dir, stream, replay=None):
+    def __init__(self, config, kit, corner, cells, workers, build_dir, stream, replay=None, progress=None):
         self.config = config
         self.kit = kit
         self.corner = corner
@@ -181,11 +177,17 @@ class Characteriser:
         self.digits = self.plan.digits
         self.store = Store(self.build / "char")
         self.runs = self.build / "run" / corner.name
+        if progress is None:
+            progress = runner.Progress(1)
+            progress.next_corner(corner.name)
+        self.progress = progress
+        self.pool = runner.Pool(self.runs, self.plan.init, stream, progress)
         self.samples = {}
-        self.known = {cell: self.store.load(corner.name, cell, self.plan.deck_hash(cell)) for cell in self.cells}
+        self.known = {}
         self.stats = {"transient_seconds": 0.0, "ngspice_seconds": 0.0, "points_run": 0, "points_reused": 0,
-                      "prerun_points": 0, "convergence": []}
+                      "prerun_points": 0, "other_reused": 0, "timing_seconds": 0.0, "convergence": []}
         self.capacitance = {}
+        self._fanout = None
 
     @property
     def max_transition(self):
@@ -197,48 +199,103 @@ class Characteriser:
 
     # running
 
-    def _run(self, stage, decks, finished=None):
-        """Run (cell, worker, Deck) triples; without `finished`, parse each log and return
-        [(cell, worker, deck, {id: PointResult})]."""
-        jobs = [runner.Job(deck, self.runs / stage / cell / f"w{worker}", self.plan.subckts[deck.cell].text,
-                           len(deck.expected) * self.plan.devices[deck.cell])
-                for cell, worker, deck in decks]
-        out = {}
+    def close(self):
+        """End every ngspice session and take their figures into the stats."""
+        self.pool.close()
+        stats = self.pool.stats
+        self.stats.update({"ngspice_seconds": stats.cpu_seconds, "model_loads": stats.loads,
+                           "load_seconds": sum(stats.load_seconds) / len(stats.load_seconds) if stats.loads else 0.0,
+                           "peak_rss_mb": stats.peak_rss / 2 ** 20, "peak_circuit": stats.peak_circuit})
 
-        def parsed(index, text, seconds, complete):
-            self.stats["ngspice_seconds"] += seconds
-            if finished is not None:
-                finished(index, text, complete)
-                return
-            if complete:
-                cell, worker, deck = decks[index]
-                results = measure.parse(text, deck.expected)
-                self.stats["transient_seconds"] += deck_transient_seconds(results)
-                out[index] = (cell, worker, deck, results)
-
+    def _run(self, stage, scripts, finished):
+        self.progress.planned += sum(len(script.expected) for script in scripts)
         try:
-            runner.run(jobs, self.workers, self.plan.init, f"{self.corner.name} {stage}", self.stream, parsed)
+            self.pool.run(scripts, self.workers, stage, finished)
         except runner.Interrupted:
             stored = self.stats["points_run"]
             raise Interrupted(f"interrupted at {self.corner.name} {stage}; {stored} points of this run are stored "
                               f"in {self.store.folder}, and a rerun reuses them") from None
-        return [out[index] for index in sorted(out)]
+        except runner.RunError as error:
+            raise CharacteriseError(str(error)) from None
+
+    def _stored(self, circuit, units):
+        """Results of the units stored by earlier runs, by unit, and the units left to simulate."""
+        if circuit.name not in self.known:
+            self.known[circuit.name] = self.store.load(self.corner.name, circuit.name)
+        known = self.known[circuit.name]
+        identity = self.plan.identity(circuit)
+        found, todo = {}, []
+        for unit in units:
+            values = known.get(unit.key(identity))
+            if values is not None and len(values) == len(unit.names):
+                found[unit] = [PointResult(None, dict(item)) for item in values]
+            else:
+                todo.append(unit)
+        return found, todo
+
+    def _keep(self, circuit, slot, units, results):
+        """Store the units whose points all ended with every measure."""
+        identity = self.plan.identity(circuit)
+        rows = []
+        for unit in units:
+            points = results[unit]
+            if all(point.ok for point in points):
+                values = [point.values for point in points]
+                rows.append((unit.key(identity), unit.label, values))
+                self.known.setdefault(circuit.name, {})[unit.key(identity)] = values
+        self.store.append(self.corner.name, circuit.name, slot, rows)
+
+    def run_units(self, stage, batches):
+        """Results of every unit of [(circuit, slot, [units])]: {unit: [PointResult]}, each taken from
+        the store or simulated, one script per circuit and slot."""
+        results = {}
+        scripts, layouts = [], []
+        for circuit, slot, units in batches:
+            found, todo = self._stored(circuit, units)
+            results.update(found)
+            self.progress.reused += sum(len(unit.names) for unit in found)
+            self.stats["other_reused"] += sum(len(unit.names) for unit in found)
+            if not todo:
+                continue
+            text, expected, starts = self.plan.script(todo)
+            scripts.append(runner.Script(circuit, slot, text, expected, len(expected) * self.plan.devices[circuit.name]))
+            layouts.append((todo, starts))
+
+        def finished(index, result):
+            script = scripts[index]
+            todo, starts = layouts[index]
+            parsed = measure.parse(result.text, script.expected)
+            self.stats["transient_seconds"] += script_transient_seconds(parsed)
+            for unit, start in zip(todo, starts):
+                results[unit] = [parsed[start + offset] for offset in range(len(unit.names))]
+            self._keep(script.circuit, script.slot, todo, results)
+
+        if scripts:
+            self._run(stage, scripts, finished)
+        return results
 
     # DC function check
 
-    def dc_check(self):
-        decks, layouts = [], []
-        for cell in self.cells:
-            deck, points = self.plan.dc_deck(cell)
-            decks.append((cell, 0, deck))
-            layouts.append(points)
+    def dc_check(self, fanout=False):
+        """Every input vector of every cell at DC. With `fanout`, the fanout pre-run runs beside it,
+        which saves the run one stage of model loads; its result is used only once the check passed."""
+        vectors = {cell: self.plan.dc_units(cell) for cell in self.cells}
+        batches = [(self.plan.circuit(cell), 0, [unit for unit, _ in units]) for cell, units in vectors.items()]
+        stage = "DC check"
+        if fanout:
+            settle = self.plan.fanout_units()
+            batches.append((self.plan.fanout_circuit(), 0, list(settle.values())))
+            stage = "DC check and fanout"
+        results = self.run_units(stage, batches)
+        if fanout:
+            self._fanout = {edge: results[unit] for edge, unit in settle.items()}
 
         problems = []
         tolerance = self.config.dc["rail_pct"] / 100.0 * self.corner.vdd
-        for (cell, _, _, results), points in zip(self._run("dc", decks), layouts):
+        for cell, units in vectors.items():
             cell_config = self.config.cell(cell)
-            for point, vector in points:
-                result = results[point]
+            for unit, vector in units:
+                [result] = results[unit]
                 label = " ".join(f"{pin}={level}" for pin, level in vector.items())
                 if not result.ok:
                     problems.append(f"{cell} {label}: {'; '.join(result.errors[:3])}")
@@ -257,48 +314,62 @@ class Characteriser:
 
     def prerun(self):
         settings = self.config.prerun
-        deck, ids = self.plan.fanout_deck()
-        [(_, _, _, results)] = self._run("fanout", [("inv_1", 0, deck)])
-        self.stats["prerun_points"] += len(deck.expected)
+        fanout = self._fanout
+        if fanout is None:
+            units = self.plan.fanout_units()
+            results = self.run_units("fanout", [(self.plan.fanout_circuit(), 0, list(units.values()))])
+            fanout = {edge: results[unit] for edge, unit in units.items()}
         settled = {}
-        for edge, edge_ids in ids.items():
-            for item in edge_ids:
-                if not results[item].ok:
-                    raise CharacteriseError(f"fanout pre-run point {item} failed: {'; '.join(results[item].errors)}")
-            settled[edge] = results[edge_ids[-1]].values["slew"] / self.plan.derate
+        for edge, points in fanout.items():
+            self.stats["prerun_points"] += len(points)
+            for number, point in enumerate(points):
+                if not point.ok:
+                    raise CharacteriseError(f"fanout pre-run, output {edge}, iteration {number} failed: "
+                                            f"{'; '.join(point.errors)}")
+            settled[edge] = points[-1].values["slew"] / self.plan.derate
         self.stats.update({f"fanout_{edge}_ps": value * 1e12 for edge, value in settled.items()})
         self.plan.max_transition = quantise(settings["max_transition_factor"] * max(settled.values()), self.digits)
 
-        decks, layouts = [], []
+        batches, layouts = [], {}
         for cell in self.cells:
-            cell_decks = self.plan.limits_decks(cell, self.workers)
-            for worker, (deck, layout) in enumerate(cell_decks):
-                decks.append((cell, worker, deck))
-                layouts.append(("limits", layout))
-            deck, points = self.plan.capacitance_deck(cell)
-            decks.append((cell, len(cell_decks), deck))
-            layouts.append(("capacitance", points))
+            layout = self.plan.limits_units(cell)
+            capacitance = self.plan.capacitance_units(cell, self.config.capacitance["ramp_ps"] * 1e-12,
+                                                      self.config.capacitance["load_ff"] * 1e-15, "source")
+            layouts[cell] = (layout, capacitance)
+            keys = list(layout)
+            points = sum(len(unit.names) for _, bisection, lights, _ in layout.values() for unit in [bisection, *lights])
+            points += len(capacitance)
+            count = self.plan.slots(cell, points, self.workers, self.pool.open(cell))
+            for slot, chunk in enumerate(split(keys, count)):
+                units = [unit for key in chunk for unit in [layout[key][1], *layout[key][2]]]
+                if slot == 0:
+                    units += [unit for unit, _ in capacitance]
+                batches.append((self.plan.circuit(cell), slot, units))
+        results = self.run_units("pre-run", batches)
+
         found = {cell: [] for cell in self.cells}
         target = self.max_transition * self.plan.derate
-        for (cell, _, deck, results), (kind, layout) in zip(self._run("prerun", decks), layouts):
-            self.stats["prerun_points"] += len(deck.expected)
-            if kind == "capacitance":
-                self.capacitance[cell] = self.pin_capacitance(cell, results, layout, "source")
-                continue
-            for key, (output, step_ids, light_ids, ramps) in layout.items():
+        for cell, (layout, capacitance) in layouts.items():
+            self.stats["prerun_points"] += len(capacitance)
+            self.capacitance[cell] = self.pin_capacitance(
+                cell, [(results[unit][0], item) for unit, item in capacitance], "source")
+            for key, (output, bisection, lights, ramps) in layout.items():
+                steps = results[bisection]
+                self.stats["prerun_points"] += len(steps) + len(lights)
                 try:
-                    low, _, steps, [heavy] = prerun.replay_bisection(
-                        results, [[item] for item in step_ids], target, settings["bisection_min_load_ff"] * 1e-15,
-                        settings["bisection_max_load_ff"] * 1e-15)
+                    low, _, loads, [heavy] = prerun.replay_bisection(
+                        dict(enumerate(steps)), [[number] for number in range(len(steps))], target,
+                        settings["bisection_min_load_ff"] * 1e-15, settings["bisection_max_load_ff"] * 1e-15)
                 except prerun.PrerunError as error:
                     raise CharacteriseError(f"{cell} {key} largest load: {error}") from None
-                for light_id in light_ids:
-                    if not results[light_id].ok:
-                        raise CharacteriseError(f"{cell} {key} light point {light_id} failed: "
-                                                f"{'; '.join(results[light_id].errors)}")
-                fast, slow = (results[light_id].values for light_id in light_ids)
+                for which, unit in zip(("fastest", "slowest"), lights):
+                    [point] = results[unit]
+                    if not point.ok:
+                        raise CharacteriseError(f"{cell} {key} light point at the {which} input failed: "
+                                                f"{'; '.join(point.errors)}")
+                fast, slow = (results[unit][0].values for unit in lights)
                 found[cell].append(prerun.SeriesLoad(
-                    key, output, low, steps, heavy / self.plan.derate, fast["slew"] / self.plan.derate,
+                    key, output, low, loads, heavy / self.plan.derate, fast["slew"] / self.plan.derate,
                     fast["delay"], ramps[0], ramps[1], slow["slew"] / self.plan.derate, slow["delay"]))
         for cell in self.cells:
             self.plan.limits[cell] = prerun.output_limits(found[cell], self.digits)
@@ -308,12 +379,14 @@ class Characteriser:
 
     # pin capacitance
 
-    def pin_capacitance(self, cell, results, points, route):
-        """Charge over swing per pin and edge, the largest over the sensitising states."""
+    def pin_capacitance(self, cell, points, route):
+        """Charge over swing per pin and edge, the largest over the sensitising states.
+
+        points: [(PointResult, (pin, edge, side, route, levels))].
+        """
         cell_config = self.config.cell(cell)
         found = {}
-        for point, pin, edge, side, _, levels in points:
-            result = results[point]
+        for result, (pin, edge, side, _, levels) in points:
             if not result.ok:
                 raise CharacteriseError(f"{cell} capacitance point {pin} {edge} {side} failed: "
                                         f"{'; '.join(result.errors)}")
@@ -344,84 +417,90 @@ class Characteriser:
     def simulate(self, stage, requests):
         """Simulate every (series, transition, load) not known yet; returns failures by series key.
 
-        Each deck's points are stored as the deck ends. On an interrupt, the points of a stopped deck
-        whose blocks ended are stored too, provided its quarter-step pair ended and agreed.
+        A script's points are stored when its end has been read and its quarter-step pair agreed.
         """
-        decks = []
+        scripts, layouts = [], []
+        reused_failures = {}
         for cell, wanted in requests.items():
-            todo = []
+            circuit = self.plan.circuit(cell)
+            candidates = {}
             for series, transition, load in wanted:
                 key = point_key(series.key, "delay", transition, load)
-                if key in self.samples:
+                if key in self.samples or key in candidates:
                     continue
-                row = self.known[cell].get(key)
-                if row is not None and same_window(row, self.plan.timing_point(cell, series, transition, load, 0)):
-                    self.samples[key] = Sample(float(row["delay"]), float(row["transition"]), row["glitch"] == "1")
-                    self.stats["points_reused"] += 1
+                point = self.plan.timing_point(cell, series, transition, load)
+                candidates[key] = (series, transition, load, point, self.plan.timing_unit(cell, series, point))
+            found, todo = self._stored(circuit, [item[4] for item in candidates.values()])
+            for key, (series, transition, load, point, unit) in candidates.items():
+                if unit not in found:
                     continue
-                todo.append((series, transition, load))
-            decks += self.plan.timing_decks(cell, list(dict.fromkeys(todo)), self.workers)
-
-        failures = {}
-        deck_hashes = {cell: self.plan.deck_hash(cell) for cell in requests}
-
-        def finished(index, text, complete):
-            timing = decks[index]
-            results = measure.parse(text, timing.deck.expected, complete)
-            self.stats["transient_seconds"] += deck_transient_seconds(results)
-            # the table points and the quarter-step repeat, which shares the coarse point's series
-            series_of = {point: entry[0] for point, entry in timing.points.items()}
-            series_of[timing.fine] = series_of[timing.coarse]
-            samples, errors = {}, {}
-            for point, series in series_of.items():
-                result = results[point]
+                [result] = found[unit]
+                self.stats["points_reused"] += 1
+                self.progress.reused += 1
                 try:
-                    if not result.ok:
-                        raise CharacteriseError("; ".join(result.errors))
-                    samples[point] = timing_sample(result.values, self.corner.vdd, series.output_edge,
+                    self.samples[key] = timing_sample(result.values, self.corner.vdd, series.output_edge,
+                                                      self.plan.derate, self.config.dc["rail_pct"])
+                except CharacteriseError as error:
+                    reused_failures.setdefault(series.key, []).append(
+                        f"{series.key} at {transition * 1e12:.5g} ps, {load * 1e15:.5g} fF: {error}")
+            todo = [item for item in candidates.values() if item[4] not in found]
+            if not todo:
+                continue
+            for timing in self.plan.timing_scripts(cell, todo, self.workers, self.pool.open(cell)):
+                text, expected, ids, fine = self.plan.timing_text(timing)
+                scripts.append(runner.Script(circuit, timing.slot, text, expected,
+                                             len(expected) * self.plan.devices[cell]))
+                layouts.append((timing, ids, fine))
+
+        failures = reused_failures
+
+        def finished(index, result):
+            script = scripts[index]
+            timing, ids, fine = layouts[index]
+            results = measure.parse(result.text, script.expected)
+            # the repeat follows a reset of its own, at which ngspice's transient time starts again
+            seconds = script_transient_seconds({point: results[point] for point in ids}) + results[fine].transient_seconds
+            self.stats["transient_seconds"] += seconds
+            self.stats["timing_seconds"] += seconds
+            samples, errors = {}, {}
+            entries = [(point, item[0]) for point, item in zip(ids, timing.points)]
+            entries.append((fine, timing.points[0][0]))
+            for point, series in entries:
+                try:
+                    if not results[point].ok:
+                        raise CharacteriseError("; ".join(results[point].errors))
+                    samples[point] = timing_sample(results[point].values, self.corner.vdd, series.output_edge,
                                                    self.plan.derate, self.config.dc["rail_pct"])
                 except CharacteriseError as error:
                     errors[point] = str(error)
-            if complete:
-                self._check_convergence(timing, samples, errors)
-            elif timing.coarse in errors or timing.fine in errors or convergence_problems(
-                    samples[timing.coarse], samples[timing.fine], self.config.transient["convergence_error_pct"],
-                    self.config.transient["convergence_error_fs"]):
-                return
+            self._check_convergence(timing, ids[0], fine, samples, errors)
 
-            rows = []
-            for point, (series, transition, load, item) in timing.points.items():
+            kept = {}
+            for point, (series, transition, load, _), unit in zip(ids, timing.points, timing.units):
+                kept[unit] = [results[point]]
                 if point in errors:
-                    if complete:
-                        failures.setdefault(series.key, []).append(
-                            f"{series.key} at {transition * 1e12:.5g} ps, {load * 1e15:.5g} fF: {errors[point]}")
+                    failures.setdefault(series.key, []).append(
+                        f"{series.key} at {transition * 1e12:.5g} ps, {load * 1e15:.5g} fF: {errors[point]}")
                     continue
-                sample = samples[point]
-                self.samples[point_key(series.key, "delay", transition, load)] = sample
+                self.samples[point_key(series.key, "delay", transition, load)] = samples[point]
                 self.stats["points_run"] += 1
-                rows.append({
-                    "series": series.key, "kind": "delay", "tin": spice_number(transition),
-                    "index2": spice_number(load), "load": spice_number(item.load), "ramp": spice_number(item.ramp),
-                    "step": spice_number(item.step), "stop": spice_number(item.stop), "delay": repr(sample.delay),
-                    "transition": repr(sample.transition), "glitch": "1" if sample.glitch else "0",
-                    "deck_hash": deck_hashes[timing.cell]})
-            self.store.append(self.corner.name, timing.cell, timing.worker, rows)
+            self._keep(script.circuit, script.slot, timing.units, kept)
 
-        if decks:
-            self._run(stage, [(timing.cell, timing.worker, timing.deck) for timing in decks], finished)
+        if scripts:
+            self._run(stage, scripts, finished)
         return failures
 
-    def _check_convergence(self, timing, samples, errors):
+    def _check_convergence(self, timing, coarse_id, fine_id, samples, errors):
         settings = self.config.transient
-        label = f"{self.corner.name} {timing.cell} worker {timing.worker}"
-        for point in (timing.coarse, timing.fine):
+        label = f"{self.corner.name} {timing.cell} session {timing.slot}"
+        for point in (coarse_id, fine_id):
             if point in errors:
                 raise ConvergenceError(f"{label}: quarter-step check could not run, point {point} failed: "
                                        f"{errors[point]}")
-        coarse, fine = samples[timing.coarse], samples[timing.fine]
-        series, transition, load, _ = timing.points[timing.coarse]
+        coarse, fine = samples[coarse_id], samples[fine_id]
+        series, transition, load, _ = timing.points[0]
         self.stats["convergence"].append({
-            "cell": timing.cell, "worker": timing.worker, "series": series.key, "transition": transition,
+            "cell": timing.cell, "worker": timing.slot, "series": series.key, "transition": transition,
             "load": load, "delay": coarse.delay, "quarter_step_delay": fine.delay,
             "transition_out": coarse.transition, "quarter_step_transition": fine.transition})
         problems = convergence_problems(coarse, fine, settings["convergence_error_pct"], settings["convergence_error_fs"])
@@ -479,8 +558,19 @@ class Characteriser:
         return out
 
     def run(self):
+        """The corner's result; every ngspice session is ended on the way out, whatever happened."""
+        try:
+            return self._characterise()
+        except KeyboardInterrupt:
+            stored = self.stats["points_run"]
+            raise Interrupted(f"interrupted at {self.corner.name} between stages; {stored} points of this run are "
+                              f"stored in {self.store.folder}, and a rerun reuses them") from None
+        finally:
+            self.close()
+
+    def _characterise(self):
         started = time.monotonic()
-        self.dc_check()
+        self.dc_check(fanout=True)
         self.prerun()
         grid = self.config.grid
         results = {}

@@ -19,6 +19,7 @@ _TRANTIME = re.compile(r"^Transient analysis time = (\S+)$")
 _NOISE = (
     re.compile(r"^$"),
     re.compile(r"^Reset re-loads circuit .*$"),
+    re.compile(r"^option SCALE: Scale is set to 1e-06 for instance and model parameters$"),
     re.compile(r"^Circuit: .*$"),
     re.compile(r"^Doing analysis at TEMP = -?[0-9.]+ and TNOM = -?[0-9.]+$"),
     re.compile(r"^Using SPARSE 1\.3 as Direct Linear Solver$"),

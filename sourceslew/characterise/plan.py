@@ -1,43 +1,52 @@
-"""Planning: the points, measures and decks of a cell at one corner. Nothing here runs ngspice."""
+"""Planning: the circuits, points, measures and scripts of a cell at one corner. Nothing here runs
+ngspice."""
 
 import hashlib
-import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from sourceslew.characterise import prerun, runner
 from sourceslew.characterise.arcs import EDGES, groups as cell_groups
-from sourceslew.characterise.deck import (DECKS, Block, Deck, Measures, Point, build, driver, fill,
-                                          node, probe, quantise, spice_number, template_path)
+from sourceslew.characterise.deck import (DECKS, Measures, Point, driver, fill, node, point_unit, probe, quantise,
+                                          script_head, script_text, spice_number, template_path)
 from sourceslew.liberty.function import sensitising_states, vectors
-
-# bump when a measure statement changes, so that stored points are simulated again
-MEASURE_VERSION = "4"
-# how the outputs are loaded, part of what a stored point depends on
-LOADS = "every output carries the point's load"
 
 
 @dataclass
-class TimingDeck:
-    """One worker's deck of timing points, with the quarter-step pair that checks its step."""
+class TimingScript:
+    """One session's script of timing points, with the quarter-step pair that checks its step."""
     cell: str
-    worker: int
-    deck: Deck
-    points: dict             # point id -> (series, transition, index_2, Point)
-    coarse: int              # id of the point repeated at a quarter of its step
-    fine: int                # id of the repeat
+    slot: int
+    units: list              # the table points' units, the repeated one first
+    points: list             # (series, transition, index_2, Point) of each unit
+    fine: object             # unit of the repeat at a quarter of the step
+
+    def text(self, reltol, repeat_head):
+        """(text, {id: names}, id of each table point, id of the repeat). The repeat runs last, after
+        repeat_head (its own options and a reset)."""
+        text, expected, starts = script_text(self.units, reltol, tail=[(repeat_head, self.fine)])
+        return text, expected, starts[:-1], starts[-1]
 
 
-def split(items, workers):
+def split(items, count):
     """Contiguous chunks of near-equal count."""
-    workers = max(1, min(workers, len(items)))
-    size, extra = divmod(len(items), workers)
+    count = max(1, min(count, len(items)))
+    size, extra = divmod(len(items), count)
     chunks, start = [], 0
-    for worker in range(workers):
-        end = start + size + (1 if worker < extra else 0)
+    for index in range(count):
+        end = start + size + (1 if index < extra else 0)
         chunks.append(items[start:end])
         start = end
     return [chunk for chunk in chunks if chunk]
+
+
+def repeated(ratios):
+    """Index of the point to repeat at a quarter of its step, from each point's ratio of input ramp to
+    expected output edge: the largest, where a step held to the edge must resolve the longest ramp.
+    The first wins a tie."""
+    if not ratios:
+        raise ValueError("no point to repeat")
+    return max(range(len(ratios)), key=lambda index: ratios[index])
 
 
 class Planner:
@@ -53,11 +62,13 @@ class Planner:
         # devices of each netlist, the measure of a point's cost that orders the runs
         self.devices = {cell: sum(1 for line in subckt.text.splitlines() if line[:1].upper() in ("X", "M"))
                         for cell, subckt in self.subckts.items()}
+        self.devices["fanout"] = self.devices["inv_1"] * (config.prerun["fanout"] + 1)
         self.templates = {cell: template_path(cell) for cell in self.cells + ["inv_1"]}
         self.groups = {cell: cell_groups(config.cell(cell)) for cell in self.cells}
         self.hold = quantise(config.transient["hold_ps"] * 1e-12, self.digits)
         self.max_transition = None
         self.limits = {}         # cell -> {output: prerun.CellLimits}
+        self._circuits = {}
 
     # levels and ramps
 
@@ -82,123 +93,143 @@ class Planner:
         """0 to 100% duration of a linear ramp whose table transition is `transition`."""
         return quantise(transition * self.derate / self.slew_span(edge), self.digits)
 
-    def deck_hash(self, cell):
-        """Everything that a stored point of the cell depends on."""
-        parts = [self.templates[cell].read_text(), self.subckts[cell].text, self.corner.name, self.init,
-                 json.dumps([self.thresholds, self.derate, self.config.transient, self.config.dc,
-                             self.config.capacitance, self.hold, str(self.kit.models), MEASURE_VERSION, LOADS],
-                            sort_keys=True)]
-        return hashlib.sha256("\n".join(parts).encode()).hexdigest()[:16]
+    # circuits
 
-    def min_points_deck(self, cell):
-        """Fewest points a deck of the cell holds: a model load's worth of ngspice time, with a point's
-        cost taken as growing with the devices of the netlist."""
+    def circuit(self, cell):
+        """The cell's deck template filled as the circuit that its sessions load."""
+        if cell not in self._circuits:
+            text = fill(self.templates[cell], self.corner, self.kit.models, "cell.spice")
+            self._circuits[cell] = runner.Circuit(cell, self.templates[cell].name, text, self.subckts[cell].text)
+        return self._circuits[cell]
+
+    def fanout_circuit(self):
+        if "fanout" not in self._circuits:
+            fanout = self.config.prerun["fanout"]
+            loads = "\n".join(f"XL{index} y vgnd vnb vpb vpwr l{index} sky130_fd_sc_hd__inv_1"
+                              for index in range(fanout))
+            text = fill(DECKS / "fanout.sp", self.corner, self.kit.models, "cell.spice",
+                        {"FANOUT": fanout, "LOADS": loads})
+            self._circuits["fanout"] = runner.Circuit("fanout", "fanout.sp", text, self.subckts["inv_1"].text)
+        return self._circuits["fanout"]
+
+    def identity(self, circuit):
+        """What a stored result depends on besides its own lines: circuit, subckt, ngspice settings and
+        the options that open every script."""
+        text = "\n".join([circuit.text, circuit.subckt, self.init, *script_head(self.config.transient["reltol"])])
+        return hashlib.sha256(text.encode()).hexdigest()
+
+    def script(self, units):
+        """(text, {id: names}, first id of each unit) of a script of the units."""
+        return script_text(units, self.config.transient["reltol"])
+
+    def timing_text(self, timing):
+        """A timing script's text; under ngspice's step control its repeat also runs at repeat_reltol."""
+        settings = self.config.transient
+        head = []
+        if settings["largest_step_ratio"] != 1:
+            head = script_head(settings["repeat_reltol"])
+        return timing.text(settings["reltol"], head)
+
+    def min_points_session(self, cell):
+        """Fewest points for which a cell's pass opens another session: a model load's worth of ngspice
+        time, with a point's cost taken as growing with the devices of the netlist."""
         build = self.config.build
         share = min(1.0, build["min_points_devices"] / self.devices[cell])
-        return max(1, math.ceil(build["min_points_deck"] * share))
+        return max(1, math.ceil(build["min_points_session"] * share))
+
+    def slots(self, cell, points, workers, running):
+        """Sessions that a stage of `points` points of the cell uses: those already running, and more
+        where the points pay for another model load, up to the workers."""
+        wanted = max(running, math.ceil(points / self.min_points_session(cell)))
+        return max(1, min(workers, wanted, points))
 
     def outputs(self, cell):
         return list(self.config.cell(cell).outputs)
 
-    def deck(self, cell, blocks):
-        return build(cell, self.corner, self.kit.models, "cell.spice", blocks, self.hold, self.outputs(cell))
-
     # DC function check
 
-    def dc_deck(self, cell):
-        """Every input vector at DC: (deck, [(point id, vector)])."""
+    def dc_units(self, cell):
+        """Every input vector at DC: [(unit, vector)]."""
         cell_config = self.config.cell(cell)
-        blocks, points = [], []
-        names = [f"out{node(pin)}" for pin in cell_config.outputs]
-        lines = []
+        names, lines = [], []
         for pin in cell_config.outputs:
-            lines += [f"let out{node(pin)}_$&id = v({node(pin)})", f"print out{node(pin)}_$&id"]
-        for point, vector in enumerate(vectors(cell_config.inputs)):
+            names.append(f"out{node(pin)}")
+            lines += [f"let out{node(pin)}_@0@ = v({node(pin)})", f"print out{node(pin)}_@0@"]
+        out = []
+        for vector in vectors(cell_config.inputs):
             levels = {pin: (level * self.corner.vdd, level * self.corner.vdd) for pin, level in vector.items()}
             label = " ".join(f"{pin}={level}" for pin, level in vector.items())
-            blocks.append(Block(f"vector {label}", [Point(point, levels, None)], Measures(names, lines), "op"))
-            points.append((point, vector))
-        return self.deck(cell, blocks), points
+            unit = point_unit(f"vector {label}", Point(0, levels, None), Measures(names, lines), self.outputs(cell),
+                              self.hold, "op")
+            out.append((unit, vector))
+        return out
 
     # pre-run
 
-    def fanout_deck(self):
-        """inv_1 driving its fanout, each output edge settled: (deck, {edge: [ids]})."""
+    def fanout_units(self):
+        """inv_1 driving its fanout, each output edge settled: {edge: unit}."""
         settings = self.config.prerun
         slow_ramp = self.ramp(settings["slow_input_ps"] * 1e-12, "rise")
-        control, expected, ids = prerun.fanout_control(
-            EDGES, slow_ramp, settings["settle_iterations"], self.slew_levels, 1.0 / self.slew_span("rise"),
-            self.config.transient["step_divisor"], settings["window_ramps"], self.corner.vdd, self.hold)
-        loads = "\n".join(f"XL{index} y vgnd vnb vpb vpwr l{index} sky130_fd_sc_hd__inv_1"
-                          for index in range(settings["fanout"]))
-        text = fill(DECKS / "fanout.sp", self.corner, self.kit.models, "cell.spice", control,
-                    {"FANOUT": settings["fanout"], "LOADS": loads}, pins=["A"])
-        return Deck("inv_1", self.corner.name, text, expected), ids
+        return {edge: prerun.fanout_unit(edge, slow_ramp, settings["settle_iterations"], self.slew_levels,
+                                         1.0 / self.slew_span("rise"), self.config.transient["step_divisor"],
+                                         settings["window_ramps"], self.corner.vdd, self.hold)
+                for edge in EDGES}
 
-    def limits_decks(self, cell, workers):
-        """Largest load, light-load transition and delay of every series of a cell, split among workers.
+    def limits_units(self, cell):
+        """Largest load, light-load transition and delay of every series of a cell.
 
-        Each series has a bisection of its own, so a cell of many series spreads over the workers.
-        Returns [(deck, {series key: (output, bisection ids by step, light-point ids at the fastest
-        and the slowest input, (fastest ramp, slowest ramp))})].
+        Returns {series key: (output, bisection unit, [light unit at the fastest input, at the
+        slowest], (fastest ramp, slowest ramp))}.
         """
         settings = self.config.prerun
         transient = self.config.transient
         light_load = self.config.grid["min_load_ff"] * 1e-15
         fast_transition = self.config.grid["min_transition_ps"] * 1e-12
-        every = [series for group in self.groups[cell] for series in group.series()]
-        per_series = settings["bisection_steps"] + 1
-        count = min(workers, -(-len(every) * per_series // self.min_points_deck(cell)))
-        out = []
-        for chunk in split(every, count):
-            control, expected, layout = [], {}, {}
-            for series in chunk:
+        out = {}
+        for group in self.groups[cell]:
+            for series in group.series():
                 levels = series.levels(self.corner.vdd)
                 output_levels = self.slew_levels(series.output_edge)
                 slow = self.ramp(self.max_transition, series.input_edge)
                 quick = self.ramp(fast_transition, series.input_edge)
-                stop = quantise(self.hold + quick + self.max_transition, self.digits)
                 candidate = (levels, series.pin, slow, series.output, series.output_edge, output_levels)
-                thresholds = (series.input_edge, self.input_level(series.input_edge),
-                              self.output_level(series.output_edge))
+                bisection = prerun.bisection_unit(
+                    f"largest load of {series.key}", candidate, self.max_transition * self.derate,
+                    settings["bisection_min_load_ff"] * 1e-15, settings["bisection_max_load_ff"] * 1e-15,
+                    settings["bisection_steps"], self.hold, transient["settle_transitions"], transient["step_divisor"],
+                    10e-15, outputs=self.outputs(cell))
                 # the same step at both inputs: a cell of internal stages gives a sharp edge at a slow input
                 light_step = quantise(quick / 4, self.digits)
-                fast = (levels, series.pin, quick, series.output, series.output_edge, output_levels, light_load, stop,
-                        light_step, thresholds)
-                slow_stop = quantise(self.hold + slow + self.max_transition, self.digits)
-                slow_light = (levels, series.pin, slow, series.output, series.output_edge, output_levels, light_load,
-                              slow_stop, light_step, thresholds)
-                lines, ids, step_ids, light_ids = prerun.limits_control(
-                    [candidate], self.max_transition * self.derate, settings["bisection_min_load_ff"] * 1e-15,
-                    settings["bisection_max_load_ff"] * 1e-15, settings["bisection_steps"], self.hold,
-                    transient["settle_transitions"], transient["step_divisor"], 10e-15, [fast, slow_light],
-                    max(expected, default=-1) + 1, outputs=self.outputs(cell))
-                control += [f"* largest load of {series.key}"] + lines
-                expected.update(ids)
-                layout[series.key] = (series.output, [ids_of_step[0] for ids_of_step in step_ids], light_ids,
-                                      (quick, slow))
-            text = fill(self.templates[cell], self.corner, self.kit.models, "cell.spice", control,
-                        pins=self.config.cell(cell).inputs)
-            out.append((Deck(cell, self.corner.name, text, expected), layout))
+                measures = self.light_measures(series)
+                lights = []
+                for ramp in (quick, slow):
+                    stop = quantise(self.hold + ramp + self.max_transition, self.digits)
+                    point = Point(0, levels, series.pin, ramp, light_load, light_step, stop, series.output)
+                    lights.append(point_unit(f"light point of {series.key}", point, measures, self.outputs(cell),
+                                             self.hold))
+                out[series.key] = (series.output, bisection, lights, (quick, slow))
         return out
 
-    def capacitance_deck(self, cell):
-        """Pin capacitance by the driving source's charge: (deck, capacitance points)."""
-        blocks, points = self.capacitance_blocks(cell, self.config.capacitance["ramp_ps"] * 1e-12,
-                                                 self.config.capacitance["load_ff"] * 1e-15, "source", 0)
-        return self.deck(cell, blocks), points
+    def light_measures(self, series):
+        low, high = self.slew_levels(series.output_edge)
+        out = node(series.output)
+        lines = [prerun.slew_measure("slew", out, series.output_edge, low, high, "@0@"),
+                 f"meas tran delay_@0@ trig v({node(series.pin)}) val={spice_number(self.input_level(series.input_edge))} "
+                 f"{series.input_edge}=1 targ v({out}) val={spice_number(self.output_level(series.output_edge))} "
+                 f"{series.output_edge}=last",
+                 "rusage trantime"]
+        return Measures(["slew", "delay"], lines)
 
     # pin capacitance
 
-    def capacitance_blocks(self, cell, transition, load, route, first_id):
+    def capacitance_units(self, cell, transition, load, route):
         """One point per input pin, sensitising side state and edge, integrating the input's current.
 
         route 'source' integrates the driving source's current, route 'probe' the current through
-        the 0 V probe in series with the pin. Returns (blocks, [(id, pin, edge, side, route, levels)]).
+        the 0 V probe in series with the pin. Returns [(unit, (pin, edge, side, route, levels))].
         """
         cell_config = self.config.cell(cell)
-        blocks, points = [], []
-        point = first_id
+        out = []
         for pin in cell_config.inputs:
             states = []
             for function in cell_config.outputs.values():
@@ -216,19 +247,19 @@ class Planner:
                     stop = quantise(self.hold + ramp + self.max_transition, self.digits)
                     step = quantise(ramp / self.config.transient["step_divisor"], self.digits)
                     source = driver(pin) if route == "source" else probe(pin)
-                    lines = [f"meas tran charge_$&id integ i({source}) from={spice_number(self.hold)} to=$&stop"]
+                    lines = [f"meas tran charge_@0@ integ i({source}) from={spice_number(self.hold)} to=@stop@"]
                     names = ["charge"]
                     for output in cell_config.outputs:
-                        lines += [f"meas tran start{node(output)}_$&id find v({node(output)}) at=0",
-                                  f"meas tran end{node(output)}_$&id find v({node(output)}) at=$&endat"]
+                        lines += [f"meas tran start{node(output)}_@0@ find v({node(output)}) at=0",
+                                  f"meas tran end{node(output)}_@0@ find v({node(output)}) at=@endat@"]
                         names += [f"start{node(output)}", f"end{node(output)}"]
                     lines.append("rusage trantime")
                     side = "".join(f"{other}{level}" for other, level in state.items()) or "none"
-                    item = Point(point, levels, pin, ramp, load, step, stop)
-                    blocks.append(Block(f"capacitance {pin} {edge} {side}", [item], Measures(names, lines)))
-                    points.append((point, pin, edge, side, route, levels))
-                    point += 1
-        return blocks, points
+                    point = Point(0, levels, pin, ramp, load, step, stop)
+                    unit = point_unit(f"capacitance {pin} {edge} {side}", point, Measures(names, lines),
+                                      self.outputs(cell), self.hold)
+                    out.append((unit, (pin, edge, side, route, levels)))
+        return out
 
     # timing points
 
@@ -236,8 +267,9 @@ class Planner:
         """Expected output transition of a point, from the pre-run; sets the step and the window.
 
         The series' own light-load transition and its transition at its own largest load are used
-        where the pre-run measured them, the load term growing in proportion to the load, because a fast side state on the slowest state's estimate gets too coarse a step (a21oi_1
-        B1 to Y rising with A1 and A2 low at ss_n40C_1v20: a 47 ps edge on a 9 ps step moved 0.8% at a
+        where the pre-run measured them, the load term growing in proportion to the load, because a
+        fast side state on the slowest state's estimate gets too coarse a step (a21oi_1 B1 to Y
+        rising with A1 and A2 low at ss_n40C_1v20: a 47 ps edge on a 9 ps step moved 0.8% at a
         quarter of it). A slow input on a light load gives an output edge far shorter than the ramp
         but longer than the light-load value, so a share of the ramp is added.
         """
@@ -246,6 +278,14 @@ class Planner:
                                                                limits.max_load))
         load_term = (heavy - light) * max(load, 0.0) / at_load
         return light + load_term + self.config.transient["ramp_share"] * ramp
+
+    def _ramp_share(self, limits, series, ramp):
+        fast_ramp, _, slow_ramp, _ = limits.edges[series.key]
+        return min(max((ramp - fast_ramp) / (slow_ramp - fast_ramp), 0.0), 1.0)
+
+    def _load_term(self, limits, series, load):
+        light, heavy, at_load = limits.series[series.key]
+        return (heavy - light) * max(load, 0.0) / at_load
 
     def edge(self, cell, ramp, load, series):
         """Output transition of a point from the series' light-load transitions at the fastest and
@@ -259,12 +299,30 @@ class Planner:
         limits = self.limits[cell][series.output]
         if series.key not in limits.edges or series.key not in limits.series:
             return None
-        fast_ramp, fast, slow_ramp, slow = limits.edges[series.key]
-        light, heavy, at_load = limits.series[series.key]
-        share = min(max((ramp - fast_ramp) / (slow_ramp - fast_ramp), 0.0), 1.0)
-        return fast + (slow - fast) * share + (heavy - light) * max(load, 0.0) / at_load
+        _, fast, _, slow = limits.edges[series.key]
+        return fast + (slow - fast) * self._ramp_share(limits, series, ramp) + self._load_term(limits, series, load)
 
-    def timing_point(self, cell, series, transition, load, point):
+    def delay(self, cell, ramp, load, series):
+        """Expected delay of a point from the series' light-load delays at the fastest and the slowest
+        input, linear in the ramp between them, and the load term of the edge; 0 where the pre-run
+        did not measure the series, and never below 0.
+
+        A window that held the slowest input's delay at every point made a fast a21oi_1 point at
+        ss_n40C_1v20 run 4.15 ns at a 0.13 ps step, where 0.4 ns hold the same delay and slew.
+        """
+        limits = self.limits[cell][series.output]
+        if series.key not in limits.delays or series.key not in limits.edges or series.key not in limits.series:
+            return 0.0
+        fast, slow = limits.delays[series.key]
+        share = self._ramp_share(limits, series, ramp)
+        return max(fast + (slow - fast) * share + self._load_term(limits, series, load), 0.0)
+
+    def expected_edge(self, cell, point, series):
+        """The output edge against which a point's step is judged: the edge, or the estimate."""
+        edge = self.edge(cell, point.ramp, point.load, series)
+        return edge if edge is not None else self.estimate(cell, point.ramp, point.load, series)
+
+    def timing_point(self, cell, series, transition, load):
         ramp = self.ramp(transition, series.input_edge)
         expected = self.estimate(cell, ramp, load, series)
         settings = self.config.transient
@@ -273,11 +331,14 @@ class Planner:
         if edge is not None:
             step = min(step, edge / settings["edge_divisor"])
         step = quantise(step, self.digits)
+        largest = None
+        if settings["largest_step_ratio"] != 1:
+            largest = quantise(step * settings["largest_step_ratio"], self.digits)
         # an output that follows internal stages (fa_2 SUM) starts to move a delay after the input
-        delay = max(self.limits[cell][series.output].delays.get(series.key, 0.0), 0.0)
+        delay = self.delay(cell, ramp, load, series)
         stop = quantise(self.hold + ramp + settings["settle_delays"] * delay + settings["settle_transitions"] * expected,
                         self.digits)
-        return Point(point, series.levels(self.corner.vdd), series.pin, ramp, load, step, stop, series.output)
+        return Point(0, series.levels(self.corner.vdd), series.pin, ramp, load, step, stop, series.output, largest)
 
     def timing_measures(self, series):
         vin = spice_number(self.input_level(series.input_edge))
@@ -287,43 +348,37 @@ class Planner:
         first, second = (low, high) if edge == "rise" else (high, low)
         pin, out = node(series.pin), node(series.output)
         lines = [
-            f"meas tran delay_$&id trig v({pin}) val={vin} {series.input_edge}=1 targ v({out}) val={vout} {edge}=last",
-            f"meas tran first_$&id when v({out})={vout} {edge}=1",
-            f"meas tran last_$&id when v({out})={vout} {edge}=last",
-            f"meas tran slew_$&id trig v({out}) val={spice_number(first)} {edge}=last "
+            f"meas tran delay_@0@ trig v({pin}) val={vin} {series.input_edge}=1 targ v({out}) val={vout} {edge}=last",
+            f"meas tran first_@0@ when v({out})={vout} {edge}=1",
+            f"meas tran last_@0@ when v({out})={vout} {edge}=last",
+            f"meas tran slew_@0@ trig v({out}) val={spice_number(first)} {edge}=last "
             f"targ v({out}) val={spice_number(second)} {edge}=last",
-            f"meas tran start_$&id find v({out}) at=0",
-            f"meas tran end_$&id find v({out}) at=$&endat",
+            f"meas tran start_@0@ find v({out}) at=0",
+            f"meas tran end_@0@ find v({out}) at=@endat@",
             "rusage trantime",
         ]
         return Measures(["delay", "first", "last", "slew", "start", "end"], lines)
 
-    def timing_decks(self, cell, todo, workers):
-        """Decks of the (series, transition, index_2) points of a cell, split among the workers by count.
+    def timing_unit(self, cell, series, point):
+        return point_unit(series.key, point, self.timing_measures(series), self.outputs(cell), self.hold)
 
-        Each deck opens with its quarter-step pair: the point with the slowest input against its step
-        (where delays cross zero) and its repeat at a quarter of the step. A deck stopped part way
-        therefore holds no point whose step has not been checked.
+    def repeat(self, point):
+        """The point again at a quarter of its step."""
+        ratio = self.config.transient["convergence_step_ratio"]
+        largest = None if point.max_step is None else quantise(point.max_step / ratio, self.digits)
+        return replace(point, step=quantise(point.step / ratio, self.digits), max_step=largest)
+
+    def timing_scripts(self, cell, todo, workers, running=0):
+        """Scripts of the (series, transition, index_2, Point, unit) points of a cell, split among its
+        sessions by count. Each script opens with its quarter-step pair: the point with the largest
+        ratio of input ramp to expected output edge and its repeat at a quarter of the step.
         """
         out = []
-        ratio = self.config.transient["convergence_step_ratio"]
-        decks = min(workers, -(-len(todo) // self.min_points_deck(cell)))
-        for worker, chunk in enumerate(split(todo, decks)):
-            points = {}
-            by_series = {}
-            for number, (series, transition, load) in enumerate(chunk):
-                item = self.timing_point(cell, series, transition, load, number)
-                points[number] = (series, transition, load, item)
-                by_series.setdefault(series, []).append(item)
-            coarse = max(points, key=lambda number: points[number][3].ramp / points[number][3].step)
-            series, _, _, original = points[coarse]
-            fine = len(points)
-            repeat = Point(fine, original.levels, original.pin, original.ramp, original.load,
-                           quantise(original.step / ratio, self.digits), original.stop, original.output)
-            blocks = [Block(f"{series.key} quarter step", [original, repeat], self.timing_measures(series))]
-            for each, items in by_series.items():
-                items = [item for item in items if item.id != coarse]
-                if items:
-                    blocks.append(Block(each.key, items, self.timing_measures(each)))
-            out.append(TimingDeck(cell, worker, self.deck(cell, blocks), points, coarse, fine))
+        for slot, chunk in enumerate(split(todo, self.slots(cell, len(todo), workers, running))):
+            chosen = repeated([point.ramp / self.expected_edge(cell, point, series)
+                               for series, _, _, point, _ in chunk])
+            chunk = [chunk[chosen]] + chunk[:chosen] + chunk[chosen + 1:]
+            series, _, _, point, _ = chunk[0]
+            fine = self.timing_unit(cell, series, self.repeat(point))
+            out.append(TimingScript(cell, slot, [item[4] for item in chunk], [item[:4] for item in chunk], fine))
         return out

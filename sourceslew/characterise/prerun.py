@@ -1,14 +1,14 @@
 """Pre-run: max_transition from inv_1 driving a fanout of inv_1, and each cell's largest load.
 
-Both searches are written as .control loops, so one ngspice process does each. Every measure is
-printed under a point id and read back by the strict parser; the bisection is then replayed here
-from the printed values and must agree with what ngspice decided.
+Both searches are written as control loops, each one unit of a script. Every measure is printed
+under a point id and read back by the strict parser; the bisection is then replayed here from the
+printed values and must agree with what ngspice decided.
 """
 
 import math
 from dataclasses import dataclass, field
 
-from sourceslew.characterise.deck import exact, load_lines, node, quantise, ramp_lines, set_levels, spice_number
+from sourceslew.characterise.deck import Unit, exact, level_lines, load_lines, node, quantise, spice_number
 
 
 @dataclass
@@ -19,7 +19,8 @@ class CellLimits:
     bisection: list          # (load, measured transition) of every step of the series that set max_load
     # series key -> (light-load transition, transition at the series' own largest load, that load)
     series: dict = field(default_factory=dict)
-    delays: dict = field(default_factory=dict)   # series key -> larger light-load delay of the two inputs
+    # series key -> (light-load delay at the fastest input, at the slowest input)
+    delays: dict = field(default_factory=dict)
     # series key -> (fastest ramp, its light-load transition, slowest ramp, its light-load transition)
     edges: dict = field(default_factory=dict)
 
@@ -61,76 +62,65 @@ def output_limits(found, digits):
                 least = item
         out[output] = CellLimits(quantise(least.max_load, digits), max(item.light for item in items), least.steps,
                                  {item.key: (item.light, item.heavy, item.max_load) for item in items},
-                                 {item.key: max(item.light_delay, item.slow_delay) for item in items},
+                                 {item.key: (item.light_delay, item.slow_delay) for item in items},
                                  {item.key: (item.fast_ramp, item.light, item.slow_ramp, item.slow_light)
                                   for item in items})
     return out
 
 
-def slew_measure(name, output, edge, low, high):
+def slew_measure(name, output, edge, low, high, ident="$&id"):
     first, second = (low, high) if edge == "rise" else (high, low)
-    return (f"meas tran {name}_$&id trig v({output}) val={spice_number(first)} {edge}=last "
+    return (f"meas tran {name}_{ident} trig v({output}) val={spice_number(first)} {edge}=last "
             f"targ v({output}) val={spice_number(second)} {edge}=last")
 
 
-def fanout_control(edges, slow_ramp, iterations, slew_levels, ramp_factor, divisor, window, vdd, hold,
-                   first_id=0):
+def fanout_unit(edge, slow_ramp, iterations, slew_levels, ramp_factor, divisor, window, vdd, hold):
     """Settle the output transition of the fanout stage: each input ramp is the last output's.
 
-    Each transient runs for `window` input ramps.
-
-    edges: output edges to settle. Returns (control lines, {id: names}, {edge: [ids]}).
+    Each transient runs for `window` input ramps. The points depend on each other, so the loop is
+    one unit of `iterations` points.
     """
-    lines = []
-    expected = {}
-    ids = {}
-    point = first_id
-    for edge in edges:
-        levels = {"A": (vdd, 0.0) if edge == "rise" else (0.0, vdd)}
-        low, high = slew_levels(edge)
-        lines += [f"* fanout stage, output {edge}", *set_levels(levels, "A", hold),
-                  f"let ramp = {spice_number(slow_ramp)}", "let n = 0",
-                  f"while n < {iterations}",
-                  f"  let id = {point} + n",
-                  f"  let step = ramp / {divisor}",
-                  f"  let stop = ramp * {window}",
-                  "  echo @point $&id begin",
-                  *[f"  {line}" for line in ramp_lines("A", hold)],
-                  "  tran $&step $&stop 0 $&step",
-                  "  " + slew_measure("slew", "y", edge, low, high),
-                  "  rusage trantime",
-                  "  echo @point $&id end",
-                  f"  let ramp = slew_$&id * {spice_number(ramp_factor)}",
-                  "  let n = n + 1", "end"]
-        ids[edge] = list(range(point, point + iterations))
-        for item in ids[edge]:
-            expected[item] = ["slew"]
-        point += iterations
-    return lines, expected, ids
+    start, end = (vdd, 0.0) if edge == "rise" else (0.0, vdd)
+    low, high = slew_levels(edge)
+    lines = [f"* fanout stage, output {edge}",
+             "let pwl_a = vector(6)", "let pwl_a[0] = 0",
+             f"let pwl_a[1] = {exact(start)}", f"let pwl_a[2] = {exact(hold)}", f"let pwl_a[3] = {exact(start)}",
+             f"let pwl_a[5] = {exact(end)}",
+             f"let ramp = {spice_number(slow_ramp)}", "let n = 0",
+             f"while n < {iterations}",
+             "  let id = @0@ + n",
+             f"  let step = ramp / {divisor}",
+             f"  let stop = ramp * {window}",
+             "  echo @point $&id begin",
+             f"  let pwl_a[4] = {exact(hold)} + ramp",
+             "  alter @va[pwl] = pwl_a",
+             "  tran $&step $&stop 0 $&step",
+             "  " + slew_measure("slew", "y", edge, low, high),
+             "  rusage trantime",
+             "  echo @point $&id end",
+             f"  let ramp = slew_$&id * {spice_number(ramp_factor)}",
+             "  destroy all",
+             "  let n = n + 1", "end"]
+    return Unit(f"fanout {edge}", tuple(lines), tuple(("slew",) for _ in range(iterations)))
 
 
-def limits_control(candidates, target, low_load, high_load, steps, hold, settle, divisor, pivot_load,
-                   fast_candidates, first_id=0, *, outputs):
-    """Bisection on the load of one output for the slowest output transition over every candidate.
+def bisection_unit(label, candidate, target, low_load, high_load, steps, hold, settle, divisor, pivot_load, *,
+                   outputs):
+    """Bisection on the load of one output for its output transition at the slow input.
 
-    candidates: (levels, pin, ramp, output, edge, slew_levels) at the slow input, all of one
-    output; every output of the cell carries the step's load. The first step
-    simulates the geometric middle of [low_load, high_load]; a step whose worst measured transition
-    exceeds `target` (in measured seconds) lowers the top of the bracket, any other raises the
-    bottom. The window grows with the load past `pivot_load`, or past the bracket's bottom once a
-    step has passed there, since an edge grows about in proportion to its load. The
-    time step stays that of an edge of `target`, because the bracket is decided by edges near it. A
-    step taken from the grown window put clkbuf_8's edge at 556.5 fF at 773.56 ps at tt_025C_1v80,
-    where the timing deck gives 737.95 ps.
-    fast_candidates: the same at the lightest load, with the stop time, the step and (input edge,
-    input threshold, output threshold), for the light-load transition and delay (the pre-run gives
-    each series one at the fastest and one at the slowest input).
-    Returns (control lines, {id: names}, [[ids of step n]], [ids of the light points]).
+    candidate: (levels, pin, ramp, output, edge, slew_levels); every output of the cell carries the
+    step's load. The first step simulates the geometric middle of [low_load, high_load]; a step
+    whose measured transition exceeds `target` (in measured seconds) lowers the top of the bracket,
+    any other raises the bottom. The window grows with the load past `pivot_load`, or past the
+    bracket's bottom once a step has passed there, since an edge grows about in proportion to its
+    load. The time step stays that of an edge of `target`, because the bracket is decided by edges
+    near it. A step taken from the grown window put clkbuf_8's edge at 556.5 fF at 773.56 ps at
+    tt_025C_1v80, where the timing deck gives 737.95 ps.
+    The point of step n is the unit's n-th point.
     """
-    count = len(candidates)
-    loaded = {candidate[3] for candidate in candidates} | {candidate[3] for candidate in fast_candidates}
-    if len(loaded) != 1 or not loaded <= set(outputs):
-        raise PrerunError(f"a bisection loads one output of {list(outputs)}, not {sorted(loaded)}")
+    levels, pin, ramp, output, edge, (low, high) = candidate
+    if output not in outputs:
+        raise PrerunError(f"a bisection loads one output of {list(outputs)}, not {output}")
     lines = [f"let lo = {spice_number(low_load)}", f"let hi = {spice_number(high_load)}",
              "let n = 0", f"while n < {steps}",
              "  let load = sqrt(lo * hi)",
@@ -141,49 +131,21 @@ def limits_control(candidates, target, low_load, high_load, steps, hold, settle,
              "  end",
              "  if load > base",
              f"    let window = {spice_number(target)} * load / base",
-             "  end",
-             "  let worst = 0"]
-    expected = {}
-    step_ids = [[first_id + n * count + c for c in range(count)] for n in range(steps)]
-    for c, (levels, pin, ramp, output, edge, slew_levels) in enumerate(candidates):
-        low, high = slew_levels
-        lines += [f"  * candidate {c}: {pin} to {output} {edge}"]
-        lines += [f"  {line}" for line in set_levels(levels, pin, hold) + ramp_lines(pin, hold, exact(ramp))]
-        lines += [f"  {line}" for line in load_lines(outputs)]
-        lines += [f"  let id = {first_id} + n * {count} + {c}",
-                  f"  let stop = {spice_number(hold + ramp)} + {settle} * window",
-                  f"  let step = {spice_number(quantise((ramp + target) / divisor))}",
-                  "  echo @point $&id begin",
-                  "  tran $&step $&stop 0 $&step",
-                  "  " + slew_measure("slew", node(output), edge, low, high),
-                  "  let load_$&id = load", "  print load_$&id",
-                  "  rusage trantime",
-                  "  echo @point $&id end",
-                  "  if slew_$&id > worst", "    let worst = slew_$&id", "  end"]
-    lines += [f"  if worst > {spice_number(target)}", "    let hi = load", "  else", "    let lo = load",
-              "  end", "  let n = n + 1", "end"]
-    for ids in step_ids:
-        for item in ids:
-            expected[item] = ["slew", "load"]
-
-    light_ids = []
-    point = first_id + steps * count
-    for levels, pin, ramp, output, edge, slew_levels, load, stop, step, (input_edge, vin, vout) in fast_candidates:
-        low, high = slew_levels
-        lines += [f"* light point: {pin} to {output} {edge}"]
-        lines += set_levels(levels, pin, hold) + ramp_lines(pin, hold, exact(ramp)) + load_lines(outputs, exact(load))
-        lines += [f"let id = {point}",
-                  "echo @point $&id begin",
-                  f"tran {spice_number(step)} {spice_number(stop)} 0 {spice_number(step)}",
-                  slew_measure("slew", node(output), edge, low, high),
-                  f"meas tran delay_$&id trig v({node(pin)}) val={spice_number(vin)} {input_edge}=1 "
-                  f"targ v({node(output)}) val={spice_number(vout)} {edge}=last",
-                  "rusage trantime",
-                  "echo @point $&id end"]
-        expected[point] = ["slew", "delay"]
-        light_ids.append(point)
-        point += 1
-    return lines, expected, step_ids, light_ids
+             "  end"]
+    lines += [f"  {line}" for line in level_lines(levels, pin, hold, ramp) + load_lines(outputs, "load")]
+    lines += ["  let id = @0@ + n",
+              f"  let stop = {spice_number(hold + ramp)} + {settle} * window",
+              f"  let step = {spice_number(quantise((ramp + target) / divisor))}",
+              "  echo @point $&id begin",
+              "  tran $&step $&stop 0 $&step",
+              "  " + slew_measure("slew", node(output), edge, low, high),
+              "  let load_$&id = load", "  print load_$&id",
+              "  rusage trantime",
+              "  echo @point $&id end",
+              f"  if slew_$&id > {spice_number(target)}", "    let hi = load", "  else", "    let lo = load", "  end",
+              "  destroy all",
+              "  let n = n + 1", "end"]
+    return Unit(label, tuple(lines), tuple(("slew", "load") for _ in range(steps)))
 
 
 def replay_bisection(results, step_ids, target, low_load, high_load):

@@ -1,6 +1,5 @@
-"""The CI sample held by count: the points its replay simulates against what the CI budget allows."""
+"""The CI sample held by count: the points and model loads of its replay against the CI budget."""
 
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,22 +14,37 @@ class SampleError(ValueError):
 
 @dataclass
 class SampleCount:
-    points: int
+    points: int              # timing points of every series over every corner
+    loads: int               # model loads of the replay on the budget's cores
     by_file: dict            # path -> points
 
 
-def point_budget(budget):
-    """Timing points that the replay may simulate: the CI minutes left by the other steps and the
-    margin, on every core, at the measured cost of a replayed point."""
+def spare_seconds(budget):
+    """ngspice process time that the replay may take: the CI minutes left by the other steps and the
+    margin, on every core."""
     spare = budget["ci_minutes"] - budget["other_minutes"] - budget["margin_minutes"]
-    if spare <= 0 or budget["point_seconds"] <= 0 or budget["cores"] < 1:
+    if spare <= 0 or budget["point_seconds"] <= 0 or budget["load_seconds"] <= 0 or budget["cores"] < 1:
         raise SampleError(f"the CI budget leaves nothing for the sample: {budget}")
-    return math.floor(spare * 60.0 * budget["cores"] / budget["point_seconds"])
+    return spare * 60.0 * budget["cores"]
 
 
-def sample_points(folder, config, corners):
-    """Points of every series of the committed sample files: index_1 by index_2 by the group's series."""
+def replay_seconds(count, budget):
+    """Expected ngspice process time of the replay: its timing points at the measured cost a point
+    (pre-run included) and its model loads at the measured cost a load."""
+    return count.points * budget["point_seconds"] + count.loads * budget["load_seconds"]
+
+
+def model_loads(cells, corners, cores):
+    """A replay loads the models once per sample cell, corner and session, a cell taking at most one
+    session a core, and once per corner for the fanout of the pre-run (R30)."""
+    return corners * (cells * cores + 1)
+
+
+def sample_points(folder, config, corners, cores):
+    """Points of every series of the committed sample files, index_1 by index_2 by the group's series,
+    and the model loads of their replay on `cores` workers."""
     by_file = {}
+    cells = set()
     for corner in corners:
         path = Path(folder) / f"{library.library_name(corner, sample=True)}.lib"
         if not path.is_file():
@@ -40,6 +54,7 @@ def sample_points(folder, config, corners):
             raise SampleError(f"{path} holds no cell")
         total = 0
         for cell in written.cells:
+            cells.add(cell.name)
             series = {group.key: len(group.series()) for group in groups(config.cell(cell.name))}
             for pin in cell.pins:
                 for timing in pin.timing:
@@ -48,4 +63,4 @@ def sample_points(folder, config, corners):
                         raise SampleError(f"{path}: {cell.name} has a group {key} that its function does not give")
                     total += len(timing.cell_rise.index_1) * len(timing.cell_rise.index_2) * series[key]
         by_file[str(path)] = total
-    return SampleCount(sum(by_file.values()), by_file)
+    return SampleCount(sum(by_file.values()), model_loads(len(cells), len(corners), cores), by_file)

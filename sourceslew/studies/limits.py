@@ -55,8 +55,44 @@ def slowest(characteriser, cell, output, transition, load):
     return max(samples)
 
 
-def run(config, kit, corners, lib_dir, workers, build_dir, report, title):
+def corner_checks(config, kit, corner, written, characteriser, workers, build_dir):
+    """The max_capacitance of every written output and default_max_transition at one corner."""
     settings = config.studies
+    name = corner.name
+    top = written.header.default_max_transition
+    checks = []
+
+    # max_capacitance of each written output
+    for cell in written.cells:
+        short = cell.name.split("__")[-1]
+        for pin in cell.pins:
+            if pin.direction != "output":
+                continue
+            if not pin.max_capacitance:
+                raise CharacteriseError(f"limits study: {cell.name} {pin.name} has no max_capacitance")
+            characteriser.limits.setdefault(short, {})[pin.name] = prerun.CellLimits(
+                pin.max_capacitance, settings["light_share"] * top, [])
+            transition, series = slowest(characteriser, short, pin.name, top, pin.max_capacitance)
+            checks.append(Check(name, f"{short} {pin.name} max_capacitance", top, transition,
+                                settings["max_capacitance_error_pct"],
+                                f"{pin.max_capacitance * 1e15:.5g} fF gives {transition * 1e12:.5g} ps "
+                                f"({series})"))
+
+    # default_max_transition by a lumped fanout
+    pin = second_route(config, kit, corner, ["inv_1"], top, workers, Path(build_dir) / "limits")["inv_1"]["A"]
+    load = quantise(config.prerun["fanout"] * pin.capacitance)
+    half = quantise(top / config.prerun["max_transition_factor"])
+    characteriser.limits["inv_1"] = {"Y": prerun.CellLimits(load, settings["light_share"] * top, [])}
+    transition, series = slowest(characteriser, "inv_1", "Y", half, load)
+    checks.append(Check(name, "default_max_transition", half, transition,
+                        settings["max_transition_error_pct"],
+                        f"inv_1 into {config.prerun['fanout']} x {pin.capacitance * 1e15:.4g} fF lumped, "
+                        f"input {half * 1e12:.5g} ps, output {transition * 1e12:.5g} ps ({series})"))
+
+    return checks
+
+
+def run(config, kit, corners, lib_dir, workers, build_dir, report, title):
     checks = []
     lines = [title]
     for name in corners:
@@ -70,33 +106,10 @@ def run(config, kit, corners, lib_dir, workers, build_dir, report, title):
         characteriser = Characteriser(config, kit, corner, sorted(set(cells) | {"inv_1"}), workers,
                                       Path(build_dir) / "limits", sys.stderr)
         characteriser.plan.max_transition = top
-
-        # max_capacitance of each written output
-        for cell in written.cells:
-            short = cell.name.split("__")[-1]
-            for pin in cell.pins:
-                if pin.direction != "output":
-                    continue
-                if not pin.max_capacitance:
-                    raise CharacteriseError(f"limits study: {cell.name} {pin.name} has no max_capacitance")
-                characteriser.limits.setdefault(short, {})[pin.name] = prerun.CellLimits(
-                    pin.max_capacitance, settings["light_share"] * top, [])
-                transition, series = slowest(characteriser, short, pin.name, top, pin.max_capacitance)
-                checks.append(Check(name, f"{short} {pin.name} max_capacitance", top, transition,
-                                    settings["max_capacitance_error_pct"],
-                                    f"{pin.max_capacitance * 1e15:.5g} fF gives {transition * 1e12:.5g} ps "
-                                    f"({series})"))
-
-        # default_max_transition by a lumped fanout
-        pin = second_route(config, kit, corner, ["inv_1"], top, workers, Path(build_dir) / "limits")["inv_1"]["A"]
-        load = quantise(config.prerun["fanout"] * pin.capacitance)
-        half = quantise(top / config.prerun["max_transition_factor"])
-        characteriser.limits["inv_1"] = {"Y": prerun.CellLimits(load, settings["light_share"] * top, [])}
-        transition, series = slowest(characteriser, "inv_1", "Y", half, load)
-        checks.append(Check(name, "default_max_transition", half, transition,
-                            settings["max_transition_error_pct"],
-                            f"inv_1 into {config.prerun['fanout']} x {pin.capacitance * 1e15:.4g} fF lumped, "
-                            f"input {half * 1e12:.5g} ps, output {transition * 1e12:.5g} ps ({series})"))
+        try:
+            checks += corner_checks(config, kit, corner, written, characteriser, workers, build_dir)
+        finally:
+            characteriser.close()
 
     for check in checks:
         verdict = "ok" if check.ok else "MISS"

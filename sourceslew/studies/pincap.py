@@ -51,17 +51,19 @@ def second_route(config, kit, corner, cells, max_transition, workers, build_dir)
     settings = config.capacitance
     characteriser = Characteriser(config, kit, corner, cells, workers, build_dir, sys.stderr)
     characteriser.plan.max_transition = max_transition
-    decks, layouts = [], {}
+    batches, layouts = [], {}
     for cell in characteriser.cells:
-        blocks, points = characteriser.plan.capacitance_blocks(
+        units = characteriser.plan.capacitance_units(
             cell, settings["ramp_ps"] * 1e-12 * settings["check_ramp_ratio"], settings["check_load_ff"] * 1e-15,
-            "probe", 0)
-        decks.append((cell, 0, characteriser.plan.deck(cell, blocks)))
-        layouts[cell] = points
-    out = {}
-    for cell, _, _, results in characteriser._run("pincap", decks):
-        out[cell] = characteriser.pin_capacitance(cell, results, layouts[cell], "probe")
-    return out
+            "probe")
+        batches.append((characteriser.plan.circuit(cell), 0, [unit for unit, _ in units]))
+        layouts[cell] = units
+    try:
+        results = characteriser.run_units("pincap", batches)
+    finally:
+        characteriser.close()
+    return {cell: characteriser.pin_capacitance(cell, [(results[unit][0], item) for unit, item in units], "probe")
+            for cell, units in layouts.items()}
 
 
 def run(config, kit, corners, lib_dir, workers, build_dir, report, title):
