@@ -9,7 +9,8 @@ simulated. R16 was found by the first characterisation run, R17 by a second test
 with its own decks and measures, and R18 to R21 by a review of the second change to the plan, with
 OpenSTA 3.1.0, ngspice and Yosys run on small cases. R22 was found by the limits study on the first
 run of clkbuf_8, R23, R24, R26, R27 and R28 by the first runs of mux2i_1 and fa_2, and R25 while
-looking into a failure of tests/test_interrupt.py in which a stopped deck kept no points.
+looking into a failure of tests/test_interrupt.py in which a stopped deck kept no points. R29, R30 and
+R32 were found by a review of the third change to the plan, which read the plan and the budgets.
 
 .. list-table::
    :header-rows: 1
@@ -273,4 +274,43 @@ looking into a failure of tests/test_interrupt.py in which a stopped deck kept n
        of the CI sample cost 0.378 s of ngspice process time against 0.047 s; a window that follows
        the ramp is not built yet.
      - tests/test_deck.py (a sharp edge holds the step, a slow one leaves it, the edge between the
-       two inputs); tests/test_two_sense.py (a stored point of another step is simulated again)
+       two inputs); tests/test_store.py (a stored point of another step is simulated again)
+   * - R29
+     - A process kept across the refinement passes of fa_2 at ss_n40C_1v20 on eight workers ends only
+       after its last pass. With the process as the unit of storage an interrupt in pass 3 loses the
+       base pass and passes 1 and 2, and a dead process fails every pass it held and takes fa_2 out. A
+       hash of the sourced circuit alone reuses every stored point after a change to the pass
+       scripts, such as a new step rule, and a script inherits the levels and options of the script
+       before.
+     - high
+     - The pass script is the unit. Its units are stored in one write when its end has been read, a
+       process that ends during a script fails that script alone, a unit's key hashes the circuit,
+       the ngspice settings, the options that open every script and the unit's own lines, and each
+       script sets its options and issues one ``reset`` first.
+     - tests/test_interrupt.py (an interrupt in the first refinement pass, whose rerun reuses the
+       DC check, the pre-run and pass 0 and ends as an uninterrupted run); tests/test_runner.py (a
+       killed process fails only the script in flight); tests/test_store.py (a changed step or
+       window rule, or changed ngspice settings, simulate the point again)
+   * - R30
+     - The CI sample's count left out series and model loads: inv_1 2, nand2_1 4, a21oi_1 10 and
+       ebufn_2 6 give 22 series a corner, and two workers pay a load per cell and corner, 24 loads or
+       about 168 core-seconds. A count without the loads admits too many points.
+     - medium
+     - tests/test_sample.py counts the series from the committed sample files and adds the model
+       loads explicitly, one per sample cell, corner and core and one per corner for the fanout, at
+       the measured cost of a load, beside the points at the measured cost of a replayed point.
+     - tests/test_sample.py (the count by hand, a budget just past in points and in loads)
+   * - R32
+     - One repeated point a deck cannot judge a new step control. mux2i_1 at ss_n40C_1v20 has 1,452
+       base points in eight decks, so the quarter-step repeat judges 8 of them, and nothing steers it
+       to S at a 3.9 ns input, where a 50 ps output edge sits inside a 6.5 ns ramp. Under ngspice's
+       own step control a quarter of the bound may change nothing where error control already steps
+       finer.
+     - high
+     - ``sourceslew trial`` runs every point of the sample and of the slowest fa_2 and mux2i_1 groups
+       both ways and compares each pair within 0.2% or 10 fs. With the largest step at twice the
+       step, 50 of 7,264 pairs missed (0.45% at most), so step control is not adopted. Each script's
+       repeated point is the one with the largest ratio of input ramp to expected output edge, and
+       under step control its repeat also runs at a tighter reltol.
+     - the trial's table in the manual; tests/test_deck.py (the repeated point of two candidates in
+       both orders, with the step and under step control)

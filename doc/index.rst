@@ -110,70 +110,96 @@ followed by a 0 V source in series with the pin that serves as a current probe, 
 has its load capacitor, named CL and the pin (CLY; CLCOUT and CLSUM in fa_2). Every output carries
 the point's load, whichever output the point measures, as signoff's arcs check loads a cell. The load
 of the other output matters: fa_2's SUM falls 3.7% later with COUT at 0.5 fF than with COUT at the
-same 46.6 fF (R27 of the design review). The ``.control`` block is written for each deck. Each block (one series, or one DC vector)
-first sets the PWL of every input with ``alter``, and a ``while`` loop then walks its points: the
-ramp of the switching pin and the load are set with ``alter``, followed by ``tran`` and ``meas``.
-``alter`` changes a source in place, so the circuit is never set up again and the models stay
-loaded for the whole deck. Every transient starts from its own operating point, so a point gives
-the same result in a deck of many points as in a deck of its own (tests/test_deck.py compares four
-points to 1e-9). No deck sets an initial condition yet, so no deck issues a ``reset``. fanout.sp
-holds inv_1 driving its fanout for the pre-run.
+same 46.6 fF (R27 of the design review). fanout.sp holds inv_1 driving its fanout for the pre-run.
 
-The earlier loop set ramps and loads with ``alterparam``, which takes effect only after a ``reset``
-that sets the circuit up again. Both loops were run on the same points: four replays each of
-lib/sample (a21oi_1 at tt_025C_1v80, 1202 timing points, one worker) at commit 628442b, with the
-``reset`` loop applied as a patch, in turn. Every stored delay and transition was identical to the
-printed digit.
+A template filled with the corner, the model section and the cell's subckt is a circuit. Its control
+block only sets ``noaskquit`` and prints ``@circuit loaded``. The circuit is loaded once by an ngspice
+process in pipe mode (``ngspice -p``), a session, which then takes the scripts of every stage of the
+corner: the DC check, the pre-run and each refinement pass. A session belongs to one circuit and one
+slot and has its own run folder, build/run/CORNER/CELL/wSLOT. Each script is written to that folder
+and sourced (``source scriptN.sp``), and ``echo @sourced N`` follows it on stdin, so the end of the
+script is seen whatever the script printed or failed on. The session ends with ``quit`` when the
+corner ends.
 
 .. list-table::
    :header-rows: 1
 
-   * - loop
-     - ngspice process time (s)
-     - transient time (s)
-     - transient share
-     - process time a point (ms)
-   * - ``alterparam`` and ``reset``
-     - 69.7
-     - 36.2
-     - 0.52
-     - 58.0
-   * - ``alter``
-     - 58.3
-     - 36.0
-     - 0.62
-     - 48.5
+   * - script line
+     - purpose
+   * - ``*ng_script``
+     - marks a control script, which ``source`` runs in the loaded circuit
+   * - ``option reltol=0.001``, ``reset``
+     - the options and the circuit set up afresh, so that the script inherits nothing from the
+       script before
+   * - ``setplot const``, ``let`` of the working vectors
+     - vectors of the loops made in the const plot, where every analysis leaves them
+   * - ``echo @deck begin`` ... ``echo @deck end``
+     - the units of the script, each point between ``@point N begin`` and ``@point N end``
 
-The ``reset`` costs about 9.4 ms a point. Note that under the kit's ngspice settings every ``reset``
-prints ``option SCALE: Scale is set to 1e-06 ...`` four times, a line the log parser does not admit
-yet. ``rusage trantime`` restarts at a ``reset``, so a deck with resets must sum its readings.
+A script holds units, and the unit is what is stored. A timing, capacitance or DC point is one unit
+written out in full: ``alter`` of the PWL of every input with its numbers, ``alter`` of every
+output's load, the analysis, its measures, ``rusage trantime`` and ``destroy all``. The fanout's
+settling loop and each series' bisection are one unit each, because their points depend on each
+other. ``alter`` changes a source in place, so the models stay loaded, and every transient starts
+from its own operating point. A point therefore gives the same result after other points and
+scripts as in a script of its own (tests/test_runner.py compares four points to 1e-9 in one
+process).
 
-A deck holds the points of one cell at one corner for one worker. Points are split among the
-workers by count, with at least 60 points a deck, and the decks start in order of their points times
-the devices of the cell's netlist, costliest first, because loading the models takes about 2 s of
-ngspice time, as long as some 60 points. Each worker has its own run folder, and each ngspice
-process runs with OMP_NUM_THREADS=1 and its models loaded once. The run folder's .spiceinit holds the
-lines of the kit's libs.tech/ngspice/spinit, read when the run starts, followed by
-``set num_threads=1``. The kit's models are written for ``ngbehavior=hsa``. Without it, a21oi_1's
-rising tables at ss_n40C_1v20 come out about 1.2% fast (max_transition there was 7242.8 ps in the
-libraries made without the kit's settings and is 7330 ps with them). A kit without the file stops the
-run before any simulation. Five ngspice behaviours
-shape the decks:
+The points of a stage are split among a cell's sessions by count. A stage uses the sessions of the
+cell that are running and opens another only for every 80 points of a21oi_1 (six devices), fewer for
+a cell of more devices in proportion (fa_2, 32 devices: 15), up to the workers. A model load costs
+@LOAD@ s of CPU time on average, as long as some 80 points of a21oi_1 at tt_025C_1v80. Sessions start
+in order of their points times the devices of the netlist, costliest first. Each ngspice process runs
+with OMP_NUM_THREADS=1. The run folder's .spiceinit holds the lines of the kit's
+libs.tech/ngspice/spinit, read when the run starts, followed by ``set num_threads=1``. The kit's
+models are written for ``ngbehavior=hsa``. Without it, a21oi_1's rising tables at ss_n40C_1v20 come
+out about 1.2% fast (max_transition there was 7242.8 ps in the libraries made without the kit's
+settings and is 7330 ps with them). A kit without the file stops the run before any simulation.
 
-* ``$&`` substitution keeps six significant digits, so every simulated value (index values, ramps,
-  steps, stop times) is quantised to five significant digits before it is written. The index values
-  in the library are therefore exactly the simulated ones.
-* A vector made by ``let`` or ``compose`` after the first analysis belongs to that analysis's plot
-  and is lost at the next one. Every working vector is made in the const plot at the top of the
-  control block.
-* ngspice buffers stdout but not stderr when both go to a file, so an error could land in the log
-  ahead of its point. The runner starts ngspice under ``stdbuf -o0 -e0``.
+ngspice keeps the vectors of every analysis until its process ends, about 3 MB a point for
+a21oi_1, so every point ends with ``destroy all``, which keeps the const plot. A script of 300
+a21oi_1 points at tt_025C_1v80 (0.05 ps step, 0.2 ns window), run once each way, ended at 458 MB
+without it and at 75.7 MB with it.
+tests/test_runner.py checks that the size ngspice reports is the same at the tenth and the fortieth
+point of a script.
+
+Ramps and loads were first set with ``alterparam``, which takes effect only after a ``reset``, one per
+point. Both loops were run on the same points: four replays each of lib/sample (a21oi_1 at
+tt_025C_1v80, 1202 timing points, one worker) at commit 628442b. Every stored delay and transition
+was identical to the printed digit, and the ``reset`` cost about 9.4 ms a point (69.7 s of process
+time against 58.3 s). A script now pays one ``reset``.
+
+These ngspice behaviours shape the scripts:
+
+* Every simulated value (index values, ramps, steps, stop times) is quantised to five significant
+  digits before it is written, so the index values in the library are exactly the simulated ones.
+* A vector made by ``let`` after an analysis belongs to that analysis's plot and is lost with it,
+  and after ``destroy all`` the const plot is the current one again. The loops' working vectors are
+  made in the const plot at the top of each script.
+* Options outlive a script and take effect at the next ``reset``. After a script that set
+  ``reltol=1e-4``, the next script's a21oi_1 A1 to Y delay at 5 ps and 0.5 fF (0.1 ps step, 0.2 ps
+  largest step) came out 21.13924 ps instead of 21.13930 ps, until ``option reltol=0.001`` and a
+  ``reset`` gave 21.13930 ps again. Every script
+  therefore sets its options before its ``reset``, and those lines are part of every stored key.
+* Every ``reset`` under the kit's settings prints ``option SCALE: Scale is set to 1e-06 ...`` four
+  times, which the log parser admits.
+* ``rusage trantime`` gives the transient time since the last ``reset``, so the transient time of a
+  script is its last reading, and that of a repeat after a ``reset`` of its own is added.
+* In pipe mode ngspice prints its prompt and echoes each command. After a failed ``source`` it
+  echoes nothing and prints the next output after the prompt (``ngspice 1 -> @sourced 2``), so the
+  sentinel is matched after any prompt. At the end of its input after such a failure it spins at
+  full load, so a session is always ended with ``quit``.
+* ngspice buffers its output when it goes to a pipe, so the runner starts it under
+  ``stdbuf -o0 -e0``.
 * ngspice sets its own OpenMP thread count (two threads in every run seen without ``num_threads``),
   which overrides OMP_NUM_THREADS. With two workers on two cores the spinning threads slowed each
   transient about a hundredfold (23 s instead of 0.1 s a point in a CI run on two cores). The
   .spiceinit therefore ends with ``set num_threads=1``.
-* ``rusage trantime`` gives the transient time of the whole process so far, not of the last
-  analysis, so the time of a deck is its last reading.
+
+A circuit that ngspice refuses (an unknown subckt, a subckt with too few ports) stops the run with
+ngspice's first error line, the template's name and the session's load log. A process that ends
+during a script fails the points of that script alone; the next script of the session starts a new
+process and loads the models again (tests/test_runner.py kills one).
 
 Measurements
 ------------
@@ -206,7 +232,8 @@ A point counts only if each of its measures appears exactly once in its block of
 finite value. A failed measure, a missing or repeated value, a measure of another point or an
 unrecognised line fails the point, and so does an output that does not start and end within 10% of
 the swing of its rails or a transition that is not positive. An unrecognised line outside the blocks,
-an error before the deck starts or a non-zero exit status fails every point of the deck. A failed
+an error before the script starts or a process that ends during the script fails every point of the
+script. A failed
 point is never replaced, and its arc is left out of the library. Where the output crosses its
 threshold more than once, the last crossing is taken and the point is flagged in the raw results.
 
@@ -215,12 +242,11 @@ Transient step and convergence
 
 The expected output transition of a point is its series' light-load transition, plus a load term in
 proportion to the load that reaches the series' own transition at its own largest load, plus 0.1 of
-the input ramp (a slow input
-on a light load gives an output edge far shorter than the ramp). Both transitions of every series
-come from the pre-run. The largest step is 1/160 of the expected transition, and the window runs to
-the end of the ramp plus eight expected transitions. An estimate from the slowest series alone gave
-a21oi_1 B1 to Y rising with A1 and A2 low at ss_n40C_1v20 a 9 ps step for a 47 ps edge, and its
-transition moved by 0.8% at a quarter of that step.
+the input ramp (a slow input on a light load gives an output edge far shorter than the ramp). Both
+transitions of every series come from the pre-run. The largest step is 1/160 of the expected
+transition. An estimate from the slowest series alone gave a21oi_1 B1 to Y rising with A1 and A2
+low at ss_n40C_1v20 a 9 ps step for a 47 ps edge, and its transition moved by 0.8% at a quarter of
+that step.
 
 The step is also held to 1/40 of the edge that the series' own light-load transitions give: the one
 at the fastest input and the one at the slowest input, linear in the ramp between them, plus the
@@ -229,9 +255,82 @@ does not see: mux2i_1 S to Y falling with A0 high and A1 low gives a 49.6 ps edg
 at ss_n40C_1v28, where the estimate's share of the 6542 ps ramp alone set a step of 4.09 ps or more,
 and the transition moved 0.27% at a quarter of the step (R28 of the design review).
 
-Every deck opens with one point and its repeat at a quarter of the step: the point with the slowest
-input against its step, which is where delays cross zero. The run stops when the two delays or the
-two transitions differ by more than 0.2% of the finer one or 10 fs, whichever is larger.
+The window of a point is its own: the hold, the ramp, two expected delays and four expected
+transitions. The expected delay comes from the series' light-load delays at the fastest and the
+slowest input, linear in the ramp between them, plus the same load term. An output that follows
+internal stages (fa_2 SUM) starts to move a delay after the input, which the delays hold (R23). A
+window that held the larger of the two light-load delays at every point of a series made a fast
+point at a slow corner far longer than its edge: a21oi_1 A1 rising at 5 ps into 0.5 fF at
+ss_n40C_1v20 ran 4.61 ns where its own window is 0.32 ns (tests/test_deck.py works it by hand from
+the pre-run's figures). Replays of lib/sample at tt_025C_1v80 with eight and with four expected
+transitions after the delays gave the same delay and transition at every one of the 1202 points to
+the printed digit, with 32% less transient time. Every point's output must still start and end
+within 10% of the swing of its rails, so a window too short fails its point.
+
+Every script ends with one point repeated at a quarter of its step: the point with the largest ratio
+of input ramp to expected output edge (the edge above where the pre-run measured it, the estimate
+elsewhere), because a step held to the edge must resolve the longest ramp there. The run stops when
+the two delays or the two transitions differ by more than 0.2% of the finer one or 10 fs, whichever
+is larger.
+
+ngspice's own step control
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each transient is ``tran STEP STOP 0 STEP``: ngspice's step control works below the step, which
+bounds it. A larger bound lets the flat parts of a window (the hold and the settling) run in fewer
+steps. ``sourceslew trial`` runs every point of the committed sample at every corner, and every point
+of the group of fa_2 and of mux2i_1 with the largest delay in lib/ at the slowest corner, both ways,
+the largest step at twice the step against the step itself, and compares each delay and each
+transition within 0.2% or 10 fs, whichever is larger. Under step control the repeated point also
+runs at ``reltol=1e-4``. The trial below ran at commit 44025df with eight workers, the libraries of
+commit a9c7ddf giving the points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - points
+     - transient time, step (s)
+     - transient time, twice the step (s)
+     - pairs past the bound
+     - largest difference, share of the bound
+   * - tt_025C_1v80, sample a21oi_1
+     - 1202
+     - 275.8
+     - 72.3
+     - 0 of 2404
+     - 0.81
+   * - ss_n40C_1v28, sample a21oi_1
+     - 986
+     - 226.1
+     - 56.6
+     - 16 of 1972
+     - 2.25 (B1 to Y falling, 5 ps, 0.5 fF)
+   * - ss_n40C_1v20, sample a21oi_1
+     - 1156
+     - 244.9
+     - 53.3
+     - 29 of 2312
+     - 1.91
+   * - ss_n40C_1v20, fa_2 A to SUM negative_unate
+     - 144
+     - 346.9
+     - 94.1
+     - 2 of 288
+     - 1.08
+   * - ss_n40C_1v20, mux2i_1 S to Y negative_unate
+     - 144
+     - 48.1
+     - 11.2
+     - 3 of 288
+     - 1.55
+
+50 of 7,264 pairs missed, the largest by 0.45% (a21oi_1 B1 to Y falling at ss_n40C_1v28, 265.60 ps
+against 264.41 ps), so step control is not adopted and ``largest_step_ratio`` in
+config/library.toml stays 1. A bound of four times the step failed the quarter-step repeat at once
+(a21oi_1 B1 to Y rising at 773.56 ps and 0.5 fF at tt_025C_1v80, 4.2787 ps against 4.2112 ps).
+The transient times of the trial come from one run each and moved between runs on this machine: a
+separate replay of the same sample at tt_025C_1v80 with the step itself took 148.1 s.
 
 Side states
 -----------
@@ -266,15 +365,16 @@ max_transition at an input of max_transition. Each series has its own search, 14
 (geometric, from 0.5 fF to 2 pF) on its output transition, and the output's largest load is the least
 over its series. As the output transition grows with the load, that is the load at which a joint
 bisection on the slowest transition over the series would stop. The series are split among the
-workers by count (fa_2 has 36, each a run of 15 points). Each bisection runs as a ``.control``
-loop, and its steps are replayed from the printed values, which must agree.
-The window of a step is eight times max_transition, stretched by the ratio of its load to the larger
+cell's sessions by count (fa_2 has 36, each a run of 16 points). Each bisection runs as a control
+loop, one unit of its script, and its steps are replayed from the printed values, which must agree.
+The window of a step is four times max_transition after the ramp, stretched by the ratio of its load to the larger
 of 10 fF and the bracket's bottom once a step has passed there, so that a weak cell's edge at a heavy
 load still ends inside it. The time step is 1/160 of the input ramp plus max_transition at every load.
 A step taken from the stretched window put clkbuf_8's edge at 556.5 fF 4.8% slow at tt_025C_1v80
 (R22 of the design review).
-The deck of a series also measures its light-load transition and delay (0.5 fF) at a 5 ps input and
-at an input of max_transition, and a deck of its own per cell the pin capacitances. fa_2's COUT and SUM each get their own largest load, which
+The script of a series also measures its light-load transition and delay (0.5 fF) at a 5 ps input and
+at an input of max_transition, and the first script of each cell the pin capacitances. fa_2's COUT and
+SUM each get their own largest load, which
 is that output's max_capacitance and the top of index_2 of its timing groups.
 
 .. list-table::
@@ -370,17 +470,30 @@ short of what it needs the arc ends as a listed miss.
 Results and resumption
 ----------------------
 
-Each point is kept in build/char/CORNER/CELL/workerN.csv with its deck hash, a hash of the template,
-the cell netlist, the corner, the kit's ngspice settings, the thresholds and the transient and
-measurement settings. The points of a deck are written when its ngspice run ends. A rerun skips
-points already present with the same hash, the same step and the same stop time.
+Every unit is stored in build/char/CORNER/CIRCUIT/workerSLOT.jsonl, one JSON line holding its key,
+its label and the measures of each of its points. The key is a hash of the circuit, the cell's
+subckt, the run folder's ngspice settings, the options that open every script and the unit's own
+lines, with its point ids left out. Whatever a point depends on is in those lines (levels, ramp,
+load, step, stop, measures and thresholds), so a changed step or window rule simulates the point
+again and an unchanged one reuses it (tests/test_store.py). The DC vectors, the fanout's settling,
+the bisections, the light points and the pin capacitance points are stored under the same rule as
+the timing points, so a rerun that changed nothing simulates nothing.
+
+The script is the unit of storage. Its units are stored in one write when its end has been read and,
+for a timing script, its repeated point has agreed. A row cut short by a kill is dropped when the
+store is read, and the next write removes it. Any other line that does not parse stops the run with
+the file and line.
 
 Ctrl-C, a kill (SIGTERM) or a closed terminal (SIGHUP) kills every ngspice process of the run (each
-runs in a session of its own, so only sourceslew sees the terminal's interrupt), stores the points of
-the stopped decks whose blocks ended, provided the deck's quarter-step pair ended and agreed, and
-exits with status 130 and one line. The rerun reuses those points, and the library it writes equals
-that of an uninterrupted run (tests/test_interrupt.py). Options, output folders, deck templates, cells, corners and kit files are
-checked before the first simulation.
+runs in a session of its own, so only sourceslew sees the terminal's interrupt), keeps every script
+that had ended, and exits with status 130 and one line. The script in flight is lost. The rerun
+reuses the stages and scripts that ended, and its report and store equal those of an uninterrupted
+run (tests/test_interrupt.py interrupts inv_1 in its first refinement pass). Options, output
+folders, deck templates, cells, corners and kit files are checked before the first simulation.
+
+While ngspice runs, a progress line gives the corner and its number, the stage, the points
+simulated of the points planned so far in the whole run, the points reused and the elapsed time.
+Both counts only grow.
 
 Liberty writer
 --------------
@@ -399,17 +512,14 @@ path through an input that has no arc and gives no warning.
 A sample (a21oi_1 at each built corner) is also written to lib/sample. CI characterises it again
 from its committed index values, with no refinement (``--replay lib/sample``), and ``signoff``'s
 rebuilt check compares the two. The sample is held by count: tests/test_sample.py sums index_1 by
-index_2 by the series of every group of the committed sample files and fails past the points that
-the CI budget allows. The budget ([budget] in config/library.toml) is 60 minutes on two cores, less
-32 minutes planned for the other steps and a 10 minute margin, at 0.378 s of ngspice process time a
-replayed point (pre-run and model loads included, measured by make sample with eight workers on eight
-cores at commit 4dccb80). That allows 5,714 points, and the committed sample holds 3,344 at three
-corners. The cost was 0.047 s a point before the pre-run measured each series' light-load delay at
-the slowest input: the window of every point of a series holds twice the larger of its two light-load
-delays, which at a slow corner is far longer than a fast point's edge (a21oi_1 B1 to Y rising with A1
-and A2 low at ss_n40C_1v20: a 4.15 ns window on a 0.13 ps step for a 14.5 ps edge). A window that
-follows the ramp, as the edge does, is not built yet. A sample cell whose grids would pass it
-keeps fewer arcs, named in ``sample_arcs`` of config/library.toml.
+index_2 by the series of every group of the committed sample files, adds the model loads of the
+replay (one per sample cell, corner and core, and one per corner for the fanout, R30), and fails past
+the ngspice time that the CI budget allows. The budget ([budget] in config/library.toml) is 60
+minutes on two cores, less 32 minutes planned for the other steps and a 10 minute margin, at
+@POINT@ s of ngspice process time a replayed point (pre-run included) and @LOADB@ s a model load,
+measured by @SAMPLERUN@. The committed sample holds 3,344 points at three corners and takes
+9 loads on two cores. A sample cell whose grids would pass the budget keeps fewer arcs, named in
+``sample_arcs`` of config/library.toml.
 
 Studies
 -------

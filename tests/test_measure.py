@@ -186,3 +186,19 @@ def test_a_cut_line_is_dropped_only_from_a_failed_run():
     assert runner.log_text(whole, 1) == whole + "@exit 1\n"
     assert runner.log_text("@deck begin\n@point 3", 1) == "@deck begin\n@exit 1\n"
     failed(parse(runner.log_text(whole, 1), EXPECTED), 3, "ngspice exit status 1")
+
+
+@pytest.mark.parametrize("readings, total", [
+    ([0.1, 0.25, 0.4], 0.4),
+    # a reset before the last point starts the count again
+    ([0.1, 0.25, 0.4, 0.05], 0.45),
+    ([0.1, 0.25, 0.05, 0.2], 0.45),
+    # a failed point prints no reading
+    ([0.1, 0.0, 0.4], 0.4),
+])
+def test_transient_time_of_a_script_sums_the_counts_between_resets(readings, total):
+    from sourceslew.characterise.flow import script_transient_seconds
+    from sourceslew.characterise.measure import PointResult
+
+    results = {point: PointResult(point, transient_seconds=seconds) for point, seconds in enumerate(readings)}
+    assert script_transient_seconds(results) == pytest.approx(total)

@@ -152,9 +152,18 @@ def convergence_problems(coarse, fine, error_pct, error_fs):
 
 
 def script_transient_seconds(results):
-    """ngspice's transient time of a script: its rusage counter restarts at the script's reset and runs
-    on over every analysis after it."""
-    return max((result.transient_seconds for result in results.values()), default=0.0)
+    """ngspice's transient time of a script from the readings of its points, in point order: the
+    rusage counter runs on over the analyses and starts again at a reset, so a reading below the one
+    before opens a new count. A point with no reading is passed over."""
+    total = last = 0.0
+    for point in sorted(results):
+        seconds = results[point].transient_seconds
+        if not seconds:
+            continue
+        if seconds < last:
+            total += last
+        last = seconds
+    return total + last
 
 
 def function_depends(function, pin, state):
@@ -458,8 +467,7 @@ class Characteriser:
             script = scripts[index]
             timing, ids, fine = layouts[index]
             results = measure.parse(result.text, script.expected)
-            # the repeat follows a reset of its own, at which ngspice's transient time starts again
-            seconds = script_transient_seconds({point: results[point] for point in ids}) + results[fine].transient_seconds
+            seconds = script_transient_seconds(results)
             self.stats["transient_seconds"] += seconds
             self.stats["timing_seconds"] += seconds
             samples, errors = {}, {}

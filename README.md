@@ -18,7 +18,7 @@ The machine needs Python 3.11 or newer with its venv module (the package is test
     make          # venv under build/, characterises the configured cells at the built corners, writes lib/
     make test     # everything CI runs
 
-`make` runs one ngspice process per core. `make WORKERS=4` sets another count. The run recorded in reports/characterise.txt ran with seven workers and simulated ss_n40C_1v20 whole in 1829 s of wall time. It reused the timing points of an earlier run for tt_025C_1v80 and for most of ss_n40C_1v28 (113 s and 289 s). That run, at commit 3ef978f, whose decks differ only in where the final output level is read, simulated tt_025C_1v80 whole in 1417 s. `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
+`make` runs up to one busy ngspice process per core. `make WORKERS=4` sets another count. Each process keeps its cell's circuit and the kit's models loaded across every stage of a corner, which saves a model load of about 9 s of CPU time a stage. @MAKERUN@ `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
 
 ## Sign-off
 
@@ -28,10 +28,11 @@ The project needs the machine's `signoff` command. It re-simulates every written
 
 After `make`, the command is build/venv/bin/sourceslew.
 
-    sourceslew characterise [--corners tt_025C_1v80,ss_n40C_1v28] [--cells inv_1,nand2_1] [--workers N] [--report FILE]
+    sourceslew characterise [--corners tt_025C_1v80,ss_n40C_1v28] [--cells inv_1,nand2_1] [--workers N] [--report FILE] [--config FILE]
 
-prints the points done of the points planned while ngspice runs, writes lib/sourceslew_hd_CORNER.lib and the sample lib/sample/sourceslew_hd_sample_CORNER.lib, and keeps the raw result of every point in build/char as CSV, written as each ngspice run ends. A rerun skips points already simulated with the same deck. Ctrl-C stops every ngspice run and keeps the points finished so far, which the rerun reuses. With `--replay lib/sample` only the cells of the sample libraries are simulated, at their committed index values and with no refinement. Options, output folders, deck templates and kit files are checked before the first simulation.
+prints the corner, the stage, the points simulated of those planned so far and the elapsed time while ngspice runs, writes lib/sourceslew_hd_CORNER.lib and the sample lib/sample/sourceslew_hd_sample_CORNER.lib, and keeps the raw result of every point in build/char, written as each ngspice script ends. A rerun skips every point, DC vector and pre-run search already simulated with the same circuit, settings and lines, so a changed step or window rule simulates its points again. Ctrl-C stops every ngspice run and keeps the scripts finished so far, which the rerun reuses. With `--replay lib/sample` only the cells of the sample libraries are simulated, at their committed index values and with no refinement. `--config` names another library configuration than config/library.toml. Options, output folders, deck templates and kit files are checked before the first simulation.
 
+    sourceslew trial [--ratio 2]   # ngspice's own step control against the fixed step, point by point (not in CI)
     sourceslew study pincap     # pin capacitances against a second simulation route
     sourceslew study limits     # max_capacitance and default_max_transition against second simulations
     sourceslew guard            # prints signoff/pending and refuses rows that hold an accuracy check open
