@@ -299,7 +299,7 @@ R32 were found by a review of the third change to the plan, which read the plan 
      - tests/test_sample.py counts the series from the committed sample files and adds the model
        loads explicitly, one per sample cell, corner and core and one per corner for the fanout, at
        the measured cost of a load, beside the points at the measured cost of a replayed point.
-     - tests/test_sample.py (the count by hand, a budget just past in points and in loads)
+     - tests/test_sample.py (the count worked out in the test, a budget just past in points and in loads)
    * - R32
      - One repeated point a deck cannot judge a new step control. mux2i_1 at ss_n40C_1v20 has 1,452
        base points in eight decks, so the quarter-step repeat judges 8 of them, and nothing steers it

@@ -259,13 +259,13 @@ The window of a point is its own: the hold, the ramp, two expected delays and fo
 transitions. The expected delay comes from the series' light-load delays at the fastest and the
 slowest input, linear in the ramp between them, plus the same load term. An output that follows
 internal stages (fa_2 SUM) starts to move a delay after the input, which the delays hold (R23). A
-window that held the larger of the two light-load delays at every point of a series made a fast
-point at a slow corner far longer than its edge: a21oi_1 A1 rising at 5 ps into 0.5 fF at
-ss_n40C_1v20 ran 4.61 ns where its own window is 0.32 ns (tests/test_deck.py works it by hand from
-the pre-run's figures). Replays of lib/sample at tt_025C_1v80 with eight and with four expected
-transitions after the delays gave the same delay and transition at every one of the 1202 points to
-the printed digit, with 32% less transient time. Every point's output must still start and end
-within 10% of the swing of its rails, so a window too short fails its point.
+window that held the larger of the two light-load delays at every point of a series would give
+a21oi_1 A1 rising at 5 ps into 0.5 fF at ss_n40C_1v20 a 4.61 ns window where its own is 0.32 ns
+(tests/test_deck.py works both out from the pre-run's figures). Two replays of a21oi_1 at
+tt_025C_1v80 from lib/sample with eight workers, differing only in eight or four expected
+transitions after the delays, gave the same delay and transition at every one of the 1202 points to
+the printed digit, and the second took 32% less transient time (216.2 s against 148.1 s). Every
+point's output must still start and end within 10% of the swing of its rails, so a window too short fails its point.
 
 Every script ends with one point repeated at a quarter of its step: the point with the largest ratio
 of input ramp to expected output edge (the edge above where the pre-run measured it, the estimate
@@ -329,8 +329,8 @@ commit a9c7ddf giving the points.
 against 264.41 ps), so step control is not adopted and ``largest_step_ratio`` in
 config/library.toml stays 1. A bound of four times the step failed the quarter-step repeat at once
 (a21oi_1 B1 to Y rising at 773.56 ps and 0.5 fF at tt_025C_1v80, 4.2787 ps against 4.2112 ps).
-The transient times of the trial come from one run each and moved between runs on this machine: a
-separate replay of the same sample at tt_025C_1v80 with the step itself took 148.1 s.
+The transient times of the trial come from one run each and moved between runs on this machine: the
+second replay above, with the step itself, took 148.1 s.
 
 Side states
 -----------

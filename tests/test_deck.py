@@ -108,7 +108,7 @@ def test_the_window_holds_the_delay_at_the_point_ramp_and_load():
                                                               + 0.1 * bare.ramp), rel=1e-4)
 
 
-def test_the_window_of_a_fast_point_at_a_slow_corner_by_hand():
+def test_the_window_of_a_fast_point_at_a_slow_corner_worked_out():
     """a21oi_1 A1 rising, Y falling, at ss_n40C_1v20 in 5 ps into 0.5 fF, with the figures that the
     pre-run of a replay of lib/sample measured for the series: max_transition 7330 ps, light-load
     transitions 34.8053 ps and 587.7322 ps and delays 42.90657 ps and 2196.858 ps at ramps of

@@ -221,9 +221,8 @@ class Characteriser:
         try:
             self.pool.run(scripts, self.workers, stage, finished)
         except runner.Interrupted:
-            stored = self.stats["points_run"]
-            raise Interrupted(f"interrupted at {self.corner.name} {stage}; {stored} points of this run are stored "
-                              f"in {self.store.folder}, and a rerun reuses them") from None
+            raise Interrupted(f"interrupted at {self.corner.name} {stage}; the scripts that ended are stored in "
+                              f"{self.store.folder}, and a rerun reuses them") from None
         except runner.RunError as error:
             raise CharacteriseError(str(error)) from None
 
@@ -570,9 +569,8 @@ class Characteriser:
         try:
             return self._characterise()
         except KeyboardInterrupt:
-            stored = self.stats["points_run"]
-            raise Interrupted(f"interrupted at {self.corner.name} between stages; {stored} points of this run are "
-                              f"stored in {self.store.folder}, and a rerun reuses them") from None
+            raise Interrupted(f"interrupted at {self.corner.name} between stages; the scripts that ended are stored "
+                              f"in {self.store.folder}, and a rerun reuses them") from None
         finally:
             self.close()
 

@@ -35,6 +35,19 @@ def pairs(fixed, controlled, error_pct, error_fs):
     return out
 
 
+def slowest_corner(paths):
+    """The corner of the largest default_max_transition, where the ramps are longest; the first wins a
+    tie. paths: {corner: library file}."""
+    best = None
+    for name, path in paths.items():
+        top = read_library(path).header.default_max_transition
+        if best is None or top > best[0]:
+            best = (top, name)
+    if best is None:
+        raise ValueError("no corner to choose from")
+    return best[1]
+
+
 def slowest_group(path, cell):
     """{cell: {group key: (index_1, index_2)}} of the cell's group with the largest delay entry."""
     written = read_library(path)
@@ -47,6 +60,8 @@ def slowest_group(path, cell):
             largest = max(value for name in TABLES for row in getattr(timing, name).values for value in row)
             if best is None or largest > best[0]:
                 best = (largest, f"{timing.related_pin}-{pin.name}-{timing.timing_sense}")
+    if best is None:
+        raise ValueError(f"{path}: {cell} has no timing group")
     indices = library.replay_indices(path, [cell], 5)[cell]
     return {cell: {best[1]: indices[best[1]]}}
 
@@ -81,9 +96,8 @@ def run(config, kit, corners, sample_dir, lib_dir, ratio, workers, build, stream
         cells = [cell.name.split("__")[-1] for cell in read_library(path).cells]
         cases.append((name, f"sample {', '.join(cells)}", cells,
                       library.replay_indices(path, cells, config.grid["significant_digits"])))
-    # the corner of the slowest edges, where the ramps are longest
     paths = {name: Path(lib_dir) / f"{library.library_name(name)}.lib" for name in corners}
-    slow = max(corners, key=lambda name: read_library(paths[name]).header.default_max_transition)
+    slow = slowest_corner(paths)
     path = paths[slow]
     for cell in ("fa_2", "mux2i_1"):
         replay = slowest_group(path, cell)

@@ -1,0 +1,69 @@
+"""The step control trial's comparison and its choice of corner and group; the trial itself runs
+outside CI (the manual gives its figures)."""
+
+import pytest
+
+from sourceslew.characterise.flow import Sample
+from sourceslew.characterise.trial import pairs, slowest_corner, slowest_group
+from sourceslew.liberty.model import Cell, Header, Library, Pin, Table, TimingGroup
+from sourceslew.liberty.writer import write_library
+
+THRESHOLDS = {f"{kind}_pct_{edge}": value
+              for kind, value in (("input_threshold", 50.0), ("output_threshold", 50.0),
+                                  ("slew_lower_threshold", 20.0), ("slew_upper_threshold", 80.0))
+              for edge in ("rise", "fall")}
+KEY = ("S-Y-rise-A01A10", "delay", "5e-12", "5e-16")
+
+
+@pytest.mark.parametrize("fixed, controlled, share, past", [
+    (1e-9, 1.0019e-9, 0.95, False), (1e-9, 1.0021e-9, 1.05, True), (1e-9, 0.9979e-9, 1.05, True),
+    # near zero the 10 fs floor holds
+    (1e-15, 10e-15, 0.9, False), (1e-15, 12e-15, 1.1, True),
+])
+def test_a_pair_just_inside_and_just_past_the_bound(fixed, controlled, share, past):
+    [delay, _] = pairs({KEY: Sample(fixed, 1e-10)}, {KEY: Sample(controlled, 1e-10)}, 0.2, 10.0)
+    assert delay.share == pytest.approx(share, rel=0.06)
+    assert (delay.share > 1.0) is past
+
+
+def test_the_transition_is_compared_too():
+    [delay, transition] = pairs({KEY: Sample(1e-9, 1e-10)}, {KEY: Sample(1e-9, 1.003e-10)}, 0.2, 10.0)
+    assert delay.share == 0.0 and transition.share == pytest.approx(1.5)
+
+
+def test_a_point_missing_from_the_controlled_run_fails():
+    with pytest.raises(KeyError):
+        pairs({KEY: Sample(1e-9, 1e-10)}, {}, 0.2, 10.0)
+
+
+def library(path, top, scales):
+    """An a21oi_1 library whose group of each pin has its delays scaled."""
+    index_1, index_2 = [5e-12, 1e-10], [5e-16, 1e-14]
+    pins = [Pin(name, "input", 2e-15, 2e-15, 2e-15) for name in ("A1", "A2", "B1")]
+    timing = []
+    for pin, scale in scales.items():
+        table = Table(index_1, index_2, [[scale * (1 + row + column) * 1e-11 for column in range(2)] for row in range(2)])
+        timing.append(TimingGroup(pin, "negative_unate", cell_rise=table, cell_fall=table, rise_transition=table,
+                                  fall_transition=table))
+    pins.append(Pin("Y", "output", function="!((A1&A2)|B1)", max_capacitance=1e-14, timing=timing))
+    header = Header("trial", "tt_025C_1v80", 1.0, 1.8, 25.0, THRESHOLDS, 1.0, top, ["test library"])
+    write_library(Library(header, [Cell("sky130_fd_sc_hd__a21oi_1", 4.3792, pins)]), path)
+    return path
+
+
+@pytest.mark.parametrize("scales, slowest", [({"A1": 1.0, "B1": 2.0}, "B1"), ({"A1": 2.0, "B1": 1.0}, "A1")])
+def test_the_slowest_group_in_either_order(tmp_path, scales, slowest):
+    path = library(tmp_path / "trial.lib", 1e-9, scales)
+    assert list(slowest_group(path, "a21oi_1")["a21oi_1"]) == [f"{slowest}-Y-negative_unate"]
+
+
+def test_a_cell_missing_from_the_library_fails(tmp_path):
+    path = library(tmp_path / "trial.lib", 1e-9, {"A1": 1.0})
+    with pytest.raises(ValueError, match="holds no fa_2"):
+        slowest_group(path, "fa_2")
+
+
+@pytest.mark.parametrize("tops, slowest", [((7.7e-10, 7.3e-9), "ss"), ((7.3e-9, 7.7e-10), "tt")])
+def test_the_slowest_corner_in_either_order(tmp_path, tops, slowest):
+    paths = {name: library(tmp_path / f"{name}.lib", top, {"A1": 1.0}) for name, top in zip(("tt", "ss"), tops)}
+    assert slowest_corner(paths) == slowest
