@@ -148,7 +148,7 @@ process).
 The points of a stage are split among a cell's sessions by count. A stage uses the sessions of the
 cell that are running and opens another only for every 80 points of a21oi_1 (six devices), fewer for
 a cell of more devices in proportion (fa_2, 32 devices: 15), up to the workers. A model load costs
-@LOAD@ s of CPU time on average, as long as some 80 points of a21oi_1 at tt_025C_1v80. Sessions start
+8 to 10 s of CPU time (the table below), as long as some 80 points of a21oi_1 at tt_025C_1v80. Sessions start
 in order of their points times the devices of the netlist, costliest first. Each ngspice process runs
 with OMP_NUM_THREADS=1. The run folder's .spiceinit holds the lines of the kit's
 libs.tech/ngspice/spinit, read when the run starts, followed by ``set num_threads=1``. The kit's
@@ -200,6 +200,54 @@ A circuit that ngspice refuses (an unknown subckt, a subckt with too few ports) 
 ngspice's first error line, the template's name and the session's load log. A process that ends
 during a script fails the points of that script alone; the next script of the session starts a new
 process and loads the models again (tests/test_runner.py kills one).
+
+The run recorded in reports/characterise.txt (``make WORKERS=8`` in a fresh clone at commit
+bd70036, empty build/char, eight cores) took 33 min 30 s, the venv included, and simulated every
+point afresh. ngspice's process time is the CPU time of its processes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - wall time (s)
+     - ngspice transient time (s)
+     - ngspice process time (s)
+     - process over transient
+     - model loads
+     - CPU time a load (s)
+     - largest process (MB)
+   * - tt_025C_1v80
+     - 594
+     - 4040
+     - 4484
+     - 1.11
+     - 47
+     - 8.4
+     - 97 (fa_2)
+   * - ss_n40C_1v28
+     - 636
+     - 4378
+     - 4771
+     - 1.09
+     - 47
+     - 7.9
+     - 106 (fa_2)
+   * - ss_n40C_1v20
+     - 745
+     - 4957
+     - 5294
+     - 1.07
+     - 47
+     - 9.7
+     - 107 (fa_2)
+
+The ngspice processes kept 94% of the eight cores busy. At tt_025C_1v80 fa_2's 3,460 timing points
+took 62% of the transient time, 0.72 s a point: their windows hold a median of 2,244 largest steps
+at 0.31 ms a step, where a21oi_1's hold 1,432 at 0.06 ms, because SUM follows internal stages and
+its window holds two delays of about 270 ps at an edge of about 28 ps. nor3_4 took 14%. The goal of
+15 minutes on eight workers is not met on these machines and stands in signoff/pending. The run
+before these changes (commit 4dccb80, seven workers) had reused most points at two corners; its
+ss_n40C_1v20, simulated whole, took 1829 s with the process time 1.30 times the transient time.
 
 Measurements
 ------------
@@ -282,8 +330,8 @@ steps. ``sourceslew trial`` runs every point of the committed sample at every co
 of the group of fa_2 and of mux2i_1 with the largest delay in lib/ at the slowest corner, both ways,
 the largest step at twice the step against the step itself, and compares each delay and each
 transition within 0.2% or 10 fs, whichever is larger. Under step control the repeated point also
-runs at ``reltol=1e-4``. The trial below ran at commit 44025df with eight workers, the libraries of
-commit a9c7ddf giving the points.
+runs at ``reltol=1e-4``. The trial below (``sourceslew trial --workers 6``) ran at commit 821473c on
+six cores, with the libraries of that commit giving the points.
 
 .. list-table::
    :header-rows: 1
@@ -296,41 +344,41 @@ commit a9c7ddf giving the points.
      - largest difference, share of the bound
    * - tt_025C_1v80, sample a21oi_1
      - 1202
-     - 275.8
-     - 72.3
+     - 98.1
+     - 48.9
      - 0 of 2404
      - 0.81
    * - ss_n40C_1v28, sample a21oi_1
      - 986
-     - 226.1
-     - 56.6
+     - 84.9
+     - 36.8
      - 16 of 1972
-     - 2.25 (B1 to Y falling, 5 ps, 0.5 fF)
+     - 2.25
    * - ss_n40C_1v20, sample a21oi_1
      - 1156
-     - 244.9
-     - 53.3
+     - 84.3
+     - 49.0
      - 29 of 2312
      - 1.91
    * - ss_n40C_1v20, fa_2 A to SUM negative_unate
      - 144
-     - 346.9
-     - 94.1
+     - 117.2
+     - 73.7
      - 2 of 288
      - 1.08
    * - ss_n40C_1v20, mux2i_1 S to Y negative_unate
      - 144
-     - 48.1
-     - 11.2
+     - 22.2
+     - 11.5
      - 3 of 288
      - 1.55
 
-50 of 7,264 pairs missed, the largest by 0.45% (a21oi_1 B1 to Y falling at ss_n40C_1v28, 265.60 ps
-against 264.41 ps), so step control is not adopted and ``largest_step_ratio`` in
-config/library.toml stays 1. A bound of four times the step failed the quarter-step repeat at once
-(a21oi_1 B1 to Y rising at 773.56 ps and 0.5 fF at tt_025C_1v80, 4.2787 ps against 4.2112 ps).
-The transient times of the trial come from one run each and moved between runs on this machine: the
-second replay above, with the step itself, took 148.1 s.
+Step control would have cut the transient time by 1.6 to 2.3 times, but 50 of 7,264 pairs missed,
+the largest by 0.45% (a21oi_1 B1 to Y falling at 5 ps and 0.5 fF at ss_n40C_1v28, 265.60 ps
+against 264.41 ps), so it is not adopted and ``largest_step_ratio`` in config/library.toml stays 1.
+A bound of four times the step failed the quarter-step repeat at once (a21oi_1 B1 to Y rising at
+773.56 ps and 0.5 fF at tt_025C_1v80, 4.2787 ps against 4.2112 ps), in a replay of the sample run
+before the trial.
 
 Side states
 -----------
@@ -516,10 +564,12 @@ index_2 by the series of every group of the committed sample files, adds the mod
 replay (one per sample cell, corner and core, and one per corner for the fanout, R30), and fails past
 the ngspice time that the CI budget allows. The budget ([budget] in config/library.toml) is 60
 minutes on two cores, less 32 minutes planned for the other steps and a 10 minute margin, at
-@POINT@ s of ngspice process time a replayed point (pre-run included) and @LOADB@ s a model load,
-measured by @SAMPLERUN@. The committed sample holds 3,344 points at three corners and takes
-9 loads on two cores. A sample cell whose grids would pass the budget keeps fewer arcs, named in
-``sample_arcs`` of config/library.toml.
+0.085 s of ngspice process time a replayed point (pre-run included) and 5.2 s a model load, measured
+by ``make sample`` in .ci/run on two cores at commit 821473c: 329.9 s of process time for 3,344
+timing points, 534 pre-run points and 9 loads. That was 0.099 s a point with the loads, against
+0.378 s before the sessions and the window per point; the goal of 0.06 s is not met and stands in
+signoff/pending. The whole .ci/run took 13 min 36 s on two cores. A sample cell whose grids would
+pass the budget keeps fewer arcs, named in ``sample_arcs`` of config/library.toml.
 
 Studies
 -------
