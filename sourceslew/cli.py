@@ -15,6 +15,7 @@ from sourceslew.characterise import library, runner
 from sourceslew.characterise.deck import template_path
 from sourceslew.characterise.flow import CharacteriseError, Characteriser, Interrupted
 from sourceslew.characterise.kit import Kit, KitError
+from sourceslew.characterise.store import StoreError
 from sourceslew.liberty.writer import write_library
 
 
@@ -408,7 +409,7 @@ def main(argv=None):
     except KeyboardInterrupt:
         print("sourceslew: interrupted; no ngspice run was going on", file=sys.stderr)
         return 130
-    except (CharacteriseError, KitError, configuration.ConfigError, ValueError) as error:
+    except (CharacteriseError, KitError, configuration.ConfigError, runner.RunError, StoreError, ValueError) as error:
         print(f"sourceslew: {error}", file=sys.stderr)
         return 2
 

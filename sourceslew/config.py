@@ -62,14 +62,20 @@ POSITIVE = {
 }
 
 
+def _toml(path):
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path} is not TOML: {error}") from None
+
+
 def load(config_path=CONFIG, limits_path=LIMITS):
     config_path = Path(config_path)
     limits_path = Path(limits_path)
     for path in (config_path, limits_path):
         if not path.is_file():
             raise ConfigError(f"configuration file missing: {path}")
-    data = tomllib.loads(config_path.read_text())
-    limits = tomllib.loads(limits_path.read_text())
+    data, limits = (_toml(path) for path in (config_path, limits_path))
 
     corners = {}
     for entry in limits.get("corner", []):

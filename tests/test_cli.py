@@ -130,3 +130,34 @@ def test_a_missing_or_bad_step_setting_is_refused(tmp_path, old, new, text):
     path.write_text(source.replace(old, new))
     with pytest.raises(configuration.ConfigError, match=re.escape(text)):
         configuration.load(path)
+
+
+def test_a_configuration_that_is_not_toml_is_named(tmp_path, capsys):
+    bad = tmp_path / "library.toml"
+    bad.write_text("[kit\npdk = 1\n")
+    assert cli.main(["characterise", "--config", str(bad), "--cells", "inv_1"]) == 2
+    assert f"sourceslew: {bad} is not TOML" in capsys.readouterr().err
+
+
+def test_a_garbled_store_stops_the_run_with_its_file_and_line(tmp_path, capsys):
+    store = tmp_path / "char" / "tt_025C_1v80" / "inv_1" / "worker0.jsonl"
+    store.parent.mkdir(parents=True)
+    store.write_text('garbage\n{"key": "x", "label": "y", "values": []}\n')
+    status = cli.main(["characterise", "--cells", "inv_1", "--corners", "tt_025C_1v80", "--build", str(tmp_path),
+                       "--out", str(tmp_path / "lib"), "--sample-out", str(tmp_path / "sample")])
+    assert status == 2
+    assert f"{store} line 1 is not a stored row: garbage" in capsys.readouterr().err
+
+
+def test_ngspice_missing_from_the_path_is_one_line(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    status = cli.main(["characterise", "--cells", "inv_1", "--corners", "tt_025C_1v80", "--build", str(tmp_path),
+                       "--out", str(tmp_path / "lib"), "--sample-out", str(tmp_path / "sample")])
+    assert status == 2
+    assert capsys.readouterr().err.strip().splitlines()[-1] == "sourceslew: ngspice is not on PATH"
+
+
+@pytest.mark.parametrize("ratio, text", [("1", "more than the fixed step"), ("0.5", "more than the fixed step")])
+def test_a_trial_ratio_of_one_or_less_is_refused(capsys, ratio, text):
+    assert cli.main(["trial", "--ratio", ratio]) == 2
+    assert text in capsys.readouterr().err
