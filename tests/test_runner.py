@@ -6,6 +6,7 @@ that they pay few model loads."""
 import io
 import re
 import threading
+import time
 
 import pytest
 
@@ -130,6 +131,14 @@ def test_a_killed_process_fails_only_the_script_in_flight(pool, planner):
     assert result.status == 0 and again[0][0].ok
     assert again[0][0].values == first[0][0].values
     assert pool.stats.loads == loads + 1
+
+    # a process killed between scripts fails no script: the next one starts a new process
+    pool.kill()
+    while session.alive:
+        time.sleep(0.01)
+    idle, result = run(pool, planner, [timing(planner, RISE, 5e-12, 5e-16)])
+    assert result.status == 0 and idle[0][0].values == first[0][0].values
+    assert pool.stats.loads == loads + 2
 
 
 def test_a_circuit_that_ngspice_refuses_is_named_with_its_message(tmp_path):

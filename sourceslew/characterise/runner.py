@@ -152,7 +152,14 @@ class Session:
 
     @property
     def alive(self):
-        return self.process is not None and self.process.poll() is None
+        """Whether the process runs, asked without reaping it, so that close() still takes its figures."""
+        if self.process is None:
+            return False
+        try:
+            ended = os.waitid(os.P_PID, self.process.pid, os.WEXITED | os.WNOHANG | os.WNOWAIT)
+        except ChildProcessError:
+            return False
+        return ended is None
 
     def _send(self, *commands):
         self.sent = set(commands)
@@ -243,7 +250,10 @@ class Session:
             process.stdout.read()
         except (OSError, ValueError):
             pass
-        _, status, usage = os.wait4(process.pid, 0)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except ChildProcessError:
+            raise RunError(f"ngspice process {process.pid} of {self.folder} was reaped elsewhere") from None
         process.returncode = os.waitstatus_to_exitcode(status)
         process.stdout.close()
         self.stats.cpu_seconds += usage.ru_utime + usage.ru_stime
