@@ -100,7 +100,7 @@ class Unit:
 
 # Vectors made by let after the first analysis belong to that analysis's plot and are lost with it,
 # so the working vectors of the loops are made in the const plot before any analysis.
-WORKING_VECTORS = ("id", "ramp", "load", "step", "stop", "n", "lo", "hi", "base", "window", "worst")
+WORKING_VECTORS = ("id", "ramp", "load", "step", "stop", "n", "lo", "hi", "base", "window")
 
 
 def level_lines(levels, switching, hold, ramp):

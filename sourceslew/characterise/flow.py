@@ -248,9 +248,9 @@ class Characteriser:
         for unit in units:
             points = results[unit]
             if all(point.ok for point in points):
-                values = [point.values for point in points]
-                rows.append((unit.key(identity), unit.label, values))
-                self.known.setdefault(circuit.name, {})[unit.key(identity)] = values
+                key, values = unit.key(identity), [point.values for point in points]
+                rows.append((key, unit.label, values))
+                self.known.setdefault(circuit.name, {})[key] = values
         self.store.append(self.corner.name, circuit.name, slot, rows)
 
     def run_units(self, stage, batches):
