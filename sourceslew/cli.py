@@ -205,17 +205,16 @@ def characterise(arguments):
         outputs = []
         if not replay:
             name_full = library.library_name(name)
-            outputs.append((Path(arguments.out) / f"{name_full}.lib", name_full, cells, None))
+            outputs.append((Path(arguments.out) / f"{name_full}.lib", name_full, cells))
         # a replay writes the cells it replayed into the sample library
         sample_cells = cells if replay else [cell for cell in config.build["sample_cells"] if cell in cells]
         if sample_cells:
             name_sample = library.library_name(name, sample=True)
-            outputs.append((Path(arguments.sample_out) / f"{name_sample}.lib", name_sample, sample_cells,
-                            config.build.get("sample_arcs")))
+            outputs.append((Path(arguments.sample_out) / f"{name_sample}.lib", name_sample, sample_cells))
         omitted_all = []
-        for path, lib_name, lib_cells, arcs in outputs:
+        for path, lib_name, lib_cells in outputs:
             comments = _comments(lib_name, corner, result, command, kit)
-            model, omitted = library.build(result, kit, config, lib_cells, comments, lib_name, arcs)
+            model, omitted = library.build(result, kit, config, lib_cells, comments, lib_name)
             path.parent.mkdir(parents=True, exist_ok=True)
             write_library(model, path)
             print(f"wrote {path} ({len(model.cells)} cells)", file=sys.stderr)
@@ -258,6 +257,26 @@ def study(arguments):
     title = f"{STUDIES[arguments.study]}, commit {commit()}"
     module = {"pincap": pincap, "limits": limits}[arguments.study]
     missed = module.run(config, kit, corners, arguments.lib_dir, arguments.workers, arguments.build, report, title)
+    return 1 if missed else 0
+
+
+def mapping(arguments):
+    from sourceslew.studies import mapping as mapping_study
+
+    config = configuration.load()
+    corners = _corners(arguments, config)
+    libraries = [Path(arguments.lib_dir) / f"{library.library_name(name)}.lib" for name in corners]
+    if arguments.sample_dir:
+        libraries += [Path(arguments.sample_dir) / f"{library.library_name(name, sample=True)}.lib"
+                      for name in corners]
+    for path in libraries + [Path(arguments.design), Path(arguments.sdc)]:
+        if not path.is_file():
+            raise OptionError(f"{path} is missing")
+    writable(arguments.build, "--build")
+    report_file(arguments.report)
+    title = f"mapping study, commit {commit()}"
+    missed = mapping_study.run(libraries, arguments.design, arguments.top, arguments.sdc, arguments.build,
+                               Path(arguments.report), title)
     return 1 if missed else 0
 
 
@@ -370,6 +389,21 @@ def main(argv=None):
         one.add_argument("--build", default="build/studies")
         one.add_argument("--report", default=f"build/studies/{name}.txt")
         one.set_defaults(handler=study)
+
+    one = which.add_parser("mapping", help="Yosys and ABC map a committed design onto each library, OpenSTA "
+                                           "links and times it")
+    one.add_argument("--corners", help="comma-separated corner names (default: the built corners)")
+    one.add_argument("--lib-dir", default="lib", help="folder of the libraries (default: lib)")
+    one.add_argument("--sample-dir", help="folder of sample libraries to map as well (default: none)")
+    one.add_argument("--design", default="tests/cases/mapping/addsel.v",
+                     help="Verilog of the design (default: tests/cases/mapping/addsel.v)")
+    one.add_argument("--top", default="addsel", help="top module (default: addsel)")
+    one.add_argument("--sdc", default="tests/cases/mapping/addsel.sdc",
+                     help="constraints for OpenSTA (default: tests/cases/mapping/addsel.sdc)")
+    one.add_argument("--build", default="build/studies", help="folder for the runs (default: build/studies)")
+    one.add_argument("--report", default="build/studies/mapping.txt",
+                     help="file for the report (default: build/studies/mapping.txt)")
+    one.set_defaults(handler=mapping)
 
     steps = commands.add_parser("trial", help="ngspice's own step control against the fixed step, point by point")
     steps.add_argument("--ratio", type=_ratio, default=2.0,

@@ -4,7 +4,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from sourceslew.characterise.arcs import groups
 from sourceslew.characterise.kit import Corner, KitError
 from sourceslew.liberty.function import Function
 
@@ -109,13 +108,9 @@ def load(config_path=CONFIG, limits_path=LIMITS):
         config.corner(name)
     for name in config.build["cells"] + config.build["sample_cells"]:
         config.cell(name)
-    for name, arcs in config.build.get("sample_arcs", {}).items():
-        if name not in config.build["sample_cells"]:
-            raise ConfigError(f"sample_arcs names {name}, which is not a sample cell")
-        known = [group.key for group in groups(config.cell(name))]
-        unknown = [arc for arc in arcs if arc not in known]
-        if not arcs or unknown:
-            raise ConfigError(f"sample_arcs of {name} must name some of {', '.join(known)}; found {arcs}")
+    if "sample_arcs" in config.build:
+        raise ConfigError(f"[build] sample_arcs in {config_path} is no longer read: a sample keeps whole cells, "
+                          "because an input left without arcs still maps and is then timed by nothing")
     return config
 
 

@@ -12,6 +12,7 @@ import pytest
 
 from sourceslew.liberty.model import Cell, Header, Library, Pin, Table, TimingGroup
 from sourceslew.liberty.reader import parse_file, read_library
+from sourceslew.liberty import writer
 from sourceslew.liberty.writer import THRESHOLDS, format_library, write_library
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -168,12 +169,52 @@ def test_text_form():
         "technology", "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
         "leakage_power_unit", "capacitive_load_unit", "input_threshold_pct_rise", "slew_derate_from_library",
         "operating_conditions", "default_operating_conditions", "nom_process", "voltage_map",
-        "default_max_transition", "lu_table_template (delay_template)", "lu_table_template (disable_template)",
+        "default_max_transition", "lu_table_template (delay_3_4)", "lu_table_template (disable_3)",
         'cell ("sky130_fd_sc_hd__inv_1")')]
     assert order == sorted(order)
     disable = text[text.index('related_pin : "TE_B"'):]
     assert re.search(r'rise_transition \("scalar"\) \{\s*values \("0"\) ;\s*\}', disable)
-    assert re.search(r'cell_rise \("disable_template"\) \{\s*index_1 \("[^"]*"\) ;\s*values \("[^"]*"\) ;', disable)
+    assert re.search(r'cell_rise \("disable_3"\) \{\s*index_1 \("[^"]*"\) ;\s*values \("[^"]*"\) ;', disable)
+
+
+def template_text(text, name):
+    start = text.index(f"lu_table_template ({name})")
+    return text[start:text.index("}", start)]
+
+
+def test_a_template_for_each_table_size(tmp_path):
+    model = synthetic_library()
+    inverter = model.cells[0].pins[1].timing[0]
+    inverter.cell_rise = Table(TRANSITIONS[:2], LOADS, DELAYS[:2])
+    inverter.rise_transition = Table(TRANSITIONS[:2], LOADS, DELAYS[:2] * 0.7)
+    text = format_library(model)
+    assert re.findall(r"lu_table_template \((\w+)\)", text) == ["delay_2_4", "delay_3_4", "disable_3"]
+    assert 'index_1 ("1, 2") ;' in template_text(text, "delay_2_4")
+    assert 'index_2 ("1, 2, 3, 4") ;' in template_text(text, "delay_2_4")
+    assert 'index_1 ("1, 2, 3") ;' in template_text(text, "delay_3_4")
+    assert "index_2" not in template_text(text, "disable_3")
+    assert "variable_2" not in template_text(text, "disable_3")
+    # each table names the template of its own size and keeps its own index
+    assert re.findall(r'(cell_\w+|\w+_transition) \("(delay_\d+_\d+)"\)', text)[:4] == [
+        ("cell_rise", "delay_2_4"), ("cell_fall", "delay_3_4"), ("rise_transition", "delay_2_4"),
+        ("fall_transition", "delay_3_4")]
+    path = tmp_path / "templates.lib"
+    path.write_text(text)
+    read = read_library(path)
+    assert list(read.cells[0].pins[1].timing[0].cell_rise.index_1) == TRANSITIONS[:2]
+    assert list(read.cells[0].pins[1].timing[0].cell_fall.index_1) == TRANSITIONS
+
+
+def test_a_table_that_matches_no_template_is_refused():
+    out = writer._Out()
+    table = Table(TRANSITIONS, LOADS, DELAYS)
+    with pytest.raises(ValueError, match="matches no lu_table_template"):
+        writer._write_table(out, "cell_rise", table, {"delay_3_3": (3, 3), "disable_3": (3, None)})
+    table.values = DELAYS[:, :3]
+    with pytest.raises(ValueError, match="matches no lu_table_template"):
+        writer._write_table(out, "cell_rise", table, {"delay_3_4": (3, 4)})
+    writer._write_table(out, "cell_rise", Table(TRANSITIONS, LOADS, DELAYS), {"delay_3_4": (3, 4)})
+    assert out.lines[0] == 'cell_rise ("delay_3_4") {'
 
 
 def run(command, **kwargs):
@@ -228,7 +269,7 @@ exit
 def test_opensta_check_catches_a_warning(tmp_path):
     """The check itself: a table without an index anywhere makes OpenSTA warn."""
     text = format_library(synthetic_library())
-    text = text.replace('index_1 ("0.005, 0.012345, 0.098765") ;', "", 1)
+    text = text.replace('index_1 ("1, 2, 3") ;', "", 1).replace('index_1 ("0.005, 0.012345, 0.098765") ;', "", 1)
     path = tmp_path / "broken.lib"
     path.write_text(text)
     with pytest.raises(AssertionError, match="Warning"):

@@ -113,24 +113,15 @@ def test_a_group_the_function_does_not_give_fails(tmp_path):
         sample_points(tmp_path, CONFIG, ["tt_025C_1v80"], 2)
 
 
-def config_with(tmp_path, line):
+def test_sample_arcs_is_refused(tmp_path):
     text = (ROOT / "config" / "library.toml").read_text()
-    text = text.replace('sample_cells = ["a21oi_1"]\n', f'sample_cells = ["a21oi_1"]\n{line}\n')
+    text = text.replace("[build]\n", '[build]\nsample_arcs = { a21oi_1 = ["A1-Y-negative_unate"] }\n', 1)
     path = tmp_path / "library.toml"
     path.write_text(text)
-    return configuration.load(path)
+    with pytest.raises(configuration.ConfigError, match="sample_arcs .* keeps whole cells"):
+        configuration.load(path)
 
 
-@pytest.mark.parametrize("line, ok", [
-    ('sample_arcs = { a21oi_1 = ["A1-Y-negative_unate", "B1-Y-negative_unate"] }', True),
-    ('sample_arcs = { a21oi_1 = ["A3-Y-negative_unate"] }', False),
-    ('sample_arcs = { a21oi_1 = [] }', False),
-    ('sample_arcs = { inv_1 = ["A-Y-negative_unate"] }', False),
-])
-def test_sample_arcs_must_name_arcs_of_a_sample_cell(tmp_path, line, ok):
-    if ok:
-        assert config_with(tmp_path, line).build["sample_arcs"]["a21oi_1"] == ["A1-Y-negative_unate",
-                                                                              "B1-Y-negative_unate"]
-        return
-    with pytest.raises(configuration.ConfigError, match="sample_arcs"):
-        config_with(tmp_path, line)
+def test_the_sample_maps():
+    # ABC maps nothing without an inverter and a two-input gate
+    assert {"inv_1", "nand2_1"} <= set(CONFIG.build["sample_cells"])

@@ -40,12 +40,11 @@ def arc_key(cell, group, corner):
     return f"arc:{cell}/{group.pin}/{group.output}/{group.sense}/{corner}"
 
 
-def build(corner_result, kit, config, cells, comments, name, arcs=None):
+def build(corner_result, kit, config, cells, comments, name):
     """The Library of the given cells, and the omissions.
 
     A cell with an arc that missed or failed is left out whole, because OpenSTA finds no path through
     an input that has no arc and says nothing. Each such arc and the cell are returned as omissions.
-    arcs ({cell: [group keys]}) keeps only the named groups of a cell, as the CI sample does.
     """
     corner = corner_result.corner
     header = Header(name=name, corner=corner.name, process=1.0, voltage=corner.vdd, temperature=corner.temp,
@@ -56,8 +55,6 @@ def build(corner_result, kit, config, cells, comments, name, arcs=None):
     for cell in cells:
         full = kit.cell_name(cell)
         results = corner_result.groups.get(cell, [])
-        if arcs and cell in arcs:
-            results = [result for result in results if result.group.key in arcs[cell]]
         missed = []
         for result in results:
             reason = arc_reason(result)

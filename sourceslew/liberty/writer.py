@@ -12,8 +12,8 @@ from sourceslew.liberty.model import Library
 
 INDENT = "  "
 
-DELAY_TEMPLATE = "delay_template"
-DISABLE_TEMPLATE = "disable_template"
+TRANSITION = "input_net_transition"
+LOAD = "total_output_net_capacitance"
 
 THRESHOLDS = (
     "input_threshold_pct_rise",
@@ -85,7 +85,46 @@ def _is_scalar(table):
     return table is not None and len(table.index_1) == 0
 
 
-def _write_table(out, name, table):
+def template_name(table):
+    """delay_N1_N2 for a table of N1 transitions by N2 loads, disable_N1 for a one-dimensional one."""
+    if table.index_2 is None:
+        return f"disable_{len(table.index_1)}"
+    return f"delay_{len(table.index_1)}_{len(table.index_2)}"
+
+
+def templates(library):
+    """The lu_table_template of every table size in the library, as {name: (N1, N2 or None)}.
+
+    ABC's Liberty reader crashes on a template without an index and aborts on one whose index has
+    another size than its tables, so each size gets its own template with placeholder entries, as the
+    kit's del_1_7_7. Each table still carries its own index.
+    """
+    sizes = set()
+    for cell in library.cells:
+        for pin in cell.pins:
+            for timing in pin.timing:
+                for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    table = getattr(timing, name)
+                    if table is not None and not _is_scalar(table):
+                        sizes.add((len(table.index_1), None if table.index_2 is None else len(table.index_2)))
+    ordered = sorted(sizes, key=lambda size: (size[1] is None, size[0], size[1] or 0))
+    return {(f"disable_{rows}" if columns is None else f"delay_{rows}_{columns}"): (rows, columns)
+            for rows, columns in ordered}
+
+
+def _write_template(out, name, size):
+    rows, columns = size
+    out.open("lu_table_template", name)
+    out.simple("variable_1", TRANSITION)
+    if columns is not None:
+        out.simple("variable_2", LOAD)
+    out.complex("index_1", _quote(", ".join(str(number) for number in range(1, rows + 1))))
+    if columns is not None:
+        out.complex("index_2", _quote(", ".join(str(number) for number in range(1, columns + 1))))
+    out.close()
+
+
+def _write_table(out, name, table, sizes):
     if _is_scalar(table):
         out.open(name, _quote("scalar"))
         out.complex("values", _quote(_ns(getattr(table, "value", 0.0), VALUE_DIGITS)))
@@ -95,7 +134,11 @@ def _write_table(out, name, table):
     if not np.all(np.isfinite(values)):
         raise ValueError(f"{name} holds a value that is not finite")
     two_d = table.index_2 is not None
-    out.open(name, _quote(DELAY_TEMPLATE if two_d else DISABLE_TEMPLATE))
+    template = template_name(table)
+    size = (len(table.index_1), len(table.index_2) if two_d else None)
+    if sizes.get(template) != size or values.shape != tuple(n for n in size if n is not None):
+        raise ValueError(f"{name} of {values.shape} values over indices of {size} matches no lu_table_template")
+    out.open(name, _quote(template))
     out.complex("index_1", _quote(", ".join(_ns(v) for v in table.index_1)))
     if two_d:
         out.complex("index_2", _quote(", ".join(_pf(v) for v in table.index_2)))
@@ -112,7 +155,7 @@ def _write_table(out, name, table):
     out.close()
 
 
-def _write_timing(out, timing):
+def _write_timing(out, timing, sizes):
     out.open("timing")
     out.simple("related_pin", _quote(timing.related_pin))
     if timing.timing_sense is not None:
@@ -122,7 +165,7 @@ def _write_timing(out, timing):
     for name in ("cell_rise", "cell_fall"):
         table = getattr(timing, name)
         if table is not None:
-            _write_table(out, name, table)
+            _write_table(out, name, table, sizes)
     for name in ("rise_transition", "fall_transition"):
         table = getattr(timing, name)
         if timing.scalar_transition:
@@ -133,11 +176,11 @@ def _write_timing(out, timing):
             out.complex("values", _quote("0"))
             out.close()
         elif table is not None:
-            _write_table(out, name, table)
+            _write_table(out, name, table, sizes)
     out.close()
 
 
-def _write_pin(out, pin):
+def _write_pin(out, pin, sizes):
     out.open("pin", _quote(pin.name))
     out.simple("direction", pin.direction)
     for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
@@ -153,11 +196,11 @@ def _write_pin(out, pin):
     if pin.max_capacitance is not None:
         out.simple("max_capacitance", _pf(pin.max_capacitance))
     for timing in pin.timing:
-        _write_timing(out, timing)
+        _write_timing(out, timing, sizes)
     out.close()
 
 
-def _write_cell(out, cell):
+def _write_cell(out, cell, sizes):
     out.line()
     if cell.area is None or not cell.area > 0:
         raise ValueError(f"cell {cell.name} has no area to write ({cell.area!r})")
@@ -169,11 +212,11 @@ def _write_cell(out, cell):
         out.simple("voltage_name", _quote(pg.voltage_name))
         out.close()
     for pin in cell.pins:
-        _write_pin(out, pin)
+        _write_pin(out, pin, sizes)
     out.close()
 
 
-def _write_header(out, header):
+def _write_header(out, header, sizes):
     missing = [name for name in THRESHOLDS if name not in header.thresholds]
     if missing:
         raise ValueError(f"header.thresholds lacks {', '.join(missing)}")
@@ -202,13 +245,8 @@ def _write_header(out, header):
         out.complex("voltage_map", name, _number(voltage))
     if header.default_max_transition is not None:
         out.simple("default_max_transition", _ns(header.default_max_transition))
-    out.open("lu_table_template", DELAY_TEMPLATE)
-    out.simple("variable_1", "input_net_transition")
-    out.simple("variable_2", "total_output_net_capacitance")
-    out.close()
-    out.open("lu_table_template", DISABLE_TEMPLATE)
-    out.simple("variable_1", "input_net_transition")
-    out.close()
+    for name, size in sizes.items():
+        _write_template(out, name, size)
 
 
 def format_library(library: Library) -> str:
@@ -220,9 +258,10 @@ def format_library(library: Library) -> str:
     out.line("*/")
     out.line(f"/* {GENERATED} */")
     out.line()
-    _write_header(out, library.header)
+    sizes = templates(library)
+    _write_header(out, library.header, sizes)
     for cell in library.cells:
-        _write_cell(out, cell)
+        _write_cell(out, cell, sizes)
     out.close()
     return out.text()
 
