@@ -32,6 +32,7 @@ sample: venv
 studies: venv
 	$(BIN)/sourceslew study pincap --workers $(WORKERS)
 	$(BIN)/sourceslew study limits --workers $(WORKERS)
+	$(BIN)/sourceslew study mapping --sample-dir build/lib/sample
 
 signoff: venv
 	signoff run signoff/sourceslew.toml

@@ -123,5 +123,5 @@ def test_sample_arcs_is_refused(tmp_path):
 
 
 def test_the_sample_maps():
-    # ABC maps nothing without an inverter and a two-input gate
-    assert {"inv_1", "nand2_1"} <= set(CONFIG.build["sample_cells"])
+    # ABC maps nothing without an inverter and a two-input gate, nor without a buffer
+    assert {"inv_1", "nand2_1", "clkbuf_8"} <= set(CONFIG.build["sample_cells"])

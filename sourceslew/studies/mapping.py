@@ -22,7 +22,10 @@ from sourceslew.studies import finish
 
 TCL = Path(__file__).resolve().parent.parent / "tcl" / "mapping.tcl"
 
-YOSYS_SCRIPT = """read_verilog {design}
+# Yosys keeps the SCL that ABC makes of a library in a cache under the temp folder and, as seen with
+# 0.69, takes it up again for a library rewritten at the same path, so the cache is turned off.
+YOSYS_SCRIPT = """libcache -scl -disable
+read_verilog {design}
 synth -top {top} -flatten
 abc -liberty {library}
 opt_clean -purge

@@ -1,0 +1,142 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from sourceslew.liberty.model import Cell, Header, Library, Pin, Table, TimingGroup
+from sourceslew.liberty.reader import read_library
+from sourceslew.liberty.writer import THRESHOLDS, write_library
+from sourceslew.studies import mapping
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "mapping"
+DESIGN, CONSTRAINTS = CASES / "addsel.v", CASES / "addsel.sdc"
+SAMPLE = ROOT / "lib" / "sample" / "sourceslew_hd_sample_tt_025C_1v80.lib"
+
+REPORT = """ time 1ns
+ capacitance 1pF
+@report max
+Startpoint: a[1] (input port clocked by virtual)
+Endpoint: y[7] (output port clocked by virtual)
+Path Group: virtual
+Path Type: max
+
+   0.0700    1.1655 ^ _246_/Y (sky130_fd_sc_hd__nand2_1)
+             1.1655   data arrival time
+@report min
+Startpoint: s (input port clocked by virtual)
+Endpoint: y[1] (output port clocked by virtual)
+Path Group: virtual
+Path Type: min
+
+             0.0626   data arrival time
+@end
+"""
+
+
+def test_report_read_in_seconds():
+    worst, best = mapping.parse_report(REPORT)
+    assert (worst.delay, worst.startpoint, worst.endpoint) == ("max", "a[1]", "y[7]")
+    assert worst.arrival == pytest.approx(1.1655e-9, rel=1e-12)
+    assert (best.delay, best.startpoint, best.endpoint) == ("min", "s", "y[1]")
+    assert best.arrival == pytest.approx(0.0626e-9, rel=1e-12)
+
+
+def test_report_in_picoseconds():
+    worst, _ = mapping.parse_report(REPORT.replace("time 1ns", "time 1ps"))
+    assert worst.arrival == pytest.approx(1.1655e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("@report min\n", "Warning 1211: mapped.v line 3, module sky130_fd_sc_hd__x not found.\n@report min\n"),
+     "Warning 1211"),
+    (("@end\n", ""), "before the end"),
+    (("@report min", "@report mid"), "no min path"),
+    (("             0.0626   data arrival time\n", "No paths found.\n"), "min report holds no whole path"),
+    (("Path Type: max", "Path Type: min"), "max report holds no whole path"),
+    ((" time 1ns\n", ""), "no time unit"),
+    ((" time 1ns", " time 3ns"), "time_unit"),
+])
+def test_a_garbled_or_incomplete_report_fails(change, message):
+    with pytest.raises(ValueError, match=message):
+        mapping.parse_report(REPORT.replace(*change))
+
+
+def test_an_input_the_function_ignores_needs_no_arc():
+    assert mapping.dependencies(Pin("Y", "output", function="A | (A & B)")) == {"A"}
+    assert mapping.dependencies(Pin("Y", "output", function="!((A1&A2)|B1)")) == {"A1", "A2", "B1"}
+    assert mapping.dependencies(Pin("Z", "output", function="A", three_state="TE_B")) == {"A", "TE_B"}
+
+
+def table():
+    return Table([5e-12, 5e-11], [5e-16, 5e-15], [[1e-11, 2e-11], [3e-11, 4e-11]])
+
+
+def nand(arcs=("A", "B")):
+    timing = [TimingGroup(pin, "negative_unate", "combinational", table(), table(), table(), table())
+              for pin in arcs]
+    return Cell("sky130_fd_sc_hd__nand2_1", 3.75, [Pin("A", "input", 2e-15), Pin("B", "input", 2e-15),
+                                                   Pin("Y", "output", function="!(A&B)", timing=timing)])
+
+
+def library(*cells):
+    header = Header("test", "tt_025C_1v80", 1.0, 1.8, 25.0, dict.fromkeys(THRESHOLDS, 50.0), 1.0, 1.5e-9)
+    return Library(header, list(cells))
+
+
+def test_netlist_checks():
+    whole = library(nand())
+    assert mapping.check_netlist({"u1": ("sky130_fd_sc_hd__nand2_1", {"A", "B", "Y"})}, whole) == []
+    assert mapping.check_netlist({}, whole) == ["the design mapped to no cell"]
+    unmapped = mapping.check_netlist({"u1": ("$_AND_", {"A", "B", "Y"})}, whole)
+    assert unmapped == ["instance u1 is a $_AND_, which the library does not hold"]
+    untimed = mapping.check_netlist({"u1": ("sky130_fd_sc_hd__nand2_1", {"A", "B", "Y"}),
+                                     "u2": ("sky130_fd_sc_hd__nand2_1", {"A", "B", "Y"})}, library(nand(["A"])))
+    assert untimed == ["sky130_fd_sc_hd__nand2_1 B has no arc to Y (2 instances, first u1)"]
+
+
+def study(tmp_path, library_path, design=DESIGN, top="addsel"):
+    return mapping.study_library(library_path, design, top, CONSTRAINTS, tmp_path / "run")
+
+
+def test_the_committed_sample_maps_and_is_timed(tmp_path):
+    outcome = study(tmp_path, SAMPLE)
+    assert outcome.ok, outcome.problems
+    assert set(outcome.cells) <= {cell.name for cell in read_library(SAMPLE).cells}
+    worst, best = outcome.paths
+    assert worst.delay == "max" and best.delay == "min" and worst.arrival > best.arrival > 0
+
+
+def test_a_mapped_cell_with_an_arc_removed_fails(tmp_path):
+    model = read_library(SAMPLE)
+    cell = next(cell for cell in model.cells if cell.name == "sky130_fd_sc_hd__a21oi_1")
+    output = next(pin for pin in cell.pins if pin.name == "Y")
+    output.timing = [timing for timing in output.timing if timing.related_pin != "B1"]
+    path = write_library(model, tmp_path / "no_b1.lib")
+    outcome = study(tmp_path, path)
+    assert outcome.cells.get("sky130_fd_sc_hd__a21oi_1"), "the design no longer maps onto a21oi_1"
+    assert len(outcome.problems) == 1 and "a21oi_1 B1 has no arc to Y" in outcome.problems[0]
+
+
+def test_a_design_that_maps_to_no_cell_fails(tmp_path):
+    outcome = study(tmp_path, SAMPLE, CASES / "wires.v", "wires")
+    assert outcome.problems == ["the design mapped to no cell"]
+
+
+def test_a_library_that_abc_cannot_read_fails(tmp_path):
+    # one template without an index for every table, as the writer wrote before it wrote one a size
+    text = re.sub(r"lu_table_template \(delay_\d+_\d+\) \{[^}]*\}\n", "", SAMPLE.read_text())
+    text = re.sub(r'"delay_\d+_\d+"', '"delay_template"', text)
+    text = text.replace("  cell (", "  lu_table_template (delay_template) {\n    variable_1 : input_net_transition ;\n"
+                        "    variable_2 : total_output_net_capacitance ;\n  }\n  cell (", 1)
+    path = tmp_path / "one_template.lib"
+    path.write_text(text)
+    assert read_library(path).cells
+    outcome = study(tmp_path, path)
+    assert len(outcome.problems) == 1 and outcome.problems[0].startswith("Yosys failed")
+
+
+def test_a_missing_tool_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(mapping.MappingError, match="yosys is not on PATH"):
+        mapping.map_design(SAMPLE, DESIGN, "addsel", tmp_path / "run")
