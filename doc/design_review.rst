@@ -9,8 +9,8 @@ simulated. R16 was found by the first characterisation run, R17 by a second test
 with its own decks and measures, and R18 to R21 by a review of the second change to the plan, with
 OpenSTA 3.1.0, ngspice and Yosys run on small cases. R22 was found by the limits study on the first
 run of clkbuf_8, R23, R24, R26, R27 and R28 by the first runs of mux2i_1 and fa_2, and R25 while
-looking into a failure of tests/test_interrupt.py in which a stopped deck kept no points. R29, R30 and
-R32 were found by a review of the third change to the plan, which read the plan and the budgets.
+looking into a failure of tests/test_interrupt.py in which a stopped deck kept no points. R29 to R32
+were found by a review of the third change to the plan, which read the plan and the budgets.
 
 .. list-table::
    :header-rows: 1
@@ -186,8 +186,8 @@ R32 were found by a review of the third change to the plan, which read the plan 
        minutes; reporting the CI time after each change finds that only after a failed landing.
      - medium
      - The committed sample is held by count against the CI budget and the measured cost of a point.
-       A sample cell whose grids would pass it keeps fewer arcs, named in ``sample_arcs`` of
-       config/library.toml.
+       A sample cell whose grids would pass it kept fewer arcs, named in ``sample_arcs`` of
+       config/library.toml, until R31 replaced that with fewer cells.
      - tests/test_sample.py
    * - R22
      - The pre-run's bisection took its time step as 1/160 of its window, and the window grows with
@@ -300,6 +300,17 @@ R32 were found by a review of the third change to the plan, which read the plan 
        loads explicitly, one per sample cell, corner and core and one per corner for the fanout, at
        the measured cost of a load, beside the points at the measured cost of a replayed point.
      - tests/test_sample.py (the count worked out in the test, a budget just past in points and in loads)
+   * - R31
+     - Mapping onto a sample cell with arcs dropped passes untimed. The sample sheds a21oi_1 B1 to fit
+       its count, as R21 allowed. ABC still maps a21oi_1 by its function, OpenSTA finds no B1 arc and
+       says nothing, so a mapping check passes on a design with untimed pins.
+     - high
+     - The sample shrinks by whole cells, never by arcs, and ``sample_arcs`` is refused. The mapping
+       study fails when a connected input of a mapped instance has no timing group to an output whose
+       function depends on it. The sample holds inv_1, nand2_1, a21oi_1 and clkbuf_8 whole, clkbuf_8
+       because ABC's &nf mapper crashed on a library without a buffer.
+     - tests/test_mapping.py (the committed sample with a21oi_1 B1 to Y removed fails; a design that
+       maps to no cell fails); tests/test_sample.py (``sample_arcs`` refused)
    * - R32
      - One repeated point a deck cannot judge a new step control. mux2i_1 at ss_n40C_1v20 has 1,452
        base points in eight decks, so the quarter-step repeat judges 8 of them, and nothing steers it

@@ -550,33 +550,68 @@ One file per corner, lib/sourceslew_hd_CORNER.lib, with library name sourceslew_
 comment names the command, the commit and the count of simulated points. Times are in ns and
 capacitances in pF. The header holds the units, the thresholds and derate of the kit, the
 operating_conditions, nom_process, nom_voltage and nom_temperature, voltage_map for VPWR, VGND, VPB
-and VNB, default_max_transition, and the templates delay_template (input_net_transition,
-total_output_net_capacitance) and disable_template. No wire_load group is written. Each cell has
-area, the four pg_pin groups, and pins with direction, capacitances, related power and ground pins,
-function and max_capacitance, and timing groups with related_pin, timing_sense, timing_type and the
-four tables. A cell with an arc that missed or failed is left out whole, because OpenSTA finds no
-path through an input that has no arc and gives no warning.
+and VNB, default_max_transition, and one lu_table_template a table size. No wire_load group is
+written. Each cell has area, the four pg_pin groups, and pins with direction, capacitances, related
+power and ground pins, function and max_capacitance, and timing groups with related_pin,
+timing_sense, timing_type and the four tables. A cell with an arc that missed or failed is left out
+whole, because OpenSTA finds no path through an input that has no arc and gives no warning.
 
-A sample (a21oi_1 at each built corner) is also written to lib/sample. CI characterises it again
+Templates
+~~~~~~~~~
+
+A table of N1 transitions by N2 loads names the template delay_N1_N2, and a one-dimensional table
+the template disable_N1. Each template carries variable_1 input_net_transition, variable_2
+total_output_net_capacitance for the two-dimensional ones, and an index_1 and index_2 of N1 and N2
+placeholder entries (1, 2, 3 ...), as the kit's del_1_7_7 does. Every table keeps its own index,
+which overrides the template's. The writer refuses a table whose values and indices match no
+template it declared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - templates written
+     - ABC's read_lib (Yosys 0.69)
+   * - one, delay_template, with no index
+     - segmentation fault (``abc -liberty``: "ABC failed with status B")
+   * - one, with an index of two entries
+     - aborts
+   * - one a table size, each with an index of its size
+     - reads every library, and the mapping study maps its design
+
+The reader takes a template's index only where a table has none of its own.
+
+Sample
+~~~~~~
+
+A sample of inv_1, nand2_1, a21oi_1 and clkbuf_8 at each built corner is also written to lib/sample.
+ABC maps nothing without an inverter and a two-input gate, and its &nf mapper crashes (status B) on a
+library without a buffer, as it does on the kit's own tables of inv_1, nand2_1 and a21oi_1. clkbuf_8
+is the buffer of the design's cells, so it is in the sample too. CI characterises the sample again
 from its committed index values, with no refinement (``--replay lib/sample``), and ``signoff``'s
-rebuilt check compares the two. The sample is held by count: tests/test_sample.py sums index_1 by
-index_2 by the series of every group of the committed sample files, adds the model loads of the
-replay (one per sample cell, corner and core, and one per corner for the fanout, R30), and fails past
-the ngspice time that the CI budget allows. The budget ([budget] in config/library.toml) is 60
-minutes on two cores, less 32 minutes planned for the other steps and a 10 minute margin, at
-0.085 s of ngspice process time a replayed point (pre-run included) and 5.2 s a model load, measured
-by ``make sample`` in .ci/run on two cores at commit 821473c: 329.9 s of process time for 3,344
-timing points, 534 pre-run points and 9 loads. That was 0.099 s a point with the loads, against
-0.378 s before the sessions and the window per point; the goal of 0.06 s is not met and stands in
-signoff/pending. The whole .ci/run took 13 min 36 s on two cores. A sample cell whose grids would
-pass the budget keeps fewer arcs, named in ``sample_arcs`` of config/library.toml.
+rebuilt check compares the two. A replay refuses a cell that the sample files do not hold.
+
+The sample is held by count: tests/test_sample.py sums index_1 by index_2 by the series of every
+group of the committed sample files, adds the model loads of the replay (one per sample cell, corner
+and core, and one per corner for the fanout, R30), and fails past the ngspice time that the CI budget
+allows. The budget ([budget] in config/library.toml) is 60 minutes on two cores, less 32 minutes
+planned for the other steps and a 10 minute margin, at 0.085 s of ngspice process time a replayed
+point (pre-run included) and 5.2 s a model load, measured by ``make sample`` in .ci/run on two cores
+at commit 821473c: 329.9 s of process time for 3,344 timing points, 534 pre-run points and 9 loads.
+That was 0.099 s a point with the loads, against 0.378 s before the sessions and the window per
+point; the goal of 0.06 s is not met and stands in signoff/pending. The four-cell sample holds 6,304
+timing points over the three corners and 27 loads, 676 s of ngspice time at those costs against the
+2,160 s that the budget leaves.
+
+A sample that must shrink to fit keeps fewer cells, never fewer arcs of a cell, because a cell with an
+input left without arcs still maps and OpenSTA then times nothing through that input (R31). The
+former ``sample_arcs`` option is refused by the configuration reader.
 
 Studies
 -------
 
-The studies are product code in sourceslew/studies, run by make test. Each covers every cell of the
-written library at every built corner, prints a short report naming its commit and library file
-and exits non-zero on a miss.
+The studies are product code in sourceslew/studies, run by make test. The pin capacitance and limits
+studies cover every cell of the written library at every built corner. Each study prints a short
+report naming its commit and library files and exits non-zero on a miss.
 
 .. list-table::
    :header-rows: 1
@@ -598,6 +633,30 @@ and exits non-zero on a miss.
 The lumped fanout gives an output 5% to 8% faster than 16 inv_1 instances (Miller charge of the real
 gates), which is why its bound is 10%; a factor of 2 or the other output edge (166 ps against 387 ps
 at tt_025C_1v80) is well outside it.
+
+Mapping
+~~~~~~~
+
+``sourceslew study mapping`` synthesises the committed design tests/cases/mapping/addsel.v (an 8-bit
+sum of two inputs or the xor of two inputs, chosen by a select, with the carry) and maps it with
+Yosys (``synth -top addsel -flatten``, then ``abc -liberty``) onto the library of every built corner
+and, with ``--sample-dir``, onto every sample library. make test maps onto lib/ and onto the sample
+that CI has just built in build/lib/sample. A library passes when:
+
+* Yosys and ABC end without an error;
+* the mapped netlist holds at least one cell, and only cells of that library;
+* every connected input of every mapped instance has a timing group to each output whose function
+  (or three_state) depends on it (R31);
+* OpenSTA reads the library and the mapped netlist, links it, reads tests/cases/mapping/addsel.sdc
+  (a 10 ns virtual clock, 50 ps input transitions, 5 fF on the outputs) and reports a max and a min
+  path (sourceslew/tcl/mapping.tcl), with no warning or error line.
+
+The report gives, per library, the instances and cells used and the worst and best path with its
+arrival. ABC maps the design onto inv_1, nand2_1 and a21oi_1 of every library (128 instances on lib/
+and 127 on the sample at commit 2232d98). Yosys keeps the SCL that ABC makes of a Liberty file in a
+cache under the temp folder and took up a stale entry for a library rewritten at the same path, so
+the study's Yosys script starts with ``libcache -scl -disable``. The calculator half of the study
+(its timing against OpenSTA on the mapped netlist) is not built and stands in signoff/pending.
 
 Sign-off and CI
 ---------------

@@ -7,7 +7,7 @@ sourceslew characterises sky130_fd_sc_hd cells in ngspice at supplies the kit do
 | lib/sourceslew_hd_tt_025C_1v80.lib | inv_1, a21oi_1, nand2_1, nor3_4, clkbuf_8, mux2i_1, fa_2 |
 | lib/sourceslew_hd_ss_n40C_1v28.lib | inv_1, a21oi_1, nand2_1, nor3_4, clkbuf_8, mux2i_1, fa_2 |
 | lib/sourceslew_hd_ss_n40C_1v20.lib | inv_1, a21oi_1, nand2_1, nor3_4, clkbuf_8, mux2i_1, fa_2 |
-| lib/sample/sourceslew_hd_sample_CORNER.lib | a21oi_1, the sample that CI characterises again |
+| lib/sample/sourceslew_hd_sample_CORNER.lib | inv_1, nand2_1, a21oi_1, clkbuf_8, the sample that CI characterises again |
 
 Cell names are those of sky130_fd_sc_hd (sky130_fd_sc_hd__inv_1 and so on). ss_n40C_1v28 is the kit's lowest shipped corner, and signoff compares the tables there and at tt_025C_1v80 with the kit's own. The cells are simulated from the kit's netlist without layout parasitics, so signoff's bound for a plain netlist applies, a median error of at most 25%. The signoff run recorded in reports/reference.txt gives 11.9% at tt_025C_1v80 and 24.1% at ss_n40C_1v28, and the median and largest error of every cell and table kind. ebufn_2 is not built yet. Everything of the design that is not built or not met is listed in signoff/pending.
 
@@ -35,6 +35,7 @@ prints the corner, the stage, the points simulated of those planned so far and t
     sourceslew trial [--ratio 2]   # ngspice's own step control against the fixed step, point by point (not in CI)
     sourceslew study pincap     # pin capacitances against a second simulation route
     sourceslew study limits     # max_capacitance and default_max_transition against second simulations
+    sourceslew study mapping    # Yosys and ABC map tests/cases/mapping/addsel.v onto each library, OpenSTA times it
     sourceslew guard            # prints signoff/pending and refuses rows that hold an accuracy check open
     sourceslew reference        # error against the kit's tables from the last signoff run (make reference)
 
