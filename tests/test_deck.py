@@ -74,6 +74,39 @@ def test_a_unit_key_follows_its_own_lines_and_not_its_place():
     assert len({unit.key("circuit"), finer.key("circuit"), longer.key("circuit"), unit.key("other")}) == 4
 
 
+def test_the_fanout_deck_is_inv_1_at_its_corner_and_numbers_its_points_from_the_first():
+    corner = CONFIG.corner("ss_n40C_1v28")
+    planner = Planner(CONFIG, KIT, corner, ["a21oi_1"])
+    fanout, iterations = CONFIG.prerun["fanout"], CONFIG.prerun["settle_iterations"]
+
+    # inv_1 and its loads at ss, -40 C, 1.28 V
+    circuit = planner.fanout_circuit()
+    lines = circuit.text.splitlines()
+    assert (circuit.name, circuit.template, circuit.subckt) == ("fanout", "fanout.sp", KIT.subckt("inv_1").text)
+    assert lines[:6] == [
+        f"* sourceslew deck: sky130_fd_sc_hd__inv_1 driving {fanout} sky130_fd_sc_hd__inv_1 loads, ss_n40C_1v28",
+        f'.lib "{KIT.models}" ss', '.include "cell.spice"', ".temp -40", ".option noinit", ".param vdd=1.28"]
+    assert "XDUT a vgnd vnb vpb vpwr y sky130_fd_sc_hd__inv_1" in lines
+    assert [line for line in lines if line.startswith("XL")] == [
+        f"XL{index} y vgnd vnb vpb vpwr l{index} sky130_fd_sc_hd__inv_1" for index in range(fanout)]
+
+    # both edges in one script, each loop counting its own points from the unit's first id
+    units = planner.fanout_units()
+    assert list(units) == ["rise", "fall"]
+    text, expected, starts = planner.script(list(units.values()))
+    assert starts == [0, iterations]
+    assert expected == {point: ["slew"] for point in range(2 * iterations)}
+    body = text.splitlines()
+    for edge, first in zip(units, starts):
+        loop = body[body.index(f"* fanout {edge}"):]
+        loop = [line.strip() for line in loop[:loop.index("end") + 1]]
+        assert loop[1] == f"* fanout stage, output {edge}"
+        assert loop[loop.index("let n = 0") + 1:loop.index("let n = 0") + 3] == [
+            f"while n < {iterations}", f"let id = {first} + n"]
+        assert loop[-2:] == ["let n = n + 1", "end"]
+        assert "echo @point $&id begin" in loop and "echo @point $&id end" in loop
+
+
 # windows and steps
 
 def fa_2_planner(corner=CORNER):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sourceslew.liberty import reader
+from sourceslew.liberty import reader, units
 from sourceslew.liberty.reader import LibertyError, ScalarTable, parse_file, parse_text, read_header, read_library
 
 CASES = Path(__file__).resolve().parent / "cases" / "liberty"
@@ -57,6 +57,34 @@ def test_unknown_time_unit_is_refused(tmp_path):
     path.write_text((CASES / "units_10ps_ff.lib").read_text().replace('"10ps"', '"1us"'))
     with pytest.raises(LibertyError, match="time_unit"):
         read_library(path)
+
+
+# 150 units of each admitted time_unit, as default_max_transition reads them
+TIME_UNITS = {"1ps": 1.5e-10, "10ps": 1.5e-9, "100ps": 1.5e-8, "1ns": 1.5e-7}
+
+
+@pytest.mark.parametrize("unit, seconds", TIME_UNITS.items())
+def test_every_admitted_time_unit_has_its_own_scale(tmp_path, unit, seconds):
+    path = tmp_path / f"{unit}.lib"
+    path.write_text((CASES / "units_10ps_ff.lib").read_text().replace('"10ps"', f'"{unit}"'))
+    assert read_library(path).header.default_max_transition == seconds
+
+
+def test_every_admitted_time_unit_is_tested():
+    assert set(TIME_UNITS) == set(units.TIME_UNITS)
+
+
+@pytest.mark.parametrize("variable", ["input_net_transition", "total_output_net_capacitance"])
+def test_a_template_that_repeats_a_variable_is_refused(tmp_path, variable):
+    text = (CASES / "units_10ps_ff.lib").read_text()
+    old = ("    variable_1 : input_net_transition ;\n"
+           "    variable_2 : total_output_net_capacitance ;\n")
+    assert old in text
+    path = tmp_path / "repeated.lib"
+    path.write_text(text.replace(old, f"    variable_1 : {variable} ;\n    variable_2 : {variable} ;\n", 1))
+    with pytest.raises(LibertyError, match="template 'tran_load' repeats a variable") as error:
+        read_library(path)
+    assert (error.value.line, error.value.text) == (59, "tran_load")
 
 
 @pytest.mark.parametrize("name, line, found", [

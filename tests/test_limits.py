@@ -1,11 +1,18 @@
+import re
 from types import SimpleNamespace
 
 import pytest
 
 from sourceslew import config as configuration
+from sourceslew.characterise.deck import quantise
+from sourceslew.characterise.flow import Characteriser, Sample
 from sourceslew.characterise.kit import Kit
+from sourceslew.characterise.measure import PointResult
 from sourceslew.characterise.plan import Planner
 from sourceslew.characterise.prerun import PrerunError, SeriesLoad, bisection_unit, output_limits, replay_bisection
+from sourceslew.characterise.store import point_key
+from sourceslew.liberty.reader import read_library
+from sourceslew.studies import limits
 from sourceslew.studies.limits import Check
 
 
@@ -93,3 +100,86 @@ def test_a_failed_bisection_point_raises_a_prerun_error():
     results = {0: SimpleNamespace(ok=False, errors=["measure slew_0 failed"], values={})}
     with pytest.raises(PrerunError, match="bisection point 0 failed: measure slew_0 failed"):
         replay_bisection(results, [[0]], 7.7e-10, 5e-16, 2e-12)
+
+
+# the study over the committed sample, its simulation replaced
+
+# inv_1's pin capacitance by the second route, in F
+INV_1_A = {"rise": 2.3456e-15, "fall": 2.2e-15}
+
+
+def inv_1_units(self, stage, batches):
+    """Every capacitance point of inv_1 gives the charge of INV_1_A through the probe."""
+    results = {}
+    for circuit, _, units in batches:
+        assert circuit.name == "inv_1"
+        for unit in units:
+            edge = unit.label.split()[2]
+            swing = self.corner.vdd if edge == "rise" else -self.corner.vdd
+            results[unit] = [PointResult(None, {"charge": INV_1_A[edge] * swing, "starty": self.corner.vdd,
+                                                "endy": 0.0})]
+    return results
+
+
+def timing_points(scales, asked):
+    """A simulate that runs nothing. The last series asked for an output is the slowest: at max_transition
+    its output transition is the input's times scales.get((corner, cell, output), 1), elsewhere the
+    input's own. Every series before it gives 0.8 of the input."""
+    def simulate(self, stage, requests):
+        for cell, wanted in requests.items():
+            for number, (series, transition, load) in enumerate(wanted):
+                asked.append((self.corner.name, cell, series.output, transition, load, series.key))
+                scale = 0.8
+                if number == len(wanted) - 1:
+                    top = transition == self.max_transition
+                    scale = scales.get((self.corner.name, cell, series.output), 1.0) if top else 1.0
+                self.samples[point_key(series.key, "delay", transition, load)] = Sample(1e-10, transition * scale)
+        return {}
+    return simulate
+
+
+def test_the_study_over_the_sample_checks_every_output_and_the_fanout(tmp_path, monkeypatch, capsys,
+                                                                        sample_libraries):
+    config = configuration.load()
+    written = {corner: read_library(path) for corner, path in sample_libraries.items()}
+    outputs = {(corner, cell.name.split("__")[-1], pin.name): pin.max_capacitance
+               for corner, library in written.items() for cell in library.cells
+               for pin in cell.pins if pin.direction == "output"}
+    chosen = next(iter(outputs))
+    asked = []
+    monkeypatch.setattr(Characteriser, "run_units", inv_1_units)
+    monkeypatch.setattr(Characteriser, "simulate", timing_points({chosen: 1.02}, asked))
+
+    report = tmp_path / "limits.txt"
+    folder = next(iter(sample_libraries.values())).parent
+    missed = limits.run(config, Kit(**config.kit), list(sample_libraries), folder, 1, tmp_path / "build", report,
+                        "limits study")
+
+    # each output at the library's max_transition and its own max_capacitance, and inv_1 at half of
+    # max_transition into the fanout's pins lumped
+    tops = {corner: library.header.default_max_transition for corner, library in written.items()}
+    fanout = config.prerun["fanout"]
+    load = quantise(fanout * INV_1_A["rise"])
+    wanted = {(corner, cell, output, tops[corner], capacitance)
+              for (corner, cell, output), capacitance in outputs.items()}
+    factor = config.prerun["max_transition_factor"]
+    wanted |= {(corner, "inv_1", "Y", quantise(top / factor), load) for corner, top in tops.items()}
+    assert {item[:5] for item in asked} == wanted
+
+    corner, cell, output = chosen
+    top = tops[corner]
+    slowest = [item[5] for item in asked if item[:4] == (corner, cell, output, top)][-1]
+    assert missed == [Check(corner, f"{cell} {output} max_capacitance", top, top * 1.02, 1.0,
+                            f"{outputs[chosen] * 1e15:.5g} fF gives {top * 1.02 * 1e12:.5g} ps ({slowest})")]
+
+    text = report.read_text()
+    assert capsys.readouterr().out == text
+    lines = text.splitlines()
+    assert lines[0] == "limits study" and lines[-1] == f"{len(outputs) + len(tops)} checks, 1 missed"
+    checks = [line for line in lines if line.startswith("  ")]
+    assert sum(line.endswith(" MISS") for line in checks) == 1
+    for corner, top in tops.items():
+        half = quantise(top / factor) * 1e12
+        pattern = (rf"  {corner} default_max_transition: inv_1 into {fanout} x 2\.346 fF lumped, input {half:.5g} ps, "
+                   rf"output {half:.5g} ps \(A-Y-(rise|fall)-none\); 0\.00% against {half:.5g} ps, bound 10\.0% ok")
+        assert sum(bool(re.fullmatch(pattern, line)) for line in checks) == 1

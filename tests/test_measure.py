@@ -1,9 +1,16 @@
 """The strict ngspice log parser, on written logs. tests/test_runner.py parses real ones."""
 
+import io
+
 import pytest
 
+from sourceslew import config as configuration
 from sourceslew.characterise import runner
+from sourceslew.characterise.arcs import Series
+from sourceslew.characterise.flow import Characteriser
+from sourceslew.characterise.kit import Kit
 from sourceslew.characterise.measure import parse
+from sourceslew.characterise.prerun import CellLimits
 
 HEAD = """
 Note: No compatibility mode selected!
@@ -202,3 +209,44 @@ def test_transient_time_of_a_script_sums_the_counts_between_resets(readings, tot
 
     results = {point: PointResult(point, transient_seconds=seconds) for point, seconds in enumerate(readings)}
     assert script_transient_seconds(results) == pytest.approx(total)
+
+
+# running totals printed after each of two points, the second counting on from the first
+READINGS = (0.125, 0.5)
+
+
+def inv_1_characteriser(build, monkeypatch, values):
+    """An inv_1 run at tt_025C_1v80 whose scripts are not simulated: each point prints `values` and the
+    next of READINGS."""
+    config = configuration.load()
+    run = Characteriser(config, Kit(**config.kit), config.corner("tt_025C_1v80"), ["inv_1"], 1, build, io.StringIO())
+    run.plan.max_transition = 7.7356e-10
+    run.plan.limits["inv_1"] = {"Y": CellLimits(7.2537e-14, 5e-11, [])}
+
+    def simulated(scripts, workers, stage, finished):
+        [script] = scripts
+        assert len(script.expected) == len(READINGS)
+        blocks = []
+        for (point, names), seconds in zip(script.expected.items(), READINGS):
+            lines = [f"{name}_{{id}} = {values[name]}" for name in names]
+            blocks.append(block(point, lines + [f"Transient analysis time = {seconds}"]))
+        finished(0, runner.ScriptResult(log(*blocks), 0.0, 0))
+
+    monkeypatch.setattr(run.pool, "run", simulated)
+    return run
+
+
+def test_transient_time_of_two_capacitance_points_is_the_larger_total(tmp_path, monkeypatch):
+    run = inv_1_characteriser(tmp_path, monkeypatch, {"charge": -3.6e-15, "starty": 1.8, "endy": 0.0})
+    units = [unit for unit, _ in run.plan.capacitance_units("inv_1", 1e-10, 5e-16, "source")]
+    results = run.run_units("capacitance", [(run.plan.circuit("inv_1"), 0, units)])
+    assert all(point.ok for unit in units for point in results[unit])
+    assert run.stats["transient_seconds"] == 0.5
+
+
+def test_transient_time_of_a_timing_point_and_its_repeat_is_the_larger_total(tmp_path, monkeypatch):
+    values = {"delay": 3e-11, "first": 5e-11, "last": 5e-11, "slew": 2e-11, "start": 1.8, "end": 0.0}
+    run = inv_1_characteriser(tmp_path, monkeypatch, values)
+    series = Series("inv_1", "A", "Y", "negative_unate", (), "rise")
+    assert run.simulate("pass0", {"inv_1": [(series, 5e-12, 5e-16)]}) == {}
+    assert run.stats["transient_seconds"] == run.stats["timing_seconds"] == 0.5

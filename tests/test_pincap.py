@@ -1,14 +1,18 @@
 import io
+import re
 from types import SimpleNamespace
 
 import pytest
 
 from sourceslew import config as configuration
 from sourceslew.characterise import library
+from sourceslew.characterise.deck import quantise
 from sourceslew.characterise.flow import CharacteriseError, Characteriser, PinCapacitance
 from sourceslew.characterise.kit import Kit
 from sourceslew.characterise.measure import PointResult
 from sourceslew.liberty.model import Pin
+from sourceslew.liberty.reader import read_library
+from sourceslew.studies import pincap
 from sourceslew.studies.pincap import compare
 
 BOUND = 3.0
@@ -138,3 +142,98 @@ def test_clkbuf_8_tie_against_the_second_route(rise, fall, missed):
     second = {"A": PinCapacitance(rise, fall, "none", "none")}
     items = compare("tt_025C_1v80", "clkbuf_8", written, second, BOUND)
     assert {item.edge for item in items if not item.ok(BOUND)} == missed
+
+
+# the study over the committed sample, its simulation replaced
+
+def fake_run_units(figures, batches):
+    """A run_units that simulates nothing: every capacitance point of a pin and edge gives the charge
+    of figures[(corner, cell, pin, edge)] through the probe, and every output switches."""
+    def run_units(self, stage, wanted):
+        results = {}
+        for circuit, _, units in wanted:
+            batches.append((self.corner.name, circuit.name, units))
+            for unit in units:
+                _, pin, edge, _ = unit.label.split()
+                swing = self.corner.vdd if edge == "rise" else -self.corner.vdd
+                values = {"charge": figures[(self.corner.name, circuit.name, pin, edge)] * swing}
+                for output in self.config.cell(circuit.name).outputs:
+                    values.update({f"start{output.lower()}": self.corner.vdd, f"end{output.lower()}": 0.0})
+                results[unit] = [PointResult(None, values)]
+        return results
+    return run_units
+
+
+def written_figures(libraries):
+    """{(corner, cell, pin, edge): written figure} of every input pin in the libraries."""
+    found = {}
+    for corner, path in libraries.items():
+        for cell in read_library(path).cells:
+            for pin in cell.pins:
+                if pin.direction == "input":
+                    for edge in ("rise", "fall"):
+                        found[(corner, cell.name.split("__")[-1], pin.name, edge)] = getattr(
+                            pin, f"{edge}_capacitance")
+    return found
+
+
+REPORT_LINE = re.compile(r"^  (\S+) (\S+) (rise|fall): written [0-9.]+ fF, second route [0-9.]+ fF \((\S+)\), "
+                         r"[0-9.]+% (ok|MISS)$")
+
+
+def test_the_study_over_the_sample_reports_every_pin_and_returns_its_miss(tmp_path, monkeypatch, capsys,
+                                                                          sample_libraries):
+    config = configuration.load()
+    written = written_figures(sample_libraries)
+
+    # the first pin's fall 5% below its written figure, every other figure as written
+    second = dict(written)
+    chosen = next(key for key in written if key[3] == "fall")
+    second[chosen] = written[chosen] / 1.05
+    batches = []
+    monkeypatch.setattr(Characteriser, "run_units", fake_run_units(second, batches))
+
+    report = tmp_path / "pincap.txt"
+    folder = next(iter(sample_libraries.values())).parent
+    missed = pincap.run(config, Kit(**config.kit), list(sample_libraries), folder, 1, tmp_path / "build", report,
+                        "pin capacitance study")
+
+    corner, cell, pin, edge = chosen
+    figure, found = written[chosen], quantise(written[chosen] / 1.05, 7)
+    assert [(item.corner, item.cell, item.pin, item.edge, item.written, item.second) for item in missed] == [
+        (corner, cell, pin, edge, figure, found)]
+    assert missed[0].error_pct == pytest.approx(5.0, abs=1e-4)
+    assert {(name, cell) for name, cell, _ in batches} == {key[:2] for key in written}
+
+    text = report.read_text()
+    assert capsys.readouterr().out == text
+    lines = text.splitlines()
+    assert lines[0] == "pin capacitance study"
+    assert [line for line in lines if not line.startswith("  ")][1:] == [
+        *(f"{name}: {path}" for name, path in sample_libraries.items()), "bound 3.0% of the second route; 1 missed"]
+    rows = [REPORT_LINE.match(line) for line in lines if line.startswith("  ")]
+    assert all(rows)
+    assert sorted((row[1], row[2], row[3], row[5]) for row in rows) == sorted(
+        (*key[1:], "MISS" if key == chosen else "ok") for key in written)
+    assert (f"  {cell} {pin} {edge}: written {figure * 1e15:.4f} fF, second route {found * 1e15:.4f} fF "
+            f"({missed[0].state}), 5.00% MISS") in lines
+
+
+def test_second_route_reads_the_probe_with_every_output_at_2_ff(tmp_path, monkeypatch):
+    config = configuration.load()
+    corner = config.corner("tt_025C_1v80")
+    cells = ["inv_1", "fa_2"]
+    figures = {(corner.name, cell, pin, edge): 2e-15
+               for cell in cells for pin in config.cell(cell).inputs for edge in ("rise", "fall")}
+    batches = []
+    monkeypatch.setattr(Characteriser, "run_units", fake_run_units(figures, batches))
+    found = pincap.second_route(config, Kit(**config.kit), corner, cells, 7.7356e-10, 1, tmp_path)
+    assert {cell: set(pins) for cell, pins in found.items()} == {"inv_1": {"A"}, "fa_2": {"A", "B", "CIN"}}
+
+    assert [cell for _, cell, _ in batches] == cells
+    for _, cell, units in batches:
+        loads = [f"alter cl{output.lower()} = 2e-15" for output in config.cell(cell).outputs]
+        for unit in units:
+            pin = unit.label.split()[1]
+            assert [line for line in unit.lines if line.startswith("alter cl")] == loads
+            assert any(line.startswith(f"meas tran charge_@0@ integ i(v{pin.lower()}p) ") for line in unit.lines)

@@ -152,6 +152,26 @@ def test_a_circuit_that_ngspice_refuses_is_named_with_its_message(tmp_path):
         pool.close()
 
 
+def test_an_error_in_the_finished_callback_stops_the_run_and_is_raised_again(tmp_path, monkeypatch):
+    class Idle:
+        def run(self, text):
+            return runner.ScriptResult(f"{text}\n", 0.0, 0)
+
+    pool = runner.Pool(tmp_path, "", io.StringIO())
+    monkeypatch.setattr(pool, "session", lambda circuit, slot: Idle())
+    circuit = runner.Circuit("idle", "idle.sp", "", "")
+    seen = []
+
+    def finished(index, result):
+        seen.append(index)
+        raise RuntimeError("finished failed")
+
+    scripts = [runner.Script(circuit, 0, "first", {}), runner.Script(circuit, 0, "second", {})]
+    with pytest.raises(RuntimeError, match="finished failed"):
+        pool.run(scripts, 1, "idle", finished)
+    assert seen == [0]
+
+
 def test_progress_counts_the_whole_run_and_never_backwards():
     progress = runner.Progress(3)
     progress.next_corner("tt_025C_1v80")
