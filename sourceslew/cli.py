@@ -184,6 +184,11 @@ def characterise(arguments):
             if not source.is_file():
                 raise OptionError(f"--replay: {source} is missing")
             indices[name] = library.replay_indices(source, cells, config.grid["significant_digits"])
+            # a sample keeps whole cells, because an input without arcs still maps and is then untimed (R31)
+            missing = library.missing_groups(indices[name], config, cells)
+            if missing:
+                raise OptionError(f"--replay: {source} lacks {', '.join(missing)}; a sample holds every "
+                                  "group of its cells")
     writable(build, "--build")
     if not replay:
         writable(arguments.out, "--out")

@@ -2,6 +2,7 @@ import sys
 
 import pytest
 
+from sourceslew import cli
 from sourceslew import config as configuration
 from sourceslew.characterise import flow, library, prerun
 from sourceslew.characterise.flow import Characteriser, Sample
@@ -75,7 +76,8 @@ def test_replay_simulates_grid_points_only(tmp_path, monkeypatch):
     kit = Kit(**config.kit)
     index_1 = (5e-12, 3.1e-11, 7.7356e-10)
     index_2 = (5e-16, 1.1e-14, 3.5045e-14)
-    replay = {"a21oi_1": {"B1-Y-negative_unate": (index_1, index_2)}}
+    replay = {"a21oi_1": {key: (index_1, index_2)
+                          for key in ("A1-Y-negative_unate", "A2-Y-negative_unate", "B1-Y-negative_unate")}}
     characteriser = Characteriser(config, kit, config.corner("tt_025C_1v80"), ["a21oi_1"], 1, tmp_path,
                                   sys.stderr, replay)
     requested = []
@@ -84,27 +86,28 @@ def test_replay_simulates_grid_points_only(tmp_path, monkeypatch):
     assert {stage for stage, *_ in requested} == {"replay"}
     assert {(transition, load) for _, _, transition, load in requested} == {
         (x, y) for x in index_1 for y in index_2}
-    # three side states of B1, both edges
-    assert len(requested) == 9 * 6
-    [group] = result.groups["a21oi_1"]
-    assert group.ok and group.passes == 1
-    assert (group.plan.index_1, group.plan.index_2) == (index_1, index_2)
+    # A1 and A2 one side state each, B1 three, both edges
+    assert len(requested) == 9 * (2 + 2 + 6)
+    assert len(result.groups["a21oi_1"]) == 3
+    for group in result.groups["a21oi_1"]:
+        assert group.ok and group.passes == 1
+        assert (group.plan.index_1, group.plan.index_2) == (index_1, index_2)
 
 
-def test_sample_keeps_the_arcs_named_for_it(tmp_path, monkeypatch):
+def test_groups_missing_from_a_replay():
     config = configuration.load()
-    kit = Kit(**config.kit)
     grid = ((5e-12, 3.1e-11, 7.7356e-10), (5e-16, 1.1e-14, 3.5045e-14))
     replay = {"a21oi_1": {"A1-Y-negative_unate": grid, "B1-Y-negative_unate": grid}}
-    characteriser = Characteriser(config, kit, config.corner("tt_025C_1v80"), ["a21oi_1"], 1, tmp_path,
-                                  sys.stderr, replay)
+    assert library.missing_groups(replay, config, ["a21oi_1"]) == ["a21oi_1 A2-Y-negative_unate"]
+    replay["a21oi_1"]["A2-Y-negative_unate"] = grid
+    assert library.missing_groups(replay, config, ["a21oi_1"]) == []
+    assert library.missing_groups(replay, config, ["a21oi_1", "inv_1"]) == ["inv_1 A-Y-negative_unate"]
 
-    result = fake_run(characteriser, monkeypatch)
 
-    whole, omitted = library.build(result, kit, config, ["a21oi_1"], ["test"], "test")
-    assert omitted == []
-    assert [timing.related_pin for timing in whole.cells[0].pins[-1].timing] == ["A1", "B1"]
-    kept, omitted = library.build(result, kit, config, ["a21oi_1"], ["test"], "test",
-                                  {"a21oi_1": ["B1-Y-negative_unate"]})
-    assert omitted == []
-    assert [timing.related_pin for timing in kept.cells[0].pins[-1].timing] == ["B1"]
+def test_characterise_refuses_a_sample_without_a_group_before_simulating(tmp_path, monkeypatch, capsys):
+    _library(tmp_path / "sourceslew_hd_sample_tt_025C_1v80.lib")
+    monkeypatch.setattr(Characteriser, "run", lambda self: pytest.fail("a simulation was started"))
+    status = cli.main(["characterise", "--replay", str(tmp_path), "--corners", "tt_025C_1v80", "--cells", "a21oi_1",
+                       "--build", str(tmp_path / "build"), "--sample-out", str(tmp_path / "out")])
+    assert status == 2
+    assert "lacks a21oi_1 A1-Y-negative_unate, a21oi_1 A2-Y-negative_unate" in capsys.readouterr().err

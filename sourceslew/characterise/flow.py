@@ -589,7 +589,7 @@ class Characteriser:
                 index_2 = geometric(grid["min_load_ff"] * 1e-15, self.limits[cell][group.output].max_load,
                                     grid["base_points"], self.digits)
                 if self.replay is not None:
-                    # a group left out of the committed sample is left out of its replay too
+                    # a group left out of the replay (the step trial's slowest group alone) is not run
                     replayed = self.replay.get(cell, {}).get(group.key)
                     if replayed is None:
                         continue

@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass
 
+from sourceslew.characterise.arcs import groups
 from sourceslew.characterise.deck import quantise
 from sourceslew.liberty.model import Cell, Header, Library, Pin, Table, TimingGroup
 from sourceslew.liberty.reader import read_library
@@ -95,6 +96,12 @@ def _timing(result):
         values = [[result.tables[name][(x, y)] for y in plan.index_2] for x in plan.index_1]
         tables[name] = Table(list(plan.index_1), list(plan.index_2), values)
     return TimingGroup(result.group.pin, result.group.sense, "combinational", **tables)
+
+
+def missing_groups(indices, config, cells):
+    """Groups of the cells' functions that replay indices lack, as 'cell group' strings."""
+    return [f"{cell} {group.key}" for cell in cells for group in groups(config.cell(cell))
+            if group.key not in indices.get(cell, {})]
 
 
 def replay_indices(path, cells, digits):
