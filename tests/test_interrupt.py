@@ -54,7 +54,10 @@ def ngspice_under(folder):
 
 def interrupt(config, build, stage, number):
     """Start the run, send `number` once the stage has started, and return (status, stderr)."""
-    process = subprocess.Popen(command(config, build), stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    # a shell without job control starts its background jobs with SIGINT ignored, which the child would
+    # inherit; Ctrl-C at a terminal finds it at its default
+    process = subprocess.Popen(command(config, build), stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     lines = []
     for line in process.stderr:
         lines.append(line)
