@@ -13,7 +13,7 @@ import pytest
 from sourceslew import config as configuration
 from sourceslew.characterise import runner
 from sourceslew.characterise.arcs import Series
-from sourceslew.characterise.deck import Point, point_unit
+from sourceslew.characterise.deck import Point, fill, point_unit, template_path
 from sourceslew.characterise.kit import Kit
 from sourceslew.characterise.measure import parse
 from sourceslew.characterise.plan import Planner
@@ -148,6 +148,43 @@ def test_a_circuit_that_ngspice_refuses_is_named_with_its_message(tmp_path):
     try:
         with pytest.raises(runner.RunError, match=r"deck template broken\.sp: .*nosuch"):
             pool.run([runner.Script(circuit, 0, "*ng_script\n", {})], 1, "broken", lambda index, result: None)
+    finally:
+        pool.close()
+
+
+@pytest.mark.parametrize("log, text", [
+    ('Circuit: * deck\n\nToo many parameters for subcircuit type "sky130_fd_sc_hd__inv_1" (instance: xxdut)\n'
+     '    Simulation interrupted due to error!\n',
+     'Too many parameters for subcircuit type "sky130_fd_sc_hd__inv_1" (instance: xxdut)'),
+    ("warning, can't find model 'nosuch' from line\n    m1 a b c d nosuch\n\nError on line 17 or its substitute:\n"
+     "  m1 a b c d nosuch\ncould not find a valid modelname\n    Simulation interrupted due to error!\n",
+     "Error on line 17 or its substitute: m1 a b c d nosuch could not find a valid modelname"),
+    ("Error in line   vx y\n    Not enough parameters\n    line no. 17 from file circuit.sp\n\n"
+     "ERROR: fatal error in ngspice, exit(1)\n",
+     "Error in line vx y Not enough parameters line no. 17 from file circuit.sp"),
+    ("\nWarning: 'c1 y' is not a valid capacitor instance line, ignored!\n\n@circuit loaded\n",
+     "Warning: 'c1 y' is not a valid capacitor instance line, ignored!"),
+    ("Circuit: * deck\n\n@circuit loaded\n", None),
+])
+def test_a_refused_circuit_is_given_in_ngspice_own_words_on_one_line(log, text):
+    assert runner.refusal(log.splitlines()) == text
+
+
+def test_a_deck_whose_first_analysis_ngspice_refuses_is_named_with_its_message(tmp_path, planner):
+    dut = "XDUT a vgnd vnb vpb vpwr y sky130_fd_sc_hd__inv_1\n"
+    text = template_path("inv_1").read_text()
+    assert dut in text
+    # a T line without z0 passes the load and stops the first analysis
+    template = tmp_path / "inv_1.sp"
+    template.write_text(text.replace(dut, dut + "this is garbage\n"))
+    circuit = runner.Circuit("inv_1", template.name, fill(template, CORNER, KIT.models, "cell.spice"),
+                             KIT.subckt("inv_1").text)
+    script, expected, _ = planner.script([unit for unit, _ in planner.dc_units("inv_1")])
+    pool = runner.Pool(tmp_path / "run", planner.init, io.StringIO())
+    try:
+        with pytest.raises(runner.RunError, match=r"^ngspice refused the circuit of deck template inv_1\.sp: Fatal "
+                                                  r"error: this: transmission line z0 must be given .*\(log: "):
+            pool.run([runner.Script(circuit, 0, script, expected)], 1, "DC check", lambda index, result: None)
     finally:
         pool.close()
 

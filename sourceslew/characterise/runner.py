@@ -21,7 +21,12 @@ STOPS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
 LOADED = "@circuit loaded"
 _PROMPT = re.compile(r"^ngspice \d+ -> ")
 _POINT_END = re.compile(r"^@point \d+ end$")
-_ERROR = re.compile(r"^(Error|ERROR)\b|Simulation interrupted due to error|Too few parameters|[Uu]nknown subckt")
+_ERROR = re.compile(r"^(Error|ERROR)\b|^Fatal error\b|Simulation interrupted due to error|Too (few|many) parameters|"
+                    r"[Uu]nknown subckt|is not a valid .* line, ignored|incomplete or empty netlist")
+# ngspice's own closing lines, which say less than the error before them
+_GENERIC = re.compile(r"Simulation interrupted due to error|^ERROR: fatal error in ngspice")
+# a device that the circuit load accepted and the analysis refuses, such as a T line without z0
+_FATAL = re.compile(r"^Fatal error\b")
 
 
 class RunError(RuntimeError):
@@ -100,6 +105,21 @@ def log_text(text, status):
     if not text.endswith("\n"):
         text = text[:text.rfind("\n") + 1]
     return text + f"@exit {status}\n"
+
+
+def refusal(lines, pattern=_ERROR):
+    """ngspice's message in one line: the first error line that says more than ngspice's closing
+    lines, and the lines that go on with it; None when no line matches."""
+    found = [number for number, line in enumerate(lines) if pattern.search(line)]
+    if not found:
+        return None
+    first = next((number for number in found if not _GENERIC.search(lines[number])), found[0])
+    words = lines[first].split()
+    for line in lines[first + 1:first + 4]:
+        if not line.strip() or _GENERIC.search(line) or _ERROR.search(line):
+            break
+        words += line.split()
+    return " ".join(words)
 
 
 def cpu_seconds(pid):
@@ -195,9 +215,9 @@ class Session:
         self._send("source circuit.sp", "echo @sourced 0")
         lines, alive = self._read("@sourced 0")
         (self.folder / "load.log").write_text("\n".join(lines) + "\n")
-        errors = [line for line in lines if _ERROR.search(line)]
-        if not alive or LOADED not in lines or errors:
-            found = errors[0].strip() if errors else ("ngspice ended" if not alive else "no circuit was loaded")
+        found = refusal(lines)
+        if not alive or LOADED not in lines or found:
+            found = found or ("ngspice ended" if not alive else "no circuit was loaded")
             self.close(kill=True)
             raise RunError(f"ngspice refused the circuit of deck template {self.circuit.template}: {found} "
                            f"(log: {self.folder / 'load.log'})")
@@ -221,6 +241,10 @@ class Session:
         seconds = time.monotonic() - started
         log = "\n".join(lines) + ("\n" if lines else "")
         (self.folder / f"script{number}.log").write_text(log)
+        fatal = refusal(lines, _FATAL)
+        if fatal:
+            raise RunError(f"ngspice refused the circuit of deck template {self.circuit.template}: {fatal} "
+                           f"(log: {self.folder / f'script{number}.log'})")
         if alive:
             return ScriptResult(log, seconds, 0)
         status = self.close()
