@@ -1,8 +1,10 @@
 """sourceslew command line."""
 
 import argparse
+import importlib.metadata
 import json
 import os
+import re
 import shlex
 import signal
 import subprocess
@@ -19,18 +21,27 @@ from sourceslew.characterise.store import StoreError
 from sourceslew.liberty.writer import write_library
 
 
-def _list(text):
-    return [item for item in text.split(",") if item]
+def _list(text, option):
+    """The comma-separated names of an option; an empty list is refused."""
+    items = [item.strip() for item in text.split(",") if item.strip()]
+    if not items:
+        raise OptionError(f"{option} names no {option[2:-1]}")
+    return items
+
+
+def _once(items, option):
+    twice = configuration.repeated(items)
+    if twice is not None:
+        raise OptionError(f"{option} names {twice} twice")
+    return items
 
 
 def _corners(arguments, config):
-    """The corners named by --corners, or the built ones; an unknown name is refused."""
-    corners = _list(arguments.corners) if arguments.corners else config.build["corners"]
-    if not corners:
-        raise OptionError("--corners names no corner")
+    """The corners named by --corners, or the built ones; an unknown or repeated name is refused."""
+    corners = _list(arguments.corners, "--corners") if arguments.corners is not None else config.build["corners"]
     for name in corners:
         config.corner(name)
-    return corners
+    return _once(corners, "--corners")
 
 
 def _workers(text):
@@ -54,11 +65,30 @@ def writable(folder, option):
         raise OptionError(f"{option}: cannot write in {folder}: {error.strerror or error}") from None
 
 
-def report_file(path):
+def output_file(path, option):
+    """Refuse a file that could not be written after the simulation: a folder of its name, a file
+    that cannot be written, or a folder that cannot be written."""
     path = Path(path)
     if path.is_dir():
-        raise OptionError(f"--report: {path} is a folder, not a file")
-    writable(path.parent, "--report")
+        raise OptionError(f"{option}: {path} is a folder, not a file")
+    if path.exists() and not os.access(path, os.W_OK):
+        raise OptionError(f"{option}: cannot write {path}")
+    writable(path.parent, option)
+
+
+def report_file(path):
+    output_file(path, "--report")
+
+
+def failed_path(path):
+    return path.with_name(path.name + ".failed")
+
+
+def held_cells(path):
+    """The cells of a library file, from its cell groups; none when it is missing."""
+    if not path.is_file():
+        return set()
+    return set(re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)', path.read_text(), flags=re.MULTILINE))
 
 
 class OptionError(ValueError):
@@ -67,7 +97,7 @@ class OptionError(ValueError):
 
 def commit():
     """The characteriser's commit, marked when its sources differ from it."""
-    root = configuration.ROOT
+    root = configuration.repository()
     try:
         head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True,
                               text=True, check=True).stdout.strip()
@@ -163,14 +193,13 @@ def characterise(arguments):
     kit = Kit(**config.kit)
     corners = _corners(arguments, config)
     replay = arguments.replay is not None
-    cells = _list(arguments.cells) if arguments.cells else (
+    cells = _list(arguments.cells, "--cells") if arguments.cells is not None else (
         config.build["sample_cells"] if replay else config.build["cells"])
     command = "sourceslew characterise " + " ".join(shlex.quote(word) for word in sys.argv[2:])
     build = Path(arguments.build)
 
     # everything that can be refused is refused before the first simulation
-    if not cells:
-        raise OptionError("--cells names no cell")
+    cells = _once([config.cell(cell).name for cell in cells], "--cells")
     for cell in cells + ["inv_1"]:
         config.cell(cell)
         template_path(cell)
@@ -184,11 +213,23 @@ def characterise(arguments):
             if not source.is_file():
                 raise OptionError(f"--replay: {source} is missing")
             indices[name] = library.replay_indices(source, cells, config.grid["significant_digits"])
+            absent = [cell for cell in cells if cell not in indices[name]]
+            if absent:
+                held = sorted(cell.split("__")[-1] for cell in held_cells(source))
+                raise OptionError(f"--replay: {source} holds no {', '.join(absent)} "
+                                  f"(it holds {', '.join(held) or 'no cell'})")
     writable(build, "--build")
+    files = []
     if not replay:
         writable(arguments.out, "--out")
+        files += [(Path(arguments.out) / f"{library.library_name(name)}.lib", "--out") for name in corners]
     if replay or any(cell in cells for cell in config.build["sample_cells"]):
         writable(arguments.sample_out, "--sample-out")
+        files += [(Path(arguments.sample_out) / f"{library.library_name(name, sample=True)}.lib", "--sample-out")
+                  for name in corners]
+    for path, option in files:
+        output_file(path, option)
+        output_file(failed_path(path), option)
     if arguments.report:
         report_file(arguments.report)
 
@@ -217,8 +258,18 @@ def characterise(arguments):
             comments = _comments(lib_name, corner, result, command, kit)
             model, omitted = library.build(result, kit, config, lib_cells, comments, lib_name, arcs)
             path.parent.mkdir(parents=True, exist_ok=True)
-            write_library(model, path)
-            print(f"wrote {path} ({len(model.cells)} cells)", file=sys.stderr)
+            # a library that left a cell out never replaces one that holds it, so that a failed run
+            # loses no committed cell
+            lost = sorted(held_cells(path) - {cell.name for cell in model.cells}) if omitted else []
+            if lost:
+                write_library(model, failed_path(path))
+                print(f"sourceslew: kept {path}, which holds {', '.join(lost)} that this run left out; wrote "
+                      f"{failed_path(path)} ({len(model.cells)} cells)", file=sys.stderr)
+                failed = True
+            else:
+                write_library(model, path)
+                failed_path(path).unlink(missing_ok=True)
+                print(f"wrote {path} ({len(model.cells)} cells)", file=sys.stderr)
             omitted_all += [item for item in omitted if item not in omitted_all]
             if replay and omitted:
                 failed = True
@@ -243,7 +294,7 @@ STUDIES = {"pincap": "pin capacitance study", "limits": "limits study"}
 def study(arguments):
     from sourceslew.studies import limits, pincap
 
-    config = configuration.load()
+    config = configuration.load(arguments.config)
     kit = Kit(**config.kit)
     corners = _corners(arguments, config)
     for name in corners:
@@ -264,7 +315,7 @@ def study(arguments):
 def trial(arguments):
     from sourceslew.characterise import trial as step_trial
 
-    config = configuration.load()
+    config = configuration.load(arguments.config)
     kit = Kit(**config.kit)
     corners = _corners(arguments, config)
     for name in corners:
@@ -298,7 +349,7 @@ def guard(arguments):
     from sourceslew.characterise.arcs import groups
     from sourceslew.liberty.reader import read_library
 
-    config = configuration.load()
+    config = configuration.load(arguments.config)
     kit = Kit(**config.kit)
     path = Path(arguments.pending)
     print(f"{path}:")
@@ -327,9 +378,7 @@ def reference(arguments):
     from sourceslew.reference import ReportError, report
 
     out = Path(arguments.out)
-    if out.is_dir():
-        raise OptionError(f"--out: {out} is a folder, not a file")
-    writable(out.parent, "--out")
+    output_file(out, "--out")
     command = "sourceslew reference " + shlex.join(["--signoff", arguments.signoff, "--out", arguments.out])
     # a bad signoff run exits with 1, as a check that fails, and not with 2 as a refused option does
     try:
@@ -343,21 +392,43 @@ def reference(arguments):
     return 0
 
 
-def main(argv=None):
+def version():
+    try:
+        return importlib.metadata.version("sourceslew")
+    except importlib.metadata.PackageNotFoundError:
+        return "unknown (not installed)"
+
+
+def command_line():
     parser = argparse.ArgumentParser(prog="sourceslew")
+    parser.add_argument("--version", action="version", version=f"%(prog)s {version()}")
     commands = parser.add_subparsers(dest="command", required=True)
+    workers = os.cpu_count() or 1
+
+    # a folder or file of the repository: its default is taken from the repository the command runs
+    # in, and a path given on the command line from the current folder
+    def place(command, option, default, text):
+        command.add_argument(option, help=f"{text} (default: {default} of the repository)")
+        folders = command.get_default("folders") or {}
+        command.set_defaults(folders={**folders, option[2:].replace("-", "_"): default})
+
+    def configured(command):
+        command.add_argument("--config", help="library configuration (default: config/library.toml of the "
+                                              "repository)")
 
     run = commands.add_parser("characterise", help="characterise cells in ngspice and write Liberty")
     run.add_argument("--corners", help="comma-separated corner names (default: the built corners)")
-    run.add_argument("--cells", help="comma-separated cell names (default: the configured cells)")
-    run.add_argument("--config", default=str(configuration.CONFIG),
-                     help="library configuration (default: config/library.toml of the repository)")
-    run.add_argument("--workers", type=_workers, default=os.cpu_count() or 1, help="ngspice processes at once")
-    run.add_argument("--build", default="build", help="folder for runs and raw results")
-    run.add_argument("--out", default="lib", help="folder for the libraries")
-    run.add_argument("--sample-out", default="lib/sample", help="folder for the sample libraries")
-    run.add_argument("--replay", help="folder of sample libraries whose index values are simulated, with no refinement")
-    run.add_argument("--report", help="file for the short report")
+    run.add_argument("--cells", help="comma-separated cell names (default: the configured cells, or the sample "
+                                     "cells with --replay)")
+    configured(run)
+    run.add_argument("--workers", type=_workers, default=workers,
+                     help=f"ngspice processes at once (default: the cores, {workers})")
+    place(run, "--build", "build", "folder for runs and raw results")
+    place(run, "--out", "lib", "folder for the libraries")
+    place(run, "--sample-out", "lib/sample", "folder for the sample libraries")
+    run.add_argument("--replay", help="folder of sample libraries whose index values are simulated, with no "
+                                      "refinement (default: none, a full run)")
+    run.add_argument("--report", help="file for the short report (default: none)")
     run.set_defaults(handler=characterise)
 
     studies = commands.add_parser("study", help="the project's own accuracy studies")
@@ -365,35 +436,44 @@ def main(argv=None):
     for name, title in STUDIES.items():
         one = which.add_parser(name, help=title)
         one.add_argument("--corners", help="comma-separated corner names (default: the built corners)")
-        one.add_argument("--lib-dir", default="lib")
-        one.add_argument("--workers", type=_workers, default=os.cpu_count() or 1)
-        one.add_argument("--build", default="build/studies")
-        one.add_argument("--report", default=f"build/studies/{name}.txt")
+        configured(one)
+        place(one, "--lib-dir", "lib", "folder of the libraries studied")
+        one.add_argument("--workers", type=_workers, default=workers,
+                         help=f"ngspice processes at once (default: the cores, {workers})")
+        place(one, "--build", "build/studies", "folder for runs and raw results")
+        place(one, "--report", f"build/studies/{name}.txt", "file for the report")
         one.set_defaults(handler=study)
 
     steps = commands.add_parser("trial", help="ngspice's own step control against the fixed step, point by point")
     steps.add_argument("--ratio", type=_ratio, default=2.0,
                        help="largest step of the step control over the fixed step (default: 2)")
     steps.add_argument("--corners", help="comma-separated corner names (default: the built corners)")
-    steps.add_argument("--replay", default="lib/sample", help="folder of the sample libraries (default: lib/sample)")
-    steps.add_argument("--lib-dir", default="lib", help="folder of the libraries whose slowest fa_2 and mux2i_1 "
-                                                         "groups are run (default: lib)")
-    steps.add_argument("--workers", type=_workers, default=os.cpu_count() or 1, help="ngspice processes at once")
-    steps.add_argument("--build", default="build/trial", help="folder for runs and raw results (default: build/trial)")
-    steps.add_argument("--report", default="build/trial/steps.txt", help="file for the report")
+    configured(steps)
+    place(steps, "--replay", "lib/sample", "folder of the sample libraries")
+    place(steps, "--lib-dir", "lib", "folder of the libraries whose slowest fa_2 and mux2i_1 groups are run")
+    steps.add_argument("--workers", type=_workers, default=workers,
+                       help=f"ngspice processes at once (default: the cores, {workers})")
+    place(steps, "--build", "build/trial", "folder for runs and raw results")
+    place(steps, "--report", "build/trial/steps.txt", "file for the report")
     steps.set_defaults(handler=trial)
 
     check = commands.add_parser("guard", help="print the pending list and refuse rows that hold accuracy open")
-    check.add_argument("pending", nargs="?", default="signoff/pending")
-    check.add_argument("--lib-dir", default="lib")
+    check.add_argument("pending", nargs="?", help="the pending list (default: signoff/pending of the repository)")
+    check.set_defaults(folders={"pending": "signoff/pending"})
+    configured(check)
+    place(check, "--lib-dir", "lib", "folder of the libraries whose cells and arcs the rows are checked against")
     check.set_defaults(handler=guard)
 
     compare = commands.add_parser("reference", help="report our tables' error against the kit's from a signoff run")
-    compare.add_argument("--signoff", default="build/signoff/sourceslew", help="folder of the signoff run")
-    compare.add_argument("--out", default="reports/reference.txt", help="file for the report")
+    place(compare, "--signoff", "build/signoff/sourceslew", "folder of the signoff run")
+    place(compare, "--out", "reports/reference.txt", "file for the report")
     compare.set_defaults(handler=reference)
 
-    arguments = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    arguments = command_line().parse_args(argv)
 
     # a kill or a closed terminal stops the run as Ctrl-C does, so that no ngspice run is left behind
     def stop(number, frame):
@@ -402,6 +482,11 @@ def main(argv=None):
     for number in (signal.SIGTERM, signal.SIGHUP):
         signal.signal(number, stop)
     try:
+        unset = [option for option in arguments.folders if getattr(arguments, option) is None]
+        if unset:
+            root = configuration.repository()
+            for option in unset:
+                setattr(arguments, option, str(root / arguments.folders[option]))
         return arguments.handler(arguments)
     except Interrupted as error:
         print(f"sourceslew: {error}", file=sys.stderr)

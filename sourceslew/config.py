@@ -1,16 +1,16 @@
 """Library configuration (config/library.toml) and the corners of the locked limits file."""
 
+import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from sourceslew.characterise.arcs import groups
 from sourceslew.characterise.kit import Corner, KitError
-from sourceslew.liberty.function import Function
+from sourceslew.liberty.function import Function, FunctionError
 
-ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "config" / "library.toml"
-LIMITS = ROOT / "signoff" / "sourceslew.limits.toml"
+CONFIG = Path("config") / "library.toml"
+LIMITS = Path("signoff") / "sourceslew.limits.toml"
 
 
 class ConfigError(ValueError):
@@ -54,12 +54,57 @@ class Config:
         return self.corners[name]
 
 
-# settings that divide or size a run: a missing, zero or negative one stops the load
-POSITIVE = {
-    "build": ("min_points_session", "min_points_devices"),
-    "transient": ("step_divisor", "edge_divisor", "settle_transitions", "largest_step_ratio", "reltol",
-                  "repeat_reltol"),
+def repository():
+    """The repository the command runs in: the current folder or the nearest folder above it that
+    holds config/library.toml, as a path from the current folder."""
+    here = Path.cwd()
+    for folder in (here, *here.parents):
+        if (folder / CONFIG).is_file():
+            return Path(os.path.relpath(folder, here))
+    raise ConfigError(f"no {CONFIG} in {here} or a folder above it: sourceslew runs inside its repository")
+
+
+# every number of the configuration: a missing one, or one out of its range, stops the load
+POSITIVE, SHARE, COUNT, POINTS, PASSES = "positive", "share", "count", "points", "passes"
+RANGES = {
+    POSITIVE: "a positive number",
+    SHARE: "a number of 0 or more",
+    COUNT: "a whole number of 1 or more",
+    POINTS: "a whole number of 2 or more",
+    PASSES: "a whole number of 0 or more",
 }
+SETTINGS = {
+    "build": {"min_points_session": POSITIVE, "min_points_devices": POSITIVE},
+    "grid": {"base_points": POINTS, "min_transition_ps": POSITIVE, "min_load_ff": POSITIVE,
+             "significant_digits": COUNT, "max_points_axis": POINTS, "max_passes": PASSES,
+             "max_points_series": COUNT, "centre_error_pct": POSITIVE, "centre_error_ps": POSITIVE},
+    "prerun": {"fanout": COUNT, "settle_iterations": COUNT, "window_ramps": POSITIVE, "slow_input_ps": POSITIVE,
+               "max_transition_factor": POSITIVE, "bisection_steps": COUNT, "bisection_min_load_ff": POSITIVE,
+               "bisection_max_load_ff": POSITIVE},
+    "transient": {"ramp_share": SHARE, "step_divisor": POSITIVE, "edge_divisor": POSITIVE,
+                  "settle_transitions": POSITIVE, "settle_delays": SHARE, "hold_ps": POSITIVE,
+                  "convergence_step_ratio": POSITIVE, "largest_step_ratio": POSITIVE, "reltol": POSITIVE,
+                  "repeat_reltol": POSITIVE, "convergence_error_pct": POSITIVE, "convergence_error_fs": POSITIVE},
+    "capacitance": {"ramp_ps": POSITIVE, "load_ff": POSITIVE, "check_ramp_ratio": POSITIVE,
+                    "check_load_ff": POSITIVE, "check_error_pct": POSITIVE},
+    "studies": {"light_share": POSITIVE, "max_capacitance_error_pct": POSITIVE,
+                "max_transition_error_pct": POSITIVE},
+    "dc": {"rail_pct": POSITIVE},
+    "budget": {"ci_minutes": POSITIVE, "cores": COUNT, "other_minutes": SHARE, "margin_minutes": SHARE,
+               "point_seconds": POSITIVE, "load_seconds": POSITIVE},
+}
+KIT_KEYS = ("pdk", "library", "models")
+
+
+def in_range(value, kind):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return False
+    if kind == POSITIVE:
+        return value > 0
+    if kind == SHARE:
+        return value >= 0
+    least = {COUNT: 1, POINTS: 2, PASSES: 0}[kind]
+    return isinstance(value, int) and value >= least
 
 
 def _toml(path):
@@ -69,7 +114,63 @@ def _toml(path):
         raise ConfigError(f"{path} is not TOML: {error}") from None
 
 
-def load(config_path=CONFIG, limits_path=LIMITS):
+def names(value):
+    return isinstance(value, list) and all(isinstance(item, str) and item.strip() for item in value)
+
+
+def _corner(entry, number, path):
+    where = f"{path}: [[corner]] entry {number}"
+    if not isinstance(entry, dict) or not isinstance(entry.get("name"), str) or not entry["name"]:
+        raise ConfigError(f"{where} has no name")
+    try:
+        return Corner(entry["name"], str(entry["process"]), float(entry["vdd"]), float(entry["temp"]))
+    except KeyError as missing:
+        raise ConfigError(f"{where} ({entry['name']}) has no {missing.args[0]}") from None
+    except (TypeError, ValueError):
+        raise ConfigError(f"{where} ({entry['name']}): vdd and temp must be numbers") from None
+
+
+def _cell(entry, number, path):
+    where = f"{path}: [[cell]] entry {number}"
+    if not isinstance(entry, dict) or not isinstance(entry.get("name"), str) or not entry["name"].strip():
+        raise ConfigError(f"{where} has no name")
+    name = entry["name"]
+    where += f" ({name})"
+    unknown = sorted(set(entry) - {"name", "inputs", "outputs"})
+    if unknown:
+        raise ConfigError(f"{where} has keys other than name, inputs and outputs: {', '.join(unknown)}")
+    inputs = entry.get("inputs")
+    if not names(inputs) or not inputs:
+        raise ConfigError(f"{where} needs inputs, a list of its input pins such as [\"A\"]")
+    if len(set(inputs)) != len(inputs):
+        raise ConfigError(f"{where} names an input twice: {inputs}")
+    texts = entry.get("outputs")
+    if not isinstance(texts, dict) or not texts:
+        raise ConfigError(f"{where} needs outputs, a table of each output pin and its function such as "
+                          f"{{ Y = \"!A\" }}")
+    outputs = {}
+    for pin, text in texts.items():
+        if pin in inputs:
+            raise ConfigError(f"{where}: {pin} is both an input and an output")
+        if not isinstance(text, str):
+            raise ConfigError(f"{where} {pin}: the function must be a string, not {text!r}")
+        try:
+            outputs[pin] = Function(text)
+        except FunctionError as error:
+            raise ConfigError(f"{where} {pin}: {error}") from None
+        unknown = set(outputs[pin].inputs) - set(inputs)
+        if unknown:
+            raise ConfigError(f"{where} {pin}: function names pins that are not inputs: {sorted(unknown)}")
+    return CellConfig(name, list(inputs), outputs)
+
+
+def load(config_path=None, limits_path=None):
+    """The configuration of the repository found from the current folder; config_path replaces its
+    config/library.toml."""
+    if config_path is None or limits_path is None:
+        root = repository()
+        config_path = root / CONFIG if config_path is None else config_path
+        limits_path = root / LIMITS if limits_path is None else limits_path
     config_path = Path(config_path)
     limits_path = Path(limits_path)
     for path in (config_path, limits_path):
@@ -78,33 +179,45 @@ def load(config_path=CONFIG, limits_path=LIMITS):
     data, limits = (_toml(path) for path in (config_path, limits_path))
 
     corners = {}
-    for entry in limits.get("corner", []):
-        corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+    for number, entry in enumerate(limits.get("corner", []), 1):
+        corner = _corner(entry, number, limits_path)
+        corners[corner.name] = corner
     if not corners:
         raise ConfigError(f"no [[corner]] in {limits_path}")
 
     cells = {}
-    for entry in data.get("cell", []):
-        outputs = {pin: Function(text) for pin, text in entry["outputs"].items()}
-        for pin, function in outputs.items():
-            unknown = set(function.inputs) - set(entry["inputs"])
-            if unknown:
-                raise ConfigError(f"{entry['name']} {pin}: function names pins that are not inputs: {sorted(unknown)}")
-        cells[entry["name"]] = CellConfig(entry["name"], list(entry["inputs"]), outputs)
+    for number, entry in enumerate(data.get("cell", []), 1):
+        cell = _cell(entry, number, config_path)
+        if cell.name in cells:
+            raise ConfigError(f"{config_path}: [[cell]] entry {number} repeats the name {cell.name}")
+        cells[cell.name] = cell
 
-    try:
-        config = Config(data["kit"], data["build"], data["grid"], data["prerun"], data["transient"],
-                        data["capacitance"], data["studies"], data["dc"], data["budget"], cells, corners)
-    except KeyError as missing:
-        raise ConfigError(f"section {missing} missing from {config_path}") from None
-    for section, keys in POSITIVE.items():
-        for key in keys:
+    for section in ("kit", "build", *SETTINGS):
+        if not isinstance(data.get(section), dict):
+            raise ConfigError(f"section [{section}] missing from {config_path}")
+    config = Config(data["kit"], data["build"], data["grid"], data["prerun"], data["transient"],
+                    data["capacitance"], data["studies"], data["dc"], data["budget"], cells, corners)
+
+    # the kit is named in full, so that no built-in default stands in for it
+    missing = [key for key in KIT_KEYS if not isinstance(config.kit.get(key), str) or not config.kit[key].strip()]
+    if missing:
+        raise ConfigError(f"[kit] in {config_path} must give {', '.join(KIT_KEYS)}; missing or empty: "
+                          f"{', '.join(missing)}")
+    unknown = sorted(set(config.kit) - set(KIT_KEYS))
+    if unknown:
+        raise ConfigError(f"[kit] in {config_path} has unknown keys: {', '.join(unknown)}")
+
+    for section, keys in SETTINGS.items():
+        for key, kind in keys.items():
             value = getattr(config, section).get(key)
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
-                raise ConfigError(f"[{section}] {key} in {config_path} must be a positive number, not {value!r}")
-    if not isinstance(config.transient.get("settle_delays"), (int, float)) or config.transient["settle_delays"] < 0:
-        raise ConfigError(f"[transient] settle_delays in {config_path} must be a number of 0 or more, "
-                          f"not {config.transient.get('settle_delays')!r}")
+            if not in_range(value, kind):
+                raise ConfigError(f"[{section}] {key} in {config_path} must be {RANGES[kind]}, not {value!r}")
+    for key in ("corners", "cells"):
+        value = config.build.get(key)
+        if not names(value) or not value:
+            raise ConfigError(f"[build] {key} in {config_path} must be a list of names, not {value!r}")
+        if len(set(value)) != len(value):
+            raise ConfigError(f"[build] {key} in {config_path} names {repeated(value)} twice")
     for name in config.build["corners"]:
         config.corner(name)
     for name in config.build["cells"] + config.build["sample_cells"]:
@@ -119,4 +232,14 @@ def load(config_path=CONFIG, limits_path=LIMITS):
     return config
 
 
-__all__ = ["Config", "CellConfig", "ConfigError", "KitError", "load"]
+def repeated(items):
+    """The first item that comes twice, or None."""
+    seen = set()
+    for item in items:
+        if item in seen:
+            return item
+        seen.add(item)
+    return None
+
+
+__all__ = ["Config", "CellConfig", "ConfigError", "KitError", "load", "repository"]

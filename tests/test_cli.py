@@ -1,6 +1,9 @@
 """Options refused before the first simulation, each with a one-line error and no run folder."""
 
+import argparse
+import importlib.metadata
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -161,3 +164,124 @@ def test_ngspice_missing_from_the_path_is_one_line(tmp_path, capsys, monkeypatch
 def test_a_trial_ratio_of_one_or_less_is_refused(capsys, ratio, text):
     assert cli.main(["trial", "--ratio", ratio]) == 2
     assert text in capsys.readouterr().err
+
+
+def no_simulation(*arguments):
+    raise AssertionError("a simulation was started")
+
+
+@pytest.mark.parametrize("option, value, text", [
+    ("--cells", "", "--cells names no cell"),
+    ("--cells", ",", "--cells names no cell"),
+    ("--corners", "", "--corners names no corner"),
+    ("--corners", " , ", "--corners names no corner"),
+    ("--cells", "inv_1,inv_1", "--cells names inv_1 twice"),
+    ("--cells", "inv_1,sky130_fd_sc_hd__inv_1", "--cells names inv_1 twice"),
+    ("--corners", "tt_025C_1v80,tt_025C_1v80", "--corners names tt_025C_1v80 twice"),
+])
+def test_an_empty_or_repeated_name_list_is_refused(tmp_path, capsys, monkeypatch, option, value, text):
+    monkeypatch.setattr(cli, "Characteriser", no_simulation)
+    status, build = characterise(tmp_path, option, value)
+    assert status == 2
+    assert len(refused(capsys, build, text)) == 1
+
+
+def test_a_replay_of_a_cell_that_the_sample_does_not_hold_is_refused(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(cli, "Characteriser", no_simulation)
+    status, build = characterise(tmp_path, "--replay", "lib/sample")
+    assert status == 2
+    refused(capsys, build, "--replay: lib/sample/sourceslew_hd_sample_tt_025C_1v80.lib holds no inv_1 "
+                           "(it holds a21oi_1)")
+
+
+@pytest.mark.parametrize("option, name, cells", [
+    ("--out", "sourceslew_hd_tt_025C_1v80.lib", "inv_1"),
+    ("--out", "sourceslew_hd_tt_025C_1v80.lib.failed", "inv_1"),
+    ("--sample-out", "sourceslew_hd_sample_tt_025C_1v80.lib", "a21oi_1"),
+])
+def test_an_output_file_that_is_a_folder_is_refused(tmp_path, capsys, monkeypatch, option, name, cells):
+    monkeypatch.setattr(cli, "Characteriser", no_simulation)
+    folder = tmp_path / ("lib" if option == "--out" else "sample")
+    (folder / name).mkdir(parents=True)
+    status, build = characterise(tmp_path, "--cells", cells)
+    assert status == 2
+    refused(capsys, build, f"{option}: {folder / name} is a folder, not a file")
+
+
+class FailedRun:
+    """A characterisation in which every arc failed, made up without ngspice."""
+
+    def __init__(self, config, kit, corner, cells, *arguments):
+        from sourceslew.characterise import flow
+        from sourceslew.characterise.arcs import groups
+        from sourceslew.characterise.grid import Plan
+
+        shipped, thresholds, derate = kit.thresholds(corner)
+        plan = Plan((5e-12, 1e-10), (5e-16, 1e-14))
+        failed = {cell: [flow.GroupResult(group, plan, failures=["made up"]) for group in groups(config.cell(cell))]
+                  for cell in cells}
+        stats = {"fanout_rise_ps": 0.0, "fanout_fall_ps": 0.0, "points_run": 0, "points_reused": 0,
+                 "prerun_points": 0, "other_reused": 0, "transient_seconds": 0.0, "ngspice_seconds": 0.0,
+                 "wall_seconds": 0.0, "model_loads": 0, "load_seconds": 0.0, "peak_rss_mb": 0.0, "peak_circuit": ""}
+        self.result = flow.CornerResult(corner, shipped, thresholds, derate, 7.7356e-10, {cell: {} for cell in cells},
+                                        {}, failed, 0, stats)
+
+    def run(self):
+        return self.result
+
+
+@pytest.mark.parametrize("replay", [False, True])
+def test_a_library_that_left_a_cell_out_never_replaces_one_that_holds_it(tmp_path, capsys, monkeypatch, replay):
+    monkeypatch.setattr(cli, "Characteriser", FailedRun)
+    committed = Path("lib/sample" if replay else "lib")
+    name = f"sourceslew_hd_{'sample_' if replay else ''}tt_025C_1v80.lib"
+    target = tmp_path / ("sample" if replay else "lib") / name
+    target.parent.mkdir()
+    shutil.copy(committed / name, target)
+    before = target.read_text()
+    options = ["--replay", str(committed), "--cells", "a21oi_1"] if replay else ["--cells", "a21oi_1,inv_1"]
+
+    status, build = characterise(tmp_path, *options)
+
+    assert status == 1
+    assert target.read_text() == before
+    failed = target.with_name(name + ".failed")
+    assert "cell (" not in failed.read_text()
+    error = capsys.readouterr().err
+    assert f"sourceslew: kept {target}, which holds sky130_fd_sc_hd__a21oi_1" in error
+    assert f"wrote {failed} (0 cells)" in error
+
+
+def test_a_library_that_left_a_cell_out_is_written_where_none_held_it(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(cli, "Characteriser", FailedRun)
+    target = tmp_path / "lib" / "sourceslew_hd_tt_025C_1v80.lib"
+    target.parent.mkdir()
+    target.with_name(target.name + ".failed").write_text("left by an earlier run\n")
+
+    status, build = characterise(tmp_path)
+
+    assert status == 0
+    assert "cell (" not in target.read_text()
+    assert not target.with_name(target.name + ".failed").exists()
+    assert f"wrote {target} (0 cells)" in capsys.readouterr().err
+
+
+def test_version_is_the_package_version(capsys):
+    with pytest.raises(SystemExit) as status:
+        cli.main(["--version"])
+    assert status.value.code == 0
+    assert capsys.readouterr().out == f"sourceslew {importlib.metadata.version('sourceslew')}\n"
+
+
+def test_every_option_names_its_default():
+    def options(parser, path):
+        for action in parser._actions:
+            if isinstance(action, argparse._SubParsersAction):
+                for name, child in action.choices.items():
+                    yield from options(child, [*path, name])
+            elif not isinstance(action, (argparse._HelpAction, argparse._VersionAction)):
+                yield " ".join([*path, action.dest]), action.help or ""
+
+    found = dict(options(cli.command_line(), []))
+    assert {"study pincap report", "guard pending", "reference signoff", "characterise config"} <= set(found)
+    assert [option for option, text in found.items() if "default" not in text] == []

@@ -1,0 +1,4 @@
+[[cell]]
+name = "nokit_1"
+inputs = ["A"]
+outputs = { Y = "!(A" }

@@ -1,0 +1,3 @@
+[[cell]]
+name = "nokit_1"
+inputs = ["A"]

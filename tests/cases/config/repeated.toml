@@ -1,0 +1,4 @@
+[[cell]]
+name = "inv_1"
+inputs = ["A"]
+outputs = { Y = "!A" }
