@@ -14,7 +14,11 @@ Corners and cells
 -----------------
 
 The corners are fixed in signoff/sourceslew.limits.toml. config/library.toml names the corners and
-cells that are built, and declares each cell's function.
+cells that are built, and declares each cell's function. Every command reads both from the
+repository it runs in, the current folder or the nearest folder above it that holds
+config/library.toml, and refuses a missing setting, a count of zero, a [kit] that does not name
+pdk, library and models, and a [[cell]] entry without a name, inputs or outputs, with one line that
+names the file.
 
 .. list-table::
    :header-rows: 1
@@ -537,7 +541,9 @@ runs in a session of its own, so only sourceslew sees the terminal's interrupt),
 that had ended, and exits with status 130 and one line. The script in flight is lost. The rerun
 reuses the stages and scripts that ended, and its report and store equal those of an uninterrupted
 run (tests/test_interrupt.py interrupts inv_1 in its first refinement pass). Options, output
-folders, deck templates, cells, corners and kit files are checked before the first simulation.
+folders and files, deck templates, cells, corners and kit files are checked before the first
+simulation. A deck that ngspice refuses, at its load or at its first analysis, stops the run with
+ngspice's own message, the template's name and the session's log.
 
 While ngspice runs, a progress line gives the corner and its number, the stage, the points
 simulated of the points planned so far in the whole run, the points reused and the elapsed time.
@@ -555,7 +561,9 @@ total_output_net_capacitance) and disable_template. No wire_load group is writte
 area, the four pg_pin groups, and pins with direction, capacitances, related power and ground pins,
 function and max_capacitance, and timing groups with related_pin, timing_sense, timing_type and the
 four tables. A cell with an arc that missed or failed is left out whole, because OpenSTA finds no
-path through an input that has no arc and gives no warning.
+path through an input that has no arc and gives no warning. Such a library is written as
+NAME.lib.failed beside a file that holds a cell it lacks, which is kept, and the command exits with
+status 1.
 
 A sample (a21oi_1 at each built corner) is also written to lib/sample. CI characterises it again
 from its committed index values, with no refinement (``--replay lib/sample``), and ``signoff``'s

@@ -11,6 +11,8 @@ sourceslew characterises sky130_fd_sc_hd cells in ngspice at supplies the kit do
 
 Cell names are those of sky130_fd_sc_hd (sky130_fd_sc_hd__inv_1 and so on). ss_n40C_1v28 is the kit's lowest shipped corner, and signoff compares the tables there and at tt_025C_1v80 with the kit's own. The cells are simulated from the kit's netlist without layout parasitics, so signoff's bound for a plain netlist applies, a median error of at most 25%. The signoff run recorded in reports/reference.txt gives 11.9% at tt_025C_1v80 and 24.1% at ss_n40C_1v28, and the median and largest error of every cell and table kind. ebufn_2 is not built yet. Everything of the design that is not built or not met is listed in signoff/pending.
 
+The libraries hold timing and pin capacitance only: the delay and transition tables of every arc, the pin capacitances and max_capacitance. They hold no power or leakage groups and no `when` conditions. Times are in ns and capacitances in pF (`time_unit "1ns"`, `capacitive_load_unit (1, pf)`).
+
 ## Set-up
 
 The machine needs Python 3.11 or newer with its venv module (the package is tested on 3.11 and on Debian's python3, 3.13), ngspice, OpenSTA (`sta`), Yosys and `signoff` on PATH, and the sky130A kit under $PDK_ROOT. Then:
@@ -26,11 +28,13 @@ The project needs the machine's `signoff` command. It re-simulates every written
 
 ## Commands
 
-After `make`, the command is build/venv/bin/sourceslew.
+After `make`, the command is build/venv/bin/sourceslew. Every command runs inside the repository, which is the current folder or the nearest folder above it that holds config/library.toml. The command reads config/library.toml and signoff/sourceslew.limits.toml of that repository, and its default folders and files (lib, build, signoff/pending and the others that `--help` lists) lie in it. It can therefore be run from any subfolder, and a command installed by `pip install .` works in any checkout. A path given on the command line is taken from the current folder, and `--config` names another library configuration than config/library.toml. `sourceslew --version` prints the package version.
 
     sourceslew characterise [--corners tt_025C_1v80,ss_n40C_1v28] [--cells inv_1,nand2_1] [--workers N] [--report FILE] [--config FILE]
 
 prints the corner, the stage, the points simulated of those planned so far and the elapsed time while ngspice runs, writes lib/sourceslew_hd_CORNER.lib and the sample lib/sample/sourceslew_hd_sample_CORNER.lib, and keeps the raw result of every point in build/char, written as each ngspice script ends. A rerun skips every point, DC vector and pre-run search already simulated with the same circuit, settings and lines, so a changed step or window rule simulates its points again. Ctrl-C stops every ngspice run and keeps the scripts finished so far, which the rerun reuses. With `--replay lib/sample` only the cells of the sample libraries are simulated, at their committed index values and with no refinement. `--config` names another library configuration than config/library.toml. Options, output folders, deck templates and kit files are checked before the first simulation.
+
+Every output file is checked before the first simulation as well, and so is every cell named for a replay, which must be held by the sample files. A cell whose arc missed or failed is left out of its library, and the report names it on a `left out` line. Such a library never replaces a file that holds a cell it lacks. The file is kept, the new library is written beside it as NAME.lib.failed, and the command exits with status 1. A library written in place removes the NAME.lib.failed of an earlier run. An empty or repeated name in `--cells` or `--corners` is refused.
 
     sourceslew trial [--ratio 2]   # ngspice's own step control against the fixed step, point by point (not in CI)
     sourceslew study pincap     # pin capacitances against a second simulation route
