@@ -14,6 +14,7 @@ from sourceslew import config as configuration
 from sourceslew.characterise import runner
 from sourceslew.characterise.arcs import Series
 from sourceslew.characterise.deck import Point, fill, point_unit, template_path
+from sourceslew.characterise.flow import Characteriser
 from sourceslew.characterise.kit import Kit
 from sourceslew.characterise.measure import parse
 from sourceslew.characterise.plan import Planner
@@ -187,6 +188,13 @@ def test_a_deck_whose_first_analysis_ngspice_refuses_is_named_with_its_message(t
             pool.run([runner.Script(circuit, 0, script, expected)], 1, "DC check", lambda index, result: None)
     finally:
         pool.close()
+
+
+def test_a_corner_whose_only_load_was_refused_still_ends_with_its_figures(tmp_path):
+    characteriser = Characteriser(CONFIG, KIT, CORNER, ["inv_1"], 1, tmp_path, io.StringIO())
+    characteriser.pool.stats.loads = 1
+    characteriser.close()
+    assert (characteriser.stats["model_loads"], characteriser.stats["load_seconds"]) == (1, 0.0)
 
 
 def test_progress_counts_the_whole_run_and_never_backwards():

@@ -213,7 +213,7 @@ class Characteriser:
         self.pool.close()
         stats = self.pool.stats
         self.stats.update({"ngspice_seconds": stats.cpu_seconds, "model_loads": stats.loads,
-                           "load_seconds": sum(stats.load_seconds) / len(stats.load_seconds) if stats.loads else 0.0,
+                           "load_seconds": sum(stats.load_seconds) / len(stats.load_seconds) if stats.load_seconds else 0.0,
                            "peak_rss_mb": stats.peak_rss / 2 ** 20, "peak_circuit": stats.peak_circuit})
 
     def _run(self, stage, scripts, finished):
