@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from sourceslew import cli
 from sourceslew.liberty.model import Cell, Header, Library, Pin, Table, TimingGroup
 from sourceslew.liberty.reader import read_library
 from sourceslew.liberty.writer import THRESHOLDS, write_library
@@ -107,13 +108,16 @@ def test_the_committed_sample_maps_and_is_timed(tmp_path):
     assert worst.delay == "max" and best.delay == "min" and worst.arrival > best.arrival > 0
 
 
-def test_a_mapped_cell_with_an_arc_removed_fails(tmp_path):
+def without_b1(folder):
     model = read_library(SAMPLE)
     cell = next(cell for cell in model.cells if cell.name == "sky130_fd_sc_hd__a21oi_1")
     output = next(pin for pin in cell.pins if pin.name == "Y")
     output.timing = [timing for timing in output.timing if timing.related_pin != "B1"]
-    path = write_library(model, tmp_path / "no_b1.lib")
-    outcome = study(tmp_path, path)
+    return write_library(model, folder / "no_b1.lib")
+
+
+def test_a_mapped_cell_with_an_arc_removed_fails(tmp_path):
+    outcome = study(tmp_path, without_b1(tmp_path))
     assert outcome.cells.get("sky130_fd_sc_hd__a21oi_1"), "the design no longer maps onto a21oi_1"
     assert len(outcome.problems) == 1 and "a21oi_1 B1 has no arc to Y" in outcome.problems[0]
 
@@ -140,3 +144,22 @@ def test_a_missing_tool_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(mapping.MappingError, match="yosys is not on PATH"):
         mapping.map_design(SAMPLE, DESIGN, "addsel", tmp_path / "run")
+
+
+def test_a_missing_sample_library_stops_the_study_on_one_line(tmp_path, capsys):
+    status = cli.main(["study", "mapping", "--sample-dir", str(tmp_path), "--corners", "tt_025C_1v80",
+                       "--build", str(tmp_path / "build"), "--report", str(tmp_path / "mapping.txt")])
+    assert status == 2
+    assert capsys.readouterr().err == f"sourceslew: {tmp_path}/sourceslew_hd_sample_tt_025C_1v80.lib is missing\n"
+
+
+def test_the_study_reports_each_library_and_fails_on_a_miss(tmp_path, capsys):
+    broken = without_b1(tmp_path)
+    report = tmp_path / "mapping.txt"
+    missed = mapping.run([SAMPLE, broken], DESIGN, "addsel", CONSTRAINTS, tmp_path / "build", report, "mapping study")
+    lines = report.read_text().splitlines()
+    assert [outcome.library for outcome in missed] == [broken]
+    assert lines[0] == "mapping study" and lines[-1] == "2 libraries, 1 missed"
+    assert sum(line.startswith("  worst path ") for line in lines) == 1
+    [miss] = [line for line in lines if line.startswith("  MISS ")]
+    assert miss.startswith("  MISS sky130_fd_sc_hd__a21oi_1 B1 has no arc to Y (")

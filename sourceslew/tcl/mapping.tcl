@@ -18,6 +18,7 @@ if {[catch {
   link_design $::env(SOURCESLEW_TOP)
   read_sdc $::env(SOURCESLEW_SDC)
 } message]} {
+  regsub {^Error: } $message {} message
   puts "Error: $message"
   exit 1
 }
