@@ -251,16 +251,17 @@ def characterise(arguments):
         outputs = []
         if not replay:
             name_full = library.library_name(name)
-            outputs.append((Path(arguments.out) / f"{name_full}.lib", name_full, cells))
-        # a replay writes the cells it replayed into the sample library
+            outputs.append((Path(arguments.out) / f"{name_full}.lib", name_full, cells, None))
+        # a replay writes the cells it replayed into the sample library, on the grid it replayed
         sample_cells = cells if replay else [cell for cell in config.build["sample_cells"] if cell in cells]
         if sample_cells:
             name_sample = library.library_name(name, sample=True)
-            outputs.append((Path(arguments.sample_out) / f"{name_sample}.lib", name_sample, sample_cells))
+            outputs.append((Path(arguments.sample_out) / f"{name_sample}.lib", name_sample, sample_cells,
+                            None if replay else config.build.get("sample_steps")))
         omitted_all = []
-        for path, lib_name, lib_cells in outputs:
+        for path, lib_name, lib_cells, steps in outputs:
             comments = _comments(lib_name, corner, result, command, kit)
-            model, omitted = library.build(result, kit, config, lib_cells, comments, lib_name)
+            model, omitted = library.build(result, kit, config, lib_cells, comments, lib_name, steps)
             path.parent.mkdir(parents=True, exist_ok=True)
             # a library that left a cell out never replaces one that holds it, so that a failed run
             # loses no committed cell

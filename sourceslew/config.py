@@ -221,6 +221,15 @@ def load(config_path=None, limits_path=None):
         config.corner(name)
     for name in config.build["cells"] + config.build["sample_cells"]:
         config.cell(name)
+    steps = config.build.get("sample_steps", {})
+    if not isinstance(steps, dict):
+        raise ConfigError(f"[build] sample_steps in {config_path} must be a table of sample cells and steps")
+    for name, step in steps.items():
+        if name not in config.build["sample_cells"]:
+            raise ConfigError(f"[build] sample_steps in {config_path} names {name}, which is not a sample cell")
+        if isinstance(step, bool) or not isinstance(step, int) or step < 2:
+            raise ConfigError(f"[build] sample_steps of {name} in {config_path} must be a whole number of 2 or "
+                              f"more, not {step!r}")
     if "sample_arcs" in config.build:
         raise ConfigError(f"[build] sample_arcs in {config_path} is no longer read: a sample keeps whole cells, "
                           "because an input left without arcs still maps and is then timed by nothing")

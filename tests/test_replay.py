@@ -111,3 +111,34 @@ def test_characterise_refuses_a_sample_without_a_group_before_simulating(tmp_pat
                        "--build", str(tmp_path / "build"), "--sample-out", str(tmp_path / "out")])
     assert status == 2
     assert "lacks a21oi_1 A1-Y-negative_unate, a21oi_1 A2-Y-negative_unate" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("values, step, kept", [
+    ([1, 2, 3, 4, 5], 2, [1, 3, 5]),
+    ([1, 2, 3, 4], 2, [1, 3, 4]),
+    ([1, 2, 3, 4, 5, 6, 7], 3, [1, 4, 7]),
+    ([1, 2], 2, [1, 2]),
+])
+def test_sub_grid_keeps_every_step_and_the_last(values, step, kept):
+    assert library.sub_grid(values, step) == kept
+
+
+def test_a_sample_cell_is_written_on_its_sub_grid(tmp_path, monkeypatch):
+    config = configuration.load()
+    kit = Kit(**config.kit)
+    index_1 = (5e-12, 3.1e-11, 7.7356e-10)
+    index_2 = (5e-16, 1.1e-14, 3.5045e-14)
+    replay = {"a21oi_1": {key: (index_1, index_2)
+                          for key in ("A1-Y-negative_unate", "A2-Y-negative_unate", "B1-Y-negative_unate")}}
+    characteriser = Characteriser(config, kit, config.corner("tt_025C_1v80"), ["a21oi_1"], 1, tmp_path,
+                                  sys.stderr, replay)
+    result = fake_run(characteriser, monkeypatch)
+
+    whole, _ = library.build(result, kit, config, ["a21oi_1"], ["test"], "test")
+    coarse, _ = library.build(result, kit, config, ["a21oi_1"], ["test"], "test", {"a21oi_1": 2})
+    for full, sub in zip(whole.cells[0].pins[-1].timing, coarse.cells[0].pins[-1].timing):
+        assert sub.cell_rise.index_1 == [5e-12, 7.7356e-10]
+        assert sub.cell_rise.index_2 == [5e-16, 3.5045e-14]
+        for name in library.TABLES:
+            assert getattr(sub, name).values.tolist() == getattr(full, name).values[[0, 2]][:, [0, 2]].tolist()
+    assert coarse.cells[0].pins[-1].max_capacitance == whole.cells[0].pins[-1].max_capacitance

@@ -125,3 +125,19 @@ def test_sample_arcs_is_refused(tmp_path):
 def test_the_sample_maps():
     # ABC maps nothing without an inverter and a two-input gate, nor without a buffer
     assert {"inv_1", "nand2_1", "clkbuf_8"} <= set(CONFIG.build["sample_cells"])
+
+
+@pytest.mark.parametrize("line, message", [
+    ("sample_steps = { nor3_4 = 2 }", "names nor3_4, which is not a sample cell"),
+    ("sample_steps = { a21oi_1 = 1 }", "whole number of 2 or more, not 1"),
+    ("sample_steps = { a21oi_1 = 2.5 }", "whole number of 2 or more, not 2.5"),
+    ('sample_steps = { a21oi_1 = "2" }', "whole number of 2 or more, not '2'"),
+    ("sample_steps = 2", "must be a table"),
+])
+def test_a_bad_sample_step_is_refused(tmp_path, line, message):
+    text = (ROOT / "config" / "library.toml").read_text()
+    text = "\n".join(part for part in text.split("\n") if not part.startswith("sample_steps"))
+    path = tmp_path / "library.toml"
+    path.write_text(text.replace("[build]\n", f"[build]\n{line}\n", 1))
+    with pytest.raises(configuration.ConfigError, match=message):
+        configuration.load(path)

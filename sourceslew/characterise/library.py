@@ -41,11 +41,12 @@ def arc_key(cell, group, corner):
     return f"arc:{cell}/{group.pin}/{group.output}/{group.sense}/{corner}"
 
 
-def build(corner_result, kit, config, cells, comments, name):
+def build(corner_result, kit, config, cells, comments, name, steps=None):
     """The Library of the given cells, and the omissions.
 
     A cell with an arc that missed or failed is left out whole, because OpenSTA finds no path through
     an input that has no arc and says nothing. Each such arc and the cell are returned as omissions.
+    steps ({cell: step}) writes a cell on a sub-grid of its tables, as the CI sample does.
     """
     corner = corner_result.corner
     header = Header(name=name, corner=corner.name, process=1.0, voltage=corner.vdd, temperature=corner.temp,
@@ -70,11 +71,19 @@ def build(corner_result, kit, config, cells, comments, name):
             omitted.append(Omission(f"sourceslew:liberty:{full}/{corner.name}/present", full, corner.name,
                                     "left out whole: " + "; ".join(missed)))
             continue
-        written.append(_cell(corner_result, kit, config.cell(cell), results))
+        written.append(_cell(corner_result, kit, config.cell(cell), results, (steps or {}).get(cell, 1)))
     return Library(header, written), omitted
 
 
-def _cell(corner_result, kit, cell_config, results):
+def sub_grid(values, step):
+    """Every step-th index value from the first, and the last."""
+    kept = list(values[::step])
+    if kept[-1] != values[-1]:
+        kept.append(values[-1])
+    return kept
+
+
+def _cell(corner_result, kit, cell_config, results, step=1):
     capacitance = corner_result.capacitance[cell_config.name]
     pins = []
     for pin in cell_config.inputs:
@@ -82,19 +91,19 @@ def _cell(corner_result, kit, cell_config, results):
         pins.append(Pin(pin, "input", capacitance=value.capacitance, rise_capacitance=value.rise,
                         fall_capacitance=value.fall))
     for output, function in cell_config.outputs.items():
-        timing = [_timing(result) for result in results if result.group.output == output]
+        timing = [_timing(result, step) for result in results if result.group.output == output]
         pins.append(Pin(output, "output", function=function.text,
                         max_capacitance=corner_result.limits[cell_config.name][output].max_load,
                         timing=timing))
     return Cell(kit.cell_name(cell_config.name), kit.area(cell_config.name), pins)
 
 
-def _timing(result):
-    plan = result.plan
+def _timing(result, step=1):
+    index_1, index_2 = sub_grid(result.plan.index_1, step), sub_grid(result.plan.index_2, step)
     tables = {}
     for name in TABLES:
-        values = [[result.tables[name][(x, y)] for y in plan.index_2] for x in plan.index_1]
-        tables[name] = Table(list(plan.index_1), list(plan.index_2), values)
+        values = [[result.tables[name][(x, y)] for y in index_2] for x in index_1]
+        tables[name] = Table(index_1, index_2, values)
     return TimingGroup(result.group.pin, result.group.sense, "combinational", **tables)
 
 
