@@ -305,12 +305,14 @@ were found by a review of the third change to the plan, which read the plan and 
        its count, as R21 allowed. ABC still maps a21oi_1 by its function, OpenSTA finds no B1 arc and
        says nothing, so a mapping check passes on a design with untimed pins.
      - high
-     - The sample shrinks by whole cells, never by arcs, and ``sample_arcs`` is refused. The mapping
-       study fails when a connected input of a mapped instance has no timing group to an output whose
-       function depends on it. The sample holds inv_1, nand2_1, a21oi_1 and clkbuf_8 whole, clkbuf_8
-       because ABC's &nf mapper crashed on a library without a buffer.
+     - The sample shrinks by whole cells or by a committed sub-grid (``sample_steps``), never by arcs,
+       and ``sample_arcs`` is refused. The mapping study fails when a connected input of a mapped
+       instance has no timing group to an output whose function depends on it. The sample holds every
+       arc of inv_1, nand2_1, a21oi_1 (on every second index value) and clkbuf_8, clkbuf_8 because
+       ABC's &nf mapper crashed on a library without a buffer.
      - tests/test_mapping.py (the committed sample with a21oi_1 B1 to Y removed fails; a design that
-       maps to no cell fails); tests/test_sample.py (``sample_arcs`` refused)
+       maps to no cell fails); tests/test_sample.py (``sample_arcs`` refused); tests/test_replay.py (a
+       replayed sample that lacks a group is refused before simulating, a sub-grid keeps its values)
    * - R32
      - One repeated point a deck cannot judge a new step control. mux2i_1 at ss_n40C_1v20 has 1,452
        base points in eight decks, so the quarter-step repeat judges 8 of them, and nothing steers it

@@ -602,16 +602,47 @@ The sample is held by count: tests/test_sample.py sums index_1 by index_2 by the
 group of the committed sample files, adds the model loads of the replay (one per sample cell, corner
 and core, and one per corner for the fanout, R30), and fails past the ngspice time that the CI budget
 allows. The budget ([budget] in config/library.toml) is 60 minutes on two cores, less 32 minutes
-planned for the other steps and a 10 minute margin, at 0.085 s of ngspice process time a replayed
-point (pre-run included) and 5.2 s a model load, measured by ``make sample`` in .ci/run on two cores
-at commit 821473c: 329.9 s of process time for 3,344 timing points, 534 pre-run points and 9 loads.
-That was 0.099 s a point with the loads, against 0.378 s before the sessions and the window per
-point; the goal of 0.06 s is not met and stands in signoff/pending. The four-cell sample holds 6,304
-timing points over the three corners and 27 loads, 676 s of ngspice time at those costs against the
-2,160 s that the budget leaves.
+planned for the other steps and a 10 minute margin, at the ngspice process time of a replayed point
+(pre-run included) and of a model load measured by ``make sample`` in .ci/run on two cores.
 
-A sample that must shrink to fit keeps fewer cells, never fewer arcs of a cell, because a cell with an
-input left without arcs still maps and OpenSTA then times nothing through that input (R31). The
+.. list-table::
+   :header-rows: 1
+
+   * - sample, commit of the .ci/run
+     - timing points
+     - pre-run points
+     - loads
+     - process time
+     - a point
+     - a load
+     - .ci/run
+   * - a21oi_1, 821473c
+     - 3,344
+     - 534
+     - 9
+     - 329.9 s
+     - 0.085 s
+     - 5.2 s
+     - 13 min 36 s
+   * - inv_1, nand2_1, a21oi_1, clkbuf_8, acfdc84
+     - 6,304
+     - 942
+     - 27
+     - 936.4 s
+     - 0.114 s
+     - 8.1 s
+     - 20 min 35 s
+
+A point of inv_1, nand2_1 and clkbuf_8 costs more than one of a21oi_1, because their loads and so
+their windows are larger. The goal of 0.06 s a point is not met and stands in signoff/pending.
+
+A sample that must shrink keeps fewer cells or writes a cell on a committed sub-grid, never fewer
+arcs of a cell, because a cell with an input left without arcs still maps and OpenSTA then times
+nothing through that input (R31). ``sample_steps`` in config/library.toml names the cells written on a
+sub-grid and the step: every step-th index value of each axis from the first, and the last, so that
+max_capacitance stays on the grid. a21oi_1 held half of the points of the four-cell sample and is
+written on every second value, which leaves 4,096 timing points over the three corners and 27 loads,
+about 685 s of ngspice time at the measured costs against the 2,160 s that the budget leaves. The
 former ``sample_arcs`` option is refused by the configuration reader.
 
 Studies

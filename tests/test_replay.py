@@ -70,18 +70,25 @@ def test_replay_refuses_tables_with_other_indices(tmp_path):
         library.replay_indices(path, ["a21oi_1"], 5)
 
 
+INDEX_1 = (5e-12, 3.1e-11, 7.7356e-10)
+INDEX_2 = (5e-16, 1.1e-14, 3.5045e-14)
+
+
+def replayed_a21oi_1(tmp_path, monkeypatch, requested=None):
+    """A replay of every group of a21oi_1 on a three by three grid, with made-up points."""
+    config = configuration.load()
+    replay = {"a21oi_1": {key: (INDEX_1, INDEX_2)
+                          for key in ("A1-Y-negative_unate", "A2-Y-negative_unate", "B1-Y-negative_unate")}}
+    characteriser = Characteriser(config, Kit(**config.kit), config.corner("tt_025C_1v80"), ["a21oi_1"], 1,
+                                  tmp_path, sys.stderr, replay)
+    return fake_run(characteriser, monkeypatch, requested)
+
+
 def test_replay_simulates_grid_points_only(tmp_path, monkeypatch):
     """One pass over the committed grid: no centre, no midpoint, no refinement."""
-    config = configuration.load()
-    kit = Kit(**config.kit)
-    index_1 = (5e-12, 3.1e-11, 7.7356e-10)
-    index_2 = (5e-16, 1.1e-14, 3.5045e-14)
-    replay = {"a21oi_1": {key: (index_1, index_2)
-                          for key in ("A1-Y-negative_unate", "A2-Y-negative_unate", "B1-Y-negative_unate")}}
-    characteriser = Characteriser(config, kit, config.corner("tt_025C_1v80"), ["a21oi_1"], 1, tmp_path,
-                                  sys.stderr, replay)
+    index_1, index_2 = INDEX_1, INDEX_2
     requested = []
-    result = fake_run(characteriser, monkeypatch, requested)
+    result = replayed_a21oi_1(tmp_path, monkeypatch, requested)
 
     assert {stage for stage, *_ in requested} == {"replay"}
     assert {(transition, load) for _, _, transition, load in requested} == {
@@ -126,13 +133,7 @@ def test_sub_grid_keeps_every_step_and_the_last(values, step, kept):
 def test_a_sample_cell_is_written_on_its_sub_grid(tmp_path, monkeypatch):
     config = configuration.load()
     kit = Kit(**config.kit)
-    index_1 = (5e-12, 3.1e-11, 7.7356e-10)
-    index_2 = (5e-16, 1.1e-14, 3.5045e-14)
-    replay = {"a21oi_1": {key: (index_1, index_2)
-                          for key in ("A1-Y-negative_unate", "A2-Y-negative_unate", "B1-Y-negative_unate")}}
-    characteriser = Characteriser(config, kit, config.corner("tt_025C_1v80"), ["a21oi_1"], 1, tmp_path,
-                                  sys.stderr, replay)
-    result = fake_run(characteriser, monkeypatch)
+    result = replayed_a21oi_1(tmp_path, monkeypatch)
 
     whole, _ = library.build(result, kit, config, ["a21oi_1"], ["test"], "test")
     coarse, _ = library.build(result, kit, config, ["a21oi_1"], ["test"], "test", {"a21oi_1": 2})

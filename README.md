@@ -7,7 +7,7 @@ sourceslew characterises sky130_fd_sc_hd cells in ngspice at supplies the kit do
 | lib/sourceslew_hd_tt_025C_1v80.lib | inv_1, a21oi_1, nand2_1, nor3_4, clkbuf_8, mux2i_1, fa_2 |
 | lib/sourceslew_hd_ss_n40C_1v28.lib | inv_1, a21oi_1, nand2_1, nor3_4, clkbuf_8, mux2i_1, fa_2 |
 | lib/sourceslew_hd_ss_n40C_1v20.lib | inv_1, a21oi_1, nand2_1, nor3_4, clkbuf_8, mux2i_1, fa_2 |
-| lib/sample/sourceslew_hd_sample_CORNER.lib | inv_1, nand2_1, a21oi_1, clkbuf_8, the sample that CI characterises again |
+| lib/sample/sourceslew_hd_sample_CORNER.lib | inv_1, nand2_1, a21oi_1 (on every second index value), clkbuf_8, the sample that CI characterises again |
 
 Cell names are those of sky130_fd_sc_hd (sky130_fd_sc_hd__inv_1 and so on). ss_n40C_1v28 is the kit's lowest shipped corner, and signoff compares the tables there and at tt_025C_1v80 with the kit's own. The cells are simulated from the kit's netlist without layout parasitics, so signoff's bound for a plain netlist applies, a median error of at most 25%. The signoff run recorded in reports/reference.txt gives 11.9% at tt_025C_1v80 and 24.1% at ss_n40C_1v28, and the median and largest error of every cell and table kind. ebufn_2 is not built yet. Everything of the design that is not built or not met is listed in signoff/pending.
 
