@@ -205,14 +205,16 @@ ngspice's first error line, the template's name and the session's load log. A pr
 during a script fails the points of that script alone; the next script of the session starts a new
 process and loads the models again (tests/test_runner.py kills one).
 
-The run recorded in reports/characterise.txt (``make WORKERS=8`` in a fresh clone at commit
-bd70036, empty build/char, eight cores) took 33 min 30 s, the venv included, and simulated every
-point afresh. ngspice's process time is the CPU time of its processes.
+Two whole runs of ``make`` in a fresh clone with an empty build/char simulated every point afresh
+and gave the same tables. The first (commit bd70036, eight workers on an idle machine) took 33 min
+30 s, the venv included. The second (commit b005962, six workers while a CI run used the other two
+cores) took 40 min 44 s and is recorded in reports/characterise.txt and lib/*.lib. ngspice's process
+time is the CPU time of its processes.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
+   * - run, corner
      - wall time (s)
      - ngspice transient time (s)
      - ngspice process time (s)
@@ -220,7 +222,7 @@ point afresh. ngspice's process time is the CPU time of its processes.
      - model loads
      - CPU time a load (s)
      - largest process (MB)
-   * - tt_025C_1v80
+   * - bd70036, tt_025C_1v80
      - 594
      - 4040
      - 4484
@@ -228,7 +230,7 @@ point afresh. ngspice's process time is the CPU time of its processes.
      - 47
      - 8.4
      - 97 (fa_2)
-   * - ss_n40C_1v28
+   * - bd70036, ss_n40C_1v28
      - 636
      - 4378
      - 4771
@@ -236,7 +238,7 @@ point afresh. ngspice's process time is the CPU time of its processes.
      - 47
      - 7.9
      - 106 (fa_2)
-   * - ss_n40C_1v20
+   * - bd70036, ss_n40C_1v20
      - 745
      - 4957
      - 5294
@@ -244,9 +246,33 @@ point afresh. ngspice's process time is the CPU time of its processes.
      - 47
      - 9.7
      - 107 (fa_2)
+   * - b005962, tt_025C_1v80
+     - 849
+     - 4500
+     - 4879
+     - 1.08
+     - 39
+     - 8.9
+     - 96 (fa_2)
+   * - b005962, ss_n40C_1v28
+     - 762
+     - 4015
+     - 4407
+     - 1.10
+     - 39
+     - 8.8
+     - 106 (fa_2)
+   * - b005962, ss_n40C_1v20
+     - 803
+     - 4238
+     - 4596
+     - 1.08
+     - 39
+     - 7.7
+     - 107 (fa_2)
 
-The ngspice processes kept 94% of the eight cores busy. At tt_025C_1v80 fa_2's 3,460 timing points
-took 62% of the transient time, 0.72 s a point: their windows hold a median of 2,244 largest steps
+In the run at bd70036 the ngspice processes kept 94% of the eight cores busy. At tt_025C_1v80 fa_2's
+3,460 timing points took 62% of the transient time, 0.72 s a point: their windows hold a median of 2,244 largest steps
 at 0.31 ms a step, where a21oi_1's hold 1,432 at 0.06 ms, because SUM follows internal stages and
 its window holds two delays of about 270 ps at an edge of about 28 ps. nor3_4 took 14%. The goal of
 15 minutes on eight workers is not met on these machines and stands in signoff/pending. The run
@@ -603,7 +629,8 @@ group of the committed sample files, adds the model loads of the replay (one per
 and core, and one per corner for the fanout, R30), and fails past the ngspice time that the CI budget
 allows. The budget ([budget] in config/library.toml) is 60 minutes on two cores, less 32 minutes
 planned for the other steps and a 10 minute margin, at the ngspice process time of a replayed point
-(pre-run included) and of a model load measured by ``make sample`` in .ci/run on two cores.
+(pre-run included) and of a model load measured by ``make sample`` in .ci/run on two cores. The
+budget holds the last row below.
 
 .. list-table::
    :header-rows: 1
@@ -632,6 +659,14 @@ planned for the other steps and a 10 minute margin, at the ngspice process time 
      - 0.114 s
      - 8.1 s
      - 20 min 35 s
+   * - the same, a21oi_1 on every second index value, 1639386
+     - 4,096
+     - 942
+     - 27
+     - 566.9 s
+     - 0.100 s
+     - 5.8 s
+     - 16 min 0 s
 
 A point of inv_1, nand2_1 and clkbuf_8 costs more than one of a21oi_1, because their loads and so
 their windows are larger. The goal of 0.06 s a point is not met and stands in signoff/pending.
@@ -642,7 +677,8 @@ nothing through that input (R31). ``sample_steps`` in config/library.toml names 
 sub-grid and the step: every step-th index value of each axis from the first, and the last, so that
 max_capacitance stays on the grid. a21oi_1 held half of the points of the four-cell sample and is
 written on every second value, which leaves 4,096 timing points over the three corners and 27 loads,
-about 685 s of ngspice time at the measured costs against the 2,160 s that the budget leaves. The
+566.9 s of ngspice time in the run of the last row against the 2,160 s that the budget leaves. A model
+load took 5.2 to 8.5 s from one run to the next on the same two cores. The
 former ``sample_arcs`` option is refused by the configuration reader.
 
 Studies

@@ -20,7 +20,7 @@ The machine needs Python 3.11 or newer with its venv module (the package is test
     make          # venv under build/, characterises the configured cells at the built corners, writes lib/
     make test     # everything CI runs
 
-`make` runs up to one busy ngspice process per core. `make WORKERS=4` sets another count. Each process keeps its cell's circuit and the kit's models loaded across every stage of a corner, which saves a model load of 8 to 10 s of CPU time a stage and session. The run recorded in reports/characterise.txt and in lib/, `make WORKERS=6` in a fresh clone at commit b005962, took 40 min 44 s on six cores while a CI run used the other two (tt_025C_1v80 849 s, ss_n40C_1v28 762 s, ss_n40C_1v20 803 s, the venv included in the total) and simulated every point afresh. An earlier run, `make WORKERS=8` at commit bd70036 on an otherwise idle machine, took 33 min 30 s and gave the same tables. `make` rewrites lib/ and reports/characterise.txt, so git shows them changed after it. `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
+`make` runs up to one busy ngspice process per core. `make WORKERS=4` sets another count. Each process keeps its cell's circuit and the kit's models loaded across every stage of a corner, which saves a model load of 8 to 10 s of CPU time a stage and session. The run recorded in reports/characterise.txt and in lib/*.lib, `make WORKERS=6` in a fresh clone at commit b005962, took 40 min 44 s on six cores while a CI run used the other two (tt_025C_1v80 849 s, ss_n40C_1v28 762 s, ss_n40C_1v20 803 s, the venv included in the total) and simulated every point afresh. An earlier run, `make WORKERS=8` at commit bd70036 on an otherwise idle machine, took 33 min 30 s and gave the same tables. `make` rewrites lib/ and reports/characterise.txt, so git shows them changed after it. `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
 
 ## Sign-off
 
