@@ -727,8 +727,10 @@ that CI has just built in build/lib/sample. A library passes when:
   path (sourceslew/tcl/mapping.tcl), with no warning or error line.
 
 The report gives, per library, the instances and cells used and the worst and best path with its
-arrival. ABC maps the design onto inv_1, nand2_1 and a21oi_1 of every library (128 instances on lib/
-and 127 on the sample at commit 2232d98). Yosys keeps the SCL that ABC makes of a Liberty file in a
+arrival. In .ci/run at commit 1639386 ABC mapped the design onto inv_1, nand2_1 and a21oi_1 of every
+library (128 instances on lib/ and 127 on the sample built in CI), and OpenSTA reported worst paths
+from a[1] to y[7] of 1165.5 ps, 6745.0 ps and 12375.2 ps on lib/ at tt_025C_1v80, ss_n40C_1v28 and
+ss_n40C_1v20. Yosys keeps the SCL that ABC makes of a Liberty file in a
 cache under the temp folder and took up a stale entry for a library rewritten at the same path, so
 the study's Yosys script starts with ``libcache -scl -disable``. The calculator half of the study
 (its timing against OpenSTA on the mapped netlist) is not built and stands in signoff/pending.
