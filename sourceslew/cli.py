@@ -4,7 +4,6 @@ import argparse
 import importlib.metadata
 import json
 import os
-import re
 import shlex
 import signal
 import subprocess
@@ -18,6 +17,7 @@ from sourceslew.characterise.deck import template_path
 from sourceslew.characterise.flow import CharacteriseError, Characteriser, Interrupted
 from sourceslew.characterise.kit import Kit, KitError
 from sourceslew.characterise.store import StoreError
+from sourceslew.liberty.reader import parse_file
 from sourceslew.liberty.writer import write_library
 
 
@@ -88,7 +88,8 @@ def held_cells(path):
     """The cells of a library file, from its cell groups; none when it is missing."""
     if not path.is_file():
         return set()
-    return set(re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)', path.read_text(), flags=re.MULTILINE))
+    return {group.name for library in parse_file(path, keep_cell=lambda name: False).libraries()
+            for group in library.groups("cell")}
 
 
 class OptionError(ValueError):

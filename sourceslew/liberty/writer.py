@@ -99,17 +99,16 @@ def templates(library):
     another size than its tables, so each size gets its own template with placeholder entries, as the
     kit's del_1_7_7. Each table still carries its own index.
     """
-    sizes = set()
+    sizes = {}
     for cell in library.cells:
         for pin in cell.pins:
             for timing in pin.timing:
                 for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     table = getattr(timing, name)
                     if table is not None and not _is_scalar(table):
-                        sizes.add((len(table.index_1), None if table.index_2 is None else len(table.index_2)))
-    ordered = sorted(sizes, key=lambda size: (size[1] is None, size[0], size[1] or 0))
-    return {(f"disable_{rows}" if columns is None else f"delay_{rows}_{columns}"): (rows, columns)
-            for rows, columns in ordered}
+                        sizes[template_name(table)] = (len(table.index_1),
+                                                       None if table.index_2 is None else len(table.index_2))
+    return dict(sorted(sizes.items(), key=lambda item: (item[1][1] is None, item[1][0], item[1][1] or 0)))
 
 
 def _write_template(out, name, size):
