@@ -121,26 +121,29 @@ def _comments(name, corner, result, command, kit):
     ]
 
 
-def centre_text(miss):
+def centre_text(miss, one_dimensional=False):
     """The largest centre error of a group, as the report gives it."""
     if miss is None:
         return "no centre checked"
     x, y = miss.point
+    where = f"{x * 1e12:.5g} ps" if one_dimensional else f"{x * 1e12:.5g} ps, {y * 1e15:.5g} fF"
     return (f"largest centre error {miss.error * 1e12:.3g} ps ({miss.error_pct:.2f}%, {miss.ratio:.2f} of the bound) "
-            f"in {miss.table} at {x * 1e12:.5g} ps, {y * 1e15:.5g} fF")
+            f"in {miss.table} at {where}")
 
 
 def state_counts(group):
     """{table: [(side state, entries)]} of a group's tables, every state of the table's edge named, most first."""
     out = {}
     for table, chosen in group.states.items():
+        if group.group.one_dimensional and "transition" in table:
+            continue
         edge = "rise" if "rise" in table else "fall"
-        counts = {series.side: 0 for series in group.group.series(output_edge=edge)}
+        sides = {series.key: series.side for series in group.group.series(output_edge=edge)}
+        counts = dict.fromkeys(sides.values(), 0)
         for key in chosen.values():
-            side = key.split("-", 3)[3]
-            if side not in counts:
+            if key not in sides:
                 raise ValueError(f"{group.group.key}: table entry from {key}, which is not a series of the group")
-            counts[side] += 1
+            counts[sides[key]] += 1
         out[table] = sorted(counts.items(), key=lambda item: (-item[1], item[0]))
     return out
 
@@ -166,14 +169,22 @@ def _summary(result, omitted):
              f"ngspice process {stats['peak_rss_mb']:.0f} MB ({stats['peak_circuit'] or 'none'})"]
     for cell, groups in result.groups.items():
         for output, limits in result.limits[cell].items():
-            loads = [value for group in groups if group.group.output == output for value in group.plan.index_2]
+            loads = [value for group in groups if group.group.output == output and not group.group.one_dimensional
+                     for value in group.plan.index_2]
             span = (f", index_2 {min(loads) * 1e15:.5g} to {max(loads) * 1e15:.5g} fF" if loads else "")
-            lines.append(f"  {cell} {output}: largest load {limits.max_load * 1e15:.5g} fF{span}")
+            own = result.capacitance.get(cell, {}).get(output)
+            if own is not None:
+                span += f" (the total, {output}'s own {own.capacitance * 1e15:.5g} fF included)"
+            lines.append(f"  {cell} {output}: largest external load {limits.max_load * 1e15:.5g} fF{span}")
         for group in groups:
             state = "written" if group.ok else "missed"
-            lines.append(f"    {group.group.key}: {len(group.plan.index_1)} by {len(group.plan.index_2)} grid, "
-                         f"{group.passes} passes, {len(group.simulated)} points a series, "
-                         f"{centre_text(group.worst_centre)}, {state}")
+            size = (f"{len(group.plan.index_1)} points" if group.group.one_dimensional
+                    else f"{len(group.plan.index_1)} by {len(group.plan.index_2)} grid")
+            lines.append(f"    {group.group.key}: {size}, {group.passes} passes, {len(group.simulated)} points a series, "
+                         f"{centre_text(group.worst_centre, group.group.one_dimensional)}, {state}")
+            for step in group.steps:
+                lines.append(f"      {step.table} steps by {step.size * 1e12:.4g} ps between {step.low * 1e12:.5g} and "
+                             f"{step.high * 1e12:.5g} ps, adjacent index values")
             for table, counts in state_counts(group).items():
                 text = ", ".join(f"{side} {count}" for side, count in counts)
                 lines.append(f"      entries by side state, {table}: {text}")

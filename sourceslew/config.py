@@ -2,7 +2,7 @@
 
 import os
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from sourceslew.characterise.kit import Corner, KitError
@@ -21,6 +21,7 @@ class CellConfig:
     name: str
     inputs: list
     outputs: dict            # output pin -> Function
+    three_state: dict = field(default_factory=dict)   # output pin -> Function under which it is released
 
     @property
     def function_text(self):
@@ -135,9 +136,9 @@ def _cell(entry, number, path):
         raise ConfigError(f"{where} has no name")
     name = entry["name"]
     where += f" ({name})"
-    unknown = sorted(set(entry) - {"name", "inputs", "outputs"})
+    unknown = sorted(set(entry) - {"name", "inputs", "outputs", "three_state"})
     if unknown:
-        raise ConfigError(f"{where} has keys other than name, inputs and outputs: {', '.join(unknown)}")
+        raise ConfigError(f"{where} has keys other than name, inputs, outputs and three_state: {', '.join(unknown)}")
     inputs = entry.get("inputs")
     if not names(inputs) or not inputs:
         raise ConfigError(f"{where} needs inputs, a list of its input pins such as [\"A\"]")
@@ -160,7 +161,29 @@ def _cell(entry, number, path):
         unknown = set(outputs[pin].inputs) - set(inputs)
         if unknown:
             raise ConfigError(f"{where} {pin}: function names pins that are not inputs: {sorted(unknown)}")
-    return CellConfig(name, list(inputs), outputs)
+    three_state = {}
+    texts = entry.get("three_state", {})
+    if not isinstance(texts, dict):
+        raise ConfigError(f"{where}: three_state must be a table of each released output and its condition such as "
+                          f"{{ Z = \"TE_B\" }}")
+    for pin, text in texts.items():
+        if pin not in outputs:
+            raise ConfigError(f"{where}: three_state names {pin}, which is not an output")
+        if not isinstance(text, str):
+            raise ConfigError(f"{where} three_state {pin}: the condition must be a string, not {text!r}")
+        try:
+            condition = Function(text)
+        except FunctionError as error:
+            raise ConfigError(f"{where} three_state {pin}: {error}") from None
+        unknown = set(condition.inputs) - set(inputs)
+        if unknown:
+            raise ConfigError(f"{where} three_state {pin}: condition names pins that are not inputs: {sorted(unknown)}")
+        shared = set(condition.inputs) & set(outputs[pin].inputs)
+        if shared:
+            raise ConfigError(f"{where} three_state {pin}: {sorted(shared)} both enable and drive the output, "
+                              "which the three-state decks do not handle")
+        three_state[pin] = condition
+    return CellConfig(name, list(inputs), outputs, three_state)
 
 
 def load(config_path=None, limits_path=None):

@@ -35,11 +35,11 @@ def one_line(capsys, text):
 
 
 @pytest.mark.parametrize("case, text", [
-    ("no_outputs", "[[cell]] entry 8 (nokit_1) needs outputs"),
-    ("no_keys", "[[cell]] entry 8 has no name"),
-    ("no_name", "[[cell]] entry 8 has no name"),
-    ("bad_function", "[[cell]] entry 8 (nokit_1) Y: "),
-    ("repeated", "[[cell]] entry 8 repeats the name inv_1"),
+    ("no_outputs", "[[cell]] entry 9 (nokit_1) needs outputs"),
+    ("no_keys", "[[cell]] entry 9 has no name"),
+    ("no_name", "[[cell]] entry 9 has no name"),
+    ("bad_function", "[[cell]] entry 9 (nokit_1) Y: "),
+    ("repeated", "[[cell]] entry 9 repeats the name inv_1"),
 ])
 @pytest.mark.parametrize("command", ["characterise", "guard"])
 def test_a_bad_cell_entry_is_one_line_naming_the_file_and_entry(tmp_path, capsys, monkeypatch, case, text, command):
@@ -81,7 +81,7 @@ def test_a_kit_that_is_not_named_in_full_is_refused(tmp_path, old, new, text):
     ("settle_iterations = 4\n", "settle_iterations = 0\n", "[prerun] settle_iterations"),
     ("cores = 2\n", "cores = 0\n", "[budget] cores"),
     ("rail_pct = 10.0\n", "rail_pct = 0\n", "[dc] rail_pct in {path} must be a positive number"),
-    ("max_passes = 10\n", "max_passes = -1\n", "[grid] max_passes in {path} must be a whole number of 0 or more"),
+    ("max_passes = 24\n", "max_passes = -1\n", "[grid] max_passes in {path} must be a whole number of 0 or more"),
     ('cells = ["inv_1", "a21oi_1"', 'cells = ["inv_1", "inv_1"', "[build] cells in {path} names inv_1 twice"),
     ('"ss_n40C_1v28", "ss_n40C_1v20"]', '"ss_n40C_1v28", "ss_n40C_1v28"]', "[build] corners in {path} names "
                                                                        "ss_n40C_1v28 twice"),
@@ -94,7 +94,7 @@ def test_a_count_of_zero_or_a_missing_setting_is_refused(tmp_path, old, new, tex
 
 
 def test_no_pass_of_refinement_is_allowed(tmp_path):
-    assert configuration.load(changed(tmp_path, "max_passes = 10\n", "max_passes = 0\n")).grid["max_passes"] == 0
+    assert configuration.load(changed(tmp_path, "max_passes = 24\n", "max_passes = 0\n")).grid["max_passes"] == 0
 
 
 def test_a_limits_file_that_is_not_toml_is_named(tmp_path):

@@ -60,6 +60,15 @@ def template_path(cell):
     return path
 
 
+def held_template(cell):
+    """The second deck template of a cell with a three-state output, in which a source holds it."""
+    short = cell.split("__")[-1]
+    path = DECKS / f"{short}_held.sp"
+    if not path.is_file():
+        raise DeckError(f"cell {short} has a three-state output and no deck template that holds it: {path} is missing")
+    return path
+
+
 @dataclass
 class Point:
     """One transient of a series. Levels map each input pin to its start and end voltage."""
@@ -84,17 +93,22 @@ class Measures:
 
 @dataclass(frozen=True)
 class Unit:
-    """Control lines of one stored result and the measure names of each of its points."""
+    """Control lines of one stored result and the measure names of each of its points.
+
+    head holds the lines that set the circuit up for the unit, such as an initial condition and the
+    reset that takes it up. A script writes a head once for each run of units that share it.
+    """
     label: str
     lines: tuple
     names: tuple             # one list of measure names per point
+    head: tuple = ()
 
     def render(self, first):
         return [_TOKEN.sub(lambda match: str(first + int(match.group(1))), line) for line in self.lines]
 
     def key(self, circuit):
-        """Hash of the circuit (deck, subckt, ngspice initialisation) and of the unit's own lines."""
-        text = "\n".join([circuit, *self.lines])
+        """Hash of the circuit (deck, subckt, ngspice initialisation) and of the unit's head and lines."""
+        text = "\n".join([circuit, *self.head, *self.lines])
         return hashlib.sha256(text.encode()).hexdigest()[:20]
 
 
@@ -137,11 +151,12 @@ def tran_line(point):
     return f"tran {spice_number(point.step)} {spice_number(point.stop)} 0 {spice_number(largest)}"
 
 
-def point_unit(label, point, measures, outputs, hold, analysis="tran"):
+def point_unit(label, point, measures, outputs, hold, analysis="tran", head=()):
     """One point written out: every input's level, the ramp and the load, the analysis, the measures.
 
-    The plots are destroyed after the measures, because ngspice keeps every analysis's vectors
-    (about 3 MB a point for a21oi_1) until its process ends.
+    outputs are the load capacitors of the circuit, none where a source holds the output. The plots
+    are destroyed after the measures, because ngspice keeps every analysis's vectors (about 3 MB a
+    point for a21oi_1) until its process ends.
     """
     if point.output is not None and point.output not in outputs:
         raise ValueError(f"{label}: loads output {point.output}, which is not one of {list(outputs)}")
@@ -158,7 +173,7 @@ def point_unit(label, point, measures, outputs, hold, analysis="tran"):
             line = line.replace(f"@{name}@", value)
         lines.append(line)
     lines += ["destroy all", "echo @point @0@ end"]
-    return Unit(label, tuple(lines), (tuple(measures.names),))
+    return Unit(label, tuple(lines), (tuple(measures.names),), tuple(head))
 
 
 def script_head(reltol):
@@ -176,9 +191,15 @@ def script_text(units, reltol, first=0, tail=()):
     lines.append("echo @deck begin")
     expected, starts = {}, []
     point = first
+    # a parameter set by alterparam outlives a reset, so a unit's head is written only where it
+    # differs from the head in force
+    current = None
     for head, unit in [((), unit) for unit in units] + list(tail):
         starts.append(point)
         lines += list(head)
+        if unit.head and unit.head != current:
+            lines += list(unit.head)
+            current = unit.head
         lines.append(f"* {unit.label}")
         lines += unit.render(point)
         for names in unit.names:

@@ -7,9 +7,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from sourceslew.characterise import measure, prerun, runner
-from sourceslew.characterise.arcs import EDGES
+from sourceslew.characterise.arcs import DISABLE, EDGES
 from sourceslew.characterise.deck import node, quantise, spice_number
-from sourceslew.characterise.grid import Plan, centre_errors, geometric, refine
+from sourceslew.characterise.grid import NO_LOAD, Plan, centre_errors, geometric, refine, steps
 from sourceslew.characterise.measure import PointResult
 from sourceslew.characterise.plan import Planner, split
 from sourceslew.characterise.store import Store, point_key
@@ -65,6 +65,7 @@ class GroupResult:
     simulated: set = field(default_factory=set)    # (transition, load) points simulated for the group
     worst_centre: object = None                    # grid.Miss with the largest share of its bound
     spread: dict = field(default_factory=dict)     # rise, fall -> Spread of the side states
+    steps: list = field(default_factory=list)      # grid.Step of a one-dimensional table
 
     @property
     def ok(self):
@@ -139,6 +140,53 @@ def timing_sample(values, vdd, output_edge, derate, rail_pct):
     if transition <= 0:
         raise CharacteriseError(f"transition {transition:.4g} s is not positive")
     return Sample(values["delay"], transition, values["first"] != values["last"])
+
+
+def disable_sample(values, start_level):
+    """Disable delay of one point: from the input's threshold to the held output's current falling to a
+    tenth of its value before the edge. The driver must have held the output at its start level, so
+    the current flows into the cell for a low output (start level 0) and out of it for a high one."""
+    for name in ("current", "trig", "released"):
+        if name not in values or not math.isfinite(values[name]):
+            raise CharacteriseError(f"measure {name} is missing or not finite")
+    current = values["current"]
+    if current == 0 or (current > 0) != (start_level == 0):
+        side = "into" if start_level == 0 else "out of"
+        raise CharacteriseError(f"current {current:.4g} A before the edge; a driver holding the output "
+                                f"{'low' if start_level == 0 else 'high'} draws it {side} the cell")
+    return Sample(values["released"] - values["trig"], 0.0)
+
+
+def series_sample(series, values, vdd, derate, rail_pct):
+    if series.timing_type == DISABLE:
+        return disable_sample(values, series.start_level)
+    return timing_sample(values, vdd, series.output_edge, derate, rail_pct)
+
+
+def release_problems(cell, output, condition, function, results, vdd_share=0.01):
+    """DC check of a three-state output held at half the swing: where it is driven, the current flows
+    into the cell for a low level and out of it for a high one; where it is released, the current
+    stays within `vdd_share` of the least driven current. results: [(vector, current)]."""
+    problems, driven, released = [], [], []
+    for vector, current in results:
+        label = " ".join(f"{pin}={level}" for pin, level in vector.items())
+        if condition.evaluate(vector):
+            released.append((label, current))
+            continue
+        level = function.evaluate(vector)
+        if current == 0 or (current < 0) != bool(level):
+            problems.append(f"{cell} {label}: {output} held at half the swing draws {current:.4g} A, where "
+                            f"{output} = {function.text} drives it {'high' if level else 'low'}")
+        driven.append(abs(current))
+    if not driven or not released:
+        problems.append(f"{cell}: {output} is never {'driven' if not driven else 'released'} over the input vectors")
+        return problems
+    bound = vdd_share * min(driven)
+    for label, current in released:
+        if abs(current) > bound:
+            problems.append(f"{cell} {label}: {output} is released by {condition.text} but draws {current:.4g} A, "
+                            f"more than {bound:.4g} A")
+    return problems
 
 
 def convergence_problems(coarse, fine, error_pct, error_fs):
@@ -289,6 +337,8 @@ class Characteriser:
         which saves the run one stage of model loads; its result is used only once the check passed."""
         vectors = {cell: self.plan.dc_units(cell) for cell in self.cells}
         batches = [(self.plan.circuit(cell), 0, [unit for unit, _ in units]) for cell, units in vectors.items()]
+        held = {cell: self.plan.release_units(cell) for cell in self.plan.held}
+        batches += [(self.plan.held_circuit(cell), 0, [unit for unit, _ in units]) for cell, units in held.items()]
         stage = "DC check"
         if fanout:
             settle = self.plan.fanout_units()
@@ -309,11 +359,27 @@ class Characteriser:
                     problems.append(f"{cell} {label}: {'; '.join(result.errors[:3])}")
                     continue
                 for pin, function in cell_config.outputs.items():
+                    # a released output floats here; the held circuit checks it below
+                    if pin in cell_config.three_state and cell_config.three_state[pin].evaluate(vector):
+                        continue
                     wanted = function.evaluate(vector) * self.corner.vdd
                     found = result.values[f"out{node(pin)}"]
                     if abs(found - wanted) > tolerance:
                         problems.append(f"{cell} {label}: {pin} is {found:.4g} V where "
                                         f"{pin} = {function.text} gives {wanted:.4g} V")
+        for cell, units in held.items():
+            cell_config = self.config.cell(cell)
+            for pin, condition in cell_config.three_state.items():
+                currents = []
+                for unit, vector in units:
+                    [result] = results[unit]
+                    if not result.ok:
+                        label = " ".join(f"{name}={level}" for name, level in vector.items())
+                        problems.append(f"{cell} held {label}: {'; '.join(result.errors[:3])}")
+                        continue
+                    currents.append((vector, result.values[f"current{node(pin)}"]))
+                if len(currents) == len(units):
+                    problems += release_problems(cell, pin, condition, cell_config.outputs[pin], currents)
         if problems:
             raise FunctionMismatch(f"DC check at {self.corner.name} disagrees with the declared function:\n  "
                                    + "\n  ".join(problems))
@@ -353,6 +419,11 @@ class Characteriser:
                 if slot == 0:
                     units += [unit for unit, _ in capacitance]
                 batches.append((self.plan.circuit(cell), slot, units))
+        outputs = {}
+        for cell in self.plan.held:
+            outputs[cell] = self.plan.output_capacitance_units(cell, self.config.capacitance["ramp_ps"] * 1e-12,
+                                                               "source")
+            batches.append((self.plan.held_circuit(cell), 0, [unit for unit, _ in outputs[cell]]))
         results = self.run_units("pre-run", batches)
 
         found = {cell: [] for cell in self.cells}
@@ -361,6 +432,12 @@ class Characteriser:
             self.stats["prerun_points"] += len(capacitance)
             self.capacitance[cell] = self.pin_capacitance(
                 cell, [(results[unit][0], item) for unit, item in capacitance], "source")
+            if cell in outputs:
+                self.stats["prerun_points"] += len(outputs[cell])
+                loads = self.pin_capacitance(cell, [(results[unit][0], item) for unit, item in outputs[cell]], "source",
+                                             list(self.config.cell(cell).three_state))
+                self.capacitance[cell].update(loads)
+                self.plan.pin_loads[cell] = loads
             for key, (output, bisection, lights, ramps) in layout.items():
                 steps = results[bisection]
                 self.stats["prerun_points"] += len(steps) + len(lights)
@@ -387,10 +464,11 @@ class Characteriser:
 
     # pin capacitance
 
-    def pin_capacitance(self, cell, points, route):
+    def pin_capacitance(self, cell, points, route, pins=None):
         """Charge over swing per pin and edge, the largest over the sensitising states.
 
-        points: [(PointResult, (pin, edge, side, route, levels))].
+        points: [(PointResult, (pin, edge, side, route, levels))]; pins: the pins they measure, the
+        cell's inputs where not given.
         """
         cell_config = self.config.cell(cell)
         found = {}
@@ -414,7 +492,9 @@ class Characteriser:
             if key not in found or value > found[key][0]:
                 found[key] = (value, side)
         out = {}
-        for pin in cell_config.inputs:
+        for pin in (cell_config.inputs if pins is None else pins):
+            if (pin, "rise") not in found or (pin, "fall") not in found:
+                raise CharacteriseError(f"{cell} {pin}: capacitance not measured on both edges")
             rise, rise_state = found[(pin, "rise")]
             fall, fall_state = found[(pin, "fall")]
             out[pin] = PinCapacitance(quantise(rise, 7), quantise(fall, 7), rise_state, fall_state)
@@ -429,8 +509,12 @@ class Characteriser:
         """
         scripts, layouts = [], []
         reused_failures = {}
+        by_circuit = {}
         for cell, wanted in requests.items():
-            circuit = self.plan.circuit(cell)
+            for series, transition, load in wanted:
+                circuit = self.plan.series_circuit(cell, series)
+                by_circuit.setdefault((cell, circuit.name), (circuit, []))[1].append((series, transition, load))
+        for (cell, _), (circuit, wanted) in by_circuit.items():
             candidates = {}
             for series, transition, load in wanted:
                 key = point_key(series.key, "delay", transition, load)
@@ -446,18 +530,18 @@ class Characteriser:
                 self.stats["points_reused"] += 1
                 self.progress.reused += 1
                 try:
-                    self.samples[key] = timing_sample(result.values, self.corner.vdd, series.output_edge,
-                                                      self.plan.derate, self.config.dc["rail_pct"])
+                    self.samples[key] = series_sample(series, result.values, self.corner.vdd, self.plan.derate,
+                                                      self.config.dc["rail_pct"])
                 except CharacteriseError as error:
                     reused_failures.setdefault(series.key, []).append(
                         f"{series.key} at {transition * 1e12:.5g} ps, {load * 1e15:.5g} fF: {error}")
             todo = [item for item in candidates.values() if item[4] not in found]
             if not todo:
                 continue
-            for timing in self.plan.timing_scripts(cell, todo, self.workers, self.pool.open(cell)):
+            for timing in self.plan.timing_scripts(cell, todo, self.workers, self.pool.open(circuit.name)):
                 text, expected, ids, fine = self.plan.timing_text(timing)
                 scripts.append(runner.Script(circuit, timing.slot, text, expected,
-                                             len(expected) * self.plan.devices[cell]))
+                                             len(expected) * self.plan.devices[circuit.name]))
                 layouts.append((timing, ids, fine))
 
         failures = reused_failures
@@ -476,8 +560,8 @@ class Characteriser:
                 try:
                     if not results[point].ok:
                         raise CharacteriseError("; ".join(results[point].errors))
-                    samples[point] = timing_sample(results[point].values, self.corner.vdd, series.output_edge,
-                                                   self.plan.derate, self.config.dc["rail_pct"])
+                    samples[point] = series_sample(series, results[point].values, self.corner.vdd, self.plan.derate,
+                                                   self.config.dc["rail_pct"])
                 except CharacteriseError as error:
                     errors[point] = str(error)
             self._check_convergence(timing, ids[0], fine, samples, errors)
@@ -560,6 +644,8 @@ class Characteriser:
         out = {}
         for edge in EDGES:
             series_list = group.series(output_edge=edge)
+            if len(series_list) < 2:
+                continue
             out[edge] = state_spread({(x, y): [self.samples[point_key(series.key, "delay", x, y)].delay
                                                for series in series_list] for x, y in points})
         return out
@@ -586,14 +672,18 @@ class Characteriser:
                                 self.digits)
             results[cell] = []
             for group in self.groups[cell]:
-                index_2 = geometric(grid["min_load_ff"] * 1e-15, self.limits[cell][group.output].max_load,
+                # index_2 is the total net capacitance, the output's own included (R1)
+                own = self.plan.own_load(cell, group.output)
+                index_2 = geometric(grid["min_load_ff"] * 1e-15 + own, self.limits[cell][group.output].max_load + own,
                                     grid["base_points"], self.digits)
+                if group.one_dimensional:
+                    index_2 = [NO_LOAD]
                 if self.replay is not None:
                     # a group left out of the replay (the step trial's slowest group alone) is not run
                     replayed = self.replay.get(cell, {}).get(group.key)
                     if replayed is None:
                         continue
-                    plan = Plan(tuple(replayed[0]), tuple(replayed[1]), self.digits)
+                    plan = Plan(tuple(replayed[0]), tuple(replayed[1] or (NO_LOAD,)), self.digits)
                 else:
                     plan = Plan(tuple(index_1), tuple(index_2), self.digits)
                 result = GroupResult(group, plan)
@@ -623,6 +713,7 @@ class Characteriser:
             for cell, result in active:
                 result.tables, result.states = self.group_tables(result.group, result.plan.checked())
                 errors = centre_errors(result.plan, result.tables, error_pct, error_abs)
+                result.steps = steps(result.plan, result.tables, error_pct, error_abs)
                 result.worst_centre = max(errors, key=lambda item: item.ratio)
                 result.misses = [item for item in errors if item.missed]
                 result.spread = self.group_spread(result.group, result.plan.grid())

@@ -6,6 +6,9 @@ from dataclasses import dataclass
 
 from sourceslew.characterise.deck import quantise
 
+# the one index_2 value of a table that does not depend on the load (three_state_disable)
+NO_LOAD = 0.0
+
 
 def geometric(low, high, count, digits=5):
     if count < 2 or not (math.isfinite(high) and 0 < low < high):
@@ -58,7 +61,14 @@ class Plan:
     def mid_2(self):
         return [midpoint(a, b, self.digits) for a, b in zip(self.index_2, self.index_2[1:])]
 
+    @property
+    def one_dimensional(self):
+        return len(self.index_2) == 1
+
     def centres(self):
+        """Cell centres; on a one-dimensional plan, the midpoints of its intervals."""
+        if self.one_dimensional:
+            return [(x, self.index_2[0]) for x in self.mid_1()]
         return [(x, y) for x in self.mid_1() for y in self.mid_2()]
 
     def midpoints_1(self):
@@ -67,6 +77,12 @@ class Plan:
     def midpoints_2(self):
         return [(x, y) for x in self.index_1 for y in self.mid_2()]
 
+    def splittable(self, cell):
+        """Whether a grid cell of a one-dimensional plan has an index value between its ends at the
+        plan's significant digits."""
+        i = cell[0]
+        return self.mid_1()[i] not in (self.index_1[i], self.index_1[i + 1])
+
     def checked(self):
         """Grid points and cell centres: what a refinement pass simulates first."""
         return list(dict.fromkeys(self.grid() + self.centres()))
@@ -74,6 +90,8 @@ class Plan:
     def cell_midpoints(self, cell):
         """The four midpoints on the edges of grid cell (i, j)."""
         i, j = cell
+        if self.one_dimensional:
+            return [(self.mid_1()[i], self.index_2[0])]
         xm, ym = self.mid_1()[i], self.mid_2()[j]
         return [(xm, self.index_2[j]), (xm, self.index_2[j + 1]), (self.index_1[i], ym), (self.index_1[i + 1], ym)]
 
@@ -120,6 +138,16 @@ def centre_errors(plan, tables, error_pct, error_abs):
     """
     misses = []
     mid_1, mid_2 = plan.mid_1(), plan.mid_2()
+    if plan.one_dimensional:
+        y = plan.index_2[0]
+        for name, table in tables.items():
+            for i, x in enumerate(mid_1):
+                simulated = table[(x, y)]
+                interpolated = linear(plan.index_1[i], plan.index_1[i + 1], table[(plan.index_1[i], y)],
+                                      table[(plan.index_1[i + 1], y)], x)
+                allowed = allowed_error(simulated, error_pct, error_abs)
+                misses.append(Miss(name, (i, 0), (x, y), simulated, interpolated, allowed))
+        return misses
     for name, table in tables.items():
         grid = [[table[(x, y)] for y in plan.index_2] for x in plan.index_1]
         for i, x in enumerate(mid_1):
@@ -131,9 +159,43 @@ def centre_errors(plan, tables, error_pct, error_abs):
     return misses
 
 
+@dataclass
+class Step:
+    """Two index values of a one-dimensional table adjacent at the significant digits, between which
+    the table's value moves by more than the bound: a step of the measure, which refinement narrows
+    to the digits of the index and no further."""
+    table: str
+    low: float
+    high: float
+    below: float
+    above: float
+
+    @property
+    def size(self):
+        return self.above - self.below
+
+
+def steps(plan, tables, error_pct, error_abs):
+    """The steps of a one-dimensional plan's tables; none for a plan of two dimensions."""
+    if not plan.one_dimensional:
+        return []
+    y = plan.index_2[0]
+    out = []
+    for name, table in tables.items():
+        for i, (low, high) in enumerate(zip(plan.index_1, plan.index_1[1:])):
+            if plan.splittable((i, 0)):
+                continue
+            below, above = table[(low, y)], table[(high, y)]
+            if abs(above - below) > allowed_error(max(abs(below), abs(above)), error_pct, error_abs):
+                out.append(Step(name, low, high, below, above))
+    return out
+
+
 def axis_errors(plan, tables, cell, error_pct, error_abs):
     """Largest midpoint error, as a share of its bound, on each axis of a grid cell."""
     i, j = cell
+    if plan.one_dimensional:
+        return max(item.ratio for item in centre_errors(plan, tables, error_pct, error_abs) if item.cell == cell), 0.0
     x0, x1 = plan.index_1[i], plan.index_1[i + 1]
     y0, y1 = plan.index_2[j], plan.index_2[j + 1]
     xm, ym = plan.mid_1()[i], plan.mid_2()[j]
@@ -176,6 +238,9 @@ def refine(plan, tables, misses, error_pct, error_abs, max_points_axis, fits):
     axes = {1: list(plan.index_1), 2: list(plan.index_2)}
     stopped = None
     for axis, interval in wanted:
+        if mids[axis][interval] in axes[axis]:
+            stopped = stopped or "the significant digits of the index"
+            continue
         if len(axes[axis]) + 1 > max_points_axis:
             stopped = stopped or f"{max_points_axis} points an axis"
             continue

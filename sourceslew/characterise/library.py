@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from sourceslew.characterise.arcs import groups
+from sourceslew.characterise.arcs import COMBINATIONAL, groups
 from sourceslew.characterise.deck import quantise
 from sourceslew.liberty.model import Cell, Header, Library, Pin, Table, TimingGroup
 from sourceslew.liberty.reader import read_library
@@ -92,19 +92,34 @@ def _cell(corner_result, kit, cell_config, results, step=1):
                         fall_capacitance=value.fall))
     for output, function in cell_config.outputs.items():
         timing = [_timing(result, step) for result in results if result.group.output == output]
-        pins.append(Pin(output, "output", function=function.text,
-                        max_capacitance=corner_result.limits[cell_config.name][output].max_load,
-                        timing=timing))
+        largest = corner_result.limits[cell_config.name][output].max_load
+        condition = cell_config.three_state.get(output)
+        if condition is None:
+            pins.append(Pin(output, "output", function=function.text, max_capacitance=largest, timing=timing))
+            continue
+        # a three-state output carries its capacitance with the driver off, and its tables count it
+        value = capacitance[output]
+        pins.append(Pin(output, "output", capacitance=value.capacitance, rise_capacitance=value.rise,
+                        fall_capacitance=value.fall, function=function.text, three_state=condition.text,
+                        max_capacitance=quantise(largest + value.capacitance, 5), timing=timing))
     return Cell(kit.cell_name(cell_config.name), kit.area(cell_config.name), pins)
 
 
 def _timing(result, step=1):
-    index_1, index_2 = sub_grid(result.plan.index_1, step), sub_grid(result.plan.index_2, step)
+    group = result.group
+    index_1 = sub_grid(result.plan.index_1, step)
+    if group.one_dimensional:
+        # a disable delay does not depend on the load, and its transitions are written as scalar zero
+        [y] = result.plan.index_2
+        tables = {name: Table(index_1, None, [result.tables[name][(x, y)] for x in index_1])
+                  for name in ("cell_rise", "cell_fall")}
+        return TimingGroup(group.pin, group.sense, group.timing_type, scalar_transition=True, **tables)
+    index_2 = sub_grid(result.plan.index_2, step)
     tables = {}
     for name in TABLES:
         values = [[result.tables[name][(x, y)] for y in index_2] for x in index_1]
         tables[name] = Table(index_1, index_2, values)
-    return TimingGroup(result.group.pin, result.group.sense, "combinational", **tables)
+    return TimingGroup(group.pin, group.sense, group.timing_type, **tables)
 
 
 def missing_groups(indices, config, cells):
@@ -124,14 +139,17 @@ def replay_indices(path, cells, digits):
         groups = out.setdefault(short, {})
         for pin in cell.pins:
             for timing in pin.timing:
-                key = f"{timing.related_pin}-{pin.name}-{timing.timing_sense}"
+                kind = timing.timing_type
+                key = f"{timing.related_pin}-{pin.name}-{timing.timing_sense if kind == COMBINATIONAL else kind}"
                 indices = set()
-                for name in TABLES:
+                # the scalar transitions of a disable group carry no index
+                names = ("cell_rise", "cell_fall") if timing.scalar_transition else TABLES
+                for name in names:
                     table = getattr(timing, name)
                     if table is None:
                         raise ValueError(f"{path}: {cell.name} {key} has no {name}")
-                    indices.add((tuple(quantise(x, digits) for x in table.index_1),
-                                 tuple(quantise(y, digits) for y in table.index_2)))
+                    index_2 = None if table.index_2 is None else tuple(quantise(y, digits) for y in table.index_2)
+                    indices.add((tuple(quantise(x, digits) for x in table.index_1), index_2))
                 if len(indices) != 1:
                     raise ValueError(f"{path}: the tables of {cell.name} {key} do not share their index values")
                 groups[key] = indices.pop()

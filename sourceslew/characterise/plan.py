@@ -6,9 +6,10 @@ import math
 from dataclasses import dataclass, replace
 
 from sourceslew.characterise import prerun, runner
-from sourceslew.characterise.arcs import EDGES, groups as cell_groups
-from sourceslew.characterise.deck import (DECKS, Measures, Point, driver, fill, node, point_unit, probe, quantise,
-                                          script_head, script_text, spice_number, template_path)
+from sourceslew.characterise.arcs import DISABLE, EDGES, groups as cell_groups
+from sourceslew.characterise.deck import (DECKS, Measures, Point, driver, exact, fill, held_template, node,
+                                          point_unit, probe, quantise, script_head, script_text, spice_number,
+                                          template_path)
 from sourceslew.liberty.function import sensitising_states, vectors
 
 
@@ -64,10 +65,14 @@ class Planner:
                         for cell, subckt in self.subckts.items()}
         self.devices["fanout"] = self.devices["inv_1"] * (config.prerun["fanout"] + 1)
         self.templates = {cell: template_path(cell) for cell in self.cells + ["inv_1"]}
+        # a cell with a three-state output has a second circuit in which a source holds that output
+        self.held = {cell: held_template(cell) for cell in self.cells if config.cell(cell).three_state}
+        self.devices.update({f"{cell}_held": self.devices[cell] for cell in self.held})
         self.groups = {cell: cell_groups(config.cell(cell)) for cell in self.cells}
         self.hold = quantise(config.transient["hold_ps"] * 1e-12, self.digits)
         self.max_transition = None
         self.limits = {}         # cell -> {output: prerun.CellLimits}
+        self.pin_loads = {}      # cell -> {output: PinCapacitance} of the outputs that carry a capacitance
         self._circuits = {}
 
     # levels and ramps
@@ -101,6 +106,42 @@ class Planner:
             text = fill(self.templates[cell], self.corner, self.kit.models, "cell.spice")
             self._circuits[cell] = runner.Circuit(cell, self.templates[cell].name, text, self.subckts[cell].text)
         return self._circuits[cell]
+
+    def held_circuit(self, cell):
+        """The circuit of a cell with a three-state output, that output held by a source."""
+        name = f"{cell}_held"
+        if name not in self._circuits:
+            template = self.held[cell]
+            text = fill(template, self.corner, self.kit.models, "cell.spice")
+            self._circuits[name] = runner.Circuit(name, template.name, text, self.subckts[cell].text)
+        return self._circuits[name]
+
+    def series_circuit(self, cell, series):
+        return self.held_circuit(cell) if series.timing_type == DISABLE else self.circuit(cell)
+
+    def three_state(self, cell):
+        return self.config.cell(cell).three_state
+
+    def head(self, cell, series):
+        """Lines that precharge a three-state output to the series' start level and take it up: an
+        initial condition is read only at a reset (R20)."""
+        if series.output not in self.three_state(cell):
+            return ()
+        level = series.start_level * self.corner.vdd
+        return (f"alterparam {node(series.output)}start={exact(level)}", "reset")
+
+    def own_load(self, cell, output):
+        """The output pin's own capacitance, which the total net capacitance of index_2 includes."""
+        found = self.pin_loads.get(cell, {}).get(output)
+        return 0.0 if found is None else found.capacitance
+
+    def external_load(self, cell, series, index_2):
+        """The deck's load capacitor at index_2: the total less the output's own capacitance for the
+        series' output edge (R1)."""
+        found = self.pin_loads.get(cell, {}).get(series.output)
+        if found is None:
+            return index_2
+        return quantise(index_2 - getattr(found, series.output_edge), self.digits)
 
     def fanout_circuit(self):
         if "fanout" not in self._circuits:
@@ -164,6 +205,24 @@ class Planner:
             out.append((unit, vector))
         return out
 
+    def release_units(self, cell):
+        """Every input vector at DC in the held circuit, each three-state output held at half the swing
+        and the current through its probe printed: [(unit, vector)]."""
+        cell_config = self.config.cell(cell)
+        names, lines = [], []
+        for pin in cell_config.three_state:
+            names.append(f"current{node(pin)}")
+            lines += [f"let current{node(pin)}_@0@ = i({probe(pin)})", f"print current{node(pin)}_@0@"]
+        out = []
+        for vector in vectors(cell_config.inputs):
+            levels = {pin: (level * self.corner.vdd, level * self.corner.vdd) for pin, level in vector.items()}
+            levels.update({pin: (0.5 * self.corner.vdd, 0.5 * self.corner.vdd) for pin in cell_config.three_state})
+            label = " ".join(f"{pin}={level}" for pin, level in vector.items())
+            unit = point_unit(f"held vector {label}", Point(0, levels, None), Measures(names, lines), [], self.hold,
+                              "op")
+            out.append((unit, vector))
+        return out
+
     # pre-run
 
     def fanout_units(self):
@@ -187,7 +246,10 @@ class Planner:
         fast_transition = self.config.grid["min_transition_ps"] * 1e-12
         out = {}
         for group in self.groups[cell]:
+            if group.one_dimensional:
+                continue
             for series in group.series():
+                head = self.head(cell, series)
                 levels = series.levels(self.corner.vdd)
                 output_levels = self.slew_levels(series.output_edge)
                 slow = self.ramp(self.max_transition, series.input_edge)
@@ -197,7 +259,7 @@ class Planner:
                     f"largest load of {series.key}", candidate, self.max_transition * self.derate,
                     settings["bisection_min_load_ff"] * 1e-15, settings["bisection_max_load_ff"] * 1e-15,
                     settings["bisection_steps"], self.hold, transient["settle_transitions"], transient["step_divisor"],
-                    10e-15, outputs=self.outputs(cell))
+                    10e-15, outputs=self.outputs(cell), head=head)
                 # the same step at both inputs: a cell of internal stages gives a sharp edge at a slow input
                 light_step = quantise(quick / 4, self.digits)
                 measures = self.light_measures(series)
@@ -206,7 +268,7 @@ class Planner:
                     stop = quantise(self.hold + ramp + self.max_transition, self.digits)
                     point = Point(0, levels, series.pin, ramp, light_load, light_step, stop, series.output)
                     lights.append(point_unit(f"light point of {series.key}", point, measures, self.outputs(cell),
-                                             self.hold))
+                                             self.hold, head=head))
                 out[series.key] = (series.output, bisection, lights, (quick, slow))
         return out
 
@@ -231,14 +293,9 @@ class Planner:
         cell_config = self.config.cell(cell)
         out = []
         for pin in cell_config.inputs:
-            states = []
-            for function in cell_config.outputs.values():
-                for group in sensitising_states(function, pin, cell_config.inputs).values():
-                    for state in group:
-                        if state not in states:
-                            states.append(state)
-            for state in states:
+            for state in self.capacitance_states(cell, pin):
                 for edge in EDGES:
+                    head = self.capacitance_head(cell, pin, state, edge)
                     start = 0.0 if edge == "rise" else self.corner.vdd
                     levels = {pin: (start, self.corner.vdd - start)}
                     levels.update({other: (level * self.corner.vdd, level * self.corner.vdd)
@@ -257,7 +314,73 @@ class Planner:
                     side = "".join(f"{other}{level}" for other, level in state.items()) or "none"
                     point = Point(0, levels, pin, ramp, load, step, stop)
                     unit = point_unit(f"capacitance {pin} {edge} {side}", point, Measures(names, lines),
-                                      self.outputs(cell), self.hold)
+                                      self.outputs(cell), self.hold, head=head)
+                    out.append((unit, (pin, edge, side, route, levels)))
+        return out
+
+    def capacitance_states(self, cell, pin):
+        """Side states in which a pin's capacitance is measured: those in which it moves a driven
+        output, and for an input of a release condition those in which it enables or releases."""
+        cell_config = self.config.cell(cell)
+        states = []
+        for output, function in cell_config.outputs.items():
+            condition = cell_config.three_state.get(output)
+            if condition is not None and pin in condition.inputs:
+                found = [state for state in vectors([name for name in cell_config.inputs if name != pin])
+                         if condition.evaluate({**state, pin: 0}) != condition.evaluate({**state, pin: 1})]
+            else:
+                found = [state for group in sensitising_states(function, pin, cell_config.inputs).values()
+                         for state in group
+                         if condition is None or not condition.evaluate({**state, pin: 0})]
+            states += [state for state in found if state not in states]
+        return states
+
+    def capacitance_head(self, cell, pin, state, edge):
+        """The precharge of each three-state output for a capacitance point: the level it is driven to
+        at the start, or where it starts released, the rail opposite the level it is driven to at the
+        end."""
+        cell_config = self.config.cell(cell)
+        lines = []
+        start, end = (0, 1) if edge == "rise" else (1, 0)
+        for output, condition in cell_config.three_state.items():
+            function = cell_config.outputs[output]
+            first, last = {**state, pin: start}, {**state, pin: end}
+            if not condition.evaluate(first):
+                level = function.evaluate(first)
+            elif not condition.evaluate(last):
+                level = 1 - function.evaluate(last)
+            else:
+                level = 0
+            lines.append(f"alterparam {node(output)}start={exact(level * self.corner.vdd)}")
+        return tuple(lines + ["reset"]) if lines else ()
+
+    def output_capacitance_units(self, cell, transition, route):
+        """One point per three-state output, released state and edge, in the held circuit: the source
+        ramps the output and its current is integrated, as for an input.
+
+        Returns [(unit, (pin, edge, side, route, levels))], as capacitance_units.
+        """
+        cell_config = self.config.cell(cell)
+        out = []
+        for pin, condition in cell_config.three_state.items():
+            for state in vectors(cell_config.inputs):
+                if not condition.evaluate(state):
+                    continue
+                for edge in EDGES:
+                    start = 0.0 if edge == "rise" else self.corner.vdd
+                    levels = {pin: (start, self.corner.vdd - start)}
+                    levels.update({other: (level * self.corner.vdd, level * self.corner.vdd)
+                                   for other, level in state.items()})
+                    ramp = self.ramp(transition, edge)
+                    stop = quantise(self.hold + ramp + self.max_transition, self.digits)
+                    step = quantise(ramp / self.config.transient["step_divisor"], self.digits)
+                    source = driver(pin) if route == "source" else probe(pin)
+                    lines = [f"meas tran charge_@0@ integ i({source}) from={spice_number(self.hold)} to=@stop@",
+                             "rusage trantime"]
+                    side = "".join(f"{other}{level}" for other, level in state.items()) or "none"
+                    point = Point(0, levels, pin, ramp, 0.0, step, stop)
+                    unit = point_unit(f"capacitance {pin} {edge} {side}", point, Measures(["charge"], lines), [],
+                                      self.hold)
                     out.append((unit, (pin, edge, side, route, levels)))
         return out
 
@@ -322,7 +445,18 @@ class Planner:
         edge = self.edge(cell, point.ramp, point.load, series)
         return edge if edge is not None else self.estimate(cell, point.ramp, point.load, series)
 
-    def timing_point(self, cell, series, transition, load):
+    def timing_point(self, cell, series, transition, index_2, held=0.5):
+        """The point of a series at a table's transition and index_2. A disable point runs in the held
+        circuit with the output at `held` of the swing and no load, on the step and window of a
+        light-load point."""
+        if series.timing_type == DISABLE:
+            point = self._timing_point(cell, series, transition, 0.0)
+            levels = dict(point.levels)
+            levels[series.output] = (held * self.corner.vdd, held * self.corner.vdd)
+            return replace(point, levels=levels, output=None)
+        return self._timing_point(cell, series, transition, self.external_load(cell, series, index_2))
+
+    def _timing_point(self, cell, series, transition, load):
         ramp = self.ramp(transition, series.input_edge)
         expected = self.estimate(cell, ramp, load, series)
         settings = self.config.transient
@@ -359,8 +493,26 @@ class Planner:
         ]
         return Measures(["delay", "first", "last", "slew", "start", "end"], lines)
 
+    def disable_measures(self, series):
+        """The current through the output's probe before the input edge, and the time at which its
+        magnitude falls to a tenth of that (R5)."""
+        vin = spice_number(self.input_level(series.input_edge))
+        pin, current = node(series.pin), f"i({probe(series.output)})"
+        lines = [
+            f"meas tran current_@0@ find {current} at={spice_number(self.hold)}",
+            f"let magnitude_@0@ = abs({current})",
+            "let tenth_@0@ = 0.1 * abs(current_@0@)",
+            f"meas tran trig_@0@ when v({pin})={vin} {series.input_edge}=1",
+            "meas tran released_@0@ when magnitude_@0@=$&tenth_@0@ fall=1",
+            "rusage trantime",
+        ]
+        return Measures(["current", "trig", "released"], lines)
+
     def timing_unit(self, cell, series, point):
-        return point_unit(series.key, point, self.timing_measures(series), self.outputs(cell), self.hold)
+        if series.timing_type == DISABLE:
+            return point_unit(series.key, point, self.disable_measures(series), [], self.hold)
+        return point_unit(series.key, point, self.timing_measures(series), self.outputs(cell), self.hold,
+                          head=self.head(cell, series))
 
     def repeat(self, point):
         """The point again at a quarter of its step."""

@@ -105,7 +105,7 @@ def fanout_unit(edge, slow_ramp, iterations, slew_levels, ramp_factor, divisor, 
 
 
 def bisection_unit(label, candidate, target, low_load, high_load, steps, hold, settle, divisor, pivot_load, *,
-                   outputs):
+                   outputs, head=()):
     """Bisection on the load of one output for its output transition at the slow input.
 
     candidate: (levels, pin, ramp, output, edge, slew_levels); every output of the cell carries the
@@ -145,7 +145,7 @@ def bisection_unit(label, candidate, target, low_load, high_load, steps, hold, s
               f"  if slew_$&id > {spice_number(target)}", "    let hi = load", "  else", "    let lo = load", "  end",
               "  destroy all",
               "  let n = n + 1", "end"]
-    return Unit(label, tuple(lines), tuple(("slew", "load") for _ in range(steps)))
+    return Unit(label, tuple(lines), tuple(("slew", "load") for _ in range(steps)), tuple(head))
 
 
 def replay_bisection(results, step_ids, target, low_load, high_load):
