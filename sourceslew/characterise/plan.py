@@ -503,7 +503,7 @@ class Planner:
             f"let magnitude_@0@ = abs({current})",
             "let tenth_@0@ = 0.1 * abs(current_@0@)",
             f"meas tran trig_@0@ when v({pin})={vin} {series.input_edge}=1",
-            "meas tran released_@0@ when magnitude_@0@=$&tenth_@0@ fall=1",
+            "meas tran released_@0@ when magnitude_@0@=$&tenth_@0@ fall=last",
             "rusage trantime",
         ]
         return Measures(["current", "trig", "released"], lines)
