@@ -125,7 +125,9 @@ were found by a review of the third change to the plan, which read the plan and 
      - medium
      - The bound is also applied to the swapped pair, and the study fails when that pair passes, at
        an input transition where the two delays differ by more than the bound.
-     - not built: release:study/three_state_disable (rule in its row)
+     - tests/test_disable_study.py (a swapped pair within the bound, edges that lie too close at every
+       transition, the tables swapped by tests/faults/disable_swap.patch) and the fault disable_swap;
+       open until ebufn_2 is in lib/ (release:study/three_state_disable)
    * - R16
      - inv_1 A to Y at both corners and a21oi_1 B1 to Y at ss_n40C_1v20 missed the refinement bound
        (2% or 0.8 ps at every cell centre) when refinement stopped at its first caps (14 points an

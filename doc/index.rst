@@ -704,10 +704,46 @@ report naming its commit and library files and exits non-zero on a miss.
        lumped capacitor of 16 times its own pin capacitance, at an input of half of
        default_max_transition, whose output must come back at that half.
      - 1% and 10%
+   * - three-state disable (``sourceslew study disable``)
+     - the disable delay again with Z held by its source at a quarter of the swing instead of a half,
+       at one written input transition per cell, on lib/ and, with ``--sample-dir``, on the sample
+     - 25%, and the swapped pair must miss
 
 The lumped fanout gives an output 5% to 8% faster than 16 inv_1 instances (Miller charge of the real
 gates), which is why its bound is 10%; a factor of 2 or the other output edge (166 ps against 387 ps
 at tt_025C_1v80) is well outside it.
+
+Three-state disable
+~~~~~~~~~~~~~~~~~~~
+
+signoff does not simulate disable arcs, so the study simulates each written three_state_disable group
+again in the held circuit, with Z at a quarter of the swing and the delay taken to the current in
+Z's source falling to a tenth, as in characterisation. The step and window of the point come from
+the light-load estimate at the library's default_max_transition. Each edge must lie within 25% of
+the second simulation (cell_rise against 0 to Z, cell_fall against 1 to Z). A swap of the two
+tables passes that bound wherever the edges lie close together (R15), so the bound is also applied
+to the swapped pair, and the study misses when both swapped comparisons pass. The input transition
+is therefore the written index value at which cell_rise and cell_fall lie furthest apart, taken
+against the larger of the two, and the study misses for a cell whose edges lie no more than 25%
+apart at every index value. The report gives, per corner, library and cell, the transition, both
+delays of each edge, each error, the swapped errors and the ratio of 1 to Z over 0 to Z. A missing
+library, a configured three-state cell missing from it, a three-state output without its disable
+group, a disable group without cell_rise or cell_fall and a library with no three-state cell each
+stop the study. make test runs it on lib/ and on the sample in build/lib/sample.
+
+On a library of ebufn_2 alone written by ``sourceslew characterise --corners tt_025C_1v80 --cells
+ebufn_2`` at commit cf52e5b, the study chose 773.56 ps, the largest index value. There 0 to Z was
+75.953 ps written against 72.799 ps in the second simulation (4.33%), and 1 to Z -42.798 ps against
+-49.925 ps (14.27%). At that input the current in Z's source falls to a tenth before TE_B crosses
+its threshold, so the 1 to Z delay is negative. The swapped errors were 252% and 159%.
+
+The fault disable_swap (tests/faults/disable_swap.patch) swaps cell_rise and cell_fall of every disable
+group where sourceslew/characterise/library.py builds the library model. Its command in
+signoff/sourceslew.toml replays ebufn_2 at tt_025C_1v80 from the points that make sample stored in
+build/sample, into build/fault, and runs the study on the result, which must print "the tables look
+swapped". The command runs ``build/venv/bin/python -m sourceslew.cli`` from the copy's root, because
+the venv's entry point imports the checkout the venv was installed from and would never see the patch.
+A replay writes no full library, so the sample library is copied under the full name for --lib-dir.
 
 Mapping
 ~~~~~~~

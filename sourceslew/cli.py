@@ -305,27 +305,37 @@ def characterise(arguments):
     return 1 if failed else 0
 
 
-STUDIES = {"pincap": "pin capacitance study", "limits": "limits study"}
+STUDIES = {"pincap": "pin capacitance study", "limits": "limits study", "disable": "three-state disable study"}
+
+# the studies that also run on the sample libraries
+SAMPLED = ("disable",)
 
 
 def study(arguments):
-    from sourceslew.studies import limits, pincap
+    from sourceslew.studies import disable, limits, pincap
 
     config = configuration.load(arguments.config)
     kit = Kit(**config.kit)
     corners = _corners(arguments, config)
+    sample_dir = getattr(arguments, "sample_dir", None)
     for name in corners:
         lib = Path(arguments.lib_dir) / f"{library.library_name(name)}.lib"
         if not lib.is_file():
             raise OptionError(f"--lib-dir: {lib} is missing")
+        if sample_dir:
+            sample = Path(sample_dir) / f"{library.library_name(name, sample=True)}.lib"
+            if not sample.is_file():
+                raise OptionError(f"--sample-dir: {sample} is missing")
     kit.ngspice_init()
     writable(arguments.build, "--build")
     if arguments.report:
         report_file(arguments.report)
     report = Path(arguments.report) if arguments.report else None
     title = f"{STUDIES[arguments.study]}, commit {commit()}"
-    module = {"pincap": pincap, "limits": limits}[arguments.study]
-    missed = module.run(config, kit, corners, arguments.lib_dir, arguments.workers, arguments.build, report, title)
+    module = {"pincap": pincap, "limits": limits, "disable": disable}[arguments.study]
+    options = {"sample_dir": sample_dir} if arguments.study in SAMPLED else {}
+    missed = module.run(config, kit, corners, arguments.lib_dir, arguments.workers, arguments.build, report, title,
+                        **options)
     return 1 if missed else 0
 
 
@@ -479,6 +489,8 @@ def command_line():
                          help=f"ngspice processes at once (default: the cores, {workers})")
         place(one, "--build", "build/studies", "folder for runs and raw results")
         place(one, "--report", f"build/studies/{name}.txt", "file for the report")
+        if name in SAMPLED:
+            one.add_argument("--sample-dir", help="folder of sample libraries to study as well (default: none)")
         one.set_defaults(handler=study)
 
     one = which.add_parser("mapping", help="Yosys and ABC map a committed design onto each library, OpenSTA "

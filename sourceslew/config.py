@@ -88,7 +88,7 @@ SETTINGS = {
     "capacitance": {"ramp_ps": POSITIVE, "load_ff": POSITIVE, "check_ramp_ratio": POSITIVE,
                     "check_load_ff": POSITIVE, "check_error_pct": POSITIVE},
     "studies": {"light_share": POSITIVE, "max_capacitance_error_pct": POSITIVE,
-                "max_transition_error_pct": POSITIVE},
+                "max_transition_error_pct": POSITIVE, "disable_error_pct": POSITIVE},
     "dc": {"rail_pct": POSITIVE},
     "budget": {"ci_minutes": POSITIVE, "cores": COUNT, "other_minutes": SHARE, "margin_minutes": SHARE,
                "point_seconds": POSITIVE, "load_seconds": POSITIVE},

@@ -109,7 +109,7 @@ def test_a_replay_folder_without_the_corner_is_refused(tmp_path, capsys):
     refused(capsys, build, "--replay:")
 
 
-@pytest.mark.parametrize("study", ["pincap", "limits"])
+@pytest.mark.parametrize("study", ["pincap", "limits", "disable"])
 def test_a_study_without_its_library_is_refused(tmp_path, capsys, study):
     build = tmp_path / "build"
     status = cli.main(["study", study, "--lib-dir", str(tmp_path), "--build", str(build)])

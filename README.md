@@ -40,6 +40,7 @@ Every output file is checked before the first simulation as well, and so is ever
     sourceslew study pincap     # pin capacitances against a second simulation route
     sourceslew study limits     # max_capacitance and default_max_transition against second simulations
     sourceslew study mapping    # Yosys and ABC map tests/cases/mapping/addsel.v onto each library, OpenSTA times it
+    sourceslew study disable    # disable delays against a second simulation with Z held at a quarter of the swing
     sourceslew guard            # prints signoff/pending and refuses rows that hold an accuracy check open
     sourceslew reference        # error against the kit's tables from the last signoff run (make reference)
 
