@@ -393,7 +393,7 @@ def _ratio(text):
 
 def guard(arguments):
     from sourceslew import pending
-    from sourceslew.characterise.arcs import groups
+    from sourceslew.characterise.arcs import group_key, groups
     from sourceslew.liberty.reader import read_library
 
     config = configuration.load(arguments.config)
@@ -410,9 +410,9 @@ def guard(arguments):
             problems.append(f"library {lib} of a built corner is missing")
             continue
         written = read_library(lib)
-        present[name] = {cell.name: {f"{timing.related_pin}/{pin.name}/{timing.timing_sense}"
+        present[name] = {cell.name: {group_key(timing.related_pin, pin.name, timing.timing_sense, timing.timing_type, "/")
                                      for pin in cell.pins for timing in pin.timing} for cell in written.cells}
-    wanted = {kit.cell_name(cell): [f"{group.pin}/{group.output}/{group.sense}"
+    wanted = {kit.cell_name(cell): [group_key(group.pin, group.output, group.sense, group.timing_type, "/")
                                     for group in groups(config.cell(cell))] for cell in config.build["cells"]}
     problems += pending.omission_problems(rows, present, wanted, list(config.corners))
     for problem in problems:

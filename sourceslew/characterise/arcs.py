@@ -11,6 +11,12 @@ ENABLE = "three_state_enable"
 DISABLE = "three_state_disable"
 
 
+def group_key(related_pin, output, sense, timing_type=COMBINATIONAL, separator="-"):
+    """A timing group's key: its pins and sense, or for a three-state group its pins and timing type."""
+    kind = sense if timing_type == COMBINATIONAL else timing_type
+    return separator.join((related_pin, output, kind))
+
+
 def flip(edge):
     return "fall" if edge == "rise" else "rise"
 
@@ -79,9 +85,7 @@ class Group:
 
     @property
     def key(self):
-        if self.timing_type == COMBINATIONAL:
-            return f"{self.pin}-{self.output}-{self.sense}"
-        return f"{self.pin}-{self.output}-{self.timing_type}"
+        return group_key(self.pin, self.output, self.sense, self.timing_type)
 
     @property
     def one_dimensional(self):

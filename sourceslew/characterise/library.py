@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from sourceslew.characterise.arcs import COMBINATIONAL, groups
+from sourceslew.characterise.arcs import group_key, groups
 from sourceslew.characterise.deck import quantise
 from sourceslew.liberty.model import Cell, Header, Library, Pin, Table, TimingGroup
 from sourceslew.liberty.reader import read_library
@@ -38,7 +38,7 @@ def arc_reason(result):
 
 
 def arc_key(cell, group, corner):
-    return f"arc:{cell}/{group.pin}/{group.output}/{group.sense}/{corner}"
+    return f"arc:{cell}/{group_key(group.pin, group.output, group.sense, group.timing_type, '/')}/{corner}"
 
 
 def build(corner_result, kit, config, cells, comments, name, steps=None):
@@ -139,8 +139,7 @@ def replay_indices(path, cells, digits):
         groups = out.setdefault(short, {})
         for pin in cell.pins:
             for timing in pin.timing:
-                kind = timing.timing_type
-                key = f"{timing.related_pin}-{pin.name}-{timing.timing_sense if kind == COMBINATIONAL else kind}"
+                key = group_key(timing.related_pin, pin.name, timing.timing_sense, timing.timing_type)
                 indices = set()
                 # the scalar transitions of a disable group carry no index
                 names = ("cell_rise", "cell_fall") if timing.scalar_transition else TABLES

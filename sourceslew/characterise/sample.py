@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sourceslew.characterise import library
-from sourceslew.characterise.arcs import groups
+from sourceslew.characterise.arcs import group_key, groups
 from sourceslew.liberty.reader import read_library
 
 
@@ -34,10 +34,11 @@ def replay_seconds(count, budget):
     return count.points * budget["point_seconds"] + count.loads * budget["load_seconds"]
 
 
-def model_loads(cells, corners, cores):
-    """A replay loads the models once per sample cell, corner and session, a cell taking at most one
-    session a core, and once per corner for the fanout of the pre-run (R30)."""
-    return corners * (cells * cores + 1)
+def model_loads(circuits, corners, cores):
+    """A replay loads the models once per circuit of the sample cells, corner and session, a circuit
+    taking at most one session a core, and once per corner for the fanout of the pre-run (R30). A cell
+    with a three-state output has two circuits."""
+    return corners * (circuits * cores + 1)
 
 
 def sample_points(folder, config, corners, cores):
@@ -58,9 +59,11 @@ def sample_points(folder, config, corners, cores):
             series = {group.key: len(group.series()) for group in groups(config.cell(cell.name))}
             for pin in cell.pins:
                 for timing in pin.timing:
-                    key = f"{timing.related_pin}-{pin.name}-{timing.timing_sense}"
+                    key = group_key(timing.related_pin, pin.name, timing.timing_sense, timing.timing_type)
                     if key not in series:
                         raise SampleError(f"{path}: {cell.name} has a group {key} that its function does not give")
-                    total += len(timing.cell_rise.index_1) * len(timing.cell_rise.index_2) * series[key]
+                    table = timing.cell_rise
+                    total += len(table.index_1) * (1 if table.index_2 is None else len(table.index_2)) * series[key]
         by_file[str(path)] = total
-    return SampleCount(sum(by_file.values()), model_loads(len(cells), len(corners), cores), by_file)
+    circuits = sum(2 if config.cell(name).three_state else 1 for name in cells)
+    return SampleCount(sum(by_file.values()), model_loads(circuits, len(corners), cores), by_file)

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sourceslew.characterise import library
+from sourceslew.characterise.arcs import group_key
 from sourceslew.characterise.flow import Characteriser
 from sourceslew.characterise.store import point_key
 from sourceslew.liberty.reader import read_library
@@ -59,7 +60,7 @@ def slowest_group(path, cell):
         for timing in pin.timing:
             largest = max(value for name in TABLES for row in getattr(timing, name).values for value in row)
             if best is None or largest > best[0]:
-                best = (largest, f"{timing.related_pin}-{pin.name}-{timing.timing_sense}")
+                best = (largest, group_key(timing.related_pin, pin.name, timing.timing_sense, timing.timing_type))
     if best is None:
         raise ValueError(f"{path}: {cell} has no timing group")
     indices = library.replay_indices(path, [cell], 5)[cell]
