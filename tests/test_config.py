@@ -40,6 +40,13 @@ def one_line(capsys, text):
     ("no_name", "[[cell]] entry 9 has no name"),
     ("bad_function", "[[cell]] entry 9 (nokit_1) Y: "),
     ("repeated", "[[cell]] entry 9 repeats the name inv_1"),
+    ("three_state_not_table", "[[cell]] entry 9 (nokit_1): three_state must be a table"),
+    ("three_state_not_output", "[[cell]] entry 9 (nokit_1): three_state names X, which is not an output"),
+    ("three_state_not_input", "[[cell]] entry 9 (nokit_1) three_state Y: condition names pins that are not inputs: "
+                              "['OE']"),
+    ("three_state_not_string", "[[cell]] entry 9 (nokit_1) three_state Y: the condition must be a string, not 1"),
+    ("three_state_garbled", "[[cell]] entry 9 (nokit_1) three_state Y: missing ) in function '!(EN'"),
+    ("three_state_drives", "[[cell]] entry 9 (nokit_1) three_state Y: ['A'] both enable and drive the output"),
 ])
 @pytest.mark.parametrize("command", ["characterise", "guard"])
 def test_a_bad_cell_entry_is_one_line_naming_the_file_and_entry(tmp_path, capsys, monkeypatch, case, text, command):

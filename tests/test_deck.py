@@ -8,6 +8,7 @@ from sourceslew import config as configuration
 from sourceslew.characterise.arcs import Series
 from sourceslew.characterise.deck import (DeckError, Measures, Point, end_time, point_unit, script_text, spice_number,
                                           template_path)
+from sourceslew.characterise.flow import PinCapacitance
 from sourceslew.characterise.kit import Kit
 from sourceslew.characterise.plan import Planner, repeated
 from sourceslew.characterise.prerun import CellLimits
@@ -72,6 +73,60 @@ def test_a_unit_key_follows_its_own_lines_and_not_its_place():
     longer = point_unit("one", Point(0, levels, "A1", 1e-10, 1e-15, 1e-12, 3e-9, "Y"), MEASURES, ["Y"], HOLD)
     assert unit.render(0) != unit.render(5)
     assert len({unit.key("circuit"), finer.key("circuit"), longer.key("circuit"), unit.key("other")}) == 4
+
+
+# heads: the precharge of a three-state output and the reset that takes it up
+
+LOW = ("alterparam zstart=0.0", "reset")
+HIGH = ("alterparam zstart=1.8", "reset")
+
+
+def headed(label, head):
+    levels = {"A": (1.8, 1.8), "TE_B": (1.8, 0.0)}
+    return point_unit(label, Point(0, levels, "TE_B", 1e-10, 1e-15, 1e-12, 2e-9, "Z"), MEASURES, ["Z"], HOLD,
+                      head=head)
+
+
+def heads_before(text):
+    """The head lines written before each unit's label, in script order."""
+    lines = text.splitlines()
+    found, pending = [], []
+    for line in lines[lines.index("echo @deck begin") + 1:]:
+        if line.startswith("alterparam") or line == "reset":
+            pending.append(line)
+        elif line.startswith("* "):
+            found.append((line[2:], tuple(pending)))
+            pending = []
+    return found
+
+
+def test_a_head_is_written_where_it_changes_and_again_in_a_new_script():
+    units = [headed("low 1", LOW), headed("low 2", LOW), headed("high", HIGH), headed("low 3", LOW)]
+    text, expected, starts = script_text(units, 0.001)
+    assert heads_before(text) == [("low 1", LOW), ("low 2", ()), ("high", HIGH), ("low 3", LOW)]
+    assert starts == [0, 1, 2, 3] and len(expected) == 4
+
+    # a new script inherits nothing, so its first unit writes its head again
+    text, _, _ = script_text(units[1:2], 0.001)
+    assert heads_before(text) == [("low 2", LOW)]
+
+
+def test_a_unit_key_changes_with_its_head():
+    low, high, bare = headed("one", LOW), headed("one", HIGH), headed("one", ())
+    assert low.lines == high.lines == bare.lines
+    assert len({low.key("circuit"), high.key("circuit"), bare.key("circuit")}) == 3
+
+
+def test_the_load_capacitor_is_the_total_less_the_output_capacitance_of_its_edge():
+    """ebufn_2 Z rising and falling at 10 fF of total net capacitance with Z's own 3.2 and 3 fF."""
+    planner = Planner(CONFIG, KIT, CORNER, ["ebufn_2"])
+    rising = Series("ebufn_2", "A", "Z", "positive_unate", (("TE_B", 0),), "rise")
+    falling = Series("ebufn_2", "A", "Z", "positive_unate", (("TE_B", 0),), "fall")
+    assert planner.external_load("ebufn_2", rising, 1e-14) == 1e-14
+    planner.pin_loads["ebufn_2"] = {"Z": PinCapacitance(3.2e-15, 3e-15, "A1TE_B1", "A1TE_B1")}
+    assert planner.external_load("ebufn_2", rising, 1e-14) == 6.8e-15
+    assert planner.external_load("ebufn_2", falling, 1e-14) == 7e-15
+    assert planner.own_load("ebufn_2", "Z") == 3.2e-15
 
 
 def test_the_fanout_deck_is_inv_1_at_its_corner_and_numbers_its_points_from_the_first():

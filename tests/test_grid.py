@@ -4,7 +4,8 @@ import math
 
 import pytest
 
-from sourceslew.characterise.grid import Miss, Plan, bilinear, centre_misses, geometric, refine
+from sourceslew.characterise.grid import (NO_LOAD, Miss, Plan, bilinear, centre_errors, centre_misses, geometric,
+                                          refine, steps)
 
 PCT, ABS = 2.0, 0.8e-12
 
@@ -253,3 +254,99 @@ def test_refine_takes_the_worst_miss_first(ratios, axis, reverse):
     else:
         assert (new.index_1, len(new.index_2)) == (PLAN.index_1, 4)
         assert PLAN.mid_2()[1] in new.index_2
+
+
+# one-dimensional plans (three_state_disable tables)
+LINE = Plan((5e-12, 2e-11, 8e-11, 3.2e-10), (NO_LOAD,))
+# grid values and centres all different and not on one line
+LINE_GRID = (3.1e-11, 3.4e-11, 4.5e-11, 9.3e-11)
+LINE_CENTRES = (3.3e-11, 3.8e-11, 6.0e-11)
+
+
+def line_table(grid=LINE_GRID, centres=LINE_CENTRES, plan=LINE):
+    table = {(x, NO_LOAD): value for x, value in zip(plan.index_1, grid)}
+    # a centre that the digits round onto an index value is that grid point
+    for point, value in zip(plan.centres(), centres):
+        table.setdefault(point, value)
+    return table
+
+
+def test_a_one_dimensional_plan_checks_the_midpoints_of_its_intervals():
+    assert LINE.one_dimensional and not PLAN.one_dimensional
+    assert LINE.mid_1() == [1.25e-11, 5e-11, 2e-10]
+    assert LINE.centres() == [(1.25e-11, NO_LOAD), (5e-11, NO_LOAD), (2e-10, NO_LOAD)]
+    assert [LINE.cell_midpoints((i, 0)) for i in range(3)] == [[centre] for centre in LINE.centres()]
+    assert LINE.checked() == LINE.grid() + LINE.centres()
+
+
+def test_the_centre_error_of_a_one_dimensional_table_is_linear_in_its_interval():
+    values = LINE_GRID + LINE_CENTRES
+    assert len(set(values)) == len(values)
+    errors = centre_errors(LINE, {"cell_fall": line_table()}, PCT, ABS)
+    assert [(item.table, item.cell, item.point) for item in errors] == [
+        ("cell_fall", (i, 0), centre) for i, centre in enumerate(LINE.centres())]
+    # by hand: each centre between its own two index values, the last interval included
+    by_hand = [3.1e-11 + (3.4e-11 - 3.1e-11) * (1.25e-11 - 5e-12) / (2e-11 - 5e-12),
+               3.4e-11 + (4.5e-11 - 3.4e-11) * (5e-11 - 2e-11) / (8e-11 - 2e-11),
+               4.5e-11 + (9.3e-11 - 4.5e-11) * (2e-10 - 8e-11) / (3.2e-10 - 8e-11)]
+    assert [item.interpolated for item in errors] == pytest.approx(by_hand, rel=1e-12)
+    assert [item.simulated for item in errors] == list(LINE_CENTRES)
+    assert [item.missed for item in errors] == [False, True, True]
+    assert centre_misses(LINE, {"cell_fall": line_table()}, PCT, ABS) == errors[1:]
+
+
+# 3.265e-11 and 3.2651e-11 are adjacent at five significant digits: no index value fits between them
+NARROW = Plan((5e-12, 3.265e-11, 3.2651e-11, 7.7e-10), (NO_LOAD,))
+
+
+def narrow_table(below, above):
+    """A step between the adjacent values, and a larger jump in the first interval, which can be split."""
+    return line_table((3e-12, below, above, 2.9e-11), (1.5e-11, None, 2.9e-11), NARROW)
+
+
+def test_steps_are_looked_for_where_the_digits_cannot_split_and_on_one_dimension_only():
+    assert [NARROW.splittable((i, 0)) for i in range(3)] == [True, False, True]
+    assert NARROW.mid_1()[1] in NARROW.index_1[1:3]
+    assert steps(PLAN, {"cell_rise": filled(PLAN)}, PCT, ABS) == []
+
+
+@pytest.mark.parametrize("up", [True, False])
+@pytest.mark.parametrize("size", [LARGE, SMALL])
+@pytest.mark.parametrize("share, stepped", [(1.01, True), (0.99, False)])
+def test_a_step_just_past_the_bound_is_reported_in_both_directions(share, stepped, size, up):
+    # near 100 ps the 2% bound decides, near 30 ps the 0.8 ps floor
+    if size is LARGE:
+        high = 1e-10
+        low = high * (1 - share * PCT / 100.0)
+    else:
+        high = 3e-11
+        low = high - share * ABS
+        assert PCT / 100.0 * high < ABS
+    below, above = (low, high) if up else (high, low)
+    found = steps(NARROW, {"cell_fall": narrow_table(below, above)}, PCT, ABS)
+    if not stepped:
+        assert found == []
+        return
+    [step] = found
+    assert (step.table, step.low, step.high, step.below, step.above) == ("cell_fall", 3.265e-11, 3.2651e-11, below,
+                                                                          above)
+    assert step.size == above - below and (step.size > 0) == up
+
+
+def test_refine_adds_no_index_value_that_its_digits_cannot_hold():
+    table = {"cell_fall": narrow_table(1e-10, 3e-11)}
+
+    # the narrow interval alone: nothing to add
+    new, capped = refine(NARROW, table, [miss((1, 0), 2.0)], PCT, ABS, 14, everything)
+    assert new is None and capped == "the significant digits of the index"
+
+    # with a cell that can be split, only that one is
+    new, capped = refine(NARROW, table, [miss((1, 0), 2.0), miss((2, 0), 1.5)], PCT, ABS, 14, everything)
+    assert capped is None
+    assert new.index_1 == (5e-12, 3.265e-11, 3.2651e-11, NARROW.mid_1()[2], 7.7e-10) and new.index_2 == (NO_LOAD,)
+
+
+def test_the_centre_of_an_interval_the_digits_cannot_split_is_an_index_value():
+    """Its centre error is nil, so refinement stops there and steps() reports the jump."""
+    errors = centre_errors(NARROW, {"cell_fall": narrow_table(1e-10, 3e-11)}, PCT, ABS)
+    assert errors[1].point[0] in NARROW.index_1 and errors[1].error == 0.0

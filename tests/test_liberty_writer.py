@@ -55,7 +55,9 @@ def synthetic_library():
     ])
     ramp = np.array([1.23456789e-11, 2.3456789e-11, -3.456789e-12])
     buffer = Cell("sky130_fd_sc_hd__ebufn_1", 10.0096, [
-        Pin("Z", "output", function="A", three_state="TE_B", max_capacitance=quantise(1.0e-13), timing=[
+        Pin("Z", "output", capacitance=quantise(2.8e-15), rise_capacitance=quantise(2.8e-15),
+            fall_capacitance=quantise(2.6e-15), function="A", three_state="TE_B",
+            max_capacitance=quantise(1.0e-13), timing=[
             TimingGroup("A", "positive_unate", "combinational", table(1.2), table(1.3), table(0.9), table(1.0)),
             TimingGroup("TE_B", "positive_unate", "three_state_disable", Table(TRANSITIONS, None, ramp),
                         Table(TRANSITIONS, None, ramp * 1.5), scalar_transition=True),
@@ -140,6 +142,25 @@ def test_voltage_map_at_a_low_supply(tmp_path):
         for pg in pg_pins:
             assert pg.value("voltage_name") == pg.name
             assert rails[pg.value("voltage_name")] == supply[pg.value("pg_type")], (cell.name, pg.name)
+
+
+@pytest.mark.parametrize("name, value", [("capacitance", None), ("rise_capacitance", None),
+                                         ("fall_capacitance", None), ("fall_capacitance", 0.0),
+                                         ("rise_capacitance", float("nan"))])
+def test_a_three_state_output_without_its_capacitance_is_not_written(tmp_path, name, value):
+    library = synthetic_library()
+    [z] = [pin for pin in library.cells[1].pins if pin.name == "Z"]
+    setattr(z, name, value)
+    with pytest.raises(ValueError, match=f"cell sky130_fd_sc_hd__ebufn_1 pin Z is three-state and has no {name} "):
+        write_library(library, tmp_path / "no_z.lib")
+    assert not (tmp_path / "no_z.lib").exists()
+
+
+def test_an_output_that_is_not_three_state_needs_no_capacitance():
+    library = synthetic_library()
+    y = library.cells[0].pins[1]
+    assert y.three_state is None and y.capacitance is None
+    assert 'pin ("Y")' in format_library(library)
 
 
 @pytest.mark.parametrize("area", [None, 0.0, -1.0, float("nan")])
@@ -287,6 +308,12 @@ def test_kit_cells_rewritten(tmp_path):
     assert root, "PDK_ROOT is not set"
     kit = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
     library = read_library(kit, cells=["sky130_fd_sc_hd__ebufn_2", "sky130_fd_sc_hd__inv_1"])
+
+    # the kit gives Z a capacitance alone, which the writer refuses; the test copies it to both edges
+    with pytest.raises(ValueError, match="sky130_fd_sc_hd__ebufn_2 pin Z is three-state and has no rise_capacitance"):
+        format_library(library)
+    [z] = [pin for pin in library.cells[0].pins if pin.name == "Z"]
+    z.rise_capacitance = z.fall_capacitance = z.capacitance
     path = write_library(library, tmp_path / "kit.lib")
     opensta_reads(path)
     back = read_library(path)

@@ -179,7 +179,14 @@ def _write_timing(out, timing, sizes):
     out.close()
 
 
-def _write_pin(out, pin, sizes):
+def _write_pin(out, pin, sizes, cell):
+    # a three-state output's tables count its own capacitance in index_2 (R1), and OpenSTA adds the
+    # driver pin's capacitance to the net, so a Z without it would be looked up light
+    if pin.three_state is not None:
+        for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            value = getattr(pin, name)
+            if value is None or not value > 0:
+                raise ValueError(f"cell {cell} pin {pin.name} is three-state and has no {name} ({value!r})")
     out.open("pin", _quote(pin.name))
     out.simple("direction", pin.direction)
     for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
@@ -211,7 +218,7 @@ def _write_cell(out, cell, sizes):
         out.simple("voltage_name", _quote(pg.voltage_name))
         out.close()
     for pin in cell.pins:
-        _write_pin(out, pin, sizes)
+        _write_pin(out, pin, sizes, cell.name)
     out.close()
 
 
