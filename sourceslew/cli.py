@@ -305,14 +305,15 @@ def characterise(arguments):
     return 1 if failed else 0
 
 
-STUDIES = {"pincap": "pin capacitance study", "limits": "limits study", "disable": "three-state disable study"}
+STUDIES = {"pincap": "pin capacitance study", "limits": "limits study", "disable": "three-state disable study",
+           "zload": "Z load study"}
 
 # the studies that also run on the sample libraries
 SAMPLED = ("disable",)
 
 
 def study(arguments):
-    from sourceslew.studies import disable, limits, pincap
+    from sourceslew.studies import disable, limits, pincap, zload
 
     config = configuration.load(arguments.config)
     kit = Kit(**config.kit)
@@ -332,8 +333,13 @@ def study(arguments):
         report_file(arguments.report)
     report = Path(arguments.report) if arguments.report else None
     title = f"{STUDIES[arguments.study]}, commit {commit()}"
-    module = {"pincap": pincap, "limits": limits, "disable": disable}[arguments.study]
+    module = {"pincap": pincap, "limits": limits, "disable": disable, "zload": zload}[arguments.study]
     options = {"sample_dir": sample_dir} if arguments.study in SAMPLED else {}
+    if arguments.study == "zload":
+        report_json = Path(arguments.signoff) / "report.json"
+        if not report_json.is_file():
+            raise OptionError(f"--signoff: {report_json} is missing; run signoff first")
+        options = {"signoff_dir": arguments.signoff}
     missed = module.run(config, kit, corners, arguments.lib_dir, arguments.workers, arguments.build, report, title,
                         **options)
     return 1 if missed else 0
@@ -491,6 +497,9 @@ def command_line():
         place(one, "--report", f"build/studies/{name}.txt", "file for the report")
         if name in SAMPLED:
             one.add_argument("--sample-dir", help="folder of sample libraries to study as well (default: none)")
+        if name == "zload":
+            place(one, "--signoff", "build/signoff/sourceslew", "folder of the signoff run whose arcs items are "
+                  "simulated again")
         one.set_defaults(handler=study)
 
     one = which.add_parser("mapping", help="Yosys and ABC map a committed design onto each library, OpenSTA "
