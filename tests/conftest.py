@@ -5,6 +5,9 @@ import pytest
 
 from sourceslew import config as configuration
 from sourceslew.characterise import library
+from sourceslew.liberty.model import Cell, Pin, Table, TimingGroup
+from sourceslew.liberty.reader import read_library
+from sourceslew.liberty.writer import write_library
 
 CASES = Path(__file__).resolve().parent / "cases"
 SAMPLE = Path(__file__).resolve().parent.parent / "lib" / "sample"
@@ -35,3 +38,43 @@ def sample_libraries(tmp_path):
         shutil.copyfile(path, found[corner])
     assert found, f"no sample library in {SAMPLE}"
     return found
+
+
+# Z's rise and fall capacitance of ebufn_2 as measured at tt_025C_1v80
+Z_CAPACITANCE = (3.175267e-15, 2.971489e-15)
+
+
+def ebufn_2(max_transition):
+    """ebufn_2 in the form that the characteriser writes it, Z's index_2 counting Z's own capacitance.
+    The table values are placeholders for studies whose simulations are replaced."""
+    rise, fall = Z_CAPACITANCE
+    index_1 = [5e-12, 5e-11, max_transition]
+    index_2 = [max(rise, fall) + 0.5e-15, 2e-14, 7.2657e-14]
+
+    def table(scale):
+        return Table(index_1, index_2, [[scale * (2e-11 + x / 4 + 1e3 * y) for y in index_2] for x in index_1])
+
+    def flat(scale):
+        return Table(index_1, None, [scale * (3e-11 + x / 10) for x in index_1])
+
+    timing = [TimingGroup("A", "positive_unate", "combinational", table(1.0), table(1.1), table(1.2), table(1.3)),
+              TimingGroup("TE_B", "negative_unate", "three_state_enable", table(1.05), table(1.15), table(1.2),
+                          table(1.3)),
+              TimingGroup("TE_B", "positive_unate", "three_state_disable", flat(1.0), flat(1.2),
+                          scalar_transition=True)]
+    return Cell("sky130_fd_sc_hd__ebufn_2", 11.2608, [
+        Pin("A", "input", 1.331278e-15, 1.331278e-15, 1.331194e-15),
+        Pin("TE_B", "input", 3.324983e-15, 3.209833e-15, 3.324983e-15),
+        Pin("Z", "output", max(rise, fall), rise, fall, function="A", three_state="TE_B",
+            max_capacitance=index_2[-1], timing=timing)])
+
+
+@pytest.fixture
+def three_state_libraries(sample_libraries):
+    """The sample libraries as sample_libraries gives them, each with ebufn_2 added where it lacks one."""
+    for path in sample_libraries.values():
+        model = read_library(path)
+        if not any(cell.name.endswith("__ebufn_2") for cell in model.cells):
+            model.cells.append(ebufn_2(model.header.default_max_transition))
+            write_library(model, path)
+    return sample_libraries

@@ -5,13 +5,14 @@ import pytest
 
 from sourceslew import config as configuration
 from sourceslew.characterise.deck import quantise
-from sourceslew.characterise.flow import Characteriser, Sample
+from sourceslew.characterise.flow import Characteriser, CharacteriseError, Sample
 from sourceslew.characterise.kit import Kit
 from sourceslew.characterise.measure import PointResult
 from sourceslew.characterise.plan import Planner
 from sourceslew.characterise.prerun import PrerunError, SeriesLoad, bisection_unit, output_limits, replay_bisection
 from sourceslew.characterise.store import point_key
 from sourceslew.liberty.reader import read_library
+from sourceslew.liberty.writer import write_library
 from sourceslew.studies import limits
 from sourceslew.studies.limits import Check
 
@@ -124,11 +125,14 @@ def inv_1_units(self, stage, batches):
 def timing_points(scales, asked):
     """A simulate that runs nothing. The last series asked for an output is the slowest: at max_transition
     its output transition is the input's times scales.get((corner, cell, output), 1), elsewhere the
-    input's own. Every series before it gives 0.8 of the input."""
+    input's own. Every series before it gives 0.8 of the input. Each request is recorded with the load
+    capacitor and the output edge of its point."""
     def simulate(self, stage, requests):
         for cell, wanted in requests.items():
             for number, (series, transition, load) in enumerate(wanted):
-                asked.append((self.corner.name, cell, series.output, transition, load, series.key))
+                point = self.plan.timing_point(cell, series, transition, load)
+                asked.append((self.corner.name, cell, series.output, transition, load, series.key, point.load,
+                              series.output_edge))
                 scale = 0.8
                 if number == len(wanted) - 1:
                     top = transition == self.max_transition
@@ -165,6 +169,7 @@ def test_the_study_over_the_sample_checks_every_output_and_the_fanout(tmp_path, 
     factor = config.prerun["max_transition_factor"]
     wanted |= {(corner, "inv_1", "Y", quantise(top / factor), load) for corner, top in tops.items()}
     assert {item[:5] for item in asked} == wanted
+    assert all(item[6] == item[4] for item in asked)
 
     corner, cell, output = chosen
     top = tops[corner]
@@ -183,3 +188,54 @@ def test_the_study_over_the_sample_checks_every_output_and_the_fanout(tmp_path, 
         pattern = (rf"  {corner} default_max_transition: inv_1 into {fanout} x 2\.346 fF lumped, input {half:.5g} ps, "
                    rf"output {half:.5g} ps \(A-Y-(rise|fall)-none\); 0\.00% against {half:.5g} ps, bound 10\.0% ok")
         assert sum(bool(re.fullmatch(pattern, line)) for line in checks) == 1
+
+
+def test_z_of_ebufn_2_is_loaded_with_index_2_less_its_own_capacitance(tmp_path, monkeypatch, capsys,
+                                                                       three_state_libraries):
+    config = configuration.load()
+    written = {}
+    for corner, path in three_state_libraries.items():
+        [cell] = [cell for cell in read_library(path).cells if cell.name.endswith("__ebufn_2")]
+        [written[corner]] = [pin for pin in cell.pins if pin.name == "Z"]
+    asked = []
+    monkeypatch.setattr(Characteriser, "run_units", inv_1_units)
+    monkeypatch.setattr(Characteriser, "simulate", timing_points({}, asked))
+    folder = next(iter(three_state_libraries.values())).parent
+    missed = limits.run(config, Kit(**config.kit), list(three_state_libraries), folder, 1, tmp_path / "build",
+                        tmp_path / "limits.txt", "limits study")
+    assert missed == []
+
+    # every series of Z but the disable ones, each on the external load of its output edge
+    groups = Planner(config, Kit(**config.kit), config.corner("tt_025C_1v80"), ["ebufn_2"]).groups["ebufn_2"]
+    keys = {series.key for group in groups if not group.one_dimensional for series in group.series()}
+    assert keys == {"A-Z-rise-TE_B0", "A-Z-fall-TE_B0", "TE_B-Z-fall-A1-enable", "TE_B-Z-fall-A0-enable"}
+    points = [item for item in asked if item[1] == "ebufn_2"]
+    assert not any(item[5].endswith("-disable") for item in points)
+    for corner, pin in written.items():
+        mine = [item for item in points if item[0] == corner]
+        assert {item[5] for item in mine} == keys
+        for _, _, output, transition, load, key, external, edge in mine:
+            assert (output, load) == ("Z", pin.max_capacitance)
+            assert external == quantise(pin.max_capacitance - getattr(pin, f"{edge}_capacitance")), key
+        assert {item[7] for item in mine} == {"rise", "fall"}
+
+    lines = capsys.readouterr().out.splitlines()
+    for corner, pin in written.items():
+        [line] = [line for line in lines if line.startswith(f"  {corner} ebufn_2 Z max_capacitance: ")]
+        assert f"{pin.max_capacitance * 1e15:.5g} fF ({pin.capacitance * 1e15:.5g} fF of it Z's own) gives " in line
+
+
+def test_a_three_state_output_without_its_capacitance_fails_the_study(tmp_path, monkeypatch, three_state_libraries):
+    config = configuration.load()
+    corner, path = next(iter(three_state_libraries.items()))
+    model = read_library(path)
+    [output] = [pin for cell in model.cells if cell.name.endswith("__ebufn_2") for pin in cell.pins if pin.name == "Z"]
+    output.fall_capacitance = None
+    write_library(model, path)
+    asked = []
+    monkeypatch.setattr(Characteriser, "run_units", inv_1_units)
+    monkeypatch.setattr(Characteriser, "simulate", timing_points({}, asked))
+    with pytest.raises(CharacteriseError, match="ebufn_2 Z is three-state and has no rise_capacitance or no "
+                                                "fall_capacitance"):
+        limits.run(config, Kit(**config.kit), [corner], path.parent, 1, tmp_path / "build", None, "limits study")
+    assert not any(item[1] == "ebufn_2" for item in asked)

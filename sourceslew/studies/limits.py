@@ -4,7 +4,10 @@ signoff does not simulate either figure. Both come from the pre-run's searches, 
 simulated again through the ordinary timing deck:
 
 - max_capacitance: every series of the cell at the library's largest input transition and its
-  max_capacitance. The slowest output transition must equal default_max_transition.
+  max_capacitance. The slowest output transition must equal default_max_transition. A three-state
+  output's max_capacitance is the total net capacitance, so its load capacitor is that less the
+  written capacitance of the output for the series' edge, as in the characteriser. Its disable
+  series are left out, because their transitions are written as scalar zero.
 - default_max_transition: inv_1 driving a lumped capacitor of the fanout times inv_1's own pin
   capacitance (second route, measured here) instead of the fanout's instances, with an input of
   half of default_max_transition. Its output must come back at that half again, which is what the
@@ -17,7 +20,7 @@ from pathlib import Path
 
 from sourceslew.characterise import prerun
 from sourceslew.characterise.deck import quantise
-from sourceslew.characterise.flow import Characteriser, CharacteriseError
+from sourceslew.characterise.flow import Characteriser, CharacteriseError, PinCapacitance
 from sourceslew.characterise.store import point_key
 from sourceslew.studies import finish, written_library
 from sourceslew.studies.pincap import second_route
@@ -42,9 +45,10 @@ class Check:
 
 
 def slowest(characteriser, cell, output, transition, load):
-    """Slowest transition of an output over every series that switches it, with the series that gave it."""
+    """Slowest transition of an output over every series that switches it, with the series that gave it.
+    load is the total net capacitance (index_2)."""
     requests = {cell: [(series, transition, load) for group in characteriser.groups[cell]
-                       if group.output == output for series in group.series()]}
+                       if group.output == output and not group.one_dimensional for series in group.series()]}
     if not requests[cell]:
         raise CharacteriseError(f"limits study: no input of {cell} switches {output}")
     failures = characteriser.simulate("limits", requests)
@@ -53,6 +57,17 @@ def slowest(characteriser, cell, output, transition, load):
     samples = [(characteriser.samples[point_key(series.key, "delay", transition, load)].transition, series.key)
                for series, _, _ in requests[cell]]
     return max(samples)
+
+
+def pin_load(characteriser, cell, pin):
+    """The written capacitance of a three-state output, set as the plan's own load of that pin so that
+    each series' load capacitor is index_2 less it (R1). Returns the larger edge's figure."""
+    if pin.rise_capacitance is None or pin.fall_capacitance is None:
+        raise CharacteriseError(f"limits study: {cell} {pin.name} is three-state and has no rise_capacitance "
+                                f"or no fall_capacitance")
+    found = PinCapacitance(pin.rise_capacitance, pin.fall_capacitance, "written", "written")
+    characteriser.plan.pin_loads.setdefault(cell, {})[pin.name] = found
+    return found.capacitance
 
 
 def corner_checks(config, kit, corner, written, characteriser, workers, build_dir):
@@ -70,12 +85,16 @@ def corner_checks(config, kit, corner, written, characteriser, workers, build_di
                 continue
             if not pin.max_capacitance:
                 raise CharacteriseError(f"limits study: {cell.name} {pin.name} has no max_capacitance")
+            own = 0.0
+            if pin.three_state is not None or pin.name in characteriser.plan.three_state(short):
+                own = pin_load(characteriser, short, pin)
             characteriser.limits.setdefault(short, {})[pin.name] = prerun.CellLimits(
-                pin.max_capacitance, settings["light_share"] * top, [])
+                quantise(pin.max_capacitance - own), settings["light_share"] * top, [])
             transition, series = slowest(characteriser, short, pin.name, top, pin.max_capacitance)
+            included = f" ({own * 1e15:.5g} fF of it {pin.name}'s own)" if own else ""
             checks.append(Check(name, f"{short} {pin.name} max_capacitance", top, transition,
                                 settings["max_capacitance_error_pct"],
-                                f"{pin.max_capacitance * 1e15:.5g} fF gives {transition * 1e12:.5g} ps "
+                                f"{pin.max_capacitance * 1e15:.5g} fF{included} gives {transition * 1e12:.5g} ps "
                                 f"({series})"))
 
     # default_max_transition by a lumped fanout

@@ -2,7 +2,9 @@
 
 The second simulation keeps the definition (charge over swing, the largest over the sensitising
 side states) and changes the route: the current is taken through the 0 V probe in series with the
-pin instead of from the driving source, the ramp is longer and the light load is another.
+pin instead of from the driving source, the ramp is longer and the light load is another. A
+three-state output is ramped by its source in the held circuit with the driver off, as in the
+pre-run, and its current is taken through that source's probe.
 """
 
 import sys
@@ -32,7 +34,11 @@ class Comparison:
 
 
 def compare(corner, cell, written_pins, second, bound_pct):
-    """Comparisons of every input pin and edge; a pin or figure missing from the library fails."""
+    """Comparisons of every pin and edge of the second route; a pin or figure missing from the library
+    fails, and so does a written pin that the second route did not measure."""
+    unmeasured = sorted(set(written_pins) - set(second))
+    if unmeasured:
+        raise CharacteriseError(f"{cell} at {corner}: the second route measured no {', '.join(unmeasured)}")
     out = []
     for pin, value in second.items():
         if pin not in written_pins:
@@ -51,19 +57,28 @@ def second_route(config, kit, corner, cells, max_transition, workers, build_dir)
     settings = config.capacitance
     characteriser = Characteriser(config, kit, corner, cells, workers, build_dir, sys.stderr)
     characteriser.plan.max_transition = max_transition
-    batches, layouts = [], {}
+    ramp = settings["ramp_ps"] * 1e-12 * settings["check_ramp_ratio"]
+    plan = characteriser.plan
+    batches, inputs, outputs = [], {}, {}
     for cell in characteriser.cells:
-        units = characteriser.plan.capacitance_units(
-            cell, settings["ramp_ps"] * 1e-12 * settings["check_ramp_ratio"], settings["check_load_ff"] * 1e-15,
-            "probe")
-        batches.append((characteriser.plan.circuit(cell), 0, [unit for unit, _ in units]))
-        layouts[cell] = units
+        inputs[cell] = plan.capacitance_units(cell, ramp, settings["check_load_ff"] * 1e-15, "probe")
+        batches.append((plan.circuit(cell), 0, [unit for unit, _ in inputs[cell]]))
+        if cell in plan.held:
+            outputs[cell] = plan.output_capacitance_units(cell, ramp, "probe")
+            batches.append((plan.held_circuit(cell), 0, [unit for unit, _ in outputs[cell]]))
     try:
         results = characteriser.run_units("pincap", batches)
     finally:
         characteriser.close()
-    return {cell: characteriser.pin_capacitance(cell, [(results[unit][0], item) for unit, item in units], "probe")
-            for cell, units in layouts.items()}
+
+    found = {}
+    for cell, units in inputs.items():
+        found[cell] = characteriser.pin_capacitance(cell, [(results[unit][0], item) for unit, item in units], "probe")
+        if cell in outputs:
+            found[cell].update(characteriser.pin_capacitance(
+                cell, [(results[unit][0], item) for unit, item in outputs[cell]], "probe",
+                list(plan.three_state(cell))))
+    return found
 
 
 def run(config, kit, corners, lib_dir, workers, build_dir, report, title):
@@ -81,7 +96,8 @@ def run(config, kit, corners, lib_dir, workers, build_dir, report, title):
         lines.append(f"{name}: {path}")
         for cell in written.cells:
             short = cell.name.split("__")[-1]
-            pins = {pin.name: pin for pin in cell.pins if pin.direction == "input"}
+            pins = {pin.name: pin for pin in cell.pins
+                    if pin.direction == "input" or pin.three_state is not None or pin.name in second[short]}
             for item in compare(name, short, pins, second[short], bound):
                 verdict = "ok" if item.ok(bound) else "MISS"
                 lines.append(f"  {short} {item.pin} {item.edge}: written {item.written * 1e15:.4f} fF, "
