@@ -95,8 +95,8 @@ were found by a review of the third change to the plan, which read the plan and 
      - high
      - The second simulation keeps the definition (charge over swing) and changes the route: current
        through the 0 V probe, a ramp four times longer, another light load, within 3%.
-     - sourceslew study pincap in make test, tests/test_pincap.py; the Z case with the driver off
-       comes with release:cell/ebufn_2
+     - sourceslew study pincap in make test, tests/test_pincap.py, Z of ebufn_2 included (ramped by
+       its source with the driver off, read at its probe)
    * - R12
      - a21oi_1 B1 to Y crosses zero delay near 1.7 fF at 1.4 ns, where solver noise alone exceeds
        0.2% of the delay.
@@ -311,7 +311,7 @@ were found by a review of the third change to the plan, which read the plan and 
        arc of inv_1, nand2_1, a21oi_1 (on every second index value) and clkbuf_8, clkbuf_8 because
        ABC's &nf mapper crashed on a library without a buffer.
      - tests/test_mapping.py (the committed sample with a21oi_1 B1 to Y removed fails; a design that
-       maps to no cell fails); tests/test_sample.py (``sample_arcs`` refused); tests/test_replay.py (a
+       maps to no cell fails; ebufn_2 without its A or its TE_B groups fails); tests/test_sample.py (``sample_arcs`` refused); tests/test_replay.py (a
        replayed sample that lacks a group is refused before simulating, a sub-grid keeps its values)
    * - R32
      - One repeated point a deck cannot judge a new step control. mux2i_1 at ss_n40C_1v20 has 1,452

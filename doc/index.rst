@@ -696,7 +696,8 @@ report naming its commit and library files and exits non-zero on a miss.
      - bound
    * - pin capacitance (``sourceslew study pincap``)
      - the same definition by another route: current through the 0 V probe, a 400 ps input transition,
-       a 2 fF load, per pin and edge, largest over the sensitising states
+       a 2 fF load, per pin and edge, largest over the sensitising states. Z of ebufn_2 is ramped by
+       its source in the held circuit with TE_B high, over the same 400 ps, and read at its probe.
      - 3%
    * - limits (``sourceslew study limits``)
      - max_capacitance: every series of the cell at max_transition and max_capacitance, whose slowest
@@ -704,6 +705,15 @@ report naming its commit and library files and exits non-zero on a miss.
        lumped capacitor of 16 times its own pin capacitance, at an input of half of
        default_max_transition, whose output must come back at that half.
      - 1% and 10%
+
+A three-state output written without rise_capacitance and fall_capacitance fails both studies. Its
+max_capacitance is the total net capacitance, so the limits study loads each series with it less
+the written capacitance of Z for the series' output edge, as the characteriser does. The disable
+series are left out of that check, because their transitions are written as scalar zero. Both
+studies were run on the tt_025C_1v80 library of a full characterisation at commit cf52e5b. Z's
+written 3.1753 fF rising and 2.9715 fF falling came within 0.30% of the second route, and its
+max_capacitance of 72.657 fF (3.1753 fF of it Z's own) gave 773.15 ps against 773.56 ps, from TE_B
+enabling Z to rise.
 
 The lumped fanout gives an output 5% to 8% faster than 16 inv_1 instances (Miller charge of the real
 gates), which is why its bound is 10%; a factor of 2 or the other output edge (166 ps against 387 ps
@@ -725,6 +735,12 @@ that CI has just built in build/lib/sample. A library passes when:
 * OpenSTA reads the library and the mapped netlist, links it, reads tests/cases/mapping/addsel.sdc
   (a 10 ns virtual clock, 50 ps input transitions, 5 fF on the outputs) and reports a max and a min
   path (sourceslew/tcl/mapping.tcl), with no warning or error line.
+
+ABC skips three-state cells when it reads a library (Yosys 0.69 logs that it skipped
+sky130_fd_sc_hd__ebufn_2), so no mapped design holds ebufn_2. Where an instance of it is found, Z
+depends on A through its function and on TE_B through three_state, so both need a timing group. A
+test links and times a netlist with an ebufn_2 instance (tests/cases/mapping/tristate.v) in OpenSTA
+with no warning.
 
 The report gives, per library, the instances and cells used and the worst and best path with its
 arrival. In .ci/run at commit 1639386 ABC mapped the design onto inv_1, nand2_1 and a21oi_1 of every
@@ -771,12 +787,17 @@ The error of an entry is ``|own - kit| / |kit|`` in percent.
 The median per corner is signoff's own figure (kit_median_error_CORNER_KIND_pct in report.json),
 with the bound and the count of entries taken from the text of its item. It is not recomputed from
 the CSV, whose values are rounded. A corner that signoff did not compare is listed with the reason
-given in its note. For each compared corner the report then gives one row per cell and table kind
-(cell_rise, cell_fall, rise_transition, fall_transition) with the count of entries, the median and
-largest error, and the arc, index and both values of the entry with the largest error. Of equal
+given in its note. For each compared corner the report then gives one row per cell, timing type
+and table kind (cell_rise, cell_fall, rise_transition, fall_transition) with the count of entries,
+the median and largest error, and the arc, index and both values of the entry with the largest
+error. The enable entries of ebufn_2 (TE_B-Z, three_state_enable) are therefore kept apart from its
+data arc (A-Z). signoff compares no three_state_disable group with the kit's, so the CSV holds no
+entry of the disable tables; an entry of one would be read with its single index and given a row of
+its own. Of equal
 errors, the first in the CSV is given. The first line names the command, the report.json that was
 read and its version and verdict.
 
 A missing report.json or figure, a missing CSV of a compared corner, or a CSV with another header,
-no entries, a row that does not parse, a value that is not a number or a kit value of zero stops the
+no entries, a row that does not parse, a timing type other than combinational, three_state_enable and
+three_state_disable, a value that is not a number or a kit value of zero stops the
 command with one line naming the file and line, and exit status 1.

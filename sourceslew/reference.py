@@ -10,6 +10,8 @@ from pathlib import Path
 
 HEADER = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# the timing types that the writer gives a group
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 NUMBER = re.compile(r"-?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 INDEX = re.compile(r"\d+( \d+)*")
 ITEM_NAME = re.compile(r"([^/\s]+)/([^/\s]+)")
@@ -60,6 +62,7 @@ class Entry:
 @dataclass
 class Group:
     cell: str
+    timing_type: str
     table: str
     entries: int
     median_pct: float
@@ -163,6 +166,8 @@ def read_table(path):
             if not field or field != field.strip():
                 raise ReportError(f"{path}:{line}: {column} {field!r} is empty or padded")
         cell, arc, timing_type, table, index = row[:5]
+        if timing_type not in TIMING_TYPES:
+            raise ReportError(f"{path}:{line}: timing_type {timing_type!r} is none of {', '.join(TIMING_TYPES)}")
         if table not in TABLES:
             raise ReportError(f"{path}:{line}: table {table!r} is none of {', '.join(TABLES)}")
         if not INDEX.fullmatch(index):
@@ -188,18 +193,22 @@ def read_table(path):
 
 
 def groups(entries):
-    """One group per cell and table kind, by cell name and then in the order of TABLES."""
+    """One group per cell, timing type and table kind, by cell name and then in the order of TIMING_TYPES
+    and of TABLES. A three-state cell's enable tables are kept apart from its data arcs."""
     grouped = {}
     for entry in entries:
-        grouped.setdefault((entry.cell, entry.table), []).append(entry)
+        grouped.setdefault((entry.cell, entry.timing_type, entry.table), []).append(entry)
     out = []
-    for (cell, table), members in sorted(grouped.items(), key=lambda item: (item[0][0], TABLES.index(item[0][1]))):
+    order = sorted(grouped.items(), key=lambda item: (item[0][0], TIMING_TYPES.index(item[0][1]),
+                                                      TABLES.index(item[0][2])))
+    for (cell, timing_type, table), members in order:
         # the first of equal errors in file order is the worst
         worst = members[0]
         for entry in members[1:]:
             if entry.error_pct > worst.error_pct:
                 worst = entry
-        out.append(Group(cell, table, len(members), statistics.median(entry.error_pct for entry in members), worst))
+        out.append(Group(cell, timing_type, table, len(members),
+                         statistics.median(entry.error_pct for entry in members), worst))
     return out
 
 
@@ -230,7 +239,7 @@ def report(folder, command):
              "",
              "The error of a table entry is |own - kit| / |kit| in percent. own is the entry of our table at index",
              "(index_1 and index_2 positions, from 0) and kit the kit's table at the same transition and load, as",
-             "signoff gives both in ps.",
+             "signoff gives both in ps. Each row of a corner takes the entries of one cell, timing type and table.",
              "",
              "Median error per corner, as signoff reported it"]
     rows = [["corner", "kind", "median %", "bound %", "entries", "status"]]
@@ -247,11 +256,12 @@ def report(folder, command):
     for corner in corners:
         path, summary = tables[corner]
         lines += ["", f"corner {corner} ({path})"]
-        rows = [["cell", "table", "entries", "median %", "worst %", "arc", "index", "own ps", "kit ps"]]
+        rows = [["cell", "timing_type", "table", "entries", "median %", "worst %", "arc", "index", "own ps",
+                 "kit ps"]]
         for group in summary:
             worst = group.worst
-            rows.append([group.cell, group.table, str(group.entries), f"{group.median_pct:.2f}",
+            rows.append([group.cell, group.timing_type, group.table, str(group.entries), f"{group.median_pct:.2f}",
                          f"{worst.error_pct:.2f}", worst.arc, worst.index, f"{worst.own_ps:.6g}",
                          f"{worst.kit_ps:.6g}"])
-        lines += _columns(rows, {2, 3, 4, 7, 8})
+        lines += _columns(rows, {3, 4, 5, 8, 9})
     return "\n".join(lines) + "\n"

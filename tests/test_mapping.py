@@ -80,6 +80,14 @@ def nand(arcs=("A", "B")):
                                                    Pin("Y", "output", function="!(A&B)", timing=timing)])
 
 
+def ebufn(arcs=(("A", "combinational"), ("TE_B", "three_state_enable"), ("TE_B", "three_state_disable"))):
+    timing = [TimingGroup(pin, "positive_unate" if kind != "three_state_enable" else "negative_unate", kind,
+                          table(), table(), table(), table()) for pin, kind in arcs]
+    return Cell("sky130_fd_sc_hd__ebufn_2", 11.26, [
+        Pin("A", "input", 1.3e-15), Pin("TE_B", "input", 3.3e-15),
+        Pin("Z", "output", 3.2e-15, function="A", three_state="TE_B", timing=timing)])
+
+
 def library(*cells):
     header = Header("test", "tt_025C_1v80", 1.0, 1.8, 25.0, dict.fromkeys(THRESHOLDS, 50.0), 1.0, 1.5e-9)
     return Library(header, list(cells))
@@ -96,6 +104,17 @@ def test_netlist_checks():
     assert untimed == ["sky130_fd_sc_hd__nand2_1 B has no arc to Y (2 instances, first u1)"]
 
 
+@pytest.mark.parametrize("arcs, problems", [
+    ((("A", "combinational"), ("TE_B", "three_state_enable"), ("TE_B", "three_state_disable")), []),
+    ((("A", "combinational"),), ["sky130_fd_sc_hd__ebufn_2 TE_B has no arc to Z (1 instances, first u1)"]),
+    ((("TE_B", "three_state_enable"), ("TE_B", "three_state_disable")),
+     ["sky130_fd_sc_hd__ebufn_2 A has no arc to Z (1 instances, first u1)"]),
+])
+def test_z_of_a_mapped_three_state_cell_depends_on_a_and_te_b(arcs, problems):
+    instances = {"u1": ("sky130_fd_sc_hd__ebufn_2", {"A", "TE_B", "Z"})}
+    assert mapping.check_netlist(instances, library(nand(), ebufn(arcs))) == problems
+
+
 def study(tmp_path, library_path, design=DESIGN, top="addsel"):
     return mapping.study_library(library_path, design, top, CONSTRAINTS, tmp_path / "run")
 
@@ -106,6 +125,25 @@ def test_the_committed_sample_maps_and_is_timed(tmp_path):
     assert set(outcome.cells) <= {cell.name for cell in read_library(SAMPLE).cells}
     worst, best = outcome.paths
     assert worst.delay == "max" and best.delay == "min" and worst.arrival > best.arrival > 0
+
+
+def test_a_library_holding_a_three_state_cell_maps_and_is_timed(tmp_path, three_state_libraries):
+    path = three_state_libraries["tt_025C_1v80"]
+    cells = {cell.name for cell in read_library(path).cells}
+    assert "sky130_fd_sc_hd__ebufn_2" in cells
+    outcome = study(tmp_path, path)
+    assert outcome.ok, outcome.problems
+    assert outcome.library_cells == len(cells) and set(outcome.cells) <= cells
+    worst, best = outcome.paths
+    assert worst.arrival > best.arrival > 0
+
+
+def test_a_three_state_instance_links_and_is_timed_with_no_warning(tmp_path, three_state_libraries):
+    # Yosys and ABC leave ebufn_2 unused, so OpenSTA is given a netlist that holds one
+    worst, best = mapping.time_netlist(three_state_libraries["tt_025C_1v80"], CASES / "tristate.v", "tristate",
+                                       CASES / "tristate.sdc", tmp_path)
+    assert (worst.startpoint, worst.endpoint, best.endpoint) == ("en_n", "y", "y")
+    assert worst.arrival > best.arrival > 0
 
 
 def without_b1(folder):

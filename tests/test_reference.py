@@ -50,8 +50,8 @@ def test_median_and_worst_of_three_rows_are_reported(run, tmp_path, capsys):
     assert f"from {run / 'report.json'} (signoff 1.6c, verdict OPEN)." in text.splitlines()[0]
     assert "|own - kit| / |kit| in percent" in text
     assert row(text, ["tt_025C_1v80"]) == ["tt_025C_1v80", "plain", "20.0000", "25", "3", "pass"]
-    assert row(text, ["sky130_fd_sc_hd__inv_1", "cell_rise"]) == [
-        "sky130_fd_sc_hd__inv_1", "cell_rise", "3", "20.00", "25.00", "A-Y", "1", "2", "30", "24"]
+    assert row(text, ["sky130_fd_sc_hd__inv_1", "combinational", "cell_rise"]) == [
+        "sky130_fd_sc_hd__inv_1", "combinational", "cell_rise", "3", "20.00", "25.00", "A-Y", "1", "2", "30", "24"]
 
 
 def test_a_corner_signoff_did_not_compare_is_listed_with_its_reason(run, tmp_path, capsys):
@@ -66,10 +66,11 @@ def test_the_worst_of_a_cell_may_be_negative_against_a_positive_kit_value(run, t
     status, out, _ = generate(run, tmp_path, capsys)
     assert status == 0
     text = out.read_text()
-    assert row(text, ["sky130_fd_sc_hd__inv_1", "cell_fall"]) == [
-        "sky130_fd_sc_hd__inv_1", "cell_fall", "3", "20.00", "150.00", "A-Y", "1", "1", "-5", "10"]
-    assert row(text, ["sky130_fd_sc_hd__a21oi_1", "cell_fall"]) == [
-        "sky130_fd_sc_hd__a21oi_1", "cell_fall", "2", "22.50", "25.00", "A1-Y", "1", "1", "-1.5", "-2"]
+    assert row(text, ["sky130_fd_sc_hd__inv_1", "combinational", "cell_fall"]) == [
+        "sky130_fd_sc_hd__inv_1", "combinational", "cell_fall", "3", "20.00", "150.00", "A-Y", "1", "1", "-5", "10"]
+    assert row(text, ["sky130_fd_sc_hd__a21oi_1", "combinational", "cell_fall"]) == [
+        "sky130_fd_sc_hd__a21oi_1", "combinational", "cell_fall", "2", "22.50", "25.00", "A1-Y", "1", "1", "-1.5",
+        "-2"]
 
 
 @pytest.mark.parametrize("errors", [(30, 10), (10, 30)])
@@ -100,6 +101,46 @@ def test_groups_are_sorted_by_cell_and_table():
         ("a", "cell_fall"), ("b", "cell_rise"), ("b", "fall_transition")]
 
 
+@pytest.mark.parametrize("flipped", [False, True])
+def test_a_three_state_cell_is_grouped_by_timing_type_before_table(flipped):
+    kinds = [("three_state_enable", "cell_rise"), ("combinational", "fall_transition"),
+             ("three_state_disable", "cell_fall"), ("combinational", "cell_rise"), ("three_state_enable", "cell_fall")]
+    if flipped:
+        kinds.reverse()
+    entries = [reference.Entry(2, "sky130_fd_sc_hd__ebufn_2", "TE_B-Z", kind, table, "1 0", 1, 1)
+               for kind, table in kinds]
+    assert [(group.timing_type, group.table) for group in reference.groups(entries)] == [
+        ("combinational", "cell_rise"), ("combinational", "fall_transition"), ("three_state_enable", "cell_rise"),
+        ("three_state_enable", "cell_fall"), ("three_state_disable", "cell_fall")]
+
+
+# hand calculation: A-Z cell_rise 10 and 5 %, TE_B-Z enable cell_rise 25, 20 and 8 %, fall_transition 10 and 20 %
+def test_ebufn_2_enable_entries_are_reported_apart_from_its_data_arc(run, tmp_path, capsys):
+    shutil.copy(CASES / "ebufn_2.csv", run / "models" / TABLE)
+    status, out, captured = generate(run, tmp_path, capsys)
+    assert status == 0, captured.err
+    text = out.read_text()
+    cell = "sky130_fd_sc_hd__ebufn_2"
+    rows = [line.split() for line in text.splitlines() if line.split()[:1] == [cell]]
+    assert rows == [
+        [cell, "combinational", "cell_rise", "2", "7.50", "10.00", "A-Z", "1", "0", "44", "40"],
+        [cell, "combinational", "fall_transition", "1", "10.00", "10.00", "A-Z", "1", "0", "11", "10"],
+        [cell, "three_state_enable", "cell_rise", "3", "20.00", "25.00", "TE_B-Z", "1", "0", "30", "40"],
+        [cell, "three_state_enable", "fall_transition", "1", "20.00", "20.00", "TE_B-Z", "1", "0", "12", "10"]]
+
+
+def test_a_one_dimensional_entry_is_read_and_kept_apart(tmp_path):
+    """signoff's CSV holds no disable entry; one with a single index is still read, in its own group."""
+    path = tmp_path / TABLE
+    path.write_text((CASES / "ebufn_2.csv").read_text()
+                    + "sky130_fd_sc_hd__ebufn_2,TE_B-Z,three_state_disable,cell_rise,3,33,30\n")
+    entries = reference.read_table(path)
+    assert (entries[-1].timing_type, entries[-1].index) == ("three_state_disable", "3")
+    last = reference.groups(entries)[-1]
+    assert (last.timing_type, last.table, last.entries) == ("three_state_disable", "cell_rise", 1)
+    assert last.median_pct == pytest.approx(10)
+
+
 @pytest.mark.parametrize("case, line, text", [
     ("header.csv", 1, "header"),
     ("fields.csv", 3, "6 fields, not 7"),
@@ -120,6 +161,8 @@ def test_a_broken_table_fails_naming_file_and_line(run, tmp_path, capsys, case, 
     ("", "0 fields"),
     ("sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_power,1 3,16,20", "table 'cell_power'"),
     ("sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_rise,1-3,16,20", "index '1-3'"),
+    ("sky130_fd_sc_hd__ebufn_2,TE_B-Z,three_state,cell_rise,1 3,16,20", "timing_type 'three_state'"),
+    ("sky130_fd_sc_hd__inv_1,A-Y,,cell_rise,1 3,16,20", "timing_type '' is empty"),
     ("sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_rise,1 3, 16,20", "own_ps ' 16'"),
     ("sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_rise,1 3,16,inf", "kit_ps 'inf'"),
     ("sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_rise,1 3,16,-0", "kit_ps is zero"),
