@@ -710,10 +710,27 @@ A three-state output written without rise_capacitance and fall_capacitance fails
 max_capacitance is the total net capacitance, so the limits study loads each series with it less
 the written capacitance of Z for the series' output edge, as the characteriser does. The disable
 series are left out of that check, because their transitions are written as scalar zero. Both
-studies were run on the tt_025C_1v80 library of a full characterisation at commit cf52e5b. Z's
-written 3.1753 fF rising and 2.9715 fF falling came within 0.30% of the second route, and its
-max_capacitance of 72.657 fF (3.1753 fF of it Z's own) gave 773.15 ps against 773.56 ps, from TE_B
-enabling Z to rise.
+studies were run on the tt_025C_1v80 and ss_n40C_1v28 libraries of a full characterisation at
+commit cf52e5b, which left ebufn_2 out at ss_n40C_1v20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Z rise, fall (written)
+     - error against the second route
+     - max_capacitance (Z's own)
+     - slowest transition there
+   * - tt_025C_1v80
+     - 3.1753 fF, 2.9715 fF
+     - 0.00%, 0.30%
+     - 72.657 fF (3.1753 fF)
+     - 773.15 ps against 773.56 ps (TE_B enabling Z to rise)
+   * - ss_n40C_1v28
+     - 2.3439 fF, 2.4277 fF
+     - 0.01%, 0.00%
+     - 49.791 fF (2.4277 fF)
+     - 3931.2 ps against 3925.1 ps (A to Z rising)
 
 The lumped fanout gives an output 5% to 8% faster than 16 inv_1 instances (Miller charge of the real
 gates), which is why its bound is 10%; a factor of 2 or the other output edge (166 ps against 387 ps
