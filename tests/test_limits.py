@@ -190,13 +190,25 @@ def test_the_study_over_the_sample_checks_every_output_and_the_fanout(tmp_path, 
         assert sum(bool(re.fullmatch(pattern, line)) for line in checks) == 1
 
 
+def ebufn_2_z(model):
+    [cell] = [cell for cell in model.cells if cell.name.endswith("__ebufn_2")]
+    [pin] = [pin for pin in cell.pins if pin.name == "Z"]
+    return pin
+
+
+@pytest.mark.parametrize("swapped", [False, True])
 def test_z_of_ebufn_2_is_loaded_with_index_2_less_its_own_capacitance(tmp_path, monkeypatch, capsys,
-                                                                       three_state_libraries):
+                                                                       three_state_libraries, swapped):
     config = configuration.load()
     written = {}
     for corner, path in three_state_libraries.items():
-        [cell] = [cell for cell in read_library(path).cells if cell.name.endswith("__ebufn_2")]
-        [written[corner]] = [pin for pin in cell.pins if pin.name == "Z"]
+        model = read_library(path)
+        pin = ebufn_2_z(model)
+        assert pin.rise_capacitance != pin.fall_capacitance
+        if swapped:
+            pin.rise_capacitance, pin.fall_capacitance = pin.fall_capacitance, pin.rise_capacitance
+            write_library(model, path)
+        written[corner] = pin
     asked = []
     monkeypatch.setattr(Characteriser, "run_units", inv_1_units)
     monkeypatch.setattr(Characteriser, "simulate", timing_points({}, asked))
@@ -229,8 +241,7 @@ def test_a_three_state_output_without_its_capacitance_fails_the_study(tmp_path, 
     config = configuration.load()
     corner, path = next(iter(three_state_libraries.items()))
     model = read_library(path)
-    [output] = [pin for cell in model.cells if cell.name.endswith("__ebufn_2") for pin in cell.pins if pin.name == "Z"]
-    output.fall_capacitance = None
+    ebufn_2_z(model).fall_capacitance = None
     write_library(model, path)
     asked = []
     monkeypatch.setattr(Characteriser, "run_units", inv_1_units)
