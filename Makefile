@@ -37,6 +37,7 @@ studies: venv
 
 signoff: venv
 	signoff run signoff/sourceslew.toml
+	$(BIN)/sourceslew study zload --workers $(WORKERS) --build build/sample
 	$(BIN)/sourceslew reference --signoff build/signoff/sourceslew --out build/reference.txt
 
 guard: venv

@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -78,3 +79,18 @@ def three_state_libraries(sample_libraries):
             model.cells.append(ebufn_2(model.header.default_max_transition))
             write_library(model, path)
     return sample_libraries
+
+
+@pytest.fixture
+def drop_z_attribute():
+    """Removes one simple attribute of ebufn_2's Z from a library file's text, which the writer would
+    refuse to write."""
+    return _drop_z_attribute
+
+
+def _drop_z_attribute(path, name):
+    text = Path(path).read_text()
+    start = text.index('pin ("Z")', text.index('cell ("sky130_fd_sc_hd__ebufn_2")'))
+    found = re.compile(rf"\n\s*{name} : [^;]*;").search(text, start)
+    assert found is not None, f"no {name} in Z of {path}"
+    Path(path).write_text(text[:found.start()] + text[found.end():])

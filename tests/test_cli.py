@@ -191,7 +191,7 @@ def test_a_replay_of_a_cell_that_the_sample_does_not_hold_is_refused(tmp_path, c
     status, build = characterise(tmp_path, "--replay", "lib/sample", "--cells", "nor3_4")
     assert status == 2
     refused(capsys, build, "--replay: lib/sample/sourceslew_hd_sample_tt_025C_1v80.lib holds no nor3_4 "
-                           "(it holds a21oi_1, clkbuf_8, inv_1, nand2_1)")
+                           "(it holds a21oi_1, clkbuf_8, ebufn_2, inv_1, nand2_1)")
 
 
 @pytest.mark.parametrize("option, name, cells", [

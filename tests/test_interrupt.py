@@ -23,7 +23,7 @@ CORNER = "tt_025C_1v80"
 @pytest.fixture(scope="module")
 def config(tmp_path_factory):
     text = (ROOT / "config" / "library.toml").read_text()
-    for old, new in (("base_points = 6\n", "base_points = 3\n"), ("max_passes = 10\n", "max_passes = 1\n")):
+    for old, new in (("base_points = 6\n", "base_points = 3\n"), ("max_passes = 24\n", "max_passes = 1\n")):
         assert old in text
         text = text.replace(old, new)
     path = tmp_path_factory.mktemp("config") / "library.toml"

@@ -169,7 +169,8 @@ def test_the_study_over_the_sample_checks_every_output_and_the_fanout(tmp_path, 
     factor = config.prerun["max_transition_factor"]
     wanted |= {(corner, "inv_1", "Y", quantise(top / factor), load) for corner, top in tops.items()}
     assert {item[:5] for item in asked} == wanted
-    assert all(item[6] == item[4] for item in asked)
+    # a three-state output's capacitor is index_2 less its own capacitance, a test of its own below
+    assert all(item[6] == item[4] for item in asked if item[1] != "ebufn_2")
 
     corner, cell, output = chosen
     top = tops[corner]
@@ -237,12 +238,11 @@ def test_z_of_ebufn_2_is_loaded_with_index_2_less_its_own_capacitance(tmp_path, 
         assert f"{pin.max_capacitance * 1e15:.5g} fF ({pin.capacitance * 1e15:.5g} fF of it Z's own) gives " in line
 
 
-def test_a_three_state_output_without_its_capacitance_fails_the_study(tmp_path, monkeypatch, three_state_libraries):
+def test_a_three_state_output_without_its_capacitance_fails_the_study(tmp_path, monkeypatch, three_state_libraries,
+                                                                      drop_z_attribute):
     config = configuration.load()
     corner, path = next(iter(three_state_libraries.items()))
-    model = read_library(path)
-    ebufn_2_z(model).fall_capacitance = None
-    write_library(model, path)
+    drop_z_attribute(path, "fall_capacitance")
     asked = []
     monkeypatch.setattr(Characteriser, "run_units", inv_1_units)
     monkeypatch.setattr(Characteriser, "simulate", timing_points({}, asked))

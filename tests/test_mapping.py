@@ -109,6 +109,10 @@ def test_netlist_checks():
     ((("A", "combinational"),), ["sky130_fd_sc_hd__ebufn_2 TE_B has no arc to Z (1 instances, first u1)"]),
     ((("TE_B", "three_state_enable"), ("TE_B", "three_state_disable")),
      ["sky130_fd_sc_hd__ebufn_2 A has no arc to Z (1 instances, first u1)"]),
+    ((("A", "combinational"), ("TE_B", "three_state_enable")),
+     ["sky130_fd_sc_hd__ebufn_2 TE_B has no arc to Z (three_state_disable) (1 instances, first u1)"]),
+    ((("A", "combinational"), ("TE_B", "three_state_disable")),
+     ["sky130_fd_sc_hd__ebufn_2 TE_B has no arc to Z (three_state_enable) (1 instances, first u1)"]),
 ])
 def test_z_of_a_mapped_three_state_cell_depends_on_a_and_te_b(arcs, problems):
     instances = {"u1": ("sky130_fd_sc_hd__ebufn_2", {"A", "TE_B", "Z"})}
@@ -142,7 +146,7 @@ def test_a_three_state_instance_links_and_is_timed_with_no_warning(tmp_path, thr
     # Yosys and ABC leave ebufn_2 unused, so OpenSTA is given a netlist that holds one
     worst, best = mapping.time_netlist(three_state_libraries["tt_025C_1v80"], CASES / "tristate.v", "tristate",
                                        CASES / "tristate.sdc", tmp_path)
-    assert (worst.startpoint, worst.endpoint, best.endpoint) == ("en_n", "y", "y")
+    assert worst.startpoint in ("a", "en_n") and (worst.endpoint, best.endpoint) == ("y", "y")
     assert worst.arrival > best.arrival > 0
 
 

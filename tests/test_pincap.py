@@ -281,14 +281,11 @@ def test_the_study_judges_z_of_ebufn_2_on_each_edge(tmp_path, monkeypatch, capsy
 
 
 def test_a_written_three_state_output_without_its_figures_fails_the_study(tmp_path, monkeypatch,
-                                                                          three_state_libraries):
+                                                                          three_state_libraries, drop_z_attribute):
     config = configuration.load()
     written = written_figures(three_state_libraries)
     corner, path = next(iter(three_state_libraries.items()))
-    model = read_library(path)
-    [output] = [pin for cell in model.cells if cell.name.endswith("__ebufn_2") for pin in cell.pins if pin.name == "Z"]
-    output.rise_capacitance = None
-    write_library(model, path)
+    drop_z_attribute(path, "rise_capacitance")
     monkeypatch.setattr(Characteriser, "run_units", fake_run_units(written, []))
     with pytest.raises(CharacteriseError, match=f"ebufn_2 at {corner}: pin Z has no rise_capacitance"):
         pincap.run(config, Kit(**config.kit), [corner], path.parent, 1, tmp_path / "build", None,

@@ -87,6 +87,13 @@ def missing_arcs(cell):
             continue
         related = {timing.related_pin for timing in pin.timing}
         missing += [(name, pin.name) for name in sorted(dependencies(pin)) if name not in related]
+        # an input of the release condition needs both of its three-state groups, or OpenSTA times
+        # only one of enabling and releasing the output
+        if pin.three_state is not None:
+            for name in sorted(set(Function(pin.three_state).inputs) & related):
+                kinds = {timing.timing_type for timing in pin.timing if timing.related_pin == name}
+                missing += [(name, f"{pin.name} ({kind})") for kind in ("three_state_enable", "three_state_disable")
+                            if kind not in kinds]
     return missing
 
 

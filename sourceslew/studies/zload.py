@@ -16,7 +16,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from sourceslew.characterise import prerun
 from sourceslew.characterise.arcs import COMBINATIONAL
 from sourceslew.characterise.flow import Characteriser, CharacteriseError, PinCapacitance
 from sourceslew.characterise.grid import bilinear
@@ -168,11 +167,18 @@ def slowest(characteriser, cell, group, edge, figure, transition, load):
 def corner_results(config, kit, corner, written, items, workers, build_dir):
     bound_pct, bound_ps = config.studies["zload_error_pct"], config.studies["zload_error_ps"]
     cells = sorted({item.cell.split("__")[-1] for item in items})
-    characteriser = Characteriser(config, kit, corner, cells, workers, Path(build_dir) / "zload", sys.stderr)
-    characteriser.plan.max_transition = written.header.default_max_transition
+    characteriser = Characteriser(config, kit, corner, cells, workers, build_dir, sys.stderr)
     by_name = {cell.name: cell for cell in written.cells}
     own, results = {}, []
     try:
+        # the pre-run gives each point its step and window, as in characterisation; a build folder
+        # that holds the characterisation's stored pre-run reuses it
+        characteriser.dc_check(fanout=True)
+        characteriser.prerun()
+        if characteriser.plan.max_transition != written.header.default_max_transition:
+            raise StudyError(f"Z load study: the pre-run at {corner.name} gives max_transition "
+                             f"{characteriser.plan.max_transition * 1e12:.5g} ps, the library "
+                             f"{written.header.default_max_transition * 1e12:.5g} ps")
         for item in items:
             if item.cell not in by_name:
                 raise StudyError(f"{item.name}: {item.cell} is not in the library")
@@ -183,8 +189,6 @@ def corner_results(config, kit, corner, written, items, workers, build_dir):
                 raise StudyError(f"{item.name}: {item.output} has no rise_capacitance, fall_capacitance or "
                                  "max_capacitance in the library")
             own[short] = {item.output: PinCapacitance(pin.rise_capacitance, pin.fall_capacitance, "", "")}
-            characteriser.limits.setdefault(short, {})[item.output] = prerun.CellLimits(
-                pin.max_capacitance, config.studies["light_share"] * written.header.default_max_transition, [])
             group = group_of(characteriser.groups[short], item)
             timing = written_group(cell, group)
             table = lookup(timing, TABLES[(item.figure, item.edge)], item.transition, item.load)
