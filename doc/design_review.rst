@@ -10,7 +10,8 @@ with its own decks and measures, and R18 to R21 by a review of the second change
 OpenSTA 3.1.0, ngspice and Yosys run on small cases. R22 was found by the limits study on the first
 run of clkbuf_8, R23, R24, R26, R27 and R28 by the first runs of mux2i_1 and fa_2, and R25 while
 looking into a failure of tests/test_interrupt.py in which a stopped deck kept no points. R29 to R32
-were found by a review of the third change to the plan, which read the plan and the budgets.
+were found by a review of the third change to the plan, which read the plan and the budgets. R33
+was found by the first characterisation of ebufn_2.
 
 .. list-table::
    :header-rows: 1
@@ -26,16 +27,21 @@ were found by a review of the third change to the plan, which read the plan and 
        Z's own capacitance to the net; a calculator that sums only the load pins misses by 15%.
      - high
      - The calculator sums every pin on the net, the driver included. index_2 is the total net
-       capacitance, so the external capacitor on Z is index_2 less Z's capacitance.
-     - not built: release:calculator, release:cell/ebufn_2
+       capacitance, so the external capacitor on Z is index_2 less Z's capacitance for the output
+       edge, and Z's index_2 starts at that capacitance plus 0.5 fF.
+     - tests/test_deck.py (the external load of Z's points), tests/test_three_state.py (max_capacitance
+       of Z); the calculator's load sum is not built: release:calculator
    * - R2
      - signoff's arcs check loads Z of ebufn_2 with index_2 as the external capacitor, which counts Z's
        capacitance twice under the convention of R1.
      - high
-     - The ebufn_2 Z arc items will stand under one row whose reason starts with 'tool:', and the
-       path SPICE study's ebufn_2 stages stand in. No other arcs item may be pending.
-     - not built: release:cell/ebufn_2, release:study/path_spice; the guard refuses any other arcs
-       row (tests/test_pending.py)
+     - Seen in signoff's run on the libraries with ebufn_2: 33 of its 48 Z items failed, and our deck
+       loaded as signoff loads it gave signoff's values back within 2.4%. The Z items stand under one
+       row whose reason starts with 'tool:'. The Z load study simulates every one of them again with
+       the capacitor at index_2 less Z's capacitance, within 5% or 2 ps, until the path SPICE study's
+       ebufn_2 stages stand in. No other arcs item may be pending.
+     - the Z load study in make signoff (tests/test_zload.py); the guard refuses any other arcs row
+       (tests/test_pending.py); release:study/path_spice
    * - R3
      - One merged IOPATH for the two timing groups of mux2i_1 S or fa_2 SUM is applied by OpenSTA to
        both input edges and moves arrivals by tens of picoseconds.
@@ -54,7 +60,8 @@ were found by a review of the third change to the plan, which read the plan and 
      - high
      - Z is held by a source at half the swing and the delay runs to its current falling to 10%.
        The second simulation holds Z at a quarter of the swing.
-     - not built: release:cell/ebufn_2, release:study/three_state_disable
+     - the three-state disable study at each corner; tests/test_three_state_decks.py (a current that
+       never falls fails its point)
    * - R6
      - OpenSTA carries disable arcs to the next stage; a calculator that ends them at Z moves the best
        arrival downstream by 116 ps.
@@ -177,11 +184,13 @@ were found by a review of the third change to the plan, which read the plan and 
        ``reset``, so ebufn_2's enable points of the second edge would start at their final rail, fail,
        and take the cell out.
      - medium
-     - Decks set ramps and loads with ``alter`` and issue no ``reset``, because no deck sets an
-       initial condition yet. The enable deck will issue one ``reset`` at the start of each block whose
-       precharge level differs from the block before.
-     - tests/test_deck.py (points after others equal decks of their own); the enable deck test is in
-       release:cell/ebufn_2
+     - Decks set ramps and loads with ``alter``. A unit of ebufn_2's timing circuit carries a head,
+       ``alterparam zstart=V`` and ``reset``, which a script writes wherever the precharge level
+       differs from the head in force, and always for its first unit, because a parameter outlives
+       the reset and the script.
+     - tests/test_deck.py (points after others equal decks of their own, heads written once a run);
+       tests/test_three_state_decks.py (Z precharged to each rail in one script, and the second point
+       failing without heads)
    * - R21
      - With the caps set from need and no number on the sample, a sample of a21oi_1 and ebufn_2 at
        three corners at 24 points an axis costs about 30 minutes at planning costs, and CI reaches 62
@@ -329,3 +338,17 @@ were found by a review of the third change to the plan, which read the plan and 
        under step control its repeat also runs at a tighter reltol.
      - the trial's table in the manual; tests/test_deck.py (the repeated point of two candidates in
        both orders, with the step and under step control)
+   * - R33
+     - The disable delay to the first fall of Z's held current through a tenth catches the kick that
+       TE_B's edge couples into Z. At ss_n40C_1v20 the 1 to Z current held at half the swing is
+       4.6 uA, and below a 20 ps input the delay alternated between about -8 ps and 235 ps from one
+       index value to the next; the arc missed at 36 points an axis and took ebufn_2 out. The current's
+       tail also carries a bump near a tenth, so the delay steps where the bump stops crossing it.
+     - high
+     - The delay runs to the last fall through a tenth within the window. One-dimensional tables are
+       refined along index_1 until a step lies between index values adjacent at five significant
+       digits, where no midpoint is left, and the report names each step with its size (3.5 ps at
+       tt_025C_1v80, 124 ps at ss_n40C_1v28 and 223 ps at ss_n40C_1v20, all in cell_fall). The pass
+       cap is 24. A lookup inside a step's interval is off by up to half the step.
+     - reports/characterise.txt (the steps); tests/test_grid.py (steps just past and within the bound
+       in both directions, no split past the digits)

@@ -18,7 +18,9 @@ cells that are built, and declares each cell's function. Every command reads bot
 repository it runs in, the current folder or the nearest folder above it that holds
 config/library.toml, and refuses a missing setting, a count of zero, a [kit] that does not name
 pdk, library and models, and a [[cell]] entry without a name, inputs or outputs, with one line that
-names the file.
+names the file. A cell with a three-state output declares the condition under which it is released
+(``three_state = { Z = "TE_B" }``). The condition must name inputs only, and none that the output's
+function names.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +46,7 @@ names the file.
      - -40
      - built
 
-Every built library holds the cells below, every arc of each. ebufn_2 stands in signoff/pending.
+Every built library holds the cells below, every arc of each.
 
 .. list-table::
    :header-rows: 1
@@ -73,6 +75,10 @@ Every built library holds the cells below, every arc of each. ebufn_2 stands in 
    * - fa_2
      - COUT = (A&B)|(A&CIN)|(B&CIN), SUM = A^B^CIN
      - A, B and CIN to COUT, positive_unate; A, B and CIN to SUM, positive_unate and negative_unate
+   * - ebufn_2
+     - Z = A, released while TE_B is high
+     - A to Z, positive_unate (TE_B low); TE_B to Z, three_state_enable (negative_unate) and
+       three_state_disable (positive_unate)
 
 Kit inputs
 ----------
@@ -106,6 +112,12 @@ Before any timing run, every input vector of every cell is applied at DC (``op``
 must settle within 10% of the swing of the rail that the declared function gives. A mismatch stops
 the run with the vectors that disagree.
 
+A three-state output floats where it is released, so it is judged there in a second circuit that
+holds it at half the swing by a source (see Three-state arcs). Where the output is driven, the
+current through the source's probe must flow into the cell for a low level and out of it for a high
+one. Where it is released, the current must stay within 1% of the least current of the driven
+vectors.
+
 Decks and runs
 --------------
 
@@ -115,6 +127,9 @@ has its load capacitor, named CL and the pin (CLY; CLCOUT and CLSUM in fa_2). Ev
 the point's load, whichever output the point measures, as signoff's arcs check loads a cell. The load
 of the other output matters: fa_2's SUM falls 3.7% later with COUT at 0.5 fF than with COUT at the
 same 46.6 fF (R27 of the design review). fanout.sp holds inv_1 driving its fanout for the pre-run.
+ebufn_2 has two templates. ebufn_2.sp loads Z with CLZ and sets Z's initial level with
+``.ic v(z)={zstart}``. ebufn_2_held.sp drives Z from a PWL source through its probe, as an input is
+driven, and has no load capacitor. The held circuit is a second circuit with sessions of its own.
 
 A template filled with the corner, the model section and the cell's subckt is a circuit. Its control
 block only sets ``noaskquit`` and prints ``@circuit loaded``. The circuit is loaded once by an ngspice
@@ -166,6 +181,13 @@ a21oi_1 points at tt_025C_1v80 (0.05 ps step, 0.2 ns window), run once each way,
 without it and at 75.7 MB with it.
 tests/test_runner.py checks that the size ngspice reports is the same at the tenth and the fortieth
 point of a script.
+
+An initial condition is read only at a ``reset``, and a parameter set by ``alterparam`` outlives
+the ``reset`` and the script (R20). A unit of ebufn_2.sp therefore carries a head, ``alterparam
+zstart=V`` and ``reset``, that precharges Z to the level its point starts from. A script writes the
+head only before a unit whose head differs from the one in force, and the first unit of every script
+writes its own. The head is part of the unit's key. A ``reset`` of the ebufn_2 circuit took 38 ms
+(50 of them, 1.88 s, at tt_025C_1v80).
 
 Ramps and loads were first set with ``alterparam``, which takes effect only after a ``reset``, one per
 point. Both loops were run on the same points: four replays each of lib/sample (a21oi_1 at
@@ -299,8 +321,17 @@ Measurements
        side states. The window takes in the charge drawn while the output moves.
    * - capacitance
      - the larger of rise_capacitance and fall_capacitance
+   * - Z capacitance (ebufn_2)
+     - the same, with Z ramped by its source in the held circuit and TE_B high, so the driver is off;
+       the largest over the levels of A
    * - max_capacitance
      - the largest index_2 entry of each output pin's timing groups (see Pre-run)
+
+index_2 is the total output net capacitance, the output pin's own capacitance included, as OpenSTA
+sums it and as the kit's ebufn_2 tables count it (R1). For Z the load capacitor of a point is
+therefore index_2 less Z's rise_capacitance for a rising output or its fall_capacitance for a falling
+one, and index_2 starts at Z's capacitance plus 0.5 fF. For every other output the capacitor equals
+index_2.
 
 The input ramp is linear from 0 to 100% of the swing, and its duration is the index value times
 slew_derate_from_library over the difference of the slew thresholds (index/0.6 with the kit's
@@ -431,6 +462,71 @@ tt_025C_1v80). tests/test_side_state_spread.py simulates that point again with a
 compares both delays within 1%. Conditional groups for each state are listed in signoff/pending
 (release:side_state_arcs).
 
+Three-state arcs
+----------------
+
+ebufn_2 is timed from A with TE_B low, and from TE_B by an enable and a disable group. The enable
+group (three_state_enable, negative_unate) is measured in ebufn_2.sp as a combinational arc: A holds
+the level that Z is driven to, Z is precharged to the other rail by the unit's head, TE_B falls from
+high, and delay and transition are taken at the library's thresholds with the capacitor set as in
+Measurements. Z rises with A high and falls with A low.
+
+A released output with only a capacitor does not move, and a pull resistor strong enough to move it
+fights the driver (R5), so the disable group (three_state_disable, positive_unate) is measured on the
+driver's current. In ebufn_2_held.sp the source holds Z at half the swing, A holds the level the
+driver held, and TE_B rises. The delay runs from TE_B crossing its input threshold to the last time
+the magnitude of the current in Z's probe falls through a tenth of its value before the edge. The
+current must flow into the cell before a 0 to Z point and out of it before a 1 to Z point, and a
+point whose current never falls to a tenth fails. cell_rise is the 0 to Z case and cell_fall the 1
+to Z case, as OpenSTA maps them. The delay does not depend on the load, so the tables are
+one-dimensional in input_net_transition (template disable_N), and rise_transition and
+fall_transition are written as scalar zero, as in the kit. A 1 to Z delay turns negative at slow
+inputs, because the pull-up is gated by TE_B itself and stops before TE_B reaches its threshold
+(-42.8 ps at 773.56 ps at tt_025C_1v80), and is written as measured.
+
+The last fall is taken because TE_B's edge couples into Z and kicks the current first. With the first
+fall, the 1 to Z delay at ss_n40C_1v20 alternated between about -8 ps and 235 ps from one input
+transition to the next below 20 ps, as the kick did or did not cross a tenth of the 4.6 uA held
+current, and the arc missed its bound at 36 points an axis. A sweep of inputs from 5 to 16 ps in a
+deck of its own gave 236 to 237 ps with the last fall.
+
+A one-dimensional table is refined as a two-dimensional one along index_1 alone: the midpoint of
+every interval is simulated, and an interval whose midpoint linear interpolation misses by more than
+2% or 0.8 ps is split. The 1 to Z current has a tail near a tenth of its held value, and a bump on
+that tail crosses the level at one input transition, so the measured delay steps there. In the
+waveform looked at (tt_025C_1v80, 50 ps input) the bump came as TE_B's inverted internal node fell. Refinement narrows such an interval until its ends are adjacent at the five significant
+digits of the index, where no midpoint is left to split. The report names each such step with its
+size and its index values. Narrowing a step took up to 17 passes after the base pass, which is why
+the pass cap is 24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - disable points
+     - passes
+     - step of cell_fall (1 to Z)
+     - between
+   * - tt_025C_1v80
+     - 24
+     - 16
+     - -3.466 ps
+     - 33.333 and 33.334 ps
+   * - ss_n40C_1v28
+     - 22
+     - 15
+     - -123.6 ps
+     - 227.64 and 227.65 ps
+   * - ss_n40C_1v20
+     - 25
+     - 18
+     - -222.5 ps
+     - 428.86 and 428.87 ps
+
+Interpolation inside each of these intervals misses the simulated delay by up to half the step. No
+other interval of a disable table misses the bound. These figures are those of
+reports/characterise.txt.
+
 Pre-run
 -------
 
@@ -453,7 +549,9 @@ A step taken from the stretched window put clkbuf_8's edge at 556.5 fF 4.8% slow
 The script of a series also measures its light-load transition and delay (0.5 fF) at a 5 ps input and
 at an input of max_transition, and the first script of each cell the pin capacitances. fa_2's COUT and
 SUM each get their own largest load, which
-is that output's max_capacitance and the top of index_2 of its timing groups.
+is that output's max_capacitance and the top of index_2 of its timing groups. The bisections of Z
+load its capacitor, so for Z the top of index_2 and max_capacitance are the largest external load plus
+Z's capacitance. The pre-run also measures Z's capacitance in the held circuit.
 
 .. list-table::
    :header-rows: 1
@@ -498,6 +596,14 @@ is that output's max_capacitance and the top of index_2 of its timing groups.
      - 144.91
      - 115.45
      - 112.96
+   * - ebufn_2 Z largest external load (fF)
+     - 69.482
+     - 47.363
+     - 45.46
+   * - ebufn_2 Z capacitance, rise and fall (fF)
+     - 3.1753, 2.9715
+     - 2.3439, 2.4277
+     - 2.2275, 2.3766
 
 These figures are those of the run recorded in reports/characterise.txt.
 
@@ -516,9 +622,11 @@ listed in signoff/pending. All tables of a timing group share their index values
 writes its own.
 
 The caps are cost limits by count, set from what the arcs need. In the make lib run recorded in
-reports/characterise.txt no arc reached a cap. The arcs needed at most 18 points an axis (inv_1
-index_1 at ss_n40C_1v20), 4 refinement passes after the base pass (a21oi_1 B1 to Y at ss_n40C_1v20,
-reported as 5 passes) and 433 points a series (inv_1 at ss_n40C_1v20). The caps are about twice that.
+reports/characterise.txt no arc reached a cap. The two-dimensional tables needed at most 18 points an
+axis (inv_1 index_1 at ss_n40C_1v20), 4 refinement passes after the base pass (a21oi_1 B1 to Y at
+ss_n40C_1v20, reported as 5 passes) and 433 points a series (inv_1 at ss_n40C_1v20). The disable
+tables of ebufn_2 needed 25 points and 17 passes after the base pass (ss_n40C_1v20, reported as 18
+passes), to narrow the step of their measure (see Three-state arcs). The caps are about twice that of the two-dimensional tables and 24 passes.
 
 .. list-table::
    :header-rows: 1
@@ -530,8 +638,8 @@ reported as 5 passes) and 433 points a series (inv_1 at ss_n40C_1v20). The caps 
      - 36
      - 18
    * - refinement passes
-     - 10
-     - 4
+     - 24
+     - 4 (two-dimensional), 17 (disable)
    * - simulated points a series
      - 800
      - 433
@@ -585,8 +693,12 @@ operating_conditions, nom_process, nom_voltage and nom_temperature, voltage_map 
 and VNB, default_max_transition, and one lu_table_template a table size. No wire_load group is
 written. Each cell has area, the four pg_pin groups, and pins with direction, capacitances, related
 power and ground pins, function and max_capacitance, and timing groups with related_pin,
-timing_sense, timing_type and the four tables. A cell with an arc that missed or failed is left out
-whole, because OpenSTA finds no path through an input that has no arc and gives no warning. Such a
+timing_sense, timing_type and the four tables. Z of ebufn_2 also carries capacitance,
+rise_capacitance and fall_capacitance (with the driver off) and ``three_state : "TE_B"``, and the
+writer refuses a three-state pin that lacks any of the three capacitances. Its disable group holds
+one-dimensional cell_rise and cell_fall and scalar-zero transitions. A cell with an arc that missed or
+failed is left out whole, because OpenSTA finds no path through an input that has no arc and gives no
+warning. Such a
 library is written as NAME.lib.failed beside a file that holds a cell it lacks, which is kept, and the
 command exits with status 1.
 
@@ -617,16 +729,19 @@ The reader takes a template's index only where a table has none of its own.
 Sample
 ~~~~~~
 
-A sample of inv_1, nand2_1, a21oi_1 and clkbuf_8 at each built corner is also written to lib/sample.
+A sample of inv_1, nand2_1, a21oi_1, clkbuf_8 and ebufn_2 at each built corner is also written to
+lib/sample.
 ABC maps nothing without an inverter and a two-input gate, and its &nf mapper crashes (status B) on a
 library without a buffer, as it does on the kit's own tables of inv_1, nand2_1 and a21oi_1. clkbuf_8
-is the buffer of the design's cells, so it is in the sample too. CI characterises the sample again
+is the buffer of the design's cells, so it is in the sample too, and ebufn_2 is the one cell with a
+three-state output, its held circuit and its one-dimensional tables. CI characterises the sample again
 from its committed index values, with no refinement (``--replay lib/sample``), and ``signoff``'s
 rebuilt check compares the two. A replay refuses a cell that the sample files do not hold.
 
 The sample is held by count: tests/test_sample.py sums index_1 by index_2 by the series of every
-group of the committed sample files, adds the model loads of the replay (one per sample cell, corner
-and core, and one per corner for the fanout, R30), and fails past the ngspice time that the CI budget
+group of the committed sample files (index_1 alone for a disable table), adds the model loads of the
+replay (one per circuit of the sample cells, corner and core, two circuits for ebufn_2, and one per
+corner for the fanout, R30), and fails past the ngspice time that the CI budget
 allows. The budget ([budget] in config/library.toml) is 60 minutes on two cores, less 32 minutes
 planned for the other steps and a 10 minute margin, at the ngspice process time of a replayed point
 (pre-run included) and of a model load measured by ``make sample`` in .ci/run on two cores. The
@@ -709,6 +824,11 @@ report naming its commit and library files and exits non-zero on a miss.
      - the disable delay again with Z held by its source at a quarter of the swing instead of a half,
        at one written input transition per cell, on lib/ and, with ``--sample-dir``, on the sample
      - 25%, and the swapped pair must miss
+   * - Z load (``sourceslew study zload``, after signoff)
+     - every point at which signoff's arcs check judged a delay or slew of Z, simulated with the
+       capacitor at index_2 less Z's capacitance, against the table; and with the capacitor at index_2,
+       against signoff's own ngspice value
+     - 5% or 2 ps
 
 A three-state output written without rise_capacitance and fall_capacitance fails both studies. Its
 max_capacitance is the total net capacitance, so the limits study loads each series with it less
@@ -736,6 +856,13 @@ commit cf52e5b, which left ebufn_2 out at ss_n40C_1v20.
      - 49.791 fF (2.4277 fF)
      - 3931.2 ps against 3925.1 ps (A to Z rising)
 
+The limits study runs no pre-run. Each series takes its light-load transition and delay at the
+fastest and the slowest input and its transition at the largest load from the written table entries
+at those points, where the pre-run measured them, so the step and window of each point follow its own
+edge as in characterisation. With the light-load share of default_max_transition alone, ebufn_2 A to
+Z falling at 7330 ps and 47.837 fF at ss_n40C_1v20 (a 550 ps edge) moved 0.28% at a quarter of the
+step, and the quarter-step check stopped the study.
+
 The lumped fanout gives an output 5% to 8% faster than 16 inv_1 instances (Miller charge of the real
 gates), which is why its bound is 10%; a factor of 2 or the other output edge (166 ps against 387 ps
 at tt_025C_1v80) is well outside it.
@@ -744,8 +871,8 @@ Three-state disable
 ~~~~~~~~~~~~~~~~~~~
 
 signoff does not simulate disable arcs, so the study simulates each written three_state_disable group
-again in the held circuit, with Z at a quarter of the swing and the delay taken to the current in
-Z's source falling to a tenth, as in characterisation. The step and window of the point come from
+again in the held circuit, with Z at a quarter of the swing and the delay taken to the last fall of
+the current in Z's source through a tenth, as in characterisation. The step and window of the point come from
 the light-load estimate at the library's default_max_transition. Each edge must lie within 25% of
 the second simulation (cell_rise against 0 to Z, cell_fall against 1 to Z). A swap of the two
 tables passes that bound wherever the edges lie close together (R15), so the bound is also applied
@@ -758,11 +885,32 @@ library, a configured three-state cell missing from it, a three-state output wit
 group, a disable group without cell_rise or cell_fall and a library with no three-state cell each
 stop the study. make test runs it on lib/ and on the sample in build/lib/sample.
 
-On a library of ebufn_2 alone written by ``sourceslew characterise --corners tt_025C_1v80 --cells
-ebufn_2`` at commit cf52e5b, the study chose 773.56 ps, the largest index value. There 0 to Z was
-75.953 ps written against 72.799 ps in the second simulation (4.33%), and 1 to Z -42.798 ps against
--49.925 ps (14.27%). At that input the current in Z's source falls to a tenth before TE_B crosses
-its threshold, so the 1 to Z delay is negative. The swapped errors were 252% and 159%.
+On the committed libraries (``sourceslew study disable --workers 2`` at commit ec12b8f) the study
+chose the transitions below, where 1 to Z is negative and 0 to Z positive, so a swap misses by far.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transition
+     - 0 to Z, written and second
+     - 1 to Z, written and second
+     - swapped errors
+   * - tt_025C_1v80
+     - 773.56 ps
+     - 75.953 ps, 72.799 ps (4.33%)
+     - -42.798 ps, -49.925 ps (14.27%)
+     - 252%, 159%
+   * - ss_n40C_1v28
+     - 1034.8 ps
+     - 482.16 ps, 477.59 ps (0.96%)
+     - -409.29 ps, -421.11 ps (2.81%)
+     - 215%, 186%
+   * - ss_n40C_1v20
+     - 1705.6 ps
+     - 822.64 ps, 818.73 ps (0.48%)
+     - -709.11 ps, -734.25 ps (3.42%)
+     - 212%, 187%
 
 The fault disable_swap (tests/faults/disable_swap.patch) swaps cell_rise and cell_fall of every disable
 group where sourceslew/characterise/library.py builds the library model. Its command in
@@ -770,7 +918,31 @@ signoff/sourceslew.toml replays ebufn_2 at tt_025C_1v80 from the points that mak
 build/sample, into build/fault, and runs the study on the result, which must print "the tables look
 swapped". The command runs ``build/venv/bin/python -m sourceslew.cli`` from the copy's root, because
 the venv's entry point imports the checkout the venv was installed from and would never see the patch.
-A replay writes no full library, so the sample library is copied under the full name for --lib-dir.
+The committed lib/ is studied beside the replayed sample and passes, so the miss is the sample's.
+
+Z load
+~~~~~~
+
+signoff's arcs check loads Z of ebufn_2 with index_2 as the external capacitor, which counts Z's
+capacitance twice under the convention of Measurements (R2), so its Z items stand in signoff/pending
+under one row whose reason starts with 'tool:'. The Z load study stands in for them until the path
+SPICE study's ebufn_2 stages exist. It reads signoff's report.json, takes every delay and slew item of
+a three-state output (transition, index_2, the table's value and signoff's ngspice value from the
+item's text and figures), and runs the timing deck at that point twice, as the characteriser does:
+with the capacitor at index_2 less Z's capacitance for the output edge, which must agree with our
+table within 5% or 2 ps, and with the capacitor at index_2, which must give signoff's ngspice value
+back within the same bound and so shows the cause of the misses. The table is read by the
+characteriser's bilinear interpolation. A missing or garbled report, an item whose text does not
+parse, a corner without an item of a three-state cell and a failed point each stop the study. The
+pre-run runs first, for each point's step and window, and make signoff gives it build/sample, where
+the sample's replay stored it.
+
+Run after ``signoff run --only liberty,arcs`` at commit ec12b8f on the committed libraries, the
+study judged 48 items (16 a corner, 33 of which signoff had failed). The largest difference from the
+table was 0.79% (tt_025C_1v80 delay A-Z rise, between points) and 14 ps (0.28%, ss_n40C_1v20 delay
+TE_B-Z fall at 5924 ps), and the deck loaded as signoff loads it came within 2.4% of signoff's value
+at every item (A-Z fall at tt_025C_1v80, 37.57 ps, 5.175 fF: 116.84 ps against signoff's 116.83 ps,
+where the table and the deck at 2.2035 fF give 104.1 ps).
 
 Mapping
 ~~~~~~~
@@ -807,19 +979,23 @@ the study's Yosys script starts with ``libcache -scl -disable``. The calculator 
 Sign-off and CI
 ---------------
 
-signoff/sourceslew.toml includes the locked limits, adds the library of each built corner, the cells
-and a [[rebuilt]] entry for the sample. Only a last line of SIGNOFF PASS is signed off.
+signoff/sourceslew.toml includes the locked limits, adds the library of each built corner, the cells,
+a [[rebuilt]] entry for the sample and the [[fault]] disable_swap. Only a last line of SIGNOFF PASS is
+signed off. While the Z items of ebufn_2 stand under their 'tool:' row, signoff run ends in SIGNOFF
+OPEN.
 
 .ci/run fails at once if ngspice, sta, yosys or signoff is missing, installs the venv and any Debian
 package it needs, and runs ``make test``: the unit tests, the sample replay, the studies,
-``signoff run signoff/sourceslew.toml`` and ``sourceslew guard``. The guard prints signoff/pending
-and fails when a row holds an accuracy check open (signoff's arcs or reference, or a test of dcalc
+``signoff run signoff/sourceslew.toml``, the Z load study and ``sourceslew guard``. The guard prints
+signoff/pending and fails when a row holds an accuracy check open (signoff's arcs or reference, the
+one 'tool:' row of ebufn_2's Z items apart, or a test of dcalc
 agreement, path SPICE, SDF read-back or the studies), when a cell or arc missing from a written
 library has no row, or when a row names a part that is written after all.
 
 signoff/pending is the one list of what is not built or not met. Rows keyed
-sourceslew:CHECK:ITEM are signoff's, release:PART a part not built yet, arc:CELL/PIN/OUTPUT/SENSE/CORNER
-an arc left out, and miss:TEST a test kept as an expected failure.
+sourceslew:CHECK:ITEM are signoff's, release:PART a part not built yet, arc:CELL/PIN/OUTPUT/KIND/CORNER
+an arc left out (KIND is the sense, or the timing type of a three-state group), and miss:TEST a test
+kept as an expected failure.
 
 Error against the kit's tables
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1,3 +1,4 @@
+import io
 import re
 from types import SimpleNamespace
 
@@ -250,3 +251,37 @@ def test_a_three_state_output_without_its_capacitance_fails_the_study(tmp_path, 
                                                 "fall_capacitance"):
         limits.run(config, Kit(**config.kit), [corner], path.parent, 1, tmp_path / "build", None, "limits study")
     assert not any(item[1] == "ebufn_2" for item in asked)
+
+
+def test_each_series_takes_its_edges_from_its_own_table_entries(tmp_path, sample_libraries):
+    config = configuration.load()
+    corner = "tt_025C_1v80"
+    written = read_library(sample_libraries[corner])
+    [cell] = [cell for cell in written.cells if cell.name.endswith("__ebufn_2")]
+    pin = ebufn_2_z(written)
+    characteriser = Characteriser(config, Kit(**config.kit), config.corner(corner), ["ebufn_2"], 1, tmp_path,
+                                  io.StringIO())
+    characteriser.plan.max_transition = written.header.default_max_transition
+    limits.pin_load(characteriser, "ebufn_2", pin)
+    found = limits.table_limits(characteriser, "ebufn_2", cell, pin, 1e-13, 1e-11)
+
+    tables = {(timing.related_pin, timing.timing_type): timing for timing in pin.timing}
+    checked = 0
+    for key, (pin_name, kind, edge, input_edge, capacitance) in {
+            "A-Z-fall-TE_B0": ("A", "combinational", "fall", "fall", pin.fall_capacitance),
+            "A-Z-rise-TE_B0": ("A", "combinational", "rise", "rise", pin.rise_capacitance),
+            "TE_B-Z-fall-A1-enable": ("TE_B", "three_state_enable", "rise", "fall", pin.rise_capacitance),
+            "TE_B-Z-fall-A0-enable": ("TE_B", "three_state_enable", "fall", "fall", pin.fall_capacitance)}.items():
+        timing = tables[(pin_name, kind)]
+        delay, slew = getattr(timing, f"cell_{edge}"), getattr(timing, f"{edge}_transition")
+        # the entries differ, so a swapped edge, table or end of an axis shows
+        assert len({slew.values[0][0], slew.values[-1][0], slew.values[-1][-1]}) == 3
+        assert found.series[key] == (slew.values[0][0], slew.values[-1][-1],
+                                     quantise(slew.index_2[-1] - capacitance))
+        assert found.delays[key] == (delay.values[0][0], delay.values[-1][0])
+        ramp = characteriser.plan.ramp
+        assert found.edges[key] == (ramp(slew.index_1[0], input_edge), slew.values[0][0],
+                                    ramp(slew.index_1[-1], input_edge), slew.values[-1][0])
+        checked += 1
+    assert checked == 4 and set(found.series) == set(found.delays) == set(found.edges) == {
+        "A-Z-fall-TE_B0", "A-Z-rise-TE_B0", "TE_B-Z-fall-A1-enable", "TE_B-Z-fall-A0-enable"}

@@ -12,7 +12,6 @@ from sourceslew.characterise.kit import Kit
 from sourceslew.characterise.measure import PointResult
 from sourceslew.liberty.model import Pin
 from sourceslew.liberty.reader import read_library
-from sourceslew.liberty.writer import write_library
 from sourceslew.studies import pincap
 from sourceslew.studies.pincap import compare
 

@@ -163,10 +163,10 @@ def series_sample(series, values, vdd, derate, rail_pct):
     return timing_sample(values, vdd, series.output_edge, derate, rail_pct)
 
 
-def release_problems(cell, output, condition, function, results, vdd_share=0.01):
+def release_problems(cell, output, condition, function, results, share=0.01):
     """DC check of a three-state output held at half the swing: where it is driven, the current flows
     into the cell for a low level and out of it for a high one; where it is released, the current
-    stays within `vdd_share` of the least driven current. results: [(vector, current)]."""
+    stays within `share` of the least driven current. results: [(vector, current)]."""
     problems, driven, released = [], [], []
     for vector, current in results:
         label = " ".join(f"{pin}={level}" for pin, level in vector.items())
@@ -181,7 +181,7 @@ def release_problems(cell, output, condition, function, results, vdd_share=0.01)
     if not driven or not released:
         problems.append(f"{cell}: {output} is never {'driven' if not driven else 'released'} over the input vectors")
         return problems
-    bound = vdd_share * min(driven)
+    bound = share * min(driven)
     for label, current in released:
         if abs(current) > bound:
             problems.append(f"{cell} {label}: {output} is released by {condition.text} but draws {current:.4g} A, "

@@ -70,6 +70,38 @@ def pin_load(characteriser, cell, pin):
     return found.capacitance
 
 
+def table_limits(characteriser, short, cell, pin, max_load, light):
+    """CellLimits of a written output whose series take their light-load transitions and delays at the
+    fastest and the slowest input and their transition at the largest load from the written tables.
+    These are the entries at the points where the pre-run measured them, so each point's step and
+    window follow its own edge as in characterisation (ebufn_2 A to Z falling at 7330 ps and 47.8 fF,
+    a 550 ps edge, moved 0.28% at a quarter of a step set from the light-load share alone)."""
+    plan = characteriser.plan
+    limits = prerun.CellLimits(max_load, light, [])
+    for group in characteriser.groups[short]:
+        if group.output != pin.name or group.one_dimensional:
+            continue
+        found = [timing for timing in pin.timing if timing.related_pin == group.pin
+                 and timing.timing_sense == group.sense and timing.timing_type == group.timing_type]
+        if len(found) != 1:
+            raise CharacteriseError(f"limits study: {cell.name} {pin.name} has {len(found)} written groups "
+                                    f"{group.key}, where one must")
+        [timing] = found
+        for series in group.series():
+            edge = series.output_edge
+            delay, slew = getattr(timing, f"cell_{edge}"), getattr(timing, f"{edge}_transition")
+            if delay is None or slew is None or slew.index_2 is None:
+                raise CharacteriseError(f"limits study: {cell.name} {group.key} has no cell_{edge} or "
+                                        f"{edge}_transition of two dimensions")
+            first, last = slew.index_1[0], slew.index_1[-1]
+            limits.series[series.key] = (slew.values[0][0], slew.values[-1][-1],
+                                         plan.external_load(short, series, slew.index_2[-1]))
+            limits.delays[series.key] = (delay.values[0][0], delay.values[-1][0])
+            limits.edges[series.key] = (plan.ramp(first, series.input_edge), slew.values[0][0],
+                                        plan.ramp(last, series.input_edge), slew.values[-1][0])
+    return limits
+
+
 def corner_checks(config, kit, corner, written, characteriser, workers, build_dir):
     """The max_capacitance of every written output and default_max_transition at one corner."""
     settings = config.studies
@@ -88,8 +120,8 @@ def corner_checks(config, kit, corner, written, characteriser, workers, build_di
             own = 0.0
             if pin.three_state is not None or pin.name in characteriser.plan.three_state(short):
                 own = pin_load(characteriser, short, pin)
-            characteriser.limits.setdefault(short, {})[pin.name] = prerun.CellLimits(
-                quantise(pin.max_capacitance - own), settings["light_share"] * top, [])
+            characteriser.limits.setdefault(short, {})[pin.name] = table_limits(
+                characteriser, short, cell, pin, quantise(pin.max_capacitance - own), settings["light_share"] * top)
             transition, series = slowest(characteriser, short, pin.name, top, pin.max_capacitance)
             included = f" ({own * 1e15:.5g} fF of it {pin.name}'s own)" if own else ""
             checks.append(Check(name, f"{short} {pin.name} max_capacitance", top, transition,

@@ -4,14 +4,14 @@ sourceslew characterises sky130_fd_sc_hd cells in ngspice at supplies the kit do
 
 | file | cells |
 |---|---|
-| lib/sourceslew_hd_tt_025C_1v80.lib | inv_1, a21oi_1, nand2_1, nor3_4, clkbuf_8, mux2i_1, fa_2 |
-| lib/sourceslew_hd_ss_n40C_1v28.lib | inv_1, a21oi_1, nand2_1, nor3_4, clkbuf_8, mux2i_1, fa_2 |
-| lib/sourceslew_hd_ss_n40C_1v20.lib | inv_1, a21oi_1, nand2_1, nor3_4, clkbuf_8, mux2i_1, fa_2 |
-| lib/sample/sourceslew_hd_sample_CORNER.lib | inv_1, nand2_1, a21oi_1 (on every second index value), clkbuf_8, the sample that CI characterises again |
+| lib/sourceslew_hd_tt_025C_1v80.lib | inv_1, a21oi_1, nand2_1, nor3_4, clkbuf_8, mux2i_1, fa_2, ebufn_2 |
+| lib/sourceslew_hd_ss_n40C_1v28.lib | inv_1, a21oi_1, nand2_1, nor3_4, clkbuf_8, mux2i_1, fa_2, ebufn_2 |
+| lib/sourceslew_hd_ss_n40C_1v20.lib | inv_1, a21oi_1, nand2_1, nor3_4, clkbuf_8, mux2i_1, fa_2, ebufn_2 |
+| lib/sample/sourceslew_hd_sample_CORNER.lib | inv_1, nand2_1, a21oi_1 (on every second index value), clkbuf_8, ebufn_2, the sample that CI characterises again |
 
-Cell names are those of sky130_fd_sc_hd (sky130_fd_sc_hd__inv_1 and so on). ss_n40C_1v28 is the kit's lowest shipped corner, and signoff compares the tables there and at tt_025C_1v80 with the kit's own. The cells are simulated from the kit's netlist without layout parasitics, so signoff's bound for a plain netlist applies, a median error of at most 25%. The signoff run recorded in reports/reference.txt gives 11.9% at tt_025C_1v80 and 24.1% at ss_n40C_1v28, and the median and largest error of every cell and table kind. ebufn_2 is not built yet. Everything of the design that is not built or not met is listed in signoff/pending.
+Cell names are those of sky130_fd_sc_hd (sky130_fd_sc_hd__inv_1 and so on). ss_n40C_1v28 is the kit's lowest shipped corner, and signoff compares the tables there and at tt_025C_1v80 with the kit's own. The cells are simulated from the kit's netlist without layout parasitics, so signoff's bound for a plain netlist applies, a median error of at most 25%. The signoff run recorded in reports/reference.txt gives 11.9% at tt_025C_1v80 and 24.1% at ss_n40C_1v28, and the median and largest error of every cell and table kind; that run predates ebufn_2. Everything of the design that is not built or not met is listed in signoff/pending.
 
-The libraries hold timing and pin capacitance only: the delay and transition tables of every arc, the pin capacitances and max_capacitance. They hold no power or leakage groups and no `when` conditions. Times are in ns and capacitances in pF (`time_unit "1ns"`, `capacitive_load_unit (1, pf)`).
+The libraries hold timing and pin capacitance only: the delay and transition tables of every arc, the pin capacitances and max_capacitance. The three-state buffer ebufn_2 carries Z's capacitance with the driver off, and Z's index_2 is the total net capacitance, Z's own included, as OpenSTA sums it. Its disable delays (TE_B to Z, three_state_disable) are one-dimensional in the input transition, and each of the three corners holds one step of the 1 to Z delay between two adjacent index values, which the manual's section on three-state arcs gives. They hold no power or leakage groups and no `when` conditions. Times are in ns and capacitances in pF (`time_unit "1ns"`, `capacitive_load_unit (1, pf)`).
 
 ## Set-up
 
@@ -20,7 +20,7 @@ The machine needs Python 3.11 or newer with its venv module (the package is test
     make          # venv under build/, characterises the configured cells at the built corners, writes lib/
     make test     # everything CI runs
 
-`make` runs up to one busy ngspice process per core. `make WORKERS=4` sets another count. Each process keeps its cell's circuit and the kit's models loaded across every stage of a corner, which saves a model load of 8 to 10 s of CPU time a stage and session. The run recorded in reports/characterise.txt and in lib/*.lib, `make WORKERS=6` in a fresh clone at commit b005962, took 40 min 44 s on six cores while a CI run used the other two (tt_025C_1v80 849 s, ss_n40C_1v28 762 s, ss_n40C_1v20 803 s, the venv included in the total) and simulated every point afresh. An earlier run, `make WORKERS=8` at commit bd70036 on an otherwise idle machine, took 33 min 30 s and gave the same tables. `make` rewrites lib/ and reports/characterise.txt, so git shows them changed after it. `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
+`make` runs up to one busy ngspice process per core. `make WORKERS=4` sets another count. Each process keeps its cell's circuit and the kit's models loaded across every stage of a corner, which saves a model load of 8 to 10 s of CPU time a stage and session. `make WORKERS=6` in a fresh clone at commit b005962, before ebufn_2, took 40 min 44 s on six cores while a CI run used the other two (tt_025C_1v80 849 s, ss_n40C_1v28 762 s, ss_n40C_1v20 803 s, the venv included in the total) and simulated every point afresh. An earlier run, `make WORKERS=8` at commit bd70036 on an otherwise idle machine, took 33 min 30 s and gave the same tables. ebufn_2 at the three corners, alone, took 1 min 25 s on six workers. lib/*.lib and reports/characterise.txt were written at commit dfb23f3 by `sourceslew characterise --workers 6`, which reused the stored points of those runs and simulated none, so the report's times are those of that run. `make` rewrites lib/ and reports/characterise.txt, so git shows them changed after it. `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
 
 ## Sign-off
 
@@ -41,6 +41,7 @@ Every output file is checked before the first simulation as well, and so is ever
     sourceslew study limits     # max_capacitance and default_max_transition against second simulations
     sourceslew study mapping    # Yosys and ABC map tests/cases/mapping/addsel.v onto each library, OpenSTA times it
     sourceslew study disable    # disable delays against a second simulation with Z held at a quarter of the swing
+    sourceslew study zload      # signoff's points on Z of ebufn_2 again, Z's own capacitance taken off the load (after signoff)
     sourceslew guard            # prints signoff/pending and refuses rows that hold an accuracy check open
     sourceslew reference        # error against the kit's tables from the last signoff run (make reference)
 
