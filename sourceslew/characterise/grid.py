@@ -1,10 +1,10 @@
 """Index grids, bilinear interpolation and refinement of grid cells."""
 
-import bisect
 import math
 from dataclasses import dataclass
 
 from sourceslew.characterise.deck import quantise
+from sourceslew.liberty.lookup import bilinear, linear
 
 # the one index_2 value of a table that does not depend on the load (three_state_disable)
 NO_LOAD = 0.0
@@ -19,30 +19,6 @@ def geometric(low, high, count, digits=5):
 
 def midpoint(low, high, digits=5):
     return quantise(0.5 * (low + high), digits)
-
-
-def _interval(axis, value):
-    """Index i of the interval [axis[i], axis[i+1]] used for value; the outermost one outside."""
-    position = bisect.bisect_right(axis, value) - 1
-    return min(max(position, 0), len(axis) - 2)
-
-
-def linear(x0, x1, y0, y1, x):
-    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-
-
-def bilinear(index_1, index_2, values, x, y):
-    """Bilinear interpolation in a table values[i][j] over index_1[i], index_2[j].
-
-    Outside the grid the outermost interval is extended linearly, as OpenSTA does.
-    """
-    i = _interval(index_1, x)
-    j = _interval(index_2, y)
-    x0, x1 = index_1[i], index_1[i + 1]
-    y0, y1 = index_2[j], index_2[j + 1]
-    low = linear(y0, y1, values[i][j], values[i][j + 1], y)
-    high = linear(y0, y1, values[i + 1][j], values[i + 1][j + 1], y)
-    return linear(x0, x1, low, high, x)
 
 
 @dataclass(frozen=True)

@@ -28,6 +28,7 @@ class TimingGroup:
     rise_transition: Table | None = None
     fall_transition: Table | None = None
     scalar_transition: bool = False  # three_state_disable: transitions written as scalar zero
+    when: str | None = None          # the condition of a conditional group
 
 
 @dataclass

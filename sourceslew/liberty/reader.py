@@ -564,6 +564,7 @@ def _timing(group, templates, scales):
             timing_sense=group.value("timing_sense"),
             timing_type=group.value("timing_type", "combinational"),
             scalar_transition=scalar,
+            when=group.value("when"),
             **tables,
         ))
     return out

@@ -18,7 +18,7 @@ from pathlib import Path
 
 from sourceslew.characterise.arcs import COMBINATIONAL
 from sourceslew.characterise.flow import Characteriser, CharacteriseError, PinCapacitance
-from sourceslew.characterise.grid import bilinear
+from sourceslew.liberty.lookup import bilinear
 from sourceslew.characterise.store import point_key
 from sourceslew.studies import finish, written_library
 
