@@ -445,6 +445,47 @@ def reference(arguments):
     return 0
 
 
+def _limit(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise OptionError(f"--every-path {text!r} is not a whole number") from None
+    if value < 1:
+        raise OptionError(f"--every-path {value}: at least one path is needed")
+    return value
+
+
+def calc(arguments):
+    from sourceslew.timing import calc as calculator
+
+    for path in [*arguments.liberty, arguments.verilog, arguments.sdc]:
+        if not Path(path).is_file():
+            raise OptionError(f"{path} is missing")
+    limit = None if arguments.every_path is None else _limit(arguments.every_path)
+    for path, option in ((arguments.json, "--json"), (arguments.report, "--report")):
+        if path:
+            output_file(path, option)
+
+    from sourceslew.timing.netlist import read_verilog
+    from sourceslew.timing.sdc import read_sdc
+
+    netlist = read_verilog(arguments.verilog, arguments.top)
+    libraries = calculator.read_libraries(arguments.liberty, {instance.cell for instance in netlist.instances})
+    time_unit, capacitance_unit = calculator.sdc_units(arguments.liberty[0])
+    constraints = read_sdc(arguments.sdc, netlist, time_unit, capacitance_unit)
+    calculation = calculator.calculate(libraries, netlist, constraints, limit)
+    text = calculator.report(calculation)
+    if arguments.report:
+        Path(arguments.report).write_text(text)
+        print(f"wrote {arguments.report}", file=sys.stderr)
+    else:
+        print(text, end="")
+    if arguments.json:
+        Path(arguments.json).write_text(json.dumps(calculator.to_json(calculation), indent=1) + "\n")
+        print(f"wrote {arguments.json}", file=sys.stderr)
+    return 0
+
+
 def version():
     try:
         return importlib.metadata.version("sourceslew")
@@ -539,6 +580,20 @@ def command_line():
     place(compare, "--signoff", "build/signoff/sourceslew", "folder of the signoff run")
     place(compare, "--out", "reports/reference.txt", "file for the report")
     compare.set_defaults(handler=reference)
+
+    timing = commands.add_parser("calc", help="time a flat netlist against Liberty and SDC: arrivals, paths and "
+                                              "out-of-grid lookups")
+    timing.add_argument("--liberty", nargs="+", required=True, metavar="FILE",
+                        help="Liberty files in the order read; the first that holds a cell gives it, and SDC numbers "
+                             "are in the first one's units")
+    timing.add_argument("--verilog", required=True, metavar="FILE", help="flat structural netlist")
+    timing.add_argument("--sdc", required=True, metavar="FILE", help="constraints")
+    timing.add_argument("--top", help="top module, where the netlist holds more than one")
+    timing.add_argument("--json", metavar="FILE", help="file for the report's content as JSON (default: none)")
+    timing.add_argument("--every-path", metavar="N", help="list every start-to-end path too, and stop with an error "
+                                                          "past N of them (default: none listed)")
+    timing.add_argument("--report", metavar="FILE", help="file for the text report (default: standard output)")
+    timing.set_defaults(handler=calc, folders={})
 
     return parser
 

@@ -1,0 +1,359 @@
+"""The timing graph: cells bound to libraries, constants, timing arcs and levelised pins."""
+
+from collections import deque
+from dataclasses import dataclass, field
+
+from sourceslew.liberty.function import Function, FunctionError, sensitising_states, vectors
+from sourceslew.timing.design import EDGES
+
+TIMED_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+THREE_STATE = ("three_state_enable", "three_state_disable")
+
+# a function with more free inputs than this is not evaluated for constants
+FREE_INPUTS = 12
+
+
+class CalcError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Vertex:
+    name: str                # "u1/A" for an instance pin, the port's name for a port
+    kind: str                # pin, input (a port as a start) or output (a port as an endpoint)
+    instance: str | None = None
+    pin: str | None = None
+
+
+@dataclass(eq=False)
+class Arc:
+    """One timing group of one instance, from its related pin to its output pin."""
+
+    instance: object         # design.Instance
+    cell: object             # model.Cell
+    library: str
+    group: object            # model.TimingGroup
+    sense: str
+    source: Vertex
+    sink: Vertex
+
+    @property
+    def name(self):
+        return f"{self.group.related_pin}->{self.sink.pin}"
+
+    @property
+    def disable(self):
+        return self.group.timing_type == "three_state_disable"
+
+    def transitions(self):
+        """(input edge, output edge) pairs of the group that have a delay table."""
+        if self.group.timing_type in THREE_STATE:
+            # OpenSTA's three-state arcs: the sense picks the input edge, each output edge has its own table
+            inputs = {"positive_unate": ("rise",), "negative_unate": ("fall",)}.get(self.sense, EDGES)
+            pairs = [(source, sink) for source in inputs for sink in EDGES]
+        else:
+            pairs = {"positive_unate": [("rise", "rise"), ("fall", "fall")],
+                     "negative_unate": [("rise", "fall"), ("fall", "rise")]}.get(
+                self.sense, [(source, sink) for source in EDGES for sink in EDGES])
+        return [(source, sink) for source, sink in pairs if getattr(self.group, f"cell_{sink}") is not None]
+
+
+@dataclass
+class Graph:
+    netlist: object
+    cells: dict              # instance name -> (library path, model.Cell)
+    vertices: list           # [Vertex] in netlist order
+    nets: dict               # Vertex -> net
+    pins: dict               # net -> [(instance, model.Pin)], every instance pin on the net
+    ports: dict              # net -> [port name]
+    constants: dict          # net -> 0 or 1, tied or driven by constant logic
+    fanin: dict = field(default_factory=dict)    # Vertex -> [(Vertex, Arc or None for a net)]
+    fanout: dict = field(default_factory=dict)
+    order: list = field(default_factory=list)    # vertices, each after all of its fanin
+    starts: list = field(default_factory=list)   # input port vertices
+    endpoints: list = field(default_factory=list)  # output port vertices
+
+    def arcs(self):
+        return [arc for vertex in self.order for _, arc in self.fanin[vertex] if arc is not None]
+
+
+# binding
+
+
+def bind(libraries, netlist):
+    """{instance name: (library path, Cell)}, each cell from the first library that holds it."""
+    found = {}
+    for path, library in libraries:
+        for cell in library.cells:
+            found.setdefault(cell.name, (str(path), cell))
+    bound = {}
+    for instance in netlist.instances:
+        if instance.cell not in found:
+            read = ", ".join(str(path) for path, _ in libraries) or "none"
+            raise CalcError(f"{netlist.file}:{instance.line}: instance {instance.name}: cell {instance.cell} is in "
+                            f"none of the libraries read ({read})")
+        path, cell = found[instance.cell]
+        names = {pin.name for pin in cell.pins} | {pg.name for pg in cell.pg_pins}
+        for name in instance.pins:
+            if name not in names:
+                raise CalcError(f"{netlist.file}:{instance.line}: instance {instance.name}: cell {cell.name} of "
+                                f"{path} has no pin {name}")
+        bound[instance.name] = (path, cell)
+    return bound
+
+
+def _group_text(pin, group):
+    when = f", when {group.when!r}" if group.when else ""
+    return f"timing group {group.related_pin}->{pin.name} ({group.timing_type}{when})"
+
+
+def check_cells(bound):
+    """Refuse the timing groups of used cells that the calculator does not time yet."""
+    seen = set()
+    for path, cell in bound.values():
+        if (path, cell.name) in seen:
+            continue
+        seen.add((path, cell.name))
+        names = {pin.name for pin in cell.pins}
+        for pin in cell.pins:
+            for group in pin.timing:
+                where = f"{path}: cell {cell.name}, {_group_text(pin, group)}"
+                if group.when:
+                    raise CalcError(f"{where}: conditional groups are not timed yet")
+                if group.timing_type not in TIMED_TYPES:
+                    raise CalcError(f"{where}: only {', '.join(TIMED_TYPES)} groups are timed yet")
+                if group.related_pin not in names:
+                    raise CalcError(f"{where}: the cell has no pin {group.related_pin}")
+
+
+def sense_of(pin, group):
+    """The group's timing_sense, or the sense its function gives where the library leaves it out."""
+    if group.timing_sense:
+        return group.timing_sense
+    text = pin.three_state if group.timing_type in THREE_STATE else pin.function
+    if not text:
+        return "non_unate"
+    function = Function(text)
+    senses = sensitising_states(function, group.related_pin, function.inputs)
+    return next(iter(senses)) if len(senses) == 1 else "non_unate"
+
+
+# constants
+
+
+def _fixed(function, values):
+    """The value of a function that the known values alone decide, or None."""
+    free = [name for name in function.inputs if name not in values]
+    if len(free) > FREE_INPUTS:
+        return None
+    results = {function.evaluate({**values, **state}) for state in vectors(free)}
+    return results.pop() if len(results) == 1 else None
+
+
+def _instance_values(instance, cell, resolve, constants):
+    values = {}
+    for pin in cell.pins:
+        if pin.direction == "output":
+            continue
+        net = resolve(instance.pins.get(pin.name))
+        if isinstance(net, int):
+            values[pin.name] = net
+        elif net in constants:
+            values[pin.name] = constants[net]
+    return values
+
+
+def propagate_constants(netlist, bound, resolve):
+    """{net: 0 or 1} for nets tied to a constant or driven by logic whose inputs fix its value."""
+    constants = {}
+    changed = True
+    while changed:
+        changed = False
+        for instance in netlist.instances:
+            _, cell = bound[instance.name]
+            values = _instance_values(instance, cell, resolve, constants)
+            for pin in cell.pins:
+                net = resolve(instance.pins.get(pin.name))
+                if pin.direction != "output" or not isinstance(net, str) or net in constants or not pin.function:
+                    continue
+                try:
+                    value = _fixed(Function(pin.function), values)
+                    if value is not None and pin.three_state:
+                        # a three-state output is constant only while it is always enabled
+                        if _fixed(Function(pin.three_state), values) != 0:
+                            value = None
+                except FunctionError:
+                    value = None
+                if value is not None:
+                    constants[net] = value
+                    changed = True
+    return constants
+
+
+def _constants_text(values):
+    return ", ".join(f"{name}={value}" for name, value in sorted(values.items()))
+
+
+def check_constants(instance, cell, values, outputs):
+    """Refuse a timing group of a live input that the instance's constant inputs would drop.
+
+    OpenSTA drops a group whose sense cannot occur under the constants, and the calculator does not
+    drop groups yet, so such a run is refused rather than timed with the group. Groups of outputs
+    that are not connected are not timed and not checked."""
+    if not values:
+        return
+    for pin in cell.pins:
+        if pin.name not in outputs:
+            continue
+        for group in pin.timing:
+            if group.related_pin in values:
+                continue
+            where = f"instance {instance.name} ({cell.name}) with {_constants_text(values)}: {_group_text(pin, group)}"
+            names = set()
+            for text in (pin.function, pin.three_state):
+                if text:
+                    names |= set(Function(text).inputs)
+            if not names & set(values):
+                continue
+            if group.timing_type in THREE_STATE:
+                raise CalcError(f"{where}: three-state groups are not evaluated under constants yet")
+            if pin.three_state and _fixed(Function(pin.three_state), values) != 0:
+                raise CalcError(f"{where}: the constants leave {pin.name} disabled or switching its three_state")
+            if not pin.function:
+                raise CalcError(f"{where}: {pin.name} has no function to evaluate the constants in")
+            function = Function(pin.function)
+            possible = set()
+            for sense, states in sensitising_states(function, group.related_pin, function.inputs).items():
+                if any(all(state[name] == value for name, value in values.items() if name in state)
+                       for state in states):
+                    possible.add(sense)
+            sense = sense_of(pin, group)
+            needed = {"positive_unate": {"positive_unate"}, "negative_unate": {"negative_unate"}}.get(
+                sense, {"positive_unate", "negative_unate"})
+            if not needed <= possible:
+                cannot = ", ".join(sorted(needed - possible))
+                raise CalcError(f"{where}: a {cannot} switch cannot occur under these constants, so OpenSTA would "
+                                f"drop the group; the calculator does not drop groups yet")
+
+
+# graph
+
+
+def _loop(fanin, left, position):
+    """The vertices of one combinational loop among those levelisation left, in order."""
+    vertex = min(left, key=position.get)
+    trail = []
+    seen = {}
+    while vertex not in seen:
+        seen[vertex] = len(trail)
+        trail.append(vertex)
+        vertex = next(source for source, _ in fanin[vertex] if source in left)
+    loop = trail[seen[vertex]:][::-1]
+    first = min(range(len(loop)), key=lambda index: position[loop[index]])
+    return loop[first:] + loop[:first]
+
+
+def levelise(graph):
+    """Order the vertices so that each follows its fanin; a combinational loop is refused."""
+    waiting = {vertex: len(graph.fanin[vertex]) for vertex in graph.vertices}
+    ready = deque(vertex for vertex in graph.vertices if not waiting[vertex])
+    order = []
+    while ready:
+        vertex = ready.popleft()
+        order.append(vertex)
+        for sink, _ in graph.fanout[vertex]:
+            waiting[sink] -= 1
+            if not waiting[sink]:
+                ready.append(sink)
+    left = {vertex for vertex, count in waiting.items() if count}
+    if left:
+        position = {vertex: index for index, vertex in enumerate(graph.vertices)}
+        loop = _loop(graph.fanin, left, position)
+        names = ", ".join(vertex.name for vertex in loop + loop[:1])
+        raise CalcError(f"{graph.netlist.file}: combinational loop through {names}")
+    graph.order = order
+
+
+def build(libraries, netlist):
+    """The levelised timing graph of a netlist bound to libraries [(path, Library)]."""
+    bound = bind(libraries, netlist)
+    check_cells(bound)
+
+    def resolve(name):
+        return None if name is None else netlist.net(name)
+
+    constants = propagate_constants(netlist, bound, resolve)
+
+    # vertices and nets
+    vertices, nets, pins, ports = [], {}, {}, {}
+    drivers, loads = {}, {}
+    for port in netlist.ports:
+        net = resolve(port.name)
+        if isinstance(net, str):
+            ports.setdefault(net, []).append(port.name)
+        for kind, directions, table in (("input", ("input", "inout"), drivers),
+                                        ("output", ("output", "inout"), loads)):
+            if port.direction in directions:
+                vertex = Vertex(port.name, kind)
+                vertices.append(vertex)
+                nets[vertex] = net
+                table.setdefault(net, []).append(vertex)
+    instance_vertices = {}
+    for instance in netlist.instances:
+        path, cell = bound[instance.name]
+        for pin in cell.pins:
+            net = resolve(instance.pins.get(pin.name))
+            if not isinstance(net, str):
+                continue
+            pins.setdefault(net, []).append((instance, pin))
+            vertex = Vertex(f"{instance.name}/{pin.name}", "pin", instance.name, pin.name)
+            vertices.append(vertex)
+            nets[vertex] = net
+            instance_vertices[instance.name, pin.name] = vertex
+            if pin.direction in ("output", "inout"):
+                drivers.setdefault(net, []).append(vertex)
+            if pin.direction in ("input", "inout"):
+                loads.setdefault(net, []).append(vertex)
+
+    for port in netlist.ports:
+        net = resolve(port.name)
+        if port.direction == "output" and isinstance(net, str) and net not in constants and not drivers.get(net):
+            raise CalcError(f"{netlist.file}:{port.line}: output port {port.name} is driven by nothing")
+
+    graph = Graph(netlist, bound, vertices, nets, pins, ports, constants)
+    graph.fanin = {vertex: [] for vertex in vertices}
+    graph.fanout = {vertex: [] for vertex in vertices}
+
+    def join(source, sink, arc):
+        graph.fanout[source].append((sink, arc))
+        graph.fanin[sink].append((source, arc))
+
+    # nets carry no delay: each driver reaches each load of its net
+    for net, sources in drivers.items():
+        if net in constants:
+            continue
+        for source in sources:
+            for sink in loads.get(net, []):
+                if sink.name != source.name:
+                    join(source, sink, None)
+
+    # cell arcs
+    for instance in netlist.instances:
+        path, cell = bound[instance.name]
+        connected = {pin.name for pin in cell.pins if isinstance(resolve(instance.pins.get(pin.name)), str)}
+        check_constants(instance, cell, _instance_values(instance, cell, resolve, constants), connected)
+        for pin in cell.pins:
+            sink = instance_vertices.get((instance.name, pin.name))
+            if sink is None or nets[sink] in constants:
+                continue
+            for group in pin.timing:
+                source = instance_vertices.get((instance.name, group.related_pin))
+                if source is None or nets[source] in constants:
+                    continue
+                join(source, sink, Arc(instance, cell, path, group, sense_of(pin, group), source, sink))
+
+    graph.starts = [vertex for vertex in vertices if vertex.kind == "input" and nets[vertex] not in constants
+                    and isinstance(nets[vertex], str)]
+    graph.endpoints = [vertex for vertex in vertices if vertex.kind == "output"]
+    levelise(graph)
+    return graph
