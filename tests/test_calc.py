@@ -32,6 +32,11 @@ FALL_TRANSITION = [[0.010, 0.022, 0.047, 0.090],
                    [0.033, 0.042, 0.063, 0.105]]
 
 
+def approx(expected):
+    # pytest's default absolute tolerance of 1e-12 would pass any two times or loads in seconds and farads
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
 def table(rows, scale=1.0):
     return Table([x * NS for x in INDEX_1], [y * PF for y in INDEX_2],
                  [[scale * value * NS for value in row] for row in rows])
@@ -114,9 +119,9 @@ def test_last_interval_off_the_grid_in_both_axes():
         high = rows[2][2] + (rows[2][3] - rows[2][2]) * along_load
         return low + (high - low) * along_slew
 
-    assert stage.delay == pytest.approx(hand(CELL_RISE) * NS, rel=1e-12)
-    assert stage.slew == pytest.approx(hand(RISE_TRANSITION) * NS, rel=1e-12)
-    assert stage.delay == pytest.approx(0.107533333 * NS, rel=1e-8)
+    assert stage.delay == approx(hand(CELL_RISE) * NS)
+    assert stage.slew == approx(hand(RISE_TRANSITION) * NS)
+    assert stage.delay == approx(0.107533333 * NS, rel=1e-8)
     assert stage.records == []
 
 
@@ -126,10 +131,10 @@ def test_a_stage_against_the_table_entries_by_hand():
     delay = 0.75 * (2 / 3 * 0.018 + 1 / 3 * 0.026) + 0.25 * (2 / 3 * 0.024 + 1 / 3 * 0.033)
     slew = 0.75 * (2 / 3 * 0.010 + 1 / 3 * 0.022) + 0.25 * (2 / 3 * 0.016 + 1 / 3 * 0.027)
     assert (stage.from_edge, stage.to_edge) == ("rise", "fall")
-    assert stage.delay == pytest.approx(delay * NS, rel=1e-12)
-    assert stage.slew == pytest.approx(slew * NS, rel=1e-12)
-    assert stage.delay == pytest.approx(0.02225 * NS, rel=1e-9)
-    assert stage.input_slew == pytest.approx(0.02 * NS) and stage.load == pytest.approx(0.002 * PF)
+    assert stage.delay == approx(delay * NS)
+    assert stage.slew == approx(slew * NS)
+    assert stage.delay == approx(0.02225 * NS, rel=1e-9)
+    assert stage.input_slew == approx(0.02 * NS) and stage.load == approx(0.002 * PF)
 
 
 @pytest.mark.parametrize("slew, load, variable, value, end, intervals, delay", [
@@ -141,15 +146,15 @@ def test_a_stage_against_the_table_entries_by_hand():
 def test_extrapolation_past_each_end_is_recorded(slew, load, variable, value, end, intervals, delay):
     calculation = single("buf", slew, load)
     stage = endpoint(calculation, "y", "rise").late.stages[0]
-    assert stage.delay == pytest.approx(delay * NS, rel=1e-9)
+    assert stage.delay == approx(delay * NS, rel=1e-9)
     found = [(record.table, record.variable) for record in stage.records]
     assert found == [("cell_rise", variable), ("rise_transition", variable)]
     for record in stage.records:
         assert (record.instance, record.arc) == ("u1", "A->Y")
-        assert record.value == pytest.approx(value, rel=1e-12)
-        assert record.end == pytest.approx(end, rel=1e-12)
-        assert record.distance == pytest.approx(abs(value - end), rel=1e-9)
-        assert record.intervals == pytest.approx(intervals, rel=1e-9)
+        assert record.value == approx(value)
+        assert record.end == approx(end)
+        assert record.distance == approx(abs(value - end), rel=1e-9)
+        assert record.intervals == approx(intervals, rel=1e-9)
     # both edges of both passes look up at the same point: four tables, each recorded once
     assert len(calculation.records) == 4
     summary = calc.to_json(calculation)["summary"]["by_variable"][variable]
@@ -177,9 +182,9 @@ def test_load_counts_every_pin_the_driver_included_by_edge(driver, receiver):
     calculation = calc.calculate(libraries, netlist, sdc)
     for edge, index in (("rise", 0), ("fall", 1)):
         pins = (driver[index] + receiver[index] + 0.5) * 1e-3
-        assert calculation.loads["n", edge, "max"] == pytest.approx((pins + 0.003) * PF, rel=1e-12)
+        assert calculation.loads["n", edge, "max"] == approx((pins + 0.003) * PF)
         wire = 0.0005 if edge == "rise" else 0.001
-        assert calculation.loads["n", edge, "min"] == pytest.approx((pins + 0.002 + wire) * PF, rel=1e-12)
+        assert calculation.loads["n", edge, "min"] == approx((pins + 0.002 + wire) * PF)
         stage = endpoint(calculation, "n", edge).late.stages[0]
         assert stage.load == calculation.loads["n", edge, "max"]
         assert endpoint(calculation, "n", edge).early.stages[0].load == calculation.loads["n", edge, "min"]
@@ -206,7 +211,7 @@ def test_negative_unate_maps_rise_to_fall():
     for output, source, table in (("fall", "rise", CELL_FALL), ("rise", "fall", CELL_RISE)):
         path = endpoint(calculation, "y", output).late
         assert path.start.edge == source
-        assert path.stages[0].delay == pytest.approx(table[1][1] * NS, rel=1e-12)
+        assert path.stages[0].delay == approx(table[1][1] * NS)
 
 
 @pytest.mark.parametrize("cell, fast, slow", [("and2_slow_b", "A", "B"), ("and2_slow_a", "B", "A")])
@@ -219,7 +224,7 @@ def test_slews_merge_apart_from_arrivals(cell, fast, slow):
     output = next(vertex for vertex in calculation.graph.vertices if vertex.name == "u1/Y")
     for mode, arrival_from, slew_from in (("late", fast, slow), ("early", slow, fast)):
         stages = {stage.arc.source.pin: stage for stage in calculation.stages[mode] if stage.to_edge == "rise"}
-        assert stages[slow].slew == pytest.approx(1.5 * stages[fast].slew)
+        assert stages[slow].slew == approx(1.5 * stages[fast].slew)
         kept = calculation.arrivals[mode][output, "rise"]
         assert kept.stage is stages[arrival_from]
         assert kept.time == calculation.arrivals[mode][kept.source].time + stages[arrival_from].delay
@@ -236,7 +241,7 @@ def test_every_path_just_past_the_limit(committed):
     stage = {(stage.arc.name, stage.from_edge): stage.delay for stage in calculation.stages["late"]}
     for path in calculation.paths:
         start = 0.3 * NS if path.start.vertex.name == "a" else 0.0
-        assert path.arrival == pytest.approx(start + stage[f"{path.start.vertex.name.upper()}->Y", path.start.edge])
+        assert path.arrival == approx(start + stage[f"{path.start.vertex.name.upper()}->Y", path.start.edge])
     with pytest.raises(CalcError, match=r"4 start-to-end paths, more than the limit of 3$"):
         calc.calculate(committed, netlist, sdc, every_path=3)
 
@@ -281,7 +286,7 @@ def test_the_first_library_holding_a_cell_gives_it():
     for libraries, scale in ((SYNTHETIC + [("slow.lib", library(slow))], 1.0),
                              ([("slow.lib", library(slow))] + SYNTHETIC, 2.0)):
         stage = endpoint(calc.calculate(libraries, netlist, sdc), "y", "rise").late.stages[0]
-        assert stage.delay == pytest.approx(scale * CELL_RISE[1][1] * NS, rel=1e-12)
+        assert stage.delay == approx(scale * CELL_RISE[1][1] * NS)
 
 
 @pytest.mark.parametrize("cell, pins, text", [
