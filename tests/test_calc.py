@@ -32,7 +32,7 @@ FALL_TRANSITION = [[0.010, 0.022, 0.047, 0.090],
                    [0.033, 0.042, 0.063, 0.105]]
 
 
-def approx(expected):
+def approx(expected, rel=1e-12):
     # pytest's default absolute tolerance of 1e-12 would pass any two times or loads in seconds and farads
     return pytest.approx(expected, rel=rel, abs=0)
 
