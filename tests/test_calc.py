@@ -207,11 +207,15 @@ def test_worst_and_best_path_follow_the_later_input(committed, late, early):
 
 
 def test_negative_unate_maps_rise_to_fall():
-    calculation = single("inv", 0.05, 0.004)
-    for output, source, table in (("fall", "rise", CELL_FALL), ("rise", "fall", CELL_RISE)):
+    # y's rise and fall loads are two index_2 entries, so each edge's load is seen in its table's column
+    netlist = design([("u1", "inv", {"A": "a", "Y": "y"})])
+    sdc = constraints(transitions={"a": 0.05}, port_loads={"y": 0.004})
+    sdc.port_loads["y"].update({("fall", "max"): 0.01 * PF, ("fall", "min"): 0.01 * PF})
+    calculation = calc.calculate(SYNTHETIC, netlist, sdc)
+    for output, source, delay in (("fall", "rise", CELL_FALL[1][2]), ("rise", "fall", CELL_RISE[1][1])):
         path = endpoint(calculation, "y", output).late
         assert path.start.edge == source
-        assert path.stages[0].delay == approx(table[1][1] * NS)
+        assert path.stages[0].delay == approx(delay * NS)
 
 
 @pytest.mark.parametrize("cell, fast, slow", [("and2_slow_b", "A", "B"), ("and2_slow_a", "B", "A")])

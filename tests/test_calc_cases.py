@@ -1,0 +1,199 @@
+"""The calculator against OpenSTA on the committed ebufn_2 case, and the sourceslew calc command."""
+
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from sourceslew import cli
+from sourceslew.liberty.reader import read_library
+from sourceslew.timing import calc
+from sourceslew.timing.design import EDGES, PASSES, Constraints, Instance, Netlist, Port
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "calc"
+TT = ROOT / "lib" / "sourceslew_hd_tt_025C_1v80.lib"
+NS, PF = 1e-9, 1e-12
+EBUFN, INV = "sky130_fd_sc_hd__ebufn_2", "sky130_fd_sc_hd__inv_1"
+
+# a row of report_checks -fields {slew cap input_pins}: cap (on drivers), slew, delay, time, edge, pin
+ROW = re.compile(r"^\s*(?:(\S+)\s+)?(\S+)\s+(\S+)\s+(\S+) ([v^]) (\S+) \([^)]*\)$")
+
+
+def opensta_paths():
+    """{(delay, from, to): [(pin, edge, cap, slew, delay, time)]} of ebufn_inv.sta, in seconds and farads."""
+    text = (CASES / "ebufn_inv.sta").read_text()
+    assert "@end" in text and "Warning" not in text and "Error" not in text
+    assert re.search(r"^ time 1ns$", text, re.M) and re.search(r"^ capacitance 1pF$", text, re.M)
+    paths = {}
+    for section in re.split(r"^@", text, flags=re.M)[1:]:
+        title, _, body = section.partition("\n")
+        words = title.split()
+        if words[0] != "path":
+            continue
+        rows = []
+        for line in body.splitlines():
+            match = ROW.match(line)
+            if match:
+                cap, slew, delay, time, edge, pin = match.groups()
+                rows.append((pin, {"^": "rise", "v": "fall"}[edge], None if cap is None else float(cap) * PF,
+                             float(slew) * NS, float(delay) * NS, float(time) * NS))
+        assert rows, title
+        paths[tuple(words[1:])] = rows
+    assert len(paths) == 12
+    return paths
+
+
+def each(value):
+    return {(edge, delay_pass): value for edge in EDGES for delay_pass in PASSES}
+
+
+def ebufn_inv():
+    """ebufn_inv.v and ebufn_inv.sdc as design objects."""
+    netlist = Netlist("ebufn_inv", str(CASES / "ebufn_inv.v"),
+                      [Port("a", "input", 2), Port("te_b", "input", 3), Port("y", "output", 4)],
+                      [Instance("u1", EBUFN, {"A": "a", "TE_B": "te_b", "Z": "z"}, 6),
+                       Instance("u2", INV, {"A": "z", "Y": "y"}, 7)],
+                      {"a", "te_b", "y", "z"})
+    constraints = Constraints(str(CASES / "ebufn_inv.sdc"), NS, PF,
+                              input_delays={"a": each(0.01 * NS), "te_b": each(0.0)},
+                              output_delays={"y": each(0.0)},
+                              input_transitions={"a": each(0.08 * NS), "te_b": each(0.05 * NS)},
+                              port_loads={"y": each(0.005 * PF)})
+    return netlist, constraints
+
+
+def rows_of(calculation, path, delay_pass):
+    rows = []
+    for point in path.points:
+        cap = None
+        if point.vertex.kind == "input" or point.stage is not None:
+            cap = calculation.loads[calculation.graph.nets[point.vertex], point.edge, delay_pass]
+        delay = point.stage.delay if point.stage is not None else 0.0
+        rows.append((point.vertex.name, point.edge, cap, point.slew, delay, point.time))
+    return rows
+
+
+def assert_rows(found, expected):
+    assert [row[:2] for row in found] == [row[:2] for row in expected]
+    for ours, theirs in zip(found, expected):
+        # OpenSTA prints six decimals of ns and pF
+        assert (ours[2] is None) == (theirs[2] is None), ours
+        if ours[2] is not None:
+            assert ours[2] == pytest.approx(theirs[2], rel=0, abs=0.6e-6 * PF), ours
+        for index in (3, 4, 5):
+            assert ours[index] == pytest.approx(theirs[index], rel=0, abs=0.6e-6 * NS), ours
+
+
+@pytest.fixture(scope="module")
+def timed():
+    netlist, constraints = ebufn_inv()
+    libraries = [(str(TT), read_library(TT, cells=[EBUFN, INV]))]
+    return calc.calculate(libraries, netlist, constraints, every_path=6)
+
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_endpoint_paths_agree_with_opensta(timed, edge):
+    expected = opensta_paths()
+    found = next(item for item in timed.endpoints if (item.port, item.edge) == ("y", edge))
+    assert_rows(rows_of(timed, found.late, "max"), expected["max", "any", edge])
+    assert_rows(rows_of(timed, found.early, "min"), expected["min", "any", edge])
+    # the early paths take the disable arc, the late ones A to Z
+    assert (found.late.disable, found.early.disable) == (False, True)
+    assert found.early.stages[0].arc.group.timing_type == "three_state_disable"
+
+
+def test_each_te_b_edge_reaches_z_as_opensta_maps_it(timed):
+    expected = opensta_paths()
+    from_te_b = [path for path in timed.paths if path.start.vertex.name == "te_b"]
+    assert len(from_te_b) == 4
+    for path in from_te_b:
+        assert_rows(rows_of(timed, path, "max"), expected["max", path.start.edge, path.end.edge])
+        stage = path.stages[0]
+        table = {"three_state_disable": "rise", "three_state_enable": "fall"}[stage.arc.group.timing_type]
+        assert stage.from_edge == table
+        assert path.disable == (stage.arc.group.timing_type == "three_state_disable")
+
+
+def test_the_report_marks_disable_stages(timed):
+    text = calc.report(timed)
+    marked = [line for line in text.splitlines() if re.search(r" disable\b", line) and "u1/Z" in line]
+    early = [endpoint.early for endpoint in timed.endpoints]
+    assert len(marked) == len(early) == 2
+    assert text.count("Passes a three_state_disable arc") == 2
+    assert f"{TT}" in text and "time_unit 1ns" in text and "capacitive_load_unit (1, pf)" in text
+    assert "are in 1ns and 1pf" in text
+
+
+def test_json_holds_the_paths_in_seconds(timed):
+    out = json.loads(json.dumps(calc.to_json(timed)))
+    assert out["units"] == {"time": "1ns", "capacitance": "1pf"}
+    assert out["libraries"] == [str(TT)]
+    assert [(item["pin"], item["edge"]) for item in out["endpoints"]] == [("y", "rise"), ("y", "fall")]
+    early = out["endpoints"][0]["early"]
+    assert (early["startpoint"], early["start_edge"], early["disable"]) == ("te_b", "rise", True)
+    stage = early["stages"][0]
+    assert (stage["instance"], stage["from_pin"], stage["to_pin"], stage["to_edge"]) == ("u1", "TE_B", "Z", "fall")
+    assert (stage["timing_type"], stage["output_slew"]) == ("three_state_disable", 0.0)
+    assert early["arrival"] == pytest.approx(0.077513 * NS, rel=0, abs=0.6e-6 * NS)
+    assert out["summary"]["lookups"] == len(out["out_of_grid"]) > 0
+
+
+# the command
+
+
+def run(capsys, *options):
+    status = cli.main(["calc", *options])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err.strip().splitlines()
+
+
+def case(name="ebufn_inv", liberty=TT):
+    return ["--liberty", str(liberty), "--verilog", str(CASES / f"{name}.v"), "--sdc", str(CASES / f"{name}.sdc")]
+
+
+def test_a_missing_file_is_one_line(tmp_path, capsys):
+    status, _, error = run(capsys, *case(liberty=tmp_path / "missing.lib"))
+    assert status == 2 and error == [f"sourceslew: {tmp_path / 'missing.lib'} is missing"]
+
+
+@pytest.mark.parametrize("count, text", [("two", "not a whole number"), ("0", "at least one path"),
+                                         ("-1", "at least one path")])
+def test_a_bad_path_count_is_one_line(capsys, count, text):
+    status, _, error = run(capsys, *case(), "--every-path", count)
+    assert status == 2 and len(error) == 1 and text in error[0]
+
+
+# these read the case files through the Verilog and SDC readers
+
+
+def test_the_command_writes_the_report_and_json(tmp_path, capsys):
+    status, out, _ = run(capsys, *case(), "--json", str(tmp_path / "calc.json"), "--every-path", "6")
+    assert status == 0
+    assert "Every path, late values: 6 paths, limit 6" in out
+    written = json.loads((tmp_path / "calc.json").read_text())
+    arrivals = {(item["edge"], mode): item[mode]["arrival"] for item in written["endpoints"] for mode in ("late", "early")}
+    expected = opensta_paths()
+    for edge in EDGES:
+        for mode, delay in (("late", "max"), ("early", "min")):
+            assert arrivals[edge, mode] == pytest.approx(expected[delay, "any", edge][-1][5], rel=0, abs=0.6e-6 * NS)
+
+
+@pytest.mark.parametrize("options, text", [
+    (case("loop"), r"loop.v: combinational loop through u1/B, u1/Y, u2/A, u2/Y, u1/B$"),
+    (case() + ["--every-path", "5"], r"6 start-to-end paths, more than the limit of 5$"),
+])
+def test_a_refusal_is_one_line(capsys, options, text):
+    status, _, error = run(capsys, *options)
+    assert status == 2 and len(error) == 1 and re.search(text, error[0]), error
+
+
+def test_a_when_group_is_refused_by_the_command(tmp_path, capsys):
+    text = TT.read_text()
+    at = text.index('related_pin : "A" ;', text.index('cell ("sky130_fd_sc_hd__inv_1")'))
+    conditional = tmp_path / "when.lib"
+    conditional.write_text(text[:at] + 'when : "A" ;\n        ' + text[at:])
+    status, _, error = run(capsys, *case(liberty=conditional))
+    assert status == 2 and len(error) == 1
+    assert f"{conditional}: cell {INV}, timing group A->Y (combinational, when 'A')" in error[0]
