@@ -16,7 +16,6 @@ class Arrival:
     slew: float
     source: tuple | None     # (Vertex, edge) the kept arrival came from, None at a start
     stage: object | None     # dcalc.Stage of that arc, None across a net or at a start
-    disable: bool            # the kept arrival passed through a three_state_disable arc
 
 
 @dataclass
@@ -55,6 +54,7 @@ class Path:
 
     @property
     def disable(self):
+        """The path passed through a three_state_disable arc."""
         return any(stage.arc.disable for stage in self.stages)
 
 
@@ -77,27 +77,26 @@ def propagate(graph, constraints, loads, mode):
     def better(new, old):
         return new > old if mode == "late" else new < old
 
-    def merge(key, time, slew, source, stage, disable):
+    def merge(key, time, slew, source, stage):
         kept = arrivals.get(key)
         if kept is None:
-            arrivals[key] = Arrival(time, slew, source, stage, disable)
+            arrivals[key] = Arrival(time, slew, source, stage)
             return
         if better(time, kept.time):
-            kept.time, kept.source, kept.stage, kept.disable = time, source, stage, disable
+            kept.time, kept.source, kept.stage = time, source, stage
         if better(slew, kept.slew):
             kept.slew = slew
 
     for vertex in graph.order:
         if vertex in starts:
             for edge in EDGES:
-                arrivals[vertex, edge] = Arrival(*start_values(constraints, vertex, edge, delay_pass), None, None,
-                                                 False)
+                arrivals[vertex, edge] = Arrival(*start_values(constraints, vertex, edge, delay_pass), None, None)
         for source, arc in graph.fanin[vertex]:
             if arc is None:
                 for edge in EDGES:
                     came = arrivals.get((source, edge))
                     if came is not None:
-                        merge((vertex, edge), came.time, came.slew, (source, edge), None, came.disable)
+                        merge((vertex, edge), came.time, came.slew, (source, edge), None)
                 continue
             for from_edge, to_edge in arc.transitions():
                 came = arrivals.get((source, from_edge))
@@ -106,8 +105,7 @@ def propagate(graph, constraints, loads, mode):
                 load = loads[graph.nets[vertex], to_edge, delay_pass]
                 one = dcalc.stage(arc, from_edge, to_edge, delay_pass, came.slew, load)
                 stages.append(one)
-                merge((vertex, to_edge), came.time + one.delay, one.slew, (source, from_edge), one,
-                      came.disable or arc.disable)
+                merge((vertex, to_edge), came.time + one.delay, one.slew, (source, from_edge), one)
     return arrivals, stages
 
 
