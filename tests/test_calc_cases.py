@@ -173,7 +173,8 @@ def test_the_command_writes_the_report_and_json(tmp_path, capsys):
     assert status == 0
     assert "Every path, late values: 6 paths, limit 6" in out
     written = json.loads((tmp_path / "calc.json").read_text())
-    arrivals = {(item["edge"], mode): item[mode]["arrival"] for item in written["endpoints"] for mode in ("late", "early")}
+    arrivals = {(item["edge"], mode): item[mode]["arrival"] for item in written["endpoints"]
+                for mode in ("late", "early")}
     expected = opensta_paths()
     for edge in EDGES:
         for mode, delay in (("late", "max"), ("early", "min")):
