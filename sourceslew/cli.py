@@ -585,10 +585,11 @@ def command_line():
                                               "out-of-grid lookups")
     timing.add_argument("--liberty", nargs="+", required=True, metavar="FILE",
                         help="Liberty files in the order read; the first that holds a cell gives it, and SDC numbers "
-                             "are in the first one's units")
-    timing.add_argument("--verilog", required=True, metavar="FILE", help="flat structural netlist")
-    timing.add_argument("--sdc", required=True, metavar="FILE", help="constraints")
-    timing.add_argument("--top", help="top module, where the netlist holds more than one")
+                             "are in the first one's units (required, no default)")
+    timing.add_argument("--verilog", required=True, metavar="FILE",
+                        help="flat structural netlist (required, no default)")
+    timing.add_argument("--sdc", required=True, metavar="FILE", help="constraints (required, no default)")
+    timing.add_argument("--top", metavar="NAME", help="top module (default: none, for a netlist of one module)")
     timing.add_argument("--json", metavar="FILE", help="file for the report's content as JSON (default: none)")
     timing.add_argument("--every-path", metavar="N", help="list every start-to-end path too, and stop with an error "
                                                           "past N of them (default: none listed)")
