@@ -113,6 +113,12 @@ def test_assign_aliases_and_constants():
     assert netlist.net("w") == "w"
 
 
+def test_part_select_of_an_ascending_range(tmp_path):
+    path, _ = variant(tmp_path, "  assign z = 2'h2;", "  assign z = { rev[2:3] };")
+    netlist = read_verilog(path)
+    assert [netlist.net("z[1]"), netlist.net("z[0]")] == ["a[1]", "a[0]"]
+
+
 def test_assign_loop(tmp_path):
     path, line = variant(tmp_path, "  assign hold = s;", "  assign hold = n2;")
     assert "loop" in refused(path, line - 1, "n2")
@@ -134,10 +140,14 @@ def test_assign_loop(tmp_path):
     ("  assign z = 2'h2;", "  assign z = { a[1], b, s };", 0, "{ a[1], b, s }", "assign of 3 bits to 2 bits"),
     ("  assign z = 2'h2;", "  sky130_fd_sc_hd__inv_1 u9 (.A(nowhere), .Y());", 0, "nowhere", "undeclared net"),
     ("  assign z = 2'h2;", "  sky130_fd_sc_hd__inv_1 u9 (.A({b, s}), .Y());", 0, "{b, s}", "takes one bit"),
+    ("  assign z = 2'h2;", "  assign z = a[4:3];", 0, "a", "index 4 is outside a[3:0]"),
+    ("  assign z = 2'h2;", "  assign z = a[0:1];", 0, "a", "runs against a[3:0]"),
     ("  assign z = 2'h2;", "  assign z = 2'hx;", 0, "2'hx", "undefined"),
     ("  assign z = 2'h2;", "  assign z = 2'h7;", 0, "2'h7", "does not fit"),
     ("  assign z = 2'h2;", "  assign a = 4'h0;", 0, "a", "input port"),
     ("  input s;", "  input s;\n  wire [1:0] s;", 1, "s", "another range"),
+    ("  wire [1:0] pair;", "  wire [1:0] pair;\n  wire [1:0] pair;", 1, "pair", "declared a wire twice"),
+    ("  input b;", "  input b;\n  output b;", 1, "b", "declared a port twice"),
 ])
 def test_refused(tmp_path, old, new, offset, text, what):
     path, line = variant(tmp_path, old, new)

@@ -60,6 +60,13 @@ def test_port_patterns(tmp_path, small, pattern, ports):
     assert list(constraints.input_transitions) == ports
 
 
+def test_nested_lists_of_names(tmp_path, small):
+    constraints, _ = read_text(tmp_path, small, "set_load 1 {{{y z}} n}\nset_input_transition 1 [list [list b]]\n")
+    assert constraints.port_loads == {"y": every(1e-12), "z": every(1e-12)}
+    assert constraints.net_loads == {"n": every(1e-12)}
+    assert list(constraints.input_transitions) == ["b"]
+
+
 def test_escaped_names_and_bus_of_an_escaped_name(tmp_path):
     netlist = read_verilog(CALC / "openroad" / "hier_flat.v")
     constraints, _ = read_text(tmp_path, netlist, "\n".join([
@@ -186,6 +193,12 @@ def test_pin_and_wire_load_of_a_port_add_up(tmp_path, small):
                                             ("fall", "max"): 5e-12, ("fall", "min"): 3e-12}}
 
 
+def test_set_load_takes_min_and_max_together(tmp_path, small):
+    constraints, _ = read_text(tmp_path, small, "set_load 1 [get_ports y]\nset_load 2 -max -min -rise [get_ports y]\n")
+    assert constraints.port_loads == {"y": {("rise", "max"): 2e-12, ("rise", "min"): 2e-12,
+                                            ("fall", "max"): 1e-12, ("fall", "min"): 1e-12}}
+
+
 def test_add_delay_keeps_the_larger_max_and_smaller_min(tmp_path, small):
     for first, second in ((1, 2), (2, 1)):
         constraints, _ = read_text(tmp_path, small, f"create_clock -name c -period 10\n"
@@ -233,6 +246,11 @@ def written_keys(words):
     return [(edge, pass_) for edge in edges for pass_ in passes]
 
 
+def printed(value, unit):
+    """A value in seconds or farads as OpenSTA prints it with six digits in ns or pF."""
+    return round(value / unit, 6)
+
+
 def test_corners_as_opensta_reads_them(small):
     constraints = read_sdc(SDC / "corners.sdc", small, NS, PF)
     log = (SDC / "corners.log").read_text()
@@ -252,42 +270,35 @@ def test_corners_as_opensta_reads_them(small):
         arrival = re.search(r"(-?[\d.]+) [v^] input external delay", text)
         slew = re.search(rf"^\s+([\d.]+)\s+[\d.]+\s+[\d.]+ [v^] {re.escape(port)} \(in\)$", text, re.M)
         assert arrival and slew, title
-        assert constraints.input_delays[port][(edge, pass_)] == pytest.approx(float(arrival.group(1)) * NS,
-                                                                              abs=1e-6 * NS), title
-        assert constraints.input_transitions[port][(edge, pass_)] == pytest.approx(float(slew.group(1)) * NS,
-                                                                                   abs=1e-6 * NS), title
+        assert printed(constraints.input_delays[port][(edge, pass_)], NS) == float(arrival.group(1)), title
+        assert printed(constraints.input_transitions[port][(edge, pass_)], NS) == float(slew.group(1)), title
         paths += 1
     assert paths == 10
 
     # output delays and loads as write_sdc gives them back, a port's pin and wire loads added
-    outputs, parts, nets = {}, {}, {}
+    outputs, ports, nets = {}, {}, {}
     for line in (SDC / "corners_written.sdc").read_text().splitlines():
         words = line.split()
         if not words or words[0] not in ("set_output_delay", "set_load"):
             continue
-        obj = re.search(r"\[get_(ports|nets) \{(.+?)\}\]", line)
+        target = re.search(r"\[get_(ports|nets) \{(.+?)\}\]", line)
         value = next(float(word) for word in words[1:] if re.fullmatch(r"-?[\d.]+", word))
+        table = outputs if words[0] == "set_output_delay" else nets if target.group(1) == "nets" else ports
+        held = table.setdefault(target.group(2), {})
         for key in written_keys(words):
-            if words[0] == "set_output_delay":
-                outputs.setdefault(obj.group(2), {})[key] = value * NS
-            elif obj.group(1) == "nets":
-                nets.setdefault(obj.group(2), {})[key] = value * PF
-            else:
-                load = parts.setdefault(obj.group(2), {})
-                load[key] = load.get(key, 0) + value * PF
-    for table, expected in (("output_delays", outputs), ("port_loads", parts), ("net_loads", nets)):
-        held = getattr(constraints, table)
-        assert set(held) == set(expected), table
-        for name in expected:
-            assert held[name] == pytest.approx(expected[name]), (table, name)
-    assert set(parts) == {"y", "z"}
+            held[key] = round(held.get(key, 0) + value, 6)
+    for name, expected, unit in (("output_delays", outputs, NS), ("port_loads", ports, PF), ("net_loads", nets, PF)):
+        held = {target: {key: printed(value, unit) for key, value in values.items()}
+                for target, values in getattr(constraints, name).items()}
+        assert held == expected, name
+    assert set(ports) == {"y", "z"}
 
     # report_net: a port's load on its net, the least min and the greatest max over both edges
     for port in ("y", "z"):
         total = re.search(r"Total capacitance: ([\d.]+)-([\d.]+)", "\n".join(found[f"net {port}"]))
         loads = constraints.port_loads[port]
-        assert min(loads[(edge, "min")] for edge in EDGES) == pytest.approx(float(total.group(1)) * PF)
-        assert max(loads[(edge, "max")] for edge in EDGES) == pytest.approx(float(total.group(2)) * PF)
+        assert printed(min(loads[(edge, "min")] for edge in EDGES), PF) == float(total.group(1))
+        assert printed(max(loads[(edge, "max")] for edge in EDGES), PF) == float(total.group(2))
     wire = re.search(r"Wire capacitance: ([\d.]+)-([\d.]+)", "\n".join(found["net n"]))
-    assert constraints.net_loads["n"][("rise", "min")] == pytest.approx(float(wire.group(1)) * PF)
-    assert constraints.net_loads["n"][("rise", "max")] == pytest.approx(float(wire.group(2)) * PF)
+    assert printed(constraints.net_loads["n"][("rise", "min")], PF) == float(wire.group(1))
+    assert printed(constraints.net_loads["n"][("rise", "max")], PF) == float(wire.group(2))
