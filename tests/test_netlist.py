@@ -119,6 +119,11 @@ def test_part_select_of_an_ascending_range(tmp_path):
     assert [netlist.net("z[1]"), netlist.net("z[0]")] == ["a[1]", "a[0]"]
 
 
+def test_inout_port(tmp_path):
+    path, _ = variant(tmp_path, "  output w;", "  inout w;")
+    assert [(port.name, port.direction) for port in read_verilog(path).ports if port.name == "w"] == [("w", "inout")]
+
+
 def test_assign_loop(tmp_path):
     path, line = variant(tmp_path, "  assign hold = s;", "  assign hold = n2;")
     assert "loop" in refused(path, line - 1, "n2")

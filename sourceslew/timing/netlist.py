@@ -169,20 +169,20 @@ class _Parser:
         modules = {}
         while self.current.kind != "eof":
             if not self.is_keyword("module"):
-                self.refuse_statement("outside a module")
+                self.refuse("outside a module")
             module = self.module()
             if module.name in modules:
                 raise VerilogError("module defined twice", self.file, module.line, module.name)
             modules[module.name] = module
         return modules
 
-    def refuse_statement(self, where):
+    def refuse(self, where):
         token = self.current
         if token.kind == "name" and token.text in _REFUSED:
-            self.error(f"behavioural code is not read ({token.text} {where})")
+            self.error("behavioural code is not read")
         if token.kind == "other" and token.text == "`":
             self.error("compiler directives are not read")
-        self.error(f"expected a module {where}" if where == "outside a module" else f"unexpected text {where}")
+        self.error(f"unexpected text {where}")
 
     def module(self):
         start = self.advance()
@@ -268,7 +268,7 @@ class _Parser:
         elif token.kind in ("name", "escaped"):
             self.instance(module)
         else:
-            self.refuse_statement(f"in module {module.name}")
+            self.refuse(f"in module {module.name}")
 
     def declarations(self, module, direction, wire):
         width = self.range()
