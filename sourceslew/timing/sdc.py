@@ -350,6 +350,7 @@ class _Reader:
         self.capacitance_scale = _scale(capacitance_unit)
         self.constraints = Constraints(self.file, float(time_unit), float(capacitance_unit))
         self.ports = {port.name: port for port in netlist.ports}
+        self.nets = sorted(netlist.nets)
         self.waveforms = {}          # clock -> (rise, fall) in SDC units
         self.clock_lines = {}        # clock -> line of its create_clock
         self.clocked_ports = {}      # port -> clock
@@ -470,10 +471,10 @@ class _Reader:
         return [item for element in elements for item in self.items(word, element)]
 
     def find_ports(self, pattern):
-        return _match_bits(list(self.ports), pattern)
+        return _match_bits(self.ports, pattern)
 
     def find_nets(self, pattern):
-        return _match_bits(sorted(self.netlist.nets), pattern)
+        return _match_bits(self.nets, pattern)
 
     def find_pins(self, pattern, word):
         if pattern == "*":
