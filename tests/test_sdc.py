@@ -236,7 +236,7 @@ def sections(text):
             current = found.setdefault(line[1:], [])
         elif current is not None:
             current.append(line)
-    assert "end" in found, "corners.log stops before @end"
+    assert "end" in found, "corners_report.txt stops before @end"
     return found
 
 
@@ -253,9 +253,9 @@ def printed(value, unit):
 
 def test_corners_as_opensta_reads_them(small):
     constraints = read_sdc(SDC / "corners.sdc", small, NS, PF)
-    log = (SDC / "corners.log").read_text()
-    assert re.search(r"^ time 1ns$", log, re.M) and re.search(r"^ capacitance 1pF$", log, re.M)
-    found = sections(log)
+    report = (SDC / "corners_report.txt").read_text()
+    assert re.search(r"^ time 1ns$", report, re.M) and re.search(r"^ capacitance 1pF$", report, re.M)
+    found = sections(report)
 
     # arrival at each input and its slew, from report_checks
     paths = 0

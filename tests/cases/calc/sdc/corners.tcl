@@ -1,5 +1,5 @@
 # OpenSTA's reading of corners.sdc on small.v, printed for test_sdc.py. Run from this folder:
-#   sta -no_init -no_splash -exit corners.tcl > corners.log
+#   sta -no_init -no_splash -exit corners.tcl > corners_report.txt
 # It also writes the constraints as OpenSTA holds them into corners_written.sdc.
 read_liberty ../../../../lib/sample/sourceslew_hd_sample_tt_025C_1v80.lib
 read_verilog small.v
