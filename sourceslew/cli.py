@@ -445,6 +445,27 @@ def reference(arguments):
     return 0
 
 
+def rescale(arguments):
+    from sourceslew.liberty.rescale import capacitance_unit, rescale as rewrite
+    from sourceslew.liberty.writer import time_shift
+
+    try:
+        time_shift(arguments.time_unit)
+    except ValueError as error:
+        raise OptionError(f"--time-unit: {error}") from None
+    try:
+        unit = capacitance_unit(arguments.capacitance_unit)
+    except ValueError as error:
+        raise OptionError(f"--capacitance-unit: {error}") from None
+    source = Path(arguments.input)
+    if not source.is_file():
+        raise OptionError(f"--in: {source} is missing")
+    output_file(arguments.out, "--out")
+    path = rewrite(source, arguments.out, arguments.time_unit, unit)
+    print(f"wrote {path}", file=sys.stderr)
+    return 0
+
+
 def version():
     try:
         return importlib.metadata.version("sourceslew")
@@ -539,6 +560,13 @@ def command_line():
     place(compare, "--signoff", "build/signoff/sourceslew", "folder of the signoff run")
     place(compare, "--out", "reports/reference.txt", "file for the report")
     compare.set_defaults(handler=reference)
+
+    units = commands.add_parser("rescale", help="rewrite a written library in other time and capacitance units")
+    units.add_argument("--in", dest="input", required=True, help="the library read (required, no default)")
+    units.add_argument("--out", required=True, help="the library written (required, no default)")
+    units.add_argument("--time-unit", default="1ps", help="1ns or 1ps (default: 1ps)")
+    units.add_argument("--capacitance-unit", default="1ff", help="1pf or 1ff (default: 1ff)")
+    units.set_defaults(handler=rescale, folders={})
 
     return parser
 

@@ -1,4 +1,5 @@
-"""The Liberty writer: round trip through the reader, and OpenSTA and Yosys reading its output."""
+"""The Liberty writer: round trip through the reader in ns and pF and in ps and fF, and OpenSTA and Yosys reading
+its output."""
 
 import os
 import re
@@ -10,8 +11,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from sourceslew import cli
 from sourceslew.liberty.model import Cell, Header, Library, Pin, Table, TimingGroup
 from sourceslew.liberty.reader import parse_file, read_library
+from sourceslew.liberty.rescale import rescale
 from sourceslew.liberty import writer
 from sourceslew.liberty.writer import THRESHOLDS, format_library, write_library
 
@@ -341,3 +344,114 @@ def test_committed_libraries():
         read_library(path)
         opensta_reads(path)
         yosys_reads(path)
+
+
+def same_numbers(read, original):
+    """Every time and capacitance of two read libraries equal as floats, table by table."""
+    assert read.header.default_max_transition == original.header.default_max_transition
+    assert [cell.name for cell in read.cells] == [cell.name for cell in original.cells]
+    for cell, cell_original in zip(read.cells, original.cells):
+        for pin, pin_original in zip(cell.pins, cell_original.pins, strict=True):
+            for name in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
+                assert getattr(pin, name) == getattr(pin_original, name), (cell.name, pin.name, name)
+            for timing, timing_original in zip(pin.timing, pin_original.timing, strict=True):
+                for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    table, table_original = getattr(timing, name), getattr(timing_original, name)
+                    where = (cell.name, pin.name, timing.related_pin, timing.timing_type, name)
+                    if table_original is None:
+                        assert table is None, where
+                        continue
+                    assert list(table.index_1) == list(table_original.index_1), where
+                    if table_original.index_2 is None:
+                        assert table.index_2 is None, where
+                    else:
+                        assert list(table.index_2) == list(table_original.index_2), where
+                    assert np.array_equal(table.values, table_original.values), where
+                    assert getattr(table, "value", None) == getattr(table_original, "value", None), where
+
+
+def test_ps_and_ff_read_back_to_the_seconds_and_farads_of_ns_and_pf(tmp_path):
+    library = synthetic_library()
+    plain = read_library(write_library(library, tmp_path / "ns_pf.lib"))
+    path = write_library(library, tmp_path / "ps_ff.lib", "1ps", (1, "ff"))
+    same_numbers(read_library(path), plain)
+
+    text = path.read_text()
+    assert 'time_unit : "1ps" ;' in text and "capacitive_load_unit (1, ff) ;" in text
+    assert '"1ns"' not in text and "(1, pf)" not in text
+    assert 'index_1 ("5, 12.345, 98.765")' in text
+    assert 'index_2 ("0.5, 1.3, 7.7778, 31")' in text
+    assert "-2.531789" in text
+    assert "capacitance : 2.3456 ;" in text and "max_capacitance : 150 ;" in text
+    assert "default_max_transition : 1500 ;" in text
+    opensta_reads(path)
+
+
+@pytest.mark.parametrize("time_unit, load_unit", [("1ps", (1, "pf")), ("1ns", (1, "ff"))])
+def test_each_unit_on_its_own(tmp_path, time_unit, load_unit):
+    library = synthetic_library()
+    plain = read_library(write_library(library, tmp_path / "ns_pf.lib"))
+    path = write_library(library, tmp_path / "mixed.lib", time_unit, load_unit)
+    same_numbers(read_library(path), plain)
+    text = path.read_text()
+    assert f'time_unit : "{time_unit}" ;' in text and f"capacitive_load_unit (1, {load_unit[1]}) ;" in text
+
+
+def test_a_committed_library_rescaled_reads_back_to_its_numbers(tmp_path):
+    source = ROOT / "lib" / "sourceslew_hd_tt_025C_1v80.lib"
+    path = rescale(source, tmp_path / "ps_ff.lib")
+    same_numbers(read_library(path), read_library(source))
+    text = path.read_text()
+    assert 'time_unit : "1ps" ;' in text and "capacitive_load_unit (1, ff) ;" in text
+    assert "rescaled: time_unit 1ps, capacitive_load_unit (1, ff), from sourceslew_hd_tt_025C_1v80.lib" in text
+    opensta_reads(path)
+
+
+def test_the_default_units_write_the_committed_libraries_unchanged():
+    for path in committed_libraries():
+        assert format_library(read_library(path)) == path.read_text(), path
+
+
+@pytest.mark.parametrize("time_unit, load_unit, text", [
+    ("1us", (1, "pf"), "time_unit '1us' cannot be written"),
+    ("10ps", (1, "pf"), "time_unit '10ps' cannot be written"),
+    ("1ns", (10, "ff"), "capacitive_load_unit (10, 'ff') cannot be written"),
+    ("1ns", (1, "nf"), "capacitive_load_unit (1, 'nf') cannot be written"),
+    ("1ns", "1ff", "capacitive_load_unit '1ff' cannot be written"),
+])
+def test_a_unit_the_writer_does_not_offer_is_refused(tmp_path, time_unit, load_unit, text):
+    with pytest.raises(ValueError, match=re.escape(text)):
+        write_library(synthetic_library(), tmp_path / "bad.lib", time_unit, load_unit)
+    assert not (tmp_path / "bad.lib").exists()
+
+
+@pytest.mark.parametrize("options, text", [
+    (["--time-unit", "2ps"], "--time-unit: time_unit '2ps' cannot be written, only 1ns or 1ps"),
+    (["--capacitance-unit", "10ff"], "--capacitance-unit: capacitive_load_unit (10, 'ff') cannot be written"),
+    (["--capacitance-unit", "1nf"], "--capacitance-unit: capacitance unit '1nf' is neither 1ff nor 1pf"),
+])
+def test_rescale_refuses_a_bad_unit_with_one_line(tmp_path, capsys, options, text):
+    out = tmp_path / "out.lib"
+    status = cli.main(["rescale", "--in", str(ROOT / "lib" / "sourceslew_hd_tt_025C_1v80.lib"), "--out", str(out),
+                       *options])
+    error = capsys.readouterr().err.strip().splitlines()
+    assert status == 2
+    assert len(error) == 1 and error[0].startswith(f"sourceslew: {text}"), error
+    assert not out.exists()
+
+
+def test_rescale_command_writes_ps_and_ff(tmp_path, capsys):
+    source = ROOT / "lib" / "sourceslew_hd_ss_n40C_1v20.lib"
+    out = tmp_path / "ps_ff.lib"
+    status = cli.main(["rescale", "--in", str(source), "--out", str(out), "--time-unit", "1ps",
+                       "--capacitance-unit", "1ff"])
+    assert status == 0, capsys.readouterr().err
+    same_numbers(read_library(out), read_library(source))
+
+
+def test_a_value_half_way_between_digits_rounds_alike_in_every_unit():
+    plain, scaled = writer._Out(), writer._Out("1ps", (1, "ff"))
+    assert plain.time(-5.1851835e-12, 7) == "-0.005185184"
+    assert scaled.time(-5.1851835e-12, 7) == "-5.185184"
+    assert plain.capacitance(2.0565e-15, 4) == "0.002056"
+    assert scaled.capacitance(2.0565e-15, 4) == "2.056"

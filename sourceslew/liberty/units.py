@@ -7,7 +7,7 @@ and read back to the very same float.
 
 import math
 import re
-from decimal import Decimal, InvalidOperation
+from decimal import ROUND_HALF_EVEN, Decimal, InvalidOperation
 
 TIME_UNITS = {
     "1ps": Decimal("1e-12"),
@@ -26,7 +26,8 @@ VOLTAGE_UNITS = {
 }
 
 NANO = 9    # seconds to ns: shift the decimal point by 9
-PICO = 12   # farads to pF
+PICO = 12   # seconds to ps, farads to pF
+FEMTO = 15  # farads to fF
 
 
 def time_scale(text):
@@ -71,12 +72,19 @@ def to_si(text, scale):
     return float(decimal(text) * scale)
 
 
-def from_si(value, shift):
-    """value * 10**shift, computed on the shortest decimal form of value (no float noise)."""
+def from_si(value, shift, digits=None):
+    """value * 10**shift, computed on the shortest decimal form of value (no float noise).
+
+    With digits, the decimal is first rounded to that many significant digits (half to even), so
+    that a number written in any unit carries the same digits.
+    """
     value = float(value)
     if not math.isfinite(value):
         raise ValueError(f"cannot write the non-finite number {value}")
-    return float(Decimal(repr(value)).scaleb(shift))
+    number = Decimal(repr(value))
+    if digits is not None and number:
+        number = number.quantize(Decimal(1).scaleb(number.adjusted() - digits + 1), rounding=ROUND_HALF_EVEN)
+    return float(number.scaleb(shift))
 
 
 def format_number(value, digits=10):

@@ -1,4 +1,4 @@
-"""NLDM Liberty writer. Times are written in ns and capacitances in pF.
+"""NLDM Liberty writer. Times are written in ns and capacitances in pF unless other units are asked for.
 
 Index values are printed so that they read back as the floats that were simulated.
 """
@@ -32,16 +32,32 @@ INDEX_DIGITS = 10
 VALUE_DIGITS = 7
 
 
+# the units the writer offers, each as the decimal shift from SI units
+TIME_UNITS = {"1ns": units.NANO, "1ps": units.PICO}
+CAPACITANCE_UNITS = {"pf": units.PICO, "ff": units.FEMTO}
+
+
 def _number(value, digits=INDEX_DIGITS):
     return units.format_number(value, digits)
 
 
-def _ns(value, digits=INDEX_DIGITS):
-    return units.format_number(units.from_si(value, units.NANO), digits)
+def time_shift(time_unit):
+    """The decimal shift of a time_unit the writer offers; ValueError for any other."""
+    if time_unit not in TIME_UNITS:
+        raise ValueError(f"time_unit {time_unit!r} cannot be written, only {' or '.join(TIME_UNITS)}")
+    return TIME_UNITS[time_unit]
 
 
-def _pf(value, digits=INDEX_DIGITS):
-    return units.format_number(units.from_si(value, units.PICO), digits)
+def capacitance_shift(capacitive_load_unit):
+    """The decimal shift of a capacitive_load_unit (1, "pf") or (1, "ff"); ValueError for any other."""
+    try:
+        multiple, unit = capacitive_load_unit
+    except (TypeError, ValueError):
+        multiple, unit = None, None
+    if multiple != 1 or unit not in CAPACITANCE_UNITS:
+        raise ValueError(f"capacitive_load_unit {capacitive_load_unit!r} cannot be written, only "
+                         f"{' or '.join(f'(1, {name})' for name in CAPACITANCE_UNITS)}")
+    return CAPACITANCE_UNITS[unit]
 
 
 def _quote(text):
@@ -56,9 +72,19 @@ def _comment(line):
 
 
 class _Out:
-    def __init__(self):
+    def __init__(self, time_unit="1ns", capacitive_load_unit=(1, "pf")):
         self.lines = []
         self.depth = 0
+        self.time_unit = time_unit
+        self.capacitive_load_unit = tuple(capacitive_load_unit)
+        self.time_shift = time_shift(time_unit)
+        self.capacitance_shift = capacitance_shift(capacitive_load_unit)
+
+    def time(self, value, digits=INDEX_DIGITS):
+        return units.format_number(units.from_si(value, self.time_shift, digits), digits)
+
+    def capacitance(self, value, digits=INDEX_DIGITS):
+        return units.format_number(units.from_si(value, self.capacitance_shift, digits), digits)
 
     def line(self, text=""):
         self.lines.append(f"{INDENT * self.depth}{text}" if text else "")
@@ -126,7 +152,7 @@ def _write_template(out, name, size):
 def _write_table(out, name, table, sizes):
     if _is_scalar(table):
         out.open(name, _quote("scalar"))
-        out.complex("values", _quote(_ns(getattr(table, "value", 0.0), VALUE_DIGITS)))
+        out.complex("values", _quote(out.time(getattr(table, "value", 0.0), VALUE_DIGITS)))
         out.close()
         return
     values = np.asarray(table.values, dtype=float)
@@ -138,12 +164,12 @@ def _write_table(out, name, table, sizes):
     if sizes.get(template) != size or values.shape != tuple(n for n in size if n is not None):
         raise ValueError(f"{name} of {values.shape} values over indices of {size} matches no lu_table_template")
     out.open(name, _quote(template))
-    out.complex("index_1", _quote(", ".join(_ns(v) for v in table.index_1)))
+    out.complex("index_1", _quote(", ".join(out.time(v) for v in table.index_1)))
     if two_d:
-        out.complex("index_2", _quote(", ".join(_pf(v) for v in table.index_2)))
-        rows = [_quote(", ".join(_ns(v, VALUE_DIGITS) for v in row)) for row in values]
+        out.complex("index_2", _quote(", ".join(out.capacitance(v) for v in table.index_2)))
+        rows = [_quote(", ".join(out.time(v, VALUE_DIGITS) for v in row)) for row in values]
     else:
-        rows = [_quote(", ".join(_ns(v, VALUE_DIGITS) for v in values))]
+        rows = [_quote(", ".join(out.time(v, VALUE_DIGITS) for v in values))]
     lead = "values ("
     pad = " " * len(lead)
     for number, row in enumerate(rows):
@@ -192,7 +218,7 @@ def _write_pin(out, pin, sizes, cell):
     for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
         value = getattr(pin, name)
         if value is not None:
-            out.simple(name, _pf(value))
+            out.simple(name, out.capacitance(value))
     out.simple("related_power_pin", _quote(pin.related_power_pin))
     out.simple("related_ground_pin", _quote(pin.related_ground_pin))
     if pin.function is not None:
@@ -200,7 +226,7 @@ def _write_pin(out, pin, sizes, cell):
     if pin.three_state is not None:
         out.simple("three_state", _quote(pin.three_state))
     if pin.max_capacitance is not None:
-        out.simple("max_capacitance", _pf(pin.max_capacitance))
+        out.simple("max_capacitance", out.capacitance(pin.max_capacitance))
     for timing in pin.timing:
         _write_timing(out, timing, sizes)
     out.close()
@@ -229,12 +255,12 @@ def _write_header(out, header, sizes):
     out.open("library", _quote(header.name))
     out.complex("technology", "cmos")
     out.simple("delay_model", "table_lookup")
-    out.simple("time_unit", _quote("1ns"))
+    out.simple("time_unit", _quote(out.time_unit))
     out.simple("voltage_unit", _quote("1V"))
     out.simple("current_unit", _quote("1mA"))
     out.simple("pulling_resistance_unit", _quote("1kohm"))
     out.simple("leakage_power_unit", _quote("1nW"))
-    out.complex("capacitive_load_unit", 1, "pf")
+    out.complex("capacitive_load_unit", *out.capacitive_load_unit)
     for name in THRESHOLDS:
         out.simple(name, _number(header.thresholds[name]))
     out.simple("slew_derate_from_library", _number(header.slew_derate_from_library))
@@ -250,14 +276,15 @@ def _write_header(out, header, sizes):
     for name, voltage in (("VPWR", header.voltage), ("VPB", header.voltage), ("VGND", 0.0), ("VNB", 0.0)):
         out.complex("voltage_map", name, _number(voltage))
     if header.default_max_transition is not None:
-        out.simple("default_max_transition", _ns(header.default_max_transition))
+        out.simple("default_max_transition", out.time(header.default_max_transition))
     for name, size in sizes.items():
         _write_template(out, name, size)
 
 
-def format_library(library: Library) -> str:
-    """The Liberty text of a Library."""
-    out = _Out()
+def format_library(library: Library, time_unit="1ns", capacitive_load_unit=(1, "pf")) -> str:
+    """The Liberty text of a Library, its times in time_unit ("1ns" or "1ps") and its capacitances in
+    capacitive_load_unit ((1, "pf") or (1, "ff"))."""
+    out = _Out(time_unit, capacitive_load_unit)
     out.line("/*")
     for comment in library.header.comments:
         out.line(f"  {_comment(comment)}".rstrip())
@@ -272,9 +299,9 @@ def format_library(library: Library) -> str:
     return out.text()
 
 
-def write_library(library: Library, path):
-    """Write a Library to a Liberty file at path."""
-    text = format_library(library)
+def write_library(library: Library, path, time_unit="1ns", capacitive_load_unit=(1, "pf")):
+    """Write a Library to a Liberty file at path, in the units format_library takes."""
+    text = format_library(library, time_unit, capacitive_load_unit)
     path = Path(path)
     path.write_text(text, encoding="utf-8")
     return path

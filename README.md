@@ -44,5 +44,8 @@ Every output file is checked before the first simulation as well, and so is ever
     sourceslew study zload      # signoff's points on Z of ebufn_2 again, Z's own capacitance taken off the load (after signoff)
     sourceslew guard            # prints signoff/pending and refuses rows that hold an accuracy check open
     sourceslew reference        # error against the kit's tables from the last signoff run (make reference)
+    sourceslew rescale --in FILE --out FILE [--time-unit 1ps] [--capacitance-unit 1ff]
+
+rewrites a written library with its times in ps (or ns) and its capacitances in fF (or pF). Every index, table value, pin capacitance, max_capacitance and default_max_transition is converted in decimal, so the copy reads back to the same seconds and farads, and a header comment names the source file. Any other unit is refused. The copies serve tests of unit handling and are never committed into lib/.
 
 The reference manual is in doc/.
