@@ -1,0 +1,139 @@
+"""The calculator against OpenSTA on the committed cases: every endpoint's late and early arrival and every
+stage's delay, slews and load, within 0.5 fs (0.5 aF for a load) or 1e-6 of the value, whichever is larger,
+as OpenSTA prints six decimals of its unit."""
+
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+from sourceslew.liberty import units
+from sourceslew.liberty.reader import read_header, read_library
+
+FOLDER = Path(__file__).resolve().parent / "cases" / "calc" / "opensta"
+
+TIME = 0.5e-15
+LOAD = 0.5e-18
+RELATIVE = 1e-6
+
+
+def load_script():
+    spec = importlib.util.spec_from_file_location("make_expected", FOLDER / "make_expected.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+expected = load_script()
+
+PAIRS = [(case, library) for case in expected.CASES for library in expected.LIBRARIES]
+
+
+@pytest.fixture(scope="module")
+def timing():
+    """The calculator's modules, imported here so that the other tests run while they are missing."""
+    from sourceslew.timing import calc, netlist, sdc
+    return calc, netlist, sdc
+
+
+@pytest.fixture(scope="module")
+def libraries(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("libraries")
+    return {name: expected.liberty_file(name, folder) for name in expected.LIBRARIES}
+
+
+def library_units(path):
+    """Seconds per time unit and farads per capacitance unit of a Liberty file, which the SDC is written in."""
+    header = read_header(path)
+    multiple, unit = header.attribute("capacitive_load_unit").value
+    return float(units.time_scale(header.value("time_unit"))), float(units.capacitance_scale(multiple, unit))
+
+
+def run(timing, libraries, case, library):
+    calc, netlist_reader, sdc_reader = timing
+    path = libraries[library]
+    entry = expected.CASES[case]
+    netlist = netlist_reader.read_verilog(FOLDER / entry.netlist, top=entry.top)
+    time_unit, capacitance_unit = library_units(path)
+    constraints = sdc_reader.read_sdc(expected.sdc_path(case, library), netlist, time_unit, capacitance_unit)
+    return calc.to_json(calc.calculate([(str(path), read_library(path))], netlist, constraints))
+
+
+def pin(stage, name):
+    """A stage's pin as the cell's pin name, whether the calculator writes A or u1/A."""
+    value = stage[name]
+    prefix = f"{stage['instance']}/"
+    return value[len(prefix):] if value.startswith(prefix) else value
+
+
+def differences(result, reference):
+    """Every way the calculator's JSON misses OpenSTA's, one line each."""
+    misses = []
+
+    def near(where, ours, theirs, absolute):
+        if abs(ours - theirs) > max(absolute, RELATIVE * abs(theirs)):
+            misses.append(f"{where}: {ours!r} against OpenSTA's {theirs!r}")
+
+    for name in ("time", "capacitance"):
+        if result["units"][name].lower() != reference["units"][name].lower():
+            misses.append(f"units {name}: {result['units'][name]} against OpenSTA's {reference['units'][name]}")
+    ours = {(item["pin"], item["edge"]): item for item in result["endpoints"]}
+    theirs = {(item["pin"], item["edge"]): item for item in reference["endpoints"]}
+    if set(ours) != set(theirs):
+        misses.append(f"endpoints {sorted(ours)} against OpenSTA's {sorted(theirs)}")
+    for key in sorted(set(ours) & set(theirs)):
+        for side in ("late", "early"):
+            where = f"{key[0]} {key[1]} {side}"
+            path, other = ours[key][side], theirs[key][side]
+            near(f"{where} arrival", path["arrival"], other["arrival"], TIME)
+            for name in ("startpoint", "start_edge", "disable"):
+                if path[name] != other[name]:
+                    misses.append(f"{where} {name}: {path[name]!r} against OpenSTA's {other[name]!r}")
+            shape = [(stage["instance"], pin(stage, "from_pin"), pin(stage, "to_pin"), stage["from_edge"],
+                      stage["to_edge"], stage["timing_type"], stage["timing_sense"]) for stage in path["stages"]]
+            shape_other = [(stage["instance"], stage["from_pin"], stage["to_pin"], stage["from_edge"],
+                            stage["to_edge"], stage["timing_type"], stage["timing_sense"]) for stage in other["stages"]]
+            if shape != shape_other:
+                misses.append(f"{where} stages {shape} against OpenSTA's {shape_other}")
+                continue
+            for stage, stage_other in zip(path["stages"], other["stages"]):
+                at = f"{where} {stage_other['instance']} {stage_other['from_pin']}->{stage_other['to_pin']}"
+                for name in ("input_slew", "delay", "output_slew", "arrival"):
+                    near(f"{at} {name}", stage[name], stage_other[name], TIME)
+                near(f"{at} load", stage["load"], stage_other["load"], LOAD)
+    return misses
+
+
+@pytest.mark.parametrize("case, library", PAIRS)
+def test_the_calculator_agrees_with_opensta(timing, libraries, case, library):
+    reference = json.loads((FOLDER / expected.case_path(case, library)).read_text())
+    misses = differences(run(timing, libraries, case, library), reference)
+    assert not misses, f"{len(misses)} misses, first:\n" + "\n".join(misses[:20])
+
+
+@pytest.mark.parametrize("case", list(expected.CASES))
+def test_ps_and_ff_give_identical_seconds(timing, libraries, case):
+    plain = run(timing, libraries, case, "tt_025C_1v80")
+    scaled = run(timing, libraries, case, "tt_025C_1v80_ps_ff")
+    assert [plain["units"][name].lower() for name in ("time", "capacitance")] == ["1ns", "1pf"]
+    assert [scaled["units"][name].lower() for name in ("time", "capacitance")] == ["1ps", "1ff"]
+    for name in ("endpoints", "out_of_grid", "summary"):
+        assert plain[name] == scaled[name], name
+
+
+def test_the_comparison_catches_a_stage_off_by_a_femtosecond():
+    reference = json.loads((FOLDER / expected.case_path("chain", "tt_025C_1v80")).read_text())
+    result = json.loads(json.dumps(reference))
+    result["units"] = {"time": "1ns", "capacitance": "1pf"}
+    assert differences(result, reference) == []
+    stage = result["endpoints"][0]["late"]["stages"][1]
+    stage["delay"] += 1e-15
+    stage["from_pin"] = f"{stage['instance']}/{stage['from_pin']}"
+    assert [miss.split(":")[0] for miss in differences(result, reference)] == ["y rise late u2 A->Y delay"]
+    result["endpoints"][0]["early"]["stages"][0]["load"] += 1e-18
+    result["endpoints"][1]["late"]["disable"] = True
+    assert [miss.split(":")[0] for miss in differences(result, reference)] == [
+        "y fall late disable", "y rise late u2 A->Y delay", "y rise early u1 A->Y load"]
+    result["endpoints"].pop()
+    assert differences(result, reference)[0].startswith("endpoints [('y', 'rise')] against OpenSTA's")
