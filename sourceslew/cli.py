@@ -616,6 +616,7 @@ def command_line():
                                                           "past N of them (default: none listed)")
     timing.add_argument("--report", metavar="FILE", help="file for the text report (default: standard output)")
     timing.set_defaults(handler=calc, folders={})
+
     units = commands.add_parser("rescale", help="rewrite a written library in other time and capacitance units")
     units.add_argument("--in", dest="input", required=True, help="the library read (required, no default)")
     units.add_argument("--out", required=True, help="the library written (required, no default)")

@@ -1,6 +1,8 @@
 """The calculator against OpenSTA on the committed cases: every endpoint's late and early arrival and every
-stage's delay, slews and load, within 0.5 fs (0.5 aF for a load) or 1e-6 of the value, whichever is larger,
-as OpenSTA prints six decimals of its unit."""
+stage's delay, slews and load, within half of OpenSTA's last printed digit (0.5 fs, 0.5 aF for a load, six
+decimals of ns and pF) plus 1e-6 of the value for OpenSTA's single-precision arithmetic. The two add: a
+value that OpenSTA rounds at the half of its last digit (two_input at ss_n40C_1v20, 322.0575 ps printed
+as 0.322058 ns) misses by both at once."""
 
 import importlib.util
 import json
@@ -72,7 +74,7 @@ def differences(result, reference):
     misses = []
 
     def near(where, ours, theirs, absolute):
-        if abs(ours - theirs) > max(absolute, RELATIVE * abs(theirs)):
+        if abs(ours - theirs) > absolute + RELATIVE * abs(theirs):
             misses.append(f"{where}: {ours!r} against OpenSTA's {theirs!r}")
 
     for name in ("time", "capacitance"):

@@ -177,17 +177,19 @@ def record_json(record):
             "value": record.value, "end": record.end, "distance": record.distance, "intervals": record.intervals}
 
 
-def stage_json(stage, arrival):
-    arc = stage.arc
+def stage_json(point):
+    """A stage of a path. output_slew is the slew kept at the output pin, which the next stage reads
+    and OpenSTA reports; arc_slew is this arc's own, which differs where another arc set the pin's."""
+    stage, arc = point.stage, point.stage.arc
     return {"instance": arc.instance.name, "cell": arc.cell.name, "from_pin": arc.source.pin, "to_pin": arc.sink.pin,
             "from_edge": stage.from_edge, "to_edge": stage.to_edge, "timing_type": arc.group.timing_type,
             "timing_sense": arc.sense, "input_slew": stage.input_slew, "load": stage.load, "delay": stage.delay,
-            "output_slew": stage.slew, "arrival": arrival,
+            "output_slew": point.slew, "arc_slew": stage.slew, "arrival": point.time,
             "out_of_grid": [record_json(record) for record in stage.records]}
 
 
 def path_json(path):
-    stages = [stage_json(point.stage, point.time) for point in path.points if point.stage is not None]
+    stages = [stage_json(point) for point in path.points if point.stage is not None]
     return {"arrival": path.arrival, "slew": path.slew, "startpoint": path.start.vertex.name,
             "start_edge": path.start.edge, "disable": path.disable, "stages": stages}
 
