@@ -976,6 +976,111 @@ cache under the temp folder and took up a stale entry for a library rewritten at
 the study's Yosys script starts with ``libcache -scl -disable``. The calculator half of the study
 (its timing against OpenSTA on the mapped netlist) is not built and stands in signoff/pending.
 
+Delay calculator
+----------------
+
+``sourceslew calc`` times a flat netlist against any Liberty and an SDC file, in Python that reads
+line by line (sourceslew/timing):
+
+    sourceslew calc --liberty FILE [FILE ...] --verilog FILE --sdc FILE [--top NAME] [--json FILE] [--report FILE] [--every-path N]
+
+Each Liberty file is read with its own time_unit and capacitive_load_unit, and a file without them is
+refused. A cell is taken from the first file that holds it, as OpenSTA's link does. SDC numbers are in
+the units of the first file, as in OpenSTA, and the report says which. Inside the calculator every time
+is in seconds and every capacitance in farads. ``sourceslew rescale`` rewrites a written library in ps
+and fF, every figure converted exactly, so that a library and its copy can be timed side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - read
+     - refused with its file and line
+   * - Verilog
+     - one flat module as Yosys and OpenROAD write it: ports, wires, vectors and bit selects, escaped
+       names, named connections, 1'b0 and 1'b1 (Yosys's 1'h0 too), ``assign`` between nets, vectors and
+       concatenations
+     - hierarchy, behavioural code, ``reg``, positional connections, a pin connected twice, a net driven
+       by two assigns, a width mismatch, an undeclared net, several modules without ``--top``
+   * - SDC
+     - create_clock, set_input_delay and set_output_delay (``-clock``, ``-clock_fall``, ``-rise``,
+       ``-fall``, ``-min``, ``-max``, ``-add_delay`` on one clock edge), set_input_transition, set_load
+       (``-pin_load``, ``-wire_load``, ``-rise``, ``-fall``, ``-min``, ``-max``), get_ports, get_nets and
+       get_pins with names and glob patterns
+     - any other command or option, a Tcl variable, a missing or garbled value, an object that matches
+       nothing, ``-add_delay`` with a second clock edge on one port
+
+The readers follow OpenSTA 3.1.0 where its behaviour was read from its own reports
+(tests/cases/calc/sdc/corners.tcl): an edge or pass option narrows a command to those keys and keeps
+the others from an earlier command, the input arrival includes the clock's edge time, ``-pin_load``
+and ``-wire_load`` of a port both count, and with both in one command only the pin load is set.
+
+A cell with a conditional timing group (``when``) or a timing type other than combinational,
+three_state_enable and three_state_disable is refused with its library, cell and group, because
+conditional groups and sequential arcs come later. Constants propagate through logic as in OpenSTA,
+and a pin tied to a constant starts no path. Where the constants at an instance would make a timing
+group's sense impossible (nand2_1 with B tied low, fa_2 A to SUM with B and CIN tied low), OpenSTA
+drops the group (R7), and the calculator refuses the run with the instance, the group and the
+constants, until side-state arcs are built.
+
+The load of a driver for an output edge is the sum over every pin on the net, the driver's own
+included, of rise_capacitance for a rising net and fall_capacitance for a falling one (capacitance
+where those are absent), plus set_load on the net and on its ports, for each pass. Each table is read
+by the interpolation that refinement uses (sourceslew/liberty/lookup.py): bilinear inside the grid and
+linear from the outermost interval outside it. Every lookup past an end of an index is recorded with
+the instance, the arc, the table, the variable, the value, the index's end, the distance and the
+distance over the last interval at that end.
+
+Pins are levelised, and a combinational loop is refused with its pins and the lines of its instances.
+The late pass keeps at every pin and edge the largest arrival with its predecessor and, apart from it,
+the largest slew over the incoming arcs, and the early pass the smallest of each, which is how OpenSTA
+merges slews: the next stage reads the pin's kept slew, whichever arc gave the arrival. Input ports
+start at their input delay and transition. The arcs map edges as OpenSTA 3.1.0 does, read from
+report_dcalc on tests/cases/calc/ebufn_inv.tcl:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - input edge
+     - output edges and tables
+   * - combinational positive_unate, negative_unate, non_unate
+     - both
+     - the same edge, the other edge, both
+   * - ebufn_2 TE_B three_state_enable (negative_unate)
+     - fall
+     - Z rise from cell_rise and rise_transition, Z fall from cell_fall and fall_transition, each at
+       that edge's load
+   * - ebufn_2 TE_B three_state_disable (positive_unate)
+     - rise
+     - Z rise (0 to Z) from cell_rise and Z fall (1 to Z) from cell_fall, looked up on the input slew
+       alone, with a slew of zero
+
+Disable arrivals go on to the next stage, and their zero slew merges with the others, so the early slew
+at Z is zero where TE_B can release it (R6). The report marks every stage and path that passed through
+a disable arc.
+
+The report opens with the libraries read and their units, the netlist and the SDC. For every output
+port and edge it gives the late and the early path as report_checks -fields {slew cap input_pins}
+lays them out, with a column for the out-of-grid lookups of each stage and a mark for disable stages,
+then every out-of-grid lookup and a summary that counts them by variable and distance (within one
+last interval, two, five, or further). ``--json`` writes the same content in seconds and farads, each
+stage with its pin's kept slew and its arc's own. ``--every-path N`` lists every path from an input
+port to an output port through every arc and edge with late values, and stops with an error naming
+N when there are more.
+
+The calculator is compared with OpenSTA 3.1.0 on six committed cases (tests/cases/calc/opensta: a
+chain of inv_1, nand2_1, a21oi_1 and clkbuf_8, a two-input case and its copy with the arrivals
+swapped, a net with two receivers and port loads, ebufn_2 with TE_B from a port, and mux2i_1 S) on the
+tt_025C_1v80 and ss_n40C_1v20 libraries and the tt library rewritten in ps and fF, 18 pairs. The loads
+and input transitions put lookups inside the grid, on index values, in the last interval and past the
+ends. make_expected.py in that folder runs report_checks and report_dcalc and writes the JSON that
+tests/test_calc_opensta.py compares with, within half of OpenSTA's last printed digit plus 1e-6 of the
+value for its single-precision arithmetic: every endpoint's late and early arrival and every stage's
+delay, slews and load agree at all 18, and the ps and fF copy gives the seconds of its original. The
+dcalc agreement study, which judges every cell at every corner against report_dcalc, is not built
+yet and stands in signoff/pending.
+
 Sign-off and CI
 ---------------
 

@@ -256,7 +256,8 @@ def test_every_path_just_past_the_limit(committed):
 def test_a_loop_is_refused_with_its_pins():
     netlist = design([("u1", "and2", {"A": "a", "B": "n2", "Y": "n1"}), ("u2", "inv", {"A": "n1", "Y": "n2"}),
                       ("u3", "buf", {"A": "n1", "Y": "y"})])
-    with pytest.raises(CalcError, match=r"^top.v: combinational loop through u1/B, u1/Y, u2/A, u2/Y, u1/B$"):
+    with pytest.raises(CalcError, match=r"^top.v:10: combinational loop through u1/B, u1/Y, u2/A, u2/Y, u1/B "
+                                        r"\(u1 at line 10, u2 at line 11\)$"):
         calc.calculate(SYNTHETIC, netlist, constraints())
 
 

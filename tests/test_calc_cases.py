@@ -182,7 +182,7 @@ def test_the_command_writes_the_report_and_json(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("options, text", [
-    (case("loop"), r"loop.v: combinational loop through u1/B, u1/Y, u2/A, u2/Y, u1/B$"),
+    (case("loop"), r"loop.v:6: combinational loop through u1/B, u1/Y, u2/A, u2/Y, u1/B \(u1 at line 6, u2 at line 7\)$"),
     (case() + ["--every-path", "5"], r"6 start-to-end paths, more than the limit of 5$"),
 ])
 def test_a_refusal_is_one_line(capsys, options, text):
@@ -198,3 +198,15 @@ def test_a_when_group_is_refused_by_the_command(tmp_path, capsys):
     status, _, error = run(capsys, *case(liberty=conditional))
     assert status == 2 and len(error) == 1
     assert f"{conditional}: cell {INV}, timing group A->Y (combinational, when 'A')" in error[0]
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_a_library_without_time_unit_is_refused_first_or_later(tmp_path, capsys, first):
+    bare = tmp_path / "no_time_unit.lib"
+    bare.write_text(TT.read_text().replace('time_unit : "1ns" ;\n', "", 1))
+    order = [bare, TT] if first else [TT, bare]
+    options = case()
+    options[1:2] = [str(path) for path in order]
+    status, _, error = run(capsys, *options)
+    assert status == 2 and len(error) == 1
+    assert f"{bare}:" in error[0] and "time_unit" in error[0]

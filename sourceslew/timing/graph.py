@@ -9,7 +9,8 @@ from sourceslew.timing.design import EDGES
 TIMED_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 THREE_STATE = ("three_state_enable", "three_state_disable")
 
-# a function with more free inputs than this is not evaluated for constants
+# a function with more free inputs than this is not enumerated under constants: such a cell with a tied
+# input is refused rather than timed as if nothing were tied
 FREE_INPUTS = 12
 
 
@@ -145,6 +146,9 @@ def _fixed(function, values):
     """The value of a function that the known values alone decide, or None."""
     free = [name for name in function.inputs if name not in values]
     if len(free) > FREE_INPUTS:
+        if any(name in values for name in function.inputs):
+            raise CalcError(f"function {function.text!r} has {len(free)} free inputs beside its tied ones, more "
+                            f"than the {FREE_INPUTS} that are enumerated")
         return None
     results = {function.evaluate({**values, **state}) for state in vectors(free)}
     return results.pop() if len(results) == 1 else None
@@ -270,7 +274,11 @@ def levelise(graph):
         position = {vertex: index for index, vertex in enumerate(graph.vertices)}
         loop = _loop(graph.fanin, left, position)
         names = ", ".join(vertex.name for vertex in loop + loop[:1])
-        raise CalcError(f"{graph.netlist.file}: combinational loop through {names}")
+        lines = {instance.name: instance.line for instance in graph.netlist.instances}
+        instances = list(dict.fromkeys(vertex.instance for vertex in loop if vertex.instance is not None))
+        where = ", ".join(f"{name} at line {lines[name]}" for name in instances)
+        first = lines[instances[0]] if instances else 0
+        raise CalcError(f"{graph.netlist.file}:{first}: combinational loop through {names} ({where})")
     graph.order = order
 
 

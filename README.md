@@ -44,6 +44,10 @@ Every output file is checked before the first simulation as well, and so is ever
     sourceslew study zload      # signoff's points on Z of ebufn_2 again, Z's own capacitance taken off the load (after signoff)
     sourceslew guard            # prints signoff/pending and refuses rows that hold an accuracy check open
     sourceslew reference        # error against the kit's tables from the last signoff run (make reference)
+    sourceslew calc --liberty FILE [FILE ...] --verilog FILE --sdc FILE [--top NAME] [--json FILE] [--report FILE] [--every-path N]
+
+times a flat netlist (as Yosys or OpenROAD write it) against the libraries and the SDC, and prints for every output port and edge the latest and the earliest path, stage by stage like OpenSTA's report_checks, with every table lookup that left the grid and a summary of how far out they went. SDC numbers are in the units of the first library. A conditional timing group, a sequential arc and a constant that would drop a timing group are refused until side-state arcs are built. The manual's section on the delay calculator gives its rules and its agreement with OpenSTA 3.1.0 on the committed cases.
+
     sourceslew rescale --in FILE --out FILE [--time-unit 1ps] [--capacitance-unit 1ff]
 
 rewrites a written library with its times in ps (or ns) and its capacitances in fF (or pF). Every index, table value, pin capacitance, max_capacitance and default_max_transition is converted in decimal, so the copy reads back to the same seconds and farads, and a header comment names the source file. Any other unit is refused. The copies serve tests of unit handling and are never committed into lib/.

@@ -25,4 +25,4 @@ No case ties a side input that would drop a timing group, because the calculator
 
 The first key of each JSON file, made_by, names the script, the OpenSTA version (`sta -version`) and the command that ran. The units are OpenSTA's own from report_units, and every time and capacitance is written in seconds and farads. For every output port and edge, late (report_checks -path_delay max) and early (min) give the arrival, the startpoint and each stage's instance, pins, edges, input slew, load, delay, output slew and arrival, as OpenSTA prints them with six decimals. The slews are those of the pins, merged over every arc into them. Each stage names the timing type and sense of the one report_dcalc arc that joins its pins and edges, and a path is marked disable where a stage is a three_state_disable arc. dcalc lists report_dcalc of every pin pair of every instance in both passes, with each arc's input slew, load, delay and slew, and tied names the constant on a tied input pin.
 
-tests/test_opensta_cases.py checks the parser and makes two cases on two libraries again, which must equal the committed files. tests/test_calc_opensta.py compares the calculator with every file, within 0.5 fs (0.5 aF for a load) or 1e-6 of the value, whichever is larger.
+tests/test_opensta_cases.py checks the parser and makes two cases on two libraries again, which must equal the committed files. tests/test_calc_opensta.py compares the calculator with every file, within half of the last printed digit (0.5 fs, 0.5 aF for a load) plus 1e-6 of the value for OpenSTA's single-precision arithmetic.
