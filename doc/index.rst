@@ -782,17 +782,31 @@ budget holds the last row below.
      - 0.100 s
      - 5.8 s
      - 16 min 0 s
+   * - the same and ebufn_2, b11e72d
+     - 4,894
+     - 1,164
+     - 39
+     - 1060.9 s
+     - 0.153 s
+     - 8.0 s
+     - 28 min 28 s
 
 A point of inv_1, nand2_1 and clkbuf_8 costs more than one of a21oi_1, because their loads and so
-their windows are larger. The goal of 0.06 s a point is not met and stands in signoff/pending.
+their windows are larger. ebufn_2 adds 798 timing points and 12 loads (its held circuit is a second
+circuit), and its timing circuit pays a ``reset`` wherever a script changes the precharge level, so the
+ngspice process time of the replay came to 1.44 to 1.47 times its transient time. The rest of the
+growth of .ci/run from 16 to 28 minutes came with the Z load study, the fault disable_swap, the disable
+study and the finer steps of the limits study, which were not timed one by one. The goal of 0.06 s a point is not met and stands in
+signoff/pending.
 
 A sample that must shrink keeps fewer cells or writes a cell on a committed sub-grid, never fewer
 arcs of a cell, because a cell with an input left without arcs still maps and OpenSTA then times
 nothing through that input (R31). ``sample_steps`` in config/library.toml names the cells written on a
 sub-grid and the step: every step-th index value of each axis from the first, and the last, so that
 max_capacitance stays on the grid. a21oi_1 held half of the points of the four-cell sample and is
-written on every second value, which leaves 4,096 timing points over the three corners and 27 loads,
-566.9 s of ngspice time in the run of the last row against the 2,160 s that the budget leaves. A model
+written on every second value. The five-cell sample holds 4,894 timing points over the three corners
+and 39 loads, 1060.9 s of ngspice time in the run of the last row against the 2,160 s that the budget
+leaves. A model
 load took 5.2 to 8.5 s from one run to the next on the same two cores. The
 former ``sample_arcs`` option is refused by the configuration reader.
 
@@ -833,9 +847,8 @@ report naming its commit and library files and exits non-zero on a miss.
 A three-state output written without rise_capacitance and fall_capacitance fails both studies. Its
 max_capacitance is the total net capacitance, so the limits study loads each series with it less
 the written capacitance of Z for the series' output edge, as the characteriser does. The disable
-series are left out of that check, because their transitions are written as scalar zero. Both
-studies were run on the tt_025C_1v80 and ss_n40C_1v28 libraries of a full characterisation at
-commit cf52e5b, which left ebufn_2 out at ss_n40C_1v20.
+series are left out of that check, because their transitions are written as scalar zero. The
+figures below are those of .ci/run at commit b11e72d on the committed libraries.
 
 .. list-table::
    :header-rows: 1
@@ -855,6 +868,11 @@ commit cf52e5b, which left ebufn_2 out at ss_n40C_1v20.
      - 0.01%, 0.00%
      - 49.791 fF (2.4277 fF)
      - 3931.2 ps against 3925.1 ps (A to Z rising)
+   * - ss_n40C_1v20
+     - 2.2275 fF, 2.3766 fF
+     - 0.01%, 0.00%
+     - 47.837 fF (2.3766 fF)
+     - 7353 ps against 7330 ps (A to Z rising)
 
 The limits study runs no pre-run. Each series takes its light-load transition and delay at the
 fastest and the slowest input and its transition at the largest load from the written table entries
