@@ -322,3 +322,16 @@ def test_a_pin_tied_through_assign_starts_no_path(committed):
     assert {stage.arc.name for stage in calculation.stages["late"] if stage.arc.instance.name == "u2"} == {"A->Y"}
     assert not any(vertex.name == "u2/B" for vertex, _ in calculation.arrivals["late"])
     assert len(calculation.endpoints) == 2
+
+
+def test_a_wide_cell_with_a_tied_input_is_refused_not_timed_as_untied():
+    # fourteen inputs: the tied one leaves thirteen free, one more than are enumerated
+    names = [f"I{number}" for number in range(14)]
+    function = "&".join(names)
+    wide = Cell("and14", 1.0, [*(Pin(name, "input", 0.002 * PF) for name in names),
+                               Pin("Y", "output", function=function,
+                                   timing=[group(name, "positive_unate") for name in names])])
+    pins = {name: "a" for name in names[1:]}
+    netlist = design([("u1", "and14", {**pins, "I0": 1, "Y": "y"})])
+    with pytest.raises(CalcError, match="13 free inputs beside its tied ones, more than the 12"):
+        calc.calculate([("wide.lib", library(wide))], netlist, constraints())
