@@ -5,6 +5,7 @@ import importlib.metadata
 import json
 import os
 import shlex
+import shutil
 import signal
 import subprocess
 import sys
@@ -365,6 +366,31 @@ def mapping(arguments):
     return 1 if missed else 0
 
 
+def dcalc(arguments):
+    from sourceslew.studies import dcalc as dcalc_study
+
+    config = configuration.load(arguments.config)
+    corners = _corners(arguments, config)
+    libraries = [Path(arguments.lib_dir) / f"{library.library_name(name)}.lib" for name in corners]
+    for path in libraries:
+        if not path.is_file():
+            raise OptionError(f"--lib-dir: {path} is missing")
+    if shutil.which("sta") is None:
+        raise OptionError("sta (OpenSTA) is not on PATH")
+    if arguments.write_cases:
+        from sourceslew.studies import dcalc_cases
+
+        dcalc_cases.write_cases(config, arguments.lib_dir, arguments.cases)
+    for name in corners:
+        dcalc_study.case_files(Path(arguments.cases) / name)
+    writable(arguments.build, "--build")
+    report_file(arguments.report)
+    title = f"dcalc agreement study, commit {commit()}"
+    failed = dcalc_study.run(corners, arguments.lib_dir, arguments.cases, arguments.build, Path(arguments.report),
+                             title)
+    return 1 if failed else 0
+
+
 def trial(arguments):
     from sourceslew.characterise import trial as step_trial
 
@@ -576,6 +602,19 @@ def command_line():
     place(one, "--build", "build/studies", "folder for the runs")
     place(one, "--report", "build/studies/mapping.txt", "file for the report")
     one.set_defaults(handler=mapping)
+
+    one = which.add_parser("dcalc", help="every stage of the calculator against OpenSTA's report_dcalc, on each "
+                                         "library and on its copy in ps and fF")
+    one.add_argument("--corners", help="comma-separated corner names (default: the built corners)")
+    configured(one)
+    place(one, "--lib-dir", "lib", "folder of the libraries")
+    place(one, "--cases", "tests/cases/dcalc", "folder of the cases, one folder a corner")
+    one.add_argument("--write-cases", action="store_true",
+                     help="write the cases from the libraries and the configuration before the study (default: the "
+                          "cases as they are)")
+    place(one, "--build", "build/studies", "folder for the runs")
+    place(one, "--report", "build/studies/dcalc.txt", "file for the report")
+    one.set_defaults(handler=dcalc)
 
     steps = commands.add_parser("trial", help="ngspice's own step control against the fixed step, point by point")
     steps.add_argument("--ratio", type=_ratio, default=2.0,

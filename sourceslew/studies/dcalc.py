@@ -1,0 +1,546 @@
+"""Dcalc agreement study: every stage of the calculator against OpenSTA's report_dcalc on the same
+Liberty, netlist and SDC, on each written library and on its copy rewritten in ps and fF.
+
+A stage is one timing arc of one instance from one input edge to one output edge in one pass. Its
+delay and its own output slew must be within 1% of OpenSTA's value or 0.5 ps, whichever is larger,
+and the ps and fF copy must give the seconds of the ns and pF library within the same bound. A stage
+that one side times and the other does not is a miss. OpenSTA's report is read strictly: a warning,
+an unparsed line, or a missing or repeated section, pin pair, edge or pass stops the study.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from sourceslew.characterise import library as characterised
+from sourceslew.liberty import units
+from sourceslew.liberty.rescale import rescale
+from sourceslew.studies import finish
+from sourceslew.timing import calc
+from sourceslew.timing.netlist import read_verilog
+from sourceslew.timing.sdc import read_sdc
+
+TCL = Path(__file__).resolve().parent.parent / "tcl" / "dcalc.tcl"
+COMMAND = "sta -no_init -no_splash -exit sourceslew/tcl/dcalc.tcl"
+
+# bound: 1% of OpenSTA's value or 0.5 ps, whichever is larger
+SHARE = 0.01
+FLOOR = 0.5e-12
+
+# variant: (SDC suffix, units of the library copy or None for the written file)
+VARIANTS = {"ns_pf": (".sdc", None), "ps_ff": (".ps_ff.sdc", ("1ps", (1, "ff")))}
+QUANTITIES = ("delay", "slew")
+PASSES = ("max", "min")
+EDGES = ("rise", "fall")
+
+# report_dcalc's transitions: a three-state output going to Z from 0 is timed as a rise, from 1 as a fall
+TRANSITIONS = {"^": "rise", "v": "fall", "Z1": "rise", "Z0": "fall", "0Z": "rise", "1Z": "fall"}
+KINDS = {"combinational": ("^", "v"), "tristate enable": ("Z1", "Z0"), "tristate disable": ("0Z", "1Z")}
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+UNIT_NAMES = ("time", "capacitance", "resistance", "voltage", "current", "power", "distance")
+NUMBER = r"-?\d+\.\d+"
+TABLE_LINES = [re.compile(pattern) for pattern in (
+    rf"P = {NUMBER} V = {NUMBER} T = {NUMBER}",
+    r"\.+|v?\s*-+|Table is indexed by",
+    rf"(-------|\|)? *(input_net_transition|total_output_net_capacitance) = {NUMBER}",
+    rf"\|?\s*{NUMBER}(\s+{NUMBER})*",
+    rf"({NUMBER} )?\|(\s+{NUMBER})+",
+    rf"(Table value|Table value constant|PVT scale factor|Driver waveform slew) = {NUMBER}",
+)]
+
+
+class DcalcError(ValueError):
+    pass
+
+
+@dataclass(frozen=True, order=True)
+class Key:
+    instance: str
+    from_pin: str
+    to_pin: str
+    from_edge: str
+    to_edge: str
+    delay_pass: str
+
+    def text(self):
+        return f"{self.instance} {self.from_pin}->{self.to_pin} {self.from_edge}->{self.to_edge} {self.delay_pass}"
+
+
+@dataclass(frozen=True)
+class Values:
+    delay: float             # s
+    slew: float              # s, the arc's own output slew
+
+
+@dataclass(frozen=True)
+class Comparison:
+    variant: str
+    corner: str
+    case: str
+    key: Key
+    quantity: str
+    ours: float
+    theirs: float
+
+    @property
+    def error(self):
+        return abs(self.ours - self.theirs)
+
+    @property
+    def bound(self):
+        return bound(self.theirs)
+
+    @property
+    def share(self):
+        return self.error / self.bound
+
+    @property
+    def missed(self):
+        return self.error > self.bound
+
+    @property
+    def percent(self):
+        if self.theirs == 0:
+            return 0.0 if self.error == 0 else float("inf")
+        return 100 * self.error / abs(self.theirs)
+
+
+def bound(reference):
+    return max(SHARE * abs(reference), FLOOR)
+
+
+# OpenSTA's report
+
+
+def timed_edges(kind, sense):
+    """(input edge, output edge) pairs that OpenSTA 3.1.0 times for a group of this type and sense."""
+    if kind == "combinational":
+        return {"positive_unate": {("rise", "rise"), ("fall", "fall")},
+                "negative_unate": {("rise", "fall"), ("fall", "rise")}}.get(
+            sense, {(source, sink) for source in EDGES for sink in EDGES})
+    inputs = {"positive_unate": ("rise",), "negative_unate": ("fall",)}.get(sense, EDGES)
+    return {(source, sink) for source in inputs for sink in EDGES}
+
+
+def sections(text):
+    """[(marker words, lines)] of a run of dcalc.tcl, up to its end marker."""
+    bad = [line.strip() for line in text.splitlines() if re.search(r"\b(Warning|Error)\b", line)]
+    if bad:
+        raise DcalcError(f"OpenSTA: {bad[0]}" + (f" (and {len(bad) - 1} more)" if len(bad) > 1 else ""))
+    found = []
+    ended = False
+    for line in text.splitlines():
+        if ended:
+            if line.strip():
+                raise DcalcError(f"unparsed line {line!r} after the end marker")
+        elif line == "@end":
+            ended = True
+        elif line.startswith("@"):
+            found.append((line[1:].split(), []))
+        elif found:
+            found[-1][1].append(line)
+        elif line.strip():
+            raise DcalcError(f"unparsed line {line!r} before the first marker")
+    if not ended:
+        raise DcalcError("OpenSTA stopped before the end marker")
+    return found
+
+
+def time_scale(lines):
+    """Seconds per time unit, from report_units."""
+    found = {}
+    for line in lines:
+        if not line.strip():
+            continue
+        match = re.fullmatch(r" (\w+) (\S+)", line)
+        if match is None or match.group(1) not in UNIT_NAMES or match.group(1) in found:
+            raise DcalcError(f"report_units: unparsed line {line!r}")
+        found[match.group(1)] = match.group(2)
+    if "time" not in found:
+        raise DcalcError("report_units printed no time unit")
+    try:
+        return units.time_scale(found["time"])
+    except ValueError as error:
+        raise DcalcError(f"report_units: {error}") from None
+
+
+def parse_groups(lines, where, from_pin, to_pin):
+    """[(sense, type, {(input edge, output edge): (delay text, slew text)})] of one report_dcalc."""
+    groups = []
+    header = {}
+    arc = None
+    for line in lines:
+        text = line.strip()
+        if not text:
+            continue
+        found = re.fullmatch(r"(Library|Cell|Arc sense|Arc type): (.+)", text)
+        if found:
+            if found.group(1) == "Library":
+                header, arc = {}, None
+            if found.group(1) in header:
+                raise DcalcError(f"{where}: {found.group(1)} twice in a group: {line!r}")
+            header[found.group(1)] = found.group(2)
+            continue
+        found = re.fullmatch(r"(\S+) ([\^v]) -> (\S+) (\S+)", text)
+        if found:
+            start, mark, end, transition = found.groups()
+            sense, kind = header.get("Arc sense"), header.get("Arc type")
+            if set(header) != {"Library", "Cell", "Arc sense", "Arc type"}:
+                raise DcalcError(f"{where}: an arc before its library, cell, sense and type: {line!r}")
+            if sense not in SENSES or kind not in KINDS:
+                raise DcalcError(f"{where}: a group of sense {sense!r} and type {kind!r}: {line!r}")
+            if (start, end) != (from_pin, to_pin) or transition not in KINDS[kind]:
+                raise DcalcError(f"{where}: unparsed line {line!r}")
+            if not groups or groups[-1][3] is not header:
+                groups.append((sense, kind, {}, header))
+            edges = (TRANSITIONS[mark], TRANSITIONS[transition])
+            if edges in groups[-1][2]:
+                raise DcalcError(f"{where}: {edges[0]} to {edges[1]} twice in a group: {line!r}")
+            arc = groups[-1][2][edges] = {}
+            continue
+        found = re.fullmatch(rf"(Delay|Slew) = ({NUMBER})", text)
+        if found and arc is not None:
+            if found.group(1) in arc:
+                raise DcalcError(f"{where}: {found.group(1)} twice in an arc: {line!r}")
+            arc[found.group(1)] = found.group(2)
+            continue
+        if arc is None or not any(pattern.fullmatch(text) for pattern in TABLE_LINES):
+            raise DcalcError(f"{where}: unparsed line {line!r}")
+    if not groups:
+        raise DcalcError(f"{where}: no arc reported")
+    out = []
+    for sense, kind, arcs, _ in groups:
+        for edges, values in arcs.items():
+            for name in ("Delay", "Slew"):
+                if name not in values:
+                    raise DcalcError(f"{where}: no {name} for {edges[0]} to {edges[1]} ({sense}, {kind})")
+        missing = sorted(timed_edges(kind, sense) - set(arcs))
+        if missing:
+            raise DcalcError(f"{where}: no {missing[0][0]} to {missing[0][1]} in the {sense} {kind} group")
+        extra = sorted(set(arcs) - timed_edges(kind, sense))
+        if extra:
+            raise DcalcError(f"{where}: {extra[0][0]} to {extra[0][1]} in the {sense} {kind} group")
+        out.append((sense, kind, {edges: (values["Delay"], values["Slew"]) for edges, values in arcs.items()}))
+    return out
+
+
+def parse_report(text, pairs):
+    """{Key: Values} in seconds of a run of dcalc.tcl; pairs are the (instance, from pin, to pin) of
+    every timing group of the netlist whose pins are both connected, each of which the run must
+    report in both passes or name as disabled by constants."""
+    parts = sections(text)
+    if not parts or parts[0][0] != ["units"]:
+        raise DcalcError("no report_units section first")
+    scale = time_scale(parts[0][1])
+    constant, dropped, reports = set(), {}, {}
+    for words, lines in parts[1:]:
+        marker = "@" + " ".join(words)
+        if words[:1] in (["constant"], ["dropped"]):
+            blank = next((line for line in lines if line.strip()), None)
+            if blank is not None:
+                raise DcalcError(f"{marker}: unparsed line {blank!r}")
+        if len(words) == 4 and words[0] == "constant":
+            pair = tuple(words[1:])
+            if pair in constant:
+                raise DcalcError(f"{marker} twice")
+            constant.add(pair)
+        elif len(words) >= 6 and words[0] == "dropped":
+            dropped.setdefault(tuple(words[1:4]), []).append((words[4], " ".join(words[5:])))
+        elif len(words) == 5 and words[0] == "dcalc" and words[4] in PASSES:
+            key = tuple(words[1:])
+            if key in reports:
+                raise DcalcError(f"{marker} twice")
+            reports[key] = lines
+        else:
+            raise DcalcError(f"unknown marker {marker}")
+
+    reported = {key[:3] for key in reports}
+    for pair in list(pairs) + sorted((reported | constant | set(dropped)) - set(pairs)):
+        name = " ".join(pair)
+        if pair not in pairs:
+            raise DcalcError(f"{name}: reported, but no timing group of the netlist joins these pins")
+        if pair in constant:
+            if pair in reported or pair in dropped:
+                raise DcalcError(f"{name}: reported and named disabled by constants")
+            continue
+        for delay_pass in PASSES:
+            if (*pair, delay_pass) not in reports:
+                raise DcalcError(f"{name}: no report_dcalc ({delay_pass})")
+
+    stages = {}
+    for (instance, from_pin, to_pin, delay_pass), lines in reports.items():
+        where = f"report_dcalc {instance} {from_pin}->{to_pin} ({delay_pass})"
+        groups = parse_groups(lines, where, from_pin, to_pin)
+        for sense, kind in dropped.get((instance, from_pin, to_pin), []):
+            matches = [group for group in groups if group[:2] == (sense, kind)]
+            if len(matches) != 1:
+                raise DcalcError(f"{where}: {len(matches)} {sense} {kind} groups to drop, not one")
+            groups.remove(matches[0])
+        for _, _, arcs in groups:
+            for (from_edge, to_edge), (delay, slew) in arcs.items():
+                key = Key(instance, from_pin, to_pin, from_edge, to_edge, delay_pass)
+                if key in stages:
+                    raise DcalcError(f"{where}: {from_edge} to {to_edge} in two groups")
+                stages[key] = Values(units.to_si(delay, scale), units.to_si(slew, scale))
+    return stages
+
+
+def opensta_version():
+    if shutil.which("sta") is None:
+        raise DcalcError("sta (OpenSTA) is not on PATH")
+    result = subprocess.run(["sta", "-version"], capture_output=True, text=True, timeout=60)
+    version = result.stdout.strip()
+    if result.returncode != 0 or not re.fullmatch(r"\S+", version):
+        raise DcalcError(f"sta -version printed {result.stdout + result.stderr!r}")
+    return version
+
+
+def run_opensta(liberty, netlist, top, sdc, log):
+    if shutil.which("sta") is None:
+        raise DcalcError("sta (OpenSTA) is not on PATH")
+    environment = {**os.environ, "SOURCESLEW_LIBERTY": str(Path(liberty).resolve()),
+                   "SOURCESLEW_NETLIST": str(Path(netlist).resolve()), "SOURCESLEW_TOP": top,
+                   "SOURCESLEW_SDC": str(Path(sdc).resolve())}
+    try:
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(TCL)], capture_output=True, text=True,
+                                timeout=600, env=environment)
+    except subprocess.TimeoutExpired:
+        raise DcalcError("OpenSTA did not end within 600 s") from None
+    text = result.stdout + result.stderr
+    Path(log).write_text(text)
+    if result.returncode != 0:
+        bad = [line.strip() for line in text.splitlines() if re.search(r"\b(Warning|Error)\b", line)]
+        raise DcalcError(f"OpenSTA failed with status {result.returncode}: {bad[0] if bad else 'see ' + str(log)}")
+    return text
+
+
+# the calculator
+
+
+def timed_pairs(netlist, libraries):
+    """(instance, from pin, to pin) of every timing group whose two pins are connected, once each."""
+    cells = {}
+    for _, library in libraries:
+        for cell in library.cells:
+            cells.setdefault(cell.name, cell)
+    pairs = []
+    for instance in netlist.instances:
+        if instance.cell not in cells:
+            raise DcalcError(f"instance {instance.name}: cell {instance.cell} is in none of the libraries read")
+        for pin in cells[instance.cell].pins:
+            for group in pin.timing:
+                pair = (instance.name, group.related_pin, pin.name)
+                if pin.name in instance.pins and group.related_pin in instance.pins and pair not in pairs:
+                    pairs.append(pair)
+    return pairs
+
+
+def calculate(liberty, netlist_path, top, sdc):
+    """({Key: Values}, [(Key, Values)] timed more than once, out-of-grid lookups, timed pairs) of the
+    calculator on one case."""
+    netlist = read_verilog(netlist_path, top)
+    libraries = calc.read_libraries([liberty], {instance.cell for instance in netlist.instances})
+    time_unit, capacitance_unit = calc.sdc_units(liberty)
+    constraints = read_sdc(sdc, netlist, time_unit, capacitance_unit)
+    calculation = calc.calculate(libraries, netlist, constraints)
+    stages, twice = {}, []
+    for mode in ("late", "early"):
+        for stage in calculation.stages[mode]:
+            arc = stage.arc
+            key = Key(arc.instance.name, arc.group.related_pin, arc.sink.pin, stage.from_edge, stage.to_edge,
+                      stage.delay_pass)
+            values = Values(stage.delay, stage.slew)
+            if key in stages:
+                twice.append((key, values))
+            else:
+                stages[key] = values
+    return stages, twice, len(calculation.records), timed_pairs(netlist, libraries)
+
+
+# comparison
+
+
+def compare(ours, theirs, variant, corner, case):
+    """([Comparison] of the stages both hold, [(Key, side, Values)] of those one holds)."""
+    comparisons = [Comparison(variant, corner, case, key, quantity, getattr(ours[key], quantity),
+                              getattr(theirs[key], quantity))
+                   for key in sorted(set(ours) & set(theirs)) for quantity in QUANTITIES]
+    alone = sorted([(key, "ours", ours[key]) for key in set(ours) - set(theirs)]
+                   + [(key, "theirs", theirs[key]) for key in set(theirs) - set(ours)])
+    return comparisons, alone
+
+
+def worst(comparisons):
+    """The comparison with the largest share of its bound; of equal shares the first in case,
+    instance, arc, edge and pass order."""
+    if not comparisons:
+        return None
+    return min(comparisons, key=lambda item: (-item.share, item.case, item.key, QUANTITIES.index(item.quantity)))
+
+
+def ps(value):
+    return f"{value * 1e12:.4f} ps"
+
+
+def where_text(variant, corner, case, key):
+    return f"{variant} {corner} {case} {key.text()}"
+
+
+def miss_lines(comparisons, reference):
+    """MISS lines, one a stage, of a comparison of a variant against reference (OpenSTA or ns_pf)."""
+    lines = []
+    missed = {}
+    for item in comparisons:
+        if item.missed:
+            missed.setdefault((item.variant, item.corner, item.case, item.key), []).append(
+                f"{item.quantity} {ps(item.ours)} against {reference}'s {ps(item.theirs)} ({item.percent:.3f}%, "
+                f"{item.share:.2f} of the bound)")
+    for (variant, corner, case, key), texts in missed.items():
+        lines.append(f"MISS {where_text(variant, corner, case, key)}: {'; '.join(texts)}")
+    return lines
+
+
+def alone_lines(alone, variant, corner, case, reference):
+    lines = []
+    for key, side, values in alone:
+        holder = reference if side == "theirs" else "the calculator"
+        lines.append(f"MISS {where_text(variant, corner, case, key)}: timed by {holder} alone "
+                     f"(delay {ps(values.delay)}, slew {ps(values.slew)})")
+    return lines
+
+
+def worst_text(item):
+    if item is None:
+        return "no stage"
+    return f"worst {item.percent:.3f}% ({ps(item.error)}) at"
+
+
+# the study
+
+
+def case_files(folder):
+    """Every CASE.v of a corner's folder, sorted, each with its two SDC files; a missing one is refused."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise DcalcError(f"--cases: {folder} is missing")
+    cases = sorted(folder.glob("*.v"))
+    if not cases:
+        raise DcalcError(f"--cases: {folder} holds no CASE.v")
+    for case in cases:
+        for suffix, _ in VARIANTS.values():
+            sdc = case.with_suffix(suffix)
+            if not sdc.is_file():
+                raise DcalcError(f"--cases: {sdc} is missing")
+    return cases
+
+
+@dataclass
+class Tally:
+    stages: int = 0
+    missed: int = 0
+    records: int = 0
+
+    def add(self, other):
+        for name in ("stages", "missed", "records"):
+            setattr(self, name, getattr(self, name) + getattr(other, name))
+
+
+@dataclass
+class Timed:
+    """One case in one variant."""
+
+    ours: dict
+    twice: list
+    theirs: dict
+    records: int
+
+
+def study_case(liberty, case, variant, folder):
+    sdc = case.with_suffix(VARIANTS[variant][0])
+    ours, twice, records, pairs = calculate(liberty, case, case.stem, sdc)
+    text = run_opensta(liberty, case, case.stem, sdc, folder / f"{case.stem}.{variant}.sta.log")
+    theirs = parse_report(text, pairs)
+    if not theirs:
+        raise DcalcError("OpenSTA timed no stage")
+    return Timed(ours, twice, theirs, records)
+
+
+def study_variant(corner, variant, liberty, cases, folder, plain):
+    """(report lines, Tally, [Comparison] with OpenSTA, {case: Timed}) of one library; plain holds the
+    ns and pF library's runs that a copy must give the seconds of."""
+    tally = Tally()
+    found, misses, runs = [], [], {}
+    against, differences = [], []
+    for case in cases:
+        try:
+            timed = runs[case.stem] = study_case(liberty, case, variant, folder)
+        except (ValueError, OSError) as error:
+            raise DcalcError(f"{variant} {corner} {case.stem}: {error}") from None
+        comparisons, alone = compare(timed.ours, timed.theirs, variant, corner, case.stem)
+        found += comparisons
+        misses += miss_lines(comparisons, "OpenSTA") + alone_lines(alone, variant, corner, case.stem, "OpenSTA")
+        misses += [f"MISS {where_text(variant, corner, case.stem, key)}: timed twice by the calculator "
+                   f"(delay {ps(values.delay)}, slew {ps(values.slew)})" for key, values in timed.twice]
+        tally.stages += len(set(timed.ours) | set(timed.theirs))
+        tally.records += timed.records
+        if plain is not None:
+            comparisons, alone = compare(timed.ours, plain[case.stem].ours, variant, corner, case.stem)
+            against += comparisons
+            differences += miss_lines(comparisons, "ns_pf") + alone_lines(alone, variant, corner, case.stem, "ns_pf")
+    tally.missed = len(misses) + len(differences)
+    top = worst(found)
+    text = f"{corner} {variant} {liberty}: {len(cases)} cases, {tally.stages} stages, {len(misses)} missed, "
+    text += worst_text(top)
+    if top is not None:
+        text += f" {top.case} {top.key.text()} {top.quantity}"
+    text += f", {tally.records} out-of-grid lookups"
+    if plain is not None:
+        largest = max((item.error for item in against), default=0.0)
+        text += (f"; against ns_pf {len({(item.case, item.key) for item in against})} stages, {len(differences)} "
+                 f"missed, largest difference {ps(largest)}")
+    return [text] + misses + differences, tally, found, runs
+
+
+def run(corners, lib_dir, cases_dir, build_dir, report, title):
+    """The study on every corner in turn; True when it missed or stopped."""
+    lines = [title]
+    total = Tally()
+    count = 0
+    everything = []
+    try:
+        lines.append(f"OpenSTA {opensta_version()} ({COMMAND}) against the calculator, bound 1% of OpenSTA's value "
+                     f"or 0.5 ps, whichever is larger; stages and lookups counted in each variant")
+        for corner in corners:
+            source = Path(lib_dir) / f"{characterised.library_name(corner)}.lib"
+            if not source.is_file():
+                raise DcalcError(f"library {source} is missing")
+            cases = case_files(Path(cases_dir) / corner)
+            folder = Path(build_dir) / "dcalc" / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            plain = None
+            for variant, (_, rescaled) in VARIANTS.items():
+                liberty = source
+                if rescaled is not None:
+                    liberty = rescale(source, folder / f"{source.stem}.{variant}.lib", *rescaled)
+                found, tally, comparisons, runs = study_variant(corner, variant, liberty, cases, folder, plain)
+                lines += found
+                everything += comparisons
+                total.add(tally)
+                plain = runs
+            count += len(cases)
+    except DcalcError as error:
+        lines.append(f"stopped: {error}")
+        finish(lines, report)
+        return True
+    top = worst(everything)
+    if top is None:
+        lines.append(f"{count} cases, 0 stages: nothing was compared")
+        finish(lines, report)
+        return True
+    lines.append(f"{count} cases, {total.stages} stages, {total.missed} missed; {worst_text(top)} "
+                 f"{top.variant} {top.corner} {top.case} {top.key.text()}; {total.records} out-of-grid lookups")
+    finish(lines, report)
+    return total.missed > 0
