@@ -838,6 +838,10 @@ report naming its commit and library files and exits non-zero on a miss.
      - the disable delay again with Z held by its source at a quarter of the swing instead of a half,
        at one written input transition per cell, on lib/ and, with ``--sample-dir``, on the sample
      - 25%, and the swapped pair must miss
+   * - dcalc agreement (``sourceslew study dcalc``)
+     - OpenSTA 3.1.0's report_dcalc on the same Liberty, netlist and SDC, every stage and edge of the
+       committed cases in both passes, on each written library and on its copy in ps and fF
+     - 1% or 0.5 ps, whichever is larger
    * - Z load (``sourceslew study zload``, after signoff)
      - every point at which signoff's arcs check judged a delay or slew of Z, simulated with the
        capacitor at index_2 less Z's capacitance, against the table; and with the capacitor at index_2,
@@ -937,6 +941,66 @@ build/sample, into build/fault, and runs the study on the result, which must pri
 swapped". The command runs ``build/venv/bin/python -m sourceslew.cli`` from the copy's root, because
 the venv's entry point imports the checkout the venv was installed from and would never see the patch.
 The committed lib/ is studied beside the replayed sample and passes, so the miss is the sample's.
+
+Delay calculation agreement
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cases are written by ``sourceslew study dcalc --write-cases`` (sourceslew/studies/dcalc_cases.py)
+from the written libraries into tests/cases/dcalc/CORNER, and a unit test writes them again and
+compares every byte, so a change of the libraries shows until they are written again. Each corner has
+one case a cell, with four instances for each timing group: the group's input transition and output
+load are placed on an inner index value, between two values, in the last interval and past the end of
+index_1 and of index_2, from the group's own index and counting the total net capacitance (Z's own
+included for ebufn_2). Two chains run through every cell, entered at its first and at its last input,
+so that slews come from real outputs, and a two-input case gives nand2_1, a21oi_1, nor3_4 and fa_2
+inputs of different arrival, whose worst and best paths start at different inputs. Side inputs are tied
+where no timing group is dropped by the constants (R7); the other inputs of mux2i_1 with S timed, of
+fa_2 and of ebufn_2 come from ports. Each corner has 11 cases, 130 instances and 497 timing groups in
+use, 994 pairs of edges a pass, so 11,928 stages over the three corners, both passes and both units.
+
+sourceslew/tcl/dcalc.tcl prints report_units and report_dcalc of every pin pair of every instance in
+both passes. A pin pair whose input is tied gives no stage, and a group that OpenSTA drops under the
+constants is named by the script and left out of the comparison, as the calculator would refuse it.
+The parser reads every line: an unparsed line, a Warning or Error line of OpenSTA, a missing or repeated
+marker, pin pair, edge or pass stops the study. Each stage of the calculator is compared with
+report_dcalc for the same instance, pins, edges and pass: the delay and the arc's own slew, within 1%
+of OpenSTA's value or 0.5 ps, whichever is larger. A stage that only one of the two times is a miss,
+which is how a wrong edge mapping shows. The library is also rewritten in ps and fF (``sourceslew
+rescale``) and the study runs again with the cases' ps and fF SDC; that run is compared with OpenSTA on
+its own and with the ns and pF run stage by stage. The report lists every miss on a ``MISS`` line and
+ends with the cases, the stages, the misses, the worst error in percent and ps with its stage, and the
+count of out-of-grid lookups.
+
+``sourceslew study dcalc`` at commit ba23181 on the committed libraries (one core, 28 s) judged 33
+cases and 11,928 stages with no miss. The worst stage was nand2_1 B to Y, B rising, max, at
+tt_025C_1v80 in ns and pF, 0.0005 ps off (0.002%, OpenSTA prints six decimals of a ns), and the ps and
+fF runs gave the seconds of the ns and pF runs to 0.0000 ps at every stage. 2,880 lookups left the
+grid.
+
+Each of the calculator's faults is a patch in tests/faults, planted in a copy of the project by
+signoff's faults check, whose command runs the study at tt_025C_1v80 and must print the line given.
+tests/test_faults.py also plants each in a copy and requires the copy's calculator to miss OpenSTA's
+committed values at u1 (inv_1 A to Y) of the chain reference case, and the clean copy to agree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - planted in
+     - the study prints
+   * - transposed_index
+     - sourceslew/liberty/lookup.py: the load is looked up as the transition and the transition as the
+       load, the tables unchanged (inv_1's tables are 12 by 14 at tt_025C_1v80)
+     - MISS ns_pf tt_025C_1v80 inv_1 a_0 A->Y fall->rise max: delay
+   * - negative_unate_wrong_edge
+     - sourceslew/timing/graph.py: a negative_unate arc maps a rising input to a rising output
+     - MISS ns_pf tt_025C_1v80 inv_1 a_0 A->Y rise->rise max: timed by the calculator alone
+   * - time_unit_ignored
+     - sourceslew/liberty/reader.py: every time is read as ns
+     - MISS ps_ff tt_025C_1v80 inv_1 a_0 A->Y fall->rise max: delay
+   * - disable_swap
+     - sourceslew/characterise/library.py: cell_rise and cell_fall of the disable groups swapped
+     - the tables look swapped (three-state disable study)
 
 Z load
 ~~~~~~
@@ -1096,8 +1160,8 @@ ends. make_expected.py in that folder runs report_checks and report_dcalc and wr
 tests/test_calc_opensta.py compares with, within half of OpenSTA's last printed digit plus 1e-6 of the
 value for its single-precision arithmetic: every endpoint's late and early arrival and every stage's
 delay, slews and load agree at all 18, and the ps and fF copy gives the seconds of its original. The
-dcalc agreement study, which judges every cell at every corner against report_dcalc, is not built
-yet and stands in signoff/pending.
+dcalc agreement study (see Studies) judges every arc of every cell at every corner against
+report_dcalc.
 
 Sign-off and CI
 ---------------
