@@ -1,7 +1,5 @@
 import re
 import shutil
-import sys
-import types
 from pathlib import Path
 
 import pytest
@@ -188,10 +186,12 @@ def test_a_missing_opensta_is_one_line(tmp_path, capsys, monkeypatch):
 
 
 def test_write_cases_hands_the_generator_the_configuration_and_folders(tmp_path, monkeypatch):
+    from sourceslew.studies import dcalc_cases
+
     calls = []
-    generator = types.ModuleType("sourceslew.studies.dcalc_cases")
-    generator.write_cases = lambda config, lib_dir, folder: calls.append((config.build["corners"], lib_dir, folder))
-    monkeypatch.setitem(sys.modules, "sourceslew.studies.dcalc_cases", generator)
+    monkeypatch.setattr(dcalc_cases, "write_cases",
+                        lambda config, lib_dir, folder: calls.append((config.build["corners"], lib_dir, folder)))
+    # the stand-in writes nothing, so the study then finds no case folder
     assert study(tmp_path, "--write-cases", "--cases", str(tmp_path / "cases")) == 2
     assert calls == [(["tt_025C_1v80", "ss_n40C_1v28", "ss_n40C_1v20"], str(repository() / "lib"),
                       str(tmp_path / "cases"))]
