@@ -1167,7 +1167,8 @@ Sign-off and CI
 ---------------
 
 signoff/sourceslew.toml includes the locked limits, adds the library of each built corner, the cells,
-a [[rebuilt]] entry for the sample and the [[fault]] disable_swap. Only a last line of SIGNOFF PASS is
+a [[rebuilt]] entry for the sample and four [[fault]] entries (disable_swap, transposed_index,
+negative_unate_wrong_edge and time_unit_ignored, see Studies). Only a last line of SIGNOFF PASS is
 signed off. While the Z items of ebufn_2 stand under their 'tool:' row, signoff run ends in SIGNOFF
 OPEN.
 
