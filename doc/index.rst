@@ -1041,7 +1041,10 @@ that CI has just built in build/lib/sample. A library passes when:
   (or three_state) depends on it (R31);
 * OpenSTA reads the library and the mapped netlist, links it, reads tests/cases/mapping/addsel.sdc
   (a 10 ns virtual clock, 50 ps input transitions, 5 fF on the outputs) and reports a max and a min
-  path (sourceslew/tcl/mapping.tcl), with no warning or error line.
+  path (sourceslew/tcl/mapping.tcl), with no warning or error line;
+* the delay calculator times the mapped netlist, every stage agrees with report_dcalc as in the dcalc
+  agreement study, and its latest and earliest arrival over the endpoints agree with OpenSTA's worst
+  and best path, each within 1% or 0.5 ps.
 
 ABC skips three-state cells when it reads a library (Yosys 0.69 logs that it skipped
 sky130_fd_sc_hd__ebufn_2), so no mapped design holds ebufn_2. Where an instance of it is found, Z
@@ -1055,8 +1058,11 @@ library (128 instances on lib/ and 127 on the sample built in CI), and OpenSTA r
 from a[1] to y[7] of 1165.5 ps, 6745.0 ps and 12375.2 ps on lib/ at tt_025C_1v80, ss_n40C_1v28 and
 ss_n40C_1v20. Yosys keeps the SCL that ABC makes of a Liberty file in a
 cache under the temp folder and took up a stale entry for a library rewritten at the same path, so
-the study's Yosys script starts with ``libcache -scl -disable``. The calculator half of the study
-(its timing against OpenSTA on the mapped netlist) is not built and stands in signoff/pending.
+the study's Yosys script starts with ``libcache -scl -disable``. Run at commit bddafdb on lib/ and on
+the sample built by .ci/run at commit 375cb42, the calculator agreed with report_dcalc at every one of
+the 952 stages on lib/ and 948 on the sample, the worst 0.0005 ps off, and gave OpenSTA's worst and
+best arrivals to the 0.1 ps that OpenSTA prints at every library (1165.5 ps and 62.6 ps on lib/ at
+tt_025C_1v80).
 
 Delay calculator
 ----------------

@@ -129,6 +129,26 @@ def test_the_committed_sample_maps_and_is_timed(tmp_path):
     assert set(outcome.cells) <= {cell.name for cell in read_library(SAMPLE).cells}
     worst, best = outcome.paths
     assert worst.delay == "max" and best.delay == "min" and worst.arrival > best.arrival > 0
+    assert re.match(r"  calculator against OpenSTA: \d+ stages, 0 missed", outcome.calculator[0])
+
+
+@pytest.fixture(scope="module")
+def mapped_sample(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mapped")
+    return study(folder, SAMPLE), folder / "run"
+
+
+@pytest.mark.parametrize("which", [0, 1])
+@pytest.mark.parametrize("factor, missed", [(1.013, True), (1.007, False), (0.987, True), (0.993, False)])
+def test_the_calculator_s_arrivals_are_held_to_opensta_s_paths(mapped_sample, which, factor, missed):
+    # a worst and a best path well above 50 ps, so the bound is 1% of OpenSTA's arrival; the factors
+    # stay 0.3% off it on either side, because OpenSTA prints the arrival to 0.1 ps (-digits 4 in ns)
+    outcome, folder = mapped_sample
+    paths = [mapping.TimedPath(path.delay, path.startpoint, path.endpoint, path.arrival) for path in outcome.paths]
+    assert min(path.arrival for path in paths) > 50e-12
+    paths[which].arrival *= factor
+    _, problems = mapping.calculator_half(SAMPLE, folder / "mapped.v", "addsel", CONSTRAINTS, folder, paths)
+    assert bool(problems) is missed, problems
 
 
 def test_a_library_holding_a_three_state_cell_maps_and_is_timed(tmp_path, three_state_libraries):
@@ -205,3 +225,19 @@ def test_the_study_reports_each_library_and_fails_on_a_miss(tmp_path, capsys):
     assert sum(line.startswith("  worst path ") for line in lines) == 1
     [miss] = [line for line in lines if line.startswith("  MISS ")]
     assert miss.startswith("  MISS sky130_fd_sc_hd__a21oi_1 B1 has no arc to Y (")
+
+
+def test_a_stage_off_report_dcalc_fails_the_calculator_half(mapped_sample, monkeypatch):
+    outcome, folder = mapped_sample
+    real = mapping.dcalc.calculate
+
+    def off(*arguments):
+        stages, twice, records, pairs = real(*arguments)
+        key = min(stages)
+        stages[key] = mapping.dcalc.Values(stages[key].delay * 1.02 + 1e-12, stages[key].slew)
+        return stages, twice, records, pairs
+
+    monkeypatch.setattr(mapping.dcalc, "calculate", off)
+    lines, problems = mapping.calculator_half(SAMPLE, folder / "mapped.v", "addsel", CONSTRAINTS, folder,
+                                              outcome.paths)
+    assert len(problems) == 1 and "delay" in problems[0] and "1 missed" in lines[0], problems

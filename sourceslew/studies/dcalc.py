@@ -338,14 +338,19 @@ def timed_pairs(netlist, libraries):
     return pairs
 
 
-def calculate(liberty, netlist_path, top, sdc):
-    """({Key: Values}, [(Key, Values)] timed more than once, out-of-grid lookups, timed pairs) of the
-    calculator on one case."""
+def timed(liberty, netlist_path, top, sdc):
+    """The calculator's Calculation of one case, with the netlist and the libraries it read."""
     netlist = read_verilog(netlist_path, top)
     libraries = calc.read_libraries([liberty], {instance.cell for instance in netlist.instances})
     time_unit, capacitance_unit = calc.sdc_units(liberty)
     constraints = read_sdc(sdc, netlist, time_unit, capacitance_unit)
-    calculation = calc.calculate(libraries, netlist, constraints)
+    return calc.calculate(libraries, netlist, constraints), netlist, libraries
+
+
+def calculate(liberty, netlist_path, top, sdc):
+    """({Key: Values}, [(Key, Values)] timed more than once, out-of-grid lookups, timed pairs) of the
+    calculator on one case."""
+    calculation, netlist, libraries = timed(liberty, netlist_path, top, sdc)
     stages, twice = {}, []
     for mode in ("late", "early"):
         for stage in calculation.stages[mode]:

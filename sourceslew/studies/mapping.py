@@ -1,10 +1,12 @@
-"""Mapping study, first half: a committed design mapped by Yosys and ABC onto a library, then linked
-and timed by OpenSTA.
+"""Mapping study: a committed design mapped by Yosys and ABC onto a library, linked and timed by OpenSTA,
+and timed by the calculator against OpenSTA.
 
 A library passes when Yosys and ABC map the design with no error, the mapped netlist holds cells and
 only cells of that library, every input of every mapped instance has an arc to each output whose
 function depends on it (an input without one still maps, and OpenSTA then times nothing through it),
-and OpenSTA links the netlist and reports a worst and a best path with no warning.
+OpenSTA links the netlist and reports a worst and a best path with no warning, and the calculator's
+every stage agrees with report_dcalc and its latest and earliest arrival with OpenSTA's paths within
+the dcalc agreement study's bound.
 """
 
 import json
@@ -18,7 +20,7 @@ from pathlib import Path
 from sourceslew.liberty import units
 from sourceslew.liberty.function import Function, FunctionError, sensitising_states
 from sourceslew.liberty.reader import LibertyError, read_library
-from sourceslew.studies import finish
+from sourceslew.studies import dcalc, finish
 
 TCL = Path(__file__).resolve().parent.parent / "tcl" / "mapping.tcl"
 
@@ -52,6 +54,7 @@ class Outcome:
     cells: dict = field(default_factory=dict)        # cell -> instances
     library_cells: int = 0
     paths: list = field(default_factory=list)
+    calculator: list = field(default_factory=list)   # report lines of the calculator against OpenSTA
     problems: list = field(default_factory=list)
 
     @property
@@ -219,6 +222,40 @@ def time_netlist(library_path, verilog, top, constraints, folder):
     return parse_report(output)
 
 
+def calculator_half(library_path, verilog, top, constraints, folder, paths):
+    """The calculator against OpenSTA on the mapped netlist: every stage against report_dcalc as in the
+    dcalc agreement study, and the latest and the earliest arrival over the endpoints against OpenSTA's
+    worst and best path. Returns (report lines, problems)."""
+    try:
+        ours, twice, records, pairs = dcalc.calculate(library_path, verilog, top, constraints)
+        text = dcalc.run_opensta(library_path, verilog, top, constraints, folder / "dcalc.log")
+        theirs = dcalc.parse_report(text, pairs)
+        calculation, _, _ = dcalc.timed(library_path, verilog, top, constraints)
+    except (ValueError, OSError) as error:
+        return [], [f"the calculator against OpenSTA could not run: {error}"]
+    comparisons, alone = dcalc.compare(ours, theirs, "ns_pf", "", "mapped")
+    problems = [line[len("MISS "):] for line in dcalc.miss_lines(comparisons, "OpenSTA")
+                + dcalc.alone_lines(alone, "ns_pf", "", "mapped", "OpenSTA")]
+    problems += [f"{key.text()}: timed twice by the calculator" for key, _ in twice]
+    top_item = dcalc.worst(comparisons)
+    line = f"  calculator against OpenSTA: {len(set(ours) | set(theirs))} stages, {len(problems)} missed, "
+    line += dcalc.worst_text(top_item) + (f" {top_item.key.text()} {top_item.quantity}" if top_item else "")
+    lines = [line + f", {records} out-of-grid lookups"]
+    arrivals = {"max": [], "min": []}
+    for endpoint in calculation.endpoints:
+        arrivals["max"].append(endpoint.late.arrival)
+        arrivals["min"].append(endpoint.early.arrival)
+    for path in paths:
+        found = max(arrivals[path.delay]) if path.delay == "max" else min(arrivals[path.delay])
+        error = abs(found - path.arrival)
+        text = (f"{'worst' if path.delay == 'max' else 'best'} arrival {found * 1e12:.1f} ps against OpenSTA's "
+                f"{path.arrival * 1e12:.1f} ps")
+        lines.append(f"  calculator {text}")
+        if error > dcalc.bound(path.arrival):
+            problems.append(f"calculator {text}")
+    return lines, problems
+
+
 def study_library(library_path, design, top, constraints, folder):
     outcome = Outcome(Path(library_path))
     try:
@@ -242,6 +279,9 @@ def study_library(library_path, design, top, constraints, folder):
         outcome.paths = time_netlist(library_path, verilog, top, constraints, folder)
     except MappingError as error:
         outcome.problems.append(str(error))
+        return outcome
+    outcome.calculator, problems = calculator_half(library_path, verilog, top, constraints, folder, outcome.paths)
+    outcome.problems += problems
     return outcome
 
 
@@ -257,6 +297,7 @@ def run(libraries, design, top, constraints, build_dir, report, title):
         for item in outcome.paths:
             lines.append(f"  {'worst' if item.delay == 'max' else 'best'} path {item.startpoint} to {item.endpoint}, "
                          f"arrival {item.arrival * 1e12:.1f} ps")
+        lines += outcome.calculator
         for problem in outcome.problems:
             lines.append(f"  MISS {problem}")
         if not outcome.ok:
