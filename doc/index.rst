@@ -1058,7 +1058,7 @@ library (128 instances on lib/ and 127 on the sample built in CI), and OpenSTA r
 from a[1] to y[7] of 1165.5 ps, 6745.0 ps and 12375.2 ps on lib/ at tt_025C_1v80, ss_n40C_1v28 and
 ss_n40C_1v20. Yosys keeps the SCL that ABC makes of a Liberty file in a
 cache under the temp folder and took up a stale entry for a library rewritten at the same path, so
-the study's Yosys script starts with ``libcache -scl -disable``. Run at commit bddafdb on lib/ and on
+the study's Yosys script starts with ``libcache -scl -disable``. Run as at commit d65a488 on lib/ and on
 the sample built by .ci/run at commit 375cb42, the calculator agreed with report_dcalc at every one of
 the 952 stages on lib/ and 948 on the sample, the worst 0.0005 ps off, and gave OpenSTA's worst and
 best arrivals to the 0.1 ps that OpenSTA prints at every library (1165.5 ps and 62.6 ps on lib/ at
