@@ -495,6 +495,8 @@ def study_variant(corner, variant, liberty, cases, folder, plain):
             comparisons, alone = compare(timed.ours, plain[case.stem].ours, variant, corner, case.stem)
             against += comparisons
             differences += miss_lines(comparisons, "ns_pf") + alone_lines(alone, variant, corner, case.stem, "ns_pf")
+            if not comparisons:
+                differences.append(f"MISS {variant} {corner} {case.stem}: no stage to compare with ns_pf")
     tally.missed = len(misses) + len(differences)
     top = worst(found)
     text = f"{corner} {variant} {liberty}: {len(cases)} cases, {tally.stages} stages, {len(misses)} missed, "
@@ -503,9 +505,9 @@ def study_variant(corner, variant, liberty, cases, folder, plain):
         text += f" {top.case} {top.key.text()} {top.quantity}"
     text += f", {tally.records} out-of-grid lookups"
     if plain is not None:
-        largest = max((item.error for item in against), default=0.0)
+        largest = f"largest difference {ps(max(item.error for item in against))}" if against else "no stage"
         text += (f"; against ns_pf {len({(item.case, item.key) for item in against})} stages, {len(differences)} "
-                 f"missed, largest difference {ps(largest)}")
+                 f"missed, {largest}")
     return [text] + misses + differences, tally, found, runs
 
 

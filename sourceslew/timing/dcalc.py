@@ -39,6 +39,8 @@ class Stage:
 
 
 def pin_capacitance(pin, edge):
+    # a pin that states no capacitance adds none, as OpenSTA takes it where the library sets no
+    # default_input_pin_cap or default_output_pin_cap (output pins but Z of ebufn_2 state none here)
     value = getattr(pin, f"{edge}_capacitance")
     if value is None:
         value = pin.capacitance

@@ -1,6 +1,6 @@
 # Cases of the dcalc agreement study
 
-The cases are written by `sourceslew study dcalc --write-cases` (sourceslew/studies/dcalc_cases.py) from the written libraries lib/sourceslew_hd_CORNER.lib and the cells, functions and three_state conditions of config/library.toml, one folder per built corner. They are generated and are not edited by hand. tests/test_dcalc_cases.py writes them again into a temporary folder and compares every byte, so a change of the libraries shows there until the cases are written again.
+The cases are written by `sourceslew study dcalc --write-cases` (sourceslew/studies/dcalc_cases.py) from the written libraries lib/sourceslew_hd_CORNER.lib and the cells, functions and three_state conditions of config/library.toml, one folder per built corner. They are generated, and a change goes into the generator, never into the files. tests/test_dcalc_cases.py writes them again into a temporary folder and compares every byte, so a change of the libraries shows there until the cases are written again.
 
 Each case CASE is three files:
 
