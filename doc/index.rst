@@ -227,11 +227,13 @@ ngspice's first error line, the template's name and the session's load log. A pr
 during a script fails the points of that script alone; the next script of the session starts a new
 process and loads the models again (tests/test_runner.py kills one).
 
-Two whole runs of ``make`` in a fresh clone with an empty build/char simulated every point afresh
-and gave the same tables. The first (commit bd70036, eight workers on an idle machine) took 33 min
-30 s, the venv included. The second (commit b005962, six workers while a CI run used the other two
-cores) took 40 min 44 s and is recorded in reports/characterise.txt and lib/*.lib. ngspice's process
-time is the CPU time of its processes.
+Three whole runs of ``make`` in a fresh clone with an empty build/char simulated every point afresh.
+The first (commit bd70036, eight workers on an idle machine) took 33 min 30 s, the venv included, and
+the second (commit b005962, six workers while a CI run used the other two cores) 40 min 44 s; both
+gave the same tables of the seven cells of that time. The third (commit 375cb42, the first with
+ebufn_2, ``make WORKERS=5`` held to five cores while CI runs used two others) took 50 min 47 s, gave
+the tables of the libraries committed before it to the last digit, and is recorded in
+reports/characterise.txt and lib/*.lib. ngspice's process time is the CPU time of its processes.
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +294,30 @@ time is the CPU time of its processes.
      - 39
      - 7.7
      - 107 (fa_2)
+   * - 375cb42, tt_025C_1v80
+     - 957
+     - 4194
+     - 4448
+     - 1.06
+     - 40
+     - 8.4
+     - 97 (fa_2)
+   * - 375cb42, ss_n40C_1v28
+     - 1029
+     - 4533
+     - 4784
+     - 1.06
+     - 40
+     - 8.4
+     - 105 (fa_2)
+   * - 375cb42, ss_n40C_1v20
+     - 1030
+     - 4486
+     - 4908
+     - 1.09
+     - 40
+     - 9.2
+     - 108 (fa_2)
 
 In the run at bd70036 the ngspice processes kept 94% of the eight cores busy. At tt_025C_1v80 fa_2's
 3,460 timing points took 62% of the transient time, 0.72 s a point: their windows hold a median of 2,244 largest steps

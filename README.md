@@ -20,7 +20,7 @@ The machine needs Python 3.11 or newer with its venv module (the package is test
     make          # venv under build/, characterises the configured cells at the built corners, writes lib/
     make test     # everything CI runs
 
-`make` runs up to one busy ngspice process per core. `make WORKERS=4` sets another count. Each process keeps its cell's circuit and the kit's models loaded across every stage of a corner, which saves a model load of 8 to 10 s of CPU time a stage and session. `make WORKERS=6` in a fresh clone at commit b005962, before ebufn_2, took 40 min 44 s on six cores while a CI run used the other two (tt_025C_1v80 849 s, ss_n40C_1v28 762 s, ss_n40C_1v20 803 s, the venv included in the total) and simulated every point afresh. An earlier run, `make WORKERS=8` at commit bd70036 on an otherwise idle machine, took 33 min 30 s and gave the same tables. ebufn_2 at the three corners, alone, took 1 min 25 s on six workers. lib/*.lib and reports/characterise.txt were written at commit dfb23f3 by `sourceslew characterise --workers 6`, which reused the stored points of those runs and simulated none, so the report's times are those of that run. `make` rewrites lib/ and reports/characterise.txt, so git shows them changed after it. `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
+`make` runs up to one busy ngspice process per core. `make WORKERS=4` sets another count. Each process keeps its cell's circuit and the kit's models loaded across every stage of a corner, which saves a model load of 8 to 10 s of CPU time a stage and session. The run recorded in reports/characterise.txt and in lib/*.lib, `make WORKERS=5` in a fresh clone at commit 375cb42 with ebufn_2, took 50 min 47 s on five cores while CI runs used two others (tt_025C_1v80 957 s, ss_n40C_1v28 1029 s, ss_n40C_1v20 1030 s, the venv included in the total), simulated every point afresh and gave the tables committed before it. Earlier runs of the seven other cells took 40 min 44 s (`make WORKERS=6` at commit b005962) and 33 min 30 s (`make WORKERS=8` at commit bd70036 on an otherwise idle machine) and gave the same tables. `make` rewrites lib/ and reports/characterise.txt, so git shows them changed after it. `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
 
 ## Sign-off
 
