@@ -52,20 +52,14 @@ class DeckError(ValueError):
     pass
 
 
-def template_path(cell):
+def template_path(cell, held=False):
+    """A cell's deck template, or with `held` the second template of a cell with a three-state output,
+    in which a source holds that output."""
     short = cell.split("__")[-1]
-    path = DECKS / f"{short}.sp"
+    path = DECKS / f"{short}{'_held' if held else ''}.sp"
     if not path.is_file():
-        raise DeckError(f"cell {short} has no deck template: {path} is missing")
-    return path
-
-
-def held_template(cell):
-    """The second deck template of a cell with a three-state output, in which a source holds it."""
-    short = cell.split("__")[-1]
-    path = DECKS / f"{short}_held.sp"
-    if not path.is_file():
-        raise DeckError(f"cell {short} has a three-state output and no deck template that holds it: {path} is missing")
+        what = "a three-state output and no deck template that holds it" if held else "no deck template"
+        raise DeckError(f"cell {short} has {what}: {path} is missing")
     return path
 
 

@@ -7,9 +7,8 @@ from dataclasses import dataclass, replace
 
 from sourceslew.characterise import prerun, runner
 from sourceslew.characterise.arcs import DISABLE, EDGES, groups as cell_groups
-from sourceslew.characterise.deck import (DECKS, Measures, Point, driver, exact, fill, held_template, node,
-                                          point_unit, probe, quantise, script_head, script_text, spice_number,
-                                          template_path)
+from sourceslew.characterise.deck import (DECKS, Measures, Point, driver, exact, fill, node, point_unit, probe,
+                                          quantise, script_head, script_text, spice_number, template_path)
 from sourceslew.liberty.function import sensitising_states, vectors
 
 
@@ -66,7 +65,7 @@ class Planner:
         self.devices["fanout"] = self.devices["inv_1"] * (config.prerun["fanout"] + 1)
         self.templates = {cell: template_path(cell) for cell in self.cells + ["inv_1"]}
         # a cell with a three-state output has a second circuit in which a source holds that output
-        self.held = {cell: held_template(cell) for cell in self.cells if config.cell(cell).three_state}
+        self.held = {cell: template_path(cell, held=True) for cell in self.cells if config.cell(cell).three_state}
         self.devices.update({f"{cell}_held": self.devices[cell] for cell in self.held})
         self.groups = {cell: cell_groups(config.cell(cell)) for cell in self.cells}
         self.hold = quantise(config.transient["hold_ps"] * 1e-12, self.digits)
@@ -191,35 +190,31 @@ class Planner:
 
     def dc_units(self, cell):
         """Every input vector at DC: [(unit, vector)]."""
-        cell_config = self.config.cell(cell)
         names, lines = [], []
-        for pin in cell_config.outputs:
+        for pin in self.config.cell(cell).outputs:
             names.append(f"out{node(pin)}")
             lines += [f"let out{node(pin)}_@0@ = v({node(pin)})", f"print out{node(pin)}_@0@"]
-        out = []
-        for vector in vectors(cell_config.inputs):
-            levels = {pin: (level * self.corner.vdd, level * self.corner.vdd) for pin, level in vector.items()}
-            label = " ".join(f"{pin}={level}" for pin, level in vector.items())
-            unit = point_unit(f"vector {label}", Point(0, levels, None), Measures(names, lines), self.outputs(cell),
-                              self.hold, "op")
-            out.append((unit, vector))
-        return out
+        return self._vector_units(cell, "vector", Measures(names, lines), self.outputs(cell), {})
 
     def release_units(self, cell):
         """Every input vector at DC in the held circuit, each three-state output held at half the swing
         and the current through its probe printed: [(unit, vector)]."""
-        cell_config = self.config.cell(cell)
+        held = self.config.cell(cell).three_state
         names, lines = [], []
-        for pin in cell_config.three_state:
+        for pin in held:
             names.append(f"current{node(pin)}")
             lines += [f"let current{node(pin)}_@0@ = i({probe(pin)})", f"print current{node(pin)}_@0@"]
+        half = 0.5 * self.corner.vdd
+        return self._vector_units(cell, "held vector", Measures(names, lines), [], {pin: (half, half) for pin in held})
+
+    def _vector_units(self, cell, label, measures, outputs, fixed):
+        """One op point for every input vector of a cell, with the levels `fixed` beside the inputs."""
         out = []
-        for vector in vectors(cell_config.inputs):
+        for vector in vectors(self.config.cell(cell).inputs):
             levels = {pin: (level * self.corner.vdd, level * self.corner.vdd) for pin, level in vector.items()}
-            levels.update({pin: (0.5 * self.corner.vdd, 0.5 * self.corner.vdd) for pin in cell_config.three_state})
-            label = " ".join(f"{pin}={level}" for pin, level in vector.items())
-            unit = point_unit(f"held vector {label}", Point(0, levels, None), Measures(names, lines), [], self.hold,
-                              "op")
+            levels.update(fixed)
+            text = " ".join(f"{pin}={level}" for pin, level in vector.items())
+            unit = point_unit(f"{label} {text}", Point(0, levels, None), measures, outputs, self.hold, "op")
             out.append((unit, vector))
         return out
 

@@ -6,6 +6,17 @@ EDGES = ("rise", "fall")
 PASSES = ("max", "min")
 
 
+class InputError(ValueError):
+    """A netlist or constraints file refused at a line, with the text found there."""
+
+    def __init__(self, message, file, line, text):
+        self.message = message
+        self.file = file
+        self.line = line
+        self.text = text
+        super().__init__(f"{file}:{line}: {message}, found '{text}'")
+
+
 @dataclass
 class Port:
     name: str                # one bit: "a" or "a[3]"

@@ -7,16 +7,11 @@ than read in part.
 import re
 from dataclasses import dataclass, field
 
-from sourceslew.timing.design import Instance, Netlist, Port
+from sourceslew.timing.design import InputError, Instance, Netlist, Port
 
 
-class VerilogError(ValueError):
-    def __init__(self, message, file, line, text):
-        self.message = message
-        self.file = file
-        self.line = line
-        self.text = text
-        super().__init__(f"{file}:{line}: {message}, found '{text}'")
+class VerilogError(InputError):
+    pass
 
 
 _TOKEN = re.compile(

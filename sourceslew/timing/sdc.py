@@ -8,16 +8,11 @@ import re
 from dataclasses import dataclass
 from decimal import Decimal
 
-from sourceslew.timing.design import EDGES, PASSES, Clock, Constraints
+from sourceslew.timing.design import EDGES, PASSES, Clock, Constraints, InputError
 
 
-class SdcError(ValueError):
-    def __init__(self, message, file, line, text):
-        self.message = message
-        self.file = file
-        self.line = line
-        self.text = text
-        super().__init__(f"{file}:{line}: {message}, found '{text}'")
+class SdcError(InputError):
+    pass
 
 
 # Tcl words and commands
