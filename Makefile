@@ -22,8 +22,9 @@ lib: venv
 
 test: unit sample studies signoff guard
 
+# the slow tests wait on ngspice, so they run one per core
 unit: venv
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q -n $(WORKERS)
 
 sample: venv
 	$(BIN)/sourceslew characterise --replay lib/sample --sample-out build/lib/sample --build build/sample \

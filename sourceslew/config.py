@@ -84,6 +84,7 @@ SETTINGS = {
     "transient": {"ramp_share": SHARE, "step_divisor": POSITIVE, "edge_divisor": POSITIVE,
                   "settle_transitions": POSITIVE, "settle_delays": SHARE, "hold_ps": POSITIVE,
                   "convergence_step_ratio": POSITIVE, "largest_step_ratio": POSITIVE, "reltol": POSITIVE,
+                  "chgtol": POSITIVE, "trtol": POSITIVE,
                   "repeat_reltol": POSITIVE, "convergence_error_pct": POSITIVE, "convergence_error_fs": POSITIVE},
     "capacitance": {"ramp_ps": POSITIVE, "load_ff": POSITIVE, "check_ramp_ratio": POSITIVE,
                     "check_load_ff": POSITIVE, "check_error_pct": POSITIVE},

@@ -91,6 +91,8 @@ def test_a_kit_that_is_not_named_in_full_is_refused(tmp_path, old, new, text):
     ("disable_error_pct = 25.0\n", "disable_error_pct = 0\n", "[studies] disable_error_pct in {path} must be a "
                                                              "positive number"),
     ("disable_error_pct = 25.0\n", "", "[studies] disable_error_pct"),
+    ("chgtol = 1e-14\n", "chgtol = 0\n", "[transient] chgtol in {path} must be a positive number"),
+    ("trtol = 7\n", "", "[transient] trtol"),
     ("max_passes = 24\n", "max_passes = -1\n", "[grid] max_passes in {path} must be a whole number of 0 or more"),
     ('cells = ["inv_1", "a21oi_1"', 'cells = ["inv_1", "inv_1"', "[build] cells in {path} names inv_1 twice"),
     ('"ss_n40C_1v28", "ss_n40C_1v20"]', '"ss_n40C_1v28", "ss_n40C_1v28"]', "[build] corners in {path} names "

@@ -23,7 +23,7 @@ MEASURES = Measures(["delay"], ["meas tran delay_@0@ trig v(a1) val=0.9 rise=1 t
 def test_every_point_sets_every_input_and_the_load_and_destroys_its_plot():
     levels = {"A1": (0.0, 1.8), "A2": (1.8, 1.8), "B1": (0.0, 0.0)}
     unit = point_unit("one", Point(0, levels, "A1", 1e-10, 1e-15, 1e-12, 2e-9, "Y"), MEASURES, ["Y"], HOLD)
-    text, expected, starts = script_text([unit, unit], 0.001, first=7)
+    text, expected, starts = script_text([unit, unit], (("reltol", 0.001),), first=7)
     lines = text.splitlines()
     assert lines[:4] == ["*ng_script", "option reltol=0.001", "reset", "setplot const"]
     assert expected == {7: ["delay"], 8: ["delay"]} and starts == [7, 8]
@@ -102,12 +102,12 @@ def heads_before(text):
 
 def test_a_head_is_written_where_it_changes_and_again_in_a_new_script():
     units = [headed("low 1", LOW), headed("low 2", LOW), headed("high", HIGH), headed("low 3", LOW)]
-    text, expected, starts = script_text(units, 0.001)
+    text, expected, starts = script_text(units, (("reltol", 0.001),))
     assert heads_before(text) == [("low 1", LOW), ("low 2", ()), ("high", HIGH), ("low 3", LOW)]
     assert starts == [0, 1, 2, 3] and len(expected) == 4
 
     # a new script inherits nothing, so its first unit writes its head again
-    text, _, _ = script_text(units[1:2], 0.001)
+    text, _, _ = script_text(units[1:2], (("reltol", 0.001),))
     assert heads_before(text) == [("low 2", LOW)]
 
 
@@ -302,7 +302,7 @@ def test_the_repeated_point_has_the_largest_ramp_over_its_edge(order, ratio, mon
     if ratio == 1:
         assert before[-1] == f"* {series.key}" and "reset" not in before
     else:
-        assert before == ["option reltol=0.0001", "reset", f"* {series.key}"]
+        assert before == ["option reltol=0.0001 chgtol=1e-14 trtol=7", "reset", f"* {series.key}"]
 
 
 @pytest.mark.parametrize("ratios, index", [([1.0, 2.0], 1), ([2.0, 1.0], 0), ([3.0, 3.0], 0)])

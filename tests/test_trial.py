@@ -3,8 +3,12 @@ outside CI (the manual gives its figures)."""
 
 import pytest
 
+from sourceslew.characterise.deck import script_head
 from sourceslew.characterise.flow import Sample
-from sourceslew.characterise.trial import pairs, slowest_corner, slowest_group
+from sourceslew.characterise.kit import Kit
+from sourceslew.characterise.plan import Planner
+from sourceslew.characterise.trial import FIXED, pairs, slowest_corner, slowest_group, timing
+from sourceslew.config import load as load_config
 from sourceslew.liberty.model import Cell, Header, Library, Pin, Table, TimingGroup
 from sourceslew.liberty.writer import write_library
 
@@ -67,3 +71,27 @@ def test_a_cell_missing_from_the_library_fails(tmp_path):
 def test_the_slowest_corner_in_either_order(tmp_path, tops, slowest):
     paths = {name: library(tmp_path / f"{name}.lib", top, {"A1": 1.0}) for name, top in zip(("tt", "ss"), tops)}
     assert slowest_corner(paths) == slowest
+
+
+@pytest.mark.parametrize("fixed, controlled, text", [
+    (200.0, 50.0, "transient time 200.0 s fixed, 50.0 s controlled (4.00 times less)"),
+    (50.0, 200.0, "transient time 50.0 s fixed, 200.0 s controlled (0.25 times less)"),
+    (0.0, 50.0, "transient time stored points fixed, 50.0 s controlled"),
+    (200.0, 0.0, "transient time 200.0 s fixed, stored points controlled"),
+])
+def test_a_run_of_stored_points_has_no_time_and_no_ratio(fixed, controlled, text):
+    assert timing(fixed, controlled) == text
+
+
+def test_the_fixed_run_sets_ngspice_s_own_tolerances_and_the_step_as_the_largest(tmp_path):
+    """The reference of the trial is the step that wrote the libraries: largest step at the step, and
+    the tolerances that ngspice takes when none is set, under which its step control is inert."""
+    config = load_config()
+    config.transient.update({"largest_step_ratio": 4, "reltol": 1e-4, "chgtol": 1e-19, "trtol": 0.1})
+    controlled = Planner(config, Kit(**config.kit), config.corner("tt_025C_1v80"), ["inv_1"])
+    config = load_config()
+    config.transient.update(FIXED)
+    fixed = Planner(config, Kit(**config.kit), config.corner("tt_025C_1v80"), ["inv_1"])
+    assert script_head(fixed.options()) == ["option reltol=0.001 chgtol=1e-14 trtol=7", "reset"]
+    assert script_head(controlled.options()) == ["option reltol=0.0001 chgtol=1e-19 trtol=0.1", "reset"]
+    assert fixed.identity(fixed.fanout_circuit()) != controlled.identity(controlled.fanout_circuit())

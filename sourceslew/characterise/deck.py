@@ -170,18 +170,18 @@ def point_unit(label, point, measures, outputs, hold, analysis="tran", head=()):
     return Unit(label, tuple(lines), (tuple(measures.names),), tuple(head))
 
 
-def script_head(reltol):
+def script_head(options):
     """The lines that open every script. Options outlive a script and take effect at a reset, so each
-    script sets them and sets the circuit up again."""
-    return [f"option reltol={spice_number(reltol)}", "reset"]
+    script sets every one of them and sets the circuit up again. options: (name, value) pairs."""
+    return ["option " + " ".join(f"{name}={spice_number(value)}" for name, value in options), "reset"]
 
 
-def script_text(units, reltol, first=0, tail=()):
+def script_text(units, options, first=0, tail=()):
     """A script of the units, its points numbered from `first`: (text, {id: names}, [first id of each]).
 
     tail: (lines, unit) run last, after lines of its own such as other options and a reset.
     """
-    lines = ["*ng_script", *script_head(reltol), "setplot const"] + [f"let {name} = 0" for name in WORKING_VECTORS]
+    lines = ["*ng_script", *script_head(options), "setplot const"] + [f"let {name} = 0" for name in WORKING_VECTORS]
     lines.append("echo @deck begin")
     expected, starts = {}, []
     point = first

@@ -21,10 +21,10 @@ class TimingScript:
     points: list             # (series, transition, index_2, Point) of each unit
     fine: object             # unit of the repeat at a quarter of the step
 
-    def text(self, reltol, repeat_head):
+    def text(self, options, repeat_head):
         """(text, {id: names}, id of each table point, id of the repeat). The repeat runs last, after
         repeat_head (its own options and a reset)."""
-        text, expected, starts = script_text(self.units, reltol, tail=[(repeat_head, self.fine)])
+        text, expected, starts = script_text(self.units, options, tail=[(repeat_head, self.fine)])
         return text, expected, starts[:-1], starts[-1]
 
 
@@ -155,20 +155,27 @@ class Planner:
     def identity(self, circuit):
         """What a stored result depends on besides its own lines: circuit, subckt, ngspice settings and
         the options that open every script."""
-        text = "\n".join([circuit.text, circuit.subckt, self.init, *script_head(self.config.transient["reltol"])])
+        text = "\n".join([circuit.text, circuit.subckt, self.init, *script_head(self.options())])
         return hashlib.sha256(text.encode()).hexdigest()
+
+    def options(self, reltol=None):
+        """The ngspice options that every script sets: reltol, and chgtol and trtol, which decide
+        whether the truncation error can shorten a step below the largest one."""
+        settings = self.config.transient
+        return (("reltol", settings["reltol"] if reltol is None else reltol),
+                ("chgtol", settings["chgtol"]), ("trtol", settings["trtol"]))
 
     def script(self, units):
         """(text, {id: names}, first id of each unit) of a script of the units."""
-        return script_text(units, self.config.transient["reltol"])
+        return script_text(units, self.options())
 
     def timing_text(self, timing):
         """A timing script's text; under ngspice's step control its repeat also runs at repeat_reltol."""
         settings = self.config.transient
         head = []
         if settings["largest_step_ratio"] != 1:
-            head = script_head(settings["repeat_reltol"])
-        return timing.text(settings["reltol"], head)
+            head = script_head(self.options(settings["repeat_reltol"]))
+        return timing.text(self.options(), head)
 
     def min_points_session(self, cell):
         """Fewest points for which a cell's pass opens another session: a model load's worth of ngspice

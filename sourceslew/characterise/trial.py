@@ -13,6 +13,10 @@ from sourceslew.liberty.reader import read_library
 
 TABLES = ("cell_rise", "cell_fall")
 
+# the fixed step: the largest step at the step itself and ngspice's own reltol, chgtol and trtol, under
+# which the truncation error never shortens a step of these cells
+FIXED = {"largest_step_ratio": 1, "reltol": 1e-3, "chgtol": 1e-14, "trtol": 7}
+
 
 @dataclass
 class Pair:
@@ -67,11 +71,12 @@ def slowest_group(path, cell):
     return {cell: {best[1]: indices[best[1]]}}
 
 
-def simulate(config, kit, corner, cells, replay, ratio, workers, build, stream):
-    """Samples of every replayed point with ngspice's largest step at `ratio` times the step, and the
-    transient time of the timing points."""
+def simulate(config, kit, corner, cells, replay, transient, workers, build, stream):
+    """Samples of every replayed point with the [transient] settings changed as `transient` says, and
+    the transient time of the timing points."""
     settings = copy.deepcopy(config)
-    settings.transient["largest_step_ratio"] = ratio
+    settings.transient.update(transient)
+    ratio = settings.transient["largest_step_ratio"]
     characteriser = Characteriser(settings, kit, corner, cells, workers, build, stream, replay)
     result = characteriser.run()
     samples = {}
@@ -85,6 +90,16 @@ def simulate(config, kit, corner, cells, replay, ratio, workers, build, stream):
                     key = point_key(series.key, "delay", x, y)
                     samples[key] = characteriser.samples[key]
     return samples, result.stats["timing_seconds"]
+
+
+def timing(fixed, controlled):
+    """The transient times of both runs; a run whose every point was stored before has no time of its own."""
+    words = [f"{seconds:.1f} s {name}" if seconds > 0 else f"stored points {name}"
+             for seconds, name in ((fixed, "fixed"), (controlled, "controlled"))]
+    text = "transient time " + ", ".join(words)
+    if fixed > 0 and controlled > 0:
+        text += f" ({fixed / controlled:.2f} times less)"
+    return text
 
 
 def run(config, kit, corners, sample_dir, lib_dir, ratio, workers, build, stream):
@@ -104,21 +119,22 @@ def run(config, kit, corners, sample_dir, lib_dir, ratio, workers, build, stream
         replay = slowest_group(path, cell)
         cases.append((slow, f"{cell} {next(iter(replay[cell]))}", [cell], replay))
 
-    lines = [f"largest step {ratio:g} times the fixed step against the fixed step; bound {error_pct}% or "
-             f"{error_fs} fs on every delay and transition", ""]
+    lines = [f"largest step {ratio:g} times the fixed step, reltol {settings['reltol']:g}, chgtol "
+             f"{settings['chgtol']:g} and trtol {settings['trtol']:g}, against the fixed step at reltol "
+             f"{FIXED['reltol']:g}, chgtol {FIXED['chgtol']:g} and trtol {FIXED['trtol']:g}; bound {error_pct}% or {error_fs} fs on every delay and transition", ""]
     missed = 0
     for name, label, cells, replay in cases:
         corner = config.corner(name)
         folder = Path(build) / name
-        fixed, fixed_seconds = simulate(config, kit, corner, cells, replay, 1, workers, folder, stream)
-        controlled, controlled_seconds = simulate(config, kit, corner, cells, replay, ratio, workers, folder, stream)
+        fixed, fixed_seconds = simulate(config, kit, corner, cells, replay, FIXED, workers, folder, stream)
+        controlled, controlled_seconds = simulate(config, kit, corner, cells, replay, {"largest_step_ratio": ratio},
+                                                  workers, folder, stream)
         found = pairs(fixed, controlled, error_pct, error_fs)
         over = [pair for pair in found if pair.share > 1.0]
         missed += len(over)
         worst = max(found, key=lambda pair: pair.share)
         series, _, x, y = worst.key
-        lines.append(f"{name} {label}: {len(fixed)} points, transient time {fixed_seconds:.1f} s fixed, "
-                     f"{controlled_seconds:.1f} s controlled ({fixed_seconds / controlled_seconds:.2f} times less); "
+        lines.append(f"{name} {label}: {len(fixed)} points, {timing(fixed_seconds, controlled_seconds)}; "
                      f"{len(over)} of {len(found)} pairs past the bound; largest {worst.share:.2f} of the bound, "
                      f"{worst.figure} of {series} at {x} s, {y} F: {worst.fixed:.6e} s fixed, "
                      f"{worst.controlled:.6e} s controlled")
