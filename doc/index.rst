@@ -411,61 +411,80 @@ is larger.
 ngspice's own step control
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each transient is ``tran STEP STOP 0 STEP``: ngspice's step control works below the step, which
-bounds it. A larger bound lets the flat parts of a window (the hold and the settling) run in fewer
-steps. ``sourceslew trial`` runs every point of the committed sample at every corner, and every point
-of the group of fa_2 and of mux2i_1 with the largest delay in lib/ at the slowest corner, both ways,
-the largest step at twice the step against the step itself, and compares each delay and each
-transition within 0.2% or 10 fs, whichever is larger. Under step control the repeated point also
-runs at ``reltol=1e-4``. The trial below (``sourceslew trial --workers 6``) ran at commit 821473c on
-six cores, with the libraries of that commit giving the points.
+Each transient is ``tran STEP STOP 0 LARGEST``, with the largest step at the step itself. ngspice's
+step control can only shorten a step below that bound, where the truncation error of a charge passes
+``trtol`` times the larger of ``reltol`` of the charge and ``chgtol``. At ngspice's own ``chgtol`` of
+1e-14 C, ten times the charge of a cell's node at 1.8 V, it never does: a largest step four times the
+step gave the same a21oi_1 delays to the printed digit at ``reltol`` 1e-3 and 1e-6. Every script
+therefore sets ``reltol``, ``chgtol`` and ``trtol`` from [transient] in config/library.toml, which
+hold ngspice's own values, so the step alone decides the result. In pipe mode an option set before a
+``reset`` is taken up by it and outlives it.
+
+``sourceslew trial --ratio R`` runs every point of the committed sample at every corner, and every
+point of the group of fa_2 and of mux2i_1 with the largest delay in lib/ at the slowest corner, two
+ways: the fixed step (largest step at the step, ``reltol`` 1e-3, ``chgtol`` 1e-14, ``trtol`` 7, as
+the libraries were written) and step control (largest step at R times the step, with ``reltol``,
+``chgtol`` and ``trtol`` of the configuration). It compares each delay and each transition within
+0.2% or 10 fs, whichever is larger, and step control is adopted only if every pair agrees. Under
+step control the repeated point also runs at ``repeat_reltol``.
+
+The trial below ran on the code of commit 95363f8 on six cores, from a copy of config/library.toml
+with the largest step at four times the step,
+``chgtol`` 1e-19 and ``trtol`` 0.1, and with the quarter-step repeat recorded rather than stopping
+its run, so that every pair was compared. Its fixed-step points at tt_025C_1v80 were stored by an
+earlier run, so that row's times come from a second run of the tt_025C_1v80 cases alone, which
+found the same pairs past the bound.
 
 .. list-table::
    :header-rows: 1
 
    * - case
      - points
-     - transient time, step (s)
-     - transient time, twice the step (s)
+     - transient time, fixed step (s)
+     - transient time, step control (s)
      - pairs past the bound
      - largest difference, share of the bound
-   * - tt_025C_1v80, sample a21oi_1
-     - 1202
-     - 98.1
-     - 48.9
-     - 0 of 2404
-     - 0.81
-   * - ss_n40C_1v28, sample a21oi_1
-     - 986
-     - 84.9
-     - 36.8
-     - 16 of 1972
-     - 2.25
-   * - ss_n40C_1v20, sample a21oi_1
-     - 1156
-     - 84.3
-     - 49.0
-     - 29 of 2312
-     - 1.91
+   * - tt_025C_1v80, sample
+     - 1712
+     - 228.2
+     - 89.6
+     - 14 of 3424
+     - 51.4 (disable)
+   * - ss_n40C_1v28, sample
+     - 1522
+     - 277.2
+     - 76.9
+     - 18 of 3044
+     - 324.7 (disable)
+   * - ss_n40C_1v20, sample
+     - 1660
+     - 268.5
+     - 86.3
+     - 23 of 3320
+     - 1038 (disable)
    * - ss_n40C_1v20, fa_2 A to SUM negative_unate
      - 144
-     - 117.2
-     - 73.7
-     - 2 of 288
-     - 1.08
+     - 205.8
+     - 72.3
+     - 0 of 288
+     - 0.65
    * - ss_n40C_1v20, mux2i_1 S to Y negative_unate
      - 144
-     - 22.2
-     - 11.5
-     - 3 of 288
-     - 1.55
+     - 33.7
+     - 12.2
+     - 4 of 288
+     - 1.35
 
-Step control would have cut the transient time by 1.6 to 2.3 times, but 50 of 7,264 pairs missed,
-the largest by 0.45% (a21oi_1 B1 to Y falling at 5 ps and 0.5 fF at ss_n40C_1v28, 265.60 ps
-against 264.41 ps), so it is not adopted and ``largest_step_ratio`` in config/library.toml stays 1.
-A bound of four times the step failed the quarter-step repeat at once (a21oi_1 B1 to Y rising at
-773.56 ps and 0.5 fF at tt_025C_1v80, 4.2787 ps against 4.2112 ps), in a replay of the sample run
-before the trial.
+Step control cut the transient time 2.5 to 3.6 times, but 59 of 7,344 pairs missed. 14 are disable
+delays of ebufn_2, whose held current crosses a tenth of its level on a tail that the longer steps
+pass over (1 to Z at 428.87 ps at ss_n40C_1v20, 107.7 ps fixed against 331.2 ps). Of the other 45,
+most are transitions that come out 0.2% to 0.35% long on cells of two stages (ebufn_2 TE_B to Z
+falling, clkbuf_8 A to X rising) at inputs of 0.2 to 3 ns, and the largest is a21oi_1 B1 to Y rising
+at 773.56 ps and 0.5 fF at tt_025C_1v80, a delay of 4.2112 ps fixed against 4.2543 ps. A
+``trtol`` of 0.25, 0.5 or 1 with ``reltol`` 1e-3 or 1e-4 missed at as many pairs or more in the same
+trial at tt_025C_1v80. Step control is not adopted, and ``largest_step_ratio`` stays 1. An earlier
+trial at twice the step, when every script left ``chgtol`` at 1e-14, compared a coarser fixed step
+rather than step control and missed at 50 of 7,264 pairs.
 
 Side states
 -----------
