@@ -484,9 +484,17 @@ def _limit(text):
 def calc(arguments):
     from sourceslew.timing import calc as calculator
 
-    for path in [*arguments.liberty, arguments.verilog, arguments.sdc]:
+    inputs = [*((path, "--liberty") for path in arguments.liberty), (arguments.verilog, "--verilog"),
+              (arguments.sdc, "--sdc")]
+    for path, option in inputs:
+        if Path(path).is_dir():
+            raise OptionError(f"{option}: {path} is a folder, not a file")
+        if not Path(path).exists():
+            raise OptionError(f"{option}: {path} is missing")
         if not Path(path).is_file():
-            raise OptionError(f"{path} is missing")
+            raise OptionError(f"{option}: {path} is not a regular file")
+        if not os.access(path, os.R_OK):
+            raise OptionError(f"{option}: cannot read {path}")
     limit = None if arguments.every_path is None else _limit(arguments.every_path)
     for path, option in ((arguments.json, "--json"), (arguments.report, "--report")):
         if path:

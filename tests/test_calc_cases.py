@@ -153,9 +153,23 @@ def case(name="ebufn_inv", liberty=TT):
     return ["--liberty", str(liberty), "--verilog", str(CASES / f"{name}.v"), "--sdc", str(CASES / f"{name}.sdc")]
 
 
-def test_a_missing_file_is_one_line(tmp_path, capsys):
-    status, _, error = run(capsys, *case(liberty=tmp_path / "missing.lib"))
-    assert status == 2 and error == [f"sourceslew: {tmp_path / 'missing.lib'} is missing"]
+@pytest.mark.parametrize("option", ["--liberty", "--verilog", "--sdc"])
+def test_a_missing_input_or_a_folder_is_one_line_naming_the_option(tmp_path, capsys, option):
+    options = case()
+    at = options.index(option) + 1
+    for given, cause in ((tmp_path / "missing", "is missing"), (tmp_path, "is a folder, not a file"),
+                         (Path("/dev/null"), "is not a regular file")):
+        options[at] = str(given)
+        status, out, error = run(capsys, *options)
+        assert (status, out, error) == (2, "", [f"sourceslew: {option}: {given} {cause}"])
+
+
+def test_an_unreadable_input_is_one_line(tmp_path, capsys, monkeypatch):
+    # the tests run as root, who reads any file, so the permission is refused through os.access
+    readable = cli.os.access
+    monkeypatch.setattr(cli.os, "access", lambda path, mode: mode != cli.os.R_OK and readable(path, mode))
+    status, _, error = run(capsys, *case())
+    assert (status, error) == (2, [f"sourceslew: --liberty: cannot read {TT}"])
 
 
 @pytest.mark.parametrize("count, text", [("two", "not a whole number"), ("0", "at least one path"),
