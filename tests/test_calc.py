@@ -9,7 +9,7 @@ from sourceslew.liberty.model import Cell, Header, Library, Pin, Table, TimingGr
 from sourceslew.liberty.reader import read_library
 from sourceslew.timing import calc
 from sourceslew.timing.calc import CalcError
-from sourceslew.timing.design import EDGES, PASSES, Constraints, Instance, Netlist, Port
+from sourceslew.timing.design import EDGES, PASSES, Clock, Constraints, Instance, Netlist, Port
 
 ROOT = Path(__file__).resolve().parent.parent
 TT = ROOT / "lib" / "sourceslew_hd_tt_025C_1v80.lib"
@@ -84,10 +84,12 @@ def design(instances, inputs=("a",), outputs=("y",), aliases=None):
 
 
 def constraints(delays=None, transitions=None, port_loads=None, net_loads=None):
-    return Constraints("top.sdc", NS, PF, {}, {port: each(value * NS) for port, value in (delays or {}).items()}, {},
+    return Constraints("top.sdc", NS, PF, {"virtual": Clock("virtual", 10 * NS, [], (0.0, 5 * NS))},
+                       {port: each(value * NS) for port, value in (delays or {}).items()}, {},
                        {port: each(value * NS) for port, value in (transitions or {}).items()},
                        {port: each(value * PF) for port, value in (port_loads or {}).items()},
-                       {net: each(value * PF) for net, value in (net_loads or {}).items()})
+                       {net: each(value * PF) for net, value in (net_loads or {}).items()},
+                       {port: ("virtual", "rise") for port in delays or {}})
 
 
 def endpoint(calculation, port, edge):

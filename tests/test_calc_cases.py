@@ -9,7 +9,7 @@ import pytest
 from sourceslew import cli
 from sourceslew.liberty.reader import read_library
 from sourceslew.timing import calc
-from sourceslew.timing.design import EDGES, PASSES, Constraints, Instance, Netlist, Port
+from sourceslew.timing.design import EDGES, PASSES, Clock, Constraints, Instance, Netlist, Port
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "calc"
@@ -57,10 +57,13 @@ def ebufn_inv():
                        Instance("u2", INV, {"A": "z", "Y": "y"}, 7)],
                       {"a", "te_b", "y", "z"})
     constraints = Constraints(str(CASES / "ebufn_inv.sdc"), NS, PF,
+                              clocks={"virtual": Clock("virtual", 10 * NS, [], (0.0, 5 * NS))},
                               input_delays={"a": each(0.01 * NS), "te_b": each(0.0)},
                               output_delays={"y": each(0.0)},
                               input_transitions={"a": each(0.08 * NS), "te_b": each(0.05 * NS)},
-                              port_loads={"y": each(0.005 * PF)})
+                              port_loads={"y": each(0.005 * PF)},
+                              input_clocks={"a": ("virtual", "rise"), "te_b": ("virtual", "rise")},
+                              output_clocks={"y": ("virtual", "rise")})
     return netlist, constraints
 
 
@@ -128,7 +131,8 @@ def test_the_report_marks_disable_stages(timed):
 
 def test_json_holds_the_paths_in_seconds(timed):
     out = json.loads(json.dumps(calc.to_json(timed)))
-    assert out["units"] == {"time": "1ns", "capacitance": "1pf"}
+    assert out["units"] == {"time": "s", "capacitance": "F"}
+    assert out["sdc_units"] == {"time": "1ns", "capacitance": "1pf"}
     assert out["libraries"] == [str(TT)]
     assert [(item["pin"], item["edge"]) for item in out["endpoints"]] == [("y", "rise"), ("y", "fall")]
     early = out["endpoints"][0]["early"]

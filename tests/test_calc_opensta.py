@@ -78,8 +78,8 @@ def differences(result, reference):
             misses.append(f"{where}: {ours!r} against OpenSTA's {theirs!r}")
 
     for name in ("time", "capacitance"):
-        if result["units"][name].lower() != reference["units"][name].lower():
-            misses.append(f"units {name}: {result['units'][name]} against OpenSTA's {reference['units'][name]}")
+        if result["sdc_units"][name].lower() != reference["units"][name].lower():
+            misses.append(f"units {name}: {result['sdc_units'][name]} against OpenSTA's {reference['units'][name]}")
     ours = {(item["pin"], item["edge"]): item for item in result["endpoints"]}
     theirs = {(item["pin"], item["edge"]): item for item in reference["endpoints"]}
     if set(ours) != set(theirs):
@@ -118,16 +118,17 @@ def test_the_calculator_agrees_with_opensta(timing, libraries, case, library):
 def test_ps_and_ff_give_identical_seconds(timing, libraries, case):
     plain = run(timing, libraries, case, "tt_025C_1v80")
     scaled = run(timing, libraries, case, "tt_025C_1v80_ps_ff")
-    assert [plain["units"][name].lower() for name in ("time", "capacitance")] == ["1ns", "1pf"]
-    assert [scaled["units"][name].lower() for name in ("time", "capacitance")] == ["1ps", "1ff"]
-    for name in ("endpoints", "out_of_grid", "summary"):
+    assert plain["units"] == scaled["units"] == {"time": "s", "capacitance": "F"}
+    assert [plain["sdc_units"][name] for name in ("time", "capacitance")] == ["1ns", "1pf"]
+    assert [scaled["sdc_units"][name] for name in ("time", "capacitance")] == ["1ps", "1ff"]
+    for name in ("endpoints", "out_of_grid", "summary", "inputs_at_zero_slew", "unconstrained_endpoints"):
         assert plain[name] == scaled[name], name
 
 
 def test_the_comparison_catches_a_stage_off_by_a_femtosecond():
     reference = json.loads((FOLDER / expected.case_path("chain", "tt_025C_1v80")).read_text())
     result = json.loads(json.dumps(reference))
-    result["units"] = {"time": "1ns", "capacitance": "1pf"}
+    result["sdc_units"] = {"time": "1ns", "capacitance": "1pf"}
     assert differences(result, reference) == []
     stage = result["endpoints"][0]["late"]["stages"][1]
     stage["delay"] += 1e-15
@@ -139,3 +140,4 @@ def test_the_comparison_catches_a_stage_off_by_a_femtosecond():
         "y fall late disable", "y rise late u2 A->Y delay", "y rise early u1 A->Y load"]
     result["endpoints"].pop()
     assert differences(result, reference)[0].startswith("endpoints [('y', 'rise')] against OpenSTA's")
+

@@ -208,6 +208,21 @@ def test_add_delay_keeps_the_larger_max_and_smaller_min(tmp_path, small):
                                             | {(edge, "min"): 1e-9 for edge in EDGES}}
 
 
+def test_each_port_keeps_the_clock_edge_of_its_delays(tmp_path, small):
+    constraints, _ = read_text(tmp_path, small, "create_clock -name c -period 10 -waveform {1 4}\n"
+                                                "create_clock -name d -period 8\n"
+                                                "set_input_delay 1 -clock c [get_ports b]\n"
+                                                "set_input_delay 2 -clock d -clock_fall [get_ports b]\n"
+                                                "set_input_delay 1 -clock c -clock_fall [get_ports {a[0]}]\n"
+                                                "set_output_delay 3 -clock d -clock_fall [get_ports y]\n"
+                                                "set_output_delay -max 3 -clock c [get_ports z]\n")
+    assert [(clock.period, clock.waveform) for clock in constraints.clocks.values()] == [
+        (1e-8, (1e-9, 4e-9)), (8e-9, (0.0, 4e-9))]
+    assert constraints.input_clocks == {"b": ("d", "fall"), "a[0]": ("c", "fall")}
+    assert constraints.output_clocks == {"y": ("d", "fall"), "z": ("c", "rise")}
+    assert constraints.input_delays["b"] == every(6e-9)
+
+
 # units
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from sourceslew.liberty import units
 from sourceslew.liberty.reader import parse_file, read_header, read_library
-from sourceslew.timing import search
+from sourceslew.timing import checks, search
 from sourceslew.timing.dcalc import net_loads
 from sourceslew.timing.design import EDGES
 from sourceslew.timing.graph import CalcError, build
@@ -29,6 +29,8 @@ class Endpoint:
     edge: str
     late: search.Path
     early: search.Path
+    late_check: checks.Check
+    early_check: checks.Check
 
 
 @dataclass
@@ -42,6 +44,8 @@ class Calculation:
     stages: dict             # mode -> [Stage]
     endpoints: list          # [Endpoint]
     records: list            # [Record], one a lookup, both passes
+    zero_slew: list          # [(port, edge, pass)] of inputs without set_input_transition
+    zero_arrival: list       # [(port, edge, pass)] of inputs without set_input_delay
     paths: list | None = None  # every start-to-end path with late values, when asked for
     limit: int | None = None
 
@@ -102,12 +106,17 @@ def calculate(libraries, netlist, constraints, every_path=None):
     endpoints = []
     for vertex in graph.endpoints:
         for edge in EDGES:
-            if (vertex, edge) in arrivals["late"]:
-                endpoints.append(Endpoint(vertex.name, edge, search.path(arrivals["late"], vertex, edge, "late"),
-                                          search.path(arrivals["early"], vertex, edge, "early")))
+            if (vertex, edge) not in arrivals["late"]:
+                continue
+            traced = {mode: search.path(arrivals[mode], vertex, edge, mode) for mode in search.MODES}
+            checked = {mode: checks.check(constraints, vertex.name, edge, mode, traced[mode].arrival,
+                                          arrivals[mode][vertex, edge].launches) for mode in search.MODES}
+            endpoints.append(Endpoint(vertex.name, edge, traced["late"], traced["early"], checked["late"],
+                                      checked["early"]))
     paths = None
     if every_path is not None:
         paths = search.every_path(graph, constraints, arrivals["late"], stages["late"], every_path)
     read = [LibraryRead(str(path), library.header.name, *_units(path)) for path, library in libraries]
     return Calculation(read, netlist, constraints, graph, loads, arrivals, stages, endpoints, _records(stages),
+                       checks.zero_slew_inputs(graph, constraints), checks.zero_arrival_inputs(graph, constraints),
                        paths, every_path)

@@ -15,6 +15,7 @@ class Record:
 
     instance: str
     arc: str                 # "A->Y"
+    timing_type: str
     table: str               # cell_rise, cell_fall, rise_transition or fall_transition
     variable: str
     value: float
@@ -73,8 +74,8 @@ def _lookup(arc, name, slew, load, records):
         raise CalcError(f"instance {arc.instance.name} ({arc.cell.name} of {arc.library}), arc {arc.name} "
                         f"({arc.group.timing_type}), {name}: {error}") from None
     for item in found:
-        records.append(Record(arc.instance.name, arc.name, name, item.variable, item.value, item.end,
-                              item.distance, item.intervals))
+        records.append(Record(arc.instance.name, arc.name, arc.group.timing_type, name, item.variable, item.value,
+                              item.end, item.distance, item.intervals))
     return value
 
 

@@ -57,6 +57,7 @@ class Clock:
     name: str
     period: float            # s
     ports: list              # port names the clock is defined on, empty for a virtual clock
+    waveform: tuple          # (rise, fall) edge times in s
 
 
 @dataclass
@@ -71,3 +72,6 @@ class Constraints:
     input_transitions: dict = field(default_factory=dict)  # s
     port_loads: dict = field(default_factory=dict)         # F
     net_loads: dict = field(default_factory=dict)          # net -> {(edge, pass): F}
+    # port -> (clock, clock edge) that its input or output delays refer to
+    input_clocks: dict = field(default_factory=dict)
+    output_clocks: dict = field(default_factory=dict)

@@ -2,6 +2,7 @@
 
 import math
 
+from sourceslew.timing.design import EDGES, PASSES
 from sourceslew.timing.search import PASS_OF
 
 EDGE_MARKS = {"rise": "^", "fall": "v"}
@@ -22,7 +23,7 @@ def unit_text(value, names):
     return f"{float(value):g}"
 
 
-def units(calculation):
+def sdc_unit_names(calculation):
     constraints = calculation.constraints
     return {"time": unit_text(constraints.time_unit, TIME_NAMES),
             "capacitance": unit_text(constraints.capacitance_unit, CAPACITANCE_NAMES)}
@@ -99,17 +100,82 @@ def path_lines(calculation, path):
     return lines
 
 
+def required_lines(calculation, check):
+    """The capture edge, output delay, required time and slack under a path, as report_checks closes it."""
+    if check.required is None:
+        return [f"Path is unconstrained ({check.reason})" if check.unconstrained
+                else f"No required time: {check.reason}"]
+    columns = _Columns(calculation)
+    state = "MET" if check.slack >= 0 else "VIOLATED"
+    return [columns.row(delay=check.capture, time=check.capture,
+                        description=f"clock {check.clock} ({check.clock_edge} edge)"),
+            # 0.0 - delay rather than -delay, so that a zero delay prints without a minus sign
+            columns.row(delay=0.0 - check.output_delay, time=check.required, description="output external delay"),
+            columns.row(time=check.required, description="data required time"),
+            columns.row(time=check.slack, description=f"slack ({state})")]
+
+
 def _endpoint_lines(calculation, endpoint):
     lines = []
-    for path in (endpoint.late, endpoint.early):
+    for path, check in ((endpoint.late, endpoint.late_check), (endpoint.early, endpoint.early_check)):
         start = path.start
+        clock = "" if check.clock is None else f" clocked by {check.clock}"
         lines += [f"Startpoint: {start.vertex.name} (input port, {start.edge})",
-                  f"Endpoint: {endpoint.port} (output port, {endpoint.edge})",
+                  f"Endpoint: {endpoint.port} (output port{clock}, {endpoint.edge})",
                   f"Path type: {PASS_OF[path.mode]} ({path.mode})"]
         if path.disable:
             lines.append("Passes a three_state_disable arc")
-        lines += ["", *path_lines(calculation, path), "", ""]
+        lines += ["", *path_lines(calculation, path), "", *required_lines(calculation, check), "", ""]
     return lines
+
+
+def _named(keys):
+    """Ports with the edges and passes in keys: "a" for all four, "a (fall)" or "a (min)" for one edge
+    or pass, "a (rise max, fall min)" otherwise."""
+    found = {}
+    for port, edge, delay_pass in keys:
+        found.setdefault(port, []).append((edge, delay_pass))
+    names = []
+    for port, pairs in found.items():
+        edges = {edge for edge, _ in pairs}
+        passes = {delay_pass for _, delay_pass in pairs}
+        if len(pairs) == 4:
+            names.append(port)
+        elif len(pairs) == 2 and len(edges) == 1:
+            names.append(f"{port} ({edges.pop()})")
+        elif len(pairs) == 2 and len(passes) == 1:
+            names.append(f"{port} ({passes.pop()})")
+        else:
+            names.append(f"{port} ({', '.join(' '.join(pair) for pair in pairs)})")
+    return ", ".join(names) or "none"
+
+
+def unconstrained(calculation):
+    """{"inputs_at_zero_slew", "inputs_at_zero_arrival", "unconstrained_endpoints", "no_required_time"}:
+    [(port, edge, pass)] each, and the last with the reason."""
+    endpoints, withheld = [], []
+    for endpoint in calculation.endpoints:
+        for mode, check in (("late", endpoint.late_check), ("early", endpoint.early_check)):
+            key = (endpoint.port, endpoint.edge, PASS_OF[mode])
+            if check.unconstrained:
+                endpoints.append(key)
+            elif check.required is None:
+                withheld.append((*key, check.reason))
+    return {"inputs_at_zero_slew": calculation.zero_slew, "inputs_at_zero_arrival": calculation.zero_arrival,
+            "unconstrained_endpoints": endpoints, "no_required_time": withheld}
+
+
+def _unconstrained_lines(calculation):
+    found = unconstrained(calculation)
+    reasons = {}
+    for port, edge, delay_pass, reason in found["no_required_time"]:
+        reasons.setdefault(reason, []).append((port, edge, delay_pass))
+    lines = [f"Inputs at a slew of zero (no set_input_transition): {_named(found['inputs_at_zero_slew'])}",
+             f"Inputs at an arrival of zero (no set_input_delay): {_named(found['inputs_at_zero_arrival'])}",
+             f"Unconstrained endpoints (no set_output_delay): {_named(found['unconstrained_endpoints'])}",
+             "Endpoints without a required time:" + ("" if reasons else " none")]
+    lines += [f"  {_named(keys)}: {reason}" for reason, keys in reasons.items()]
+    return lines + [""]
 
 
 def _summary_lines(calculation):
@@ -136,11 +202,11 @@ def _every_path_lines(calculation):
 
 
 def report(calculation):
-    """The text report: inputs and units, each endpoint's late and early path, every out-of-grid
-    lookup and their summary."""
+    """The text report: what the SDC leaves unconstrained, inputs and units, each endpoint's late and
+    early path with its required time, every out-of-grid lookup and their summary."""
     netlist, constraints = calculation.netlist, calculation.constraints
-    named = units(calculation)
-    lines = ["Libraries read, in order (the first that holds a cell gives it):"]
+    named = sdc_unit_names(calculation)
+    lines = [*_unconstrained_lines(calculation), "Libraries read, in order (the first that holds a cell gives it):"]
     for library in calculation.libraries:
         if library.time_unit is None:
             lines.append(f"  {library.path} ({library.name}): no file read, units not stated")
@@ -157,12 +223,14 @@ def report(calculation):
         lines += _endpoint_lines(calculation, endpoint)
     if calculation.paths is not None:
         lines += _every_path_lines(calculation) + [""]
-    lines.append("Out-of-grid lookups (instance, arc, table, variable, value, index end, distance, intervals):")
+    lines.append("Out-of-grid lookups (instance, arc, timing type, table, variable, value, index end, distance, "
+                 "intervals):")
     for record in calculation.records:
         scale = float(constraints.time_unit) if record.variable == "input_net_transition" \
             else float(constraints.capacitance_unit)
-        lines.append(f"  {record.instance} {record.arc} {record.table} {record.variable} {record.value / scale:.6g} "
-                     f"{record.end / scale:.6g} {record.distance / scale:.6g} {record.intervals:.3f}")
+        lines.append(f"  {record.instance} {record.arc} {record.timing_type} {record.table} {record.variable} "
+                     f"{record.value / scale:.6g} {record.end / scale:.6g} {record.distance / scale:.6g} "
+                     f"{record.intervals:.3f}")
     if not calculation.records:
         lines.append("  (none)")
     lines += ["", *_summary_lines(calculation)]
@@ -173,8 +241,9 @@ def report(calculation):
 
 
 def record_json(record):
-    return {"instance": record.instance, "arc": record.arc, "table": record.table, "variable": record.variable,
-            "value": record.value, "end": record.end, "distance": record.distance, "intervals": record.intervals}
+    return {"instance": record.instance, "arc": record.arc, "timing_type": record.timing_type, "table": record.table,
+            "variable": record.variable, "value": record.value, "end": record.end, "distance": record.distance,
+            "intervals": record.intervals}
 
 
 def stage_json(point):
@@ -194,13 +263,29 @@ def path_json(path):
             "start_edge": path.start.edge, "disable": path.disable, "stages": stages}
 
 
+def check_json(check):
+    return {"clock": check.clock, "clock_edge": check.clock_edge, "capture": check.capture,
+            "output_delay": check.output_delay, "required": check.required, "slack": check.slack,
+            "no_required_time": check.reason}
+
+
+def _keys_json(keys):
+    return [{"port": key[0], "edge": key[1], "pass": key[2], **({"reason": key[3]} if len(key) > 3 else {})}
+            for key in keys]
+
+
 def to_json(calculation):
-    out = {"units": units(calculation),
+    found = unconstrained(calculation)
+    out = {"units": {"time": "s", "capacitance": "F"},
+           "sdc_units": sdc_unit_names(calculation),
+           **{name: _keys_json(keys) for name, keys in found.items()},
            "libraries": [library.path for library in calculation.libraries],
            "netlist": calculation.netlist.file,
            "sdc": calculation.constraints.file,
-           "endpoints": [{"pin": endpoint.port, "edge": endpoint.edge, "late": path_json(endpoint.late),
-                          "early": path_json(endpoint.early)} for endpoint in calculation.endpoints],
+           "endpoints": [{"pin": endpoint.port, "edge": endpoint.edge,
+                          "late": {**path_json(endpoint.late), **check_json(endpoint.late_check)},
+                          "early": {**path_json(endpoint.early), **check_json(endpoint.early_check)}}
+                         for endpoint in calculation.endpoints],
            "out_of_grid": [record_json(record) for record in calculation.records],
            "summary": summary(calculation.records)}
     if calculation.paths is not None:

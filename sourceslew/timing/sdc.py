@@ -349,7 +349,6 @@ class _Reader:
         self.waveforms = {}          # clock -> (rise, fall) in SDC units
         self.clock_lines = {}        # clock -> line of its create_clock
         self.clocked_ports = {}      # port -> clock
-        self.references = {}         # (table, port) -> (clock, clock edge) of its delays
         self.port_parts = {}         # port -> {"pin" or "wire": {(edge, pass): SDC units}}
 
     def error(self, message, line, text):
@@ -577,19 +576,20 @@ class _Reader:
             if port in self.clocked_ports:
                 self.error(f"port {port} already carries clock {self.clocked_ports[port]}", command.line, port)
             self.clocked_ports[port] = name
-        self.constraints.clocks[name] = Clock(name, float(period * self.time_scale), ports)
+        self.constraints.clocks[name] = Clock(name, float(period * self.time_scale), ports,
+                                              tuple(float(edge * self.time_scale) for edge in waveform))
         self.waveforms[name] = waveform
         self.clock_lines[name] = command.line
 
     def set_input_delay(self, command, keys, flags, positional):
-        self.port_delay("set_input_delay", self.constraints.input_delays, ("input", "inout"), command, keys, flags,
-                        positional)
+        self.port_delay("set_input_delay", self.constraints.input_delays, self.constraints.input_clocks,
+                        ("input", "inout"), command, keys, flags, positional)
 
     def set_output_delay(self, command, keys, flags, positional):
-        self.port_delay("set_output_delay", self.constraints.output_delays, ("output", "inout"), command, keys,
-                        flags, positional)
+        self.port_delay("set_output_delay", self.constraints.output_delays, self.constraints.output_clocks,
+                        ("output", "inout"), command, keys, flags, positional)
 
-    def port_delay(self, name, table, directions, command, keys, flags, positional):
+    def port_delay(self, name, table, references, directions, command, keys, flags, positional):
         """An input delay is kept as the arrival at the port: the time of the clock edge it refers to
         plus the delay, as report_checks starts the path. An output delay is kept as written.
 
@@ -619,7 +619,7 @@ class _Reader:
             if port in self.constraints.clocks[clock].ports:
                 self.error(f"{name} on port {port} relative to its own clock", objects_word.line, port)
             reference = (clock, clock_edge)
-            earlier = self.references.get((name, port))
+            earlier = references.get(port)
             values = table.setdefault(port, {})
             if "-add_delay" in flags:
                 if earlier is not None and earlier != reference:
@@ -637,7 +637,7 @@ class _Reader:
                     values.clear()
                 for key in keys_set:
                     values[key] = seconds
-            self.references[(name, port)] = reference
+            references[port] = reference
 
     def set_input_transition(self, command, keys, flags, positional):
         self.count(command, positional, (2,), "a value and an object list")

@@ -16,6 +16,7 @@ class Arrival:
     slew: float
     source: tuple | None     # (Vertex, edge) the kept arrival came from, None at a start
     stage: object | None     # dcalc.Stage of that arc, None across a net or at a start
+    launches: set            # (clock, clock edge) of each start edge reaching here, None without an input delay
 
 
 @dataclass
@@ -64,6 +65,13 @@ def start_values(constraints, vertex, edge, delay_pass):
     return time, slew
 
 
+def launch(constraints, vertex, edge, delay_pass):
+    """The (clock, clock edge) a start edge is launched by, or None where it has no input delay."""
+    if (edge, delay_pass) not in constraints.input_delays.get(vertex.name, {}):
+        return None
+    return constraints.input_clocks[vertex.name]
+
+
 def propagate(graph, constraints, loads, mode):
     """({(Vertex, edge): Arrival}, [Stage]) of one pass.
 
@@ -77,26 +85,28 @@ def propagate(graph, constraints, loads, mode):
     def better(new, old):
         return new > old if mode == "late" else new < old
 
-    def merge(key, time, slew, source, stage):
+    def merge(key, time, slew, source, stage, launches):
         kept = arrivals.get(key)
         if kept is None:
-            arrivals[key] = Arrival(time, slew, source, stage)
+            arrivals[key] = Arrival(time, slew, source, stage, set(launches))
             return
         if better(time, kept.time):
             kept.time, kept.source, kept.stage = time, source, stage
         if better(slew, kept.slew):
             kept.slew = slew
+        kept.launches |= launches
 
     for vertex in graph.order:
         if vertex in starts:
             for edge in EDGES:
-                arrivals[vertex, edge] = Arrival(*start_values(constraints, vertex, edge, delay_pass), None, None)
+                arrivals[vertex, edge] = Arrival(*start_values(constraints, vertex, edge, delay_pass), None, None,
+                                                 {launch(constraints, vertex, edge, delay_pass)})
         for source, arc in graph.fanin[vertex]:
             if arc is None:
                 for edge in EDGES:
                     came = arrivals.get((source, edge))
                     if came is not None:
-                        merge((vertex, edge), came.time, came.slew, (source, edge), None)
+                        merge((vertex, edge), came.time, came.slew, (source, edge), None, came.launches)
                 continue
             for from_edge, to_edge in arc.transitions():
                 came = arrivals.get((source, from_edge))
@@ -105,7 +115,7 @@ def propagate(graph, constraints, loads, mode):
                 load = loads[graph.nets[vertex], to_edge, delay_pass]
                 one = dcalc.stage(arc, from_edge, to_edge, delay_pass, came.slew, load)
                 stages.append(one)
-                merge((vertex, to_edge), came.time + one.delay, one.slew, (source, from_edge), one)
+                merge((vertex, to_edge), came.time + one.delay, one.slew, (source, from_edge), one, came.launches)
     return arrivals, stages
 
 
