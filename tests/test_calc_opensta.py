@@ -89,9 +89,14 @@ def differences(result, reference):
             where = f"{key[0]} {key[1]} {side}"
             path, other = ours[key][side], theirs[key][side]
             near(f"{where} arrival", path["arrival"], other["arrival"], TIME)
-            for name in ("startpoint", "start_edge", "disable"):
+            for name in ("startpoint", "start_edge", "disable", "clock", "clock_edge"):
                 if path[name] != other[name]:
                     misses.append(f"{where} {name}: {path[name]!r} against OpenSTA's {other[name]!r}")
+            for name in ("capture", "output_delay", "required", "slack"):
+                if (path[name] is None) != (other[name] is None):
+                    misses.append(f"{where} {name}: {path[name]!r} against OpenSTA's {other[name]!r}")
+                elif path[name] is not None:
+                    near(f"{where} {name}", path[name], other[name], TIME)
             shape = [(stage["instance"], pin(stage, "from_pin"), pin(stage, "to_pin"), stage["from_edge"],
                       stage["to_edge"], stage["timing_type"], stage["timing_sense"]) for stage in path["stages"]]
             shape_other = [(stage["instance"], stage["from_pin"], stage["to_pin"], stage["from_edge"],
@@ -141,3 +146,32 @@ def test_the_comparison_catches_a_stage_off_by_a_femtosecond():
     result["endpoints"].pop()
     assert differences(result, reference)[0].startswith("endpoints [('y', 'rise')] against OpenSTA's")
 
+
+def test_the_comparison_catches_a_required_time_off_by_ten_femtoseconds():
+    # 8 ns carries 8 fs of single-precision tolerance beside the half digit
+    reference = json.loads((FOLDER / expected.case_path("required", "tt_025C_1v80")).read_text())
+    result = json.loads(json.dumps(reference))
+    result["sdc_units"] = {"time": "1ns", "capacitance": "1pf"}
+    assert differences(result, reference) == []
+    ends = {(item["pin"], item["edge"]): item for item in result["endpoints"]}
+    ends["y1", "rise"]["late"]["required"] += 1e-14
+    ends["y3", "fall"]["early"]["slack"] -= 1e-14
+    ends["y4", "rise"]["early"]["required"] = 0.0
+    ends["y2", "fall"]["late"]["clock_edge"] = "fall"
+    assert [miss.split(":")[0] for miss in differences(result, reference)] == [
+        "y1 rise late required", "y2 fall late clock_edge", "y3 fall early slack", "y4 rise early required"]
+
+
+def test_every_case_gives_opensta_a_required_time_to_compare():
+    """Only the required case leaves endpoints unconstrained; its y1 gives the 2 ns output delay on the
+    10 ns clock as 8 ns late and -2 ns early, and y4 violates."""
+    for case, library in PAIRS:
+        reference = json.loads((FOLDER / expected.case_path(case, library)).read_text())
+        open_ends = {(item["pin"], side) for item in reference["endpoints"] for side in ("late", "early")
+                     if item[side]["required"] is None}
+        assert open_ends == ({("y4", "early"), ("y5", "late"), ("y5", "early")} if case == "required" else set())
+        if case == "required":
+            ends = {(item["pin"], item["edge"]): item for item in reference["endpoints"]}
+            assert ends["y1", "rise"]["late"]["required"] == pytest.approx(8e-9, rel=1e-6)
+            assert ends["y1", "rise"]["early"]["required"] == pytest.approx(-2e-9, rel=1e-6)
+            assert ends["y4", "fall"]["late"]["slack"] < 0

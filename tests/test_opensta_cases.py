@@ -3,6 +3,7 @@ committed JSON is what the script makes again."""
 
 import importlib.util
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -69,12 +70,61 @@ def test_the_report_parses_in_its_own_units(ebufn_run):
     ("Path Type: max", "Path Typ: max"),
     ("Table value = ", "Table valeu = "),
     (" capacitance 1fF", " capacitance 1 fF"),
+    ("output external delay", "output externel delay"),
+    ("slack (MET)", "slack (MET"),
 ])
 def test_a_garbled_line_fails(ebufn_run, find, garbled):
     text = ebufn_run[0]
     assert find in text
     with pytest.raises(expected.ParseError, match="unparsed line|no data arrival time|no Path Type"):
         parse(ebufn_run, text.replace(find, garbled, 1))
+
+
+def test_the_required_time_and_slack_are_read_in_seconds(ebufn_run):
+    late = parse(ebufn_run)["endpoints"][0]["late"]
+    assert (late["path_group"], late["clock"], late["clock_edge"]) == ("virtual", "virtual", "rise")
+    assert (late["capture"], late["output_delay"], late["required"]) == (1e-8, 0.0, 1e-8)
+    assert late["slack"] == pytest.approx(1e-8 - late["arrival"], rel=0, abs=1e-15)
+
+
+def closing_lines(text):
+    """The rows after the first data arrival time of the first path, up to the next section."""
+    start = text.index("data arrival time", text.index("@path"))
+    return text[start:text.index("@", start)]
+
+
+@pytest.mark.parametrize("find, change, message", [
+    ("slack (MET)", "slack (VIOLATED)", "marked VIOLATED"),
+    ("slack (MET)", None, "no slack after the data arrival time"),
+    ("output external delay", None, "no output delay after the data arrival time"),
+    ("clock virtual (rise edge)", "clock other (rise edge)", "capture clock other do not agree"),
+    ("data required time", "data required time", "is not 10000.000000 less"),
+])
+def test_a_wrong_or_missing_closing_row_fails(ebufn_run, find, change, message):
+    text = ebufn_run[0]
+    closing = closing_lines(text)
+    line = next(line for line in closing.splitlines() if line.endswith(find))
+    if change is None:
+        edited = closing.replace(line + "\n", "")
+    elif find == "data required time":
+        edited = closing.replace(line, line.replace("10000.000000", "9999.000000"))
+    else:
+        edited = closing.replace(line, line.replace(find, change))
+    with pytest.raises(expected.ParseError, match=re.escape(message)):
+        parse(ebufn_run, text.replace(closing, edited, 1))
+
+
+def test_an_unconstrained_path_is_read_without_a_required_time(ebufn_run):
+    text = ebufn_run[0]
+    closing = closing_lines(text)
+    arrival = closing.splitlines()[0]
+    unconstrained = text.replace(closing, arrival + "\n" + "-" * 79 + "\n(Path is unconstrained)\n\n", 1)
+    unconstrained = unconstrained.replace("Path Group: virtual", "Path Group: unconstrained", 1)
+    with pytest.raises(expected.ParseError, match="an unconstrained path with a required time or a clocked endpoint"):
+        parse(ebufn_run, unconstrained)
+    late = parse(ebufn_run, unconstrained.replace("(output port clocked by virtual)", "(output port)", 1))
+    path = late["endpoints"][0]["late"]
+    assert (path["path_group"], path["clock"], path["required"], path["slack"]) == ("unconstrained", None, None, None)
 
 
 def test_a_garbled_number_fails(ebufn_run):

@@ -45,6 +45,7 @@ CASES = {
     "load": Case("load.v", "load", "load"),
     "ebufn": Case("ebufn.v", "ebufn", "ebufn"),
     "mux": Case("mux.v", "mux", "mux"),
+    "required": Case("required.v", "required", "required"),
 }
 
 
@@ -78,6 +79,10 @@ LIBRARIES = {
 
 # ns to ps and pF to fF are both a factor of a thousand
 SCALED_SDC = Decimal(1000)
+
+# half of the last of six printed decimals, and OpenSTA's single-precision arithmetic
+PRINTED = Decimal("0.0000005")
+SINGLE = Decimal("1e-6")
 
 EDGES = {"^": "rise", "v": "fall"}
 # OpenSTA's three-state transitions: to Z from 0 is timed as a rise, from 1 as a fall
@@ -176,10 +181,9 @@ def parse_units(lines):
 
 NUMBER = r"-?\d+\.\d+"
 ROW = re.compile(rf"\s*((?:{NUMBER}\s+)*)(?:([\^v]) )?([^\s\d-].*?)\s*")
-# the rows of a report that carry no pin, before and after the data arrival time
+# the rows of a report that carry no pin before the data arrival time, and the clock rows after it
 ARRIVAL_ROWS = ("clock network delay (ideal)", "input external delay")
-REQUIRED_ROWS = ("clock network delay (ideal)", "clock reconvergence pessimism", "output external delay",
-                 "data required time", "data arrival time", "slack (MET)", "slack (VIOLATED)")
+CLOCK_ROWS = ("clock network delay (ideal)", "clock reconvergence pessimism")
 
 
 def _row(line):
@@ -190,10 +194,38 @@ def _row(line):
     return match.group(1).split(), match.group(2), match.group(3)
 
 
+def _closing(closing, numbers, mark, description, arrival):
+    """Reads a row after the data arrival time into closing; False for a row it does not know."""
+    clock = re.fullmatch(r"clock (\S+) \((rise|fall) edge\)", description)
+    if mark is not None:
+        return False
+    if clock and len(numbers) == 3 and "capture" not in closing:
+        closing["clock"], closing["clock_edge"], closing["capture"] = clock.group(1), clock.group(2), numbers[2]
+    elif description in CLOCK_ROWS and len(numbers) == 2 and Decimal(numbers[0]) == 0:
+        pass
+    elif description == "output external delay" and len(numbers) == 2 and "output_delay" not in closing:
+        closing["output_delay"], closing["after_delay"] = numbers
+    elif description == "data required time" and len(numbers) == 1 \
+            and closing.get("required", numbers[0]) == numbers[0]:
+        closing["required"] = numbers[0]
+    elif description == "data arrival time" and len(numbers) == 1 and Decimal(numbers[0]) == -Decimal(arrival) \
+            and "required" in closing and "arrival_again" not in closing:
+        closing["arrival_again"] = True
+    elif re.fullmatch(r"slack \((MET|VIOLATED)\)", description) and len(numbers) == 1 and "slack" not in closing:
+        closing["slack"], closing["state"] = numbers[0], description[7:-1]
+    elif description == "(Path is unconstrained)" and not numbers and not closing:
+        closing["unconstrained"] = True
+    else:
+        return False
+    return True
+
+
 def _points(lines, where):
-    """The header fields, the pin rows up to the data arrival time, and that time, of report_checks."""
+    """The header fields, the pin rows up to the data arrival time, that time, and the rows after it,
+    of report_checks."""
     heads, points = {}, []
     arrival = None
+    closing = {}
     rows = False
     for line in lines:
         text = line.strip()
@@ -216,28 +248,62 @@ def _points(lines, where):
         if row is None:
             raise ParseError(f"{where}: unparsed line {line!r}")
         numbers, mark, description = row
+        if arrival is not None:
+            if not _closing(closing, numbers, mark, description, arrival):
+                raise ParseError(f"{where}: unparsed line {line!r}")
+            continue
         if re.fullmatch(r"clock \S+ \((rise|fall) edge\)", description):
             continue
-        if arrival is None and description == "data arrival time" and len(numbers) == 1 and mark is None:
+        if description == "data arrival time" and len(numbers) == 1 and mark is None:
             arrival = numbers[0]
             continue
-        if description in (ARRIVAL_ROWS if arrival is None else REQUIRED_ROWS) and 1 <= len(numbers) <= 2:
+        if description in ARRIVAL_ROWS and 1 <= len(numbers) <= 2:
             continue
         pin = re.fullmatch(r"(\S+) \((\w+)\)", description)
-        if arrival is not None or pin is None or mark is None or len(numbers) not in (3, 4):
+        if pin is None or mark is None or len(numbers) not in (3, 4):
             raise ParseError(f"{where}: unparsed line {line!r}")
         slew, delay, at = numbers[-3:]
         points.append({"pin": pin.group(1), "cell": pin.group(2), "edge": EDGES[mark],
                        "load": numbers[0] if len(numbers) == 4 else None, "slew": slew, "delay": delay,
                        "arrival": at, "line": line})
-    return heads, points, arrival
+    return heads, points, arrival, closing
+
+
+def parse_check(heads, closing, where, time):
+    """The path group, capture clock edge, output delay, required time and slack of a path, in
+    seconds; None for each of an unconstrained path."""
+    group = heads.get("Path Group", (None, ""))[0]
+    end_kind = heads["Endpoint"][1]
+    if group == "unconstrained":
+        if closing != {"unconstrained": True} or end_kind != "output port":
+            raise ParseError(f"{where}: an unconstrained path with a required time or a clocked endpoint")
+        return {"path_group": group, "clock": None, "clock_edge": None, "capture": None, "output_delay": None,
+                "required": None, "slack": None}
+    missing = [name for name in ("capture", "output_delay", "required", "arrival_again", "slack")
+               if name not in closing]
+    if missing:
+        raise ParseError(f"{where}: no {missing[0].replace('_', ' ')} after the data arrival time")
+    if group is None or closing["clock"] != group or end_kind != f"output port clocked by {group}":
+        raise ParseError(f"{where}: path group {group}, endpoint {end_kind!r} and capture clock {closing['clock']} "
+                         f"do not agree")
+    capture, output_delay = Decimal(closing["capture"]), Decimal(0) - Decimal(closing["output_delay"])
+    required, slack = Decimal(closing["required"]), Decimal(closing["slack"])
+    # OpenSTA adds in single precision: 10000 ps less 3000 ps prints as 6999.999512
+    if Decimal(closing["after_delay"]) != required or \
+            abs(capture - output_delay - required) > PRINTED + SINGLE * abs(required):
+        raise ParseError(f"{where}: the data required time {required} is not {capture} less {output_delay}")
+    if (closing["state"] == "MET") != (slack >= 0):
+        raise ParseError(f"{where}: slack {slack} marked {closing['state']}")
+    return {"path_group": group, "clock": closing["clock"], "clock_edge": closing["clock_edge"],
+            "capture": _number(closing["capture"], time), "output_delay": _number(str(output_delay), time),
+            "required": _number(closing["required"], time), "slack": _number(closing["slack"], time)}
 
 
 def parse_path(lines, port, edge, delay, scales):
     """A path of report_checks, in seconds and farads."""
     where = f"path to {port} {edge} ({delay})"
     time, capacitance = scales["time_scale"], scales["capacitance_scale"]
-    heads, points, arrival = _points(lines, where)
+    heads, points, arrival, closing = _points(lines, where)
     for name in ("Startpoint", "Endpoint", "Path Type"):
         if name not in heads:
             raise ParseError(f"{where}: no {name}")
@@ -281,7 +347,7 @@ def parse_path(lines, port, edge, delay, scales):
     return {"arrival": _number(arrival, time), "slew": _number(last["slew"], time), "startpoint": start,
             "start_edge": first["edge"], "start_arrival": _number(first["arrival"], time),
             "start_slew": _number(first["slew"], time), "start_load": _number(first["load"], capacitance),
-            "stages": stages}
+            **parse_check(heads, closing, where, time), "stages": stages}
 
 
 def _table_axes(lines):

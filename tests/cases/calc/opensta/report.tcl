@@ -1,5 +1,5 @@
-# Every endpoint's worst and best path by edge, and report_dcalc of every instance arc, for the
-# calculator's reference cases.
+# Every endpoint's worst and best path by edge, with its required time and slack or marked
+# unconstrained, and report_dcalc of every instance arc, for the calculator's reference cases.
 #
 #   SOURCESLEW_LIBERTY=lib SOURCESLEW_NETLIST=case.v SOURCESLEW_TOP=top SOURCESLEW_SDC=case.sdc \
 #     sta -no_init -no_splash -exit report.tcl
@@ -32,7 +32,7 @@ foreach port [all_outputs] {
   foreach delay {max min} {
     foreach edge {rise fall} {
       puts "@path $name $edge $delay"
-      report_checks -path_delay $delay -${edge}_to $port -fields {slew cap input_pins} -digits 6
+      report_checks -path_delay $delay -${edge}_to $port -fields {slew cap input_pins} -digits 6 -unconstrained
     }
   }
 }
