@@ -1161,8 +1161,9 @@ included, of rise_capacitance for a rising net and fall_capacitance for a fallin
 where those are absent), plus set_load on the net and on its ports, for each pass. Each table is read
 by the interpolation that refinement uses (sourceslew/liberty/lookup.py): bilinear inside the grid and
 linear from the outermost interval outside it. Every lookup past an end of an index is recorded with
-the instance, the arc, the table, the variable, the value, the index's end, the distance and the
-distance over the last interval at that end.
+the instance, the arc, its timing type, the table, the variable, the value, the index's end, the
+distance and the distance over the last interval at that end. The timing type keeps apart the enable
+and disable lookups of TE_B to Z, which are otherwise alike.
 
 Pins are levelised, and a combinational loop is refused with its pins and the lines of its instances.
 The late pass keeps at every pin and edge the largest arrival with its predecessor and, apart from it,
@@ -1193,24 +1194,59 @@ Disable arrivals go on to the next stage, and their zero slew merges with the ot
 at Z is zero where TE_B can release it (R6). The report marks every stage and path that passed through
 a disable arc.
 
-The report opens with the libraries read and their units, the netlist and the SDC. For every output
-port and edge it gives the late and the early path as report_checks -fields {slew cap input_pins}
-lays them out, with a column for the out-of-grid lookups of each stage and a mark for disable stages,
-then every out-of-grid lookup and a summary that counts them by variable and distance (within one
-last interval, two, five, or further). ``--json`` writes the same content in seconds and farads, each
-stage with its pin's kept slew and its arc's own. ``--every-path N`` lists every path from an input
-port to an output port through every arc and edge with late values, and stops with an error naming
-N when there are more.
+Where an output port has set_output_delay against a clock, each of its paths closes as report_checks
+closes it, with the capture edge, the output delay, the data required time and the slack (MET or
+VIOLATED). On one clock a late (setup) check is captured at the first capture edge after the launch
+edge, and an early (hold) check at the last capture edge at or before it. A launch and a capture on
+the rising edge therefore give the period less the output delay late and zero less it early, so a
+2 ns output delay on a 10 ns clock requires 8 ns and -2 ns. The slack is the required time less the
+arrival late, and the arrival less the required time early. A required time is given only where it
+is the one report_checks prints for the calculator's path. Otherwise the path states the reason:
 
-The calculator is compared with OpenSTA 3.1.0 on six committed cases (tests/cases/calc/opensta: a
+.. list-table::
+   :header-rows: 1
+
+   * - at the endpoint's edge and pass
+     - reported
+   * - no set_output_delay
+     - the path is unconstrained, as report_checks -unconstrained marks it
+   * - an input edge without set_input_delay reaches it
+     - no required time, because OpenSTA starts no clocked path there and may report another path
+   * - a start launched by another clock
+     - no required time, because checks between clocks are not timed
+   * - launches on both clock edges that are captured a period apart
+     - no required time, because the latest arrival need not have the least slack
+   * - an early check whose capture edge comes later in the period than the launch edge
+     - no required time, because report_checks moves the launch a period on and prints both shifted
+   * - a clock with a period of zero or a waveform edge outside its first period
+     - no required time
+
+The report opens by naming the inputs without set_input_transition, which start at a slew of zero,
+the inputs without set_input_delay, which start at an arrival of zero, the endpoints without
+set_output_delay and the endpoints whose required time is not given, each with its reason. A port
+that lacks only some edges or passes is followed by them (c (fall), y4 (min)). An SDC with no
+constraint at all is timed from zero, and these lines name every input and every endpoint. The
+libraries read and their units, the netlist and the SDC follow. For every output port and edge the
+report gives the late and the early path as report_checks -fields {slew cap input_pins} lays them
+out, with a column for the out-of-grid lookups of each stage and a mark for disable stages, then every
+out-of-grid lookup and a summary that counts them by variable and distance (within one last interval,
+two, five, or further). ``--json`` writes the same content with every time in seconds and every
+capacitance in farads, which its units field states (s and F), while sdc_units gives the units of the
+SDC numbers. Each stage carries its pin's kept slew and its arc's own. ``--every-path N`` lists every
+path from an input port to an output port through every arc and edge with late values, and stops with
+an error naming N when there are more.
+
+The calculator is compared with OpenSTA 3.1.0 on seven committed cases (tests/cases/calc/opensta: a
 chain of inv_1, nand2_1, a21oi_1 and clkbuf_8, a two-input case and its copy with the arrivals
-swapped, a net with two receivers and port loads, ebufn_2 with TE_B from a port, and mux2i_1 S) on the
-tt_025C_1v80 and ss_n40C_1v20 libraries and the tt library rewritten in ps and fF, 18 pairs. The loads
+swapped, a net with two receivers and port loads, ebufn_2 with TE_B from a port, mux2i_1 S, and
+five outputs with output delays against both edges of a clock whose fall is at 4 ns of 10 ns) on the
+tt_025C_1v80 and ss_n40C_1v20 libraries and the tt library rewritten in ps and fF, 21 pairs. The loads
 and input transitions put lookups inside the grid, on index values, in the last interval and past the
 ends. make_expected.py in that folder runs report_checks and report_dcalc and writes the JSON that
 tests/test_calc_opensta.py compares with, within half of OpenSTA's last printed digit plus 1e-6 of the
-value for its single-precision arithmetic: every endpoint's late and early arrival and every stage's
-delay, slews and load agree at all 18, and the ps and fF copy gives the seconds of its original. The
+value for its single-precision arithmetic. Every endpoint's late and early arrival, required time and
+slack and every stage's delay, slews and load agree at all 21, the unconstrained paths are the same,
+and the ps and fF copy gives the seconds of its original. The
 dcalc agreement study (see Studies) judges every arc of every cell at every corner against
 report_dcalc.
 

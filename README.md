@@ -46,7 +46,7 @@ Every output file is checked before the first simulation as well, and so is ever
     sourceslew reference        # error against the kit's tables from the last signoff run (make reference)
     sourceslew calc --liberty FILE [FILE ...] --verilog FILE --sdc FILE [--top NAME] [--json FILE] [--report FILE] [--every-path N]
 
-times a flat netlist (as Yosys or OpenROAD write it) against the libraries and the SDC, and prints for every output port and edge the latest and the earliest path, stage by stage like OpenSTA's report_checks, with every table lookup that left the grid and a summary of how far out they went. SDC numbers are in the units of the first library. A conditional timing group, a sequential arc and a constant that would drop a timing group are refused until side-state arcs are built. The manual's section on the delay calculator gives its rules and its agreement with OpenSTA 3.1.0 on the committed cases.
+times a flat netlist (as Yosys or OpenROAD write it) against the libraries and the SDC, and prints for every output port and edge the latest and the earliest path, stage by stage like OpenSTA's report_checks, with every table lookup that left the grid and a summary of how far out they went. Where an output port has set_output_delay against a clock, each path also gets its required time and slack as report_checks gives them, or the reason it has none. The report's first lines name the inputs that start at a slew or an arrival of zero and the endpoints left unconstrained. SDC numbers are in the units of the first library, while the JSON is in seconds and farads. A conditional timing group, a sequential arc and a constant that would drop a timing group are refused until side-state arcs are built. The manual's section on the delay calculator gives its rules and its agreement with OpenSTA 3.1.0 on the committed cases.
 
     sourceslew rescale --in FILE --out FILE [--time-unit 1ps] [--capacitance-unit 1ff]
 
