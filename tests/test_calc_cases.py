@@ -9,7 +9,7 @@ import pytest
 from sourceslew import cli
 from sourceslew.liberty.reader import read_library
 from sourceslew.timing import calc
-from sourceslew.timing.design import EDGES, PASSES, Constraints, Instance, Netlist, Port
+from sourceslew.timing.design import EDGES, PASSES, Clock, Constraints, Instance, Netlist, Port
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "calc"
@@ -57,10 +57,13 @@ def ebufn_inv():
                        Instance("u2", INV, {"A": "z", "Y": "y"}, 7)],
                       {"a", "te_b", "y", "z"})
     constraints = Constraints(str(CASES / "ebufn_inv.sdc"), NS, PF,
+                              clocks={"virtual": Clock("virtual", 10 * NS, [], (0.0, 5 * NS))},
                               input_delays={"a": each(0.01 * NS), "te_b": each(0.0)},
                               output_delays={"y": each(0.0)},
                               input_transitions={"a": each(0.08 * NS), "te_b": each(0.05 * NS)},
-                              port_loads={"y": each(0.005 * PF)})
+                              port_loads={"y": each(0.005 * PF)},
+                              input_clocks={"a": ("virtual", "rise"), "te_b": ("virtual", "rise")},
+                              output_clocks={"y": ("virtual", "rise")})
     return netlist, constraints
 
 
@@ -128,7 +131,8 @@ def test_the_report_marks_disable_stages(timed):
 
 def test_json_holds_the_paths_in_seconds(timed):
     out = json.loads(json.dumps(calc.to_json(timed)))
-    assert out["units"] == {"time": "1ns", "capacitance": "1pf"}
+    assert out["units"] == {"time": "s", "capacitance": "F"}
+    assert out["sdc_units"] == {"time": "1ns", "capacitance": "1pf"}
     assert out["libraries"] == [str(TT)]
     assert [(item["pin"], item["edge"]) for item in out["endpoints"]] == [("y", "rise"), ("y", "fall")]
     early = out["endpoints"][0]["early"]
@@ -153,9 +157,23 @@ def case(name="ebufn_inv", liberty=TT):
     return ["--liberty", str(liberty), "--verilog", str(CASES / f"{name}.v"), "--sdc", str(CASES / f"{name}.sdc")]
 
 
-def test_a_missing_file_is_one_line(tmp_path, capsys):
-    status, _, error = run(capsys, *case(liberty=tmp_path / "missing.lib"))
-    assert status == 2 and error == [f"sourceslew: {tmp_path / 'missing.lib'} is missing"]
+@pytest.mark.parametrize("option", ["--liberty", "--verilog", "--sdc"])
+def test_a_missing_input_or_a_folder_is_one_line_naming_the_option(tmp_path, capsys, option):
+    options = case()
+    at = options.index(option) + 1
+    for given, cause in ((tmp_path / "missing", "is missing"), (tmp_path, "is a folder, not a file"),
+                         (Path("/dev/null"), "is not a regular file")):
+        options[at] = str(given)
+        status, out, error = run(capsys, *options)
+        assert (status, out, error) == (2, "", [f"sourceslew: {option}: {given} {cause}"])
+
+
+def test_an_unreadable_input_is_one_line(tmp_path, capsys, monkeypatch):
+    # the tests run as root, who reads any file, so the permission is refused through os.access
+    readable = cli.os.access
+    monkeypatch.setattr(cli.os, "access", lambda path, mode: mode != cli.os.R_OK and readable(path, mode))
+    status, _, error = run(capsys, *case())
+    assert (status, error) == (2, [f"sourceslew: --liberty: cannot read {TT}"])
 
 
 @pytest.mark.parametrize("count, text", [("two", "not a whole number"), ("0", "at least one path"),
