@@ -9,10 +9,10 @@ import shutil
 import signal
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 from sourceslew import config as configuration
+from sourceslew import outputs
 from sourceslew.characterise import library, runner
 from sourceslew.characterise.deck import template_path
 from sourceslew.characterise.flow import CharacteriseError, Characteriser, Interrupted
@@ -23,10 +23,12 @@ from sourceslew.liberty.writer import write_library
 
 
 def _list(text, option):
-    """The comma-separated names of an option; an empty list is refused."""
-    items = [item.strip() for item in text.split(",") if item.strip()]
-    if not items:
+    """The comma-separated names of an option; an empty list or an empty name is refused."""
+    items = [item.strip() for item in text.split(",")]
+    if not any(items):
         raise OptionError(f"{option} names no {option[2:-1]}")
+    if not all(items):
+        raise OptionError(f"{option} {text!r} holds an empty name")
     return items
 
 
@@ -55,42 +57,26 @@ def _workers(text):
     return value
 
 
-def writable(folder, option):
-    """Make the folder and write a file in it, so that a result is never lost after the simulation."""
-    folder = Path(folder)
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
-        with tempfile.NamedTemporaryFile(dir=folder, prefix=".sourceslew-"):
-            pass
-    except OSError as error:
-        raise OptionError(f"{option}: cannot write in {folder}: {error.strerror or error}") from None
-
-
-def output_file(path, option):
-    """Refuse a file that could not be written after the simulation: a folder of its name, a file
-    that cannot be written, or a folder that cannot be written."""
-    path = Path(path)
-    if path.is_dir():
-        raise OptionError(f"{option}: {path} is a folder, not a file")
-    if path.exists() and not os.access(path, os.W_OK):
-        raise OptionError(f"{option}: cannot write {path}")
-    writable(path.parent, option)
-
-
-def report_file(path):
-    output_file(path, "--report")
-
-
-def failed_path(path):
-    return path.with_name(path.name + ".failed")
-
-
 def held_cells(path):
     """The cells of a library file, from its cell groups; none when it is missing."""
     if not path.is_file():
         return set()
     return {group.name for library in parse_file(path, keep_cell=lambda name: False).libraries()
             for group in library.groups("cell")}
+
+
+def make_folders(*folders):
+    for folder in folders:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+
+
+def write_text(path, text):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(text)
+
+
+def command_text(arguments):
+    return shlex.join(["sourceslew", *arguments.words])
 
 
 class OptionError(ValueError):
@@ -208,10 +194,17 @@ def characterise(arguments):
     replay = arguments.replay is not None
     cells = _list(arguments.cells, "--cells") if arguments.cells is not None else (
         config.build["sample_cells"] if replay else config.build["cells"])
-    command = "sourceslew characterise " + " ".join(shlex.quote(word) for word in sys.argv[2:])
+    command = command_text(arguments)
     build = Path(arguments.build)
+    out = Path(arguments.out)
+    # the sample goes where the libraries go unless it is named
+    sample_out = Path(arguments.sample_out) if arguments.sample_out is not None else out / "sample"
 
     # everything that can be refused is refused before the first simulation
+    for cell in cells:
+        prefix = cell.rpartition("__")[0]
+        if prefix and prefix != kit.library:
+            raise OptionError(f"--cells: {cell} is not a cell of {kit.library}")
     cells = _once([config.cell(cell).name for cell in cells], "--cells")
     for cell in cells + ["inv_1"]:
         config.cell(cell)
@@ -219,12 +212,15 @@ def characterise(arguments):
         kit.subckt(cell)
         kit.area(cell)
     kit.ngspice_init()
+    runner.ngspice()
     indices = {}
+    sources = {}
     if replay:
         for name in corners:
             source = Path(arguments.replay) / f"{library.library_name(name, sample=True)}.lib"
             if not source.is_file():
                 raise OptionError(f"--replay: {source} is missing")
+            sources[name] = source
             indices[name] = library.replay_indices(source, cells, config.grid["significant_digits"])
             absent = [cell for cell in cells if cell not in indices[name]]
             if absent:
@@ -236,20 +232,31 @@ def characterise(arguments):
             if missing:
                 raise OptionError(f"--replay: {source} lacks {', '.join(missing)}; a sample holds every "
                                   "group of its cells")
-    writable(build, "--build")
-    files = []
-    if not replay:
-        writable(arguments.out, "--out")
-        files += [(Path(arguments.out) / f"{library.library_name(name)}.lib", "--out") for name in corners]
-    if replay or any(cell in cells for cell in config.build["sample_cells"]):
-        writable(arguments.sample_out, "--sample-out")
-        files += [(Path(arguments.sample_out) / f"{library.library_name(name, sample=True)}.lib", "--sample-out")
-                  for name in corners]
-    for path, option in files:
-        output_file(path, option)
-        output_file(failed_path(path), option)
+    outputs.folder_check(build, "--build")
+
+    # (path, option, library name, cells, sub-grid steps) of each corner's libraries
+    planned = {}
+    sample_cells = cells if replay else [cell for cell in config.build["sample_cells"] if cell in cells]
+    for name in corners:
+        planned[name] = []
+        if not replay:
+            full = library.library_name(name)
+            planned[name].append((out / f"{full}.lib", "--out", full, cells, None))
+        if sample_cells:
+            sample = library.library_name(name, sample=True)
+            planned[name].append((sample_out / f"{sample}.lib", "--sample-out", sample, sample_cells,
+                                  None if replay else config.build.get("sample_steps")))
+    hints = {"--out": "name another folder with --out",
+             "--sample-out": "name another folder with --out or --sample-out"}
+    for name, libraries in planned.items():
+        for path, option, lib_name, lib_cells, _ in libraries:
+            if name in sources and outputs.same(path, sources[name]):
+                raise OptionError(f"{option}: {path} is the file that --replay reads; name another folder")
+            outputs.library_check(path, option, lib_name, lib_cells, hints[option])
     if arguments.report:
-        report_file(arguments.report)
+        replayed = [("--replay", source) for source in sources.values()]
+        outputs.check(arguments.report, "--report", "characterise", inputs=replayed)
+    make_folders(build)
 
     report = []
     failed = False
@@ -261,37 +268,29 @@ def characterise(arguments):
                                       indices.get(name), progress)
         result = characteriser.run()
 
-        outputs = []
-        if not replay:
-            name_full = library.library_name(name)
-            outputs.append((Path(arguments.out) / f"{name_full}.lib", name_full, cells, None))
-        # a replay writes the cells it replayed into the sample library, on the grid it replayed
-        sample_cells = cells if replay else [cell for cell in config.build["sample_cells"] if cell in cells]
-        if sample_cells:
-            name_sample = library.library_name(name, sample=True)
-            outputs.append((Path(arguments.sample_out) / f"{name_sample}.lib", name_sample, sample_cells,
-                            None if replay else config.build.get("sample_steps")))
         omitted_all = []
-        for path, lib_name, lib_cells, steps in outputs:
+        removed = []
+        for path, option, lib_name, lib_cells, steps in planned[name]:
             comments = _comments(lib_name, corner, result, command, kit)
             model, omitted = library.build(result, kit, config, lib_cells, comments, lib_name, steps)
-            path.parent.mkdir(parents=True, exist_ok=True)
-            # a library that left a cell out never replaces one that holds it, so that a failed run
-            # loses no committed cell
-            lost = sorted(held_cells(path) - {cell.name for cell in model.cells}) if omitted else []
-            if lost:
-                write_library(model, failed_path(path))
-                print(f"sourceslew: kept {path}, which holds {', '.join(lost)} that this run left out; wrote "
-                      f"{failed_path(path)} ({len(model.cells)} cells)", file=sys.stderr)
-                failed = True
-            else:
-                write_library(model, path)
-                failed_path(path).unlink(missing_ok=True)
-                print(f"wrote {path} ({len(model.cells)} cells)", file=sys.stderr)
             omitted_all += [item for item in omitted if item not in omitted_all]
             if replay and omitted:
                 failed = True
+            # a cell asked for and left out, with its rows and errors in the report, may leave the file (R35)
+            outputs.library_check(path, option, lib_name, lib_cells, hints[option])
+            if not model.cells:
+                removed.append(path)
+                if path.exists():
+                    path.unlink()
+                    print(f"sourceslew: removed {path}, because every cell of it missed", file=sys.stderr)
+                else:
+                    print(f"sourceslew: wrote no {path}, because every cell of it missed", file=sys.stderr)
+                continue
+            path.parent.mkdir(parents=True, exist_ok=True)
+            write_library(model, path)
+            print(f"wrote {path} ({len(model.cells)} cells)", file=sys.stderr)
         report += _summary(result, omitted_all)
+        report += [f"  no library: {path.name}, every cell of it missed" for path in removed]
         summary = build / "char" / name / "summary.json"
         summary.parent.mkdir(parents=True, exist_ok=True)
         summary.write_text(json.dumps({
@@ -301,8 +300,8 @@ def characterise(arguments):
         }, indent=1) + "\n")
     print("\n".join(report))
     if arguments.report:
-        Path(arguments.report).write_text(
-            f"Characterisation report, written by `{command}` at commit {commit()}.\n\n" + "\n".join(report) + "\n")
+        head = f"Characterisation report, written by `{command}` at commit {commit()}.\n\n"
+        write_text(arguments.report, head + "\n".join(report) + "\n")
     return 1 if failed else 0
 
 
@@ -329,18 +328,19 @@ def study(arguments):
             if not sample.is_file():
                 raise OptionError(f"--sample-dir: {sample} is missing")
     kit.ngspice_init()
-    writable(arguments.build, "--build")
-    if arguments.report:
-        report_file(arguments.report)
-    report = Path(arguments.report) if arguments.report else None
-    title = f"{STUDIES[arguments.study]}, commit {commit()}"
-    module = {"pincap": pincap, "limits": limits, "disable": disable, "zload": zload}[arguments.study]
+    runner.ngspice()
     options = {"sample_dir": sample_dir} if arguments.study in SAMPLED else {}
     if arguments.study == "zload":
         report_json = Path(arguments.signoff) / "report.json"
         if not report_json.is_file():
             raise OptionError(f"--signoff: {report_json} is missing; run signoff first")
         options = {"signoff_dir": arguments.signoff}
+    outputs.folder_check(arguments.build, "--build")
+    outputs.check(arguments.report, "--report", f"study {arguments.study}", arguments.folders["report"])
+    make_folders(arguments.build)
+    report = Path(arguments.report)
+    title = f"{STUDIES[arguments.study]}, written by `sourceslew study {arguments.study}` at commit {commit()}"
+    module = {"pincap": pincap, "limits": limits, "disable": disable, "zload": zload}[arguments.study]
     missed = module.run(config, kit, corners, arguments.lib_dir, arguments.workers, arguments.build, report, title,
                         **options)
     return 1 if missed else 0
@@ -358,9 +358,13 @@ def mapping(arguments):
     for path in libraries + [Path(arguments.design), Path(arguments.sdc)]:
         if not path.is_file():
             raise OptionError(f"{path} is missing")
-    writable(arguments.build, "--build")
-    report_file(arguments.report)
-    title = f"mapping study, commit {commit()}"
+    for tool in ("yosys", "sta"):
+        if shutil.which(tool) is None:
+            raise OptionError(f"{tool} is not on PATH")
+    outputs.folder_check(arguments.build, "--build")
+    outputs.check(arguments.report, "--report", "study mapping", arguments.folders["report"])
+    make_folders(arguments.build)
+    title = f"mapping study, written by `sourceslew study mapping` at commit {commit()}"
     missed = mapping_study.run(libraries, arguments.design, arguments.top, arguments.sdc, arguments.build,
                                Path(arguments.report), title)
     return 1 if missed else 0
@@ -377,15 +381,16 @@ def dcalc(arguments):
             raise OptionError(f"--lib-dir: {path} is missing")
     if shutil.which("sta") is None:
         raise OptionError("sta (OpenSTA) is not on PATH")
+    outputs.folder_check(arguments.build, "--build")
+    outputs.check(arguments.report, "--report", "study dcalc", arguments.folders["report"])
     if arguments.write_cases:
         from sourceslew.studies import dcalc_cases
 
         dcalc_cases.write_cases(config, arguments.lib_dir, arguments.cases)
     for name in corners:
         dcalc_study.case_files(Path(arguments.cases) / name)
-    writable(arguments.build, "--build")
-    report_file(arguments.report)
-    title = f"dcalc agreement study, commit {commit()}"
+    make_folders(arguments.build)
+    title = f"dcalc agreement study, written by `sourceslew study dcalc` at commit {commit()}"
     failed = dcalc_study.run(corners, arguments.lib_dir, arguments.cases, arguments.build, Path(arguments.report),
                              title)
     return 1 if failed else 0
@@ -405,14 +410,16 @@ def trial(arguments):
     if arguments.ratio <= 1:
         raise OptionError(f"--ratio {arguments.ratio:g}: the largest step must be more than the fixed step")
     kit.ngspice_init()
-    writable(arguments.build, "--build")
-    report_file(arguments.report)
-    command = "sourceslew trial " + " ".join(shlex.quote(word) for word in sys.argv[2:])
+    runner.ngspice()
+    outputs.folder_check(arguments.build, "--build")
+    outputs.check(arguments.report, "--report", "trial", arguments.folders["report"])
+    make_folders(arguments.build)
+    command = command_text(arguments)
     lines, agreed = step_trial.run(config, kit, corners, arguments.replay, arguments.lib_dir, arguments.ratio,
                                    arguments.workers, arguments.build, sys.stderr)
     text = f"Step control trial, written by `{command}` at commit {commit()}.\n\n" + "\n".join(lines) + "\n"
     print(text, end="")
-    Path(arguments.report).write_text(text)
+    write_text(arguments.report, text)
     return 0 if agreed else 1
 
 
@@ -454,18 +461,13 @@ def guard(arguments):
 
 
 def reference(arguments):
-    from sourceslew.reference import ReportError, report
+    from sourceslew.reference import report
 
     out = Path(arguments.out)
-    output_file(out, "--out")
+    outputs.check(out, "--out", "reference", arguments.folders["out"])
     command = "sourceslew reference " + shlex.join(["--signoff", arguments.signoff, "--out", arguments.out])
-    # a bad signoff run exits with 1, as a check that fails, and not with 2 as a refused option does
-    try:
-        text = report(arguments.signoff, command)
-    except ReportError as error:
-        print(f"sourceslew: {error}", file=sys.stderr)
-        return 1
-    out.write_text(text)
+    text = report(arguments.signoff, command)
+    write_text(out, text)
     print(text, end="")
     print(f"wrote {out}", file=sys.stderr)
     return 0
@@ -488,9 +490,14 @@ def calc(arguments):
         if not Path(path).is_file():
             raise OptionError(f"{path} is missing")
     limit = None if arguments.every_path is None else _limit(arguments.every_path)
-    for path, option in ((arguments.json, "--json"), (arguments.report, "--report")):
-        if path:
-            output_file(path, option)
+    inputs = [("--liberty", path) for path in arguments.liberty] + [("--verilog", arguments.verilog),
+                                                                    ("--sdc", arguments.sdc)]
+    if arguments.report:
+        outputs.check(arguments.report, "--report", "calc", inputs=inputs)
+    if arguments.json:
+        if arguments.report and outputs.same(arguments.json, arguments.report):
+            raise OptionError(f"--json: {arguments.json} is the --report file as well")
+        outputs.check(arguments.json, "--json", "calc", inputs=inputs, recorded=True)
 
     from sourceslew.timing.netlist import read_verilog
     from sourceslew.timing.sdc import read_sdc
@@ -500,14 +507,15 @@ def calc(arguments):
     time_unit, capacitance_unit = calculator.sdc_units(arguments.liberty[0])
     constraints = read_sdc(arguments.sdc, netlist, time_unit, capacitance_unit)
     calculation = calculator.calculate(libraries, netlist, constraints, limit)
-    text = calculator.report(calculation)
+    text = f"Timing report, written by `{command_text(arguments)}`.\n\n" + calculator.report(calculation)
     if arguments.report:
-        Path(arguments.report).write_text(text)
+        write_text(arguments.report, text)
         print(f"wrote {arguments.report}", file=sys.stderr)
     else:
         print(text, end="")
     if arguments.json:
-        Path(arguments.json).write_text(json.dumps(calculator.to_json(calculation), indent=1) + "\n")
+        write_text(arguments.json, json.dumps(calculator.to_json(calculation), indent=1) + "\n")
+        outputs.record(arguments.json, "calc")
         print(f"wrote {arguments.json}", file=sys.stderr)
     return 0
 
@@ -527,8 +535,12 @@ def rescale(arguments):
     source = Path(arguments.input)
     if not source.is_file():
         raise OptionError(f"--in: {source} is missing")
-    output_file(arguments.out, "--out")
-    path = rewrite(source, arguments.out, arguments.time_unit, unit)
+    out = Path(arguments.out)
+    if out.resolve().is_relative_to((configuration.repository() / "lib").resolve()):
+        raise OptionError(f"--out: {out} lies under lib/, which holds the libraries of sourceslew characterise")
+    outputs.check(out, "--out", "rescale", inputs=[("--in", source)])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    path = rewrite(source, out, arguments.time_unit, unit)
     print(f"wrote {path}", file=sys.stderr)
     return 0
 
@@ -566,7 +578,8 @@ def command_line():
                      help=f"ngspice processes at once (default: the cores, {workers})")
     place(run, "--build", "build", "folder for runs and raw results")
     place(run, "--out", "lib", "folder for the libraries")
-    place(run, "--sample-out", "lib/sample", "folder for the sample libraries")
+    run.add_argument("--sample-out", help="folder for the sample libraries (default: sample in the --out folder, "
+                                          "lib/sample of the repository)")
     run.add_argument("--replay", help="folder of sample libraries whose index values are simulated, with no "
                                       "refinement (default: none, a full run)")
     run.add_argument("--report", help="file for the short report (default: none)")
@@ -667,7 +680,9 @@ def command_line():
 
 
 def main(argv=None):
-    arguments = command_line().parse_args(argv)
+    words = sys.argv[1:] if argv is None else list(argv)
+    arguments = command_line().parse_args(words)
+    arguments.words = words
 
     # a kill or a closed terminal stops the run as Ctrl-C does, so that no ngspice run is left behind
     def stop(number, frame):

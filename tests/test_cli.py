@@ -3,7 +3,6 @@
 import argparse
 import importlib.metadata
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -178,6 +177,10 @@ def no_simulation(*arguments):
     ("--cells", "inv_1,inv_1", "--cells names inv_1 twice"),
     ("--cells", "inv_1,sky130_fd_sc_hd__inv_1", "--cells names inv_1 twice"),
     ("--corners", "tt_025C_1v80,tt_025C_1v80", "--corners names tt_025C_1v80 twice"),
+    ("--cells", "inv_1,", "--cells 'inv_1,' holds an empty name"),
+    ("--cells", "inv_1,,clkbuf_8", "--cells 'inv_1,,clkbuf_8' holds an empty name"),
+    ("--corners", "ss_n40C_1v20,", "--corners 'ss_n40C_1v20,' holds an empty name"),
+    ("--cells", "sky130_fd_sc_nokit__inv_1", "--cells: sky130_fd_sc_nokit__inv_1 is not a cell of sky130_fd_sc_hd"),
 ])
 def test_an_empty_or_repeated_name_list_is_refused(tmp_path, capsys, monkeypatch, option, value, text):
     monkeypatch.setattr(cli, "Characteriser", no_simulation)
@@ -196,7 +199,6 @@ def test_a_replay_of_a_cell_that_the_sample_does_not_hold_is_refused(tmp_path, c
 
 @pytest.mark.parametrize("option, name, cells", [
     ("--out", "sourceslew_hd_tt_025C_1v80.lib", "inv_1"),
-    ("--out", "sourceslew_hd_tt_025C_1v80.lib.failed", "inv_1"),
     ("--sample-out", "sourceslew_hd_sample_tt_025C_1v80.lib", "a21oi_1"),
 ])
 def test_an_output_file_that_is_a_folder_is_refused(tmp_path, capsys, monkeypatch, option, name, cells):
@@ -206,64 +208,6 @@ def test_an_output_file_that_is_a_folder_is_refused(tmp_path, capsys, monkeypatc
     status, build = characterise(tmp_path, "--cells", cells)
     assert status == 2
     refused(capsys, build, f"{option}: {folder / name} is a folder, not a file")
-
-
-class FailedRun:
-    """A characterisation in which every arc failed, made up without ngspice."""
-
-    def __init__(self, config, kit, corner, cells, *arguments):
-        from sourceslew.characterise import flow
-        from sourceslew.characterise.arcs import groups
-        from sourceslew.characterise.grid import Plan
-
-        shipped, thresholds, derate = kit.thresholds(corner)
-        plan = Plan((5e-12, 1e-10), (5e-16, 1e-14))
-        failed = {cell: [flow.GroupResult(group, plan, failures=["made up"]) for group in groups(config.cell(cell))]
-                  for cell in cells}
-        stats = {"fanout_rise_ps": 0.0, "fanout_fall_ps": 0.0, "points_run": 0, "points_reused": 0,
-                 "prerun_points": 0, "other_reused": 0, "transient_seconds": 0.0, "ngspice_seconds": 0.0,
-                 "wall_seconds": 0.0, "model_loads": 0, "load_seconds": 0.0, "peak_rss_mb": 0.0, "peak_circuit": ""}
-        self.result = flow.CornerResult(corner, shipped, thresholds, derate, 7.7356e-10, {cell: {} for cell in cells},
-                                        {}, failed, 0, stats)
-
-    def run(self):
-        return self.result
-
-
-@pytest.mark.parametrize("replay", [False, True])
-def test_a_library_that_left_a_cell_out_never_replaces_one_that_holds_it(tmp_path, capsys, monkeypatch, replay):
-    monkeypatch.setattr(cli, "Characteriser", FailedRun)
-    committed = Path("lib/sample" if replay else "lib")
-    name = f"sourceslew_hd_{'sample_' if replay else ''}tt_025C_1v80.lib"
-    target = tmp_path / ("sample" if replay else "lib") / name
-    target.parent.mkdir()
-    shutil.copy(committed / name, target)
-    before = target.read_text()
-    options = ["--replay", str(committed), "--cells", "a21oi_1"] if replay else ["--cells", "a21oi_1,inv_1"]
-
-    status, build = characterise(tmp_path, *options)
-
-    assert status == 1
-    assert target.read_text() == before
-    failed = target.with_name(name + ".failed")
-    assert "cell (" not in failed.read_text()
-    error = capsys.readouterr().err
-    assert f"sourceslew: kept {target}, which holds sky130_fd_sc_hd__a21oi_1" in error
-    assert f"wrote {failed} (0 cells)" in error
-
-
-def test_a_library_that_left_a_cell_out_is_written_where_none_held_it(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(cli, "Characteriser", FailedRun)
-    target = tmp_path / "lib" / "sourceslew_hd_tt_025C_1v80.lib"
-    target.parent.mkdir()
-    target.with_name(target.name + ".failed").write_text("left by an earlier run\n")
-
-    status, build = characterise(tmp_path)
-
-    assert status == 0
-    assert "cell (" not in target.read_text()
-    assert not target.with_name(target.name + ".failed").exists()
-    assert f"wrote {target} (0 cells)" in capsys.readouterr().err
 
 
 def test_version_is_the_package_version(capsys):

@@ -38,6 +38,8 @@ def patched(tmp_path, fault):
     """A copy of the package with the fault's patch applied, or unchanged for fault None."""
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "sourceslew", copy / "sourceslew", ignore=shutil.ignore_patterns("__pycache__"))
+    # the calculator records its JSON under the build folder of the repository it runs in
+    shutil.copytree(ROOT / "config", copy / "config")
     if fault is not None:
         if shutil.which("patch") is None:
             pytest.fail("patch is not on PATH, so the fault cannot be planted")

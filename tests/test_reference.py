@@ -26,7 +26,7 @@ def generate(folder, tmp_path, capsys):
 
 def failed(status, captured, text):
     error = captured.err.strip().splitlines()
-    assert status == 1
+    assert status == 2
     assert len(error) == 1 and error[0].startswith("sourceslew: ") and text in error[0], error
     assert "Traceback" not in captured.err
 
@@ -237,3 +237,15 @@ def test_an_entry_may_come_twice_and_not_three_times(run, tmp_path, capsys):
     path.write_text(path.read_text() + first + "\n")
     status, out, captured = generate(run, tmp_path, capsys)
     failed(status, captured, f"{path}:6: repeats the entry of lines 2 and 5")
+
+
+def test_the_report_is_written_again_at_its_own_path_and_never_over_another_file(run, tmp_path, capsys):
+    assert generate(run, tmp_path, capsys)[0] == 0
+    status, out, captured = generate(run, tmp_path, capsys)
+    assert status == 0, captured.err
+    out.write_text(out.read_text().replace("sourceslew reference", "sourceslew calc", 1))
+    before = out.read_text()
+    status, _, captured = generate(run, tmp_path, capsys)
+    failed(status, captured, f"--out: {out} was not written by sourceslew reference (its first line names "
+                             "sourceslew calc)")
+    assert out.read_text() == before

@@ -23,6 +23,10 @@ def rescale(source, target, time_unit="1ps", capacitive_load_unit=(1, "ff")):
     writer.capacitance_shift(capacitive_load_unit)
     library = read_library(source)
     multiple, unit = capacitive_load_unit
+    # the copy's own name lets a tool read it beside its source
+    name = f"{library.header.name}_{time_unit.lstrip('0123456789')}_{unit}"
     library.header.comments = list(library.header.comments) + [
-        f"rescaled: time_unit {time_unit}, capacitive_load_unit ({multiple}, {unit}), from {Path(source).name}"]
+        f"rescaled: time_unit {time_unit}, capacitive_load_unit ({multiple}, {unit}), from {Path(source).name}, "
+        f"as library {name}"]
+    library.header.name = name
     return writer.write_library(library, target, time_unit, capacitive_load_unit)

@@ -590,6 +590,11 @@ def write_cases(config, lib_dir, folder):
         texts = {corner.name: corner_files(corner) for corner in corners}
     except CasesError as error:
         raise CasesError(f"dcalc cases: {' '.join(str(error).split())}") from None
+    for name, files in texts.items():
+        for file_name in files:
+            path = Path(folder) / name / file_name
+            if path.is_file() and path not in _stale(path.parent):
+                raise CasesError(f"dcalc cases: {path} was not written by `{COMMAND}`, so it is not replaced")
     written = []
     for name, files in texts.items():
         target = Path(folder) / name
