@@ -30,11 +30,13 @@ The project needs the machine's `signoff` command. It re-simulates every written
 
 After `make`, the command is build/venv/bin/sourceslew. Every command runs inside the repository, which is the current folder or the nearest folder above it that holds config/library.toml. The command reads config/library.toml and signoff/sourceslew.limits.toml of that repository, and its default folders and files (lib, build, signoff/pending and the others that `--help` lists) lie in it. It can therefore be run from any subfolder, and a command installed by `pip install .` works in any checkout. A path given on the command line is taken from the current folder, and `--config` names another library configuration than config/library.toml. `sourceslew --version` prints the package version.
 
+No command writes over a file that it did not write. An output goes to a new path, to the command's own default, or over a file that the same subcommand wrote, which the file names on its first line (a library in its first comment, the JSON of `calc` in the record build/written.json). An output is never one of the command's inputs. A refused input is one line on standard error and exit status 2, and a refused run creates no folder or file. A check that fails, such as a study's miss or the guard, exits with status 1.
+
     sourceslew characterise [--corners tt_025C_1v80,ss_n40C_1v28] [--cells inv_1,nand2_1] [--workers N] [--report FILE] [--config FILE]
 
 prints the corner, the stage, the points simulated of those planned so far and the elapsed time while ngspice runs, writes lib/sourceslew_hd_CORNER.lib and the sample lib/sample/sourceslew_hd_sample_CORNER.lib, and keeps the raw result of every point in build/char, written as each ngspice script ends. A rerun skips every point, DC vector and pre-run search already simulated with the same circuit, settings and lines, so a changed step or window rule simulates its points again. Ctrl-C stops every ngspice run and keeps the scripts finished so far, which the rerun reuses. With `--replay lib/sample` only the cells of the sample libraries are simulated, at their committed index values and with no refinement. Options, output folders, deck templates and kit files are checked before the first simulation.
 
-Every output file is checked before the first simulation as well, and so is every cell named for a replay, which must be held by the sample files. A cell whose arc missed or failed is left out of its library, and the report names it on a `left out` line. Such a library never replaces a file that holds a cell it lacks. The file is kept, the new library is written beside it as NAME.lib.failed, and the command exits with status 1. A library written in place removes the NAME.lib.failed of an earlier run. An empty or repeated name in `--cells` or `--corners` is refused.
+Every output file is checked before the first simulation as well, and so is every cell named for a replay, which must be held by the sample files. A library file is replaced only by a run of its corner that is asked for every cell the file holds, so `--cells inv_1` is refused unless `--out` names another folder. `--out` moves the sample too, into its folder sample, unless `--sample-out` names one, and a replay never writes the sample files it reads. A cell whose arc missed or failed is left out of its library, and the report names it with the error of each arc on a `left out` line. A file whose every cell missed is removed and named on a `no library` line. An empty or repeated name in `--cells` or `--corners` is refused, and so is a cell name with a prefix other than sky130_fd_sc_hd.
 
     sourceslew trial [--ratio 2]   # ngspice's own step control against the fixed step, point by point (not in CI)
     sourceslew study pincap     # pin capacitances against a second simulation route
@@ -50,6 +52,6 @@ times a flat netlist (as Yosys or OpenROAD write it) against the libraries and t
 
     sourceslew rescale --in FILE --out FILE [--time-unit 1ps] [--capacitance-unit 1ff]
 
-rewrites a written library with its times in ps (or ns) and its capacitances in fF (or pF). Every index, table value, pin capacitance, max_capacitance and default_max_transition is converted in decimal, so the copy reads back to the same seconds and farads, and a header comment names the source file. Any other unit is refused. The copies serve tests of unit handling and are never committed into lib/.
+rewrites a written library with its times in ps (or ns) and its capacitances in fF (or pF). Every index, table value, pin capacitance, max_capacitance and default_max_transition is converted in decimal, so the copy reads back to the same seconds and farads, and a header comment names the source file. The copy's library name is the source's with its units added (sourceslew_hd_tt_025C_1v80_ps_ff), so that a tool can read both. Any other unit is refused, and so is an output under lib/ or equal to the input. The copies serve tests of unit handling and are never committed into lib/.
 
 The reference manual is in doc/.
