@@ -11,7 +11,9 @@ OpenSTA 3.1.0, ngspice and Yosys run on small cases. R22 was found by the limits
 run of clkbuf_8, R23, R24, R26, R27 and R28 by the first runs of mux2i_1 and fa_2, and R25 while
 looking into a failure of tests/test_interrupt.py in which a stopped deck kept no points. R29 to R32
 were found by a review of the third change to the plan, which read the plan and the budgets. R33
-was found by the first characterisation of ebufn_2.
+was found by the first characterisation of ebufn_2. R35 and R36 come from the fourth review of the
+plan, after a trial of the commands on a fresh clone at commit a63e047 found three that overwrote
+committed files.
 
 .. list-table::
    :header-rows: 1
@@ -352,3 +354,32 @@ was found by the first characterisation of ebufn_2.
        cap is 24. A lookup inside a step's interval is off by up to half the step.
      - reports/characterise.txt (the steps); tests/test_grid.py (steps just past and within the bound
        in both directions, no split past the digits)
+   * - R35
+     - A cell that misses could not leave a library. In a ``make lib`` run in which fa_2 misses at the
+       caps, the run must write a seven-cell library and list fa_2 with its error. The rule allowed a
+       replacement only by a library that held every cell of the old one, so the write was refused
+       after the whole run, or lib/ kept a stale fa_2 that signoff passes while the pending list calls
+       it a miss.
+     - high
+     - The written cells are compared with the cells the run was asked for. A cell that was asked for
+       and left out, with its pending row and measured error on the report's ``left out`` lines, may
+       leave the file. A file that holds a cell the run was not asked for is refused before
+       simulation, so a subset run needs another ``--out``, which moves the sample too. A corner that
+       misses whole has its file removed and listed. NAME.lib.failed is no longer written.
+     - tests/test_outputs.py (one cell of a two-cell run misses and leaves the file, listed with its
+       error; a corner whose cells all miss has its file removed and listed; a one-cell run over the
+       committed libraries or sample is refused before simulation; ``--out`` moves the sample)
+   * - R36
+     - The first line cannot show the writer of every output. A PNG starts with its magic bytes, an
+       SDF with ``(DELAYFILE`` and a JSON report with ``{``, so none could be rewritten at its own
+       path. reports/characterise.txt names the whole command line with ``--workers 5``, so a match on
+       it would refuse ``make lib`` on eight workers.
+     - medium
+     - The match is on the subcommand and the path, never on the whole argument list. The subcommand
+       is read from the first line where the format has a comment line (the first comment of a
+       library), and from the record build/written.json of the repository where it has none (the
+       JSON of ``calc``).
+     - tests/test_outputs.py (each output kind run again to its own path: libraries, the report of
+       ``make lib`` with another worker count, the CI replay, ``rescale``, ``calc --report`` and
+       ``--json``, every study and the trial; a garbled record refused); tests/test_reference.py (the
+       reference report run again)
