@@ -1,13 +1,17 @@
 import json
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
 from sourceslew import config as configuration
 from sourceslew.characterise.arcs import groups
-from sourceslew.characterise.flow import Sample
+from sourceslew.characterise.flow import Characteriser, Sample
+from sourceslew.characterise.kit import Kit
 from sourceslew.characterise.store import point_key
+from sourceslew.liberty.lookup import bilinear
 from sourceslew.liberty.model import Table, TimingGroup
+from sourceslew.liberty.reader import read_library
 from sourceslew.studies import zload
 from sourceslew.studies.zload import Item, Result, StudyError
 
@@ -35,6 +39,11 @@ def test_an_enable_item_names_its_sense():
     item = zload.parse_item(ENABLE)
     assert (item.figure, item.pin, item.sense, item.edge) == ("slew", "TE_B", "negative_unate", "rise")
     assert item.load == pytest.approx(10.76e-15)
+
+
+def test_a_positive_sense_is_read_as_positive_unate():
+    item = zload.parse_item({**ENTRY, "name": "sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/A-Z~pos/fall"})
+    assert (item.pin, item.sense) == ("A", "positive_unate")
 
 
 def test_a_capacitance_item_is_not_a_point():
@@ -152,3 +161,83 @@ def test_a_corner_without_items_of_a_three_state_cell_fails(tmp_path):
     folder = report(tmp_path, [ENTRY])
     with pytest.raises(StudyError, match="no delay or slew item of sky130_fd_sc_hd__ebufn_2 at ss_n40C_1v28"):
         zload.run(config, kit, ["ss_n40C_1v28"], "lib", 1, tmp_path / "build", None, "Z load study", folder)
+
+
+SAMPLE_TT = Path(__file__).resolve().parent.parent / "lib" / "sample" / "sourceslew_hd_sample_tt_025C_1v80.lib"
+
+
+def ebufn_2_groups():
+    return {group.key: group for group in groups(configuration.load().cell("ebufn_2"))}
+
+
+def test_the_written_group_is_taken_from_the_output_pin():
+    [cell] = read_library(SAMPLE_TT, cells=["sky130_fd_sc_hd__ebufn_2"]).cells
+    by_key = ebufn_2_groups()
+    data = zload.written_group(cell, by_key["A-Z-positive_unate"])
+    assert (data.related_pin, data.timing_sense, data.timing_type or "combinational") == (
+        "A", "positive_unate", "combinational")
+    enable = zload.written_group(cell, by_key["TE_B-Z-three_state_enable"])
+    assert (enable.related_pin, enable.timing_sense, enable.timing_type) == (
+        "TE_B", "negative_unate", "three_state_enable")
+
+    [z] = [pin for pin in cell.pins if pin.name == "Z"]
+    z.timing = [timing for timing in z.timing if timing.related_pin != "A"]
+    with pytest.raises(StudyError, match="no written group A-Z-positive_unate"):
+        zload.written_group(cell, by_key["A-Z-positive_unate"])
+
+
+def written_value(path, pin, table_name, transition, load):
+    [cell] = [cell for cell in read_library(path).cells if cell.name.endswith("__ebufn_2")]
+    [z] = [item for item in cell.pins if item.name == "Z"]
+    [timing] = [item for item in z.timing if item.related_pin == pin and item.timing_type != "three_state_disable"]
+    table = getattr(timing, table_name)
+    return bilinear(list(table.index_1), list(table.index_2), table.values.tolist(), transition, load), z
+
+
+def test_the_study_runs_each_item_both_ways_and_reports_the_miss(tmp_path, monkeypatch, capsys,
+                                                                three_state_libraries):
+    config = configuration.load()
+    path = three_state_libraries["tt_025C_1v80"]
+    top = read_library(path).header.default_max_transition
+    delay, z = written_value(path, "A", "cell_fall", 37.57e-12, 5.175e-15)
+    slew, _ = written_value(path, "TE_B", "rise_transition", 147.8e-12, 10.76e-15)
+    # the deck gives the table back at A to Z, 20% over it at TE_B to Z, and signoff's own value where
+    # loaded signoff's way
+    ours = {"A": delay, "TE_B": 1.2 * slew}
+    theirs = {"A": 116.83e-12, "TE_B": 136.85e-12}
+    asked = []
+
+    def prerun(self):
+        self.plan.max_transition = top
+
+    def simulate(self, stage, requests):
+        for cell, wanted in requests.items():
+            for series, transition, load in wanted:
+                external = self.plan.external_load(cell, series, load)
+                asked.append((series.key, external))
+                value = theirs[series.pin] if external == load else ours[series.pin]
+                self.samples[point_key(series.key, "delay", transition, load)] = Sample(value, value)
+        return {}
+
+    monkeypatch.setattr(Characteriser, "dc_check", lambda self, fanout=False: None)
+    monkeypatch.setattr(Characteriser, "prerun", prerun)
+    monkeypatch.setattr(Characteriser, "simulate", simulate)
+    report_path = tmp_path / "zload.txt"
+    missed = zload.run(config, Kit(**config.kit), ["tt_025C_1v80"], path.parent, 1, tmp_path / "build", report_path,
+                       "Z load study", report(tmp_path, [ENTRY, ENABLE, CAPACITANCE]))
+
+    assert [result.item.name for result in missed] == [ENABLE["name"]]
+    assert missed[0].error_pct == pytest.approx(20.0)
+    # each item on our load, index_2 less Z's capacitance of its edge, then on signoff's
+    fall, rise = 5.175e-15 - z.fall_capacitance, 10.76e-15 - z.rise_capacitance
+    assert [key for key, _ in asked] == ["A-Z-fall-TE_B0"] * 2 + ["TE_B-Z-fall-A1-enable"] * 2
+    assert [external for _, external in asked] == pytest.approx([fall, 5.175e-15, rise, 10.76e-15], rel=1e-4, abs=0)
+
+    lines = report_path.read_text().splitlines()
+    assert capsys.readouterr().out.splitlines() == lines
+    assert lines[:3] == ["Z load study", f"signoff run: {tmp_path / 'report.json'}", f"tt_025C_1v80: {path}, 2 items"]
+    assert lines[3].startswith(f"  {ENTRY['name']} at 37.57 ps, index_2 5.175 fF: table {delay * 1e12:.5g} ps, "
+                               f"deck at {fall * 1e15:.5g} fF {delay * 1e12:.5g} ps (0.00%, 0 ps); deck at 5.175 fF "
+                               "116.83 ps against signoff's 116.83 ps; ok")
+    assert lines[4].endswith("; MISS")
+    assert lines[-1] == "bound 5.0% or 2.0 ps; 2 items, 1 missed"
