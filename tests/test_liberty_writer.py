@@ -229,6 +229,20 @@ def test_a_template_for_each_table_size(tmp_path):
     assert list(read.cells[0].pins[1].timing[0].cell_fall.index_1) == TRANSITIONS
 
 
+def test_a_template_for_a_size_that_only_cell_fall_has(tmp_path):
+    model = synthetic_library()
+    inverter = model.cells[0].pins[1].timing[0]
+    for name in ("cell_rise", "rise_transition", "fall_transition"):
+        setattr(inverter, name, Table(TRANSITIONS[:2], LOADS[:2], DELAYS[:2, :2]))
+    inverter.cell_fall = Table(TRANSITIONS, LOADS[:3], DELAYS[:, :3])
+    assert writer.templates(model)["delay_3_3"] == (3, 3)
+    text = format_library(model)
+    assert re.findall(r"lu_table_template \((\w+)\)", text) == ["delay_2_2", "delay_3_3", "delay_3_4", "disable_3"]
+    path = tmp_path / "cell_fall.lib"
+    path.write_text(text)
+    same_table(read_library(path).cells[0].pins[1].timing[0].cell_fall, inverter.cell_fall)
+
+
 def test_a_table_that_matches_no_template_is_refused():
     out = writer._Out()
     table = Table(TRANSITIONS, LOADS, DELAYS)
@@ -322,10 +336,15 @@ def test_kit_cells_rewritten(tmp_path):
     back = read_library(path)
     disable = [t for p in back.cells[0].pins for t in p.timing if t.timing_type == "three_state_disable"]
     assert disable and disable[0].scalar_transition and disable[0].rise_transition is None
-    for cell, original in zip(back.cells, library.cells):
-        for pin, pin_original in zip(cell.pins, original.pins):
-            for timing, timing_original in zip(pin.timing, pin_original.timing):
-                same_table(timing.cell_rise, timing_original.cell_rise)
+    compared = 0
+    for cell, original in zip(back.cells, library.cells, strict=True):
+        for pin, pin_original in zip(cell.pins, original.pins, strict=True):
+            for timing, timing_original in zip(pin.timing, pin_original.timing, strict=True):
+                for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    same_table(getattr(timing, name), getattr(timing_original, name))
+                    compared += getattr(timing_original, name) is not None
+    # four tables of each of A->Z, TE_B->Z enable and A->Y, and the two delays of TE_B->Z disable
+    assert compared == 14
 
 
 def committed_libraries():
