@@ -42,13 +42,23 @@ def test_a_point_missing_from_the_controlled_run_fails():
 
 def library(path, top, scales):
     """An a21oi_1 library whose group of each pin has its delays scaled."""
+    rows = [[1 + row + column for column in range(2)] for row in range(2)]
+    return entries_library(path, top, {pin: [[scale * value for value in row] for row in rows]
+                                       for pin, scale in scales.items()})
+
+
+def entries_library(path, top, entries):
+    """An a21oi_1 library with the given 2 by 2 entries (in units of 10 ps) in each pin's group, as
+    cell_rise, or as (cell_rise, cell_fall); the transition tables repeat cell_rise."""
     index_1, index_2 = [5e-12, 1e-10], [5e-16, 1e-14]
     pins = [Pin(name, "input", 2e-15, 2e-15, 2e-15) for name in ("A1", "A2", "B1")]
     timing = []
-    for pin, scale in scales.items():
-        table = Table(index_1, index_2, [[scale * (1 + row + column) * 1e-11 for column in range(2)] for row in range(2)])
-        timing.append(TimingGroup(pin, "negative_unate", cell_rise=table, cell_fall=table, rise_transition=table,
-                                  fall_transition=table))
+    for pin, given in entries.items():
+        rise, fall = given if isinstance(given, tuple) else (given, given)
+        rise, fall = (Table(index_1, index_2, [[value * 1e-11 for value in row] for row in rows])
+                      for rows in (rise, fall))
+        timing.append(TimingGroup(pin, "negative_unate", cell_rise=rise, cell_fall=fall, rise_transition=rise,
+                                  fall_transition=rise))
     pins.append(Pin("Y", "output", function="!((A1&A2)|B1)", max_capacitance=1e-14, timing=timing))
     header = Header("trial", "tt_025C_1v80", 1.0, 1.8, 25.0, THRESHOLDS, 1.0, top, ["test library"])
     write_library(Library(header, [Cell("sky130_fd_sc_hd__a21oi_1", 4.3792, pins)]), path)
@@ -58,6 +68,29 @@ def library(path, top, scales):
 @pytest.mark.parametrize("scales, slowest", [({"A1": 1.0, "B1": 2.0}, "B1"), ({"A1": 2.0, "B1": 1.0}, "A1")])
 def test_the_slowest_group_in_either_order(tmp_path, scales, slowest):
     path = library(tmp_path / "trial.lib", 1e-9, scales)
+    assert list(slowest_group(path, "a21oi_1")["a21oi_1"]) == [f"{slowest}-Y-negative_unate"]
+
+
+WIDE, NARROW = [[1, 2], [3, 10]], [[2, 3], [4, 5]]
+
+
+@pytest.mark.parametrize("entries, slowest", [({"A1": WIDE, "B1": NARROW}, "A1"), ({"A1": NARROW, "B1": WIDE}, "B1")])
+def test_the_slowest_group_holds_the_largest_entry_not_the_largest_least(tmp_path, entries, slowest):
+    path = entries_library(tmp_path / "trial.lib", 1e-9, entries)
+    assert list(slowest_group(path, "a21oi_1")["a21oi_1"]) == [f"{slowest}-Y-negative_unate"]
+
+
+SLOW_FALL = ([[1, 2], [3, 4]], [[1, 2], [3, 9]])
+SLOW_RISE = ([[1, 2], [3, 9]], [[1, 2], [3, 4]])
+EVEN = ([[1, 2], [3, 6]], [[1, 2], [3, 6]])
+
+
+@pytest.mark.parametrize("entries, slowest", [
+    ({"A1": SLOW_FALL, "B1": EVEN}, "A1"), ({"A1": EVEN, "B1": SLOW_FALL}, "B1"),
+    ({"A1": SLOW_RISE, "B1": EVEN}, "A1"), ({"A1": EVEN, "B1": SLOW_RISE}, "B1"),
+])
+def test_the_slowest_group_is_judged_on_cell_rise_and_cell_fall(tmp_path, entries, slowest):
+    path = entries_library(tmp_path / "trial.lib", 1e-9, entries)
     assert list(slowest_group(path, "a21oi_1")["a21oi_1"]) == [f"{slowest}-Y-negative_unate"]
 
 
