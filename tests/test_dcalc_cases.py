@@ -112,6 +112,7 @@ def test_a_missing_library_fails_in_one_line_and_writes_nothing(tmp_path):
     lambda text: text[:len(text) // 2],
     lambda text: text.replace("default_max_transition : ", "default_max_transition : x", 1),
     lambda text: text.replace('          index_2 ("0.0005, ', '          index_2 ("0.0004, 0.0005, ', 1),
+    lambda text: text.replace('function : "!(A&B)" ;', 'function : "!(A&" ;', 1),
 ])
 def test_a_garbled_library_fails_in_one_line(tmp_path, garble):
     folder = tmp_path / "lib"
