@@ -63,6 +63,19 @@ def test_a_garbled_or_incomplete_report_fails(change, message):
         mapping.parse_report(REPORT.replace(*change))
 
 
+WARNING = "Warning 1211: mapped.v line 3, module sky130_fd_sc_hd__x not found."
+
+
+@pytest.mark.parametrize("count, message", [
+    (1, f"OpenSTA: {WARNING}"),
+    (2, f"OpenSTA: {WARNING} (and 1 more)"),
+])
+def test_a_warning_is_reported_with_the_count_of_the_others(count, message):
+    with pytest.raises(mapping.MappingError) as caught:
+        mapping.parse_report(REPORT.replace("@report min\n", f"{WARNING}\n" * count + "@report min\n"))
+    assert str(caught.value) == message
+
+
 def test_an_input_the_function_ignores_needs_no_arc():
     assert mapping.dependencies(Pin("Y", "output", function="A | (A & B)")) == {"A"}
     assert mapping.dependencies(Pin("Y", "output", function="!((A1&A2)|B1)")) == {"A1", "A2", "B1"}
