@@ -71,6 +71,11 @@ FALL_ARC = MAX[MAX.index("A v -> Y ^"):]
     ("Delay = 0.063781\n", "", "no Delay for fall to rise"),
     ("@dropped u2 A SUM negative_unate combinational", "@dropped u2 A SUM non_unate combinational",
      "0 non_unate combinational groups to drop"),
+    ("@constant u2 B SUM\n", "@constant u2 B SUM\nTable value = 0.035840\n",
+     "@constant u2 B SUM: unparsed line 'Table value = 0.035840'"),
+    ("@dropped u2 A SUM negative_unate combinational\n",
+     "@dropped u2 A SUM negative_unate combinational\nTable value = 0.035840\n",
+     "@dropped u2 A SUM negative_unate combinational: unparsed line 'Table value = 0.035840'"),
 ])
 def test_a_garbled_or_incomplete_report_fails(old, new, message):
     assert old in REPORT
