@@ -1165,6 +1165,8 @@ the instance, the arc, the table, the variable, the value, the index's end, the 
 distance over the last interval at that end.
 
 Pins are levelised, and a combinational loop is refused with its pins and the lines of its instances.
+Where a design holds several loops, the one named runs through the first instance, by line, that lies
+on a loop. Pins after a loop are not levelised either, and they are passed over in that choice.
 The late pass keeps at every pin and edge the largest arrival with its predecessor and, apart from it,
 the largest slew over the incoming arcs, and the early pass the smallest of each, which is how OpenSTA
 merges slews: the next stage reads the pin's kept slew, whichever arc gave the arrival. Input ports

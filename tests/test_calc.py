@@ -261,6 +261,23 @@ def test_a_loop_is_refused_with_its_pins():
         calc.calculate(SYNTHETIC, netlist, constraints())
 
 
+LOOPS = [("u1", "and2", {"A": "a", "B": "n2", "Y": "n1"}), ("u2", "inv", {"A": "n1", "Y": "n2"}),
+         ("u3", "and2", {"A": "a", "B": "n4", "Y": "n3"}), ("u4", "inv", {"A": "n3", "Y": "n4"})]
+
+
+@pytest.mark.parametrize("instances, line", [
+    (LOOPS + [("u5", "buf", {"A": "n1", "Y": "y"})], 10),
+    (LOOPS + [("u5", "buf", {"A": "n3", "Y": "y"})], 10),
+    ([("u5", "buf", {"A": "n1", "Y": "y"})] + LOOPS, 11),
+    ([("u5", "buf", {"A": "n3", "Y": "y"})] + LOOPS, 11),
+])
+def test_of_two_loops_the_first_by_line_is_named(instances, line):
+    """Whichever loop drives the output, and wherever the instances after a loop stand."""
+    with pytest.raises(CalcError, match=rf"^top.v:{line}: combinational loop through u1/B, u1/Y, u2/A, u2/Y, u1/B "
+                                        rf"\(u1 at line {line}, u2 at line {line + 1}\)$"):
+        calc.calculate(SYNTHETIC, design(instances), constraints())
+
+
 @pytest.mark.parametrize("changes, text", [
     ({"when": "!B"}, r"conditional groups are not timed yet"),
     ({"timing_type": "setup_rising"}, r"only combinational, three_state_enable, three_state_disable groups"),

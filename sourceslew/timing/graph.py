@@ -243,18 +243,67 @@ def check_constants(instance, cell, values, outputs):
 # graph
 
 
+def _on_loops(fanin, left):
+    """The vertices of `left` that lie on a loop: Tarjan's strongly connected components over fanin,
+    kept where a component holds more than one vertex. No vertex feeds itself, because a net never
+    joins a pin to itself."""
+    order, low, stack, stacked, found = {}, {}, [], set(), set()
+
+    def sources(vertex):
+        return iter([source for source, _ in fanin[vertex] if source in left])
+
+    for root in left:
+        if root in order:
+            continue
+        order[root] = low[root] = len(order)
+        stack.append(root)
+        stacked.add(root)
+        work = [(root, sources(root))]
+        while work:
+            vertex, pending = work[-1]
+            source = next(pending, None)
+            if source is not None:
+                if source not in order:
+                    order[source] = low[source] = len(order)
+                    stack.append(source)
+                    stacked.add(source)
+                    work.append((source, sources(source)))
+                elif source in stacked:
+                    low[vertex] = min(low[vertex], order[source])
+                continue
+            work.pop()
+            if work:
+                parent = work[-1][0]
+                low[parent] = min(low[parent], low[vertex])
+            if low[vertex] != order[vertex]:
+                continue
+            component = []
+            while not component or component[-1] != vertex:
+                component.append(stack.pop())
+                stacked.discard(component[-1])
+            if len(component) > 1:
+                found.update(component)
+    return found
+
+
 def _loop(fanin, left, position):
-    """The vertices of one combinational loop among those levelisation left, in order."""
-    vertex = min(left, key=position.get)
-    trail = []
-    seen = {}
-    while vertex not in seen:
-        seen[vertex] = len(trail)
-        trail.append(vertex)
-        vertex = next(source for source, _ in fanin[vertex] if source in left)
-    loop = trail[seen[vertex]:][::-1]
-    first = min(range(len(loop)), key=lambda index: position[loop[index]])
-    return loop[first:] + loop[:first]
+    """The vertices of the loop through the first vertex that lies on one, in order from it.
+
+    Levelisation also leaves every vertex after a loop, so the first vertex left can lead back to a
+    later loop; only vertices on a loop are candidates."""
+    start = min(_on_loops(fanin, left), key=position.get)
+    feeds, waiting = {}, deque([start])
+    while start not in feeds:
+        vertex = waiting.popleft()
+        for source, _ in fanin[vertex]:
+            if source in left and source not in feeds:
+                feeds[source] = vertex
+                waiting.append(source)
+    loop, vertex = [start], feeds[start]
+    while vertex != start:
+        loop.append(vertex)
+        vertex = feeds[vertex]
+    return loop
 
 
 def levelise(graph):
