@@ -459,6 +459,18 @@ def test_rescale_refuses_a_bad_unit_with_one_line(tmp_path, capsys, options, tex
     assert not out.exists()
 
 
+def test_rescale_refuses_an_output_that_is_a_folder_with_one_line(tmp_path, capsys):
+    source = tmp_path / "source.lib"
+    shutil.copyfile(ROOT / "lib" / "sourceslew_hd_tt_025C_1v80.lib", source)
+    folder = tmp_path / "out"
+    folder.mkdir()
+    status = cli.main(["rescale", "--in", str(source), "--out", str(folder)])
+    error = capsys.readouterr().err.strip().splitlines()
+    assert status == 2
+    assert len(error) == 1 and error[0].startswith(f"sourceslew: --out: {folder} ") and "folder" in error[0], error
+    assert list(folder.iterdir()) == []
+
+
 def test_rescale_command_writes_ps_and_ff(tmp_path, capsys):
     source = ROOT / "lib" / "sourceslew_hd_ss_n40C_1v20.lib"
     out = tmp_path / "ps_ff.lib"
