@@ -1,4 +1,5 @@
 import io
+import math
 import re
 from types import SimpleNamespace
 
@@ -98,10 +99,86 @@ def test_each_series_has_its_own_bisection_and_both_outputs_carry_its_load():
             assert "alter clcout = 5e-16" in light.lines and "alter clsum = 5e-16" in light.lines
 
 
+def test_the_bisection_brackets_the_configured_loads():
+    config = configuration.load()
+    planner = Planner(config, Kit(**config.kit), config.corner("tt_025C_1v80"), ["a21oi_1"])
+    planner.max_transition = 7.7356e-10
+    low, high = config.prerun["bisection_min_load_ff"], config.prerun["bisection_max_load_ff"]
+    assert (low, high) == (0.5, 2000.0)
+    for _, bisection, _, _ in planner.limits_units("a21oi_1").values():
+        assert bisection.lines[:2] == ("let lo = 5e-16", "let hi = 2e-12")
+
+
 def test_a_failed_bisection_point_raises_a_prerun_error():
     results = {0: SimpleNamespace(ok=False, errors=["measure slew_0 failed"], values={})}
     with pytest.raises(PrerunError, match="bisection point 0 failed: measure slew_0 failed"):
         replay_bisection(results, [[0]], 7.7e-10, 5e-16, 2e-12)
+
+
+# the pre-run, its simulation replaced
+
+# inv_1 into its fanout, settled (measured between the slew thresholds)
+FANOUT_SLEWS = {"rise": 3.1e-10, "fall": 1.4e-10}
+
+
+def bisected(unit, target, heavy):
+    """A bisection's points as its script gives them from the bracket in its own lines, with an output
+    transition that grows in proportion to the load and reaches the target at `heavy`."""
+    low, high = (float(re.fullmatch(rf"let {name} = (\S+)", line).group(1))
+                 for name, line in zip(("lo", "hi"), unit.lines[:2]))
+    points = []
+    for _ in unit.names:
+        load = math.sqrt(low * high)
+        slew = target * load / heavy
+        points.append(PointResult(None, {"slew": slew, "load": load}))
+        if slew > target:
+            high = load
+        else:
+            low = load
+    return points
+
+
+def prerun_units(heavy):
+    def run_units(self, stage, batches):
+        results = {}
+        for _, _, units in batches:
+            for unit in units:
+                kind = unit.label.split()[0]
+                if kind == "fanout":
+                    slew = FANOUT_SLEWS[unit.label.split()[1]]
+                    results[unit] = [PointResult(None, {"slew": slew}) for _ in unit.names]
+                elif kind == "largest":
+                    results[unit] = bisected(unit, self.max_transition * self.plan.derate, heavy)
+                elif kind == "light":
+                    results[unit] = [PointResult(None, {"slew": 2e-11, "delay": 1.5e-11})]
+                else:
+                    edge = unit.label.split()[2]
+                    swing = self.corner.vdd if edge == "rise" else -self.corner.vdd
+                    results[unit] = [PointResult(None, {"charge": -INV_1_A[edge] * swing, "starty": self.corner.vdd,
+                                                        "endy": 0.0})]
+        return results
+    return run_units
+
+
+def test_the_pre_run_takes_max_transition_and_the_largest_load_from_its_points(tmp_path, monkeypatch):
+    config = configuration.load()
+    characteriser = Characteriser(config, Kit(**config.kit), config.corner("tt_025C_1v80"), ["inv_1"], 1, tmp_path,
+                                  io.StringIO())
+    monkeypatch.setattr(Characteriser, "run_units", prerun_units(40e-15))
+    try:
+        characteriser.prerun()
+    finally:
+        characteriser.close()
+
+    derate = characteriser.plan.derate
+    settled = {edge: slew / derate for edge, slew in FANOUT_SLEWS.items()}
+    for edge, value in settled.items():
+        assert characteriser.stats[f"fanout_{edge}_ps"] == pytest.approx(value * 1e12, rel=1e-12, abs=0)
+    assert characteriser.max_transition == quantise(config.prerun["max_transition_factor"] * settled["rise"])
+    # the replay agrees with the points only on the bracket that the script ran
+    limit = characteriser.limits["inv_1"]["Y"]
+    assert limit.max_load == pytest.approx(40e-15, rel=1e-3, abs=0) and limit.max_load <= 40e-15
+    assert characteriser.capacitance["inv_1"]["A"].rise == INV_1_A["rise"]
 
 
 # the study over the committed sample, its simulation replaced
