@@ -725,8 +725,15 @@ simulation. A deck that ngspice refuses, at its load or at its first analysis, s
 ngspice's own message, the template's name and the session's log.
 
 While ngspice runs, a progress line gives the corner and its number, the stage, the points
-simulated of the points planned so far in the whole run, the points reused and the elapsed time.
-Both counts only grow.
+simulated and the points reused of the points planned so far in the whole run, and the elapsed time.
+The counts only grow. Each stage adds its own points to the planned count as it starts, because a
+refinement pass chooses its points from the pass before. A corner's report counts the same points
+under "simulated points" (the DC vectors, the pre-run, the timing points and each timing script's
+repeat at a quarter step, whether simulated or reused), so the planned count of a finished run is
+the sum of its corners' simulated points (tests/test_interrupt.py compares the two). Once two points
+of a stage have ended, the line also gives the time left in the stage at the stage's rate so far.
+The rate is taken from the end of the stage's first point, because that point's time holds the model
+loads of the sessions that the stage opened.
 
 Liberty writer
 --------------

@@ -162,7 +162,8 @@ def _summary(result, omitted):
              f"(twice the settled transition of inv_1 driving its fanout: {stats['fanout_rise_ps']:.5g} ps rise, "
              f"{stats['fanout_fall_ps']:.5g} ps fall)",
              f"  simulated points {result.points} (run {stats['points_run']}, reused {stats['points_reused']}, "
-             f"pre-run {stats['prerun_points']}; DC, pre-run and study points reused {stats['other_reused']})",
+             f"pre-run {stats['prerun_points']}, DC check {stats['dc_points']}, quarter-step repeats "
+             f"{stats['repeat_points']}; DC, pre-run and study points reused {stats['other_reused']})",
              f"  ngspice transient time {stats['transient_seconds']:.1f} s, ngspice process time "
              f"{stats['ngspice_seconds']:.1f} s ({ratio_text(stats)}), characteriser wall time "
              f"{stats['wall_seconds']:.1f} s",

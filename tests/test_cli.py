@@ -221,8 +221,9 @@ class FailedRun:
         failed = {cell: [flow.GroupResult(group, plan, failures=["made up"]) for group in groups(config.cell(cell))]
                   for cell in cells}
         stats = {"fanout_rise_ps": 0.0, "fanout_fall_ps": 0.0, "points_run": 0, "points_reused": 0,
-                 "prerun_points": 0, "other_reused": 0, "transient_seconds": 0.0, "ngspice_seconds": 0.0,
-                 "wall_seconds": 0.0, "model_loads": 0, "load_seconds": 0.0, "peak_rss_mb": 0.0, "peak_circuit": ""}
+                 "prerun_points": 0, "dc_points": 0, "repeat_points": 0, "other_reused": 0, "transient_seconds": 0.0,
+                 "ngspice_seconds": 0.0, "wall_seconds": 0.0, "model_loads": 0, "load_seconds": 0.0, "peak_rss_mb": 0.0,
+                 "peak_circuit": ""}
         self.result = flow.CornerResult(corner, shipped, thresholds, derate, 7.7356e-10, {cell: {} for cell in cells},
                                         {}, failed, 0, stats)
 

@@ -9,6 +9,7 @@ group's grid and largest centre error, and the store every simulated measure.
 
 import json
 import os
+import re
 import signal
 import subprocess
 import sys
@@ -75,6 +76,16 @@ def report(stdout):
     return [line for line in stdout.splitlines() if not line.startswith(skipped) and " model loads " not in line]
 
 
+def counts(run):
+    """The last progress line's planned points, the report's simulated points and the sum of its parts."""
+    planned = [int(line.split(" reused of ")[1].split()[0]) for line in run.stderr.splitlines() if " reused of " in line]
+    found = re.search(r"simulated points (\d+) \(run (\d+), reused (\d+), pre-run (\d+), DC check (\d+), "
+                      r"quarter-step repeats (\d+);", run.stdout)
+    assert planned and found, run.stderr + run.stdout
+    total, *parts = (int(value) for value in found.groups())
+    return planned[-1], total, sum(parts)
+
+
 def stored(build):
     rows = {}
     for path in (build / "char" / CORNER).glob("*/worker*.jsonl"):
@@ -88,6 +99,8 @@ def test_an_interrupt_after_a_pass_boundary_keeps_the_passes_that_ended(config, 
     whole = subprocess.run(command(config, tmp_path / "whole"), capture_output=True, text=True)
     assert whole.returncode == 0, whole.stderr
     assert "pass1: " in whole.stderr and "A-Y-negative_unate: " in whole.stdout
+    planned, total, parts = counts(whole)
+    assert planned == total == parts
 
     build = tmp_path / "cut"
     status, stderr = interrupt(config, build, "pass1", signal.SIGINT)
@@ -104,6 +117,8 @@ def test_an_interrupt_after_a_pass_boundary_keeps_the_passes_that_ended(config, 
     timing = sum(1 for values in kept.values() if len(values) == 1 and "first" in values[0])
     reused = int(rerun.stdout.split("reused ")[1].split(",")[0])
     assert reused == timing > 0
+    planned, total, parts = counts(rerun)
+    assert planned == total == parts
     assert report(rerun.stdout) == report(whole.stdout)
     assert stored(build) == stored(tmp_path / "whole")
 

@@ -7,6 +7,7 @@ import io
 import re
 import threading
 import time
+from types import SimpleNamespace
 
 import pytest
 
@@ -222,9 +223,67 @@ def test_progress_counts_the_whole_run_and_never_backwards():
     progress.next_corner("tt_025C_1v80")
     progress.planned, progress.done, progress.reused = 120, 40, 15
     first = progress.line("pass0")
-    assert first.startswith("tt_025C_1v80 (corner 1 of 3) pass0: 40 of 120 points simulated, 15 reused, 0 min ")
+    assert first.startswith("tt_025C_1v80 (corner 1 of 3) pass0: 40 simulated and 15 reused of 120 points, 0 min ")
     # a second corner adds to the counts of the first
     progress.next_corner("ss_n40C_1v28")
-    progress.planned += 60
+    progress.reuse(10)
+    progress.start_stage(50)
     assert progress.line("DC check and fanout").startswith(
-        "ss_n40C_1v28 (corner 2 of 3) DC check and fanout: 40 of 180 points simulated, 15 reused, ")
+        "ss_n40C_1v28 (corner 2 of 3) DC check and fanout: 40 simulated and 25 reused of 180 points, ")
+
+
+def test_the_time_left_in_a_stage_is_given_once_its_rate_is_known(monkeypatch):
+    now = [1000.0]
+    monkeypatch.setattr(runner, "time", SimpleNamespace(monotonic=lambda: now[0]))
+    progress = runner.Progress(1)
+    progress.next_corner("tt_025C_1v80")
+    progress.start_stage(30)
+    for _ in range(30):
+        progress.point_ended()
+    progress.reuse(10)
+    progress.start_stage(100)
+    now[0] += 5
+    assert progress.line("pass1") == ("tt_025C_1v80 (corner 1 of 1) pass1: 30 simulated and 10 reused of 140 points, "
+                                      "0 min 05 s")
+
+    # the first point, which waited for the model load, gives no rate
+    progress.point_ended()
+    now[0] += 10
+    assert progress.line("pass1").endswith("31 simulated and 10 reused of 140 points, 0 min 15 s")
+
+    # 24 more points in 48 s leave 75 at half a point a second
+    for _ in range(24):
+        progress.point_ended()
+    now[0] += 38
+    assert progress.line("pass1") == ("tt_025C_1v80 (corner 1 of 1) pass1: 55 simulated and 10 reused of 140 points, "
+                                      "0 min 53 s, about 2 min 30 s left in pass1")
+    for _ in range(75):
+        progress.point_ended()
+    assert progress.line("pass1").endswith("130 simulated and 10 reused of 140 points, 0 min 53 s")
+
+
+def test_a_corner_counts_its_points_as_the_progress_line_does(tmp_path, monkeypatch):
+    characteriser = Characteriser(CONFIG, KIT, CORNER, ["inv_1"], 1, tmp_path, io.StringIO())
+
+    def run(scripts, workers, label, finished):
+        for index, script in enumerate(scripts):
+            lines = ["@deck begin"]
+            for point, names in script.expected.items():
+                lines += [f"@point {point} begin", *(f"{name}_{point} = 0.0" for name in names), f"@point {point} end"]
+                characteriser.progress.point_ended()
+            finished(index, runner.ScriptResult("\n".join(lines + ["@deck end"]), 0.0, 0))
+
+    monkeypatch.setattr(characteriser.pool, "run", run)
+    units = [unit for unit, _ in characteriser.plan.dc_units("inv_1")]
+    batches = [(characteriser.plan.circuit("inv_1"), 0, units)]
+    try:
+        characteriser.run_units("DC check", batches)
+        # the rerun of the same units takes them from the store
+        characteriser.run_units("DC check", batches)
+    finally:
+        characteriser.close()
+    progress = characteriser.progress
+    assert len(units) == 2
+    assert (progress.done, progress.reused, progress.planned, characteriser.points) == (2, 2, 4, 4)
+
+

@@ -242,7 +242,9 @@ class Characteriser:
         self.samples = {}
         self.known = {}
         self.stats = {"transient_seconds": 0.0, "ngspice_seconds": 0.0, "points_run": 0, "points_reused": 0,
-                      "prerun_points": 0, "other_reused": 0, "timing_seconds": 0.0, "convergence": []}
+                      "prerun_points": 0, "dc_points": 0, "repeat_points": 0, "other_reused": 0,
+                      "timing_seconds": 0.0, "convergence": []}
+        self.points = 0
         self.capacitance = {}
         self._fanout = None
 
@@ -264,8 +266,14 @@ class Characteriser:
                            "load_seconds": sum(stats.load_seconds) / len(stats.load_seconds) if stats.load_seconds else 0.0,
                            "peak_rss_mb": stats.peak_rss / 2 ** 20, "peak_circuit": stats.peak_circuit})
 
+    def _reuse(self, points):
+        self.points += points
+        self.progress.reuse(points)
+
     def _run(self, stage, scripts, finished):
-        self.progress.planned += sum(len(script.expected) for script in scripts)
+        points = sum(len(script.expected) for script in scripts)
+        self.points += points
+        self.progress.start_stage(points)
         try:
             self.pool.run(scripts, self.workers, stage, finished)
         except runner.Interrupted:
@@ -309,7 +317,7 @@ class Characteriser:
         for circuit, slot, units in batches:
             found, todo = self._stored(circuit, units)
             results.update(found)
-            self.progress.reused += sum(len(unit.names) for unit in found)
+            self._reuse(sum(len(unit.names) for unit in found))
             self.stats["other_reused"] += sum(len(unit.names) for unit in found)
             if not todo:
                 continue
@@ -345,6 +353,8 @@ class Characteriser:
             batches.append((self.plan.fanout_circuit(), 0, list(settle.values())))
             stage = "DC check and fanout"
         results = self.run_units(stage, batches)
+        self.stats["dc_points"] += sum(len(unit.names) for units in (*vectors.values(), *held.values())
+                                       for unit, _ in units)
         if fanout:
             self._fanout = {edge: results[unit] for edge, unit in settle.items()}
 
@@ -528,7 +538,7 @@ class Characteriser:
                     continue
                 [result] = found[unit]
                 self.stats["points_reused"] += 1
-                self.progress.reused += 1
+                self._reuse(1)
                 try:
                     self.samples[key] = series_sample(series, result.values, self.corner.vdd, self.plan.derate,
                                                       self.config.dc["rail_pct"])
@@ -564,6 +574,8 @@ class Characteriser:
                                                    self.config.dc["rail_pct"])
                 except CharacteriseError as error:
                     errors[point] = str(error)
+            self.stats["points_run"] += len(timing.points)
+            self.stats["repeat_points"] += 1
             self._check_convergence(timing, ids[0], fine, samples, errors)
 
             kept = {}
@@ -574,7 +586,6 @@ class Characteriser:
                         f"{series.key} at {transition * 1e12:.5g} ps, {load * 1e15:.5g} fF: {errors[point]}")
                     continue
                 self.samples[point_key(series.key, "delay", transition, load)] = samples[point]
-                self.stats["points_run"] += 1
             self._keep(script.circuit, script.slot, timing.units, kept)
 
         if scripts:
@@ -758,11 +769,10 @@ class Characteriser:
                 grid = result.plan.grid()
                 result.states = {table: {point: chosen[point] for point in grid if point in chosen}
                                  for table, chosen in result.states.items()}
-        points = len(self.samples) + self.stats["prerun_points"]
         self.stats["wall_seconds"] = time.monotonic() - started
         self._write_states(results)
         return CornerResult(self.corner, self.plan.shipped, self.plan.thresholds, self.plan.derate,
-                            self.max_transition, self.limits, self.capacitance, results, points, self.stats)
+                            self.max_transition, self.limits, self.capacitance, results, self.points, self.stats)
 
     def _write_states(self, results):
         for cell, group_results in results.items():

@@ -1,6 +1,7 @@
 """ngspice sessions: one process in pipe mode per circuit and slot, its models loaded once, into
 which the scripts of every stage are sourced one after another."""
 
+import math
 import os
 import queue
 import re
@@ -128,8 +129,14 @@ def cpu_seconds(pid):
     return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
+def clock(seconds):
+    seconds = math.ceil(seconds)
+    return f"{seconds // 60} min {seconds % 60:02d} s"
+
+
 class Progress:
-    """Counts of a whole run for its progress lines, which never count backwards."""
+    """Counts of a whole run for its progress lines, which never count backwards. planned holds every
+    point of the stages started so far, simulated or reused, as the corners' reports count them."""
 
     def __init__(self, corners):
         self.corners = corners
@@ -139,15 +146,40 @@ class Progress:
         self.done = 0
         self.reused = 0
         self.started = time.monotonic()
+        self.stage_points = 0
+        self.stage_done = 0
+        self.first_end = None
 
     def next_corner(self, name):
         self.corner += 1
         self.name = name
 
+    def reuse(self, points):
+        self.planned += points
+        self.reused += points
+
+    def start_stage(self, points):
+        """A stage that simulates `points` begins: they are planned, and the stage's rate starts."""
+        self.planned += points
+        self.stage_points = points
+        self.stage_done = self.done
+        self.first_end = None
+
+    def point_ended(self):
+        self.done += 1
+        if self.first_end is None:
+            self.first_end = time.monotonic()
+
     def line(self, stage):
-        elapsed = int(time.monotonic() - self.started)
-        return (f"{self.name} (corner {self.corner} of {self.corners}) {stage}: {self.done} of {self.planned} "
-                f"points simulated, {self.reused} reused, {elapsed // 60} min {elapsed % 60:02d} s")
+        now = time.monotonic()
+        text = (f"{self.name} (corner {self.corner} of {self.corners}) {stage}: {self.done} simulated and "
+                f"{self.reused} reused of {self.planned} points, {clock(now - self.started)}")
+        # the rate runs from the stage's first point, whose time holds the model loads
+        ended = self.done - self.stage_done
+        if 1 < ended < self.stage_points and now > self.first_end:
+            left = (self.stage_points - ended) * (now - self.first_end) / (ended - 1)
+            text += f", about {clock(left)} left in {stage}"
+        return text
 
 
 class Session:
@@ -305,7 +337,7 @@ class Pool:
     def _ended_point(self):
         if self.progress is not None:
             with self.lock:
-                self.progress.done += 1
+                self.progress.point_ended()
 
     def session(self, circuit, slot):
         key = (circuit.name, slot)
