@@ -130,7 +130,6 @@ def cpu_seconds(pid):
 
 
 def clock(seconds):
-    seconds = math.ceil(seconds)
     return f"{seconds // 60} min {seconds % 60:02d} s"
 
 
@@ -173,12 +172,12 @@ class Progress:
     def line(self, stage):
         now = time.monotonic()
         text = (f"{self.name} (corner {self.corner} of {self.corners}) {stage}: {self.done} simulated and "
-                f"{self.reused} reused of {self.planned} points, {clock(now - self.started)}")
+                f"{self.reused} reused of {self.planned} points, {clock(int(now - self.started))}")
         # the rate runs from the stage's first point, whose time holds the model loads
         ended = self.done - self.stage_done
         if 1 < ended < self.stage_points and now > self.first_end:
             left = (self.stage_points - ended) * (now - self.first_end) / (ended - 1)
-            text += f", about {clock(left)} left in {stage}"
+            text += f", about {clock(math.ceil(left))} left in {stage}"
         return text
 
 
