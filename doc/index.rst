@@ -757,8 +757,15 @@ a ``no library`` line of the report. A replay never writes the sample files that
 with status 1 when it leaves a cell out.
 
 While ngspice runs, a progress line gives the corner and its number, the stage, the points
-simulated of the points planned so far in the whole run, the points reused and the elapsed time.
-Both counts only grow.
+simulated and the points reused of the points planned so far in the whole run, and the elapsed time.
+The counts only grow. Each stage adds its own points to the planned count as it starts, because a
+refinement pass chooses its points from the pass before. A corner's report counts the same points
+under "simulated points" (the DC vectors, the pre-run, the timing points and each timing script's
+repeat at a quarter step, whether simulated or reused), so the planned count of a finished run is
+the sum of its corners' simulated points (tests/test_interrupt.py compares the two). Once two points
+of a stage have ended, the line also gives the time left in the stage at the stage's rate so far.
+The rate is taken from the end of the stage's first point, because that point's time holds the model
+loads of the sessions that the stage opened.
 
 Liberty writer
 --------------
@@ -1199,6 +1206,8 @@ distance and the distance over the last interval at that end. The timing type ke
 and disable lookups of TE_B to Z, which are otherwise alike.
 
 Pins are levelised, and a combinational loop is refused with its pins and the lines of its instances.
+Where a design holds several loops, the one named runs through the first instance, by line, that lies
+on a loop. Pins after a loop are not levelised either, and they are passed over in that choice.
 The late pass keeps at every pin and edge the largest arrival with its predecessor and, apart from it,
 the largest slew over the incoming arcs, and the early pass the smallest of each, which is how OpenSTA
 merges slews: the next stage reads the pin's kept slew, whichever arc gave the arrival. Input ports
