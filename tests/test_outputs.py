@@ -20,8 +20,8 @@ from sourceslew.liberty.reader import read_library
 ROOT = Path(__file__).resolve().parent.parent
 TT, SS = "tt_025C_1v80", "ss_n40C_1v20"
 CALC = ROOT / "tests" / "cases" / "calc"
-STATS = {"fanout_rise_ps": 0.0, "fanout_fall_ps": 0.0, "points_run": 0, "points_reused": 0, "prerun_points": 0, "dc_points": 0, "repeat_points": 0,
-         "other_reused": 0, "transient_seconds": 0.0, "ngspice_seconds": 0.0, "wall_seconds": 0.0,
+STATS = {"fanout_rise_ps": 0.0, "fanout_fall_ps": 0.0, "points_run": 0, "points_reused": 0, "prerun_points": 0,
+         "dc_points": 0, "repeat_points": 0, "other_reused": 0, "transient_seconds": 0.0, "ngspice_seconds": 0.0, "wall_seconds": 0.0,
          "model_loads": 0, "load_seconds": 0.0, "peak_rss_mb": 0.0, "peak_circuit": ""}
 
 
