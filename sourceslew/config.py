@@ -90,6 +90,7 @@ SETTINGS = {
                     "check_load_ff": POSITIVE, "check_error_pct": POSITIVE},
     "studies": {"light_share": POSITIVE, "max_capacitance_error_pct": POSITIVE,
                 "max_transition_error_pct": POSITIVE, "disable_error_pct": POSITIVE,
+                "disable_error_ps": POSITIVE,
                 "zload_error_pct": POSITIVE, "zload_error_ps": POSITIVE},
     "dc": {"rail_pct": POSITIVE},
     "budget": {"ci_minutes": POSITIVE, "cores": COUNT, "other_minutes": SHARE, "margin_minutes": SHARE,

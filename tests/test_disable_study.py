@@ -24,10 +24,11 @@ ROOT = Path(__file__).resolve().parent.parent
 FAULT = ROOT / "tests" / "faults" / "disable_swap.patch"
 CORNER = "tt_025C_1v80"
 BOUND = 25.0
+FLOOR = 2e-12
 
 
 def check(written, second, apart=0.5):
-    return Check(CORNER, "lib", "ebufn_2", "TE_B to Z", 5e-11, written, second, apart, BOUND)
+    return Check(CORNER, "lib", "ebufn_2", "TE_B to Z", 5e-11, written, second, apart, BOUND, FLOOR)
 
 
 # the transition
@@ -86,15 +87,36 @@ def test_an_edge_just_within_and_just_past_the_bound(edge, scale, ok):
 
 @pytest.mark.parametrize("written, ok", [(-6.2499e-11, True), (-6.2501e-11, False)])
 def test_a_negative_delay_is_judged_against_its_magnitude(written, ok):
-    # 1 to Z is negative at a slow input, where the held output's current falls to a tenth before TE_B
-    # crosses its threshold
+    # 1 to Z is negative at a slow input, where the held output's current falls through half of it
+    # before TE_B crosses its threshold
     item = check({"rise": 7.6e-11, "fall": written}, {"rise": 7.6e-11, "fall": -5e-11})
     assert item.edge_ok("fall") is ok
 
 
-def test_a_zero_second_delay_fails():
-    with pytest.raises(CharacteriseError, match="delay is zero"):
-        check({"rise": 4e-11, "fall": 2e-11}, {"rise": 0.0, "fall": 2e-11}).ok
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("second, offset, ok", [
+    # near the zero crossing 25% of the second delay is below the floor of 2 ps
+    (4e-12, 1.999e-12, True), (4e-12, 2.001e-12, False), (4e-12, -1.999e-12, True), (4e-12, -2.001e-12, False),
+    (0.0, 1.999e-12, True), (0.0, -2.001e-12, False), (-3e-12, 2.001e-12, False), (-3e-12, -1.999e-12, True),
+    # past 8 ps the share is the larger
+    (1e-11, 2.499e-12, True), (1e-11, -2.501e-12, False),
+])
+def test_the_floor_of_2_ps_just_within_and_just_past_in_both_directions(edge, second, offset, ok):
+    other = {"rise": 7.6e-11, "fall": -4e-11}[flip(edge)]
+    seconds = {edge: second, flip(edge): other}
+    written = {edge: second + offset, flip(edge): other}
+    item = check(written, seconds)
+    assert item.edge_ok(edge) is ok
+    assert item.edge_ok(flip(edge)) and item.swap_seen
+    text = " ".join(item.problems())
+    assert ("past the bound of 25% or 2 ps" in text) is not ok
+
+
+@pytest.mark.parametrize("rise, fall, apart", [(1e-12, 3.001e-12, True), (1e-12, 2.999e-12, False),
+                                               (3.001e-12, 1e-12, True), (2.999e-12, 1e-12, False)])
+def test_edges_apart_by_no_more_than_the_floor_cannot_show_a_swap(rise, fall, apart):
+    item = check({"rise": rise, "fall": fall}, {"rise": rise, "fall": fall}, separation(rise, fall))
+    assert item.apart is apart
 
 
 def test_a_swapped_pair_within_the_bound_fails_the_study():
@@ -243,7 +265,8 @@ def fake_units(delays, asked, errors=None):
             for unit in units:
                 asked.append((self.corner.name, circuit.name, unit))
                 low = "-A0-" in unit.label
-                values = {"current": 1e-4 if low else -1e-4, "trig": 1.2e-10, "released": 1.2e-10 + delays[unit.label]}
+                values = {"current": 1e-4 if low else -1e-4, "trig": 1.2e-10, "released": 1.2e-10 + delays[unit.label],
+                          "residual": 0.0}
                 results[unit] = [PointResult(None, values, list(errors or []))]
         return results
     return run_units
@@ -273,16 +296,16 @@ def test_the_study_reports_each_library_and_edge(setup, tmp_path, monkeypatch, c
                    for line in unit.lines)
 
     block = ["  ebufn_2 TE_B to Z at 50 ps, written cell_rise and cell_fall 50.0% apart",
-             "    0 to Z (cell_rise): written 40.000 ps, second 44.000 ps, 9.09%",
-             "    1 to Z (cell_fall): written 20.000 ps, second 21.000 ps, 4.76%",
+             "    0 to Z (cell_rise): written 40.000 ps, second 44.000 ps, 4.000 ps (9.09%)",
+             "    1 to Z (cell_fall): written 20.000 ps, second 21.000 ps, 1.000 ps (4.76%)",
              "    swapped: cell_rise against 1 to Z 90.48%, cell_fall against 0 to Z 54.55%",
              "    1 to Z over 0 to Z: written 0.500, second 0.477",
              "    ok"]
     text = report.read_text()
     assert capsys.readouterr().out == text
     assert text.splitlines() == ["disable study", f"{CORNER}: {lib}", *block, f"{CORNER}: {sample}", *block,
-                                 "bound 25% of the second simulation, output held at a quarter of the swing; "
-                                 "2 checks, 0 missed"]
+                                 "bound 25% of the second simulation or 2 ps, output held at a quarter of the "
+                                 "swing; 2 checks, 0 missed"]
 
 
 def test_the_study_returns_its_miss(setup, tmp_path, monkeypatch, capsys):
@@ -293,7 +316,7 @@ def test_the_study_returns_its_miss(setup, tmp_path, monkeypatch, capsys):
     assert (miss.cell, miss.transition) == ("ebufn_2", 5e-11)
     assert miss.second == pytest.approx({"rise": 4.4e-11, "fall": 2.7e-11})
     lines = capsys.readouterr().out.splitlines()
-    assert "    MISS: cell_fall is 25.93% off the second 1 to Z, past the bound of 25%" in lines
+    assert "    MISS: cell_fall is 7.000 ps (25.93%) off the second 1 to Z, past the bound of 25% or 2 ps" in lines
     assert lines[-1].endswith("1 checks, 1 missed")
 
 
@@ -311,7 +334,8 @@ def test_a_current_of_the_wrong_sign_fails_the_study(setup, tmp_path, monkeypatc
 
     # every current flows into the cell, as for a low output, which 1 to Z is not
     def run_units(self, stage, batches):
-        return {unit: [PointResult(None, {"current": 1e-4, "trig": 1e-10, "released": 1.4e-10})]
+        values = {"current": 1e-4, "trig": 1e-10, "released": 1.4e-10, "residual": 0.0}
+        return {unit: [PointResult(None, values)]
                 for _, _, units in batches for unit in units}
 
     monkeypatch.setattr(Characteriser, "run_units", run_units)

@@ -74,20 +74,32 @@ def test_te_b_falls_from_high_to_enable_and_rises_to_release():
 # the disable measure
 
 @pytest.mark.parametrize("start, current", [(0, 3.2e-4), (1, -1.1e-4)])
-def test_the_disable_delay_runs_from_the_threshold_to_a_tenth_of_the_current(start, current):
-    sample = disable_sample({"current": current, "trig": 2.4e-11, "released": 5.2e-11}, start)
+def test_the_disable_delay_runs_from_the_threshold_to_half_of_the_current(start, current):
+    sample = disable_sample({"current": current, "trig": 2.4e-11, "released": 5.2e-11, "residual": 1e-7}, start)
     assert sample.delay == pytest.approx(2.8e-11, rel=1e-12) and sample.transition == 0.0
 
 
+@pytest.mark.parametrize("start, current", [(0, 3.2e-4), (1, -1.1e-4)])
+@pytest.mark.parametrize("share, fails", [(0.499, False), (0.501, True), (1.2, True)])
+def test_a_current_at_half_its_level_or_above_at_the_end_of_the_window_fails(start, current, share, fails):
+    values = {"current": current, "trig": 2.4e-11, "released": 5.2e-11, "residual": share * abs(current)}
+    if fails:
+        with pytest.raises(CharacteriseError, match="at the end of the window, not below"):
+            disable_sample(values, start)
+    else:
+        assert disable_sample(values, start).delay == pytest.approx(2.8e-11)
+
+
 @pytest.mark.parametrize("values", [
-    {"current": 3.2e-4, "trig": 2.4e-11},
-    {"current": 3.2e-4, "trig": 2.4e-11, "released": math.nan},
-    {"current": 3.2e-4, "released": 5.2e-11},
-    {"trig": 2.4e-11, "released": 5.2e-11},
+    {"current": 3.2e-4, "trig": 2.4e-11, "released": 5.2e-11},
+    {"current": 3.2e-4, "trig": 2.4e-11, "released": math.nan, "residual": 0.0},
+    {"current": 3.2e-4, "released": 5.2e-11, "residual": 0.0},
+    {"trig": 2.4e-11, "released": 5.2e-11, "residual": 0.0},
+    {"current": 3.2e-4, "trig": 2.4e-11, "released": 5.2e-11, "residual": math.inf},
     {},
 ])
 def test_a_disable_point_without_its_measures_fails(values):
-    missing = next(name for name in ("current", "trig", "released")
+    missing = next(name for name in ("current", "trig", "released", "residual")
                    if name not in values or not math.isfinite(values[name]))
     with pytest.raises(CharacteriseError, match=f"measure {missing} is missing"):
         disable_sample(values, 0)
@@ -97,7 +109,7 @@ def test_a_disable_point_without_its_measures_fails(values):
                                                   (1, 0.0, "high")])
 def test_a_current_of_the_wrong_sign_for_the_start_level_fails(start, current, side):
     with pytest.raises(CharacteriseError, match=f"a driver holding the output {side}"):
-        disable_sample({"current": current, "trig": 2.4e-11, "released": 5.2e-11}, start)
+        disable_sample({"current": current, "trig": 2.4e-11, "released": 5.2e-11, "residual": 0.0}, start)
 
 
 def test_a_disable_series_is_judged_on_its_current_not_its_output_edge():
@@ -105,8 +117,8 @@ def test_a_disable_series_is_judged_on_its_current_not_its_output_edge():
     edge = {"delay": 3e-11, "first": 5e-11, "last": 5e-11, "slew": 2e-11, "start": 0.0, "end": 1.8}
     with pytest.raises(CharacteriseError, match="measure current is missing"):
         series_sample(series, edge, 1.8, 1.0, 10.0)
-    assert series_sample(series, {"current": 3.2e-4, "trig": 2.4e-11, "released": 5.2e-11}, 1.8, 1.0,
-                         10.0).delay == pytest.approx(2.8e-11)
+    assert series_sample(series, {"current": 3.2e-4, "trig": 2.4e-11, "released": 5.2e-11, "residual": 0.0}, 1.8,
+                         1.0, 10.0).delay == pytest.approx(2.8e-11)
 
 
 # the DC release check

@@ -84,8 +84,8 @@ def test_without_the_heads_the_second_point_is_not_precharged(run):
 
 
 def test_a_disable_point_whose_current_never_falls_fails(run):
-    """TE_B held at its start level leaves the driver on: no tenth of the current is reached, and
-    the point fails beside the same point with TE_B rising."""
+    """TE_B held at its start level leaves the driver on: the current never falls through half its
+    level, and the point fails beside the same point with TE_B rising."""
     series = series_of(run, "TE_B-Z-three_state_disable")
     points = [run.plan.timing_point(CELL, item, TRANSITION, 0.0) for item in series]
     levels = dict(points[0].levels)

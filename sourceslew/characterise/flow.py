@@ -11,7 +11,7 @@ from sourceslew.characterise.arcs import DISABLE, EDGES
 from sourceslew.characterise.deck import node, quantise, spice_number
 from sourceslew.characterise.grid import NO_LOAD, Plan, centre_errors, geometric, refine, steps
 from sourceslew.characterise.measure import PointResult
-from sourceslew.characterise.plan import Planner, split
+from sourceslew.characterise.plan import RELEASE_LEVEL, Planner, split
 from sourceslew.characterise.store import Store, point_key
 
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -143,10 +143,11 @@ def timing_sample(values, vdd, output_edge, derate, rail_pct):
 
 
 def disable_sample(values, start_level):
-    """Disable delay of one point: from the input's threshold to the held output's current falling to a
-    tenth of its value before the edge. The driver must have held the output at its start level, so
-    the current flows into the cell for a low output (start level 0) and out of it for a high one."""
-    for name in ("current", "trig", "released"):
+    """Disable delay of one point: from the input's threshold to the last time the held output's
+    current falls through half of its value before the edge. The driver must have held the output at
+    its start level, so the current flows into the cell for a low output (start level 0) and out of it
+    for a high one, and the current must stay below that half until the end of the window."""
+    for name in ("current", "trig", "released", "residual"):
         if name not in values or not math.isfinite(values[name]):
             raise CharacteriseError(f"measure {name} is missing or not finite")
     current = values["current"]
@@ -154,6 +155,10 @@ def disable_sample(values, start_level):
         side = "into" if start_level == 0 else "out of"
         raise CharacteriseError(f"current {current:.4g} A before the edge; a driver holding the output "
                                 f"{'low' if start_level == 0 else 'high'} draws it {side} the cell")
+    level = RELEASE_LEVEL * abs(current)
+    if abs(values["residual"]) >= level:
+        raise CharacteriseError(f"current {values['residual']:.4g} A at the end of the window, not below "
+                                f"{level:.4g} A, half of {abs(current):.4g} A before the edge")
     return Sample(values["released"] - values["trig"], 0.0)
 
 

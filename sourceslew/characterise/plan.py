@@ -28,6 +28,12 @@ class TimingScript:
         return text, expected, starts[:-1], starts[-1]
 
 
+# share of the held current at which a three-state output counts as released. The half level of the
+# last crossing is continuous in the input transition, where a tenth was crossed on the current's tail
+# once or three times (R33).
+RELEASE_LEVEL = 0.5
+
+
 def split(items, count):
     """Contiguous chunks of near-equal count."""
     count = max(1, min(count, len(items)))
@@ -496,19 +502,20 @@ class Planner:
         return Measures(["delay", "first", "last", "slew", "start", "end"], lines)
 
     def disable_measures(self, series):
-        """The current through the output's probe before the input edge, and the time at which its
-        magnitude falls to a tenth of that (R5)."""
+        """The current through the output's probe before the input edge, the last time at which its
+        magnitude falls through half of that, and the magnitude at the end of the window (R33)."""
         vin = spice_number(self.input_level(series.input_edge))
         pin, current = node(series.pin), f"i({probe(series.output)})"
         lines = [
             f"meas tran current_@0@ find {current} at={spice_number(self.hold)}",
             f"let magnitude_@0@ = abs({current})",
-            "let tenth_@0@ = 0.1 * abs(current_@0@)",
+            f"let level_@0@ = {spice_number(RELEASE_LEVEL)} * abs(current_@0@)",
             f"meas tran trig_@0@ when v({pin})={vin} {series.input_edge}=1",
-            "meas tran released_@0@ when magnitude_@0@=$&tenth_@0@ fall=last",
+            "meas tran released_@0@ when magnitude_@0@=$&level_@0@ fall=last",
+            "meas tran residual_@0@ find magnitude_@0@ at=@endat@",
             "rusage trantime",
         ]
-        return Measures(["current", "trig", "released"], lines)
+        return Measures(["current", "trig", "released", "residual"], lines)
 
     def timing_unit(self, cell, series, point):
         if series.timing_type == DISABLE:

@@ -1,8 +1,8 @@
 """Three-state disable study: each written disable table at one input transition against a second
 simulation that holds the output at a quarter of the swing instead of a half.
 
-signoff does not simulate disable arcs. The bound catches a factor of two. It is also applied to the
-swapped pair (written cell_rise against the second 1 to Z, cell_fall against the second 0 to Z), and
+signoff does not simulate disable arcs. The bound catches a factor of two, and has a floor, because
+the half-level delay crosses zero inside the grid (R38). It is also applied to the swapped pair (written cell_rise against the second 1 to Z, cell_fall against the second 0 to Z), and
 the study fails where that pair passes too, because a writer that swaps the tables would then pass
 (R15). The transition is therefore the written one at which the two edges lie furthest apart.
 """
@@ -72,37 +72,49 @@ class Check:
     second: dict             # the same by the second simulation
     separation: float        # share by which the written edges lie apart at this transition
     bound_pct: float
+    floor: float             # s, the least bound
+
+    def error(self, edge, against=None):
+        return abs(self.written[edge] - self.second[against or edge])
+
+    def limit(self, against):
+        """The bound about a second delay: its share or the floor, whichever is larger."""
+        return max(self.bound_pct / 100.0 * abs(self.second[against]), self.floor)
 
     def error_pct(self, edge, against=None):
         second = self.second[against or edge]
-        if second == 0:
-            raise CharacteriseError(f"{self.cell} {self.arc} at {self.corner}: the second {EDGE_NAMES[edge]} "
-                                    "delay is zero")
-        return 100.0 * abs(self.written[edge] - second) / abs(second)
+        return 100.0 * self.error(edge, against) / abs(second) if second else float("inf")
 
     def swapped_pct(self, edge):
         return self.error_pct(edge, flip(edge))
 
     def edge_ok(self, edge):
-        return self.error_pct(edge) <= self.bound_pct
+        return self.error(edge) <= self.limit(edge)
+
+    def swapped_ok(self, edge):
+        return self.error(edge, flip(edge)) <= self.limit(flip(edge))
 
     @property
     def apart(self):
-        return 100.0 * self.separation > self.bound_pct
+        gap = abs(self.written["rise"] - self.written["fall"])
+        return 100.0 * self.separation > self.bound_pct and gap > self.floor
 
     @property
     def swap_seen(self):
-        return not all(self.swapped_pct(edge) <= self.bound_pct for edge in EDGES)
+        return not all(self.swapped_ok(edge) for edge in EDGES)
+
+    def bound_text(self):
+        return f"{self.bound_pct:g}% or {self.floor * 1e12:g} ps"
 
     def problems(self):
         out = []
         if not self.apart:
-            out.append(f"cell_rise and cell_fall lie no more than {self.bound_pct:g}% apart at any written "
+            out.append(f"cell_rise and cell_fall lie no more than {self.bound_text()} apart at any written "
                        "transition, so a swap of the two would go unseen")
         for edge in EDGES:
             if not self.edge_ok(edge):
-                out.append(f"cell_{edge} is {self.error_pct(edge):.2f}% off the second {EDGE_NAMES[edge]}, past the "
-                           f"bound of {self.bound_pct:g}%")
+                out.append(f"cell_{edge} is {self.error(edge) * 1e12:.3f} ps ({self.error_pct(edge):.2f}%) off the "
+                           f"second {EDGE_NAMES[edge]}, past the bound of {self.bound_text()}")
         if not self.swap_seen:
             if all(self.edge_ok(edge) for edge in EDGES):
                 out.append("the swapped pair passes as well, so a swap of cell_rise and cell_fall would go unseen")
@@ -122,7 +134,7 @@ class Check:
                f"{100 * self.separation:.1f}% apart"]
         for edge in EDGES:
             out.append(f"    {EDGE_NAMES[edge]} (cell_{edge}): written {self.written[edge] * 1e12:.3f} ps, second "
-                       f"{self.second[edge] * 1e12:.3f} ps, {self.error_pct(edge):.2f}%")
+                       f"{self.second[edge] * 1e12:.3f} ps, {self.error(edge) * 1e12:.3f} ps ({self.error_pct(edge):.2f}%)")
         out.append(f"    swapped: cell_rise against 1 to Z {self.swapped_pct('rise'):.2f}%, cell_fall against "
                    f"0 to Z {self.swapped_pct('fall'):.2f}%")
         out.append(f"    1 to Z over 0 to Z: written {ratio['written']:.3f}, second {ratio['second']:.3f}")
@@ -221,7 +233,7 @@ def edge_delays(arc, transition, delays):
 
 def library_checks(config, kit, corner, path, written, expected, workers, build_dir):
     """The checks of one library at its corner."""
-    bound = config.studies["disable_error_pct"]
+    bound, floor = config.studies["disable_error_pct"], config.studies["disable_error_ps"] * 1e-12
     top = written.header.default_max_transition
     if not top or top <= 0:
         raise CharacteriseError(f"{STUDY}: {path} has no default_max_transition")
@@ -242,7 +254,7 @@ def library_checks(config, kit, corner, path, written, expected, workers, build_
 
     second = second_simulation(config, kit, corner, points, top, loads, workers, build_dir)
     return [Check(corner.name, Path(path).name, arc.cell, arc.name, transition, delays,
-                  edge_delays(arc, transition, second), share, bound)
+                  edge_delays(arc, transition, second), share, bound, floor)
             for arc, transition, delays, share in picked]
 
 
@@ -263,7 +275,8 @@ def run(config, kit, corners, lib_dir, workers, build_dir, report, title, sample
                 lines += check.lines()
             checks += found
     missed = [check for check in checks if not check.ok]
-    lines.append(f"bound {bound:g}% of the second simulation, output held at a quarter of the swing; "
+    lines.append(f"bound {bound:g}% of the second simulation or {config.studies['disable_error_ps']:g} ps, output "
+                 f"held at a quarter of the swing; "
                  f"{len(checks)} checks, {len(missed)} missed")
     finish(lines, report)
     return missed
