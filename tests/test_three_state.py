@@ -4,6 +4,7 @@ runs the decks."""
 
 import math
 import re
+import subprocess
 from types import SimpleNamespace
 
 import pytest
@@ -15,6 +16,7 @@ from sourceslew.characterise.flow import (CharacteriseError, GroupResult, PinCap
                                           release_problems, series_sample)
 from sourceslew.characterise.grid import NO_LOAD, Plan
 from sourceslew.characterise.kit import Kit
+from sourceslew.characterise.plan import Planner
 from sourceslew.liberty.reader import read_library
 from sourceslew.liberty.writer import format_library, write_library
 
@@ -276,3 +278,39 @@ def test_replay_reads_a_three_state_library_back_to_the_group_keys(tmp_path):
     }}
     assert set(indices["ebufn_2"]) == set(by_key())
     assert library.missing_groups(indices, CONFIG, ["ebufn_2"]) == []
+
+
+# the release time in ngspice, on a current whose crossings of its half level are known
+
+def released_in_ngspice(tmp_path, profile):
+    """The measure lines of a 0 to Z point run on a current source of the given (time, share of the
+    held current) profile through Z's probe, with TE_B ramping from the hold: {name: value}."""
+    config = configuration.load()
+    planner = Planner(config, Kit(**config.kit), config.corner("tt_025C_1v80"), ["ebufn_2"])
+    [series, _] = by_key()["TE_B-Z-three_state_disable"].series()
+    held = 1e-5
+    shape = " ".join(f"{time!r} {share * held!r}" for time, share in profile)
+    lines = [line.replace("@0@", "1").replace("@endat@", "9.9e-11") for line in planner.disable_measures(series).lines]
+    deck = "\n".join(["* release time of a known current", f"IZ 0 z PWL({shape})", "VZP z 0 0",
+                      "VTE_B te_b 0 PWL(0 0 2e-11 0 3e-11 1.8)", ".control", "tran 1e-13 1e-10",
+                      *lines, ".endc", ".end", ""])
+    (tmp_path / "release.sp").write_text(deck)
+    out = subprocess.run(["ngspice", "-b", "release.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    return {name: float(value) for name, value in re.findall(r"^(\w+)_1\s*=\s*(\S+)", out, re.M)}
+
+
+def test_the_release_time_counts_a_bump_above_half_by_its_time_above(tmp_path):
+    # held until 20 ps, through half at 48.571 ps, a bump above half from 68 to 71.429 ps: 28.571 ps
+    # and 3.429 ps above half after the hold, 32 ps in all, so released at 52 ps where the last
+    # crossing of half lies at 71.429 ps
+    profile = [(0.0, 1.0), (2e-11, 1.0), (6e-11, 0.3), (7e-11, 0.55), (8e-11, 0.2), (1e-10, 0.2)]
+    values = released_in_ngspice(tmp_path, profile)
+    assert values["released"] == pytest.approx(5.2e-11, abs=1e-16)
+    assert values["trig"] == pytest.approx(2.5e-11, abs=1e-16)
+    assert values["current"] == pytest.approx(1e-5) and values["residual"] == pytest.approx(2e-6)
+    assert disable_sample(values, 0).delay == pytest.approx(2.7e-11, abs=1e-16)
+
+
+def test_the_release_time_of_a_single_fall_is_its_crossing(tmp_path):
+    profile = [(0.0, 1.0), (2e-11, 1.0), (6e-11, 0.0), (1e-10, 0.0)]
+    assert released_in_ngspice(tmp_path, profile)["released"] == pytest.approx(4e-11, abs=1e-16)

@@ -84,14 +84,17 @@ def test_without_the_heads_the_second_point_is_not_precharged(run):
 
 
 def test_a_disable_point_whose_current_never_falls_fails(run):
-    """TE_B held at its start level leaves the driver on: the current never falls through half its
-    level, and the point fails beside the same point with TE_B rising."""
+    """A window that ends 2 ps after TE_B's threshold leaves the current above half its level: the point
+    fails on its current at the end of the window, never with a default. TE_B held at its start level
+    leaves the driver on, and that point fails with no threshold crossed. Both lie beside the same
+    point with TE_B rising and its own window."""
     series = series_of(run, "TE_B-Z-three_state_disable")
     points = [run.plan.timing_point(CELL, item, TRANSITION, 0.0) for item in series]
     levels = dict(points[0].levels)
     levels["TE_B"] = (levels["TE_B"][0], levels["TE_B"][0])
     still = run.plan.timing_unit(CELL, series[0], replace(points[0], levels=levels))
-    units = [run.plan.timing_unit(CELL, item, point) for item, point in zip(series, points)] + [still]
+    short = run.plan.timing_unit(CELL, series[0], replace(points[0], stop=run.plan.hold + points[0].ramp / 2 + 2e-12))
+    units = [run.plan.timing_unit(CELL, item, point) for item, point in zip(series, points)] + [still, short]
 
     results = run.run_units("disable", [(run.plan.held_circuit(CELL), 0, units)])
     for item, unit in zip(series, units):
@@ -99,10 +102,15 @@ def test_a_disable_point_whose_current_never_falls_fails(run):
         assert result.ok, (item.key, result.errors)
         assert flow.disable_sample(result.values, item.start_level).delay > 0
 
+    [result] = results[short]
+    assert result.ok, result.errors
+    with pytest.raises(CharacteriseError, match="at the end of the window, not below"):
+        flow.disable_sample(result.values, series[0].start_level)
+
     [result] = results[still]
     assert not result.ok and result.values == {}
-    assert any(re.search(r"measure released_\d+ failed$", error) for error in result.errors), result.errors
-    assert "measure released missing" in result.errors
+    assert any(re.search(r"measure trig_\d+ failed$", error) for error in result.errors), result.errors
+    assert "measure trig missing" in result.errors
     with pytest.raises(CharacteriseError, match="is missing or not finite"):
         flow.disable_sample(result.values, series[0].start_level)
     with pytest.raises(CharacteriseError):

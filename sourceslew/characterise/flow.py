@@ -143,10 +143,11 @@ def timing_sample(values, vdd, output_edge, derate, rail_pct):
 
 
 def disable_sample(values, start_level):
-    """Disable delay of one point: from the input's threshold to the last time the held output's
-    current falls through half of its value before the edge. The driver must have held the output at
-    its start level, so the current flows into the cell for a low output (start level 0) and out of it
-    for a high one, and the current must stay below that half until the end of the window."""
+    """Disable delay of one point: from the input's threshold to the time at which the held output
+    counts as released (Planner.disable_measures). The driver must have held the output at its start
+    level, so the current flows into the cell for a low output (start level 0) and out of it for a
+    high one, and the current must have fallen below half of that by the end of the window, so that
+    a longer window would add nothing."""
     for name in ("current", "trig", "released", "residual"):
         if name not in values or not math.isfinite(values[name]):
             raise CharacteriseError(f"measure {name} is missing or not finite")

@@ -28,9 +28,7 @@ class TimingScript:
         return text, expected, starts[:-1], starts[-1]
 
 
-# share of the held current at which a three-state output counts as released. The half level of the
-# last crossing is continuous in the input transition, where a tenth was crossed on the current's tail
-# once or three times (R33).
+# share of the held current about which a three-state output counts as released (R33)
 RELEASE_LEVEL = 0.5
 
 
@@ -502,17 +500,33 @@ class Planner:
         return Measures(["delay", "first", "last", "slew", "start", "end"], lines)
 
     def disable_measures(self, series):
-        """The current through the output's probe before the input edge, the last time at which its
-        magnitude falls through half of that, and the magnitude at the end of the window (R33)."""
+        """The current through the output's probe before the input edge, the time at which the output
+        counts as released, and the magnitude of the current at the end of the window (R33).
+
+        The output counts as released at the hold plus the time that the magnitude of the current
+        spends above half its value before the edge, from the hold to the end of the window. Where
+        the magnitude falls through half once, that is the time of the fall. A bump on the tail that
+        crosses the half level (the end of the input ramp makes one) adds only the time it spends
+        above it, where the last crossing of the level jumped over it.
+        """
         vin = spice_number(self.input_level(series.input_edge))
         pin, current = node(series.pin), f"i({probe(series.output)})"
+        hold = spice_number(self.hold)
         lines = [
-            f"meas tran current_@0@ find {current} at={spice_number(self.hold)}",
-            f"let magnitude_@0@ = abs({current})",
-            f"let level_@0@ = {spice_number(RELEASE_LEVEL)} * abs(current_@0@)",
+            f"meas tran current_@0@ find {current} at={hold}",
+            f"let excess_@0@ = abs({current}) - {spice_number(RELEASE_LEVEL)} * abs(current_@0@)",
+            "let last_@0@ = length(excess_@0@) - 1",
+            "let before_@0@ = excess_@0@[0,last_@0@-1]",
+            "let after_@0@ = excess_@0@[1,last_@0@]",
+            "let span_@0@ = time[1,last_@0@] - time[0,last_@0@-1]",
+            "let larger_@0@ = (before_@0@ + after_@0@ + abs(before_@0@ - after_@0@)) / 2",
+            "let above_@0@ = span_@0@ * ((before_@0@ gt 0) * (after_@0@ gt 0) + ((before_@0@ * after_@0@) lt 0) "
+            "* larger_@0@ / (abs(before_@0@) + abs(after_@0@)))",
+            f"let counted_@0@ = above_@0@ * (time[0,last_@0@-1] ge {hold})",
+            f"let released_@0@ = {hold} + mean(counted_@0@) * last_@0@",
+            "print released_@0@",
             f"meas tran trig_@0@ when v({pin})={vin} {series.input_edge}=1",
-            "meas tran released_@0@ when magnitude_@0@=$&level_@0@ fall=last",
-            "meas tran residual_@0@ find magnitude_@0@ at=@endat@",
+            f"meas tran residual_@0@ find {current} at=@endat@",
             "rusage trantime",
         ]
         return Measures(["current", "trig", "released", "residual"], lines)
