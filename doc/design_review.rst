@@ -13,7 +13,8 @@ looking into a failure of tests/test_interrupt.py in which a stopped deck kept n
 were found by a review of the third change to the plan, which read the plan and the budgets. R33
 was found by the first characterisation of ebufn_2. R35 and R36 come from the fourth review of the
 plan, after a trial of the commands on a fresh clone at commit a63e047 found three that overwrote
-committed files.
+committed files, and R37 and R38 from the same review, which ran ngspice on its own ebufn_2 deck at
+ss_n40C_1v20.
 
 .. list-table::
    :header-rows: 1
@@ -344,16 +345,23 @@ committed files.
      - The disable delay to the first fall of Z's held current through a tenth catches the kick that
        TE_B's edge couples into Z. At ss_n40C_1v20 the 1 to Z current held at half the swing is
        4.6 uA, and below a 20 ps input the delay alternated between about -8 ps and 235 ps from one
-       index value to the next; the arc missed at 36 points an axis and took ebufn_2 out. The current's
-       tail also carries a bump near a tenth, so the delay steps where the bump stops crossing it.
+       index value to the next; the arc missed at 36 points an axis and took ebufn_2 out. The last fall
+       through a tenth then stepped by 3.5 ps at tt_025C_1v80, 124 ps at ss_n40C_1v28 and 223 ps at
+       ss_n40C_1v20 between index values 0.01 ps apart, where a bump on the current's tail stopped
+       crossing the level, and refinement took 15 to 18 passes to narrow each step. The last fall
+       through half stepped by 3.2 ps and 6.8 ps at the two slow corners, at a bump left by the end of
+       the input ramp.
      - high
-     - The delay runs to the last fall through a tenth within the window. One-dimensional tables are
-       refined along index_1 until a step lies between index values adjacent at five significant
-       digits, where no midpoint is left, and the report names each step with its size (3.5 ps at
-       tt_025C_1v80, 124 ps at ss_n40C_1v28 and 223 ps at ss_n40C_1v20, all in cell_fall). The pass
-       cap is 24. A lookup inside a step's interval is off by up to half the step.
-     - reports/characterise.txt (the steps); tests/test_grid.py (steps just past and within the bound
-       in both directions, no split past the digits)
+     - The output counts as released at the hold plus the time that the magnitude of the held current
+       spends above half its value before the edge, which equals the time of the fall where the
+       magnitude falls through half once and grows only by the time a bump spends above it. The
+       current must lie below half at the end of the window. The disable tables hold no step between
+       adjacent index values and end in 3 to 6 passes.
+     - tests/test_three_state.py (the measure in ngspice on a current of known crossings with a bump
+       above half; a current at or above half at the end of the window, just past and just within, in
+       both senses); tests/test_three_state_decks.py (a window that ends before the release fails);
+       reports/characterise.txt (the disable tables and their passes); a sweep of 160 input
+       transitions a corner in the manual (Three-state arcs)
    * - R35
      - A cell that misses could not leave a library. In a ``make lib`` run in which fa_2 misses at the
        caps, the run must write a seven-cell library and list fa_2 with its error. The rule allowed a
@@ -383,3 +391,30 @@ committed files.
        ``make lib`` with another worker count, the CI replay, ``rescale``, ``calc --report`` and
        ``--json``, every study and the trial; a garbled record refused); tests/test_reference.py (the
        reference report run again)
+   * - R37
+     - A charge-based disable measure follows the window, not the cell. At ss_n40C_1v20, with Z held at
+       0.6 V (4.624 uA) for 1 to Z, the charge delivered after TE_B's threshold is 1.017, 1.095 and
+       1.132 fC for windows ending at 10, 30 and 58 ns, because the pull-up stack's internal node
+       keeps discharging into Z, so the time to half of it moves from 55.8 to 76.5 ps at a 5 ps input
+       and from 612 to 1086 ps at 428.86 ps.
+     - medium
+     - No charge is used. The release time is taken from the held current's magnitude against half its
+       held value, and a point whose current has not fallen below half by the end of its window fails,
+       so a longer window leaves the delay unchanged.
+     - tests/test_three_state.py (a current at or above half at the end of the window fails, in both
+       senses); tests/test_three_state_decks.py (a window that ends 2 ps after TE_B's threshold fails
+       its point)
+   * - R38
+     - The half-level disable delay crosses zero inside the grid. At ss_n40C_1v20 it is 73.9 ps at a
+       5 ps input, 26.9 ps at 100 ps, -221.1 ps at 428.86 ps and -988.3 ps at 1.5 ns, and at 5 ps
+       the level is crossed three times (-4.0, -1.9 and 73.9 ps) because TE_B's kick reaches 4.6
+       times the held current. A quarter-swing check within 25% with no floor fails on solver noise
+       near the zero crossing.
+     - medium
+     - The three-state disable study's bound is 25% of the second simulation or 2 ps, whichever is
+       larger, applied to the swapped pair as well, and its point stays at the index value where the
+       two edges lie furthest apart. Edges no more than that bound apart cannot show a swap and fail
+       the study.
+     - tests/test_disable_study.py (the floor just within and just past in both directions, at and
+       near a zero second delay; edges apart by no more than the floor); the three-state disable study
+       at three corners in CI

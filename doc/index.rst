@@ -227,13 +227,18 @@ ngspice's first error line, the template's name and the session's load log. A pr
 during a script fails the points of that script alone; the next script of the session starts a new
 process and loads the models again (tests/test_runner.py kills one).
 
-Three whole runs of ``make`` in a fresh clone with an empty build/char simulated every point afresh.
-The first (commit bd70036, eight workers on an idle machine) took 33 min 30 s, the venv included, and
-the second (commit b005962, six workers while a CI run used the other two cores) 40 min 44 s; both
-gave the same tables of the seven cells of that time. The third (commit 375cb42, the first with
-ebufn_2, ``make WORKERS=5`` held to five cores while CI runs used two others) took 50 min 47 s, gave
-the tables of the libraries committed before it to the last digit, and is recorded in
-reports/characterise.txt and lib/*.lib. ngspice's process time is the CPU time of its processes.
+Four whole runs of ``make`` with an empty build/char simulated every point afresh. The first (commit
+bd70036, a fresh clone, eight workers on an idle machine) took 33 min 30 s, the venv included, and
+the second (commit b005962, a fresh clone, six workers while a CI run used the other two cores)
+40 min 44 s; both gave the same tables of the seven cells of that time. The third (commit 375cb42,
+a fresh clone, the first with ebufn_2, ``make WORKERS=5`` held to five cores while CI runs used two
+others) took 50 min 47 s and gave the tables of the libraries committed before it to the last digit.
+The fourth (commit 3d11386, the first whose scripts set ``chgtol`` and ``trtol``, ``make WORKERS=6``
+held to six cores while a CI run used the other two and short sweeps and unit tests shared the six)
+took 45 min 39 s besides the venv and again gave every table to the last digit. The run recorded in
+reports/characterise.txt and lib/*.lib is a rerun at commit 71b63b9 on the store of the fourth, which
+simulated only ebufn_2's disable points under their new measure (see Three-state arcs) and reused
+every other point. ngspice's process time is the CPU time of its processes.
 
 .. list-table::
    :header-rows: 1
@@ -318,6 +323,30 @@ reports/characterise.txt and lib/*.lib. ngspice's process time is the CPU time o
      - 40
      - 9.2
      - 108 (fa_2)
+   * - 3d11386, tt_025C_1v80
+     - 854
+     - 4437
+     - 4640
+     - 1.05
+     - 46
+     - 7.8
+     - 96 (fa_2)
+   * - 3d11386, ss_n40C_1v28
+     - 932
+     - 4874
+     - 5044
+     - 1.03
+     - 46
+     - 8.5
+     - 105 (fa_2)
+   * - 3d11386, ss_n40C_1v20
+     - 954
+     - 4905
+     - 5195
+     - 1.06
+     - 46
+     - 9.2
+     - 107 (fa_2)
 
 In the run at bd70036 the ngspice processes kept 94% of the eight cores busy. At tt_025C_1v80 fa_2's
 3,460 timing points took 62% of the transient time, 0.72 s a point: their windows hold a median of 2,244 largest steps
@@ -519,30 +548,42 @@ Measurements. Z rises with A high and falls with A low.
 A released output with only a capacitor does not move, and a pull resistor strong enough to move it
 fights the driver (R5), so the disable group (three_state_disable, positive_unate) is measured on the
 driver's current. In ebufn_2_held.sp the source holds Z at half the swing, A holds the level the
-driver held, and TE_B rises. The delay runs from TE_B crossing its input threshold to the last time
-the magnitude of the current in Z's probe falls through a tenth of its value before the edge. The
-current must flow into the cell before a 0 to Z point and out of it before a 1 to Z point, and a
-point whose current never falls to a tenth fails. cell_rise is the 0 to Z case and cell_fall the 1
-to Z case, as OpenSTA maps them. The delay does not depend on the load, so the tables are
+driver held, and TE_B rises. The output counts as released at the hold plus the time that the
+magnitude of the current in Z's probe spends above half of its value before the edge, from the hold
+to the end of the window, and the delay runs from TE_B crossing its input threshold to that time.
+Where the magnitude falls through half once, this is the time of the fall. The current must flow
+into the cell before a 0 to Z point and out of it before a 1 to Z point, and it must lie below half
+of its held value at the end of the window, so that a longer window would add nothing. A point
+whose current has not fallen that far fails. cell_rise is the 0 to Z case and cell_fall the 1 to Z
+case, as OpenSTA maps them. The delay does not depend on the load, so the tables are
 one-dimensional in input_net_transition (template disable_N), and rise_transition and
-fall_transition are written as scalar zero, as in the kit. A 1 to Z delay turns negative at slow
+fall_transition are written as scalar zero, as in the kit. The 1 to Z delay turns negative at slow
 inputs, because the pull-up is gated by TE_B itself and stops before TE_B reaches its threshold
-(-42.8 ps at 773.56 ps at tt_025C_1v80), and is written as measured.
+(-56.3 ps at 192.59 ps at tt_025C_1v80), and is written as measured.
 
-The last fall is taken because TE_B's edge couples into Z and kicks the current first. With the first
-fall, the 1 to Z delay at ss_n40C_1v20 alternated between about -8 ps and 235 ps from one input
-transition to the next below 20 ps, as the kick did or did not cross a tenth of the 4.6 uA held
-current, and the arc missed its bound at 36 points an axis. A sweep of inputs from 5 to 16 ps in a
-deck of its own gave 236 to 237 ps with the last fall.
+The measure has to be continuous in the input transition (R33, R37, R38). TE_B's edge couples into Z,
+so the magnitude first jumps (at ss_n40C_1v20 and a 5 ps input, to 4.6 times the held current), and
+the end of the input ramp leaves a bump on the falling current. The time of a crossing of a fixed
+level jumps wherever such a bump touches the level. The first measure, the last fall through a tenth,
+stepped by 3.5 ps at tt_025C_1v80, 124 ps at ss_n40C_1v28 and 223 ps at ss_n40C_1v20 between index
+values 0.01 ps apart, and refinement took 15 to 18 passes to narrow each step. The last fall through
+half stepped by 3.2 ps at ss_n40C_1v28 (41.739 and 41.74 ps) and 6.8 ps at ss_n40C_1v20 (70.79 and
+70.791 ps) in a run of make at commit b0284a8, whose libraries were not kept, where the bump at the end of a 69.6 ps ramp rose from
+0.956 to 0.977 of the half level. A charge delivered after TE_B's threshold never levels off, because
+the pull-up's internal node keeps discharging into Z, so a time taken from it follows the window
+(R37). The time above half grows only by the time a bump spends above the level, so it moves
+continuously as the bump rises through it. A sweep with the measure of commit 71b63b9 over 160 input
+transitions a corner, each point on its series' light-load step and window (geometric from 5 ps to
+max_transition, every 0.5 ps from 30 to 74.5 ps, and the pairs 0.01 ps apart at which either
+earlier measure stepped), moved the delay by at most 0.011 ps across each pair, and by at most
+0.48 ps from the mean of its neighbours 0.5 ps apart (ss_n40C_1v28, 1 to Z near 40.5 ps).
+tests/test_three_state.py runs the measure lines in ngspice on a current of known crossings, a bump
+above half included, and compares the release time with the hand calculation.
 
 A one-dimensional table is refined as a two-dimensional one along index_1 alone: the midpoint of
 every interval is simulated, and an interval whose midpoint linear interpolation misses by more than
-2% or 0.8 ps is split. The 1 to Z current has a tail near a tenth of its held value, and a bump on
-that tail crosses the level at one input transition, so the measured delay steps there. In the
-waveform looked at (tt_025C_1v80, 50 ps input) the bump came as TE_B's inverted internal node fell. Refinement narrows such an interval until its ends are adjacent at the five significant
-digits of the index, where no midpoint is left to split. The report names each such step with its
-size and its index values. Narrowing a step took up to 17 passes after the base pass, which is why
-the pass cap is 24.
+2% or 0.8 ps is split. The run of reports/characterise.txt (make at commit 71b63b9) gives these
+disable tables, with no step between adjacent index values.
 
 .. list-table::
    :header-rows: 1
@@ -550,27 +591,27 @@ the pass cap is 24.
    * - corner
      - disable points
      - passes
-     - step of cell_fall (1 to Z)
-     - between
+     - 0 to Z at 5 ps
+     - 1 to Z at 5 ps
+     - 1 to Z at max_transition
    * - tt_025C_1v80
-     - 24
-     - 16
-     - -3.466 ps
-     - 33.333 and 33.334 ps
+     - 10
+     - 3
+     - 17.8 ps
+     - 12.7 ps
+     - -267.2 ps
    * - ss_n40C_1v28
-     - 22
-     - 15
-     - -123.6 ps
-     - 227.64 and 227.65 ps
+     - 14
+     - 6
+     - 26.5 ps
+     - 43.5 ps
+     - -2609.8 ps
    * - ss_n40C_1v20
-     - 25
-     - 18
-     - -222.5 ps
-     - 428.86 and 428.87 ps
-
-Interpolation inside each of these intervals misses the simulated delay by up to half the step. No
-other interval of a disable table misses the bound. These figures are those of
-reports/characterise.txt.
+     - 12
+     - 4
+     - 29.9 ps
+     - 73.1 ps
+     - -5139.7 ps
 
 Pre-run
 -------

@@ -11,7 +11,7 @@ sourceslew characterises sky130_fd_sc_hd cells in ngspice at supplies the kit do
 
 Cell names are those of sky130_fd_sc_hd (sky130_fd_sc_hd__inv_1 and so on). ss_n40C_1v28 is the kit's lowest shipped corner, and signoff compares the tables there and at tt_025C_1v80 with the kit's own. The cells are simulated from the kit's netlist without layout parasitics, so signoff's bound for a plain netlist applies, a median error of at most 25%. The signoff run recorded in reports/reference.txt gives 11.9% at tt_025C_1v80 and 24.1% at ss_n40C_1v28, and the median and largest error of every cell and table kind; that run predates ebufn_2. Everything of the design that is not built or not met is listed in signoff/pending.
 
-The libraries hold timing and pin capacitance only: the delay and transition tables of every arc, the pin capacitances and max_capacitance. The three-state buffer ebufn_2 carries Z's capacitance with the driver off, and Z's index_2 is the total net capacitance, Z's own included, as OpenSTA sums it. Its disable delays (TE_B to Z, three_state_disable) are one-dimensional in the input transition, and each of the three corners holds one step of the 1 to Z delay between two adjacent index values, which the manual's section on three-state arcs gives. They hold no power or leakage groups and no `when` conditions. Times are in ns and capacitances in pF (`time_unit "1ns"`, `capacitive_load_unit (1, pf)`).
+The libraries hold timing and pin capacitance only: the delay and transition tables of every arc, the pin capacitances and max_capacitance. The three-state buffer ebufn_2 carries Z's capacitance with the driver off, and Z's index_2 is the total net capacitance, Z's own included, as OpenSTA sums it. Its disable delays (TE_B to Z, three_state_disable) are one-dimensional in the input transition and run to the time at which Z's held current counts as released, which the manual's section on three-state arcs gives. They hold no power or leakage groups and no `when` conditions. Times are in ns and capacitances in pF (`time_unit "1ns"`, `capacitive_load_unit (1, pf)`).
 
 ## Set-up
 
@@ -20,7 +20,7 @@ The machine needs Python 3.11 or newer with its venv module (the package is test
     make          # venv under build/, characterises the configured cells at the built corners, writes lib/
     make test     # everything CI runs
 
-`make` runs up to one busy ngspice process per core. `make WORKERS=4` sets another count. Each process keeps its cell's circuit and the kit's models loaded across every stage of a corner, which saves a model load of 8 to 10 s of CPU time a stage and session. The run recorded in reports/characterise.txt and in lib/*.lib, `make WORKERS=5` in a fresh clone at commit 375cb42 with ebufn_2, took 50 min 47 s on five cores while CI runs used two others (tt_025C_1v80 957 s, ss_n40C_1v28 1029 s, ss_n40C_1v20 1030 s, the venv included in the total), simulated every point afresh and gave the tables committed before it. Earlier runs of the seven other cells took 40 min 44 s (`make WORKERS=6` at commit b005962) and 33 min 30 s (`make WORKERS=8` at commit bd70036 on an otherwise idle machine) and gave the same tables. `make` rewrites lib/ and reports/characterise.txt, so git shows them changed after it. `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
+`make` runs up to one busy ngspice process per core. `make WORKERS=4` sets another count. Each process keeps its cell's circuit and the kit's models loaded across every stage of a corner, which saves a model load of 8 to 10 s of CPU time a stage and session. A whole run from an empty build/char, `make WORKERS=6` at commit 3d11386, took 45 min 39 s on six cores while a CI run used two others (tt_025C_1v80 854 s, ss_n40C_1v28 932 s, ss_n40C_1v20 954 s, the venv apart) and gave the tables committed before it. The run recorded in reports/characterise.txt and lib/*.lib is a rerun at commit 71b63b9 on that run's store, which simulated only ebufn_2's disable points again. Earlier whole runs took 50 min 47 s (`make WORKERS=5` at commit 375cb42), 40 min 44 s (`make WORKERS=6` at commit b005962, seven cells) and 33 min 30 s (`make WORKERS=8` at commit bd70036, seven cells, on an otherwise idle machine). `make` rewrites lib/ and reports/characterise.txt, so git shows them changed after it. `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
 
 ## Sign-off
 
