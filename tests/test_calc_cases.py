@@ -140,7 +140,8 @@ def test_json_holds_the_paths_in_seconds(timed):
     stage = early["stages"][0]
     assert (stage["instance"], stage["from_pin"], stage["to_pin"], stage["to_edge"]) == ("u1", "TE_B", "Z", "fall")
     assert (stage["timing_type"], stage["output_slew"]) == ("three_state_disable", 0.0)
-    assert early["arrival"] == pytest.approx(0.077513 * NS, rel=0, abs=0.6e-6 * NS)
+    opensta = opensta_paths()["min", "any", "rise"][-1][-1]
+    assert early["arrival"] == pytest.approx(opensta, rel=0, abs=0.6e-6 * NS)
     assert out["summary"]["lookups"] == len(out["out_of_grid"]) > 0
 
 

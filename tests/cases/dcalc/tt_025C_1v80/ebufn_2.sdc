@@ -94,14 +94,14 @@ set_load -fall 0.003704011 [get_ports te_b_enable_3_z]
 # te_b_enable_3/A transition between values of index_1 (A->Z positive_unate combinational)
 set_input_transition 0.009352 [get_ports te_b_enable_3_a]
 # te_b_disable_0/TE_B transition on a value of index_1 (TE_B->Z positive_unate three_state_disable)
-set_input_transition 0.0316 [get_ports te_b_disable_0_te_b]
+set_input_transition 0.070262 [get_ports te_b_disable_0_te_b]
 # te_b_disable_0/Z load in the last interval of index_2 (TE_B->Z negative_unate three_state_enable)
 set_load -rise 0.049884733 [get_ports te_b_disable_0_z]
 set_load -fall 0.050088511 [get_ports te_b_disable_0_z]
 # te_b_disable_0/A transition between values of index_1 (A->Z positive_unate combinational)
 set_input_transition 0.009352 [get_ports te_b_disable_0_a]
 # te_b_disable_1/TE_B transition between values of index_1 (TE_B->Z positive_unate three_state_disable)
-set_input_transition 0.02862 [get_ports te_b_disable_1_te_b]
+set_input_transition 0.05391 [get_ports te_b_disable_1_te_b]
 # te_b_disable_1/Z load past the end of index_2 (TE_B->Z negative_unate three_state_enable)
 set_load -rise 0.085804733 [get_ports te_b_disable_1_z]
 set_load -fall 0.086008511 [get_ports te_b_disable_1_z]
