@@ -1,0 +1,7 @@
+module multiplier (
+    input  [31:0] a,
+    input  [31:0] b,
+    output [63:0] p
+);
+    assign p = a * b;
+endmodule
