@@ -228,3 +228,19 @@ def test_a_library_without_time_unit_is_refused_first_or_later(tmp_path, capsys,
     status, _, error = run(capsys, *options)
     assert status == 2 and len(error) == 1
     assert f"{bare}:" in error[0] and "time_unit" in error[0]
+
+
+def test_each_library_is_read_once_for_the_cells_it_holds(tmp_path, monkeypatch):
+    from sourceslew.liberty import reader
+
+    # a cell that the netlist does not use is never typed, so its missing area is not refused
+    extra = tmp_path / "extra.lib"
+    text = TT.read_text()
+    at = text.index('  cell ("sky130_fd_sc_hd__inv_1")')
+    extra.write_text(text[:at] + '  cell ("spare") {\n  }\n' + text[at:])
+    parsed = []
+    parse = reader._parse_lines
+    monkeypatch.setattr(reader, "_parse_lines", lambda lines, name, keep: parsed.append(name) or parse(lines, name, keep))
+    read = calc.read_libraries([extra, TT], {INV, "absent"})
+    assert parsed == [str(extra), str(TT)]
+    assert [[cell.name for cell in library.cells] for _, library in read] == [[INV], [INV]]

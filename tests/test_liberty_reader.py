@@ -164,6 +164,111 @@ def test_only_named_cells():
         read_library(CASES / "units_10ps_ff.lib", cells=["absent"])
 
 
+def test_only_the_cells_held_with_held_only():
+    library = read_library(CASES / "units_10ps_ff.lib", cells=["absent", "transposed"], held_only=True)
+    assert [c.name for c in library.cells] == ["transposed"]
+
+
+# a skipped cell whose braces hide in a comment, strings, an escaped quote and a line comment
+SKIPPED = """library (x) {
+  time_unit : "1ns" ;
+  cell (hidden) {
+    /* a } in a comment */
+    note : "a } and a { in a string" ;
+    quoted : "an escaped \\" } quote" ;
+    // a line comment }
+    values ("1, 2, \\
+             3, 4") ;
+    path : a/b\\c ;
+    unit : 1\u00b5s ;
+    pin (A) { direction : input ; }
+  }
+  cell (kept) {
+    area : 2 ;
+  }
+  after : 1 ;
+}
+"""
+
+
+def tree(node):
+    if isinstance(node, reader.Group):
+        return (node.type, node.args, node.line, node.skipped, [tree(child) for child in node.children])
+    return (node.name, node.value, node.line)
+
+
+@pytest.mark.parametrize("source", ["text", "file"])
+def test_a_skipped_cell_leaves_the_rest_as_a_full_parse_reads_it(tmp_path, source):
+    path = tmp_path / "skipped.lib"
+    path.write_text(SKIPPED, encoding="utf-8")
+
+    def parse(keep_cell):
+        if source == "text":
+            return parse_text(SKIPPED, str(path), keep_cell=keep_cell)
+        return parse_file(path, keep_cell=keep_cell)
+
+    full = parse(None).libraries()[0]
+    part = parse(lambda name: name == "kept").libraries()[0]
+    assert full.group("cell", "hidden").value("quoted") == 'an escaped " } quote'
+    assert part.group("cell", "hidden").skipped and not part.group("cell", "hidden").children
+    assert [tree(child) for child in part.children if child.name != "hidden"] == \
+        [tree(child) for child in full.children if child.name != "hidden"]
+    assert part.group("cell", "kept").line == 14 and part.attribute("after").line == 17
+
+
+# text placed in the skipped cell of SKIPPED, the error and its line
+BAD = [
+    ('note : "open ;\n', "unterminated string", 4),
+    ("/* open\n", "unterminated comment at end of file", 4),
+    ("a : \u00a0 ;\n", "unexpected character", 4),
+    ("a : \x1c ;\n", "unexpected character", 4),
+]
+
+
+@pytest.mark.parametrize("source", ["text", "file"])
+@pytest.mark.parametrize("text, message, line", BAD)
+def test_an_error_in_a_skipped_cell_is_that_of_a_full_parse(tmp_path, source, text, message, line):
+    broken = SKIPPED.replace("    /* a } in a comment */\n", "    " + text)
+    path = tmp_path / "broken.lib"
+    path.write_text(broken, encoding="utf-8")
+    errors = []
+    for keep_cell in (None, lambda name: name == "kept"):
+        with pytest.raises(LibertyError) as error:
+            if source == "text":
+                parse_text(broken, str(path), keep_cell=keep_cell)
+            else:
+                parse_file(path, keep_cell=keep_cell)
+        errors.append(str(error.value))
+        assert error.value.message == message and error.value.line == line
+    assert errors[0] == errors[1]
+
+
+@pytest.mark.parametrize("source", ["text", "file"])
+def test_a_skipped_cell_open_at_the_end_is_refused(tmp_path, source):
+    cut = SKIPPED[:SKIPPED.index("  }\n  cell (kept)")]
+    path = tmp_path / "cut.lib"
+    path.write_text(cut, encoding="utf-8")
+    with pytest.raises(LibertyError, match="group cell \\(hidden\\) opened at line 3 is not closed"):
+        parse_file(path, keep_cell=lambda name: False) if source == "file" else \
+            parse_text(cut, str(path), keep_cell=lambda name: False)
+    ended = cut + "  a : 1 ; \\"
+    path.write_text(ended, encoding="utf-8")
+    with pytest.raises(LibertyError, match="unexpected character") as error:
+        parse_file(path, keep_cell=lambda name: False) if source == "file" else \
+            parse_text(ended, str(path), keep_cell=lambda name: False)
+    assert error.value.line == 13
+
+
+@pytest.mark.parametrize("source", ["text", "file"])
+def test_an_unterminated_continued_string_is_quoted_to_the_end_of_its_line(tmp_path, source):
+    text = 'library (x) {\n  values ("0.1, \\\n\n  0.2") ;\n}\n'
+    path = tmp_path / "open.lib"
+    path.write_text(text)
+    with pytest.raises(LibertyError, match="unterminated string") as error:
+        parse_file(path) if source == "file" else parse_text(text, str(path))
+    assert (error.value.line, error.value.text) == (2, '"0.1, \\')
+
+
 def kit_file():
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT is not set"

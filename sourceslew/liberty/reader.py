@@ -103,6 +103,9 @@ _TOKEN = re.compile(
 
 _CONTINUATION = re.compile(r"\\[ \t]*\r?\n")
 
+# an unterminated string up to the line break that ends it, over its continued lines
+_OPEN_STRING = re.compile(r'"(?:[^"\\\n]|\\[ \t]*\r?\n|\\.)*', re.DOTALL)
+
 
 @dataclass
 class Token:
@@ -112,66 +115,132 @@ class Token:
     indent: int | None = None   # the indentation of its line when it is the first token there
 
 
-def _tokens(lines, filename):
+# the text between braces in a skipped group: anything that is not a brace, with whole strings and
+# comments; it stops before an unterminated string or comment and before any character that no
+# token holds (whitespace other than space, tab, newline, CR, FF and VT, or a backslash at the end)
+_SKIPPED = re.compile(
+    r"""
+    (?:
+        [^{}"/\\\x1c-\x1f\x80-\U0010ffff]+
+      | [^\x00-\x7f\s]+
+      | "[^"\\\n]*(?:(?:\\[ \t]*\r?\n|\\.)[^"\\\n]*)*"
+      | /\*.*?\*/
+      | //[^\n]*
+      | /(?![/*])
+      | \\(?![ \t]*\r?\Z)
+    )*
+    """,
+    re.VERBOSE | re.DOTALL,
+)
+
+
+class _Tokens:
     """Tokens from an iterable of lines (each ending in a newline but the last).
 
     Reads one line at a time, more only when a comment or a continued string is open, so a
-    caller may stop early without reading the rest of the file.
+    caller may stop early without reading the rest of the file. A whole file may come as one line.
     """
-    lines = iter(lines)
-    buffer = ""
-    position = 0
-    line = 1
-    at_start = True
-    indent = 0
-    while True:
-        if position >= len(buffer):
-            buffer = next(lines, "")
-            position = 0
-            if not buffer:
+
+    def __init__(self, lines, filename):
+        self.lines = iter(lines)
+        self.filename = filename
+        self.buffer = ""
+        self.position = 0
+        self.line = 1
+        self.at_start = True
+        self.indent = 0
+        self.done = False
+
+    def __iter__(self):
+        return self
+
+    def __next__(self):
+        if self.done:
+            raise StopIteration
+        lines, filename = self.lines, self.filename
+        buffer, position, line = self.buffer, self.position, self.line
+        at_start, indent = self.at_start, self.indent
+        while True:
+            if position >= len(buffer):
+                buffer = next(lines, "")
+                position = 0
+                if not buffer:
+                    self.done = True
+                    self.buffer, self.position = buffer, position
+                    return Token("eof", "", line)
+            match = _TOKEN.match(buffer, position)
+            kind = match.lastgroup
+            if kind in ("opencomment", "openstring"):
+                more = next(lines, "")
+                if not more:
+                    what = "comment" if kind == "opencomment" else "string"
+                    raise LibertyError(f"unterminated {what} at end of file", filename, line,
+                                       buffer[position:position + 40])
+                buffer = buffer[position:] + more
+                position = 0
+                continue
+            text = match.group()
+            position = match.end()
+            token = None
+            if kind == "space":
+                if "\n" in text:
+                    at_start, indent = True, 0
+                elif at_start:
+                    indent += len(text.expandtabs(8))
+            elif kind == "word":
+                token = Token("word", text, line)
+            elif kind == "punct":
+                token = Token("punct", text, line)
+            elif kind == "string":
+                token = Token("string", _CONTINUATION.sub("", text[1:-1]).replace('\\"', '"'), line)
+            elif kind == "comment":
+                token = Token("comment", text[2:-2], line)
+            elif kind == "linecomment":
+                pass
+            elif kind == "badstring":
+                end = _OPEN_STRING.match(buffer, position - 1).end()
+                rest = buffer[position - 1:end + 1].rstrip("\n")
+                raise LibertyError("unterminated string", filename, line, rest[:60])
+            else:
+                raise LibertyError("unexpected character", filename, line, text)
+            if kind == "comment":
+                at_start = False
+            elif token is not None:
+                if at_start:
+                    token.indent = indent
+                at_start = False
+            line += text.count("\n")
+            if token is not None:
+                self.buffer, self.position, self.line = buffer, position, line
+                self.at_start, self.indent = at_start, indent
+                return token
+
+    def skip(self, depth):
+        """Pass over raw text inside groups depth deep, counting braces.
+
+        Returns (depth, the closing '}' token) once depth reaches zero, or (depth, None) where the
+        text needs the tokenizer: at the end of the line read, or before an unterminated string or
+        comment or a character that no token holds, so that the next token raises its own error.
+        """
+        buffer, start = self.buffer, self.position
+        position = start
+        closing = None
+        while True:
+            position = _SKIPPED.match(buffer, position).end()
+            if position == len(buffer):
                 break
-        match = _TOKEN.match(buffer, position)
-        kind = match.lastgroup
-        if kind in ("opencomment", "openstring"):
-            more = next(lines, "")
-            if not more:
-                what = "comment" if kind == "opencomment" else "string"
-                raise LibertyError(f"unterminated {what} at end of file", filename, line,
-                                   buffer[position:position + 40])
-            buffer = buffer[position:] + more
-            position = 0
-            continue
-        text = match.group()
-        position = match.end()
-        token = None
-        if kind == "space":
-            if "\n" in text:
-                at_start, indent = True, 0
-            elif at_start:
-                indent += len(text.expandtabs(8))
-        elif kind == "comment":
-            yield Token("comment", text[2:-2], line)
-        elif kind == "linecomment":
-            pass
-        elif kind == "string":
-            token = Token("string", _CONTINUATION.sub("", text[1:-1]).replace('\\"', '"'), line)
-        elif kind == "badstring":
-            raise LibertyError("unterminated string", filename, line, buffer[position - 1:].rstrip("\n")[:60])
-        elif kind == "punct":
-            token = Token("punct", text, line)
-        elif kind == "word":
-            token = Token("word", text, line)
-        else:
-            raise LibertyError("unexpected character", filename, line, text)
-        if token is not None:
-            if at_start:
-                token.indent = indent
-            at_start = False
-            yield token
-        elif kind not in ("space", "linecomment"):
-            at_start = False
-        line += text.count("\n")
-    yield Token("eof", "", line)
+            brace = buffer[position]
+            if brace not in "{}":
+                break
+            position += 1
+            depth += 1 if brace == "{" else -1
+            if not depth:
+                closing = Token("punct", "}", self.line + buffer.count("\n", start, position))
+                break
+        self.line += buffer.count("\n", start, position)
+        self.position = position
+        self.at_start = False
+        return depth, closing
 
 
 # parser
@@ -306,15 +375,22 @@ class _Parser:
 
     def _skip(self, group):
         """Skip a group's body by counting braces; the group keeps no children."""
-        self._advance()
         depth = 1
-        while depth:
-            token = self.current
+        while True:
+            depth, closing = self.tokens.skip(depth)
+            if closing is not None:
+                break
+            token = next(self.tokens)
             if token.kind == "eof":
+                self.current = token
                 self._unclosed(group)
             if token.kind == "punct":
                 depth += {"{": 1, "}": -1}.get(token.text, 0)
-            self._advance()
+                if not depth:
+                    closing = token
+                    break
+        self.current = closing
+        self._advance()
         group.children = []
         group.skipped = True
 
@@ -332,7 +408,7 @@ class Document:
 
 
 def _parse_lines(lines, filename, keep_cell=None):
-    parser = _Parser(_tokens(lines, filename), filename, keep_cell=keep_cell)
+    parser = _Parser(_Tokens(lines, filename), filename, keep_cell=keep_cell)
     children = parser.statements(0, "eof")
     return Document(filename, children, [c.text for c in parser.comments])
 
@@ -351,7 +427,8 @@ def parse_file(path, keep_cell=None):
     """
     path = str(path)
     with open(path, encoding="utf-8", errors="replace") as stream:
-        return _parse_lines(stream, path, keep_cell)
+        text = stream.read()
+    return _parse_lines([text], path, keep_cell)
 
 
 def read_header(path):
@@ -361,7 +438,7 @@ def read_header(path):
     """
     path = str(path)
     with open(path, encoding="utf-8", errors="replace") as stream:
-        parser = _Parser(_tokens(stream, path), path, header_only=True)
+        parser = _Parser(_Tokens(stream, path), path, header_only=True)
         name = parser.current
         if name.kind != "word" or name.text != "library":
             parser._error("expected a library group")
@@ -645,8 +722,11 @@ def _header_comments(document):
     return lines
 
 
-def read_library(path, cells=None):
-    """The typed Library of a Liberty file; with cells (names), only those cells, in file order."""
+def read_library(path, cells=None, held_only=False):
+    """The typed Library of a Liberty file; with cells (names), only those cells, in file order.
+
+    A named cell that the file does not hold is refused, or left out with held_only. Only the cells
+    kept are turned into typed cells, and the bodies of the others are skipped unparsed."""
     wanted = None if cells is None else set(cells)
     keep = None if wanted is None else (lambda name: name in wanted)
     document = parse_file(path, keep_cell=keep)
@@ -679,7 +759,7 @@ def read_library(path, cells=None):
         if wanted is not None and group.name not in wanted:
             continue
         out.append(_cell(group, templates, scales))
-    if wanted is not None:
+    if wanted is not None and not held_only:
         missing = wanted - {cell.name for cell in out}
         if missing:
             raise LibertyError(f"no cell {', '.join(sorted(missing))} in the library", str(path), library.line)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sourceslew.liberty import units
-from sourceslew.liberty.reader import parse_file, read_header, read_library
+from sourceslew.liberty.reader import read_header, read_library
 from sourceslew.timing import checks, search
 from sourceslew.timing.dcalc import net_loads
 from sourceslew.timing.design import EDGES
@@ -71,13 +71,7 @@ def sdc_units(path):
 
 def read_libraries(paths, cells):
     """[(path, Library)] in the order given, each holding those of the cells it has."""
-    out = []
-    wanted = set(cells)
-    for path in paths:
-        held = {group.name for library in parse_file(path, keep_cell=lambda name: False).libraries()
-                for group in library.groups("cell")}
-        out.append((str(path), read_library(path, cells=sorted(wanted & held))))
-    return out
+    return [(str(path), read_library(path, cells=set(cells), held_only=True)) for path in paths]
 
 
 def _records(stages):
