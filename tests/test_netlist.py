@@ -174,3 +174,14 @@ def test_hierarchy_and_top(tmp_path):
 def test_unterminated_comment(tmp_path):
     path, line = variant(tmp_path, "  assign z = 2'h2;", "  /* assign z = 2'h2;")
     assert "unterminated comment" in refused(path, line, "/*")
+
+
+def test_lines_count_past_comments_and_attributes(tmp_path):
+    path, line = variant(tmp_path, "  assign z = 2'h2;",
+                         "  /* one\n  two */ (* keep,\n  src = \"x\" *) // three\n  assign z = 2'h2; assign q = b;")
+    assert "undeclared net" in refused(path, line + 3, "q")
+
+
+def test_unterminated_attribute(tmp_path):
+    path, line = variant(tmp_path, "  assign z = 2'h2;", "  (* keep\n  assign z = 2'h2;")
+    assert "unterminated attribute" in refused(path, line, "(*")

@@ -14,25 +14,24 @@ class VerilogError(InputError):
     pass
 
 
+# each match is the skipped text before a token (space, comments, attributes) and the token
 _TOKEN = re.compile(
     r"""
-    (?P<space>\s+)
-  | (?P<comment>/\*.*?\*/)
-  | (?P<opencomment>/\*)
-  | (?P<linecomment>//[^\n]*)
-  | (?P<attribute>\(\*(?!\)).*?\*\))
-  | (?P<openattribute>\(\*(?!\)))
-  | (?P<escaped>\\\S+)
-  | (?P<constant>\d*[ \t]*'[ \t]*[sS]?[bBoOdDhH][ \t]*[0-9a-fA-F_xXzZ?]+)
-  | (?P<number>\d+)
-  | (?P<name>[A-Za-z_][A-Za-z0-9_$]*)
-  | (?P<punct>[()\[\]{};,.:=])
-  | (?P<other>.)
+    (?:\s+|/\*.*?\*/|//[^\n]*|\(\*(?!\)).*?\*\))*
+    (?:
+        (?P<opencomment>/\*)
+      | (?P<openattribute>\(\*(?!\)))
+      | (?P<escaped>\\\S+)
+      | (?P<constant>\d*[ \t]*'[ \t]*[sS]?[bBoOdDhH][ \t]*[0-9a-fA-F_xXzZ?]+)
+      | (?P<number>\d+)
+      | (?P<name>[A-Za-z_][A-Za-z0-9_$]*)
+      | (?P<punct>[()\[\]{};,.:=])
+      | (?P<other>.)
+      | (?P<end>\Z)
+    )
     """,
     re.VERBOSE | re.DOTALL,
 )
-
-_SKIPPED = ("space", "comment", "linecomment", "attribute")
 
 DIRECTIONS = ("input", "output", "inout")
 
@@ -50,7 +49,7 @@ _KEYWORDS = {"module", "endmodule", "assign", "wire", *DIRECTIONS} | _REFUSED | 
 _BASES = {"b": 2, "o": 8, "d": 10, "h": 16}
 
 
-@dataclass
+@dataclass(slots=True)
 class _Token:
     kind: str      # name, escaped, number, constant, punct, other, eof
     text: str      # an escaped name without its backslash
@@ -91,18 +90,18 @@ class _Module:
 def _tokens(text, filename):
     tokens = []
     line = 1
-    position = 0
-    while position < len(text):
-        match = _TOKEN.match(text, position)
+    last = 0
+    for match in _TOKEN.finditer(text):
         kind = match.lastgroup
-        value = match.group()
+        start, end = match.span(kind)
+        line += text.count("\n", last, start)
+        if kind == "end":
+            break
         if kind in ("opencomment", "openattribute"):
             what = "comment" if kind == "opencomment" else "attribute"
-            raise VerilogError(f"unterminated {what} at end of file", filename, line, value[:2])
-        if kind not in _SKIPPED:
-            tokens.append(_Token(kind, value[1:] if kind == "escaped" else value, line, position, match.end()))
-        line += value.count("\n")
-        position = match.end()
+            raise VerilogError(f"unterminated {what} at end of file", filename, line, text[start:start + 2])
+        tokens.append(_Token(kind, text[start + 1:end] if kind == "escaped" else text[start:end], line, start, end))
+        last = end
     tokens.append(_Token("eof", "end of file", line, len(text), len(text)))
     return tokens
 
@@ -113,15 +112,13 @@ class _Parser:
         self.text = text
         self.tokens = _tokens(text, filename)
         self.position = 0
-
-    @property
-    def current(self):
-        return self.tokens[self.position]
+        self.current = self.tokens[0]
 
     def advance(self):
         token = self.current
         if token.kind != "eof":
             self.position += 1
+            self.current = self.tokens[self.position]
         return token
 
     def error(self, message, token=None):
