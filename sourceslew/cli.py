@@ -1,6 +1,7 @@
 """sourceslew command line."""
 
 import argparse
+import gc
 import importlib.metadata
 import json
 import os
@@ -511,12 +512,20 @@ def calc(arguments):
     from sourceslew.timing.netlist import read_verilog
     from sourceslew.timing.sdc import read_sdc
 
-    netlist = read_verilog(arguments.verilog, arguments.top)
-    libraries = calculator.read_libraries(arguments.liberty, {instance.cell for instance in netlist.instances})
-    time_unit, capacitance_unit = calculator.sdc_units(arguments.liberty[0])
-    constraints = read_sdc(arguments.sdc, netlist, time_unit, capacitance_unit)
-    calculation = calculator.calculate(libraries, netlist, constraints, limit)
-    text = f"Timing report, written by `{command_text(arguments)}`.\n\n" + calculator.report(calculation)
+    # a large design makes millions of small objects and few cycles, and the cyclic collector's passes
+    # over them took about half of the run, so it is held off until the report is made
+    collecting = gc.isenabled()
+    gc.disable()
+    try:
+        netlist = read_verilog(arguments.verilog, arguments.top)
+        libraries = calculator.read_libraries(arguments.liberty, {instance.cell for instance in netlist.instances})
+        time_unit, capacitance_unit = calculator.sdc_units(arguments.liberty[0])
+        constraints = read_sdc(arguments.sdc, netlist, time_unit, capacitance_unit)
+        calculation = calculator.calculate(libraries, netlist, constraints, limit)
+        text = f"Timing report, written by `{command_text(arguments)}`.\n\n" + calculator.report(calculation)
+    finally:
+        if collecting:
+            gc.enable()
     if arguments.report:
         write_text(arguments.report, text)
         print(f"wrote {arguments.report}", file=sys.stderr)

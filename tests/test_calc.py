@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from sourceslew.liberty.lookup import LOAD, TRANSITION
+from sourceslew.liberty.lookup import LOAD, TRANSITION, bilinear, lists_value, outside, table_lists
 from sourceslew.liberty.model import Cell, Header, Library, Pin, Table, TimingGroup
 from sourceslew.liberty.reader import read_library
 from sourceslew.timing import calc
@@ -162,6 +162,20 @@ def test_extrapolation_past_each_end_is_recorded(slew, load, variable, value, en
     summary = calc.to_json(calculation)["summary"]["by_variable"][variable]
     assert sum(summary.values()) == 4 and summary[{0.2: "within_1", 0.3: "within_1", 1.5: "within_2",
                                                    2.5: "within_5"}[intervals]] == 4
+
+
+def test_the_calculator_interpolates_exactly_as_bilinear():
+    grid = table(CELL_RISE)
+    lists = table_lists(grid)
+    # the index values, and points between and past them in uneven steps
+    slews = [x * NS for x in INDEX_1] + [(0.0013 + 0.0071 * step) * NS for step in range(40)]
+    loads = [y * PF for y in INDEX_2] + [(0.0001 + 0.00067 * step) * PF for step in range(40)]
+    for slew in slews:
+        for load in loads:
+            value, records = lists_value(lists, slew, load)
+            assert value == bilinear(grid.index_1, grid.index_2, grid.values.tolist(), slew, load)
+            expected = [outside(TRANSITION, grid.index_1, slew), outside(LOAD, grid.index_2, load)]
+            assert records == [record for record in expected if record is not None]
 
 
 # loads

@@ -1,5 +1,6 @@
 """The calculator against OpenSTA on the committed ebufn_2 case, and the sourceslew calc command."""
 
+import gc
 import json
 import re
 from pathlib import Path
@@ -7,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from sourceslew import cli
+from sourceslew.liberty import reader
 from sourceslew.liberty.reader import read_library
 from sourceslew.timing import calc
 from sourceslew.timing.design import EDGES, PASSES, Clock, Constraints, Instance, Netlist, Port
@@ -231,8 +233,6 @@ def test_a_library_without_time_unit_is_refused_first_or_later(tmp_path, capsys,
 
 
 def test_each_library_is_read_once_for_the_cells_it_holds(tmp_path, monkeypatch):
-    from sourceslew.liberty import reader
-
     # a cell that the netlist does not use is never typed, so its missing area is not refused
     extra = tmp_path / "extra.lib"
     text = TT.read_text()
@@ -244,3 +244,11 @@ def test_each_library_is_read_once_for_the_cells_it_holds(tmp_path, monkeypatch)
     read = calc.read_libraries([extra, TT], {INV, "absent"})
     assert parsed == [str(extra), str(TT)]
     assert [[cell.name for cell in library.cells] for _, library in read] == [[INV], [INV]]
+
+
+def test_the_collector_runs_again_after_a_run_and_after_a_refusal(capsys):
+    assert gc.isenabled()
+    status, out, _ = run(capsys, *case())
+    assert status == 0 and out and gc.isenabled()
+    status, _, error = run(capsys, *case("loop"))
+    assert status == 2 and "combinational loop" in error[0] and gc.isenabled()

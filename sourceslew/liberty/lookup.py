@@ -53,19 +53,27 @@ def outside(variable, axis, value):
     return OutOfGrid(variable, value, end, distance, distance / width)
 
 
-def table_value(table, transition, load):
-    """(value, [OutOfGrid]) of a model Table at an input transition and a total load.
+def table_lists(table):
+    """(index_1, index_2, values) of a model Table as lists, for lookups by lists_value.
 
-    A two-dimensional table runs over index_1 (transition) and index_2 (load), a one-dimensional one
-    over index_1 alone, and a scalar table (no index) gives its value everywhere. An axis of one
-    entry gives that entry's row.
+    index_2 is None for a one-dimensional table, and a scalar table has an empty index_1 and its
+    value in place of the values.
     """
     index_1 = list(table.index_1)
     if not index_1:
-        return float(getattr(table, "value")), []
-    records = []
+        return index_1, None, float(getattr(table, "value"))
     if table.index_2 is None:
-        values = [float(value) for value in table.values]
+        return index_1, None, [float(value) for value in table.values]
+    return index_1, list(table.index_2), table.values.tolist()
+
+
+def lists_value(lists, transition, load):
+    """(value, [OutOfGrid]) of a table made into lists by table_lists, as table_value gives it."""
+    index_1, index_2, values = lists
+    if not index_1:
+        return values, []
+    records = []
+    if index_2 is None:
         if len(index_1) == 1:
             return values[0], []
         record = outside(TRANSITION, index_1, transition)
@@ -73,12 +81,33 @@ def table_value(table, transition, load):
             records.append(record)
         i = interval(index_1, transition)
         return linear(index_1[i], index_1[i + 1], values[i], values[i + 1], transition), records
-    index_2 = list(table.index_2)
-    values = table.values.tolist()
-    if len(index_1) < 2 or len(index_2) < 2:
+    last_1, last_2 = len(index_1) - 2, len(index_2) - 2
+    if last_1 < 0 or last_2 < 0:
         raise ValueError(f"a table of {len(index_1)} by {len(index_2)} entries has no interval to interpolate in")
-    for variable, axis, value in ((TRANSITION, index_1, transition), (LOAD, index_2, load)):
-        record = outside(variable, axis, value)
-        if record is not None:
-            records.append(record)
-    return bilinear(index_1, index_2, values, transition, load), records
+    if transition < index_1[0] or transition > index_1[-1]:
+        records.append(outside(TRANSITION, index_1, transition))
+    if load < index_2[0] or load > index_2[-1]:
+        records.append(outside(LOAD, index_2, load))
+
+    # bilinear() written out, with the same operations in the same order, because the calculator
+    # spends most of its time here
+    i = bisect.bisect_right(index_1, transition) - 1
+    i = 0 if i < 0 else last_1 if i > last_1 else i
+    j = bisect.bisect_right(index_2, load) - 1
+    j = 0 if j < 0 else last_2 if j > last_2 else j
+    x0, x1 = index_1[i], index_1[i + 1]
+    y0, y1 = index_2[j], index_2[j + 1]
+    row, next_row = values[i], values[i + 1]
+    low = row[j] + (row[j + 1] - row[j]) * (load - y0) / (y1 - y0)
+    high = next_row[j] + (next_row[j + 1] - next_row[j]) * (load - y0) / (y1 - y0)
+    return low + (high - low) * (transition - x0) / (x1 - x0), records
+
+
+def table_value(table, transition, load):
+    """(value, [OutOfGrid]) of a model Table at an input transition and a total load.
+
+    A two-dimensional table runs over index_1 (transition) and index_2 (load), a one-dimensional one
+    over index_1 alone, and a scalar table (no index) gives its value everywhere. An axis of one
+    entry gives that entry's row.
+    """
+    return lists_value(table_lists(table), transition, load)

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from sourceslew.liberty.lookup import table_value
+from sourceslew.liberty.lookup import lists_value
 from sourceslew.timing.design import EDGES, PASSES
 from sourceslew.timing.graph import CalcError
 
@@ -69,7 +69,7 @@ def net_loads(graph, constraints):
 
 def _lookup(arc, name, slew, load, records):
     try:
-        value, found = table_value(getattr(arc.group, name), slew, load)
+        value, found = lists_value(arc.tables[name], slew, load)
     except ValueError as error:
         raise CalcError(f"instance {arc.instance.name} ({arc.cell.name} of {arc.library}), arc {arc.name} "
                         f"({arc.group.timing_type}), {name}: {error}") from None
@@ -85,6 +85,6 @@ def stage(arc, from_edge, to_edge, delay_pass, slew, load):
     delay = _lookup(arc, delay_table, slew, load, records)
     # three_state_disable groups carry scalar zero transitions, which the reader leaves out
     output_slew = 0.0
-    if getattr(arc.group, slew_table) is not None:
+    if arc.tables[slew_table] is not None:
         output_slew = _lookup(arc, slew_table, slew, load, records)
     return Stage(arc, from_edge, to_edge, delay_pass, slew, load, delay, output_slew, records)

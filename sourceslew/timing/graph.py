@@ -2,8 +2,10 @@
 
 from collections import deque
 from dataclasses import dataclass, field
+from functools import cache, cached_property
 
 from sourceslew.liberty.function import Function, FunctionError, sensitising_states, vectors
+from sourceslew.liberty.lookup import table_lists
 from sourceslew.timing.design import EDGES
 
 TIMED_TYPES = ("combinational", "three_state_enable", "three_state_disable")
@@ -18,7 +20,8 @@ class CalcError(ValueError):
     pass
 
 
-@dataclass(frozen=True)
+# a vertex is made once per pin or port, so identity serves as equality and hashes fast
+@dataclass(frozen=True, eq=False)
 class Vertex:
     name: str                # "u1/A" for an instance pin, the port's name for a port
     kind: str                # pin, input (a port as a start) or output (a port as an endpoint)
@@ -37,6 +40,7 @@ class Arc:
     sense: str
     source: Vertex
     sink: Vertex
+    tables: dict = field(default_factory=dict, repr=False)   # table name -> table_lists, None where absent
 
     @property
     def name(self):
@@ -46,6 +50,7 @@ class Arc:
     def disable(self):
         return self.group.timing_type == "three_state_disable"
 
+    @cached_property
     def transitions(self):
         """(input edge, output edge) pairs of the group that have a delay table."""
         if self.group.timing_type in THREE_STATE:
@@ -76,6 +81,20 @@ class Graph:
 
     def arcs(self):
         return [arc for vertex in self.order for _, arc in self.fanin[vertex] if arc is not None]
+
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _group_lists(group):
+    """Each delay and transition table of a timing group as table_lists, None where it has none."""
+    return {name: None if getattr(group, name) is None else table_lists(getattr(group, name)) for name in TABLES}
+
+
+@cache
+def parsed(text):
+    """The Function of a Liberty function string, parsed once per text."""
+    return Function(text)
 
 
 # binding
@@ -134,7 +153,7 @@ def sense_of(pin, group):
     text = pin.three_state if group.timing_type in THREE_STATE else pin.function
     if not text:
         return "non_unate"
-    function = Function(text)
+    function = parsed(text)
     senses = sensitising_states(function, group.related_pin, function.inputs)
     return next(iter(senses)) if len(senses) == 1 else "non_unate"
 
@@ -152,6 +171,12 @@ def _fixed(function, values):
         return None
     results = {function.evaluate({**values, **state}) for state in vectors(free)}
     return results.pop() if len(results) == 1 else None
+
+
+@cache
+def _fixed_text(text, state):
+    """_fixed of a function string under known values given as sorted (name, value) pairs."""
+    return _fixed(parsed(text), dict(state))
 
 
 def _instance_values(instance, cell, resolve, constants):
@@ -181,10 +206,11 @@ def propagate_constants(netlist, bound, resolve):
                 if pin.direction != "output" or not isinstance(net, str) or net in constants or not pin.function:
                     continue
                 try:
-                    value = _fixed(Function(pin.function), values)
+                    state = tuple(sorted(values.items()))
+                    value = _fixed_text(pin.function, state)
                     if value is not None and pin.three_state:
                         # a three-state output is constant only while it is always enabled
-                        if _fixed(Function(pin.three_state), values) != 0:
+                        if _fixed_text(pin.three_state, state) != 0:
                             value = None
                 except FunctionError:
                     value = None
@@ -216,16 +242,16 @@ def check_constants(instance, cell, values, outputs):
             names = set()
             for text in (pin.function, pin.three_state):
                 if text:
-                    names |= set(Function(text).inputs)
+                    names |= set(parsed(text).inputs)
             if not names & set(values):
                 continue
             if group.timing_type in THREE_STATE:
                 raise CalcError(f"{where}: three-state groups are not evaluated under constants yet")
-            if pin.three_state and _fixed(Function(pin.three_state), values) != 0:
+            if pin.three_state and _fixed(parsed(pin.three_state), values) != 0:
                 raise CalcError(f"{where}: the constants leave {pin.name} disabled or switching its three_state")
             if not pin.function:
                 raise CalcError(f"{where}: {pin.name} has no function to evaluate the constants in")
-            function = Function(pin.function)
+            function = parsed(pin.function)
             possible = set()
             for sense, states in sensitising_states(function, group.related_pin, function.inputs).items():
                 if any(all(state[name] == value for name, value in values.items() if name in state)
@@ -394,7 +420,8 @@ def build(libraries, netlist):
                 if sink.name != source.name:
                     join(source, sink, None)
 
-    # cell arcs
+    # cell arcs, each group's tables made into lists once for every instance of its cell
+    tables = {}
     for instance in netlist.instances:
         path, cell = bound[instance.name]
         connected = {pin.name for pin in cell.pins if isinstance(resolve(instance.pins.get(pin.name)), str)}
@@ -407,7 +434,10 @@ def build(libraries, netlist):
                 source = instance_vertices.get((instance.name, group.related_pin))
                 if source is None or nets[source] in constants:
                     continue
-                join(source, sink, Arc(instance, cell, path, group, sense_of(pin, group), source, sink))
+                if id(group) not in tables:
+                    tables[id(group)] = _group_lists(group)
+                join(source, sink, Arc(instance, cell, path, group, sense_of(pin, group), source, sink,
+                                       tables[id(group)]))
 
     graph.starts = [vertex for vertex in vertices if vertex.kind == "input" and nets[vertex] not in constants
                     and isinstance(nets[vertex], str)]

@@ -108,7 +108,7 @@ def propagate(graph, constraints, loads, mode):
                     if came is not None:
                         merge((vertex, edge), came.time, came.slew, (source, edge), None, came.launches)
                 continue
-            for from_edge, to_edge in arc.transitions():
+            for from_edge, to_edge in arc.transitions:
                 came = arrivals.get((source, from_edge))
                 if came is None:
                     continue
@@ -136,7 +136,7 @@ def _steps(graph, stages, vertex, edge):
         if arc is None:
             yield sink, edge, None
             continue
-        for from_edge, to_edge in arc.transitions():
+        for from_edge, to_edge in arc.transitions:
             if from_edge == edge and (arc, from_edge, to_edge) in stages:
                 yield sink, to_edge, stages[arc, from_edge, to_edge]
 
