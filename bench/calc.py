@@ -143,7 +143,11 @@ def measured(command, cpus, folder, name):
     """(wall s, peak resident bytes, standard output) of one run under GNU time."""
     timing = folder / f"{name}.time"
     pinned = ["taskset", "-c", cpus] if cpus else []
-    result = subprocess.run([GNU_TIME, "-v", "-o", str(timing), *pinned, *command], capture_output=True, text=True)
+    # Python keeps its compiled modules as a user's install does, so the warm-up run writes them and
+    # the counted runs do not compile the package again
+    environment = {name: value for name, value in os.environ.items() if name != "PYTHONDONTWRITEBYTECODE"}
+    result = subprocess.run([GNU_TIME, "-v", "-o", str(timing), *pinned, *command], capture_output=True, text=True,
+                            env=environment)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{command[0]} failed with status {result.returncode}, see {folder / (name + '.log')}")
