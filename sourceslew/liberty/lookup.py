@@ -30,7 +30,7 @@ def bilinear(index_1, index_2, values, x, y):
     return linear(x0, x1, low, high, x)
 
 
-@dataclass(frozen=True)
+@dataclass(frozen=True, slots=True)
 class OutOfGrid:
     """A lookup past one end of an index: the axis's variable, the value looked up, the index's end
     value, the distance past it and that distance over the last interval at that end."""

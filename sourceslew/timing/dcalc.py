@@ -9,7 +9,7 @@ from sourceslew.timing.graph import CalcError
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
-@dataclass(frozen=True)
+@dataclass(frozen=True, slots=True)
 class Record:
     """A lookup past one end of a table's index."""
 
@@ -24,7 +24,7 @@ class Record:
     intervals: float         # the distance over the last interval at that end
 
 
-@dataclass
+@dataclass(slots=True)
 class Stage:
     """One arc from one input edge to one output edge in one pass."""
 

@@ -1,5 +1,6 @@
 """Late and early propagation of arrivals and slews over the levelised graph, and the paths behind them."""
 
+import operator
 from dataclasses import dataclass
 
 from sourceslew.timing import dcalc
@@ -10,7 +11,7 @@ MODES = ("late", "early")
 PASS_OF = {"late": "max", "early": "min"}
 
 
-@dataclass
+@dataclass(slots=True)
 class Arrival:
     time: float
     slew: float
@@ -19,7 +20,7 @@ class Arrival:
     launches: set            # (clock, clock edge) of each start edge reaching here, None without an input delay
 
 
-@dataclass
+@dataclass(slots=True)
 class Point:
     vertex: object
     edge: str
@@ -81,9 +82,7 @@ def propagate(graph, constraints, loads, mode):
     starts = set(graph.starts)
     arrivals = {}
     stages = []
-
-    def better(new, old):
-        return new > old if mode == "late" else new < old
+    better = operator.gt if mode == "late" else operator.lt
 
     def merge(key, time, slew, source, stage, launches):
         kept = arrivals.get(key)
@@ -101,6 +100,7 @@ def propagate(graph, constraints, loads, mode):
             for edge in EDGES:
                 arrivals[vertex, edge] = Arrival(*start_values(constraints, vertex, edge, delay_pass), None, None,
                                                  {launch(constraints, vertex, edge, delay_pass)})
+        net = graph.nets[vertex]
         for source, arc in graph.fanin[vertex]:
             if arc is None:
                 for edge in EDGES:
@@ -112,8 +112,7 @@ def propagate(graph, constraints, loads, mode):
                 came = arrivals.get((source, from_edge))
                 if came is None:
                     continue
-                load = loads[graph.nets[vertex], to_edge, delay_pass]
-                one = dcalc.stage(arc, from_edge, to_edge, delay_pass, came.slew, load)
+                one = dcalc.stage(arc, from_edge, to_edge, delay_pass, came.slew, loads[net, to_edge, delay_pass])
                 stages.append(one)
                 merge((vertex, to_edge), came.time + one.delay, one.slew, (source, from_edge), one, came.launches)
     return arrivals, stages
