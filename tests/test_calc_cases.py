@@ -240,7 +240,8 @@ def test_each_library_is_read_once_for_the_cells_it_holds(tmp_path, monkeypatch)
     extra.write_text(text[:at] + '  cell ("spare") {\n  }\n' + text[at:])
     parsed = []
     parse = reader._parse_lines
-    monkeypatch.setattr(reader, "_parse_lines", lambda lines, name, keep: parsed.append(name) or parse(lines, name, keep))
+    monkeypatch.setattr(reader, "_parse_lines",
+                        lambda lines, name, keep: parsed.append(name) or parse(lines, name, keep))
     read = calc.read_libraries([extra, TT], {INV, "absent"})
     assert parsed == [str(extra), str(TT)]
     assert [[cell.name for cell in library.cells] for _, library in read] == [[INV], [INV]]

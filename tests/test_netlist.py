@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from sourceslew.timing import netlist
 from sourceslew.timing.netlist import VerilogError, read_verilog
 
 CALC = Path(__file__).resolve().parent / "cases" / "calc"
@@ -153,6 +154,15 @@ def test_assign_loop(tmp_path):
     ("  input s;", "  input s;\n  wire [1:0] s;", 1, "s", "another range"),
     ("  wire [1:0] pair;", "  wire [1:0] pair;\n  wire [1:0] pair;", 1, "pair", "declared a wire twice"),
     ("  input b;", "  input b;\n  output b;", 1, "b", "declared a port twice"),
+    ("  assign z = 2'h2;", "  sky130_fd_sc_hd__inv_1 u9 (.A(a[7]), .Y());", 0, "a", "index 7 is outside a[3:0]"),
+    ("  assign z = 2'h2;", "  sky130_fd_sc_hd__inv_1 u9 (.A(a), .Y());", 0, "a", "takes one bit and is given 4"),
+    ("  assign z = 2'h2;", "  sky130_fd_sc_hd__inv_1 u9 (.A(b[0]), .Y());", 0, "0", "bit select of the scalar net b"),
+    ("  assign z = 2'h2;", "  sky130_fd_sc_hd__inv_1 u1 (.A(b), .Y());", 0, "u1", "defined twice (first on line 18)"),
+    ("  assign z = 2'h2;", "  sky130_fd_sc_hd__inv_1 u9 (.A(wire), .Y());", 0, "wire", "a keyword stands there"),
+    ("  assign z = 2'h2;", "  sky130_fd_sc_hd__inv_1 u9 (.input(b), .Y());", 0, "input", "a keyword stands there"),
+    ("  assign z = 2'h2;", "  sky130_fd_sc_hd__inv_1 wire (.A(b), .Y());", 0, "wire", "a keyword stands there"),
+    ("  assign z = 2'h2;", "  sky130_fd_sc_hd__inv_1 u9 (\n    .A(b),\n    .Y()\n  );\n  assign q = b;", 4, "q",
+     "undeclared net"),
 ])
 def test_refused(tmp_path, old, new, offset, text, what):
     path, line = variant(tmp_path, old, new)
@@ -185,3 +195,32 @@ def test_lines_count_past_comments_and_attributes(tmp_path):
 def test_unterminated_attribute(tmp_path):
     path, line = variant(tmp_path, "  assign z = 2'h2;", "  (* keep\n  assign z = 2'h2;")
     assert "unterminated attribute" in refused(path, line, "(*")
+
+
+@pytest.mark.parametrize("source, change", [
+    (CALC / "yosys" / "addsel_mapped.v", None),
+    (ALIASES, None),
+    (ALIASES, ("  assign z = 2'h2;", "  sky130_fd_sc_hd__inv_1 u9 (.A( a [ 01 ] ), .Y(n1));")),
+])
+def test_instances_read_in_one_match_are_those_of_the_token_parser(tmp_path, monkeypatch, source, change):
+    path = source if change is None else variant(tmp_path, *change, source=source)[0]
+
+    def instances():
+        read = read_verilog(path).instances
+        return [(instance.name, instance.cell, instance.pins, instance.line) for instance in read]
+
+    quick = instances()
+    monkeypatch.setattr(netlist._Parser, "quick_instance", lambda parser, module: False)
+    assert quick == instances()
+
+
+@pytest.mark.parametrize("end, text, what", [
+    ("  /* open", "/*", "unterminated comment"),
+    ("  (* keep", "(*", "unterminated attribute"),
+    ("  (*) /* closed */ (* closed *)", "reg", "behavioural"),
+])
+def test_a_comment_never_closed_is_refused_before_an_earlier_error(tmp_path, end, text, what):
+    path, line = variant(tmp_path, "  wire n1, n2, hold;", "  reg r;\n  wire n1, n2, hold;")
+    path.write_text(path.read_text() + end + "\n")
+    where = line if text == "reg" else len(path.read_text().splitlines())
+    assert what in refused(path, where, text)

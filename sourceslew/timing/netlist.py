@@ -87,39 +87,62 @@ class _Module:
     wide: list = field(default_factory=list)           # VerilogError of each connection of several bits
 
 
-def _tokens(text, filename):
-    tokens = []
-    line = 1
-    last = 0
-    for match in _TOKEN.finditer(text):
-        kind = match.lastgroup
-        start, end = match.span(kind)
-        line += text.count("\n", last, start)
-        if kind == "end":
-            break
-        if kind in ("opencomment", "openattribute"):
-            what = "comment" if kind == "opencomment" else "attribute"
-            raise VerilogError(f"unterminated {what} at end of file", filename, line, text[start:start + 2])
-        tokens.append(_Token(kind, text[start + 1:end] if kind == "escaped" else text[start:end], line, start, end))
-        last = end
-    tokens.append(_Token("eof", "end of file", line, len(text), len(text)))
-    return tokens
+# an instance in the form Yosys writes, with named connections of scalar nets and bit selects only;
+# every other instance goes through the token parser
+_NAME = r"[A-Za-z_][A-Za-z0-9_$]*"
+_CONNECTION = rf"\.\s*({_NAME})\s*\(\s*(?:({_NAME})\s*(?:\[\s*(\d+)\s*\]\s*)?)?\)"
+_INSTANCE = re.compile(rf"({_NAME})\s+({_NAME})\s*\(\s*((?:{_CONNECTION}\s*(?:,\s*{_CONNECTION}\s*)*)?)\)\s*;")
+_CONNECTIONS = re.compile(_CONNECTION)
+
+
+def _token_at(text, offset, line, filename):
+    """The token after the space and comments that begin at offset; line is the line at offset."""
+    match = _TOKEN.match(text, offset)
+    kind = match.lastgroup
+    start, end = match.span(kind)
+    line += text.count("\n", offset, start)
+    if kind == "end":
+        return _Token("eof", "end of file", line, len(text), len(text))
+    if kind in ("opencomment", "openattribute"):
+        what = "comment" if kind == "opencomment" else "attribute"
+        raise VerilogError(f"unterminated {what} at end of file", filename, line, text[start:start + 2])
+    return _Token(kind, text[start + 1:end] if kind == "escaped" else text[start:end], line, start, end)
+
+
+def _check_closed(text, filename):
+    """Refuse a comment or an attribute that is never closed ahead of any other error, because the
+    parser takes tokens only as far as it reads."""
+    opened = text.rfind("/*")
+    comment = opened >= 0 and text.find("*/", opened + 2) < 0
+    opened = text.rfind("(*")
+    attribute = opened >= 0 and text.find("*)", opened + 2) < 0
+    if not (comment or attribute):
+        return
+    token = _token_at(text, 0, 1, filename)
+    while token.kind != "eof":
+        token = _token_at(text, token.end, token.line, filename)
 
 
 class _Parser:
     def __init__(self, text, filename):
         self.file = filename
         self.text = text
-        self.tokens = _tokens(text, filename)
-        self.position = 0
-        self.current = self.tokens[0]
+        _check_closed(text, filename)
+        self.current = _token_at(text, 0, 1, filename)
+        self.taken = 0       # the end of the last token taken
 
     def advance(self):
         token = self.current
         if token.kind != "eof":
-            self.position += 1
-            self.current = self.tokens[self.position]
+            self.taken = token.end
+            self.current = _token_at(self.text, token.end, token.line, self.file)
         return token
+
+    def peek(self):
+        """The token after the current one."""
+        if self.current.kind == "eof":
+            return self.current
+        return _token_at(self.text, self.current.end, self.current.line, self.file)
 
     def error(self, message, token=None):
         token = token or self.current
@@ -127,7 +150,7 @@ class _Parser:
 
     def since(self, token):
         """The source text from a token to the last one taken."""
-        return self.text[token.start:self.tokens[self.position - 1].end]
+        return self.text[token.start:self.taken]
 
     def is_punct(self, text):
         return self.current.kind == "punct" and self.current.text == text
@@ -328,6 +351,8 @@ class _Parser:
             module.assign_lines[bit] = start.line
 
     def instance(self, module):
+        if self.quick_instance(module):
+            return
         cell_token = self.advance()
         if self.current.kind == "other" and self.current.text == "#":
             self.error("instance parameters are not read")
@@ -374,6 +399,35 @@ class _Parser:
         self.expect(";", "after an instance")
         module.instances[name] = Instance(name, cell_token.text, pins, cell_token.line)
 
+    def quick_instance(self, module):
+        """Read an instance in Yosys's form in one match, where the token parser would read the same;
+        False, with nothing taken, for any other instance."""
+        token = self.current
+        match = _INSTANCE.match(self.text, token.start)
+        if match is None or match.group(2) in _KEYWORDS or match.group(2) in module.instances:
+            return False
+        pins = {}
+        listed = set()
+        for pin, net, index in _CONNECTIONS.findall(match.group(3)):
+            if pin in _KEYWORDS or pin in listed:
+                return False
+            listed.add(pin)
+            if not net:
+                continue
+            declaration = module.declarations.get(net)
+            if declaration is None or (declaration.range is None) != (not index):
+                return False
+            if index:
+                msb, lsb = declaration.range
+                if not min(msb, lsb) <= int(index) <= max(msb, lsb):
+                    return False
+                net = f"{net}[{int(index)}]"
+            pins[pin] = net
+        module.instances[match.group(2)] = Instance(match.group(2), token.text, pins, token.line)
+        line = token.line + self.text.count("\n", token.start, match.end())
+        self.current = _token_at(self.text, match.end(), line, self.file)
+        return True
+
     # expressions: the bits of a net, a bit or part select, a constant or a concatenation, msb first
 
     def expression(self, module, constants):
@@ -384,7 +438,7 @@ class _Parser:
                 self.error("empty concatenation")
             bits = []
             while True:
-                if self.current.kind == "number" and self.tokens[self.position + 1].text == "{":
+                if self.current.kind == "number" and self.peek().text == "{":
                     self.error("replications are not read")
                 bits += self.expression(module, constants)
                 if self.is_punct(","):
