@@ -85,18 +85,21 @@ class Group:
 
 # tokenizer
 
+# each match is the space, continuations and line comments before a token, and the token
 _TOKEN = re.compile(
     r"""
-    (?P<space>[ \t\r\f\v]+ | \\[ \t]*\r?\n | \n)
-  | (?P<comment>/\*.*?\*/)
-  | (?P<opencomment>/\*)
-  | (?P<linecomment>//[^\n]*)
-  | (?P<string>"(?:[^"\\\n]|\\[ \t]*\r?\n|\\.)*")
-  | (?P<openstring>"(?:[^"\\\n]|\\[ \t]*\r?\n|\\.)*\\[ \t]*\r?\n?\Z)
-  | (?P<badstring>")
-  | (?P<punct>[{}():;,])
-  | (?P<word>(?:[^\s{}():;,"/\\]|/(?![/*])|\\(?![ \t]*\r?(?:\n|\Z)))+)
-  | (?P<other>.)
+    (?:[ \t\r\f\v]+ | \\[ \t]*\r?\n | \n | //[^\n]*)*
+    (?:
+        (?P<comment>/\*.*?\*/)
+      | (?P<opencomment>/\*)
+      | (?P<string>"[^"\\\n]*(?:(?:\\[ \t]*\r?\n|\\.)[^"\\\n]*)*")
+      | (?P<openstring>"[^"\\\n]*(?:(?:\\[ \t]*\r?\n|\\.)[^"\\\n]*)*\\[ \t]*\r?\n?\Z)
+      | (?P<badstring>")
+      | (?P<punct>[{}():;,])
+      | (?P<word>(?:[^\s{}():;,"/\\]+|/(?![/*])|\\(?![ \t]*\r?(?:\n|\Z)))+)
+      | (?P<other>.)
+      | (?P<end>\Z)
+    )
     """,
     re.VERBOSE | re.DOTALL,
 )
@@ -170,6 +173,20 @@ class _Tokens:
                     return Token("eof", "", line)
             match = _TOKEN.match(buffer, position)
             kind = match.lastgroup
+            start = match.start(kind)
+            if start > position:
+                # a token after a line break is indented by the space that follows the last one
+                skipped = buffer[position:start]
+                last = skipped.rfind("\n")
+                if last >= 0:
+                    line += skipped.count("\n")
+                    at_start, indent = True, len(skipped[last + 1:].expandtabs(8))
+                elif at_start:
+                    indent += len(skipped.expandtabs(8))
+                position = start
+            if kind == "end":
+                position = len(buffer)
+                continue
             if kind in ("opencomment", "openstring"):
                 more = next(lines, "")
                 if not more:
@@ -179,24 +196,19 @@ class _Tokens:
                 buffer = buffer[position:] + more
                 position = 0
                 continue
-            text = match.group()
+            text = match.group(kind)
             position = match.end()
-            token = None
-            if kind == "space":
-                if "\n" in text:
-                    at_start, indent = True, 0
-                elif at_start:
-                    indent += len(text.expandtabs(8))
-            elif kind == "word":
+            if kind == "word":
                 token = Token("word", text, line)
             elif kind == "punct":
                 token = Token("punct", text, line)
             elif kind == "string":
-                token = Token("string", _CONTINUATION.sub("", text[1:-1]).replace('\\"', '"'), line)
+                body = text[1:-1]
+                if "\\" in body:
+                    body = _CONTINUATION.sub("", body).replace('\\"', '"')
+                token = Token("string", body, line)
             elif kind == "comment":
                 token = Token("comment", text[2:-2], line)
-            elif kind == "linecomment":
-                pass
             elif kind == "badstring":
                 end = _OPEN_STRING.match(buffer, position - 1).end()
                 rest = buffer[position - 1:end + 1].rstrip("\n")
@@ -205,15 +217,14 @@ class _Tokens:
                 raise LibertyError("unexpected character", filename, line, text)
             if kind == "comment":
                 at_start = False
-            elif token is not None:
+            else:
                 if at_start:
                     token.indent = indent
                 at_start = False
             line += text.count("\n")
-            if token is not None:
-                self.buffer, self.position, self.line = buffer, position, line
-                self.at_start, self.indent = at_start, indent
-                return token
+            self.buffer, self.position, self.line = buffer, position, line
+            self.at_start, self.indent = at_start, indent
+            return token
 
     def skip(self, depth):
         """Pass over raw text inside groups depth deep, counting braces.
