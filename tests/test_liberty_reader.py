@@ -157,6 +157,20 @@ def test_one_dimensional_and_scalar_tables():
     assert not timing.scalar_transition
 
 
+@pytest.mark.parametrize("old, new, line, found", [
+    ('values ("-1.5, 2", "3, 4", "5, 6") ;', 'values ("-1.5, 2", "3, 4x", "5, 6") ;', 67, "4x"),
+    ('index_1 ("0.5, 5, 50") ;', 'index_1 ("0.5, inf, 50") ;', 65, "inf"),
+])
+def test_a_table_number_that_is_not_one_is_refused(tmp_path, old, new, line, found):
+    path = tmp_path / "garbled.lib"
+    text = (CASES / "units_10ps_ff.lib").read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    with pytest.raises(LibertyError, match="is not a number") as error:
+        read_library(path)
+    assert (error.value.line, error.value.text) == (line, found)
+
+
 def test_only_named_cells():
     library = read_library(CASES / "units_10ps_ff.lib", cells=["transposed"])
     assert [c.name for c in library.cells] == ["transposed"]

@@ -532,6 +532,9 @@ class _Units:
                 raise LibertyError(str(error), voltage.file, voltage.line, voltage.value) from None
 
 
+_SEPARATORS = re.compile(r"[\s,]+")
+
+
 def _number(text, node, what, scale=1):
     try:
         return units.to_si(text, units.decimal(scale))
@@ -550,10 +553,18 @@ def _simple_number(group, name, scale=1, required=False):
 
 def _numbers(attribute, scale):
     """The numbers of a complex attribute such as index_1 ("1, 2, 3") or values ("1, 2", "3, 4")."""
+    factor = units.decimal(scale)
     rows = []
     for text in attribute.values:
-        words = [w for w in re.split(r"[\s,]+", text.strip()) if w]
-        rows.append([_number(w, attribute, attribute.name, scale) for w in words])
+        row = []
+        for word in _SEPARATORS.split(text.strip()):
+            if not word:
+                continue
+            try:
+                row.append(float(units.decimal(word) * factor))
+            except ValueError:
+                raise LibertyError(f"{attribute.name} is not a number", attribute.file, attribute.line, word) from None
+        rows.append(row)
     return rows
 
 
