@@ -171,6 +171,17 @@ def test_a_table_number_that_is_not_one_is_refused(tmp_path, old, new, line, fou
     assert (error.value.line, error.value.text) == (line, found)
 
 
+def test_an_empty_index_is_refused(tmp_path):
+    path = tmp_path / "empty.lib"
+    text = (CASES / "units_10ps_ff.lib").read_text()
+    old = 'index_1 ("0.5, 5, 50") ;'
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, 'index_1 ("") ;').replace('values ("-1.5, 2", "3, 4", "5, 6") ;', 'values ("") ;'))
+    with pytest.raises(LibertyError, match="has an index_1 of no value") as error:
+        read_library(path)
+    assert error.value.line == 65
+
+
 def test_only_named_cells():
     library = read_library(CASES / "units_10ps_ff.lib", cells=["transposed"])
     assert [c.name for c in library.cells] == ["transposed"]

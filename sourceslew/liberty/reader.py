@@ -623,6 +623,9 @@ def _table(group, templates, scales):
             raise LibertyError(f"{group.type} has no index_{number}, nor has its template {template_name!r}",
                                group.file, group.line, template_name)
         indices.append(_flat(source, scale))
+        if not indices[-1]:
+            raise LibertyError(f"{group.type} has an index_{number} of no value", source.file, source.line,
+                               template_name)
     shape = tuple(len(index) for index in indices)
     if len(values) != int(np.prod(shape)):
         raise LibertyError(f"{group.type} holds {len(values)} values for indices of shape {shape}",
