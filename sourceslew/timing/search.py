@@ -17,7 +17,7 @@ class Arrival:
     slew: float
     source: tuple | None     # (Vertex, edge) the kept arrival came from, None at a start
     stage: object | None     # dcalc.Stage of that arc, None across a net or at a start
-    launches: set            # (clock, clock edge) of each start edge reaching here, None without an input delay
+    launches: frozenset      # (clock, clock edge) of each start edge reaching here, None without an input delay
 
 
 @dataclass(slots=True)
@@ -83,23 +83,28 @@ def propagate(graph, constraints, loads, mode):
     arrivals = {}
     stages = []
     better = operator.gt if mode == "late" else operator.lt
+    # arrivals share equal launch sets, which are never changed in place, so most merges keep theirs
+    shared = {}
 
     def merge(key, time, slew, source, stage, launches):
         kept = arrivals.get(key)
         if kept is None:
-            arrivals[key] = Arrival(time, slew, source, stage, set(launches))
+            arrivals[key] = Arrival(time, slew, source, stage, launches)
             return
         if better(time, kept.time):
             kept.time, kept.source, kept.stage = time, source, stage
         if better(slew, kept.slew):
             kept.slew = slew
-        kept.launches |= launches
+        if launches is not kept.launches and not launches <= kept.launches:
+            union = kept.launches | launches
+            kept.launches = shared.setdefault(union, union)
 
     for vertex in graph.order:
         if vertex in starts:
             for edge in EDGES:
+                launches = frozenset({launch(constraints, vertex, edge, delay_pass)})
                 arrivals[vertex, edge] = Arrival(*start_values(constraints, vertex, edge, delay_pass), None, None,
-                                                 {launch(constraints, vertex, edge, delay_pass)})
+                                                 shared.setdefault(launches, launches))
         net = graph.nets[vertex]
         for source, arc in graph.fanin[vertex]:
             if arc is None:
