@@ -259,7 +259,7 @@ def table(cases, arguments):
                      f"{calc_time / sta_time:.1f}", f"{calc_memory / mebibyte:.0f}", f"{sta_memory / mebibyte:.0f}",
                      f"{calc_memory / sta_memory:.1f}", f"{case.worst:.4f}"))
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    lines = [f"commit {commit()}, median of {arguments.runs} runs after one warm-up, "
+    lines = [f"commit {commit()}, {arguments.sourceslew}, median of {arguments.runs} runs after one warm-up, "
              + (f"taskset -c {arguments.cpus}" if arguments.cpus else "no taskset")]
     for row in rows:
         lines.append("  ".join(text.ljust(width) if column < 2 else text.rjust(width)
