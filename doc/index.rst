@@ -1150,8 +1150,8 @@ tt_025C_1v80).
 Delay calculator
 ----------------
 
-``sourceslew calc`` times a flat netlist against any Liberty and an SDC file, in Python that reads
-line by line (sourceslew/timing):
+``sourceslew calc`` times a flat netlist against any Liberty and an SDC file, in Python
+(sourceslew/timing):
 
     sourceslew calc --liberty FILE [FILE ...] --verilog FILE --sdc FILE [--top NAME] [--json FILE] [--report FILE] [--every-path N]
 
@@ -1292,6 +1292,79 @@ slack and every stage's delay, slews and load agree at all 21, the unconstrained
 and the ps and fF copy gives the seconds of its original. The
 dcalc agreement study (see Studies) judges every arc of every cell at every corner against
 report_dcalc.
+
+Speed
+~~~~~
+
+Each Liberty file is parsed once, apart from its header, which is read again for its units. The body of
+a cell that the netlist does not instantiate is passed over by counting braces outside strings and
+comments, and only the instantiated cells are parsed and turned into typed cells. A skipped body that
+the tokenizer would refuse (an unterminated string or comment, a character that no token holds, the end
+of the file) is refused with the same message and line, a library without time_unit or
+capacitive_load_unit is still refused, and so is an instance of a cell that no library holds. The file
+is read whole, which costs its size in memory. The Verilog reader takes an instance in the form Yosys
+writes (named connections of scalar nets and bit selects) in one match and reads everything else token
+by token. The calculator makes each timing group's tables into lists once, lets arrivals share equal
+launch sets, and holds off Python's cyclic garbage collector until the report is made, because its
+passes over the small objects of the multiplier below took about half of the calculation. The text and
+JSON reports of 34 runs (the seven reference cases on the tt, ss and kit libraries and on the tt
+library in ps and fF, the ebufn_2 case, the SDC case and the four benchmark netlists) and the loop
+case's refusal are the same before and after these changes.
+
+bench/calc.py maps two designs with Yosys and ABC, using the mapping study's flags, onto
+lib/sourceslew_hd_tt_025C_1v80.lib (project) and the kit's sky130_fd_sc_hd__tt_025C_1v80.lib (kit), and
+times ``sourceslew calc`` against OpenSTA running ``report_checks -path_delay min_max`` on the same
+files. It stops unless the calculator's latest and earliest arrivals equal OpenSTA's to the fourth
+decimal, and CI does not run it. The figures are medians of five runs after one warm-up run of each
+tool. Both tools were pinned to cores 4 and 5 with ``taskset -c 4,5`` while ngspice runs used the other
+cores of the machine. The calculator before these changes is the code of commit 97daef3, and after them
+that of commit 3b45ca5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - library
+     - cells
+     - calculator before
+     - calculator after
+     - OpenSTA
+     - after over OpenSTA, time and memory
+   * - 32 by 32 multiplier
+     - project
+     - 12,537
+     - 7.90 s, 200 MiB
+     - 2.76 s, 153 MiB
+     - 0.54 s, 60 MiB
+     - 5.1, 2.6
+   * - 32 by 32 multiplier
+     - kit
+     - 5,045
+     - 10.33 s, 122 MiB
+     - 2.20 s, 104 MiB
+     - 0.92 s, 63 MiB
+     - 2.4, 1.6
+   * - 8-bit add and select
+     - project
+     - 128
+     - 0.55 s, 39 MiB
+     - 0.62 s, 39 MiB
+     - 0.10 s, 34 MiB
+     - 6.2, 1.2
+   * - 8-bit add and select
+     - kit
+     - 56
+     - 5.63 s, 40 MiB
+     - 0.69 s, 61 MiB
+     - 0.54 s, 50 MiB
+     - 1.3, 1.2
+
+The aim of at most three times OpenSTA's wall time is met on both designs with the kit's library, where
+the read of the 13 MB file had dominated. It is not met with the project's library. On the multiplier
+the calculator spends about 2.5 s of processor time, of which the late and early passes over 43,306
+stages each take 1.0 s, building the timing graph 0.45 s, loading the package and numpy 0.35 s, reading
+the Verilog 0.28 s, and making the report and releasing the objects 0.26 s. On the small adder both
+tools finish in under a second, and loading the package is most of the calculator's time.
 
 Sign-off and CI
 ---------------

@@ -15,4 +15,4 @@ Each tool runs once as a warm-up, and that run is also the agreement check. The 
 
     build/venv/bin/python bench/calc.py --cpus 4,5 [--runs 5] [--designs multiplier addsel] [--libraries project kit]
 
-`--cpus` pins both tools to the same cores with taskset, which keeps the comparison fair on a busy machine. The kit's library is taken from $PDK_ROOT unless `--kit-library` names it. Every file the script writes goes under build/bench, one folder per design and library, which it clears at the start of that case. Yosys runs with TMPDIR=/tmp, where abc keeps its temporary files, so that a long TMPDIR of the caller does not reach abc.
+The table's first line names the checkout's commit, the command timed and the CPU list. `--cpus` pins both tools to the same cores with taskset, which keeps the comparison fair on a busy machine. `--sourceslew` times another install of the command, for instance a copy of an earlier commit. The kit's library is taken from $PDK_ROOT unless `--kit-library` names it. Every file the script writes goes under build/bench, one folder per design and library, which it clears at the start of that case. Yosys runs with TMPDIR=/tmp, where abc keeps its temporary files, so that a long TMPDIR of the caller does not reach abc.
