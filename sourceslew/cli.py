@@ -513,7 +513,7 @@ def calc(arguments):
     from sourceslew.timing.sdc import read_sdc
 
     # a large design makes millions of small objects and few cycles, and the cyclic collector's passes
-    # over them took about half of the run, so it is held off until the report is made
+    # over them took about half of the calculation, so it is held off until the report is made
     collecting = gc.isenabled()
     gc.disable()
     try:

@@ -90,7 +90,7 @@ def lists_value(lists, transition, load):
         records.append(outside(LOAD, index_2, load))
 
     # bilinear() written out, with the same operations in the same order, because the calculator
-    # spends most of its time here
+    # makes two lookups a stage
     i = bisect.bisect_right(index_1, transition) - 1
     i = 0 if i < 0 else last_1 if i > last_1 else i
     j = bisect.bisect_right(index_2, load) - 1
