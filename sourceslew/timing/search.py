@@ -1,5 +1,6 @@
 """Late and early propagation of arrivals and slews over the levelised graph, and the paths behind them."""
 
+import operator
 from dataclasses import dataclass
 
 from sourceslew.timing import dcalc
@@ -10,16 +11,16 @@ MODES = ("late", "early")
 PASS_OF = {"late": "max", "early": "min"}
 
 
-@dataclass
+@dataclass(slots=True)
 class Arrival:
     time: float
     slew: float
     source: tuple | None     # (Vertex, edge) the kept arrival came from, None at a start
     stage: object | None     # dcalc.Stage of that arc, None across a net or at a start
-    launches: set            # (clock, clock edge) of each start edge reaching here, None without an input delay
+    launches: frozenset      # (clock, clock edge) of each start edge reaching here, None without an input delay
 
 
-@dataclass
+@dataclass(slots=True)
 class Point:
     vertex: object
     edge: str
@@ -81,26 +82,30 @@ def propagate(graph, constraints, loads, mode):
     starts = set(graph.starts)
     arrivals = {}
     stages = []
-
-    def better(new, old):
-        return new > old if mode == "late" else new < old
+    better = operator.gt if mode == "late" else operator.lt
+    # arrivals share equal launch sets, which are never changed in place, so most merges keep theirs
+    shared = {}
 
     def merge(key, time, slew, source, stage, launches):
         kept = arrivals.get(key)
         if kept is None:
-            arrivals[key] = Arrival(time, slew, source, stage, set(launches))
+            arrivals[key] = Arrival(time, slew, source, stage, launches)
             return
         if better(time, kept.time):
             kept.time, kept.source, kept.stage = time, source, stage
         if better(slew, kept.slew):
             kept.slew = slew
-        kept.launches |= launches
+        if launches is not kept.launches and not launches <= kept.launches:
+            union = kept.launches | launches
+            kept.launches = shared.setdefault(union, union)
 
     for vertex in graph.order:
         if vertex in starts:
             for edge in EDGES:
+                launches = frozenset({launch(constraints, vertex, edge, delay_pass)})
                 arrivals[vertex, edge] = Arrival(*start_values(constraints, vertex, edge, delay_pass), None, None,
-                                                 {launch(constraints, vertex, edge, delay_pass)})
+                                                 shared.setdefault(launches, launches))
+        net = graph.nets[vertex]
         for source, arc in graph.fanin[vertex]:
             if arc is None:
                 for edge in EDGES:
@@ -108,12 +113,11 @@ def propagate(graph, constraints, loads, mode):
                     if came is not None:
                         merge((vertex, edge), came.time, came.slew, (source, edge), None, came.launches)
                 continue
-            for from_edge, to_edge in arc.transitions():
+            for from_edge, to_edge in arc.transitions:
                 came = arrivals.get((source, from_edge))
                 if came is None:
                     continue
-                load = loads[graph.nets[vertex], to_edge, delay_pass]
-                one = dcalc.stage(arc, from_edge, to_edge, delay_pass, came.slew, load)
+                one = dcalc.stage(arc, from_edge, to_edge, delay_pass, came.slew, loads[net, to_edge, delay_pass])
                 stages.append(one)
                 merge((vertex, to_edge), came.time + one.delay, one.slew, (source, from_edge), one, came.launches)
     return arrivals, stages
@@ -136,7 +140,7 @@ def _steps(graph, stages, vertex, edge):
         if arc is None:
             yield sink, edge, None
             continue
-        for from_edge, to_edge in arc.transitions():
+        for from_edge, to_edge in arc.transitions:
             if from_edge == edge and (arc, from_edge, to_edge) in stages:
                 yield sink, to_edge, stages[arc, from_edge, to_edge]
 
