@@ -304,6 +304,37 @@ exit
     assert float(rise.group(1)) == pytest.approx(DELAYS[1, 1] * 1e9, abs=1e-6)
 
 
+def conditional_library():
+    """The synthetic library with a cell whose B1 to Y group has a conditional group for each of two
+    side states, the default holding the larger."""
+    library = synthetic_library()
+    slow, fast = Table(TRANSITIONS, LOADS, DELAYS * 1.2), Table(TRANSITIONS, LOADS, DELAYS)
+    timing = [TimingGroup("B1", "negative_unate", "combinational", slow, slow, slow, slow),
+              TimingGroup("B1", "negative_unate", "combinational", slow, slow, slow, slow, when="A&!C",
+                          sdf_cond="A == 1'b1 && C == 1'b0"),
+              TimingGroup("B1", "negative_unate", "combinational", fast, fast, fast, fast, when="!A&C",
+                          sdf_cond="A == 1'b0 && C == 1'b1")]
+    pins = [Pin(name, "input", capacitance=quantise(2e-15)) for name in ("A", "B1", "C")]
+    pins.append(Pin("Y", "output", function="!(B1&(A^C))", max_capacitance=quantise(1.5e-13), timing=timing))
+    library.cells.append(Cell("sky130_fd_sc_hd__cond_1", 5.0, pins))
+    return library
+
+
+def test_conditional_groups_read_back_and_opensta_and_yosys_read_them(tmp_path):
+    path = write_library(conditional_library(), tmp_path / "conditional.lib")
+    text = path.read_text()
+    assert 'timing_type : combinational ;\n        when : "A&!C" ;\n        sdf_cond : "A == 1\'b1 && C == 1\'b0" ;' in text
+    [y] = [pin for pin in read_library(path).cells[2].pins if pin.name == "Y"]
+    assert [(timing.when, timing.sdf_cond) for timing in y.timing] == [
+        (None, None), ("A&!C", "A == 1'b1 && C == 1'b0"), ("!A&C", "A == 1'b0 && C == 1'b1")]
+    same_table(y.timing[2].cell_fall, Table(TRANSITIONS, LOADS, DELAYS))
+    assert [timing.line for timing in y.timing] == [number for number, line in enumerate(text.splitlines(), 1)
+                                                    if line.strip() == "timing () {"][-3:]
+    assert format_library(read_library(path)) == text
+    opensta_reads(path)
+    yosys_reads(path)
+
+
 def test_opensta_check_catches_a_warning(tmp_path):
     """The check itself: a table without an index anywhere makes OpenSTA warn."""
     text = format_library(synthetic_library())

@@ -157,3 +157,54 @@ def sensitising_states(function, pin, inputs):
         sense = "positive_unate" if high > low else "negative_unate"
         groups.setdefault(sense, []).append(state)
     return groups
+
+
+def when_text(state):
+    """Liberty's when of a side state ((pin, level), ...), as A1&!A2."""
+    return "&".join(pin if level else f"!{pin}" for pin, level in state)
+
+
+def sdf_cond_text(state):
+    """SDF's condition of a side state, as A1 == 1'b1 && A2 == 1'b0."""
+    return " && ".join(f"{pin} == 1'b{level}" for pin, level in state)
+
+
+_SDF_TERM = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*==\s*1'b([01])\s*")
+
+
+def sdf_cond_state(text):
+    """The side state of an sdf_cond written as sdf_cond_text writes it, as ((pin, level), ...) sorted by
+    pin; FunctionError for any other form."""
+    found = {}
+    for term in text.split("&&"):
+        match = _SDF_TERM.fullmatch(term)
+        if match is None:
+            raise FunctionError(f"sdf_cond {text!r}: {term.strip()!r} is not PIN == 1'b0 or 1'b1")
+        pin, level = match.group(1), int(match.group(2))
+        if pin in found:
+            raise FunctionError(f"sdf_cond {text!r} names {pin} twice")
+        found[pin] = level
+    return tuple(sorted(found.items()))
+
+
+def when_state(text, pins, side):
+    """The one side state in which a when holds, as ((pin, level), ...) sorted by pin.
+
+    pins are the cell's pins and side the inputs that the when must name, each of them. FunctionError
+    when it does not parse, names another pin, leaves out a side input or holds in more or fewer than
+    one assignment of the side inputs.
+    """
+    function = Function(text)
+    lacking = [name for name in function.inputs if name not in pins]
+    if lacking:
+        raise FunctionError(f"when {text!r} names {', '.join(lacking)}, which the cell lacks")
+    other = [name for name in function.inputs if name not in side]
+    if other:
+        raise FunctionError(f"when {text!r} names {', '.join(other)}, which is no side input of the group")
+    missing = [name for name in side if name not in function.inputs]
+    if missing:
+        raise FunctionError(f"when {text!r} leaves out the side input {', '.join(missing)}")
+    held = [vector for vector in vectors(side) if function.evaluate(vector)]
+    if len(held) != 1:
+        raise FunctionError(f"when {text!r} holds in {len(held)} assignments of {', '.join(side)}, not in one")
+    return tuple(sorted(held[0].items()))

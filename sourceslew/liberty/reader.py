@@ -565,6 +565,8 @@ def _timing(group, templates, scales):
             timing_type=group.value("timing_type", "combinational"),
             scalar_transition=scalar,
             when=group.value("when"),
+            sdf_cond=group.value("sdf_cond"),
+            line=group.line,
             **tables,
         ))
     return out

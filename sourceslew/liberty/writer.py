@@ -187,6 +187,10 @@ def _write_timing(out, timing, sizes):
         out.simple("timing_sense", timing.timing_sense)
     if timing.timing_type is not None:
         out.simple("timing_type", timing.timing_type)
+    if timing.when is not None:
+        out.simple("when", _quote(timing.when))
+    if timing.sdf_cond is not None:
+        out.simple("sdf_cond", _quote(timing.sdf_cond))
     for name in ("cell_rise", "cell_fall"):
         table = getattr(timing, name)
         if table is not None:
