@@ -18,6 +18,7 @@ from sourceslew.characterise.deck import template_path
 from sourceslew.characterise.flow import CharacteriseError, Characteriser, Interrupted
 from sourceslew.characterise.kit import Kit, KitError
 from sourceslew.characterise.store import StoreError
+from sourceslew.liberty.function import when_text
 from sourceslew.liberty.reader import parse_file
 from sourceslew.liberty.writer import write_library
 
@@ -115,7 +116,7 @@ def centre_text(miss, one_dimensional=False):
     x, y = miss.point
     where = f"{x * 1e12:.5g} ps" if one_dimensional else f"{x * 1e12:.5g} ps, {y * 1e15:.5g} fF"
     return (f"largest centre error {miss.error * 1e12:.3g} ps ({miss.error_pct:.2f}%, {miss.ratio:.2f} of the bound) "
-            f"in {miss.table} at {where}")
+            f"in {miss.table.partition(' when ')[0]} at {where}")
 
 
 def state_counts(group):
@@ -168,8 +169,12 @@ def _summary(result, omitted):
             state = "written" if group.ok else "missed"
             size = (f"{len(group.plan.index_1)} points" if group.group.one_dimensional
                     else f"{len(group.plan.index_1)} by {len(group.plan.index_2)} grid")
+            count = len(group.group.states)
             lines.append(f"    {group.group.key}: {size}, {group.passes} passes, {len(group.simulated)} points a series, "
+                         f"{count} side state{'s' if count > 1 else ''}, "
                          f"{centre_text(group.worst_centre, group.group.one_dimensional)}, {state}")
+            for side, miss in group.state_centres.items():
+                lines.append(f"      when {when_text(side)}: {centre_text(miss)}")
             for step in group.steps:
                 lines.append(f"      {step.table} steps by {step.size * 1e12:.4g} ps between {step.low * 1e12:.5g} and "
                              f"{step.high * 1e12:.5g} ps, adjacent index values")

@@ -13,6 +13,7 @@ from sourceslew.characterise.measure import PointResult
 from sourceslew.characterise.plan import Planner
 from sourceslew.characterise.prerun import PrerunError, SeriesLoad, bisection_unit, output_limits, replay_bisection
 from sourceslew.characterise.store import point_key
+from sourceslew.liberty.model import Table, TimingGroup
 from sourceslew.liberty.reader import read_library
 from sourceslew.liberty.writer import write_library
 from sourceslew.studies import limits
@@ -362,3 +363,27 @@ def test_each_series_takes_its_edges_from_its_own_table_entries(tmp_path, sample
         checked += 1
     assert checked == 4 and set(found.series) == set(found.delays) == set(found.edges) == {
         "A-Z-fall-TE_B0", "A-Z-rise-TE_B0", "TE_B-Z-fall-A1-enable", "TE_B-Z-fall-A0-enable"}
+
+
+def test_a_conditional_group_is_not_taken_for_its_default(tmp_path, sample_libraries):
+    """a21oi_1 B1 to Y with a faster conditional group written ahead of the default: the series take
+    their entries from the default alone."""
+    config = configuration.load()
+    corner = "tt_025C_1v80"
+    written = read_library(sample_libraries[corner])
+    [cell] = [cell for cell in written.cells if cell.name.endswith("__a21oi_1")]
+    [pin] = [pin for pin in cell.pins if pin.name == "Y"]
+    characteriser = Characteriser(config, Kit(**config.kit), config.corner(corner), ["a21oi_1"], 1, tmp_path,
+                                  io.StringIO())
+    characteriser.plan.max_transition = written.header.default_max_transition
+    before = limits.table_limits(characteriser, "a21oi_1", cell, pin, 1e-13, 1e-11)
+
+    [default] = [timing for timing in pin.timing if timing.related_pin == "B1" and timing.when is None]
+    halved = {name: Table(table.index_1, table.index_2, table.values * 0.5)
+              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+              for table in [getattr(default, name)]}
+    pin.timing.insert(0, TimingGroup("B1", "negative_unate", when="A1&!A2", sdf_cond="A1 == 1'b1 && A2 == 1'b0",
+                                     **halved))
+    after = limits.table_limits(characteriser, "a21oi_1", cell, pin, 1e-13, 1e-11)
+    assert (after.series, after.delays, after.edges) == (before.series, before.delays, before.edges)
+    assert any(key.startswith("B1-") for key in after.series)

@@ -77,6 +77,8 @@ def made_up(missed=()):
             tables = {name: {(x, y): 2e-11 + x / 4 + 1e3 * max(y, 0.0) for x in index_1 for y in index_2}
                       for name in names}
             result = flow.GroupResult(group, Plan(index_1, index_2), tables, passes=1)
+            if group.conditional:
+                result.conditional = {state: tables for state in group.states}
             if miss:
                 result.misses = [Miss("cell_rise", (0, 0), (5e-11, 5e-15), 4.1e-11, 4.6e-11, 8e-13)]
                 result.capped = "max_passes"

@@ -16,17 +16,26 @@ THRESHOLDS = {f"{kind}_pct_{edge}": value
               for edge in ("rise", "fall")}
 
 
-def _library(path, shared=True):
+def _library(path, shared=True, twin=None):
+    """a21oi_1 with its B1 group alone; with twin (shared or not), a conditional group beside it whose
+    tables are or are not on the default's index values."""
     index_1 = [5e-12, 3.1e-11, 7.7356e-10]
     index_2 = [5e-16, 2.2e-15, 1.1e-14, 3.5045e-14]
     values = [[1e-11 * (row + 1) + 1e-12 * column for column in range(4)] for row in range(3)]
-    other = index_2 if shared else [5e-16, 2.3e-15, 1.1e-14, 3.5045e-14]
-    timing = TimingGroup("B1", "negative_unate", cell_rise=Table(index_1, index_2, values),
-                         cell_fall=Table(index_1, index_2, values), rise_transition=Table(index_1, index_2, values),
-                         fall_transition=Table(index_1, other, values))
+    other = [5e-16, 2.3e-15, 1.1e-14, 3.5045e-14]
+
+    def timing(loads, last, when=None):
+        return TimingGroup("B1", "negative_unate", cell_rise=Table(index_1, loads, values),
+                           cell_fall=Table(index_1, loads, values), rise_transition=Table(index_1, loads, values),
+                           fall_transition=Table(index_1, last, values), when=when)
+
+    groups = [timing(index_2, index_2 if shared else other)]
+    if twin is not None:
+        loads = index_2 if twin else other
+        groups.append(timing(loads, loads, "A1&!A2"))
     pins = [Pin("A1", "input", 2e-15, 2e-15, 2e-15), Pin("A2", "input", 2e-15, 2e-15, 2e-15),
             Pin("B1", "input", 2e-15, 2e-15, 2e-15),
-            Pin("Y", "output", function="!((A1&A2)|B1)", max_capacitance=3.5045e-14, timing=[timing])]
+            Pin("Y", "output", function="!((A1&A2)|B1)", max_capacitance=3.5045e-14, timing=groups)]
     header = Header("sample", "tt_025C_1v80", 1.0, 1.8, 25.0, THRESHOLDS, 1.0, 7.7356e-10, ["test library"])
     write_library(Library(header, [Cell("sky130_fd_sc_hd__a21oi_1", 4.3792, pins)]), path)
     return index_1, index_2
@@ -67,6 +76,16 @@ def test_replay_refuses_tables_with_other_indices(tmp_path):
     path = tmp_path / "sample.lib"
     _library(path, shared=False)
     with pytest.raises(ValueError, match="do not share"):
+        library.replay_indices(path, ["a21oi_1"], 5)
+
+
+def test_replay_takes_a_conditional_group_on_its_default_index(tmp_path):
+    path = tmp_path / "sample.lib"
+    index_1, index_2 = _library(path, twin=True)
+    assert library.replay_indices(path, ["a21oi_1"], 5) == {
+        "a21oi_1": {"B1-Y-negative_unate": (tuple(index_1), tuple(index_2))}}
+    _library(path, twin=False)
+    with pytest.raises(ValueError, match="B1-Y-negative_unate do not share"):
         library.replay_indices(path, ["a21oi_1"], 5)
 
 
@@ -137,7 +156,10 @@ def test_a_sample_cell_is_written_on_its_sub_grid(tmp_path, monkeypatch):
 
     whole, _ = library.build(result, kit, config, ["a21oi_1"], ["test"], "test")
     coarse, _ = library.build(result, kit, config, ["a21oi_1"], ["test"], "test", {"a21oi_1": 2})
-    for full, sub in zip(whole.cells[0].pins[-1].timing, coarse.cells[0].pins[-1].timing):
+    # B1's three side states are written again beside its default, on the same sub-grid
+    assert [timing.when for timing in coarse.cells[0].pins[-1].timing] == [None, None, None, "!A1&!A2", "!A1&A2",
+                                                                           "A1&!A2"]
+    for full, sub in zip(whole.cells[0].pins[-1].timing, coarse.cells[0].pins[-1].timing, strict=True):
         assert sub.cell_rise.index_1 == [5e-12, 7.7356e-10]
         assert sub.cell_rise.index_2 == [5e-16, 3.5045e-14]
         for name in library.TABLES:

@@ -56,14 +56,19 @@ def test_a_budget_that_leaves_nothing_fails(change):
         spare_seconds({**BUDGET, **change})
 
 
-def sample(folder, corner, index_1, index_2, pin="B1"):
-    """An a21oi_1 sample with one group; B1 to Y has six series, A1 to Y two."""
+def sample(folder, corner, index_1, index_2, pin="B1", conditional=None):
+    """An a21oi_1 sample with one group; B1 to Y has six series, A1 to Y two. conditional gives the
+    when of each conditional group written beside it, and the conditional groups' index_2."""
     values = [[1e-11 * (row + 1) + 1e-12 * column for column in range(len(index_2))] for row in range(len(index_1))]
     tables = {name: Table(index_1, index_2, values)
               for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    timing = [TimingGroup(pin, "negative_unate", **tables)]
+    if conditional is not None:
+        whens, loads = conditional
+        timing += [TimingGroup(pin, "negative_unate", when=when, **{name: Table(index_1, loads, values)
+                                                                   for name in tables}) for when in whens]
     pins = [Pin(name, "input", 2e-15, 2e-15, 2e-15) for name in ("A1", "A2", "B1")]
-    pins.append(Pin("Y", "output", function="!((A1&A2)|B1)", max_capacitance=index_2[-1],
-                    timing=[TimingGroup(pin, "negative_unate", **tables)]))
+    pins.append(Pin("Y", "output", function="!((A1&A2)|B1)", max_capacitance=index_2[-1], timing=timing))
     header = Header("sample", corner, 1.0, 1.8, 25.0, THRESHOLDS, 1.0, index_1[-1], ["test library"])
     folder.mkdir(parents=True, exist_ok=True)
     write_library(Library(header, [Cell("sky130_fd_sc_hd__a21oi_1", 4.3792, pins)]),
@@ -81,6 +86,20 @@ def test_count_sums_every_series_over_the_corners(tmp_path):
     assert count.points == 4 * 3 * 6 + 5 * 2 * 2
     # one cell at two corners on two cores, and the fanout at each corner
     assert count.loads == 2 * (1 * 2 + 1)
+
+
+def test_conditional_groups_add_no_points(tmp_path):
+    """They are replayed from the series of their default: 4 by 3 by six series, as without them."""
+    loads = axis(3, 5e-16)
+    sample(tmp_path, "tt_025C_1v80", axis(4, 5e-12), loads, conditional=(["!A1&!A2", "!A1&A2", "A1&!A2"], loads))
+    count = sample_points(tmp_path, CONFIG, ["tt_025C_1v80"], 2)
+    assert count.points == 4 * 3 * 6 and count.loads == 3
+
+
+def test_a_conditional_group_on_another_grid_fails(tmp_path):
+    sample(tmp_path, "tt_025C_1v80", axis(4, 5e-12), axis(3, 5e-16), conditional=(["A1&!A2"], axis(3, 6e-16)))
+    with pytest.raises(SampleError, match="B1-Y-negative_unate of sky130_fd_sc_hd__a21oi_1 are not on one grid"):
+        sample_points(tmp_path, CONFIG, ["tt_025C_1v80"], 2)
 
 
 @pytest.mark.parametrize("rows, passes", [(10, True), (11, False)])

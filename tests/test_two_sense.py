@@ -144,6 +144,10 @@ def written(tmp_path, cell, loads):
         result = GroupResult(group, Plan(index_1, index_2))
         for name in library.TABLES:
             result.tables[name] = {(x, y): (number + 1) * 1e-11 + x + 1e3 * y for x in index_1 for y in index_2}
+        if group.conditional:
+            result.conditional = {state: {name: {point: value - 1e-12 * rank for point, value in table.items()}
+                                          for name, table in result.tables.items()}
+                                  for rank, state in enumerate(group.states)}
         results.append(result)
     capacitance = {pin: PinCapacitance(2e-15, 2.1e-15, "", "") for pin in config.inputs}
     limits = {output: CellLimits(load, 1e-11, []) for output, load in loads.items()}
@@ -165,14 +169,22 @@ def test_fa_2_is_written_with_both_senses_and_a_limit_per_output(tmp_path):
     pins = written(tmp_path, "fa_2", {"COUT": 1.2e-13, "SUM": 9.5e-14})
     assert pins["COUT"].max_capacitance == pytest.approx(1.2e-13)
     assert pins["SUM"].max_capacitance == pytest.approx(9.5e-14)
-    assert sorted((timing.related_pin, timing.timing_sense) for timing in pins["SUM"].timing) == [
+    defaults = {name: [timing for timing in pin.timing if timing.when is None] for name, pin in pins.items()}
+    assert sorted((timing.related_pin, timing.timing_sense) for timing in defaults["SUM"]) == [
         (pin, sense) for pin in ("A", "B", "CIN") for sense in ("negative_unate", "positive_unate")]
-    assert sorted((timing.related_pin, timing.timing_sense) for timing in pins["COUT"].timing) == [
+    assert sorted((timing.related_pin, timing.timing_sense) for timing in defaults["COUT"]) == [
         (pin, "positive_unate") for pin in ("A", "B", "CIN")]
+    # every group of fa_2 has two side states, each written again as a conditional group
+    assert [(timing.when, timing.sdf_cond) for timing in pins["SUM"].timing[:3]] == [
+        (None, None), ("!B&!CIN", "B == 1'b0 && CIN == 1'b0"), ("B&CIN", "B == 1'b1 && CIN == 1'b1")]
+    assert len(pins["SUM"].timing) == 18 and len(pins["COUT"].timing) == 9
     assert pins["SUM"].function.replace(" ", "") == "A^B^CIN"
 
 
 def test_mux2i_1_data_inputs_are_written_in_one_sense(tmp_path):
     pins = written(tmp_path, "mux2i_1", {"Y": 6e-14})
-    assert sorted((timing.related_pin, timing.timing_sense) for timing in pins["Y"].timing) == [
+    assert sorted((timing.related_pin, timing.timing_sense) for timing in pins["Y"].timing if timing.when is None) == [
         ("A0", "negative_unate"), ("A1", "negative_unate"), ("S", "negative_unate"), ("S", "positive_unate")]
+    # the select has one state of each sense, and each data input two
+    assert [(timing.related_pin, timing.when) for timing in pins["Y"].timing if timing.when is not None] == [
+        ("A0", "!A1&!S"), ("A0", "A1&!S"), ("A1", "!A0&S"), ("A1", "A0&S")]

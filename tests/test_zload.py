@@ -186,6 +186,15 @@ def test_the_written_group_is_taken_from_the_output_pin():
         zload.written_group(cell, by_key["A-Z-positive_unate"])
 
 
+def test_a_conditional_group_ahead_of_the_default_is_passed_over():
+    [cell] = read_library(SAMPLE_TT, cells=["sky130_fd_sc_hd__ebufn_2"]).cells
+    [z] = [pin for pin in cell.pins if pin.name == "Z"]
+    [default] = [timing for timing in z.timing if timing.related_pin == "A"]
+    twin = TimingGroup("A", "positive_unate", when="!TE_B", sdf_cond="TE_B == 1'b0", cell_rise=default.cell_fall)
+    z.timing.insert(0, twin)
+    assert zload.written_group(cell, ebufn_2_groups()["A-Z-positive_unate"]) is default
+
+
 def written_value(path, pin, table_name, transition, load):
     [cell] = [cell for cell in read_library(path).cells if cell.name.endswith("__ebufn_2")]
     [z] = [item for item in cell.pins if item.name == "Z"]

@@ -88,6 +88,12 @@ class Group:
         return group_key(self.pin, self.output, self.sense, self.timing_type)
 
     @property
+    def conditional(self):
+        """Whether each side state is written again as a conditional group beside the default. A
+        three-state group gets none, because ebufn_2's take each output edge from one state."""
+        return self.timing_type == COMBINATIONAL and len(self.states) > 1
+
+    @property
     def one_dimensional(self):
         """A disable delay does not depend on the load: its tables run over input_net_transition alone."""
         return self.timing_type == DISABLE

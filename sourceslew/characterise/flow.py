@@ -13,6 +13,7 @@ from sourceslew.characterise.grid import NO_LOAD, Plan, centre_errors, geometric
 from sourceslew.characterise.measure import PointResult
 from sourceslew.characterise.plan import RELEASE_LEVEL, Planner, split
 from sourceslew.characterise.store import Store, point_key
+from sourceslew.liberty.function import when_text
 
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
@@ -66,6 +67,8 @@ class GroupResult:
     worst_centre: object = None                    # grid.Miss with the largest share of its bound
     spread: dict = field(default_factory=dict)     # rise, fall -> Spread of the side states
     steps: list = field(default_factory=list)      # grid.Step of a one-dimensional table
+    conditional: dict = field(default_factory=dict)    # side state -> its own four tables, as in tables
+    state_centres: dict = field(default_factory=dict)  # side state -> grid.Miss with the largest share
 
     @property
     def ok(self):
@@ -106,6 +109,22 @@ def state_spread(delays):
         if found is None or share > found.share:
             found = Spread(share, point, fastest, slowest)
     return found
+
+
+def checked_tables(tables, conditional):
+    """The default's tables and every side state's, as refinement checks them. A state's table is
+    named by its table and its when (cell_rise when A1&!A2)."""
+    out = dict(tables)
+    for state, own in conditional.items():
+        for name, table in own.items():
+            out[f"{name} when {when_text(state)}"] = table
+    return out
+
+
+def table_state(name):
+    """The when of a table named by checked_tables, or None for the default's."""
+    _, _, when = name.partition(" when ")
+    return when or None
 
 
 def converged(coarse, fine, error_pct, error_fs):
@@ -654,6 +673,25 @@ class Characteriser:
                     states[name][(x, y)] = key
         return result_tables, states
 
+    def state_tables(self, group, points):
+        """{side state: its own four tables} of a group written with conditional groups, from the same
+        samples as the default's; empty for any other group."""
+        if not group.conditional:
+            return {}
+        out = {}
+        for state in group.states:
+            tables = {name: {} for name in TABLE_NAMES}
+            for series in group.series():
+                if series.state != state:
+                    continue
+                edge = series.output_edge
+                for x, y in points:
+                    sample = self.samples[point_key(series.key, "delay", x, y)]
+                    tables[f"cell_{edge}"][(x, y)] = sample.delay
+                    tables[f"{edge}_transition"][(x, y)] = sample.transition
+            out[state] = tables
+        return out
+
     def group_spread(self, group, points):
         """How far the fastest side state lies below the slowest, per output edge, over the points."""
         if len(group.states) < 2:
@@ -723,15 +761,23 @@ class Characteriser:
             if self.replay is not None:
                 for cell, result in active:
                     result.tables, result.states = self.group_tables(result.group, result.plan.grid())
+                    result.conditional = self.state_tables(result.group, result.plan.grid())
                     result.spread = self.group_spread(result.group, result.plan.grid())
                 break
 
             missed = []
             for cell, result in active:
                 result.tables, result.states = self.group_tables(result.group, result.plan.checked())
-                errors = centre_errors(result.plan, result.tables, error_pct, error_abs)
-                result.steps = steps(result.plan, result.tables, error_pct, error_abs)
-                result.worst_centre = max(errors, key=lambda item: item.ratio)
+                result.conditional = self.state_tables(result.group, result.plan.checked())
+                tables = checked_tables(result.tables, result.conditional)
+                errors = centre_errors(result.plan, tables, error_pct, error_abs)
+                result.steps = steps(result.plan, tables, error_pct, error_abs)
+                result.worst_centre = max((item for item in errors if table_state(item.table) is None),
+                                          key=lambda item: item.ratio)
+                result.state_centres = {state: max((item for item in errors
+                                                    if table_state(item.table) == when_text(state)),
+                                                   key=lambda item: item.ratio)
+                                        for state in result.conditional}
                 result.misses = [item for item in errors if item.missed]
                 result.spread = self.group_spread(result.group, result.plan.grid())
                 if not result.misses:
@@ -754,8 +800,9 @@ class Characteriser:
 
             active = []
             for cell, result in missed:
-                points = result.plan.checked() + list(result.simulated)
-                tables, _ = self.group_tables(result.group, list(dict.fromkeys(points)))
+                points = list(dict.fromkeys(result.plan.checked() + list(result.simulated)))
+                tables, _ = self.group_tables(result.group, points)
+                tables = checked_tables(tables, self.state_tables(result.group, points))
 
                 def fits(plan, simulated=result.simulated):
                     return len(simulated | set(plan.checked())) <= limit

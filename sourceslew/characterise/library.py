@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from sourceslew.characterise.arcs import group_key, groups
 from sourceslew.characterise.deck import quantise
+from sourceslew.liberty.function import sdf_cond_text, when_text
 from sourceslew.liberty.model import Cell, Header, Library, Pin, Table, TimingGroup
 from sourceslew.liberty.reader import read_library
 
@@ -91,7 +92,8 @@ def _cell(corner_result, kit, cell_config, results, step=1):
         pins.append(Pin(pin, "input", capacitance=value.capacitance, rise_capacitance=value.rise,
                         fall_capacitance=value.fall))
     for output, function in cell_config.outputs.items():
-        timing = [_timing(result, step) for result in results if result.group.output == output]
+        timing = [timing for result in results if result.group.output == output
+                  for timing in _timings(result, step)]
         largest = corner_result.limits[cell_config.name][output].max_load
         condition = cell_config.three_state.get(output)
         if condition is None:
@@ -105,7 +107,9 @@ def _cell(corner_result, kit, cell_config, results, step=1):
     return Cell(kit.cell_name(cell_config.name), kit.area(cell_config.name), pins)
 
 
-def _timing(result, step=1):
+def _timings(result, step=1):
+    """The default group and, where the group has conditional groups, one for each side state in the
+    order of its states, all on the same index values."""
     group = result.group
     index_1 = sub_grid(result.plan.index_1, step)
     if group.one_dimensional:
@@ -113,13 +117,22 @@ def _timing(result, step=1):
         [y] = result.plan.index_2
         tables = {name: Table(index_1, None, [result.tables[name][(x, y)] for x in index_1])
                   for name in ("cell_rise", "cell_fall")}
-        return TimingGroup(group.pin, group.sense, group.timing_type, scalar_transition=True, **tables)
+        return [TimingGroup(group.pin, group.sense, group.timing_type, scalar_transition=True, **tables)]
     index_2 = sub_grid(result.plan.index_2, step)
-    tables = {}
-    for name in TABLES:
-        values = [[result.tables[name][(x, y)] for y in index_2] for x in index_1]
-        tables[name] = Table(index_1, index_2, values)
-    return TimingGroup(group.pin, group.sense, group.timing_type, **tables)
+
+    def tables(source):
+        return {name: Table(index_1, index_2, [[source[name][(x, y)] for y in index_2] for x in index_1])
+                for name in TABLES}
+
+    out = [TimingGroup(group.pin, group.sense, group.timing_type, **tables(result.tables))]
+    if group.conditional:
+        missing = [when_text(state) for state in group.states if state not in result.conditional]
+        if missing:
+            raise ValueError(f"{group.cell} {group.key}: no tables of the side state {', '.join(missing)}")
+        for state in group.states:
+            out.append(TimingGroup(group.pin, group.sense, group.timing_type, when=when_text(state),
+                                   sdf_cond=sdf_cond_text(state), **tables(result.conditional[state])))
+    return out
 
 
 def missing_groups(indices, config, cells):
@@ -129,7 +142,11 @@ def missing_groups(indices, config, cells):
 
 
 def replay_indices(path, cells, digits):
-    """{cell: {group key: (index_1, index_2)}} from a written library, for a characterisation without refinement."""
+    """{cell: {group key: (index_1, index_2)}} from a written library, for a characterisation without refinement.
+
+    A conditional group is replayed from the series of its default, so its tables must share the
+    default's index values.
+    """
     library = read_library(path)
     out = {}
     for cell in library.cells:
@@ -137,10 +154,11 @@ def replay_indices(path, cells, digits):
         if short not in cells:
             continue
         groups = out.setdefault(short, {})
+        found = {}
         for pin in cell.pins:
             for timing in pin.timing:
                 key = group_key(timing.related_pin, pin.name, timing.timing_sense, timing.timing_type)
-                indices = set()
+                indices = found.setdefault(key, set())
                 # the scalar transitions of a disable group carry no index
                 names = ("cell_rise", "cell_fall") if timing.scalar_transition else TABLES
                 for name in names:
@@ -149,7 +167,8 @@ def replay_indices(path, cells, digits):
                         raise ValueError(f"{path}: {cell.name} {key} has no {name}")
                     index_2 = None if table.index_2 is None else tuple(quantise(y, digits) for y in table.index_2)
                     indices.add((tuple(quantise(x, digits) for x in table.index_1), index_2))
-                if len(indices) != 1:
-                    raise ValueError(f"{path}: the tables of {cell.name} {key} do not share their index values")
-                groups[key] = indices.pop()
+        for key, indices in found.items():
+            if len(indices) != 1:
+                raise ValueError(f"{path}: the tables of {cell.name} {key} do not share their index values")
+            groups[key] = indices.pop()
     return out

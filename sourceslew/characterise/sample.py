@@ -57,13 +57,21 @@ def sample_points(folder, config, corners, cores):
         for cell in written.cells:
             cells.add(cell.name)
             series = {group.key: len(group.series()) for group in groups(config.cell(cell.name))}
+            grids = {}
             for pin in cell.pins:
                 for timing in pin.timing:
                     key = group_key(timing.related_pin, pin.name, timing.timing_sense, timing.timing_type)
                     if key not in series:
                         raise SampleError(f"{path}: {cell.name} has a group {key} that its function does not give")
                     table = timing.cell_rise
-                    total += len(table.index_1) * (1 if table.index_2 is None else len(table.index_2)) * series[key]
+                    index_2 = None if table.index_2 is None else tuple(table.index_2)
+                    grids.setdefault(key, set()).add((tuple(table.index_1), index_2))
+            # a conditional group is replayed from the points of its default, so it adds none
+            for key, found in grids.items():
+                if len(found) != 1:
+                    raise SampleError(f"{path}: the groups {key} of {cell.name} are not on one grid")
+                [(index_1, index_2)] = found
+                total += len(index_1) * (1 if index_2 is None else len(index_2)) * series[key]
         by_file[str(path)] = total
     circuits = sum(2 if config.cell(name).three_state else 1 for name in cells)
     return SampleCount(sum(by_file.values()), model_loads(circuits, len(corners), cores), by_file)

@@ -62,6 +62,8 @@ def slowest_group(path, cell):
     best = None
     for pin in short[0].pins:
         for timing in pin.timing:
+            if timing.when is not None:
+                continue
             largest = max(value for name in TABLES for row in getattr(timing, name).values for value in row)
             if best is None or largest > best[0]:
                 best = (largest, group_key(timing.related_pin, pin.name, timing.timing_sense, timing.timing_type))

@@ -161,7 +161,7 @@ def disable_arcs(config, written, path, expected):
         for output in released:
             if output not in pins:
                 raise CharacteriseError(f"{STUDY}: {path} {cell.name} has no pin {output}")
-            found = [timing for timing in pins[output].timing if timing.timing_type == DISABLE]
+            found = [timing for timing in pins[output].timing if timing.timing_type == DISABLE and timing.when is None]
             if not found:
                 raise CharacteriseError(f"{STUDY}: {path} {cell.name} {output} has no three_state_disable group")
             for timing in found:

@@ -81,10 +81,10 @@ def table_limits(characteriser, short, cell, pin, max_load, light):
     for group in characteriser.groups[short]:
         if group.output != pin.name or group.one_dimensional:
             continue
-        found = [timing for timing in pin.timing if timing.related_pin == group.pin
+        found = [timing for timing in pin.timing if timing.related_pin == group.pin and timing.when is None
                  and timing.timing_sense == group.sense and timing.timing_type == group.timing_type]
         if len(found) != 1:
-            raise CharacteriseError(f"limits study: {cell.name} {pin.name} has {len(found)} written groups "
+            raise CharacteriseError(f"limits study: {cell.name} {pin.name} has {len(found)} written default groups "
                                     f"{group.key}, where one must")
         [timing] = found
         for series in group.series():

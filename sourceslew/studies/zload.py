@@ -147,7 +147,7 @@ def written_group(cell, group):
             continue
         for timing in pin.timing:
             kind = timing.timing_type or COMBINATIONAL
-            if timing.related_pin == group.pin and timing.timing_sense == group.sense and kind == group.timing_type:
+            if timing.when is None and timing.related_pin == group.pin and timing.timing_sense == group.sense and kind == group.timing_type:
                 return timing
     raise StudyError(f"{cell.name}: no written group {group.key}")
 
