@@ -376,6 +376,27 @@ def mapping(arguments):
     return 1 if missed else 0
 
 
+def states(arguments):
+    from sourceslew.studies import states as states_study
+
+    config = configuration.load(arguments.config)
+    corners = _corners(arguments, config)
+    libraries = []
+    for name in corners:
+        libraries.append((Path(arguments.lib_dir) / f"{library.library_name(name)}.lib", "--lib-dir"))
+        if arguments.sample_dir:
+            libraries.append((Path(arguments.sample_dir) / f"{library.library_name(name, sample=True)}.lib",
+                              "--sample-dir"))
+    for path, option in libraries:
+        if not path.is_file():
+            raise OptionError(f"{option}: {path} is missing")
+    outputs.check(arguments.report, "--report", "study states", arguments.folders["report"],
+                  inputs=[(option, path) for path, option in libraries])
+    title = f"side-state study, written by `sourceslew study states` at commit {commit()}"
+    missed = states_study.run([path for path, _ in libraries], Path(arguments.report), title)
+    return 1 if missed else 0
+
+
 def dcalc(arguments):
     from sourceslew.studies import dcalc as dcalc_study
 
@@ -629,6 +650,15 @@ def command_line():
     place(one, "--build", "build/studies", "folder for the runs")
     place(one, "--report", "build/studies/mapping.txt", "file for the report")
     one.set_defaults(handler=mapping)
+
+    one = which.add_parser("states", help="every default timing group of each library against its conditional "
+                                          "groups, one for each side state")
+    one.add_argument("--corners", help="comma-separated corner names (default: the built corners)")
+    configured(one)
+    place(one, "--lib-dir", "lib", "folder of the libraries")
+    one.add_argument("--sample-dir", help="folder of sample libraries to check as well (default: none)")
+    place(one, "--report", "build/studies/states.txt", "file for the report")
+    one.set_defaults(handler=states)
 
     one = which.add_parser("dcalc", help="every stage of the calculator against OpenSTA's report_dcalc, on each "
                                          "library and on its copy in ps and fF")

@@ -12,6 +12,7 @@ from sourceslew.characterise.grid import bilinear
 from sourceslew.characterise.kit import Kit
 from sourceslew.characterise.store import point_key
 from sourceslew.liberty.writer import write_library
+from sourceslew.studies.states import check_library
 
 MAX_TRANSITION = 7.7356e-10
 MAX_LOAD = 3.5e-14
@@ -142,11 +143,12 @@ def test_a_knee_in_one_side_state_alone_is_refined(tmp_path):
             wanted = scale * 0.5 * knee(x, y)
             assert abs(bilinear(plan.index_1, plan.index_2, values, x, y) - wanted) <= max(0.02 * wanted, 0.8e-12)
 
-    # the written library holds each state's own tables
+    # the written library holds each state's own tables, and the default is their largest entry
     model, omitted = library.build(result, Kit(**config.kit), config, ["a21oi_1"], ["test"],
                                    "sourceslew_hd_tt_025C_1v80")
     assert omitted == []
     path = write_library(model, tmp_path / "sourceslew_hd_tt_025C_1v80.lib")
+    assert check_library(path).problems == []
     [y] = [pin for pin in model.cells[0].pins if pin.name == "Y"]
     [own] = [timing for timing in y.timing if timing.when == "!A1&!A2"]
     assert own.sdf_cond == "A1 == 1'b0 && A2 == 1'b0"
