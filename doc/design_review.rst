@@ -159,9 +159,15 @@ ss_n40C_1v20.
        reports/characterise.txt; the second testbench found 52%), so a best arrival through B1 is
        later than the circuit's.
      - high
-     - Planned for the calculator: a conditional timing group with ``when`` and ``sdf_cond`` for each
-       side state beside the default group, so that the early analysis sees the fastest state.
-     - not built: release:side_state_arcs; the spread of every group is in reports/characterise.txt
+     - Every combinational group of more than one state is written again as one conditional group
+       per state beside the default, with ``when`` and ``sdf_cond`` over every side input and that
+       state's own tables from the same points, so that an early analysis can see the fastest
+       state. The calculator's use of them is not built yet.
+     - tests/test_two_sense.py (the conditional groups of fa_2 and mux2i_1 as written and read back);
+       tests/test_replay.py (the sample's a21oi_1 with its three on its sub-grid, a conditional group
+       off its default's index values refused); tests/test_liberty_writer.py (OpenSTA and Yosys read
+       them with no warning); tests/test_default_states.py (the groups that get them, 25 a corner);
+       the calculator: release:side_state_arcs
    * - R18
      - A cell with a default B1 to Y group (0.50 ns) and conditional groups of 0.20, 0.40 and 0.45 ns:
        with A1=0 and A2=1 set as constants OpenSTA 3.1.0 reports 0.40 ns late and early and drops the
@@ -178,10 +184,15 @@ ss_n40C_1v20.
        SUM fall default from 2.73 to 4.61 ns would pass, and the default is what late timing uses on
        every instance whose side inputs are free.
      - high
-     - The project checks that each default entry equals the largest conditional entry at the same
-       point, refines the default's own tables, and simulates path study cases with free side inputs
-       in the slowest state.
-     - not built: release:side_state_arcs (rule in its row), release:study/path_spice
+     - ``sourceslew study states``, run by make test on lib/ and on the sample built in CI, fails
+       where a default entry differs from the largest conditional entry at the same point as
+       written, and where a conditional group is missing, repeated or does not name exactly one
+       state. Refinement checks the default's own tables and every state's at the same bound. Path
+       study cases with free side inputs in the slowest state are not built.
+     - tests/test_default_states.py (a default one written digit below its largest state, two states
+       in both orders, three with the middle one largest, and each garbled conditional group with its
+       cell, group and line); tests/test_refinement.py (a knee in one side state alone refined, and a
+       listed miss with each cap one short); release:study/path_spice
    * - R20
      - A node with ``.ic`` still starts at the old value after ``alterparam`` or ``alter`` without
        ``reset``, so ebufn_2's enable points of the second edge would start at their final rail, fail,

@@ -520,21 +520,79 @@ Side states
 
 For each input and output, the Boolean difference of the output function gives every assignment of
 the other inputs in which the input changes the output, and its sense. The assignments of one sense
-make one timing group. Each of its tables holds, point by point, its own largest value over the
-states: cell_rise and cell_fall the largest delay, rise_transition and fall_transition the largest
-transition, which need not come from the state of the largest delay (R26 of the design review: the
-transition of the slowest state jumps where two states' delays cross, and no grid interpolates a
-jump). The state that gave each table entry is kept in build/char/CORNER/CELL/states.json, and the
-report gives, for every group and table, how many entries each state supplied, every state of the
-group named. Where an input switches the
-output in both senses (mux2i_1 S, fa_2 A, B and CIN to SUM), each sense has its group, from the
-states of that sense only, and both are written with the same related_pin. A sense with no state
-gets no group. The report also gives, for every group of more than one state and
-each output edge, the grid point where the fastest state lies furthest below the slowest. A group
-without ``when`` makes a best arrival late by that much (a21oi_1 B1 to Y, 51.6% in cell_rise at
-tt_025C_1v80). tests/test_side_state_spread.py simulates that point again with a deck of its own and
-compares both delays within 1%. Conditional groups for each state are listed in signoff/pending
-(release:side_state_arcs).
+make one timing group. Where an input switches the output in both senses (mux2i_1 S, fa_2 A, B and
+CIN to SUM), each sense has its group, from the states of that sense only, and both are written with
+the same related_pin. A sense with no state gets no group.
+
+The default group of a pin pair and sense carries no ``when``. Each of its tables holds, point by
+point, its own largest value over the states: cell_rise and cell_fall the largest delay,
+rise_transition and fall_transition the largest transition, which need not come from the state of
+the largest delay (R26 of the design review: the transition of the slowest state jumps where two
+states' delays cross, and no grid interpolates a jump). The state that gave each entry is kept in
+build/char/CORNER/CELL/states.json, and the report gives, for every group and table, how many entries
+each state supplied, every state of the group named.
+
+A combinational group of more than one state also gets one conditional group per state, written
+after its default with the same related_pin, timing_sense and timing_type. Its four tables hold that
+state's own delay and transition at every point of the group's grid, taken from the same stored
+points as the default, so the default equals the largest of its conditional entries at every point.
+The state is named over every side input, in pin-name order, in Liberty's Boolean syntax and in
+SDF's:
+
+.. code-block:: none
+
+   when : "A1&!A2" ;
+   sdf_cond : "A1 == 1'b1 && A2 == 1'b0" ;
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - groups with conditional groups
+     - states each
+   * - a21oi_1
+     - B1 to Y
+     - 3
+   * - mux2i_1
+     - A0 and A1 to Y
+     - 2
+   * - fa_2
+     - every group (A, B and CIN to COUT, and to SUM in each sense)
+     - 2
+
+That makes 25 conditional groups beside 12 defaults at each corner. A group of one state gets none.
+ebufn_2's enable and disable groups have two states (A low and A high), but each output edge comes
+from one of them, so the default already holds each state's own tables and gets none either.
+
+The report also gives, for every group of more than one state and each output edge, the grid point
+where the fastest state lies furthest below the slowest (a21oi_1 B1 to Y, 51.6% in cell_rise at
+tt_025C_1v80). A calculator that reads the default alone makes a best arrival late by that much.
+tests/test_side_state_spread.py simulates that point again with a deck of its own and compares both
+delays within 1%. What the delay calculator still lacks to use the conditional groups is listed in
+signoff/pending (release:side_state_arcs).
+
+``signoff help models`` gives a delay as that of the slowest side state that its ``when`` allows, so
+each conditional group is judged in its own state. A default that has conditional groups is only
+bracketed between its fastest and its slowest state (R19), so the project checks the default itself.
+``sourceslew study states`` reads the library of every built corner and, with ``--sample-dir``, every
+sample library, and takes each group's side states from the output's function in the file. make test
+runs it on lib/ and on the sample that CI has just built. It fails, with the file and line of the
+timing group, the cell and the group, where:
+
+* an entry of a default table differs from the largest entry of its conditional groups at the same
+  point, as written (seven significant digits);
+* a group of more than one state lacks the conditional group of a state, or has two for one state;
+* a ``when`` does not parse, names a pin that the cell lacks or that is not a side input of the group,
+  leaves a side input out, holds in other than exactly one assignment of the side inputs, or holds in
+  an assignment in which the related pin does not switch the output;
+* an ``sdf_cond`` is missing, is not written as ``PIN == 1'b0`` or ``1'b1`` terms joined by ``&&``, or
+  names another state than its ``when``;
+* a conditional group's tables are not on the default's index values;
+* a group of one state or a three-state group carries a conditional group.
+
+tests/test_default_states.py covers each case, with a default one written digit below its largest
+state, two states in both orders and three with the middle one largest. A library that cannot be
+read stops the study with one line and exit status 2.
 
 Three-state arcs
 ----------------
@@ -699,13 +757,23 @@ Grid and refinement
 index_1 runs geometrically from 5 ps to max_transition and index_2 from 0.5 fF to the cell's
 largest load, six points each. Every grid cell's centre is simulated, and where bilinear
 interpolation of its four corners misses the centre by more than 2% or 0.8 ps, whichever is larger,
-in any of the four tables, the four midpoints on the cell's edges are simulated. Every axis whose
+in any of the four tables of the default or of a conditional group (see Side states), the four
+midpoints on the cell's edges are simulated. Every axis whose
 midpoints miss the same bound is split at its midpoint, because a split of the other axis alone
 leaves that error in each new cell. Where neither does, the axis whose midpoints miss more is split.
 The pass repeats. Splits are taken worst miss first until a cap is reached. An arc that still misses
 at a cap is left out of the library with its worst centre error, and so is its cell, whole. Both are
-listed in signoff/pending. All tables of a timing group share their index values, and each table
-writes its own.
+listed in signoff/pending. A conditional table that misses is named by its table and its ``when``
+(cell_rise when !A1&!A2). All tables of a timing group and of its conditional groups share their
+index values, and each table writes its own. The report gives each group's count of side states, its
+largest centre error over the default's tables, and for each conditional group the largest centre
+error over that state's tables.
+
+A rerun over a store of points from before the conditional tables were checked reuses every stored
+point and simulates only the splits that the states' tables add. ``sourceslew characterise --cells
+a21oi_1 --corners tt_025C_1v80`` over the store of the run in reports/characterise.txt split B1 to Y
+once more (12 by 12 to 13 by 12, 319 to 355 points a series) and simulated those 216 points alone.
+A1 and A2 to Y kept their grids.
 
 The caps are cost limits by count, set from what the arcs need. In the make lib run recorded in
 reports/characterise.txt no arc reached a cap. The two-dimensional tables needed at most 18 points an
@@ -818,7 +886,8 @@ operating_conditions, nom_process, nom_voltage and nom_temperature, voltage_map 
 and VNB, default_max_transition, and one lu_table_template a table size. No wire_load group is
 written. Each cell has area, the four pg_pin groups, and pins with direction, capacitances, related
 power and ground pins, function and max_capacitance, and timing groups with related_pin,
-timing_sense, timing_type and the four tables. Z of ebufn_2 also carries capacitance,
+timing_sense, timing_type and the four tables. A conditional group also carries ``when`` and
+``sdf_cond`` after timing_type (see Side states). Z of ebufn_2 also carries capacitance,
 rise_capacitance and fall_capacitance (with the driver off) and ``three_state : "TE_B"``, and the
 writer refuses a three-state pin that lacks any of the three capacitances. Its disable group holds
 one-dimensional cell_rise and cell_fall and scalar-zero transitions. A cell with an arc that missed or
@@ -870,6 +939,11 @@ allows. The budget ([budget] in config/library.toml) is 60 minutes on two cores,
 planned for the other steps and a 10 minute margin, at the ngspice process time of a replayed point
 (pre-run included) and of a model load measured by ``make sample`` in .ci/run on two cores. The
 budget holds the last row below.
+
+a21oi_1 carries the conditional groups of B1 to Y in the sample as in lib/, on the same sub-grid as
+its default. A replay simulates the series of each default once and writes its conditional groups
+from the same points, so they add no point to the count. The count refuses a conditional group whose
+index values differ from its default's, and so does the replay.
 
 .. list-table::
    :header-rows: 1
@@ -962,6 +1036,10 @@ report naming its commit and library files and exits non-zero on a miss.
      - the disable delay again with Z held by its source at a quarter of the swing instead of a half,
        at one written input transition per cell, on lib/ and, with ``--sample-dir``, on the sample
      - 25%, and the swapped pair must miss
+   * - side states (``sourceslew study states``)
+     - each default entry against the largest entry of its conditional groups at the same point, in
+       the written library alone, on lib/ and, with ``--sample-dir``, on the sample (see Side states)
+     - equal to the last written digit
    * - dcalc agreement (``sourceslew study dcalc``)
      - OpenSTA 3.1.0's report_dcalc on the same Liberty, netlist and SDC, every stage and edge of the
        committed cases in both passes, on each written library and on its copy in ps and fF

@@ -11,7 +11,7 @@ sourceslew characterises sky130_fd_sc_hd cells in ngspice at supplies the kit do
 
 Cell names are those of sky130_fd_sc_hd (sky130_fd_sc_hd__inv_1 and so on). ss_n40C_1v28 is the kit's lowest shipped corner, and signoff compares the tables there and at tt_025C_1v80 with the kit's own. The cells are simulated from the kit's netlist without layout parasitics, so signoff's bound for a plain netlist applies, a median error of at most 25%. The signoff run recorded in reports/reference.txt gives 11.9% at tt_025C_1v80 and 24.1% at ss_n40C_1v28, and the median and largest error of every cell and table kind; that run predates ebufn_2. Everything of the design that is not built or not met is listed in signoff/pending.
 
-The libraries hold timing and pin capacitance only: the delay and transition tables of every arc, the pin capacitances and max_capacitance. The three-state buffer ebufn_2 carries Z's capacitance with the driver off, and Z's index_2 is the total net capacitance, Z's own included, as OpenSTA sums it. Its disable delays (TE_B to Z, three_state_disable) are one-dimensional in the input transition and run to the time at which Z's held current counts as released, which the manual's section on three-state arcs gives. They hold no power or leakage groups and no `when` conditions. Times are in ns and capacitances in pF (`time_unit "1ns"`, `capacitive_load_unit (1, pf)`).
+The libraries hold timing and pin capacitance only: the delay and transition tables of every arc, the pin capacitances and max_capacitance. The three-state buffer ebufn_2 carries Z's capacitance with the driver off, and Z's index_2 is the total net capacitance, Z's own included, as OpenSTA sums it. Its disable delays (TE_B to Z, three_state_disable) are one-dimensional in the input transition and run to the time at which Z's held current counts as released, which the manual's section on three-state arcs gives. Each pin pair and sense with more than one side state (a21oi_1 B1, mux2i_1 A0 and A1, every arc of fa_2) has its default group, which holds the largest delay and transition over the states, and beside it a conditional group for each state with `when` and `sdf_cond` and that state's own tables. They hold no power or leakage groups. Times are in ns and capacitances in pF (`time_unit "1ns"`, `capacitive_load_unit (1, pf)`).
 
 ## Set-up
 
@@ -41,6 +41,7 @@ Every output file is checked before the first simulation as well, and so is ever
     sourceslew trial [--ratio 2]   # ngspice's own step control against the fixed step, point by point (not in CI)
     sourceslew study pincap     # pin capacitances against a second simulation route
     sourceslew study limits     # max_capacitance and default_max_transition against second simulations
+    sourceslew study states     # every default group against the largest of its conditional groups, point by point
     sourceslew study mapping    # Yosys and ABC map tests/cases/mapping/addsel.v onto each library, OpenSTA times it
     sourceslew study disable    # disable delays against a second simulation with Z held at a quarter of the swing
     sourceslew study zload      # signoff's points on Z of ebufn_2 again, Z's own capacitance taken off the load (after signoff)
