@@ -1,6 +1,7 @@
 """The side-state study: each default group of a written library against its conditional groups."""
 
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,7 @@ from sourceslew import config as configuration
 from sourceslew.characterise.arcs import groups
 from sourceslew.liberty.function import FunctionError, sdf_cond_state, sdf_cond_text, when_state, when_text
 from sourceslew.liberty.model import Cell, Header, Library, Pin, Table, TimingGroup
+from sourceslew.liberty.reader import read_library
 from sourceslew.liberty.writer import write_library
 from sourceslew.studies.states import check_library
 
@@ -21,6 +23,7 @@ THRESHOLDS = {f"{kind}_pct_{edge}": value
 INDEX_1 = [5e-12, 1e-10, 7.7356e-10]
 INDEX_2 = [5e-16, 5e-15, 3.5045e-14]
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SAMPLE = Path(__file__).resolve().parent.parent / "lib" / "sample"
 
 # the side states of a21oi_1 B1 to Y in the order that the function gives them
 B1_STATES = [(("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0))]
@@ -201,6 +204,26 @@ def test_a_conditional_group_of_a_group_with_one_state_fails(tmp_path):
                                 **{name: getattr(y.timing[0], name) for name in TABLES}))
     [line] = problems(write(tmp_path, cell))
     assert "A1-Y-negative_unate when A2&!B1: a conditional group of a group with 1 side state" in line
+
+
+def test_a_conditional_group_without_sdf_cond_fails(tmp_path):
+    path = write(tmp_path, a21oi_1([2e-11, 3e-11, 5e-11]))
+    text = path.read_text()
+    path.write_text(text.replace('        sdf_cond : "A1 == 1\'b0 && A2 == 1\'b1" ;\n', "", 1))
+    [line] = problems(path)
+    assert line == f"{path}:{timing_lines(path)[4]}: sky130_fd_sc_hd__a21oi_1 B1-Y-negative_unate when !A1&A2: no sdf_cond"
+
+
+def test_a_conditional_group_of_a_three_state_group_fails(tmp_path):
+    """ebufn_2's enable group has two states, but each output edge comes from one of them."""
+    [cell] = read_library(SAMPLE / "sourceslew_hd_sample_tt_025C_1v80.lib", cells=["sky130_fd_sc_hd__ebufn_2"]).cells
+    [z] = [pin for pin in cell.pins if pin.name == "Z"]
+    [enable] = [timing for timing in z.timing if timing.timing_type == "three_state_enable"]
+    assert check_library(write(tmp_path / "plain", cell)).problems == []
+    z.timing.append(replace(enable, when="A", sdf_cond="A == 1'b1"))
+    [line] = problems(write(tmp_path / "twin", cell))
+    assert ("TE_B-Z-three_state_enable when A: a conditional group of a group with 2 side states and timing_type "
+            "three_state_enable, which has none") in line
 
 
 def test_a_state_written_twice_fails(tmp_path):
