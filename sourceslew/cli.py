@@ -19,6 +19,7 @@ from sourceslew.characterise.deck import template_path
 from sourceslew.characterise.flow import CharacteriseError, Characteriser, Interrupted
 from sourceslew.characterise.kit import Kit, KitError
 from sourceslew.characterise.store import StoreError
+from sourceslew.liberty.function import when_text
 from sourceslew.liberty.reader import parse_file
 from sourceslew.liberty.writer import write_library
 
@@ -116,7 +117,7 @@ def centre_text(miss, one_dimensional=False):
     x, y = miss.point
     where = f"{x * 1e12:.5g} ps" if one_dimensional else f"{x * 1e12:.5g} ps, {y * 1e15:.5g} fF"
     return (f"largest centre error {miss.error * 1e12:.3g} ps ({miss.error_pct:.2f}%, {miss.ratio:.2f} of the bound) "
-            f"in {miss.table} at {where}")
+            f"in {miss.table.partition(' when ')[0]} at {where}")
 
 
 def state_counts(group):
@@ -169,8 +170,12 @@ def _summary(result, omitted):
             state = "written" if group.ok else "missed"
             size = (f"{len(group.plan.index_1)} points" if group.group.one_dimensional
                     else f"{len(group.plan.index_1)} by {len(group.plan.index_2)} grid")
+            count = len(group.group.states)
             lines.append(f"    {group.group.key}: {size}, {group.passes} passes, {len(group.simulated)} points a series, "
+                         f"{count} side state{'s' if count > 1 else ''}, "
                          f"{centre_text(group.worst_centre, group.group.one_dimensional)}, {state}")
+            for side, miss in group.state_centres.items():
+                lines.append(f"      when {when_text(side)}: {centre_text(miss)}")
             for step in group.steps:
                 lines.append(f"      {step.table} steps by {step.size * 1e12:.4g} ps between {step.low * 1e12:.5g} and "
                              f"{step.high * 1e12:.5g} ps, adjacent index values")
@@ -369,6 +374,27 @@ def mapping(arguments):
     title = f"mapping study, written by `sourceslew study mapping` at commit {commit()}"
     missed = mapping_study.run(libraries, arguments.design, arguments.top, arguments.sdc, arguments.build,
                                Path(arguments.report), title)
+    return 1 if missed else 0
+
+
+def states(arguments):
+    from sourceslew.studies import states as states_study
+
+    config = configuration.load(arguments.config)
+    corners = _corners(arguments, config)
+    libraries = []
+    for name in corners:
+        libraries.append((Path(arguments.lib_dir) / f"{library.library_name(name)}.lib", "--lib-dir"))
+        if arguments.sample_dir:
+            libraries.append((Path(arguments.sample_dir) / f"{library.library_name(name, sample=True)}.lib",
+                              "--sample-dir"))
+    for path, option in libraries:
+        if not path.is_file():
+            raise OptionError(f"{option}: {path} is missing")
+    outputs.check(arguments.report, "--report", "study states", arguments.folders["report"],
+                  inputs=[(option, path) for path, option in libraries])
+    title = f"side-state study, written by `sourceslew study states` at commit {commit()}"
+    missed = states_study.run([path for path, _ in libraries], Path(arguments.report), title)
     return 1 if missed else 0
 
 
@@ -633,6 +659,15 @@ def command_line():
     place(one, "--build", "build/studies", "folder for the runs")
     place(one, "--report", "build/studies/mapping.txt", "file for the report")
     one.set_defaults(handler=mapping)
+
+    one = which.add_parser("states", help="every default timing group of each library against its conditional "
+                                          "groups, one for each side state")
+    one.add_argument("--corners", help="comma-separated corner names (default: the built corners)")
+    configured(one)
+    place(one, "--lib-dir", "lib", "folder of the libraries")
+    one.add_argument("--sample-dir", help="folder of sample libraries to check as well (default: none)")
+    place(one, "--report", "build/studies/states.txt", "file for the report")
+    one.set_defaults(handler=states)
 
     one = which.add_parser("dcalc", help="every stage of the calculator against OpenSTA's report_dcalc, on each "
                                          "library and on its copy in ps and fF")
