@@ -281,7 +281,6 @@ def test_of_two_loops_the_first_by_line_is_named(instances, line):
 
 
 @pytest.mark.parametrize("changes, text", [
-    ({"when": "!B"}, r"conditional groups are not timed yet"),
     ({"timing_type": "setup_rising"}, r"only combinational, three_state_enable, three_state_disable groups"),
 ])
 def test_an_untimed_group_is_refused_with_library_and_cell(changes, text):
@@ -313,16 +312,22 @@ def test_the_first_library_holding_a_cell_gives_it():
         assert stage.delay == approx(scale * CELL_RISE[1][1] * NS)
 
 
-@pytest.mark.parametrize("cell, pins, text", [
-    ("nand2_1", {"A": "a", "B": "tie", "Y": "y"}, r"u1 \(sky130_fd_sc_hd__nand2_1\) with B=0: timing group A->Y "
-                                                  r"\(combinational\): a negative_unate switch cannot occur"),
-    ("fa_2", {"A": "a", "B": 0, "CIN": "tie", "SUM": "y"},
-     r"with B=0, CIN=0: timing group A->SUM \(combinational\): a negative_unate switch cannot occur"),
+@pytest.mark.parametrize("cell, pins, live, dead", [
+    # B tied low holds Y high, so nothing of u1 carries an arrival and y has none
+    ("nand2_1", {"A": "a", "B": "tie", "Y": "y"}, set(), {("A->Y", "negative_unate")}),
+    # with B and CIN low SUM follows A, so the negative_unate group is dropped (R7)
+    ("fa_2", {"A": "a", "B": 0, "CIN": "tie", "SUM": "y"}, {("A->SUM", "positive_unate")},
+     {("A->SUM", "negative_unate")}),
 ])
-def test_a_constant_that_would_drop_a_group_is_refused(committed, cell, pins, text):
+def test_a_constant_that_makes_a_sense_impossible_drops_its_group(committed, cell, pins, live, dead):
     netlist = design([("u1", HD + cell, pins)], aliases={"tie": 0})
-    with pytest.raises(CalcError, match=text):
-        calc.calculate(committed, netlist, constraints())
+    calculation = calc.calculate(committed, netlist, constraints(transitions={"a": 0.05}))
+    for mode in ("late", "early"):
+        found = {(stage.arc.name, stage.arc.sense, stage.live) for stage in calculation.stages[mode]}
+        assert found == {(*key, True) for key in live} | {(*key, False) for key in dead}
+    assert bool(calculation.endpoints) == bool(live)
+    for item in calculation.endpoints:
+        assert all(stage.arc.sense == "positive_unate" for stage in item.late.stages + item.early.stages)
 
 
 def test_a_constant_that_drops_no_group_is_timed(committed):

@@ -209,14 +209,20 @@ def test_a_refusal_is_one_line(capsys, options, text):
     assert status == 2 and len(error) == 1 and re.search(text, error[0]), error
 
 
-def test_a_when_group_is_refused_by_the_command(tmp_path, capsys):
-    text = TT.read_text()
-    at = text.index('related_pin : "A" ;', text.index('cell ("sky130_fd_sc_hd__inv_1")'))
-    conditional = tmp_path / "when.lib"
-    conditional.write_text(text[:at] + 'when : "A" ;\n        ' + text[at:])
-    status, _, error = run(capsys, *case(liberty=conditional))
-    assert status == 2 and len(error) == 1
-    assert f"{conditional}: cell {INV}, timing group A->Y (combinational, when 'A')" in error[0]
+def test_the_command_names_the_when_of_each_conditional_stage(tmp_path, capsys):
+    opensta = CASES / "opensta"
+    status, out, error = run(capsys, "--liberty", str(CASES / "states" / "states.lib"), "--verilog",
+                             str(opensta / "states.v"), "--sdc", str(opensta / "states.sdc"), "--json",
+                             str(tmp_path / "calc.json"))
+    assert status == 0, error
+    rows = [line for line in out.splitlines() if "u2/Y (sky130_fd_sc_hd__a21oi_1)" in line]
+    assert any(line.split("(sky130_fd_sc_hd__a21oi_1)")[1].split()[:2] == ["when", "!A1&!A2"] for line in rows)
+    assert any(line.split("(sky130_fd_sc_hd__a21oi_1)")[1].strip() == "" for line in rows)
+    written = json.loads((tmp_path / "calc.json").read_text())
+    rise = next(item for item in written["endpoints"] if item["edge"] == "rise")
+    whens = {side: [stage["when"] for stage in rise[side]["stages"] if stage["instance"] == "u2"]
+             for side in ("late", "early")}
+    assert whens == {"late": [None], "early": ["!A1&!A2"]}
 
 
 @pytest.mark.parametrize("first", [True, False])

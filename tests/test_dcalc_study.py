@@ -11,8 +11,20 @@ from sourceslew.studies import dcalc
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "dcalc_study"
 REPORT = (CASES / "tied.dcalc.txt").read_text()
-PAIRS = [("u1", "A", "Y"), ("u2", "A", "SUM"), ("u2", "B", "SUM"), ("u2", "CIN", "SUM")]
 PS = 1e-12
+
+
+def tied_pairs():
+    from sourceslew.timing import calc
+    from sourceslew.timing.netlist import read_verilog
+
+    netlist = read_verilog(CASES / "tied.v", "tied")
+    libraries = calc.read_libraries([ROOT / "lib" / "sourceslew_hd_tt_025C_1v80.lib"],
+                                    {instance.cell for instance in netlist.instances})
+    return dcalc.timed_pairs(netlist, libraries)
+
+
+PAIRS = tied_pairs()
 
 
 def section(text, marker):
@@ -27,34 +39,36 @@ def section(text, marker):
 
 
 def test_a_real_report_is_read_in_seconds():
-    stages = dcalc.parse_report(REPORT, PAIRS)
-    assert len(stages) == 8
+    stages, arrivals = dcalc.parse_report(REPORT, PAIRS)
+    assert len(stages) == 12
     assert {(key.instance, key.from_pin, key.to_pin) for key in stages} == {("u1", "A", "Y"), ("u2", "A", "SUM")}
-    # the negative_unate group of A to SUM is dropped under B and CIN tied low
-    edges = {(key.from_edge, key.to_edge) for key in stages if key.instance == "u2"}
-    assert edges == {("rise", "rise"), ("fall", "fall")}
+    # under B and CIN tied low OpenSTA searches only the positive_unate group of A to SUM
+    live = {(key.from_edge, key.to_edge) for key, value in stages.items() if key.instance == "u2" and value.live}
+    assert live == {("rise", "rise"), ("fall", "fall")}
+    assert sum(not value.live for value in stages.values()) == 4
     value = stages[dcalc.Key("u1", "A", "Y", "fall", "rise", "max")]
     assert value.delay == pytest.approx(0.063781e-9, rel=1e-12)
     assert value.slew == pytest.approx(0.056416e-9, rel=1e-12)
+    assert arrivals["y", "rise", "max"] == pytest.approx(0.255310e-9, rel=1e-12)
+    assert set(arrivals) == {("y", edge, delay) for edge in ("rise", "fall") for delay in ("max", "min")}
 
 
 def test_the_pairs_come_from_the_netlist_with_its_open_pins_left_out():
-    from sourceslew.timing import calc
-    from sourceslew.timing.netlist import read_verilog
-
-    netlist = read_verilog(CASES / "tied.v", "tied")
-    libraries = calc.read_libraries([ROOT / "lib" / "sourceslew_hd_tt_025C_1v80.lib"],
-                                    {instance.cell for instance in netlist.instances})
-    assert dcalc.timed_pairs(netlist, libraries) == PAIRS
+    assert {pair: tied for pair, (_, tied) in PAIRS.items()} == {
+        ("u1", "A", "Y"): False, ("u2", "A", "SUM"): False, ("u2", "B", "SUM"): True, ("u2", "CIN", "SUM"): True}
+    assert [group.timing_sense for group in PAIRS["u2", "A", "SUM"][0]] == ["positive_unate", "negative_unate"]
 
 
 def test_a_report_in_picoseconds_gives_the_same_seconds():
-    stages = dcalc.parse_report(REPORT.replace(" time 1ns", " time 1ps"), PAIRS)
+    stages, arrivals = dcalc.parse_report(REPORT.replace(" time 1ns", " time 1ps"), PAIRS)
     assert stages[dcalc.Key("u1", "A", "Y", "fall", "rise", "max")].delay == pytest.approx(0.063781e-12, rel=1e-12)
+    assert arrivals["y", "rise", "max"] == pytest.approx(0.255310e-12, rel=1e-12)
 
 
 MAX = section(REPORT, "@dcalc u1 A Y max")
 FALL_ARC = MAX[MAX.index("A v -> Y ^"):]
+NEGATIVE = "@group u2 A SUM negative_unate combinational 1 positive_unate \n"
+ARRIVAL = section(REPORT, "@arrival y rise max")
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -63,19 +77,22 @@ FALL_ARC = MAX[MAX.index("A v -> Y ^"):]
     (section(REPORT, "@dcalc u1 A Y min"), "", r"u1 A Y: no report_dcalc \(min\)"),
     (MAX, MAX + MAX, "@dcalc u1 A Y max twice"),
     (FALL_ARC, FALL_ARC + FALL_ARC, "fall to rise twice"),
-    ("@constant u2 B SUM\n", "Warning: tied.v line 8, module sky130_fd_sc_hd__fa_3 not found.\n@constant u2 B SUM\n",
+    ("@group u2 B SUM", "Warning: tied.v line 8, module sky130_fd_sc_hd__fa_3 not found.\n@group u2 B SUM",
      "OpenSTA: Warning: tied.v line 8"),
-    ("@constant u2 CIN SUM\n", "", "u2 CIN SUM: no report_dcalc"),
     ("@end\n", "", "before the end marker"),
     (" time 1ns\n", "", "no time unit"),
     ("Delay = 0.063781\n", "", "no Delay for fall to rise"),
-    ("@dropped u2 A SUM negative_unate combinational", "@dropped u2 A SUM non_unate combinational",
-     "0 non_unate combinational groups to drop"),
-    ("@constant u2 B SUM\n", "@constant u2 B SUM\nTable value = 0.035840\n",
-     "@constant u2 B SUM: unparsed line 'Table value = 0.035840'"),
-    ("@dropped u2 A SUM negative_unate combinational\n",
-     "@dropped u2 A SUM negative_unate combinational\nTable value = 0.035840\n",
-     "@dropped u2 A SUM negative_unate combinational: unparsed line 'Table value = 0.035840'"),
+    (NEGATIVE, "", "the groups reported are not those listed"),
+    (NEGATIVE, NEGATIVE.replace("negative_unate combinational", "non_unate combinational"),
+     "the groups reported are not those listed"),
+    (NEGATIVE, NEGATIVE.replace(" 1 positive_unate", " maybe positive_unate"), "unparsed marker"),
+    (NEGATIVE, NEGATIVE + "Table value = 0.035840\n", "unparsed line 'Table value = 0.035840'"),
+    (NEGATIVE, NEGATIVE.replace(" \n", " B\n"), "0 groups of the library match the negative_unate combinational "
+                                               "group with cond 'B'"),
+    ("@group u1 A Y negative_unate combinational 0 negative_unate \n", "", "u1 A Y: no group listed"),
+    (ARRIVAL, ARRIVAL.replace("Endpoint: y (output port)", "Endpoint: u2/SUM (internal pin)"),
+     "@arrival y rise max: no path to y"),
+    (ARRIVAL, ARRIVAL + ARRIVAL, "@arrival y rise max twice"),
 ])
 def test_a_garbled_or_incomplete_report_fails(old, new, message):
     assert old in REPORT
@@ -84,8 +101,34 @@ def test_a_garbled_or_incomplete_report_fails(old, new, message):
 
 
 def test_a_pair_the_netlist_does_not_hold_fails():
+    pairs = {pair: value for pair, value in PAIRS.items() if pair != ("u2", "CIN", "SUM")}
     with pytest.raises(dcalc.DcalcError, match="u2 CIN SUM: reported, but no timing group"):
-        dcalc.parse_report(REPORT, PAIRS[:3])
+        dcalc.parse_report(REPORT, pairs)
+
+
+def test_no_path_found_is_no_arrival():
+    text = REPORT.replace(ARRIVAL, "@arrival y rise max\nNo paths found.\n\n", 1)
+    _, arrivals = dcalc.parse_report(text, PAIRS)
+    assert arrivals["y", "rise", "max"] is None
+
+
+ARCS = {(source, sink): ("0", "0") for source in ("rise", "fall") for sink in ("rise", "fall")}
+
+
+@pytest.mark.parametrize("disabled, sim, conditional, live", [
+    (False, "positive_unate", False, {("rise", "rise"), ("fall", "fall"), ("rise", "fall"), ("fall", "rise")}),
+    (True, "non_unate", False, set()),
+    (True, "none", False, set()),
+    (True, "positive_unate", False, {("rise", "rise"), ("fall", "fall")}),
+    (True, "negative_unate", False, {("rise", "fall"), ("fall", "rise")}),
+])
+def test_a_disabled_group_keeps_only_what_its_sense_explains(disabled, sim, conditional, live):
+    assert dcalc.live_edges("here", ARCS, disabled, sim, conditional) == live
+
+
+def test_a_partly_disabled_group_beside_a_when_cannot_be_told_apart():
+    with pytest.raises(dcalc.DcalcError, match="here: OpenSTA disables a group that its positive_unate sense"):
+        dcalc.live_edges("here", ARCS, True, "positive_unate", True)
 
 
 # comparison
@@ -151,7 +194,7 @@ def test_the_study_agrees_on_the_typical_corner_in_both_variants(tmp_path, capsy
     lines = report.read_text().splitlines()
     assert [line.split()[:2] for line in lines[2:4]] == [["tt_025C_1v80", "ns_pf"], ["tt_025C_1v80", "ps_ff"]]
     assert "against ns_pf 96 stages, 0 missed" in lines[3]
-    assert re.fullmatch(r"2 cases, 192 stages, 0 missed; worst \d+\.\d+% \(\d+\.\d+ ps\) at (ns_pf|ps_ff) tt_025C_1v80 "
+    assert re.fullmatch(r"2 cases, 192 stages, 32 endpoint arrivals, 0 missed; worst \d+\.\d+% \(\d+\.\d+ ps\) at (ns_pf|ps_ff) tt_025C_1v80 "
                         r"\w+ \w+ \w+->\w+ \w+->\w+ (max|min); \d+ out-of-grid lookups", lines[-1]), lines[-1]
     assert not any(line.startswith("MISS") for line in lines)
 
@@ -159,11 +202,14 @@ def test_the_study_agrees_on_the_typical_corner_in_both_variants(tmp_path, capsy
 def test_a_case_the_calculator_refuses_stops_the_study(tmp_path):
     folder = tmp_path / "cases" / "tt_025C_1v80"
     folder.mkdir(parents=True)
-    for suffix in (".v", ".sdc", ".ps_ff.sdc"):
-        shutil.copy(CASES / ("tied.sdc" if suffix.endswith("sdc") else "tied.v"), folder / f"tied{suffix}")
+    # TE_B tied high holds Z disabled, where OpenSTA would start a path of its own
+    (folder / "tied.v").write_text("module tied (a, y);\n  input a;\n  output y;\n\n"
+                                   "  sky130_fd_sc_hd__ebufn_2 u1 (.A(a), .TE_B(1'b1), .Z(y));\nendmodule\n")
+    for suffix in (".sdc", ".ps_ff.sdc"):
+        shutil.copy(CASES / "tied.sdc", folder / f"tied{suffix}")
     report = tmp_path / "dcalc.txt"
     assert dcalc.run(["tt_025C_1v80"], ROOT / "lib", tmp_path / "cases", tmp_path, report, "study") is True
-    assert report.read_text().splitlines()[-1].startswith("stopped: ns_pf tt_025C_1v80 tied: instance u2")
+    assert report.read_text().splitlines()[-1].startswith("stopped: ns_pf tt_025C_1v80 tied: instance u1")
 
 
 # command line

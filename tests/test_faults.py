@@ -1,7 +1,10 @@
 """The calculator's planted faults, each a patch applied to a copy of the package: the copy's calculator
-must miss OpenSTA's committed values on the chain case (inv_1, nand2_1, a21oi_1, clkbuf_8) at the stage
-of u1 (inv_1 A to Y, negative_unate, a table of 12 by 14 entries at tt_025C_1v80), and the unpatched
-copy must agree. The dcalc agreement study catches the same faults in signoff's [[fault]] entries."""
+must miss OpenSTA's committed values on the chain case (inv_1, nand2_1, a21oi_1, clkbuf_8), and the
+unpatched copy must agree. transposed_index and time_unit_ignored miss at the stage of u1 (inv_1 A to Y,
+negative_unate, a table of 12 by 14 entries at tt_025C_1v80). negative_unate_wrong_edge gives u1 a rising
+output for a rising input, which the sense of inv_1's function leaves no arrival through, so nand2_1 gets
+no falling input and y no arrival. The dcalc agreement study catches the same faults in signoff's
+[[fault]] entries."""
 
 import importlib.util
 import json
@@ -61,14 +64,17 @@ def timed(copy, liberty, case, library, out):
     return json.loads(Path(out).read_text())
 
 
-@pytest.mark.parametrize("fault, library", [
-    (None, "tt_025C_1v80"),
-    (None, "tt_025C_1v80_ps_ff"),
-    ("transposed_index", "tt_025C_1v80"),
-    ("negative_unate_wrong_edge", "tt_025C_1v80"),
-    ("time_unit_ignored", "tt_025C_1v80_ps_ff"),
+AT_INV_1 = (" u1 A->Y ", "'u1', 'A', 'Y'")
+
+
+@pytest.mark.parametrize("fault, library, shows", [
+    (None, "tt_025C_1v80", None),
+    (None, "tt_025C_1v80_ps_ff", None),
+    ("transposed_index", "tt_025C_1v80", AT_INV_1),
+    ("negative_unate_wrong_edge", "tt_025C_1v80", ("endpoints [] against OpenSTA's [('y', 'fall'), ('y', 'rise')]",)),
+    ("time_unit_ignored", "tt_025C_1v80_ps_ff", AT_INV_1),
 ])
-def test_each_fault_misses_opensta_at_inv_1_and_the_clean_copy_agrees(tmp_path, libraries, fault, library):
+def test_each_fault_misses_opensta_and_the_clean_copy_agrees(tmp_path, libraries, fault, library, shows):
     copy = patched(tmp_path, fault)
     result = timed(copy, libraries[library], "chain", library, tmp_path / "calc.json")
     reference = json.loads((expected.FOLDER / expected.case_path("chain", library)).read_text())
@@ -76,7 +82,7 @@ def test_each_fault_misses_opensta_at_inv_1_and_the_clean_copy_agrees(tmp_path, 
     if fault is None:
         assert not misses, misses[:5]
         return
-    assert any(" u1 A->Y " in miss or "'u1', 'A', 'Y'" in miss for miss in misses), misses[:5]
+    assert any(text in miss for miss in misses for text in shows), misses[:5]
 
 
 def test_every_fault_patch_says_it_is_a_deliberate_test_bug():

@@ -245,10 +245,10 @@ def test_a_stage_off_report_dcalc_fails_the_calculator_half(mapped_sample, monke
     real = mapping.dcalc.calculate
 
     def off(*arguments):
-        stages, twice, records, pairs = real(*arguments)
+        stages, twice, records, pairs, arrivals = real(*arguments)
         key = min(stages)
         stages[key] = mapping.dcalc.Values(stages[key].delay * 1.02 + 1e-12, stages[key].slew)
-        return stages, twice, records, pairs
+        return stages, twice, records, pairs, arrivals
 
     monkeypatch.setattr(mapping.dcalc, "calculate", off)
     lines, problems = mapping.calculator_half(SAMPLE, folder / "mapped.v", "addsel", CONSTRAINTS, folder,

@@ -144,6 +144,27 @@ def test_refused(tmp_path, small, line, text, what):
     assert what in message
 
 
+@pytest.mark.parametrize("line, text, what", [
+    ("set_case_analysis 2 [get_ports b]", "2", "takes 0 or 1"),
+    ("set_case_analysis rise [get_ports b]", "rise", "takes 0 or 1"),
+    ("set_case_analysis one [get_ports b]", "one", "takes 0 or 1"),
+    ("set_case_analysis 1 [get_ports nope]", "nope", "no port matches"),
+    ("set_case_analysis 1 nope", "nope", "no port or pin matches"),
+    ("set_case_analysis 1 [get_pins u1/Q]", "u1/Q", "no pin matches"),
+    ("set_case_analysis [get_ports b]", "set_case_analysis [get_ports b]", "a value and an object list"),
+    ("set_case_analysis 1", "set_case_analysis 1", "a value and an object list"),
+    ("set_case_analysis 1 [get_nets n]", "n", "takes ports or pins, not nets"),
+])
+def test_case_analysis_refused(tmp_path, small, line, text, what):
+    test_refused(tmp_path, small, line, text, what)
+
+
+def test_case_analysis_on_ports_and_pins(tmp_path, small):
+    constraints, _ = read_text(tmp_path, small, "set_case_analysis 0 [get_ports a]\nset_case_analysis 1 u2/B\n"
+                                                "set_case_analysis 1 [get_ports {a[0]}]\n")
+    assert constraints.cases == {("port", "a[1]"): 0, ("port", "a[0]"): 1, ("pin", "u2/B"): 1}
+
+
 def test_error_names_the_line_of_a_continued_command(tmp_path, small):
     path = tmp_path / "test.sdc"
     path.write_text("create_clock -name c \\\n  -period 10\n\nset_load 1 \\\n  [get_ports nope]\n")

@@ -12,11 +12,12 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from sourceslew.characterise import library as characterised
 from sourceslew.liberty import units
+from sourceslew.liberty.function import Function, FunctionError, vectors
 from sourceslew.liberty.rescale import rescale
 from sourceslew.studies import finish
 from sourceslew.timing import calc
@@ -64,15 +65,18 @@ class Key:
     from_edge: str
     to_edge: str
     delay_pass: str
+    when: str = ""           # the group's when as the library writes it, empty for a group without one
 
     def text(self):
-        return f"{self.instance} {self.from_pin}->{self.to_pin} {self.from_edge}->{self.to_edge} {self.delay_pass}"
+        when = f" when {self.when}" if self.when else ""
+        return f"{self.instance} {self.from_pin}->{self.to_pin}{when} {self.from_edge}->{self.to_edge} {self.delay_pass}"
 
 
 @dataclass(frozen=True)
 class Values:
     delay: float             # s
     slew: float              # s, the arc's own output slew
+    live: bool = True        # the arc carries arrivals, not only its slew
 
 
 @dataclass(frozen=True)
@@ -227,65 +231,138 @@ def parse_groups(lines, where, from_pin, to_pin):
     return out
 
 
+# OpenSTA's sim_timing_sense: the transitions that an arc keeps under the constants
+SIM_SENSES = {"positive_unate": {("rise", "rise"), ("fall", "fall")},
+              "negative_unate": {("rise", "fall"), ("fall", "rise")},
+              "non_unate": None, "unknown": None, "none": set()}
+ROLES = {"combinational": "combinational", "tristate_enable": "tristate enable",
+         "tristate_disable": "tristate disable"}
+TIMING_TYPES = {"combinational": "combinational", "tristate enable": "three_state_enable",
+                "tristate disable": "three_state_disable"}
+
+
+def same_condition(first, second):
+    """Whether two condition strings are the same function (OpenSTA writes A1*!A2 for A1&!A2)."""
+    one, other = Function(first), Function(second)
+    names = sorted(set(one.inputs) | set(other.inputs))
+    return all(one.evaluate(state) == other.evaluate(state) for state in vectors(names))
+
+
+def library_when(where, groups, sense, kind, condition):
+    """The when text of the library group that OpenSTA lists with this sense, type and cond."""
+    found = []
+    for group in groups:
+        if TIMING_TYPES[kind] != group.timing_type or group.timing_sense not in (None, sense):
+            continue
+        if (group.when is None) != (not condition):
+            continue
+        try:
+            if group.when is None or same_condition(group.when, condition):
+                found.append(group.when or "")
+        except FunctionError as error:
+            raise DcalcError(f"{where}: {error}") from None
+    if len(set(found)) != 1:
+        raise DcalcError(f"{where}: {len(set(found))} groups of the library match the {sense} {kind} group with "
+                         f"cond {condition!r}, not one")
+    return found[0]
+
+
+def live_edges(where, arcs, disabled, sim, conditional):
+    """The (input edge, output edge) pairs of a group that OpenSTA searches. A group that constants
+    disable keeps none, unless its sense alone takes some of its arcs away and no when is involved."""
+    if not disabled:
+        return set(arcs)
+    allowed = SIM_SENSES[sim]
+    kept = set(arcs) if allowed is None else set(arcs) & allowed
+    if kept in (set(arcs), set()):
+        return set()
+    if conditional:
+        raise DcalcError(f"{where}: OpenSTA disables a group that its {sim} sense leaves some arcs of, and a when "
+                         f"of the pair may disable it too, so its arcs cannot be told apart")
+    return kept
+
+
+def parse_arrival(lines, where, port, scale):
+    """The arrival time of report_checks in seconds, or None where it found no path."""
+    text = "\n".join(lines)
+    if text.strip() == "No paths found.":
+        return None
+    endpoint = re.search(r"^Endpoint: (\S+) \(output port", text, re.M)
+    arrival = re.search(rf"^\s*({NUMBER})\s+data arrival time$", text, re.M)
+    if endpoint is None or endpoint.group(1) != port or arrival is None:
+        raise DcalcError(f"{where}: no path to {port} with its arrival")
+    return units.to_si(arrival.group(1), scale)
+
+
 def parse_report(text, pairs):
-    """{Key: Values} in seconds of a run of dcalc.tcl; pairs are the (instance, from pin, to pin) of
-    every timing group of the netlist whose pins are both connected, each of which the run must
-    report in both passes or name as disabled by constants."""
+    """({Key: Values} in seconds, {(port, edge, pass): arrival in seconds or None}) of a run of
+    dcalc.tcl. pairs maps (instance, from pin, to pin) of every timing group whose pins are both
+    connected to ([TimingGroup], tied): the run must list the groups and report each pair in both
+    passes, and a pair with a pin tied in the netlist, which the calculator does not time, is left
+    out."""
     parts = sections(text)
     if not parts or parts[0][0] != ["units"]:
         raise DcalcError("no report_units section first")
     scale = time_scale(parts[0][1])
-    constant, dropped, reports = set(), {}, {}
+    listed, reports, arrivals = {}, {}, {}
     for words, lines in parts[1:]:
         marker = "@" + " ".join(words)
-        if words[:1] in (["constant"], ["dropped"]):
+        if len(words) >= 8 and words[0] == "group":
             blank = next((line for line in lines if line.strip()), None)
             if blank is not None:
                 raise DcalcError(f"{marker}: unparsed line {blank!r}")
-        if len(words) == 4 and words[0] == "constant":
-            pair = tuple(words[1:])
-            if pair in constant:
-                raise DcalcError(f"{marker} twice")
-            constant.add(pair)
-        elif len(words) >= 6 and words[0] == "dropped":
-            dropped.setdefault(tuple(words[1:4]), []).append((words[4], " ".join(words[5:])))
+            sense, role, disabled, sim = words[4:8]
+            if sense not in SENSES or role not in ROLES or disabled not in ("0", "1") or sim not in SIM_SENSES:
+                raise DcalcError(f"unparsed marker {marker}")
+            listed.setdefault(tuple(words[1:4]), []).append((sense, ROLES[role], disabled == "1", sim,
+                                                             " ".join(words[8:])))
         elif len(words) == 5 and words[0] == "dcalc" and words[4] in PASSES:
             key = tuple(words[1:])
             if key in reports:
                 raise DcalcError(f"{marker} twice")
             reports[key] = lines
+        elif len(words) == 4 and words[0] == "arrival" and words[2] in EDGES and words[3] in PASSES:
+            key = tuple(words[1:])
+            if key in arrivals:
+                raise DcalcError(f"{marker} twice")
+            arrivals[key] = parse_arrival(lines, marker, words[1], scale)
         else:
             raise DcalcError(f"unknown marker {marker}")
 
-    reported = {key[:3] for key in reports}
-    for pair in list(pairs) + sorted((reported | constant | set(dropped)) - set(pairs)):
+    reported = {key[:3] for key in reports} | set(listed)
+    for pair in list(pairs) + sorted(reported - set(pairs)):
         name = " ".join(pair)
         if pair not in pairs:
             raise DcalcError(f"{name}: reported, but no timing group of the netlist joins these pins")
-        if pair in constant:
-            if pair in reported or pair in dropped:
-                raise DcalcError(f"{name}: reported and named disabled by constants")
+        if pairs[pair][1]:
             continue
+        if pair not in listed:
+            raise DcalcError(f"{name}: no group listed")
         for delay_pass in PASSES:
             if (*pair, delay_pass) not in reports:
                 raise DcalcError(f"{name}: no report_dcalc ({delay_pass})")
 
     stages = {}
     for (instance, from_pin, to_pin, delay_pass), lines in reports.items():
+        pair = (instance, from_pin, to_pin)
+        groups, tied = pairs[pair]
+        if tied:
+            continue
         where = f"report_dcalc {instance} {from_pin}->{to_pin} ({delay_pass})"
-        groups = parse_groups(lines, where, from_pin, to_pin)
-        for sense, kind in dropped.get((instance, from_pin, to_pin), []):
-            matches = [group for group in groups if group[:2] == (sense, kind)]
-            if len(matches) != 1:
-                raise DcalcError(f"{where}: {len(matches)} {sense} {kind} groups to drop, not one")
-            groups.remove(matches[0])
-        for _, _, arcs in groups:
+        found = parse_groups(lines, where, from_pin, to_pin)
+        names = listed[pair]
+        if [(sense, kind) for sense, kind, _ in found] != [item[:2] for item in names]:
+            raise DcalcError(f"{where}: the groups reported are not those listed for the pair")
+        conditional = any(item[4] for item in names)
+        for (sense, kind, arcs), (_, _, disabled, sim, condition) in zip(found, names):
+            when = library_when(where, groups, sense, kind, condition)
+            live = live_edges(where, arcs, disabled, sim, conditional)
             for (from_edge, to_edge), (delay, slew) in arcs.items():
-                key = Key(instance, from_pin, to_pin, from_edge, to_edge, delay_pass)
+                key = Key(instance, from_pin, to_pin, from_edge, to_edge, delay_pass, when)
                 if key in stages:
                     raise DcalcError(f"{where}: {from_edge} to {to_edge} in two groups")
-                stages[key] = Values(units.to_si(delay, scale), units.to_si(slew, scale))
-    return stages
+                stages[key] = Values(units.to_si(delay, scale), units.to_si(slew, scale), (from_edge, to_edge) in live)
+    return stages, arrivals
 
 
 def opensta_version():
@@ -321,20 +398,23 @@ def run_opensta(liberty, netlist, top, sdc, log):
 
 
 def timed_pairs(netlist, libraries):
-    """(instance, from pin, to pin) of every timing group whose two pins are connected, once each."""
+    """{(instance, from pin, to pin): ([TimingGroup], tied)} of every timing group whose two pins are
+    connected, tied where either pin is tied to 1'b0 or 1'b1."""
     cells = {}
     for _, library in libraries:
         for cell in library.cells:
             cells.setdefault(cell.name, cell)
-    pairs = []
+    pairs = {}
     for instance in netlist.instances:
         if instance.cell not in cells:
             raise DcalcError(f"instance {instance.name}: cell {instance.cell} is in none of the libraries read")
         for pin in cells[instance.cell].pins:
             for group in pin.timing:
                 pair = (instance.name, group.related_pin, pin.name)
-                if pin.name in instance.pins and group.related_pin in instance.pins and pair not in pairs:
-                    pairs.append(pair)
+                if pin.name in instance.pins and group.related_pin in instance.pins:
+                    tied = any(not isinstance(netlist.net(instance.pins[name]), str)
+                               for name in (pin.name, group.related_pin))
+                    pairs.setdefault(pair, ([], tied))[0].append(group)
     return pairs
 
 
@@ -347,22 +427,32 @@ def timed(liberty, netlist_path, top, sdc):
     return calc.calculate(libraries, netlist, constraints), netlist, libraries
 
 
+def endpoint_arrivals(calculation):
+    """{(port, edge, pass): arrival in seconds} of every endpoint that an arrival reaches."""
+    found = {}
+    for endpoint in calculation.endpoints:
+        found[endpoint.port, endpoint.edge, "max"] = endpoint.late.arrival
+        found[endpoint.port, endpoint.edge, "min"] = endpoint.early.arrival
+    return found
+
+
 def calculate(liberty, netlist_path, top, sdc):
-    """({Key: Values}, [(Key, Values)] timed more than once, out-of-grid lookups, timed pairs) of the
-    calculator on one case."""
+    """({Key: Values}, [(Key, Values)] timed more than once, out-of-grid lookups, timed pairs, endpoint
+    arrivals) of the calculator on one case."""
     calculation, netlist, libraries = timed(liberty, netlist_path, top, sdc)
     stages, twice = {}, []
     for mode in ("late", "early"):
         for stage in calculation.stages[mode]:
             arc = stage.arc
             key = Key(arc.instance.name, arc.group.related_pin, arc.sink.pin, stage.from_edge, stage.to_edge,
-                      stage.delay_pass)
-            values = Values(stage.delay, stage.slew)
+                      stage.delay_pass, arc.group.when or "")
+            values = Values(stage.delay, stage.slew, stage.live)
             if key in stages:
                 twice.append((key, values))
             else:
                 stages[key] = values
-    return stages, twice, len(calculation.records), timed_pairs(netlist, libraries)
+    return (stages, twice, len(calculation.records), timed_pairs(netlist, libraries),
+            endpoint_arrivals(calculation))
 
 
 # comparison
@@ -376,6 +466,34 @@ def compare(ours, theirs, variant, corner, case):
     alone = sorted([(key, "ours", ours[key]) for key in set(ours) - set(theirs)]
                    + [(key, "theirs", theirs[key]) for key in set(theirs) - set(ours)])
     return comparisons, alone
+
+
+def live_lines(ours, theirs, variant, corner, case, reference):
+    """MISS lines of the stages that one side searches for arrivals and the other keeps for its slew alone."""
+    lines = []
+    for key in sorted(set(ours) & set(theirs)):
+        if ours[key].live != theirs[key].live:
+            holder = "the calculator" if ours[key].live else reference
+            lines.append(f"MISS {where_text(variant, corner, case, key)}: live in {holder} alone, dropped by "
+                         f"the constants in the other")
+    return lines
+
+
+def arrival_lines(ours, theirs, variant, corner, case):
+    """(MISS lines, count) of the endpoint arrivals against report_checks, within the stages' bound."""
+    lines = []
+    for port, edge, delay_pass in sorted(set(ours) | set(theirs)):
+        where = f"MISS {variant} {corner} {case} arrival {port} {edge} {delay_pass}"
+        mine, other = ours.get((port, edge, delay_pass)), theirs.get((port, edge, delay_pass))
+        if (port, edge, delay_pass) not in theirs:
+            lines.append(f"{where}: report_checks was not run there")
+        elif mine is None and other is not None:
+            lines.append(f"{where}: no arrival, OpenSTA's {ps(other)}")
+        elif mine is not None and other is None:
+            lines.append(f"{where}: {ps(mine)}, OpenSTA found no path")
+        elif mine is not None and abs(mine - other) > bound(other):
+            lines.append(f"{where}: {ps(mine)} against OpenSTA's {ps(other)}")
+    return lines, len(theirs)
 
 
 def worst(comparisons):
@@ -447,9 +565,10 @@ class Tally:
     stages: int = 0
     missed: int = 0
     records: int = 0
+    arrivals: int = 0
 
     def add(self, other):
-        for name in ("stages", "missed", "records"):
+        for name in ("stages", "missed", "records", "arrivals"):
             setattr(self, name, getattr(self, name) + getattr(other, name))
 
 
@@ -461,16 +580,18 @@ class Timed:
     twice: list
     theirs: dict
     records: int
+    our_arrivals: dict = field(default_factory=dict)     # (port, edge, pass) -> s
+    their_arrivals: dict = field(default_factory=dict)   # (port, edge, pass) -> s or None
 
 
 def study_case(liberty, case, variant, folder):
     sdc = case.with_suffix(VARIANTS[variant][0])
-    ours, twice, records, pairs = calculate(liberty, case, case.stem, sdc)
+    ours, twice, records, pairs, our_arrivals = calculate(liberty, case, case.stem, sdc)
     text = run_opensta(liberty, case, case.stem, sdc, folder / f"{case.stem}.{variant}.sta.log")
-    theirs = parse_report(text, pairs)
+    theirs, their_arrivals = parse_report(text, pairs)
     if not theirs:
         raise DcalcError("OpenSTA timed no stage")
-    return Timed(ours, twice, theirs, records)
+    return Timed(ours, twice, theirs, records, our_arrivals, their_arrivals)
 
 
 def study_variant(corner, variant, liberty, cases, folder, plain):
@@ -487,19 +608,25 @@ def study_variant(corner, variant, liberty, cases, folder, plain):
         comparisons, alone = compare(timed.ours, timed.theirs, variant, corner, case.stem)
         found += comparisons
         misses += miss_lines(comparisons, "OpenSTA") + alone_lines(alone, variant, corner, case.stem, "OpenSTA")
+        misses += live_lines(timed.ours, timed.theirs, variant, corner, case.stem, "OpenSTA")
         misses += [f"MISS {where_text(variant, corner, case.stem, key)}: timed twice by the calculator "
                    f"(delay {ps(values.delay)}, slew {ps(values.slew)})" for key, values in timed.twice]
+        missed, count = arrival_lines(timed.our_arrivals, timed.their_arrivals, variant, corner, case.stem)
+        misses += missed
+        tally.arrivals += count
         tally.stages += len(set(timed.ours) | set(timed.theirs))
         tally.records += timed.records
         if plain is not None:
             comparisons, alone = compare(timed.ours, plain[case.stem].ours, variant, corner, case.stem)
             against += comparisons
             differences += miss_lines(comparisons, "ns_pf") + alone_lines(alone, variant, corner, case.stem, "ns_pf")
+            differences += live_lines(timed.ours, plain[case.stem].ours, variant, corner, case.stem, "ns_pf")
             if not comparisons:
                 differences.append(f"MISS {variant} {corner} {case.stem}: no stage to compare with ns_pf")
     tally.missed = len(misses) + len(differences)
     top = worst(found)
-    text = f"{corner} {variant} {liberty}: {len(cases)} cases, {tally.stages} stages, {len(misses)} missed, "
+    text = (f"{corner} {variant} {liberty}: {len(cases)} cases, {tally.stages} stages and {tally.arrivals} endpoint "
+            f"arrivals, {len(misses)} missed, ")
     text += worst_text(top)
     if top is not None:
         text += f" {top.case} {top.key.text()} {top.quantity}"
@@ -547,7 +674,8 @@ def run(corners, lib_dir, cases_dir, build_dir, report, title):
         lines.append(f"{count} cases, 0 stages: nothing was compared")
         finish(lines, report)
         return True
-    lines.append(f"{count} cases, {total.stages} stages, {total.missed} missed; {worst_text(top)} "
+    lines.append(f"{count} cases, {total.stages} stages, {total.arrivals} endpoint arrivals, {total.missed} missed; "
+                 f"{worst_text(top)} "
                  f"{top.variant} {top.corner} {top.case} {top.key.text()}; {total.records} out-of-grid lookups")
     finish(lines, report)
     return total.missed > 0

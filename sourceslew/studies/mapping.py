@@ -227,15 +227,17 @@ def calculator_half(library_path, verilog, top, constraints, folder, paths):
     dcalc agreement study, and the latest and the earliest arrival over the endpoints against OpenSTA's
     worst and best path. Returns (report lines, problems)."""
     try:
-        ours, twice, records, pairs = dcalc.calculate(library_path, verilog, top, constraints)
+        ours, twice, records, pairs, arrivals_ours = dcalc.calculate(library_path, verilog, top, constraints)
         text = dcalc.run_opensta(library_path, verilog, top, constraints, folder / "dcalc.log")
-        theirs = dcalc.parse_report(text, pairs)
+        theirs, arrivals_theirs = dcalc.parse_report(text, pairs)
         calculation, _, _ = dcalc.timed(library_path, verilog, top, constraints)
     except (ValueError, OSError) as error:
         return [], [f"the calculator against OpenSTA could not run: {error}"]
     comparisons, alone = dcalc.compare(ours, theirs, "ns_pf", "", "mapped")
+    arrival_misses, _ = dcalc.arrival_lines(arrivals_ours, arrivals_theirs, "ns_pf", "", "mapped")
     problems = [line[len("MISS "):] for line in dcalc.miss_lines(comparisons, "OpenSTA")
-                + dcalc.alone_lines(alone, "ns_pf", "", "mapped", "OpenSTA")]
+                + dcalc.alone_lines(alone, "ns_pf", "", "mapped", "OpenSTA")
+                + dcalc.live_lines(ours, theirs, "ns_pf", "", "mapped", "OpenSTA") + arrival_misses]
     problems += [f"{key.text()}: timed twice by the calculator" for key, _ in twice]
     top_item = dcalc.worst(comparisons)
     line = f"  calculator against OpenSTA: {len(set(ours) | set(theirs))} stages, {len(problems)} missed, "

@@ -27,11 +27,12 @@ puts "@units"
 report_units
 
 # get_timing_edges gives an edge for each timing group, and report_dcalc reports every group of a
-# pin pair, so the edges are gathered by pin pair first
+# pin pair, so the pairs are gathered first; the groups of a pair are listed in the order that
+# report_dcalc prints them, each with whether constants disable it, the sense that the constants
+# leave and its when (cond) last, since a condition may hold spaces
 foreach instance [get_cells *] {
   set instance_name [get_full_name $instance]
   set pairs {}
-  set edges [dict create]
   foreach edge [concat {*}[get_timing_edges -of_objects $instance]] {
     set from [$edge from_pin]
     set to [$edge to_pin]
@@ -39,35 +40,29 @@ foreach instance [get_cells *] {
       continue
     }
     set pair "[get_name $from] [get_name $to]"
-    if {![dict exists $edges $pair]} {
+    if {[lsearch -exact -index 2 $pairs $pair] < 0} {
       lappend pairs [list $from $to $pair]
     }
-    dict lappend edges $pair $edge
   }
-
-  # a group that constants disable is not timed: a pair with none left is named once, and the
-  # groups dropped from a live pair are named before its reports, which still print them
   foreach entry $pairs {
     lassign $entry from to pair
-    set live 0
-    set dropped {}
-    foreach edge [dict get $edges $pair] {
-      if {[$edge is_disabled_constant]} {
-        lappend dropped $edge
-      } else {
-        incr live
-      }
-    }
-    if {!$live} {
-      puts "@constant $instance_name $pair"
-      continue
-    }
-    foreach edge $dropped {
-      puts "@dropped $instance_name $pair [$edge sense] [$edge role]"
+    foreach edge [concat {*}[get_timing_edges -from $from -to $to]] {
+      puts "@group $instance_name $pair [$edge sense] [string map {{ } _} [$edge role]]\
+        [$edge is_disabled_constant] [$edge sim_timing_sense] [$edge cond]"
     }
     foreach delay {max min} {
       puts "@dcalc $instance_name $pair $delay"
       report_dcalc -from $from -to $to -$delay -digits 6
+    }
+  }
+}
+
+# the latest and earliest arrival of each output port and edge
+foreach port [all_outputs] {
+  foreach delay {max min} {
+    foreach edge {rise fall} {
+      puts "@arrival [get_full_name $port] $edge $delay"
+      report_checks -path_delay $delay -${edge}_to $port -format full -digits 6 -unconstrained
     }
   }
 }

@@ -98,7 +98,7 @@ def calculate(libraries, netlist, constraints, every_path=None):
 
     every_path, a count, also lists every start-to-end path with late values and refuses more
     paths than that."""
-    graph = build(libraries, netlist)
+    graph = build(libraries, netlist, constraints)
     loads = net_loads(graph, constraints)
     arrivals, stages = {}, {}
     for mode in search.MODES:

@@ -37,6 +37,7 @@ class Stage:
     delay: float
     slew: float
     records: list
+    live: bool = True        # the arc carries arrivals under the constants, and not only its slew
 
 
 def pin_capacitance(pin, edge):
@@ -79,7 +80,7 @@ def _lookup(arc, name, slew, load, records):
     return value
 
 
-def stage(arc, from_edge, to_edge, delay_pass, slew, load):
+def stage(arc, from_edge, to_edge, delay_pass, slew, load, live=True):
     delay_table, slew_table = TABLES[to_edge]
     records = []
     delay = _lookup(arc, delay_table, slew, load, records)
@@ -87,4 +88,4 @@ def stage(arc, from_edge, to_edge, delay_pass, slew, load):
     output_slew = 0.0
     if getattr(arc.group, slew_table) is not None:
         output_slew = _lookup(arc, slew_table, slew, load, records)
-    return Stage(arc, from_edge, to_edge, delay_pass, slew, load, delay, output_slew, records)
+    return Stage(arc, from_edge, to_edge, delay_pass, slew, load, delay, output_slew, records, live)

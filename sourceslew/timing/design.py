@@ -75,3 +75,5 @@ class Constraints:
     # port -> (clock, clock edge) that its input or output delays refer to
     input_clocks: dict = field(default_factory=dict)
     output_clocks: dict = field(default_factory=dict)
+    # (port or pin, name) -> 0 or 1, from set_case_analysis; a pin is named instance/pin
+    cases: dict = field(default_factory=dict)

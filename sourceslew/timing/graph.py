@@ -2,6 +2,7 @@
 
 from collections import deque
 from dataclasses import dataclass, field
+from functools import cache
 
 from sourceslew.liberty.function import Function, FunctionError, sensitising_states, vectors
 from sourceslew.timing.design import EDGES
@@ -37,6 +38,7 @@ class Arc:
     sense: str
     source: Vertex
     sink: Vertex
+    live: list = field(default_factory=list)   # transitions that carry arrivals under the constants
 
     @property
     def name(self):
@@ -67,7 +69,8 @@ class Graph:
     nets: dict               # Vertex -> net
     pins: dict               # net -> [(instance, model.Pin)], every instance pin on the net
     ports: dict              # net -> [port name]
-    constants: dict          # net -> 0 or 1, tied or driven by constant logic
+    constants: dict          # net -> 0 or 1, tied, set by set_case_analysis or driven by constant logic
+    values: dict = field(default_factory=dict)   # Vertex -> 0 or 1 of every constant pin and port
     fanin: dict = field(default_factory=dict)    # Vertex -> [(Vertex, Arc or None for a net)]
     fanout: dict = field(default_factory=dict)
     order: list = field(default_factory=list)    # vertices, each after all of its fanin
@@ -119,8 +122,15 @@ def check_cells(bound):
         for pin in cell.pins:
             for group in pin.timing:
                 where = f"{path}: cell {cell.name}, {_group_text(pin, group)}"
-                if group.when:
-                    raise CalcError(f"{where}: conditional groups are not timed yet")
+                if group.when is not None:
+                    at = f"{path}:{group.when_line}" if group.when_line is not None else path
+                    named = f"{at}: cell {cell.name}, {_group_text(pin, group)}"
+                    try:
+                        missing = sorted(set(Function(group.when).inputs) - names)
+                    except FunctionError as error:
+                        raise CalcError(f"{named}: the when does not parse ({error})") from None
+                    if missing:
+                        raise CalcError(f"{named}: the when names {', '.join(missing)}, which the cell lacks")
                 if group.timing_type not in TIMED_TYPES:
                     raise CalcError(f"{where}: only {', '.join(TIMED_TYPES)} groups are timed yet")
                 if group.related_pin not in names:
@@ -154,90 +164,154 @@ def _fixed(function, values):
     return results.pop() if len(results) == 1 else None
 
 
-def _instance_values(instance, cell, resolve, constants):
+def _instance_values(instance, cell, resolve, constants, cases=None):
+    """{pin: 0 or 1} of the instance's input pins that are tied, set by set_case_analysis or on a
+    constant net."""
     values = {}
     for pin in cell.pins:
         if pin.direction == "output":
             continue
         net = resolve(instance.pins.get(pin.name))
-        if isinstance(net, int):
+        if cases and (instance.name, pin.name) in cases:
+            values[pin.name] = cases[instance.name, pin.name]
+        elif isinstance(net, int):
             values[pin.name] = net
         elif net in constants:
             values[pin.name] = constants[net]
     return values
 
 
-def propagate_constants(netlist, bound, resolve):
-    """{net: 0 or 1} for nets tied to a constant or driven by logic whose inputs fix its value."""
+def _output_value(pin, values):
+    if not pin.function:
+        return None
+    try:
+        value = _fixed(Function(pin.function), values)
+        if value is not None and pin.three_state:
+            # a three-state output is constant only while it is always enabled
+            if _fixed(Function(pin.three_state), values) != 0:
+                value = None
+    except FunctionError:
+        value = None
+    return value
+
+
+def propagate_constants(netlist, bound, resolve, cases=None):
+    """({net: 0 or 1}, {(instance, pin): 0 or 1}).
+
+    A net is constant where it is tied, where set_case_analysis sets its input port or its driver
+    pin, or where its driver's inputs fix the driver's function. An instance pin is constant where
+    set_case_analysis sets it, where it is tied or where its net is constant. A case on an input pin
+    leaves the other pins of its net alone, as in OpenSTA."""
+    cases = cases or {}
+    pins = {(name[0], name[1]): value for (kind, *name), value in cases.items() if kind == "pin"}
     constants = {}
+    directions = {port.name: port.direction for port in netlist.ports}
+    for (kind, *name), value in cases.items():
+        if kind == "port" and directions[name[0]] in ("input", "inout"):
+            net = resolve(name[0])
+            if isinstance(net, str):
+                constants[net] = value
     changed = True
     while changed:
         changed = False
         for instance in netlist.instances:
             _, cell = bound[instance.name]
-            values = _instance_values(instance, cell, resolve, constants)
+            values = _instance_values(instance, cell, resolve, constants, pins)
             for pin in cell.pins:
                 net = resolve(instance.pins.get(pin.name))
-                if pin.direction != "output" or not isinstance(net, str) or net in constants or not pin.function:
+                if pin.direction != "output" or not isinstance(net, str) or net in constants:
                     continue
-                try:
-                    value = _fixed(Function(pin.function), values)
-                    if value is not None and pin.three_state:
-                        # a three-state output is constant only while it is always enabled
-                        if _fixed(Function(pin.three_state), values) != 0:
-                            value = None
-                except FunctionError:
-                    value = None
+                value = pins.get((instance.name, pin.name))
+                if value is None:
+                    value = _output_value(pin, values)
                 if value is not None:
                     constants[net] = value
                     changed = True
-    return constants
+    values = {}
+    for instance in netlist.instances:
+        _, cell = bound[instance.name]
+        found = _instance_values(instance, cell, resolve, constants, pins)
+        for pin in cell.pins:
+            net = resolve(instance.pins.get(pin.name))
+            if pin.direction == "output":
+                value = pins.get((instance.name, pin.name), constants.get(net) if isinstance(net, str) else None)
+                if value is None:
+                    value = _output_value(pin, found)
+                if value is not None:
+                    found[pin.name] = value
+        for name, value in found.items():
+            values[instance.name, name] = value
+    return constants, values
 
 
 def _constants_text(values):
     return ", ".join(f"{name}={value}" for name, value in sorted(values.items()))
 
 
-def check_constants(instance, cell, values, outputs):
-    """Refuse a timing group of a live input that the instance's constant inputs would drop.
+@cache
+def _sense(text, pin, state):
+    """The sense of a function string in pin under the constants state, sorted (name, value) pairs:
+    positive_unate, negative_unate, non_unate, or None where pin cannot switch the output. A function
+    with more inputs than are enumerated and none tied gives non_unate, which keeps every arc."""
+    function = Function(text)
+    values = dict(state)
+    free = [name for name in function.inputs if name not in values and name != pin]
+    if len(free) > FREE_INPUTS:
+        if values:
+            raise CalcError(f"function {text!r} has {len(free)} free inputs beside its tied ones, more than the "
+                            f"{FREE_INPUTS} that are enumerated")
+        return "non_unate"
+    senses = set()
+    for side in vectors(free):
+        low = function.evaluate({**values, **side, pin: 0})
+        high = function.evaluate({**values, **side, pin: 1})
+        if low != high:
+            senses.add("positive_unate" if high > low else "negative_unate")
+    if len(senses) == 2:
+        return "non_unate"
+    return senses.pop() if senses else None
 
-    OpenSTA drops a group whose sense cannot occur under the constants, and the calculator does not
-    drop groups yet, so such a run is refused rather than timed with the group. Groups of outputs
-    that are not connected are not timed and not checked."""
-    if not values:
-        return
-    for pin in cell.pins:
-        if pin.name not in outputs:
-            continue
-        for group in pin.timing:
-            if group.related_pin in values:
-                continue
-            where = f"instance {instance.name} ({cell.name}) with {_constants_text(values)}: {_group_text(pin, group)}"
-            names = set()
-            for text in (pin.function, pin.three_state):
-                if text:
-                    names |= set(Function(text).inputs)
-            if not names & set(values):
-                continue
-            if group.timing_type in THREE_STATE:
-                raise CalcError(f"{where}: three-state groups are not evaluated under constants yet")
-            if pin.three_state and _fixed(Function(pin.three_state), values) != 0:
-                raise CalcError(f"{where}: the constants leave {pin.name} disabled or switching its three_state")
-            if not pin.function:
-                raise CalcError(f"{where}: {pin.name} has no function to evaluate the constants in")
-            function = Function(pin.function)
-            possible = set()
-            for sense, states in sensitising_states(function, group.related_pin, function.inputs).items():
-                if any(all(state[name] == value for name, value in values.items() if name in state)
-                       for state in states):
-                    possible.add(sense)
-            sense = sense_of(pin, group)
-            needed = {"positive_unate": {"positive_unate"}, "negative_unate": {"negative_unate"}}.get(
-                sense, {"positive_unate", "negative_unate"})
-            if not needed <= possible:
-                cannot = ", ".join(sorted(needed - possible))
-                raise CalcError(f"{where}: a {cannot} switch cannot occur under these constants, so OpenSTA would "
-                                f"drop the group; the calculator does not drop groups yet")
+
+@cache
+def _when(text, state):
+    """The value of a when string that the constants state decide, or None."""
+    return _fixed(Function(text), dict(state))
+
+
+SENSE_PAIRS = {"positive_unate": {("rise", "rise"), ("fall", "fall")},
+               "negative_unate": {("rise", "fall"), ("fall", "rise")},
+               "non_unate": {(source, sink) for source in EDGES for sink in EDGES},
+               None: set()}
+
+
+def live_transitions(arc, output, values, siblings):
+    """The transitions of an arc that carry arrivals under the instance's constant pins (values), as
+    OpenSTA 3.1.0 searches them; siblings are every group from the same pin to output.
+
+    A group whose when is false is dropped, and a group without when wherever a sibling's when is
+    true. A combinational arc keeps the transitions that the sense of the output's function in the
+    related pin allows under the constants, which is also how a sense that the constants make
+    impossible drops its group. Three-state arcs are not filtered by sense."""
+    if arc.source.pin in values or arc.sink.pin in values:
+        return []
+    state = tuple(sorted(values.items()))
+    group = arc.group
+    if group.when is not None:
+        if _when(group.when, state) == 0:
+            return []
+    elif any(other.when is not None and _when(other.when, state) == 1 for other in siblings):
+        return []
+    pairs = arc.transitions()
+    if group.timing_type not in THREE_STATE and output.function:
+        try:
+            # an output that its three_state holds disabled passes nothing
+            if output.three_state and _when(output.three_state, state) == 1:
+                return []
+            allowed = SENSE_PAIRS[_sense(output.function, group.related_pin, state)]
+        except FunctionError:
+            return pairs
+        pairs = [pair for pair in pairs if pair in allowed]
+    return pairs
 
 
 # graph
@@ -331,19 +405,38 @@ def levelise(graph):
     graph.order = order
 
 
-def build(libraries, netlist):
-    """The levelised timing graph of a netlist bound to libraries [(path, Library)]."""
+def _case_pins(constraints):
+    """{(instance, pin): 0 or 1} and {port: 0 or 1} of set_case_analysis."""
+    cases = getattr(constraints, "cases", None) or {}
+    pins = {tuple(name.rsplit("/", 1)): value for (kind, name), value in cases.items() if kind == "pin"}
+    ports = {name: value for (kind, name), value in cases.items() if kind == "port"}
+    return pins, ports
+
+
+def build(libraries, netlist, constraints=None):
+    """The levelised timing graph of a netlist bound to libraries [(path, Library)], with the constants
+    of the netlist and of set_case_analysis in constraints."""
     bound = bind(libraries, netlist)
     check_cells(bound)
 
     def resolve(name):
         return None if name is None else netlist.net(name)
 
-    constants = propagate_constants(netlist, bound, resolve)
+    case_pins, case_ports = _case_pins(constraints)
+    connections = {instance.name: instance.pins for instance in netlist.instances}
+    for instance, pin in case_pins:
+        tied = resolve(connections[instance].get(pin))
+        if isinstance(tied, int):
+            raise CalcError(f"{constraints.file}: set_case_analysis on {instance}/{pin}, which the netlist ties to "
+                            f"1'b{tied}")
+    cases = {("pin", *key): value for key, value in case_pins.items()}
+    cases.update({("port", name): value for name, value in case_ports.items()})
+    constants, pin_values = propagate_constants(netlist, bound, resolve, cases)
 
     # vertices and nets
     vertices, nets, pins, ports = [], {}, {}, {}
     drivers, loads = {}, {}
+    values = {}
     for port in netlist.ports:
         net = resolve(port.name)
         if isinstance(net, str):
@@ -355,6 +448,9 @@ def build(libraries, netlist):
                 vertices.append(vertex)
                 nets[vertex] = net
                 table.setdefault(net, []).append(vertex)
+                value = case_ports.get(port.name, constants.get(net) if isinstance(net, str) else net)
+                if value is not None:
+                    values[vertex] = value
     instance_vertices = {}
     for instance in netlist.instances:
         path, cell = bound[instance.name]
@@ -367,6 +463,8 @@ def build(libraries, netlist):
             vertices.append(vertex)
             nets[vertex] = net
             instance_vertices[instance.name, pin.name] = vertex
+            if (instance.name, pin.name) in pin_values:
+                values[vertex] = pin_values[instance.name, pin.name]
             if pin.direction in ("output", "inout"):
                 drivers.setdefault(net, []).append(vertex)
             if pin.direction in ("input", "inout"):
@@ -377,7 +475,7 @@ def build(libraries, netlist):
         if port.direction == "output" and isinstance(net, str) and net not in constants and not drivers.get(net):
             raise CalcError(f"{netlist.file}:{port.line}: output port {port.name} is driven by nothing")
 
-    graph = Graph(netlist, bound, vertices, nets, pins, ports, constants)
+    graph = Graph(netlist, bound, vertices, nets, pins, ports, constants, values)
     graph.fanin = {vertex: [] for vertex in vertices}
     graph.fanout = {vertex: [] for vertex in vertices}
 
@@ -385,32 +483,45 @@ def build(libraries, netlist):
         graph.fanout[source].append((sink, arc))
         graph.fanin[sink].append((source, arc))
 
-    # nets carry no delay: each driver reaches each load of its net
+    # nets carry no delay: each driver reaches each load of its net, constant nets too, whose slews
+    # OpenSTA still carries
     for net, sources in drivers.items():
-        if net in constants:
-            continue
         for source in sources:
             for sink in loads.get(net, []):
                 if sink.name != source.name:
                     join(source, sink, None)
 
-    # cell arcs
+    # cell arcs: every group between connected pins gives its slew, and the transitions that the
+    # constants leave live give arrivals
     for instance in netlist.instances:
         path, cell = bound[instance.name]
-        connected = {pin.name for pin in cell.pins if isinstance(resolve(instance.pins.get(pin.name)), str)}
-        check_constants(instance, cell, _instance_values(instance, cell, resolve, constants), connected)
+        constant = {pin.name: values[vertex] for pin in cell.pins
+                    if (vertex := instance_vertices.get((instance.name, pin.name))) in values}
+        constant.update({pin.name: net for pin in cell.pins
+                         if isinstance(net := resolve(instance.pins.get(pin.name)), int)})
         for pin in cell.pins:
             sink = instance_vertices.get((instance.name, pin.name))
-            if sink is None or nets[sink] in constants:
+            if sink is None:
                 continue
+            joined, connected = [], False
             for group in pin.timing:
+                connected |= resolve(instance.pins.get(group.related_pin)) is not None
                 source = instance_vertices.get((instance.name, group.related_pin))
-                if source is None or nets[source] in constants:
+                if source is None:
                     continue
-                join(source, sink, Arc(instance, cell, path, group, sense_of(pin, group), source, sink))
+                arc = Arc(instance, cell, path, group, sense_of(pin, group), source, sink)
+                siblings = [other for other in pin.timing if other.related_pin == group.related_pin]
+                arc.live = live_transitions(arc, pin, constant, siblings)
+                join(source, sink, arc)
+                joined.append(arc)
+            if connected and sink not in values and not any(arc.live for arc in joined):
+                raise CalcError(f"instance {instance.name} ({cell.name}) with {_constants_text(constant)}: no timing "
+                                f"group into {pin.name} is live under the constants, and OpenSTA would start an "
+                                f"unclocked path there")
 
-    graph.starts = [vertex for vertex in vertices if vertex.kind == "input" and nets[vertex] not in constants
+    graph.starts = [vertex for vertex in vertices if vertex.kind == "input" and vertex not in values
                     and isinstance(nets[vertex], str)]
     graph.endpoints = [vertex for vertex in vertices if vertex.kind == "output"]
     levelise(graph)
     return graph
+

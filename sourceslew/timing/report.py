@@ -71,9 +71,10 @@ def _kinds(calculation):
             for port in calculation.netlist.ports}
 
 
-def _describe(calculation, vertex, kinds):
+def _describe(calculation, vertex, kinds, stage=None):
     if vertex.kind == "pin":
-        return f"{vertex.name} ({calculation.graph.cells[vertex.instance][1].name})"
+        when = f" when {stage.arc.group.when}" if stage is not None and stage.arc.group.when else ""
+        return f"{vertex.name} ({calculation.graph.cells[vertex.instance][1].name}){when}"
     return f"{vertex.name} ({kinds[vertex.name]})"
 
 
@@ -95,7 +96,7 @@ def path_lines(calculation, path):
         mark = "disable" if stage is not None and stage.arc.disable else ""
         grid = "; ".join(record_text(record) for record in stage.records) if stage is not None else ""
         lines.append(columns.row(cap, point.slew, stage.delay if stage is not None else 0.0, point.time, point.edge,
-                                 _describe(calculation, vertex, kinds), mark, grid))
+                                 _describe(calculation, vertex, kinds, stage), mark, grid))
     lines.append(columns.row(time=path.arrival, description="data arrival time"))
     return lines
 
@@ -252,8 +253,8 @@ def stage_json(point):
     stage, arc = point.stage, point.stage.arc
     return {"instance": arc.instance.name, "cell": arc.cell.name, "from_pin": arc.source.pin, "to_pin": arc.sink.pin,
             "from_edge": stage.from_edge, "to_edge": stage.to_edge, "timing_type": arc.group.timing_type,
-            "timing_sense": arc.sense, "input_slew": stage.input_slew, "load": stage.load, "delay": stage.delay,
-            "output_slew": point.slew, "arc_slew": stage.slew, "arrival": point.time,
+            "timing_sense": arc.sense, "when": arc.group.when, "input_slew": stage.input_slew, "load": stage.load,
+            "delay": stage.delay, "output_slew": point.slew, "arc_slew": stage.slew, "arrival": point.time,
             "out_of_grid": [record_json(record) for record in stage.records]}
 
 

@@ -315,6 +315,7 @@ _OPTIONS = {
                          "-source_latency_included", "-network_latency_included")),
     "set_input_transition": (("-clock",), ("-rise", "-fall", "-max", "-min", "-clock_fall")),
     "set_load": ((), ("-rise", "-fall", "-min", "-max", "-subtract_pin_load", "-pin_load", "-wire_load")),
+    "set_case_analysis": ((), ()),
     "get_ports": (("-of_objects", "-filter"), ("-regexp", "-nocase", "-quiet")),
     "get_nets": (("-hsc", "-of_objects", "-filter"), ("-hierarchical", "-regexp", "-nocase", "-quiet")),
 }
@@ -327,6 +328,7 @@ _READ = {
     "set_output_delay": {"-clock", "-rise", "-fall", "-max", "-min", "-clock_fall", "-add_delay"},
     "set_input_transition": {"-rise", "-fall", "-max", "-min"},
     "set_load": {"-rise", "-fall", "-min", "-max", "-pin_load", "-wire_load"},
+    "set_case_analysis": set(),
     "get_ports": set(),
     "get_nets": set(),
     "get_pins": set(),
@@ -490,7 +492,8 @@ class _Reader:
         for item in self.items(word, value):
             if isinstance(item, _Objects):
                 if item.kind not in kinds:
-                    self.error(f"{command} takes {' or '.join(kinds)}s, not {item.kind}s", word.line,
+                    named = " or ".join(f"{kind}s" for kind in kinds)
+                    self.error(f"{command} takes {named}, not {item.kind}s", word.line,
                                ", ".join(item.names))
                 found += [(item.kind, name) for name in item.names]
                 continue
@@ -678,6 +681,16 @@ class _Reader:
                 values = self.constraints.net_loads.setdefault(net, {})
                 for key in keys_set:
                     values[key] = float(load * self.capacitance_scale)
+
+    def set_case_analysis(self, command, keys, flags, positional):
+        """A constant on ports and pins. OpenSTA also takes zero, one, rise, rising, fall and falling,
+        which are not read. A later command on the same object replaces the earlier one."""
+        self.count(command, positional, (2,), "a value and an object list")
+        (value_word, value), (objects_word, objects) = positional
+        if value not in ("0", "1"):
+            self.error("set_case_analysis takes 0 or 1", value_word.line, value_word.text)
+        for kind, name in self.objects(objects_word, objects, ("port", "pin"), "set_case_analysis"):
+            self.constraints.cases[kind, name] = int(value)
 
 
 def _scale(unit):

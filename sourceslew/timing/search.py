@@ -75,47 +75,65 @@ def launch(constraints, vertex, edge, delay_pass):
 def propagate(graph, constraints, loads, mode):
     """({(Vertex, edge): Arrival}, [Stage]) of one pass.
 
-    The late pass keeps the largest arrival and, apart from it, the largest slew at every pin and
-    edge, the early pass the smallest of each, as OpenSTA merges slews."""
+    Slews are carried as OpenSTA carries them, over every arc and net whatever the constants: each
+    pin and edge keeps the largest slew late and the smallest early over every arc into it, a dropped
+    group or a constant pin included, and a pin that nothing reaches has a slew of zero. Arrivals
+    follow only the live transitions of arcs into pins that are not constant, and the late pass keeps
+    the largest, the early pass the smallest."""
     delay_pass = PASS_OF[mode]
     starts = set(graph.starts)
-    arrivals = {}
+    arrivals, slews = {}, {}
     stages = []
 
     def better(new, old):
         return new > old if mode == "late" else new < old
 
-    def merge(key, time, slew, source, stage, launches):
+    def merge(key, time, source, stage, launches):
         kept = arrivals.get(key)
         if kept is None:
-            arrivals[key] = Arrival(time, slew, source, stage, set(launches))
+            arrivals[key] = Arrival(time, 0.0, source, stage, set(launches))
             return
         if better(time, kept.time):
             kept.time, kept.source, kept.stage = time, source, stage
-        if better(slew, kept.slew):
-            kept.slew = slew
         kept.launches |= launches
 
     for vertex in graph.order:
-        if vertex in starts:
+        found = {}
+
+        def slew_in(edge, value):
+            if edge not in found or better(value, found[edge]):
+                found[edge] = value
+
+        timed = vertex not in graph.values
+        if vertex.kind == "input":
             for edge in EDGES:
-                arrivals[vertex, edge] = Arrival(*start_values(constraints, vertex, edge, delay_pass), None, None,
-                                                 {launch(constraints, vertex, edge, delay_pass)})
+                time, slew = start_values(constraints, vertex, edge, delay_pass)
+                slew_in(edge, slew)
+                if vertex in starts:
+                    arrivals[vertex, edge] = Arrival(time, slew, None, None,
+                                                     {launch(constraints, vertex, edge, delay_pass)})
         for source, arc in graph.fanin[vertex]:
             if arc is None:
                 for edge in EDGES:
+                    slew_in(edge, slews[source, edge])
                     came = arrivals.get((source, edge))
-                    if came is not None:
-                        merge((vertex, edge), came.time, came.slew, (source, edge), None, came.launches)
+                    if came is not None and timed:
+                        merge((vertex, edge), came.time, (source, edge), None, came.launches)
                 continue
+            live = arc.live
             for from_edge, to_edge in arc.transitions():
-                came = arrivals.get((source, from_edge))
-                if came is None:
-                    continue
                 load = loads[graph.nets[vertex], to_edge, delay_pass]
-                one = dcalc.stage(arc, from_edge, to_edge, delay_pass, came.slew, load)
+                one = dcalc.stage(arc, from_edge, to_edge, delay_pass, slews[source, from_edge], load,
+                                  (from_edge, to_edge) in live)
                 stages.append(one)
-                merge((vertex, to_edge), came.time + one.delay, one.slew, (source, from_edge), one, came.launches)
+                slew_in(to_edge, one.slew)
+                came = arrivals.get((source, from_edge))
+                if came is not None and one.live:
+                    merge((vertex, to_edge), came.time + one.delay, (source, from_edge), one, came.launches)
+        for edge in EDGES:
+            slews[vertex, edge] = found.get(edge, 0.0)
+            if (vertex, edge) in arrivals:
+                arrivals[vertex, edge].slew = slews[vertex, edge]
     return arrivals, stages
 
 
@@ -160,7 +178,7 @@ def count_paths(graph, stages, arrivals):
 def every_path(graph, constraints, arrivals, stages, limit):
     """Every path from an input port to an output port over every arc and edge, with the late
     pass's delays and slews; more than limit paths is refused."""
-    late = {(stage.arc, stage.from_edge, stage.to_edge): stage for stage in stages}
+    late = {(stage.arc, stage.from_edge, stage.to_edge): stage for stage in stages if stage.live}
     total = count_paths(graph, late, arrivals)
     if total > limit:
         raise CalcError(f"the design has {total} start-to-end paths, more than the limit of {limit}")

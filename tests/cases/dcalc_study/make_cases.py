@@ -37,7 +37,7 @@ DESIGNS = {
         ("inv_1", "g5", {"A": "z", "Y": "y"}),
     ]),
     # OpenSTA drops the negative_unate group of A to SUM under these constants (R7), and COUT is
-    # left open, so the calculator refuses this one and only the parser reads it
+    # left open; the parser tests read OpenSTA's report of it
     "tied": (["a"], ["y"], ["n1"], [
         ("inv_1", "u1", {"A": "a", "Y": "n1"}),
         ("fa_2", "u2", {"A": "n1", "B": "1'b0", "CIN": "1'b0", "SUM": "y"}),
