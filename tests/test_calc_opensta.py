@@ -29,7 +29,8 @@ def load_script():
 
 expected = load_script()
 
-PAIRS = [(case, library) for case in expected.CASES for library in expected.LIBRARIES]
+PAIRS = expected.pairs()
+UNITS = [case for case in expected.CASES if "tt_025C_1v80_ps_ff" in expected.CASES[case].libraries]
 
 
 @pytest.fixture(scope="module")
@@ -98,9 +99,11 @@ def differences(result, reference):
                 elif path[name] is not None:
                     near(f"{where} {name}", path[name], other[name], TIME)
             shape = [(stage["instance"], pin(stage, "from_pin"), pin(stage, "to_pin"), stage["from_edge"],
-                      stage["to_edge"], stage["timing_type"], stage["timing_sense"]) for stage in path["stages"]]
+                      stage["to_edge"], stage["timing_type"], stage["timing_sense"], stage["when"])
+                     for stage in path["stages"]]
             shape_other = [(stage["instance"], stage["from_pin"], stage["to_pin"], stage["from_edge"],
-                            stage["to_edge"], stage["timing_type"], stage["timing_sense"]) for stage in other["stages"]]
+                            stage["to_edge"], stage["timing_type"], stage["timing_sense"], stage["when"])
+                           for stage in other["stages"]]
             if shape != shape_other:
                 misses.append(f"{where} stages {shape} against OpenSTA's {shape_other}")
                 continue
@@ -119,7 +122,7 @@ def test_the_calculator_agrees_with_opensta(timing, libraries, case, library):
     assert not misses, f"{len(misses)} misses, first:\n" + "\n".join(misses[:20])
 
 
-@pytest.mark.parametrize("case", list(expected.CASES))
+@pytest.mark.parametrize("case", UNITS)
 def test_ps_and_ff_give_identical_seconds(timing, libraries, case):
     plain = run(timing, libraries, case, "tt_025C_1v80")
     scaled = run(timing, libraries, case, "tt_025C_1v80_ps_ff")
@@ -175,3 +178,34 @@ def test_every_case_gives_opensta_a_required_time_to_compare():
             assert ends["y1", "rise"]["late"]["required"] == pytest.approx(8e-9, rel=1e-6)
             assert ends["y1", "rise"]["early"]["required"] == pytest.approx(-2e-9, rel=1e-6)
             assert ends["y4", "fall"]["late"]["slack"] < 0
+
+
+def test_the_early_arrival_through_b1_takes_the_fastest_state_and_the_late_the_default():
+    """By hand at y rising in the states case. u2's B1 rises at 28.268 ps into Y's load of inv_1 A's
+    fall_capacitance (2.056417 fF) and 3 fF, which lie in index_1's interval from 0.013705 to 0.037565 ns
+    and index_2's from 0.0045697 to 0.0064027 pF of a21oi_1's B1 cell_fall, and !A1&!A2 holds 0.4 of the
+    default's tables."""
+    reference = json.loads((FOLDER / expected.case_path("states", "states_tt_025C_1v80")).read_text())
+    rise = next(item for item in reference["endpoints"] if item["edge"] == "rise")
+    late, early = (next(stage for stage in rise[side]["stages"] if stage["instance"] == "u2") for side in
+                   ("late", "early"))
+    assert (late["from_pin"], late["when"], early["from_pin"], early["when"]) == ("B1", None, "B1", "!A1&!A2")
+    assert (late["from_edge"], late["to_edge"]) == (early["from_edge"], early["to_edge"]) == ("rise", "fall")
+    assert late["input_slew"] == early["input_slew"] == pytest.approx(28.268e-12, abs=0.5e-15)
+    load = 0.002056417 + 0.003
+    assert late["load"] == early["load"] == pytest.approx(load * 1e-12, abs=0.5e-18)
+    # the default's cell_fall at the corners of the interval, in ns
+    corners = [[0.02692413, 0.03290427], [0.03588611, 0.04190575]]
+    along_slew = (0.028268 - 0.013705) / (0.037565 - 0.013705)
+    along_load = (load - 0.0045697) / (0.0064027 - 0.0045697)
+    low = corners[0][0] + (corners[0][1] - corners[0][0]) * along_load
+    high = corners[1][0] + (corners[1][1] - corners[1][0]) * along_load
+    default = low + (high - low) * along_slew
+    assert default == pytest.approx(0.033988, abs=0.5e-6)
+    # the printed slew's half digit moves the lookup by 0.2 fs, OpenSTA's printed delay by 0.5 fs
+    assert late["delay"] == pytest.approx(default * 1e-9, abs=1e-15)
+    assert early["delay"] == pytest.approx(0.4 * default * 1e-9, abs=1e-15)
+    for side, stage in (("late", late), ("early", early)):
+        stages = rise[side]["stages"]
+        before = stages[stages.index(stage) - 1]["arrival"]
+        assert stage["arrival"] == pytest.approx(before + stage["delay"], abs=1e-15)

@@ -192,7 +192,7 @@ def committed():
 
 
 def test_every_case_and_library_is_committed_from_the_installed_opensta():
-    names = {expected.case_path(case, library) for case in expected.CASES for library in expected.LIBRARIES}
+    names = {expected.case_path(case, library) for case, library in expected.pairs()}
     assert {path.name for path in committed()} == names
     version = expected.opensta_version()
     for path in committed():
@@ -222,6 +222,8 @@ def test_ps_and_ff_give_the_seconds_and_farads_of_ns_and_pf():
     """OpenSTA's own units are read from report_units: the rescaled library's numbers equal the original's."""
     compared = 0
     for case in expected.CASES:
+        if "tt_025C_1v80_ps_ff" not in expected.CASES[case].libraries:
+            continue
         plain = json.loads((FOLDER / expected.case_path(case, "tt_025C_1v80")).read_text())
         scaled = json.loads((FOLDER / expected.case_path(case, "tt_025C_1v80_ps_ff")).read_text())
         assert (plain["units"]["time"], scaled["units"]["time"]) == ("1ns", "1ps")

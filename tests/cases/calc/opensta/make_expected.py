@@ -24,6 +24,7 @@ ROOT = FOLDER.parents[3]
 sys.path.insert(0, str(ROOT))
 
 from sourceslew.liberty import units  # noqa: E402
+from sourceslew.liberty.function import Function, vectors  # noqa: E402
 from sourceslew.liberty.reader import read_library  # noqa: E402
 from sourceslew.liberty.rescale import rescale  # noqa: E402
 
@@ -36,6 +37,7 @@ class Case:
     netlist: str
     top: str
     sdc: str
+    libraries: tuple = ("tt_025C_1v80", "ss_n40C_1v20", "tt_025C_1v80_ps_ff")
 
 
 CASES = {
@@ -46,6 +48,8 @@ CASES = {
     "ebufn": Case("ebufn.v", "ebufn", "ebufn"),
     "mux": Case("mux.v", "mux", "mux"),
     "required": Case("required.v", "required", "required"),
+    "states": Case("states.v", "states", "states", ("states_tt_025C_1v80",)),
+    "states_a1": Case("states.v", "states", "states_a1", ("states_tt_025C_1v80",)),
 }
 
 
@@ -75,7 +79,14 @@ LIBRARIES = {
     "tt_025C_1v80": Library("lib/sourceslew_hd_tt_025C_1v80.lib"),
     "ss_n40C_1v20": Library("lib/sourceslew_hd_ss_n40C_1v20.lib"),
     "tt_025C_1v80_ps_ff": Library("lib/sourceslew_hd_tt_025C_1v80.lib", "1ps", (1, "ff")),
+    "states_tt_025C_1v80": Library("tests/cases/calc/states/states.lib"),
 }
+
+
+def pairs(cases=None, libraries=None):
+    """[(case, library)] of every case on each of its libraries, narrowed to those named."""
+    return [(case, library) for case in cases or CASES for library in CASES[case].libraries
+            if libraries is None or library in libraries]
 
 # ns to ps and pF to fF are both a factor of a thousand
 SCALED_SDC = Decimal(1000)
@@ -130,18 +141,33 @@ def case_netlist(path):
 
 
 def expected_arcs(instances, library):
-    """[(instance, from pin, to pin)] of every timing group's pin pair, once each."""
+    """{(instance, from pin, to pin): [TimingGroup]} of every timing group's pin pair, in order."""
     cells = {cell.name: cell for cell in library.cells}
-    arcs = []
+    arcs = {}
     for instance, (cell, _) in instances.items():
         if cell not in cells:
             raise ParseError(f"instance {instance} is a {cell}, which the library does not hold")
         for pin in cells[cell].pins:
             for timing in pin.timing:
-                arc = (instance, timing.related_pin, pin.name)
-                if arc not in arcs:
-                    arcs.append(arc)
+                arcs.setdefault((instance, timing.related_pin, pin.name), []).append(timing)
     return arcs
+
+
+def same_condition(first, second):
+    one, other = Function(first), Function(second)
+    names = sorted(set(one.inputs) | set(other.inputs))
+    return all(one.evaluate(state) == other.evaluate(state) for state in vectors(names))
+
+
+def library_when(where, groups, sense, condition):
+    """The when of the library group that OpenSTA lists with this sense and cond (A1*!A2 for A1&!A2)."""
+    found = {group.when for group in groups if group.timing_sense in (None, sense)
+             and (group.when is None) == (not condition)
+             and (group.when is None or same_condition(group.when, condition))}
+    if len(found) != 1:
+        raise ParseError(f"{where}: {len(found)} groups of the library match the {sense} group with cond "
+                         f"{condition!r}, not one")
+    return found.pop()
 
 
 # report parsing
@@ -361,12 +387,15 @@ def _table_axes(lines):
     return axes
 
 
-def parse_dcalc(lines, instance, from_pin, to_pin, delay, scales):
-    """The arcs report_dcalc prints for one pin pair and pass."""
+def parse_dcalc(lines, instance, from_pin, to_pin, delay, scales, listed=None, groups=None):
+    """The arcs report_dcalc prints for one pin pair and pass. listed holds the (sense, cond) of each
+    group in the order printed, and groups the library's groups of the pair, which give each arc its
+    when."""
     where = f"report_dcalc {instance} {from_pin} -> {to_pin} ({delay})"
     time, capacitance = scales["time_scale"], scales["capacitance_scale"]
     cell = None
     sense = kind = None
+    number = -1
     arcs = []
     arc = None
     block = []
@@ -386,6 +415,8 @@ def parse_dcalc(lines, instance, from_pin, to_pin, delay, scales):
         if found:
             finish_block()
             name, value = found.groups()
+            if name == "Library":
+                number += 1
             if name == "Cell":
                 if cell not in (None, value):
                     raise ParseError(f"{where}: cells {cell} and {value}")
@@ -405,7 +436,12 @@ def parse_dcalc(lines, instance, from_pin, to_pin, delay, scales):
                 raise ParseError(f"{where}: unparsed line {line!r}")
             if sense is None or kind is None:
                 raise ParseError(f"{where}: an arc before its sense and type: {line!r}")
-            arc = {"timing_type": kind, "timing_sense": sense, "from_edge": EDGES[mark],
+            when = None
+            if listed is not None:
+                if number >= len(listed) or listed[number][0] != sense:
+                    raise ParseError(f"{where}: the groups printed are not those listed for the pair")
+                when = library_when(where, groups, sense, listed[number][1])
+            arc = {"timing_type": kind, "timing_sense": sense, "when": when, "from_edge": EDGES[mark],
                    "to_edge": TRANSITIONS[transition], "transition": f"{mark} -> {transition}", "axes": {},
                    "values": {}}
             arcs.append(arc)
@@ -477,17 +513,24 @@ def parse(text, outputs, arcs, instances):
     scales = parse_units(parts[0][1])
     paths = {}
     dcalc = {}
+    listed = {}
     for words, lines in parts[1:]:
         if len(words) == 4 and words[0] == "path" and words[2] in ("rise", "fall") and words[3] in ("max", "min"):
             key = tuple(words[1:])
             if key in paths:
                 raise ParseError(f"path to {' '.join(key)} twice")
             paths[key] = parse_path(lines, *key, scales)
+        elif len(words) >= 5 and words[0] == "group":
+            if any(line.strip() for line in lines):
+                raise ParseError(f"@{' '.join(words)}: unparsed line {next(line for line in lines if line.strip())!r}")
+            listed.setdefault(tuple(words[1:4]), []).append((words[4], " ".join(words[5:])))
         elif len(words) == 5 and words[0] == "dcalc" and words[4] in ("max", "min"):
             key = tuple(words[1:])
             if key in dcalc:
                 raise ParseError(f"report_dcalc {' '.join(key)} twice")
-            dcalc[key] = parse_dcalc(lines, *key, scales)
+            if key[:3] not in listed or key[:3] not in arcs:
+                raise ParseError(f"report_dcalc {' '.join(key)} before its groups, or of no pair of the library")
+            dcalc[key] = parse_dcalc(lines, *key, scales, listed[key[:3]], arcs[key[:3]])
         else:
             raise ParseError(f"unknown section @{' '.join(words)}")
 
@@ -520,8 +563,8 @@ def parse(text, outputs, arcs, instances):
             path = endpoint[side]
             path["disable"] = False
             for stage in path["stages"]:
-                kind, sense = _stage_arc(stage, out, delay)
-                stage["timing_type"], stage["timing_sense"] = kind, sense
+                kind, sense, when = _stage_arc(stage, out, delay)
+                stage["timing_type"], stage["timing_sense"], stage["when"] = kind, sense, when
                 path["disable"] |= kind == "three_state_disable"
     units_out = {"time": scales["time"], "capacitance": scales["capacitance"],
                  "time_scale": float(scales["time_scale"]), "capacitance_scale": float(scales["capacitance_scale"])}
@@ -529,11 +572,15 @@ def parse(text, outputs, arcs, instances):
 
 
 def _stage_arc(stage, dcalc, delay):
-    """(timing_type, timing_sense) of the one arc of report_dcalc that joins a stage's pins and edges."""
-    found = [(arc["timing_type"], arc["timing_sense"]) for entry in dcalc
+    """(timing_type, timing_sense, when) of the one arc of report_dcalc that joins a stage's pins and
+    edges; of the conditional groups of a pin pair, the one whose delay is the stage's."""
+    found = [(arc["timing_type"], arc["timing_sense"], arc["when"], arc["delay"]) for entry in dcalc
              if (entry["instance"], entry["from_pin"], entry["to_pin"], entry["pass"])
              == (stage["instance"], stage["from_pin"], stage["to_pin"], delay)
              for arc in entry["arcs"] if (arc["from_edge"], arc["to_edge"]) == (stage["from_edge"], stage["to_edge"])]
+    if len(found) > 1:
+        found = [item for item in found if item[3] == stage["delay"]]
+    found = [item[:3] for item in found]
     if len(found) != 1:
         raise ParseError(f"stage {stage['instance']} {stage['from_pin']} {stage['from_edge']} -> {stage['to_pin']} "
                          f"{stage['to_edge']}: {len(found)} arcs of report_dcalc join those edges, not one")
@@ -627,9 +674,8 @@ def main(argv=None):
         version = opensta_version()
         with tempfile.TemporaryDirectory(prefix="sourceslew-opensta-") as folder:
             contents = {}
-            for case in arguments.case or CASES:
-                for library in arguments.library or LIBRARIES:
-                    contents[case_path(case, library)] = expected(case, library, folder, version)
+            for case, library in pairs(arguments.case, arguments.library):
+                contents[case_path(case, library)] = expected(case, library, folder, version)
     except (ParseError, OSError, ValueError) as error:
         print(f"make_expected: {error}", file=sys.stderr)
         return 1

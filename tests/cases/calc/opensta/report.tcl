@@ -38,7 +38,8 @@ foreach port [all_outputs] {
 }
 
 # get_timing_edges gives a list for each instance with an edge for each timing group, and
-# report_dcalc reports every group of a pin pair, so each pair is reported once
+# report_dcalc reports every group of a pin pair, so each pair is reported once, after its groups in
+# the order that report_dcalc prints them, each with its when (cond) last
 foreach instance [get_cells *] {
   set done {}
   foreach arc [concat {*}[get_timing_edges -of_objects $instance]] {
@@ -49,6 +50,9 @@ foreach instance [get_cells *] {
       continue
     }
     lappend done $pair
+    foreach edge [concat {*}[get_timing_edges -from $from -to $to]] {
+      puts "@group [get_full_name $instance] $pair [$edge sense] [$edge cond]"
+    }
     foreach delay {max min} {
       puts "@dcalc [get_full_name $instance] $pair $delay"
       report_dcalc -from $from -to $to -$delay -digits 6
