@@ -237,7 +237,8 @@ def test_a_garbled_or_missing_when_is_refused_with_library_cell_group_and_line(t
     assert garbled != source
     path = tmp_path / "garbled.lib"
     path.write_text(garbled)
-    line = garbled[:garbled.index(f'when : "{when}"')].count("\n") + 1
+    # the line of the timing group that holds the when
+    line = garbled[:garbled.rindex("timing ()", 0, garbled.index(f'when : "{when}"'))].count("\n") + 1
     cell = "sky130_fd_sc_hd__a21oi_1"
     libraries = [(str(path), read_library(path, cells=[cell]))]
     netlist = Netlist("top", "top.v", [Port("b", "input", 2), Port("y", "output", 3)],

@@ -11,7 +11,7 @@ from sourceslew.liberty.function import Function
 from sourceslew.liberty.lookup import LOAD, TRANSITION
 from sourceslew.liberty.reader import read_library
 from sourceslew.liberty.rescale import rescale
-from sourceslew.studies import dcalc_cases
+from sourceslew.studies import dcalc, dcalc_cases
 from sourceslew.studies.dcalc_cases import COMMAND, CasesError, PHRASES, PLACES, placed, write_cases
 from sourceslew.timing import calc
 from sourceslew.timing.netlist import read_verilog
@@ -79,6 +79,9 @@ def test_the_ps_ff_copy_holds_every_number_times_a_thousand():
         for first, second in zip(plain_lines, scaled_lines):
             if first.startswith("#"):
                 assert first == second or first.endswith("ns and pF") and second.endswith("ps and fF"), second
+                continue
+            if first.startswith("set_case_analysis "):
+                assert first == second, second
                 continue
             assert NUMBER.split(first) == NUMBER.split(second), second
             assert [Decimal(text) * 1000 for text in NUMBER.findall(first)] == \
@@ -203,7 +206,7 @@ def test_the_calculator_accepts_every_case(calculations):
     for corner in CORNERS:
         names = {path.stem for path in case_files(corner)}
         cells = {cell.name.split("__")[-1] for cell in read_library(library_path(corner)).cells}
-        assert names == cells | {"chain_first", "chain_last", "two_input"}
+        assert names == cells | {"chain_first", "chain_last", "two_input", "states_tied", "states_case"}
         for variant in VARIANTS:
             for name in names:
                 assert calculations[corner, variant, name].stages["late"], (corner, variant, name)
@@ -213,7 +216,7 @@ def test_both_copies_hold_the_same_constraints_in_seconds_and_farads(calculation
     for (corner, variant, name), calculation in calculations.items():
         if variant == "ps_ff":
             plain, scaled = calculations[corner, "ns_pf", name].constraints, calculation.constraints
-            for field in ("input_delays", "output_delays", "input_transitions", "port_loads", "net_loads"):
+            for field in ("input_delays", "output_delays", "input_transitions", "port_loads", "net_loads", "cases"):
                 assert getattr(plain, field) == getattr(scaled, field), (corner, name, field)
             assert plain.clocks["virtual"].period == scaled.clocks["virtual"].period
 
@@ -266,6 +269,22 @@ def test_two_input_stages_take_worst_and_best_paths_from_different_inputs(calcul
     assert len(endpoints) >= 8
     for endpoint in endpoints:
         assert endpoint.late.start.vertex.name != endpoint.early.start.vertex.name, (endpoint.port, endpoint.edge)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_states_cases_drop_what_the_held_inputs_rule_out(calculations, corner):
+    tied, held = (calculations[corner, "ns_pf", name] for name in ("states_tied", "states_case"))
+    assert len(held.constraints.cases) == 12 and not tied.constraints.cases
+    for calculation in (tied, held):
+        dead = {(stage.arc.instance.name, stage.arc.name, stage.arc.sense) for stage in calculation.stages["late"]
+                if not stage.live}
+        assert ("fa_2_a_b0_cin0", "A->SUM", "negative_unate") in dead
+        assert ("mux2i_1_a1_s1", "A0->Y", "negative_unate") in dead
+        assert ("fa_2_a", "A->SUM", "negative_unate") not in dead
+        # B and CIN low hold COUT low, so its port has no arrival; every other port has both edges
+        ports = {(item.port, item.edge) for item in calculation.endpoints}
+        assert ("fa_2_a_b0_cin0_cout", "rise") not in ports and ("fa_2_a_b0_cin0_out", "rise") in ports
+    assert {(item.port, item.edge) for item in tied.endpoints} == {(item.port, item.edge) for item in held.endpoints}
 
 
 def place_of(axis, value):
@@ -325,3 +344,73 @@ def test_inv_1_takes_each_place_on_the_library_s_own_index_values():
         assert inside not in index and index[0] < inside < index[-2]
         assert index[-2] < last < index[-1]
         assert past > index[-1]
+
+
+# a library with conditional groups
+
+
+STATES = ROOT / "tests" / "cases" / "calc" / "states" / "states.lib"
+
+
+@pytest.fixture(scope="module")
+def conditional_cases(tmp_path_factory):
+    """The states cases and the a21oi_1 case written from the hand-written library of conditional groups."""
+    folder = tmp_path_factory.mktemp("conditional")
+    lib = folder / "lib"
+    lib.mkdir()
+    liberty = lib / library_path(CORNERS[0]).name
+    shutil.copyfile(STATES, liberty)
+    files = dcalc_cases.corner_files(dcalc_cases.read_corner(CONFIG, lib, CORNERS[0]))
+    cases = folder / "cases"
+    cases.mkdir()
+    for name, text in files.items():
+        if name.split(".")[0] in ("states_tied", "states_case", "a21oi_1"):
+            (cases / name).write_text(text)
+    return liberty, sorted(cases.glob("*.v")), folder
+
+
+def study_ns_pf(conditional_cases):
+    # the writer of this branch drops when, so the ps and fF copy of the library is not studied here
+    liberty, cases, folder = conditional_cases
+    return dcalc.study_variant(CORNERS[0], "ns_pf", liberty, cases, folder, None)
+
+
+def test_the_cases_of_conditional_groups_agree_with_opensta(conditional_cases):
+    lines, tally, comparisons, runs = study_ns_pf(conditional_cases)
+    assert tally.missed == 0, lines[:5]
+    assert tally.stages > 1000 and tally.arrivals > 100
+    tied = runs["states_tied"].ours
+    # A1 held high: !A1&!A2 and !A1&A2 drop, the default and A1&!A2 carry arrivals (R34)
+    b1 = {(key.when, value.live) for key, value in tied.items()
+          if key.instance == "a21oi_1_b1_a11" and key.from_pin == "B1"}
+    assert b1 == {("", True), ("A1&!A2", True), ("!A1&!A2", False), ("!A1&A2", False)}
+    # in the cell case each conditional group's instance makes its when true, and the default drops
+    cell = runs["a21oi_1"].ours
+
+    def b1(instance):
+        return {(key.when, value.live) for key, value in cell.items() if key.instance == instance
+                and key.from_pin == "B1"}
+
+    # B1's groups are the cell's fifth to eighth: the default's instances leave A1 and A2 to ports, so
+    # every group carries arrivals, and those of !A1&!A2 tie both low, so it alone does
+    whens = ("", "!A1&!A2", "!A1&A2", "A1&!A2")
+    for step in range(4):
+        assert b1(f"b1_4_{step}") == {(when, True) for when in whens}
+        assert b1(f"b1_5_{step}") == {(when, when == "!A1&!A2") for when in whens}
+
+
+def test_a_default_kept_beside_a_true_when_is_found(conditional_cases, monkeypatch):
+    from sourceslew.timing import graph
+
+    real = graph.live_transitions
+
+    def kept(arc, output, values, siblings):
+        found = real(arc, output, values, siblings)
+        if arc.group.when is None and not found and arc.source.pin not in values and arc.sink.pin not in values:
+            return arc.transitions()
+        return found
+
+    monkeypatch.setattr(graph, "live_transitions", kept)
+    lines, tally, _, _ = study_ns_pf(conditional_cases)
+    assert tally.missed > 0
+    assert any("live in the calculator alone" in line for line in lines), lines[:5]

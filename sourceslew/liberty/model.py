@@ -29,8 +29,8 @@ class TimingGroup:
     fall_transition: Table | None = None
     scalar_transition: bool = False  # three_state_disable: transitions written as scalar zero
     when: str | None = None          # the condition of a conditional group
-    sdf_cond: str | None = None
-    when_line: int | None = None     # the line of when in its file
+    sdf_cond: str | None = None      # the same condition in SDF's syntax
+    line: int | None = field(default=None, compare=False)   # where the reader found the group
 
 
 @dataclass

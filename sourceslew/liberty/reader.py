@@ -557,7 +557,6 @@ def _timing(group, templates, scales):
     scalar = _is_zero_scalar(tables["rise_transition"]) and _is_zero_scalar(tables["fall_transition"])
     if scalar:
         tables["rise_transition"] = tables["fall_transition"] = None
-    when = group.attribute("when")
     out = []
     for pin in related.split():
         out.append(TimingGroup(
@@ -567,7 +566,7 @@ def _timing(group, templates, scales):
             scalar_transition=scalar,
             when=group.value("when"),
             sdf_cond=group.value("sdf_cond"),
-            when_line=None if when is None else when.line,
+            line=group.line,
             **tables,
         ))
     return out

@@ -2,9 +2,10 @@
 
 Each built corner has a case per written cell, whose instances time every input pin of every timing
 group with the input transition and the load placed on the group's own index values, two chains that
-enter every cell at its first and at its last input pin, and a case of two-input stages whose worst and
-best paths start at different inputs. A case is one flat Verilog module and its constraints twice, in
-the units of the library and in ps and fF.
+enter every cell at its first and at its last input pin, a case of two-input stages whose worst and
+best paths start at different inputs, and two cases of side states, one with the side inputs tied in
+the netlist and one with them held by set_case_analysis. A case is one flat Verilog module and its
+constraints twice, in the units of the library and in ps and fF.
 """
 
 from dataclasses import dataclass, field
@@ -38,6 +39,22 @@ FEMTOFARAD = Decimal("1e-15")
 KINDS = {"positive_unate": "pos", "negative_unate": "neg", "non_unate": "non",
          "three_state_enable": "enable", "three_state_disable": "disable"}
 
+# side states of the states cases: (cell, the pin the chain enters, the output it leaves by, the side
+# inputs held); a side input neither held nor in the chain comes from a port of its own
+STATES = (
+    ("a21oi_1", "B1", "Y", {"A1": 0, "A2": 0}),
+    ("a21oi_1", "B1", "Y", {"A1": 0, "A2": 1}),
+    ("a21oi_1", "B1", "Y", {"A1": 1, "A2": 0}),
+    ("a21oi_1", "B1", "Y", {"A1": 1}),
+    ("a21oi_1", "B1", "Y", {}),
+    ("mux2i_1", "A1", "Y", {"S": 1}),
+    ("mux2i_1", "A0", "Y", {"S": 0}),
+    ("mux2i_1", "S", "Y", {}),
+    ("fa_2", "A", "SUM", {"B": 0, "CIN": 0}),
+    ("fa_2", "A", "SUM", {"CIN": 0}),
+    ("fa_2", "A", "SUM", {}),
+)
+
 
 class CasesError(ValueError):
     pass
@@ -54,6 +71,7 @@ class Group:
     index_1: tuple
     index_2: tuple | None
     number: int              # its place among the cell's groups
+    when: str | None = None
 
     @property
     def label(self):
@@ -116,6 +134,7 @@ class Design:
     instances: list = field(default_factory=list)   # (cell name, instance, {pin: net or 0 or 1})
     delays: dict = field(default_factory=dict)      # input port -> time in the units of the library
     placements: list = field(default_factory=list)
+    cases: dict = field(default_factory=dict)       # input port -> 0 or 1 of set_case_analysis
 
     def port(self, name, delay=Decimal(0)):
         self.inputs.append(name)
@@ -212,7 +231,8 @@ def _group(timing, pin, scales, number, where_):
     index_2 = None if tables[0].index_2 is None else tuple(_decimal(value, capacitance) for value in tables[0].index_2)
     if len(index_1) < 3 or (index_2 is not None and len(index_2) < 3):
         raise CasesError(f"{label}: an index of fewer than three values has no inner value")
-    return Group(timing.related_pin, pin.name, timing.timing_sense, timing.timing_type, index_1, index_2, number)
+    return Group(timing.related_pin, pin.name, timing.timing_sense, timing.timing_type, index_1, index_2, number,
+                 timing.when)
 
 
 def cell_data(model, config, scales, path):
@@ -269,6 +289,26 @@ def tie_state(cell, live):
     return None
 
 
+def when_state(cell, group):
+    """The first state of the other inputs, in counting order, in which a conditional group's when is
+    true. A default group with conditional twins ties nothing, so that every group of the pair carries
+    arrivals; any other group, and every group of a cell with a three-state output, gets None."""
+    if cell.three_state:
+        return None
+    if group.when is None:
+        twins = [other for other in cell.groups if (other.pin, other.output) == (group.pin, group.output)]
+        return {} if any(other.when is not None for other in twins) else None
+    others = [pin for pin in cell.inputs if pin != group.pin]
+    try:
+        condition = Function(group.when)
+        for state in vectors(others):
+            if condition.evaluate({**state, group.pin: 0}) and condition.evaluate({**state, group.pin: 1}):
+                return state
+    except FunctionError as error:
+        raise CasesError(f"cell {cell.name}, group {group.label}: when {group.when!r}: {error}") from None
+    raise CasesError(f"cell {cell.name}, group {group.label}: when {group.when!r} is never true")
+
+
 def _instance_name(cell, group):
     name = group.pin.lower()
     if len({other.output for other in cell.groups if other.pin == group.pin}) > 1:
@@ -285,18 +325,20 @@ def _instance_name(cell, group):
 # designs
 
 
-def _stage(design, cell, name, live, drivers, loads):
+def _stage(design, cell, name, live, drivers, loads, state=None):
     """An instance with its live pins on drivers ({pin: net}) and its outputs on loads ({output: net}).
 
-    The other inputs are tied where that keeps every group of the live pins, and driven from ports of
-    their own otherwise; outputs not in loads drive ports of their own. Such ports take a transition or
-    a load between index values."""
-    state = tie_state(cell, set(live))
+    The other inputs are tied to state where it is given, else where that keeps every group of the live
+    pins, and driven from ports of their own otherwise, as are the inputs that a given state leaves out;
+    outputs not in loads drive ports of their own.
+    Such ports take a transition or a load between index values."""
+    if state is None:
+        state = tie_state(cell, set(live))
     connections = {}
     for pin in cell.inputs:
         if pin in drivers:
             connections[pin] = drivers[pin]
-        elif pin not in live and state is not None:
+        elif pin not in live and state is not None and pin in state:
             connections[pin] = state[pin]
         else:
             connections[pin] = design.port(f"{name}_{pin.lower()}")
@@ -318,7 +360,9 @@ def _stage(design, cell, name, live, drivers, loads):
 
 def cell_case(cell):
     """Every group of the cell at every place: its instance k takes the pin's transition at place k and
-    the output's load at place k plus the group's number."""
+    the output's load at place k plus the group's number. A conditional group's instances hold the side
+    inputs in a state where its when is true, so that it carries the arrivals and the default does not,
+    and the default's instances leave them to ports."""
     design = Design(cell.short)
     for group in cell.groups:
         for step, place in enumerate(PLACES):
@@ -331,7 +375,7 @@ def cell_case(cell):
             load = cell.load_group(group.pin, group.output)
             design.placements.append(Placement(f"{name}/{group.output}", "load", output, "ports", load,
                                                PLACES[(step + group.number) % len(PLACES)], load.number))
-            _stage(design, cell, name, [group.pin], {group.pin: port}, {group.output: output})
+            _stage(design, cell, name, [group.pin], {group.pin: port}, {group.output: output}, when_state(cell, group))
     return design
 
 
@@ -402,9 +446,71 @@ def two_input_case(cells, late):
     return design
 
 
+def states_case(cells, held):
+    """Each side state of STATES whose cell is written, in a chain of its own: a port, the first
+    one-input cell, the cell entered at the state's pin, the first one-input cell again and a port.
+    The side inputs are tied in the netlist, or with held, driven from ports that set_case_analysis
+    holds."""
+    design = Design("states_case" if held else "states_tied")
+    buffer = next((cell for cell in cells if len(cell.inputs) == 1 and len(cell.outputs) == 1), None)
+    found = {cell.short: cell for cell in cells}
+    for short, pin, output, sides in STATES:
+        cell = found.get(short)
+        if cell is None:
+            continue
+        if pin not in cell.inputs or cell.group(pin, output) is None or \
+                any(name not in cell.inputs or name == pin for name in sides):
+            raise CasesError(f"cell {cell.name}: the side state {pin} to {output} with {sides} names pins or "
+                             f"a group it lacks")
+        name = f"{short}_{pin.lower()}" + "".join(f"_{side.lower()}{value}" for side, value in sides.items())
+        number = len(design.instances)
+        net = design.port(f"{name}_in")
+        if buffer is not None:
+            group = buffer.groups[0]
+            design.placements.append(Placement(f"{name}_first/{group.pin}", "transition", net, "ports", group,
+                                               "inside", number))
+            into = f"{name}_n1"
+            design.wires.append(into)
+            design.placements.append(Placement(f"{name}_first/{group.output}", "load", into, "nets",
+                                               buffer.load_group(group.pin, group.output), "inside", number))
+            _stage(design, buffer, f"{name}_first", [group.pin], {group.pin: net}, {group.output: into})
+            net = into
+        else:
+            group = cell.group(pin, output)
+            design.placements.append(Placement(f"{name}/{pin}", "transition", net, "ports", group, "inside",
+                                               group.number))
+        drivers = {pin: net}
+        for side, value in sides.items():
+            if held:
+                drivers[side] = design.port(f"{name}_{side.lower()}")
+                design.cases[drivers[side]] = value
+                group = cell.first_group(side)
+                if group is not None:
+                    design.placements.append(Placement(f"{name}/{side}", "transition", drivers[side], "ports",
+                                                       group, "inside", group.number))
+            else:
+                drivers[side] = value
+        following = f"{name}_n2" if buffer is not None else f"{name}_out"
+        if buffer is not None:
+            design.wires.append(following)
+        else:
+            design.outputs.append(following)
+        design.placements.append(Placement(f"{name}/{output}", "load", following, "nets" if buffer else "ports",
+                                           cell.load_group(pin, output), "inside", number))
+        _stage(design, cell, name, [pin], drivers, {output: following}, {})
+        if buffer is not None:
+            group = buffer.groups[0]
+            design.outputs.append(f"{name}_out")
+            design.placements.append(Placement(f"{name}_last/{group.output}", "load", f"{name}_out", "ports",
+                                               buffer.load_group(group.pin, group.output), "inside", number + 1))
+            _stage(design, buffer, f"{name}_last", [group.pin], {group.pin: following}, {group.output: f"{name}_out"})
+    return design if design.instances else None
+
+
 def designs(cells, late):
-    return ([cell_case(cell) for cell in cells] + [chain_case(cells, "first"), chain_case(cells, "last"),
-                                                   two_input_case(cells, late)])
+    found = [cell_case(cell) for cell in cells] + [chain_case(cells, "first"), chain_case(cells, "last"),
+                                                   two_input_case(cells, late)]
+    return found + [design for design in (states_case(cells, False), states_case(cells, True)) if design is not None]
 
 
 # text
@@ -468,6 +574,8 @@ def sdc_text(design, placed_commands, head, time_scale, time_factor=1, capacitan
                      f"[get_ports {port}]")
     for port in design.outputs:
         lines.append(f"set_output_delay 0 -clock virtual [get_ports {port}]")
+    for port, value in design.cases.items():
+        lines.append(f"set_case_analysis {value} [get_ports {port}]")
     for comment, commands in placed_commands:
         lines.append(f"# {comment}")
         for command, kind, name, value, edge in commands:

@@ -123,7 +123,7 @@ def check_cells(bound):
             for group in pin.timing:
                 where = f"{path}: cell {cell.name}, {_group_text(pin, group)}"
                 if group.when is not None:
-                    at = f"{path}:{group.when_line}" if group.when_line is not None else path
+                    at = f"{path}:{group.line}" if group.line is not None else path
                     named = f"{at}: cell {cell.name}, {_group_text(pin, group)}"
                     try:
                         missing = sorted(set(Function(group.when).inputs) - names)
