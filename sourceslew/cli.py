@@ -356,6 +356,10 @@ def mapping(arguments):
     if arguments.sample_dir:
         libraries += [Path(arguments.sample_dir) / f"{library.library_name(name, sample=True)}.lib"
                       for name in corners]
+    if arguments.kit_corners is not None:
+        kit = Kit(**config.kit)
+        libraries += [kit.liberty_path(name) for name in _once(_list(arguments.kit_corners, "--kit-corners"),
+                                                                "--kit-corners")]
     for path in libraries + [Path(arguments.design), Path(arguments.sdc)]:
         if not path.is_file():
             raise OptionError(f"{path} is missing")
@@ -618,6 +622,8 @@ def command_line():
     configured(one)
     place(one, "--lib-dir", "lib", "folder of the libraries mapped")
     one.add_argument("--sample-dir", help="folder of sample libraries to map as well (default: none)")
+    one.add_argument("--kit-corners", help="comma-separated corners of the kit's own Liberty to map as well, read "
+                                           "from $PDK_ROOT (default: none)")
     place(one, "--design", "tests/cases/mapping/addsel.v", "Verilog of the design")
     one.add_argument("--top", default="addsel", help="top module (default: addsel)")
     place(one, "--sdc", "tests/cases/mapping/addsel.sdc", "constraints for OpenSTA")

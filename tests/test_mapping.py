@@ -142,7 +142,35 @@ def test_the_committed_sample_maps_and_is_timed(tmp_path):
     assert set(outcome.cells) <= {cell.name for cell in read_library(SAMPLE).cells}
     worst, best = outcome.paths
     assert worst.delay == "max" and best.delay == "min" and worst.arrival > best.arrival > 0
-    assert re.match(r"  calculator against OpenSTA: \d+ stages, 0 missed", outcome.calculator[0])
+    assert re.match(r"  calculator against OpenSTA: \d+ stages and \d+ endpoint arrivals, 0 missed",
+                    outcome.calculator[0])
+
+
+def test_the_kit_s_own_library_maps_and_is_timed_from_pdk_root(tmp_path):
+    from sourceslew.characterise.kit import Kit
+    from sourceslew.config import load
+
+    kit_library = Kit(**load(ROOT / "config" / "library.toml").kit).liberty_path("tt_025C_1v80")
+    outcome = study(tmp_path, kit_library)
+    assert outcome.ok, outcome.problems
+    assert outcome.library_cells > 400 and len(outcome.cells) > 3
+    assert re.match(r"  calculator against OpenSTA: \d+ stages and 36 endpoint arrivals, 0 missed",
+                    outcome.calculator[0]), outcome.calculator
+    assert re.fullmatch(r"  wall time: the calculator \d+\.\d\d s to read, bind and time the mapped netlist, "
+                        r"OpenSTA \d+\.\d\d s to read, link and report its worst and best path", outcome.calculator[1])
+    assert outcome.library == kit_library and ROOT not in kit_library.parents
+
+
+@pytest.mark.parametrize("corners, text", [
+    ("nokit_1v80", "Liberty missing from kit 'sky130A': "),
+    ("tt_025C_1v80,tt_025C_1v80", "--kit-corners names tt_025C_1v80 twice"),
+])
+def test_a_kit_corner_that_is_not_shipped_or_named_twice_is_one_line(tmp_path, capsys, corners, text):
+    status = cli.main(["study", "mapping", "--kit-corners", corners, "--corners", "tt_025C_1v80",
+                       "--build", str(tmp_path / "build"), "--report", str(tmp_path / "mapping.txt")])
+    error = capsys.readouterr().err.splitlines()
+    assert status == 2 and len(error) == 1 and text in error[0], error
+    assert not (tmp_path / "build").exists() and not (tmp_path / "mapping.txt").exists()
 
 
 @pytest.fixture(scope="module")
@@ -242,7 +270,7 @@ def test_the_study_reports_each_library_and_fails_on_a_miss(tmp_path, capsys):
 
 def test_a_stage_off_report_dcalc_fails_the_calculator_half(mapped_sample, monkeypatch):
     outcome, folder = mapped_sample
-    real = mapping.dcalc.calculate
+    real = mapping.dcalc.collect
 
     def off(*arguments):
         stages, twice, records, pairs, arrivals = real(*arguments)
@@ -250,7 +278,7 @@ def test_a_stage_off_report_dcalc_fails_the_calculator_half(mapped_sample, monke
         stages[key] = mapping.dcalc.Values(stages[key].delay * 1.02 + 1e-12, stages[key].slew)
         return stages, twice, records, pairs, arrivals
 
-    monkeypatch.setattr(mapping.dcalc, "calculate", off)
+    monkeypatch.setattr(mapping.dcalc, "collect", off)
     lines, problems = mapping.calculator_half(SAMPLE, folder / "mapped.v", "addsel", CONSTRAINTS, folder,
                                               outcome.paths)
     assert len(problems) == 1 and "delay" in problems[0] and "1 missed" in lines[0], problems

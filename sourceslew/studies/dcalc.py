@@ -439,7 +439,11 @@ def endpoint_arrivals(calculation):
 def calculate(liberty, netlist_path, top, sdc):
     """({Key: Values}, [(Key, Values)] timed more than once, out-of-grid lookups, timed pairs, endpoint
     arrivals) of the calculator on one case."""
-    calculation, netlist, libraries = timed(liberty, netlist_path, top, sdc)
+    return collect(*timed(liberty, netlist_path, top, sdc))
+
+
+def collect(calculation, netlist, libraries):
+    """What calculate returns, from a Calculation and the netlist and libraries it was made of."""
     stages, twice = {}, []
     for mode in ("late", "early"):
         for stage in calculation.stages[mode]:

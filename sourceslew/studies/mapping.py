@@ -5,8 +5,9 @@ A library passes when Yosys and ABC map the design with no error, the mapped net
 only cells of that library, every input of every mapped instance has an arc to each output whose
 function depends on it (an input without one still maps, and OpenSTA then times nothing through it),
 OpenSTA links the netlist and reports a worst and a best path with no warning, and the calculator's
-every stage agrees with report_dcalc and its latest and earliest arrival with OpenSTA's paths within
-the dcalc agreement study's bound.
+every stage agrees with report_dcalc, every endpoint's arrivals with report_checks and its latest and
+earliest arrival with OpenSTA's paths within the dcalc agreement study's bound. The kit's own libraries
+are mapped and timed as any other.
 """
 
 import json
@@ -14,6 +15,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -222,27 +224,34 @@ def time_netlist(library_path, verilog, top, constraints, folder):
     return parse_report(output)
 
 
-def calculator_half(library_path, verilog, top, constraints, folder, paths):
+def calculator_half(library_path, verilog, top, constraints, folder, paths, opensta_seconds=None):
     """The calculator against OpenSTA on the mapped netlist: every stage against report_dcalc as in the
-    dcalc agreement study, and the latest and the earliest arrival over the endpoints against OpenSTA's
-    worst and best path. Returns (report lines, problems)."""
+    dcalc agreement study, every endpoint's arrivals against report_checks, and the latest and the
+    earliest arrival over the endpoints against OpenSTA's worst and best path. Returns (report lines,
+    problems)."""
     try:
-        ours, twice, records, pairs, arrivals_ours = dcalc.calculate(library_path, verilog, top, constraints)
+        started = time.monotonic()
+        calculation, netlist, libraries = dcalc.timed(library_path, verilog, top, constraints)
+        seconds = time.monotonic() - started
+        ours, twice, records, pairs, arrivals_ours = dcalc.collect(calculation, netlist, libraries)
         text = dcalc.run_opensta(library_path, verilog, top, constraints, folder / "dcalc.log")
         theirs, arrivals_theirs = dcalc.parse_report(text, pairs)
-        calculation, _, _ = dcalc.timed(library_path, verilog, top, constraints)
     except (ValueError, OSError) as error:
         return [], [f"the calculator against OpenSTA could not run: {error}"]
     comparisons, alone = dcalc.compare(ours, theirs, "ns_pf", "", "mapped")
-    arrival_misses, _ = dcalc.arrival_lines(arrivals_ours, arrivals_theirs, "ns_pf", "", "mapped")
+    arrival_misses, endpoints = dcalc.arrival_lines(arrivals_ours, arrivals_theirs, "ns_pf", "", "mapped")
     problems = [line[len("MISS "):] for line in dcalc.miss_lines(comparisons, "OpenSTA")
                 + dcalc.alone_lines(alone, "ns_pf", "", "mapped", "OpenSTA")
                 + dcalc.live_lines(ours, theirs, "ns_pf", "", "mapped", "OpenSTA") + arrival_misses]
     problems += [f"{key.text()}: timed twice by the calculator" for key, _ in twice]
     top_item = dcalc.worst(comparisons)
-    line = f"  calculator against OpenSTA: {len(set(ours) | set(theirs))} stages, {len(problems)} missed, "
+    line = (f"  calculator against OpenSTA: {len(set(ours) | set(theirs))} stages and {endpoints} endpoint arrivals, "
+            f"{len(problems)} missed, ")
     line += dcalc.worst_text(top_item) + (f" {top_item.key.text()} {top_item.quantity}" if top_item else "")
     lines = [line + f", {records} out-of-grid lookups"]
+    if opensta_seconds is not None:
+        lines.append(f"  wall time: the calculator {seconds:.2f} s to read, bind and time the mapped netlist, "
+                     f"OpenSTA {opensta_seconds:.2f} s to read, link and report its worst and best path")
     arrivals = {"max": [], "min": []}
     for endpoint in calculation.endpoints:
         arrivals["max"].append(endpoint.late.arrival)
@@ -278,11 +287,14 @@ def study_library(library_path, design, top, constraints, folder):
     if outcome.problems:
         return outcome
     try:
+        started = time.monotonic()
         outcome.paths = time_netlist(library_path, verilog, top, constraints, folder)
+        seconds = time.monotonic() - started
     except MappingError as error:
         outcome.problems.append(str(error))
         return outcome
-    outcome.calculator, problems = calculator_half(library_path, verilog, top, constraints, folder, outcome.paths)
+    outcome.calculator, problems = calculator_half(library_path, verilog, top, constraints, folder, outcome.paths,
+                                                   seconds)
     outcome.problems += problems
     return outcome
 
