@@ -10,11 +10,12 @@ with its own decks and measures, and R18 to R21 by a review of the second change
 OpenSTA 3.1.0, ngspice and Yosys run on small cases. R22 was found by the limits study on the first
 run of clkbuf_8, R23, R24, R26, R27 and R28 by the first runs of mux2i_1 and fa_2, and R25 while
 looking into a failure of tests/test_interrupt.py in which a stopped deck kept no points. R29 to R32
-were found by a review of the third change to the plan, which read the plan and the budgets. R33
-was found by the first characterisation of ebufn_2. R35 and R36 come from the fourth review of the
-plan, after a trial of the commands on a fresh clone at commit a63e047 found three that overwrote
-committed files, and R37 and R38 from the same review, which ran ngspice on its own ebufn_2 deck at
-ss_n40C_1v20.
+were found by a review of the third change to the plan, which read the plan and the budgets. R33 was
+found by the first characterisation of ebufn_2, and R34 by a review of the plan for side-state arcs,
+which ran OpenSTA 3.1.0 on a hand-written four-group cell. R35 and R36 come from the fourth review
+of the plan, after a trial of the commands on a fresh clone at commit a63e047 found three that
+overwrote committed files, and R37 and R38 from the same review, which ran ngspice on its own
+ebufn_2 deck at ss_n40C_1v20.
 
 .. list-table::
    :header-rows: 1
@@ -75,9 +76,12 @@ ss_n40C_1v20.
      - fa_2 with B and CIN tied low: propagating both senses of A to SUM gives 605.8 ps against
        OpenSTA's 505.1 ps.
      - high
-     - The sense under the tied side inputs is evaluated and groups of the other sense are dropped.
-       The function parser that this needs is built and tested.
-     - not built: release:calculator; parser in tests/test_states.py
+     - The sense of the output's function in the related pin is evaluated under the constants of the
+       instance, and the transitions of a sense it rules out carry no arrival, as in OpenSTA. Their
+       slews still merge at the output.
+     - tests/test_calc.py (fa_2 A to SUM with B and CIN tied low, nand2_1 with B tied low); the dcalc
+       cases states_tied and states_case (fa_2 with B and CIN low, mux2i_1 with S high and low) at three
+       corners in both unit sets; parser in tests/test_states.py
    * - R8
      - The time_unit_ignored fault scales indices, values and SDC times together, so a study that
        converts OpenSTA's numbers with the calculator's own unit sees no miss.
@@ -170,8 +174,14 @@ ss_n40C_1v20.
        paths would be 17% off OpenSTA on fa_2 A to SUM with B and CIN tied low at ss_n40C_1v20.
      - high
      - Both passes use every group of the pin pair, the default included. Where constants make some
-       ``when`` true, the groups whose ``when`` is false and the default are dropped.
-     - not built: release:side_state_arcs and release:calculator (rule in the side-state row)
+       ``when`` true, the groups whose ``when`` is false and the default are dropped. The slew at the
+       output is merged over every group, the dropped ones included, as OpenSTA merges it.
+     - tests/test_calc_states.py (two conditional groups in both orders, three with the fastest in
+       each place, a ``when`` made true, the slews of dropped groups); the OpenSTA reference cases
+       states and states_a1, states with its check by hand (tests/test_calc_opensta.py); the cell case
+       of a21oi_1 and the states cases written from the hand-written library of conditional groups and
+       studied against OpenSTA (tests/test_dcalc_cases.py); the libraries' conditional groups:
+       release:side_state_arcs
    * - R19
      - signoff checks a default group against its slowest state only when it has no conditional
        twins. With twins it brackets the default between the fastest and slowest state, so any fa_2
@@ -362,6 +372,21 @@ ss_n40C_1v20.
        both senses); tests/test_three_state_decks.py (a window that ends before the release fails);
        reports/characterise.txt (the disable tables and their passes); a sweep of 160 input
        transitions a corner in the manual (Three-state arcs)
+   * - R34
+     - A partial constant gives the wrong early delay. Case: a cell with a21oi_1's function whose B1
+       to Y has a default group of 0.50 ns and conditional groups of 0.20 (``!A1&!A2``), 0.40
+       (``!A1&A2``) and 0.45 ns (``A1&!A2``). With set_case_analysis 1 on A1 alone, two ``when``
+       conditions are false and none is true, and OpenSTA reports 0.45 ns early and 0.50 ns late.
+       The plan kept every group until some ``when`` was true, so the calculator would give 0.20 ns
+       early, up to 51.6% off on the real a21oi_1.
+     - high
+     - Every conditional group whose ``when`` is false is dropped, and the default only where some
+       ``when`` is true.
+     - the dcalc case states_tied (a21oi_1 with A1 tied high, A2 from a port and B1 in the chain)
+       written from the hand-written library of conditional groups, where the default and A1&!A2 stay
+       live (tests/test_dcalc_cases.py), and states_tied and states_case on the written libraries at
+       three corners in both unit sets; tests/test_calc_states.py (the four-group cell with A1 high by
+       a tie, by set_case_analysis on its port and on its pin); the OpenSTA reference case states_a1
    * - R35
      - A cell that misses could not leave a library. In a ``make lib`` run in which fa_2 misses at the
        caps, the run must write a seven-cell library and list fa_2 with its error. The rule allowed a

@@ -1077,34 +1077,57 @@ load are placed on an inner index value, between two values, in the last interva
 index_1 and of index_2, from the group's own index and counting the total net capacitance (Z's own
 included for ebufn_2). Two chains run through every cell, entered at its first and at its last input,
 so that slews come from real outputs, and a two-input case gives nand2_1, a21oi_1, nor3_4 and fa_2
-inputs of different arrival, whose worst and best paths start at different inputs. Side inputs are tied
-where no timing group is dropped by the constants (R7); the other inputs of mux2i_1 with S timed, of
-fa_2 and of ebufn_2 come from ports. Each corner has 11 cases, 130 instances and 497 timing groups in
-use, 994 pairs of edges a pass, so 11,928 stages over the three corners, both passes and both units.
+inputs of different arrival, whose worst and best paths start at different inputs. In these cases side
+inputs are tied in the first state under which every group of the timed pins keeps its sense; the
+other inputs of mux2i_1 with S timed, of fa_2 and of ebufn_2 come from ports. Two cases time the side
+states in which groups drop, each in a chain of its own from a port through inv_1, the cell and inv_1
+to a port: a21oi_1 B1 with A1 and A2 in each of the three states of B1, with A1 alone high (R34) and
+with both free, mux2i_1 with S high (through A1), S low (through A0) and S free (through S), and fa_2 A
+to SUM with B and CIN low (R7), with CIN alone low and with all free. states_tied ties the side inputs
+in the netlist and states_case holds them by set_case_analysis on ports of their own. In a library
+with conditional groups, the instances of a conditional group in its cell's case tie the side inputs
+where its ``when`` is true, and those of a default with conditional twins leave them to ports. With the
+committed libraries, which hold no conditional group, each corner has 13 cases, 196 instances, 1,258
+pairs of edges a pass and 177 output ports, so 15,096 stages and 4,248 endpoint arrivals over the
+three corners, both passes and both units.
 
-sourceslew/tcl/dcalc.tcl prints report_units and report_dcalc of every pin pair of every instance in
-both passes. A pin pair whose input is tied gives no stage, and a group that OpenSTA drops under the
-constants is named by the script and left out of the comparison, as the calculator would refuse it.
-The parser reads every line: an unparsed line, a Warning or Error line of OpenSTA, a missing or repeated
-marker, pin pair, edge or pass stops the study. Each stage of the calculator is compared with
-report_dcalc for the same instance, pins, edges and pass: the delay and the arc's own slew, within 1%
-of OpenSTA's value or 0.5 ps, whichever is larger. A stage that only one of the two times is a miss,
-which is how a wrong edge mapping shows. The library is also rewritten in ps and fF (``sourceslew
-rescale``) and the study runs again with the cases' ps and fF SDC; that run is compared with OpenSTA on
-its own and with the ns and pF run stage by stage. The report lists every miss on a ``MISS`` line and
-ends with the cases, the stages, the misses, the worst error in percent and ps with its stage, and the
-count of out-of-grid lookups.
+sourceslew/tcl/dcalc.tcl prints report_units, then for every pin pair of every instance its timing
+groups in report_dcalc's order, each with whether OpenSTA disables it under the constants, the sense
+that the constants leave and its cond, and report_dcalc in both passes, and last report_checks to every
+output port for each edge and pass. A pin pair with a pin tied in the netlist gives no stage. The parser
+reads every line: an unparsed line, a Warning or Error line of OpenSTA, a missing or repeated marker,
+pin pair, edge or pass stops the study. The cond is matched to the library's group of the same
+function (OpenSTA writes A1*!A2 for A1&!A2), so each conditional group's stages keep their own ``when``.
+Each stage of the calculator is compared with report_dcalc for the same instance, pins, group, edges
+and pass: the delay and the arc's own slew, within 1% of OpenSTA's value or 0.5 ps, whichever is
+larger, and whether it carries arrivals or is dropped. Dropped groups are compared too, because their
+slews still reach the next stage. A stage that only one of the two times is a miss, which is how a
+wrong edge mapping shows, and so is a stage live on one side and dropped on the other. Every output
+port's latest and earliest arrival of each edge is compared with report_checks within the same bound,
+and an arrival that one side has and the other lacks is a miss. The library is also rewritten in ps and
+fF (``sourceslew rescale``) and the study runs again with the cases' ps and fF SDC; that run is
+compared with OpenSTA on its own and with the ns and pF run stage by stage. The report lists every miss
+on a ``MISS`` line and ends with the cases, the stages, the endpoint arrivals, the misses, the worst
+error in percent and ps with its stage, and the count of out-of-grid lookups.
 
-``sourceslew study dcalc`` at commit ba23181 on the committed libraries (one core, 28 s) judged 33
-cases and 11,928 stages with no miss. The worst stage was nand2_1 B to Y, B rising, max, at
+``sourceslew study dcalc`` at commit bfda066 on the committed libraries (27 s) judged 39 cases, 15,096
+stages and 4,248 endpoint arrivals with no miss. The worst stage was nand2_1 B to Y, B rising, max, at
 tt_025C_1v80 in ns and pF, 0.0005 ps off (0.002%, OpenSTA prints six decimals of a ns), and the ps and
 fF runs gave the seconds of the ns and pF runs to 0.0000 ps at every stage. 2,880 lookups left the
-grid.
+grid. tests/test_dcalc_cases.py writes the cell case of a21oi_1 and both states cases from the
+hand-written library of conditional groups (tests/cases/calc/states/states.lib) and studies them in ns
+and pF: every stage and arrival agrees, and a calculator that keeps the default beside a true ``when``
+misses. The test studies that library in ns and pF alone, because ``sourceslew rescale`` rewrites a
+library through the Liberty writer, and the copy holds conditional groups only where the writer writes
+``when``.
 
 Each of the calculator's faults is a patch in tests/faults, planted in a copy of the project by
 signoff's faults check, whose command runs the study at tt_025C_1v80 and must print the line given.
 tests/test_faults.py also plants each in a copy and requires the copy's calculator to miss OpenSTA's
-committed values at u1 (inv_1 A to Y) of the chain reference case, and the clean copy to agree.
+committed values on the chain reference case, and the clean copy to agree. transposed_index and
+time_unit_ignored miss at u1 (inv_1 A to Y). negative_unate_wrong_edge gives u1 a rising output for a
+rising input, which the sense of inv_1's function drops, so nand2_1 gets no falling input and y no
+arrival.
 
 .. list-table::
    :header-rows: 1
@@ -1155,9 +1178,11 @@ Mapping
 
 ``sourceslew study mapping`` synthesises the committed design tests/cases/mapping/addsel.v (an 8-bit
 sum of two inputs or the xor of two inputs, chosen by a select, with the carry) and maps it with
-Yosys (``synth -top addsel -flatten``, then ``abc -liberty``) onto the library of every built corner
-and, with ``--sample-dir``, onto every sample library. make test maps onto lib/ and onto the sample
-that CI has just built in build/lib/sample. A library passes when:
+Yosys (``synth -top addsel -flatten``, then ``abc -liberty``) onto the library of every built corner,
+with ``--sample-dir`` onto every sample library, and with ``--kit-corners`` onto the kit's own Liberty
+of each corner named, read from $PDK_ROOT as any other library and never copied into the project.
+make test maps onto lib/, onto the sample that CI has just built in build/lib/sample and onto the
+kit's sky130_fd_sc_hd__tt_025C_1v80.lib. A library passes when:
 
 * Yosys and ABC end without an error;
 * the mapped netlist holds at least one cell, and only cells of that library;
@@ -1166,9 +1191,9 @@ that CI has just built in build/lib/sample. A library passes when:
 * OpenSTA reads the library and the mapped netlist, links it, reads tests/cases/mapping/addsel.sdc
   (a 10 ns virtual clock, 50 ps input transitions, 5 fF on the outputs) and reports a max and a min
   path (sourceslew/tcl/mapping.tcl), with no warning or error line;
-* the delay calculator times the mapped netlist, every stage agrees with report_dcalc as in the dcalc
-  agreement study, and its latest and earliest arrival over the endpoints agree with OpenSTA's worst
-  and best path, each within 1% or 0.5 ps.
+* the delay calculator times the mapped netlist, every stage agrees with report_dcalc and every
+  endpoint's arrivals with report_checks as in the dcalc agreement study, and its latest and earliest
+  arrival over the endpoints agree with OpenSTA's worst and best path, each within 1% or 0.5 ps.
 
 ABC skips three-state cells when it reads a library (Yosys 0.69 logs that it skipped
 sky130_fd_sc_hd__ebufn_2), so no mapped design holds ebufn_2. Where an instance of it is found, Z
@@ -1187,6 +1212,17 @@ the sample built by .ci/run at commit 375cb42, the calculator agreed with report
 the 952 stages on lib/ and 948 on the sample, the worst 0.0005 ps off, and gave OpenSTA's worst and
 best arrivals to the 0.1 ps that OpenSTA prints at every library (1165.5 ps and 62.6 ps on lib/ at
 tt_025C_1v80).
+
+The report also gives, for each library, the wall time of the calculator to read the library, the
+netlist and the SDC, bind the cells and time every endpoint in both passes, and that of OpenSTA to
+read, link and report the worst and best path (sourceslew/tcl/mapping.tcl). Run at commit bfda066 with
+``--kit-corners tt_025C_1v80`` on a shared machine, ABC mapped the design onto 56 instances of 16 of the
+kit's 428 cells (nor2_1, xnor2_1, xor2_1, o21ai_0, nand2_1, a21oi_1 and ten more, xor2_1 and xnor2_1
+with non_unate groups). The calculator agreed with report_dcalc at its 668 stages and with
+report_checks at its 36 endpoint arrivals, and gave OpenSTA's worst and best arrival of 1717.8 ps and
+67.4 ps. The calculator took 5.67 s against OpenSTA's 0.60 s, most of it in reading the kit's 13 MB
+Liberty, which it parses twice (once to list its cells, once for the cells used). On the written
+tt_025C_1v80 library the two took 0.21 s and 0.08 s.
 
 Delay calculator
 ----------------
@@ -1219,23 +1255,63 @@ It refuses an output under lib/ and its own input.
    * - SDC
      - create_clock, set_input_delay and set_output_delay (``-clock``, ``-clock_fall``, ``-rise``,
        ``-fall``, ``-min``, ``-max``, ``-add_delay`` on one clock edge), set_input_transition, set_load
-       (``-pin_load``, ``-wire_load``, ``-rise``, ``-fall``, ``-min``, ``-max``), get_ports, get_nets and
-       get_pins with names and glob patterns
+       (``-pin_load``, ``-wire_load``, ``-rise``, ``-fall``, ``-min``, ``-max``), set_case_analysis (0 or 1
+       on ports and pins), get_ports, get_nets and get_pins with names and glob patterns
      - any other command or option, a Tcl variable, a missing or garbled value, an object that matches
-       nothing, ``-add_delay`` with a second clock edge on one port
+       nothing, ``-add_delay`` with a second clock edge on one port, a case value other than 0 or 1
 
 The readers follow OpenSTA 3.1.0 where its behaviour was read from its own reports
 (tests/cases/calc/sdc/corners.tcl): an edge or pass option narrows a command to those keys and keeps
 the others from an earlier command, the input arrival includes the clock's edge time, ``-pin_load``
 and ``-wire_load`` of a port both count, and with both in one command only the pin load is set.
 
-A cell with a conditional timing group (``when``) or a timing type other than combinational,
-three_state_enable and three_state_disable is refused with its library, cell and group, because
-conditional groups and sequential arcs come later. Constants propagate through logic as in OpenSTA,
-and a pin tied to a constant starts no path. Where the constants at an instance would make a timing
-group's sense impossible (nand2_1 with B tied low, fa_2 A to SUM with B and CIN tied low), OpenSTA
-drops the group (R7), and the calculator refuses the run with the instance, the group and the
-constants, until side-state arcs are built.
+Every timing group of a pin pair is an arc of its own in both passes, the default group and the
+conditional groups (``when``) alike. With no constant at an instance, the late pass therefore takes
+the default's delay where it is the largest, and the early pass the fastest side state's. A ``when``
+is read with the function parser, and one that does not parse or names a pin the cell lacks is refused
+with the library, the line of its timing group, the cell and the group. A timing type other than
+combinational, three_state_enable and three_state_disable is refused with its library, cell and
+group, because sequential arcs come later.
+
+Constants come from 1'b0 and 1'b1 in the netlist, directly or through ``assign``, and from
+set_case_analysis. A case on an input port holds its whole net, a case on an output pin holds that
+pin and its net, and a case on an input pin holds that pin alone, so the other pins of its net still
+switch. A case on a pin that the netlist ties is refused. The constants propagate through every cell
+whose inputs fix the value of its function, as OpenSTA evaluates it (a mux2i_1 with A0 and A1 both
+high holds Y low whatever S does). A constant pin starts no path and carries no arrival. Under the
+constants of an instance the calculator drops what OpenSTA 3.1.0 drops from its search:
+
+.. list-table::
+   :header-rows: 1
+
+   * - at the instance
+     - dropped
+   * - a pin of the pair is constant
+     - the group
+   * - the group's ``when`` is false
+     - the group
+   * - the group has no ``when``, and the ``when`` of another group of the same pin pair is true
+     - the group
+   * - the output's function allows only one sense of the related pin (fa_2 A to SUM with B and CIN
+       low), or none (a21oi_1 A2 with A1 low)
+     - the transitions of the other sense (R7), or every transition
+   * - the output's three_state holds it disabled (ebufn_2 with TE_B high)
+     - the combinational groups into it, and the run is refused, because OpenSTA then starts an
+       unclocked path at the output
+
+A default group is therefore kept where the constants make some ``when`` false and none true, so that
+a21oi_1 with A1 alone held high is timed early by its state A1&!A2 and late by its default (R34).
+Three-state groups are not filtered by sense, because OpenSTA leaves their sense unknown. Slews do not
+follow these drops. OpenSTA gives each pin the largest slew late and the smallest early over every
+group into it, dropped or not, from the slews of the pins behind it whatever their constants, and so
+does the calculator. Only a pin tied in the netlist gives its groups no slew, while a pin held by
+set_case_analysis keeps the slew of its net. The same side state set by a tie and by a case can
+therefore give an output another slew, and with it another delay in the next stage. These rules were
+read from report_dcalc, report_checks and the pins' slews in OpenSTA 3.1.0 on hand-written cells (the
+four-group cell of the design review, R34, a mux and a full adder's sum with groups of both senses) and
+on the kit's xor2_1, xnor2_1 and mux2_1 with tied inputs, and the dcalc agreement study holds them at
+every corner. A constant that cuts every path from a pin makes OpenSTA report that pin as an
+unconstrained endpoint (u1/Y, internal pin), where the calculator reports output ports only.
 
 The load of a driver for an output edge is the sum over every pin on the net, the driver's own
 included, of rise_capacitance for a rising net and fall_capacitance for a falling one (capacitance
@@ -1316,22 +1392,33 @@ out, with a column for the out-of-grid lookups of each stage and a mark for disa
 out-of-grid lookup and a summary that counts them by variable and distance (within one last interval,
 two, five, or further). ``--json`` writes the same content with every time in seconds and every
 capacitance in farads, which its units field states (s and F), while sdc_units gives the units of the
-SDC numbers. Each stage carries its pin's kept slew and its arc's own. ``--every-path N`` lists every
+SDC numbers. Each stage carries its pin's kept slew and its arc's own. A stage timed by a conditional
+group names its ``when`` after the cell in the report (u2/Y (sky130_fd_sc_hd__a21oi_1) when !A1&!A2)
+and in the JSON (when, null for a group without one), so the early and the late path through one pin
+pair can name different groups. ``--every-path N`` lists every
 path from an input port to an output port through every arc and edge with late values, and stops with
 an error naming N when there are more.
 
-The calculator is compared with OpenSTA 3.1.0 on seven committed cases (tests/cases/calc/opensta: a
+The calculator is compared with OpenSTA 3.1.0 on nine committed cases (tests/cases/calc/opensta).
+Seven run on the tt_025C_1v80 and ss_n40C_1v20 libraries and the tt library rewritten in ps and fF: a
 chain of inv_1, nand2_1, a21oi_1 and clkbuf_8, a two-input case and its copy with the arrivals
 swapped, a net with two receivers and port loads, ebufn_2 with TE_B from a port, mux2i_1 S, and
-five outputs with output delays against both edges of a clock whose fall is at 4 ns of 10 ns) on the
-tt_025C_1v80 and ss_n40C_1v20 libraries and the tt library rewritten in ps and fF, 21 pairs. The loads
+five outputs with output delays against both edges of a clock whose fall is at 4 ns of 10 ns. Two run
+on tests/cases/calc/states/states.lib, the typical library's inv_1, a21oi_1, mux2i_1 and fa_2 with a
+conditional group for each side state whose tables are the default's times a factor (0.4, 0.8 and
+0.9 for a21oi_1 B1 in !A1&!A2, !A1&A2 and A1&!A2). In states the best path to y rising runs through
+a21oi_1 B1 in its fastest state and the worst through its default, and in states_a1 set_case_analysis
+holds A1 high, so the best paths take A1&!A2 and the default stays live. That makes 23 pairs. The loads
 and input transitions put lookups inside the grid, on index values, in the last interval and past the
 ends. make_expected.py in that folder runs report_checks and report_dcalc and writes the JSON that
 tests/test_calc_opensta.py compares with, within half of OpenSTA's last printed digit plus 1e-6 of the
 value for its single-precision arithmetic. Every endpoint's late and early arrival, required time and
-slack and every stage's delay, slews and load agree at all 21, the unconstrained paths are the same,
-and the ps and fF copy gives the seconds of its original. The
-dcalc agreement study (see Studies) judges every arc of every cell at every corner against
+slack and every stage's delay, slews, load and ``when`` agree at all 23, the unconstrained paths are
+the same, and the ps and fF copy gives the seconds of its original. By hand, at y rising in states,
+B1 of a21oi_1 rises at 28.268 ps into 5.056417 fF, and the default's cell_fall interpolated between
+0.013705 and 0.037565 ns and 0.0045697 and 0.0064027 pF gives 33.988 ps, OpenSTA's late delay, while
+0.4 of it, 13.595 ps, is the early delay of !A1&!A2; each arrival is the one before plus that delay.
+The dcalc agreement study (see Studies) judges every arc of every cell at every corner against
 report_dcalc.
 
 Sign-off and CI

@@ -370,7 +370,8 @@ def conditional_cases(tmp_path_factory):
 
 
 def study_ns_pf(conditional_cases):
-    # the writer of this branch drops when, so the ps and fF copy of the library is not studied here
+    # ns and pF alone: rescale rewrites the library through the Liberty writer, and the copy holds the
+    # conditional groups only where the writer writes when
     liberty, cases, folder = conditional_cases
     return dcalc.study_variant(CORNERS[0], "ns_pf", liberty, cases, folder, None)
 

@@ -1,11 +1,14 @@
 """Dcalc agreement study: every stage of the calculator against OpenSTA's report_dcalc on the same
 Liberty, netlist and SDC, on each written library and on its copy rewritten in ps and fF.
 
-A stage is one timing arc of one instance from one input edge to one output edge in one pass. Its
-delay and its own output slew must be within 1% of OpenSTA's value or 0.5 ps, whichever is larger,
-and the ps and fF copy must give the seconds of the ns and pF library within the same bound. A stage
-that one side times and the other does not is a miss. OpenSTA's report is read strictly: a warning,
-an unparsed line, or a missing or repeated section, pin pair, edge or pass stops the study.
+A stage is one timing arc of one timing group of one instance from one input edge to one output edge
+in one pass. Its delay and its own output slew must be within 1% of OpenSTA's value or 0.5 ps,
+whichever is larger, and the ps and fF copy must give the seconds of the ns and pF library within the
+same bound. A stage that one side times and the other does not is a miss, and so is a stage that one
+side searches for arrivals and the other drops under the constants. Every output port's latest and
+earliest arrival of each edge must agree with report_checks within the same bound. OpenSTA's report is
+read strictly: a warning, an unparsed line, or a missing or repeated section, pin pair, edge or pass
+stops the study.
 """
 
 import os

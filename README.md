@@ -41,14 +41,14 @@ Every output file is checked before the first simulation as well, and so is ever
     sourceslew trial [--ratio 2]   # ngspice's own step control against the fixed step, point by point (not in CI)
     sourceslew study pincap     # pin capacitances against a second simulation route
     sourceslew study limits     # max_capacitance and default_max_transition against second simulations
-    sourceslew study mapping    # Yosys and ABC map tests/cases/mapping/addsel.v onto each library, OpenSTA times it
+    sourceslew study mapping    # Yosys and ABC map tests/cases/mapping/addsel.v onto each library (--kit-corners: the kit's too), OpenSTA times it
     sourceslew study disable    # disable delays against a second simulation with Z held at a quarter of the swing
     sourceslew study zload      # signoff's points on Z of ebufn_2 again, Z's own capacitance taken off the load (after signoff)
     sourceslew guard            # prints signoff/pending and refuses rows that hold an accuracy check open
     sourceslew reference        # error against the kit's tables from the last signoff run (make reference)
     sourceslew calc --liberty FILE [FILE ...] --verilog FILE --sdc FILE [--top NAME] [--json FILE] [--report FILE] [--every-path N]
 
-times a flat netlist (as Yosys or OpenROAD write it) against the libraries and the SDC, and prints for every output port and edge the latest and the earliest path, stage by stage like OpenSTA's report_checks, with every table lookup that left the grid and a summary of how far out they went. Where an output port has set_output_delay against a clock, each path also gets its required time and slack as report_checks gives them, or the reason it has none. The report's first lines name the inputs that start at a slew or an arrival of zero and the endpoints left unconstrained. SDC numbers are in the units of the first library, while the JSON is in seconds and farads. A conditional timing group, a sequential arc and a constant that would drop a timing group are refused until side-state arcs are built. The manual's section on the delay calculator gives its rules and its agreement with OpenSTA 3.1.0 on the committed cases.
+times a flat netlist (as Yosys or OpenROAD write it) against the libraries and the SDC, and prints for every output port and edge the latest and the earliest path, stage by stage like OpenSTA's report_checks, with every table lookup that left the grid and a summary of how far out they went. Where an output port has set_output_delay against a clock, each path also gets its required time and slack as report_checks gives them, or the reason it has none. The report's first lines name the inputs that start at a slew or an arrival of zero and the endpoints left unconstrained. SDC numbers are in the units of the first library, while the JSON is in seconds and farads. Conditional timing groups (`when`) and constants, from 1'b0 and 1'b1 in the netlist and from set_case_analysis 0 or 1 on ports and pins, are timed as OpenSTA 3.1.0 times them: both passes use every group of a pin pair, and under constants a group whose `when` is false is dropped, and the default group where some `when` is true. A stage timed by a conditional group names its `when` in the report and the JSON. A sequential arc is refused. The manual's section on the delay calculator gives its rules and its agreement with OpenSTA 3.1.0 on the committed cases.
 
     sourceslew rescale --in FILE --out FILE [--time-unit 1ps] [--capacitance-unit 1ff]
 
