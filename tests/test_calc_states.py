@@ -248,3 +248,15 @@ def test_a_garbled_or_missing_when_is_refused_with_library_cell_group_and_line(t
     message = str(caught.value)
     assert message.startswith(f"{path}:{line}: cell {cell}, timing group B1->Y (combinational, when '{when}'): ")
     assert re.search(text, message), message
+
+
+def test_every_path_passes_over_a_pin_held_by_a_case():
+    pins = {"A1": "a1", "A2": "a1", "B1": "b1", "Y": "y"}
+    ports = [Port("a1", "input", 2), Port("b1", "input", 3), Port("y", "output", 4)]
+    netlist = Netlist("top", "top.v", ports, [Instance("u1", "four", pins, 20)], {"a1", "b1", "y"})
+    constraints = Constraints("top.sdc", NS, PF, cases={("pin", "u1/A1"): 1})
+    calculation = calc.calculate(library(four()), netlist, constraints, every_path=8)
+    found = {(path.start.vertex.name, path.points[1].vertex.name, path.stages[0].arc.group.when)
+             for path in calculation.paths}
+    assert found == {("a1", "u1/A2", None), ("b1", "u1/B1", None), ("b1", "u1/B1", "A1&!A2")}
+    assert len(calculation.paths) == 6

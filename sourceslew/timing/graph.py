@@ -254,7 +254,7 @@ def _sense(text, pin, state):
     positive_unate, negative_unate, non_unate, or None where pin cannot switch the output. A function
     with more inputs than are enumerated and none tied gives non_unate, which keeps every arc."""
     function = Function(text)
-    values = dict(state)
+    values = {name: value for name, value in state if name in function.inputs}
     free = [name for name in function.inputs if name not in values and name != pin]
     if len(free) > FREE_INPUTS:
         if values:

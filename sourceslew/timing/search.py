@@ -152,7 +152,8 @@ def _steps(graph, stages, vertex, edge):
     """(sink, sink edge, Stage or None) one step on from a pin and edge in the late pass."""
     for sink, arc in graph.fanout[vertex]:
         if arc is None:
-            yield sink, edge, None
+            if sink not in graph.values:
+                yield sink, edge, None
             continue
         for from_edge, to_edge in arc.transitions():
             if from_edge == edge and (arc, from_edge, to_edge) in stages:
