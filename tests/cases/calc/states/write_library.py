@@ -119,8 +119,9 @@ def main():
                             capture_output=True, text=True).stdout.strip()
     head = source[source.index("library ("):source.index('  cell ("')]
     head = re.sub(r'library \("[^"]*"\)', f'library ("{NAME}")', head, count=1)
-    comment = (f"/*\n  {NAME}: {', '.join(CELLS)} of {SOURCE.relative_to(ROOT)} (commit {commit}) with a conditional\n"
-               f"  group for each side state, written by tests/cases/calc/states/write_library.py as a test input\n*/\n")
+    comment = (f"/*\n  {NAME}: {', '.join(CELLS)} of {SOURCE.relative_to(ROOT)} at commit {commit},\n"
+               f"  with a conditional group for each side state\n"
+               f"  written by tests/cases/calc/states/write_library.py as a test input\n*/\n")
     cells = "".join(cell_text(source, cell) + "\n" for cell in CELLS)
     TARGET.write_text(comment + head + cells + "}\n")
     print(f"wrote {TARGET}", file=sys.stderr)
