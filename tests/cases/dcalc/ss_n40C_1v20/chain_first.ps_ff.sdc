@@ -24,11 +24,11 @@ set_load 3.957833 [get_nets n6]
 # u7/COUT load between values of index_2 (A->COUT positive_unate combinational)
 set_load 7.584383 [get_nets n7]
 # u7/B transition between values of index_1 (B->COUT positive_unate combinational)
-set_input_transition 56.92 [get_ports u7_b]
+set_input_transition 1051 [get_ports u7_b]
 # u7/CIN transition between values of index_1 (CIN->COUT positive_unate combinational)
-set_input_transition 244.6 [get_ports u7_cin]
+set_input_transition 56.92 [get_ports u7_cin]
 # u7/SUM load between values of index_2 (A->SUM positive_unate combinational)
-set_load 25.56 [get_ports u7_sum]
+set_load 2.924 [get_ports u7_sum]
 # u8/Z load between values of index_2 (A->Z positive_unate combinational)
 set_load 17.355917 [get_nets n8]
 # u8/TE_B transition between values of index_1 (TE_B->Z negative_unate three_state_enable)

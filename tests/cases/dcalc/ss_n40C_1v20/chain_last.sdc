@@ -14,7 +14,7 @@ set_input_transition 0.01324 [get_ports a]
 # u1/Y load between values of index_2 (A->Y negative_unate combinational)
 set_load 0.002965492 [get_nets n1]
 # u2/Y load between values of index_2 (B1->Y negative_unate combinational)
-set_load 0.00757085 [get_nets n2]
+set_load 0.00474385 [get_nets n2]
 # u3/Y load between values of index_2 (B->Y negative_unate combinational)
 set_load 0.02380025 [get_nets n3]
 # u4/Y load between values of index_2 (C->Y negative_unate combinational)
@@ -26,13 +26,13 @@ set_load 0.004882708 [get_nets n6]
 # u6/A0 transition between values of index_1 (A0->Y negative_unate combinational)
 set_input_transition 0.01324 [get_ports u6_a0]
 # u6/A1 transition between values of index_1 (A1->Y negative_unate combinational)
-set_input_transition 0.05692 [get_ports u6_a1]
+set_input_transition 0.1494 [get_ports u6_a1]
 # u7/SUM load between values of index_2 (CIN->SUM positive_unate combinational)
 set_load 0.023038217 [get_nets n7]
 # u7/A transition between values of index_1 (A->COUT positive_unate combinational)
 set_input_transition 0.01324 [get_ports u7_a]
 # u7/B transition between values of index_1 (B->COUT positive_unate combinational)
-set_input_transition 0.05692 [get_ports u7_b]
+set_input_transition 1.051 [get_ports u7_b]
 # u7/COUT load between values of index_2 (CIN->COUT positive_unate combinational)
 set_load 0.008654 [get_ports u7_cout]
 # u8/Z load between values of index_2 (TE_B->Z negative_unate three_state_enable)

@@ -47,4 +47,4 @@ set_load 0.027980708 [get_nets fa_2_cin_buffered]
 # fa_2/COUT load between values of index_2 (CIN->COUT positive_unate combinational)
 set_load 0.008654 [get_ports fa_2_cout]
 # fa_2/SUM load between values of index_2 (CIN->SUM positive_unate combinational)
-set_load 0.02556 [get_ports fa_2_sum]
+set_load 0.002924 [get_ports fa_2_sum]

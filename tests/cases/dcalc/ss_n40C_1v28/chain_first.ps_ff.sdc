@@ -24,11 +24,11 @@ set_load 4.101086 [get_nets n6]
 # u7/COUT load between values of index_2 (A->COUT positive_unate combinational)
 set_load 7.656195 [get_nets n7]
 # u7/B transition between values of index_1 (B->COUT positive_unate combinational)
-set_input_transition 45.45 [get_ports u7_b]
+set_input_transition 653.8 [get_ports u7_b]
 # u7/CIN transition between values of index_1 (CIN->COUT positive_unate combinational)
-set_input_transition 172.4 [get_ports u7_cin]
+set_input_transition 45.45 [get_ports u7_cin]
 # u7/SUM load between values of index_2 (A->SUM positive_unate combinational)
-set_load 25.99 [get_ports u7_sum]
+set_load 2.947 [get_ports u7_sum]
 # u8/Z load between values of index_2 (A->Z positive_unate combinational)
 set_load 17.995266 [get_nets n8]
 # u8/TE_B transition between values of index_1 (TE_B->Z negative_unate three_state_enable)

@@ -45,6 +45,6 @@ set_input_transition 0.1473 [get_ports fa_2_cin]
 # fa_2_buffer/Y load between values of index_2 (A->Y negative_unate combinational)
 set_load 0.028545672 [get_nets fa_2_cin_buffered]
 # fa_2/COUT load between values of index_2 (CIN->COUT positive_unate combinational)
-set_load 0.008758 [get_ports fa_2_cout]
+set_load 0.002948 [get_ports fa_2_cout]
 # fa_2/SUM load between values of index_2 (CIN->SUM positive_unate combinational)
-set_load 0.02599 [get_ports fa_2_sum]
+set_load 0.002947 [get_ports fa_2_sum]

@@ -9,10 +9,30 @@ set_input_delay 0 -clock virtual [get_ports a2_0_a2]
 set_input_delay 0 -clock virtual [get_ports a2_1_a2]
 set_input_delay 0 -clock virtual [get_ports a2_2_a2]
 set_input_delay 0 -clock virtual [get_ports a2_3_a2]
-set_input_delay 0 -clock virtual [get_ports b1_0_b1]
-set_input_delay 0 -clock virtual [get_ports b1_1_b1]
-set_input_delay 0 -clock virtual [get_ports b1_2_b1]
-set_input_delay 0 -clock virtual [get_ports b1_3_b1]
+set_input_delay 0 -clock virtual [get_ports b1_2_0_b1]
+set_input_delay 0 -clock virtual [get_ports b1_2_0_a1]
+set_input_delay 0 -clock virtual [get_ports b1_2_0_a2]
+set_input_delay 0 -clock virtual [get_ports b1_2_1_b1]
+set_input_delay 0 -clock virtual [get_ports b1_2_1_a1]
+set_input_delay 0 -clock virtual [get_ports b1_2_1_a2]
+set_input_delay 0 -clock virtual [get_ports b1_2_2_b1]
+set_input_delay 0 -clock virtual [get_ports b1_2_2_a1]
+set_input_delay 0 -clock virtual [get_ports b1_2_2_a2]
+set_input_delay 0 -clock virtual [get_ports b1_2_3_b1]
+set_input_delay 0 -clock virtual [get_ports b1_2_3_a1]
+set_input_delay 0 -clock virtual [get_ports b1_2_3_a2]
+set_input_delay 0 -clock virtual [get_ports b1_3_0_b1]
+set_input_delay 0 -clock virtual [get_ports b1_3_1_b1]
+set_input_delay 0 -clock virtual [get_ports b1_3_2_b1]
+set_input_delay 0 -clock virtual [get_ports b1_3_3_b1]
+set_input_delay 0 -clock virtual [get_ports b1_4_0_b1]
+set_input_delay 0 -clock virtual [get_ports b1_4_1_b1]
+set_input_delay 0 -clock virtual [get_ports b1_4_2_b1]
+set_input_delay 0 -clock virtual [get_ports b1_4_3_b1]
+set_input_delay 0 -clock virtual [get_ports b1_5_0_b1]
+set_input_delay 0 -clock virtual [get_ports b1_5_1_b1]
+set_input_delay 0 -clock virtual [get_ports b1_5_2_b1]
+set_input_delay 0 -clock virtual [get_ports b1_5_3_b1]
 set_output_delay 0 -clock virtual [get_ports a1_0_y]
 set_output_delay 0 -clock virtual [get_ports a1_1_y]
 set_output_delay 0 -clock virtual [get_ports a1_2_y]
@@ -21,10 +41,22 @@ set_output_delay 0 -clock virtual [get_ports a2_0_y]
 set_output_delay 0 -clock virtual [get_ports a2_1_y]
 set_output_delay 0 -clock virtual [get_ports a2_2_y]
 set_output_delay 0 -clock virtual [get_ports a2_3_y]
-set_output_delay 0 -clock virtual [get_ports b1_0_y]
-set_output_delay 0 -clock virtual [get_ports b1_1_y]
-set_output_delay 0 -clock virtual [get_ports b1_2_y]
-set_output_delay 0 -clock virtual [get_ports b1_3_y]
+set_output_delay 0 -clock virtual [get_ports b1_2_0_y]
+set_output_delay 0 -clock virtual [get_ports b1_2_1_y]
+set_output_delay 0 -clock virtual [get_ports b1_2_2_y]
+set_output_delay 0 -clock virtual [get_ports b1_2_3_y]
+set_output_delay 0 -clock virtual [get_ports b1_3_0_y]
+set_output_delay 0 -clock virtual [get_ports b1_3_1_y]
+set_output_delay 0 -clock virtual [get_ports b1_3_2_y]
+set_output_delay 0 -clock virtual [get_ports b1_3_3_y]
+set_output_delay 0 -clock virtual [get_ports b1_4_0_y]
+set_output_delay 0 -clock virtual [get_ports b1_4_1_y]
+set_output_delay 0 -clock virtual [get_ports b1_4_2_y]
+set_output_delay 0 -clock virtual [get_ports b1_4_3_y]
+set_output_delay 0 -clock virtual [get_ports b1_5_0_y]
+set_output_delay 0 -clock virtual [get_ports b1_5_1_y]
+set_output_delay 0 -clock virtual [get_ports b1_5_2_y]
+set_output_delay 0 -clock virtual [get_ports b1_5_3_y]
 # a1_0/A1 transition on a value of index_1 (A1->Y negative_unate combinational)
 set_input_transition 13.705 [get_ports a1_0_a1]
 # a1_0/Y load on a value of index_2 (A1->Y negative_unate combinational)
@@ -57,19 +89,83 @@ set_load 45.08 [get_ports a2_2_y]
 set_input_transition 896.4 [get_ports a2_3_a2]
 # a2_3/Y load on a value of index_2 (A2->Y negative_unate combinational)
 set_load 2.7367 [get_ports a2_3_y]
-# b1_0/B1 transition on a value of index_1 (B1->Y negative_unate combinational)
-set_input_transition 70.262 [get_ports b1_0_b1]
-# b1_0/Y load in the last interval of index_2 (B1->Y negative_unate combinational)
-set_load 29.03 [get_ports b1_0_y]
-# b1_1/B1 transition between values of index_1 (B1->Y negative_unate combinational)
-set_input_transition 53.91 [get_ports b1_1_b1]
-# b1_1/Y load past the end of index_2 (B1->Y negative_unate combinational)
-set_load 40.06 [get_ports b1_1_y]
-# b1_2/B1 transition in the last interval of index_1 (B1->Y negative_unate combinational)
-set_input_transition 699.9 [get_ports b1_2_b1]
-# b1_2/Y load on a value of index_2 (B1->Y negative_unate combinational)
-set_load 1.9532 [get_ports b1_2_y]
-# b1_3/B1 transition past the end of index_1 (B1->Y negative_unate combinational)
-set_input_transition 835 [get_ports b1_3_b1]
-# b1_3/Y load between values of index_2 (B1->Y negative_unate combinational)
-set_load 1.562 [get_ports b1_3_y]
+# b1_2_0/B1 transition on a value of index_1 (B1->Y negative_unate combinational)
+set_input_transition 70.262 [get_ports b1_2_0_b1]
+# b1_2_0/Y load in the last interval of index_2 (B1->Y negative_unate combinational)
+set_load 29.03 [get_ports b1_2_0_y]
+# b1_2_0/A1 transition between values of index_1 (A1->Y negative_unate combinational)
+set_input_transition 9.352 [get_ports b1_2_0_a1]
+# b1_2_0/A2 transition between values of index_1 (A2->Y negative_unate combinational)
+set_input_transition 25.64 [get_ports b1_2_0_a2]
+# b1_2_1/B1 transition between values of index_1 (B1->Y negative_unate combinational)
+set_input_transition 53.91 [get_ports b1_2_1_b1]
+# b1_2_1/Y load past the end of index_2 (B1->Y negative_unate combinational)
+set_load 40.06 [get_ports b1_2_1_y]
+# b1_2_1/A1 transition between values of index_1 (A1->Y negative_unate combinational)
+set_input_transition 9.352 [get_ports b1_2_1_a1]
+# b1_2_1/A2 transition between values of index_1 (A2->Y negative_unate combinational)
+set_input_transition 25.64 [get_ports b1_2_1_a2]
+# b1_2_2/B1 transition in the last interval of index_1 (B1->Y negative_unate combinational)
+set_input_transition 699.9 [get_ports b1_2_2_b1]
+# b1_2_2/Y load on a value of index_2 (B1->Y negative_unate combinational)
+set_load 1.9532 [get_ports b1_2_2_y]
+# b1_2_2/A1 transition between values of index_1 (A1->Y negative_unate combinational)
+set_input_transition 9.352 [get_ports b1_2_2_a1]
+# b1_2_2/A2 transition between values of index_1 (A2->Y negative_unate combinational)
+set_input_transition 25.64 [get_ports b1_2_2_a2]
+# b1_2_3/B1 transition past the end of index_1 (B1->Y negative_unate combinational)
+set_input_transition 835 [get_ports b1_2_3_b1]
+# b1_2_3/Y load between values of index_2 (B1->Y negative_unate combinational)
+set_load 1.562 [get_ports b1_2_3_y]
+# b1_2_3/A1 transition between values of index_1 (A1->Y negative_unate combinational)
+set_input_transition 9.352 [get_ports b1_2_3_a1]
+# b1_2_3/A2 transition between values of index_1 (A2->Y negative_unate combinational)
+set_input_transition 25.64 [get_ports b1_2_3_a2]
+# b1_3_0/B1 transition on a value of index_1 (B1->Y negative_unate combinational)
+set_input_transition 102.96 [get_ports b1_3_0_b1]
+# b1_3_0/Y load past the end of index_2 (B1->Y negative_unate combinational)
+set_load 40.06 [get_ports b1_3_0_y]
+# b1_3_1/B1 transition between values of index_1 (B1->Y negative_unate combinational)
+set_input_transition 86.61 [get_ports b1_3_1_b1]
+# b1_3_1/Y load on a value of index_2 (B1->Y negative_unate combinational)
+set_load 1.9532 [get_ports b1_3_1_y]
+# b1_3_2/B1 transition in the last interval of index_1 (B1->Y negative_unate combinational)
+set_input_transition 699.9 [get_ports b1_3_2_b1]
+# b1_3_2/Y load between values of index_2 (B1->Y negative_unate combinational)
+set_load 1.562 [get_ports b1_3_2_y]
+# b1_3_3/B1 transition past the end of index_1 (B1->Y negative_unate combinational)
+set_input_transition 835 [get_ports b1_3_3_b1]
+# b1_3_3/Y load in the last interval of index_2 (B1->Y negative_unate combinational)
+set_load 29.03 [get_ports b1_3_3_y]
+# b1_4_0/B1 transition on a value of index_1 (B1->Y negative_unate combinational)
+set_input_transition 125.37 [get_ports b1_4_0_b1]
+# b1_4_0/Y load on a value of index_2 (B1->Y negative_unate combinational)
+set_load 1.9532 [get_ports b1_4_0_y]
+# b1_4_1/B1 transition between values of index_1 (B1->Y negative_unate combinational)
+set_input_transition 114.2 [get_ports b1_4_1_b1]
+# b1_4_1/Y load between values of index_2 (B1->Y negative_unate combinational)
+set_load 1.562 [get_ports b1_4_1_y]
+# b1_4_2/B1 transition in the last interval of index_1 (B1->Y negative_unate combinational)
+set_input_transition 699.9 [get_ports b1_4_2_b1]
+# b1_4_2/Y load in the last interval of index_2 (B1->Y negative_unate combinational)
+set_load 29.03 [get_ports b1_4_2_y]
+# b1_4_3/B1 transition past the end of index_1 (B1->Y negative_unate combinational)
+set_input_transition 835 [get_ports b1_4_3_b1]
+# b1_4_3/Y load past the end of index_2 (B1->Y negative_unate combinational)
+set_load 40.06 [get_ports b1_4_3_y]
+# b1_5_0/B1 transition on a value of index_1 (B1->Y negative_unate combinational)
+set_input_transition 147.77 [get_ports b1_5_0_b1]
+# b1_5_0/Y load between values of index_2 (B1->Y negative_unate combinational)
+set_load 1.562 [get_ports b1_5_0_y]
+# b1_5_1/B1 transition between values of index_1 (B1->Y negative_unate combinational)
+set_input_transition 136.6 [get_ports b1_5_1_b1]
+# b1_5_1/Y load in the last interval of index_2 (B1->Y negative_unate combinational)
+set_load 29.03 [get_ports b1_5_1_y]
+# b1_5_2/B1 transition in the last interval of index_1 (B1->Y negative_unate combinational)
+set_input_transition 699.9 [get_ports b1_5_2_b1]
+# b1_5_2/Y load past the end of index_2 (B1->Y negative_unate combinational)
+set_load 40.06 [get_ports b1_5_2_y]
+# b1_5_3/B1 transition past the end of index_1 (B1->Y negative_unate combinational)
+set_input_transition 835 [get_ports b1_5_3_b1]
+# b1_5_3/Y load on a value of index_2 (B1->Y negative_unate combinational)
+set_load 1.9532 [get_ports b1_5_3_y]

@@ -26,15 +26,15 @@ set_load 6.998361 [get_nets n6]
 # u6/A0 transition between values of index_1 (A0->Y negative_unate combinational)
 set_input_transition 9.352 [get_ports u6_a0]
 # u6/A1 transition between values of index_1 (A1->Y negative_unate combinational)
-set_input_transition 25.64 [get_ports u6_a1]
+set_input_transition 86.61 [get_ports u6_a1]
 # u7/SUM load between values of index_2 (CIN->SUM positive_unate combinational)
 set_load 27.495017 [get_nets n7]
 # u7/A transition between values of index_1 (A->COUT positive_unate combinational)
 set_input_transition 9.352 [get_ports u7_a]
 # u7/B transition between values of index_1 (B->COUT positive_unate combinational)
-set_input_transition 25.64 [get_ports u7_b]
+set_input_transition 192.6 [get_ports u7_b]
 # u7/COUT load between values of index_2 (CIN->COUT positive_unate combinational)
-set_load 7.373 [get_ports u7_cout]
+set_load 3.191 [get_ports u7_cout]
 # u8/Z load between values of index_2 (TE_B->Z negative_unate three_state_enable)
 set_load 2.806527 [get_nets n8]
 # u8/A transition between values of index_1 (A->Z positive_unate combinational)

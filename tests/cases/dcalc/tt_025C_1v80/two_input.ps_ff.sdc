@@ -45,6 +45,6 @@ set_input_transition 86.61 [get_ports fa_2_cin]
 # fa_2_buffer/Y load between values of index_2 (A->Y negative_unate combinational)
 set_load 12.738361 [get_nets fa_2_cin_buffered]
 # fa_2/COUT load between values of index_2 (CIN->COUT positive_unate combinational)
-set_load 7.373 [get_ports fa_2_cout]
+set_load 3.191 [get_ports fa_2_cout]
 # fa_2/SUM load between values of index_2 (CIN->SUM positive_unate combinational)
-set_load 30.82 [get_ports fa_2_sum]
+set_load 3.191 [get_ports fa_2_sum]

@@ -45,6 +45,6 @@ set_input_transition 0.08661 [get_ports fa_2_cin]
 # fa_2_buffer/Y load between values of index_2 (A->Y negative_unate combinational)
 set_load 0.012738361 [get_nets fa_2_cin_buffered]
 # fa_2/COUT load between values of index_2 (CIN->COUT positive_unate combinational)
-set_load 0.007373 [get_ports fa_2_cout]
+set_load 0.003191 [get_ports fa_2_cout]
 # fa_2/SUM load between values of index_2 (CIN->SUM positive_unate combinational)
-set_load 0.03082 [get_ports fa_2_sum]
+set_load 0.003191 [get_ports fa_2_sum]
