@@ -9,7 +9,7 @@ sourceslew characterises sky130_fd_sc_hd cells in ngspice at supplies the kit do
 | lib/sourceslew_hd_ss_n40C_1v20.lib | inv_1, a21oi_1, nand2_1, nor3_4, clkbuf_8, mux2i_1, fa_2, ebufn_2 |
 | lib/sample/sourceslew_hd_sample_CORNER.lib | inv_1, nand2_1, a21oi_1 (on every second index value), clkbuf_8, ebufn_2, the sample that CI characterises again |
 
-Cell names are those of sky130_fd_sc_hd (sky130_fd_sc_hd__inv_1 and so on). ss_n40C_1v28 is the kit's lowest shipped corner, and signoff compares the tables there and at tt_025C_1v80 with the kit's own. The cells are simulated from the kit's netlist without layout parasitics, so signoff's bound for a plain netlist applies, a median error of at most 25%. The signoff run recorded in reports/reference.txt gives 11.9% at tt_025C_1v80 and 24.1% at ss_n40C_1v28, and the median and largest error of every cell and table kind; that run predates ebufn_2. Everything of the design that is not built or not met is listed in signoff/pending.
+Cell names are those of sky130_fd_sc_hd (sky130_fd_sc_hd__inv_1 and so on). ss_n40C_1v28 is the kit's lowest shipped corner, and signoff compares the tables there and at tt_025C_1v80 with the kit's own. The cells are simulated from the kit's netlist without layout parasitics, so signoff's bound for a plain netlist applies, a median error of at most 25%. The signoff run recorded in reports/reference.txt, that of .ci/run at commit 1160619, gives 13.6% at tt_025C_1v80 and 24.4% at ss_n40C_1v28 over every default and conditional group, and the median and largest error of every cell and table kind. Everything of the design that is not built or not met is listed in signoff/pending.
 
 The libraries hold timing and pin capacitance only: the delay and transition tables of every arc, the pin capacitances and max_capacitance. The three-state buffer ebufn_2 carries Z's capacitance with the driver off, and Z's index_2 is the total net capacitance, Z's own included, as OpenSTA sums it. Its disable delays (TE_B to Z, three_state_disable) are one-dimensional in the input transition and run to the time at which Z's held current counts as released, which the manual's section on three-state arcs gives. Each pin pair and sense with more than one side state (a21oi_1 B1, mux2i_1 A0 and A1, every arc of fa_2) has its default group, which holds the largest delay and transition over the states, and beside it a conditional group for each state with `when` and `sdf_cond` and that state's own tables. They hold no power or leakage groups. Times are in ns and capacitances in pF (`time_unit "1ns"`, `capacitive_load_unit (1, pf)`).
 
