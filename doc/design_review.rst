@@ -184,7 +184,7 @@ ebufn_2 deck at ss_n40C_1v20.
        output is merged over every group, the dropped ones included, as OpenSTA merges it.
      - tests/test_calc_states.py (two conditional groups in both orders, three with the fastest in
        each place, a ``when`` made true, the slews of dropped groups); the OpenSTA reference cases
-       states and states_a1, states with its check by hand (tests/test_calc_opensta.py); the cell case
+       states and states_a1, states with its hand calculation of the two lookups (tests/test_calc_opensta.py); the cell case
        of a21oi_1 and the states cases written from the hand-written library of conditional groups and
        studied against OpenSTA (tests/test_dcalc_cases.py); the libraries' conditional groups:
        release:side_state_arcs

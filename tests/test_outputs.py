@@ -299,7 +299,7 @@ def test_a_run_refused_for_a_missing_ngspice_creates_nothing(tmp_path, capsys, m
 def test_a_run_refused_for_its_report_creates_no_folder(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(cli, "Characteriser", no_simulation)
     fresh = tmp_path / "fresh"
-    (tmp_path / "report.txt").write_text("a report of someone else\n")
+    (tmp_path / "report.txt").write_text("a report of another tool\n")
     assert characterise("--cells", "a21oi_1", "--corners", TT, "--build", str(fresh / "build"),
                         "--out", str(fresh / "lib"), "--sample-out", str(fresh / "sample"),
                         "--report", str(tmp_path / "report.txt")) == 2
@@ -510,7 +510,7 @@ def test_dcalc_cases_are_not_written_over_a_file_of_another_writer(tmp_path):
 
     corner = tmp_path / "cases" / TT
     corner.mkdir(parents=True)
-    (corner / "inv_1.sdc").write_text("# constraints written by hand\n")
+    (corner / "inv_1.sdc").write_text("# constraints of another writer\n")
     with pytest.raises(CasesError, match=r"inv_1\.sdc was not written by `sourceslew study dcalc --write-cases`"):
         write_cases(configuration.load(), ROOT / "lib", tmp_path / "cases")
     assert [path.name for path in corner.iterdir()] == ["inv_1.sdc"]

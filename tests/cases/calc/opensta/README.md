@@ -31,4 +31,4 @@ The first key of each JSON file, made_by, names the script, the OpenSTA version 
 
 tests/test_opensta_cases.py checks the parser and makes two cases on two libraries again, which must equal the committed files. tests/test_calc_opensta.py compares the calculator with every file, when included, within half of the last printed digit (0.5 fs, 0.5 aF for a load) plus 1e-6 of the value for OpenSTA's single-precision arithmetic, required times and slacks included.
 
-The hand check in tests/test_calc_opensta.py takes y rising in the states case. B1 of u2 rises at 28.268 ps into 5.056417 fF (inv_1 A's fall_capacitance and 3 fF of set_load). The default group's cell_fall, interpolated by hand between the index values 0.013705 and 0.037565 ns and 0.0045697 and 0.0064027 pF, gives 33.988 ps, which is OpenSTA's late delay, and 0.4 of it, 13.595 ps, is the early delay of !A1&!A2. Each stage's arrival is the arrival before it plus its delay.
+The hand calculation in tests/test_calc_opensta.py takes y rising in the states case. B1 of u2 rises at 28.268 ps into 5.056417 fF (inv_1 A's fall_capacitance and 3 fF of set_load). The default group's cell_fall, interpolated bilinearly from its four entries between the index values 0.013705 and 0.037565 ns and 0.0045697 and 0.0064027 pF, gives 33.988 ps, which is OpenSTA's late delay, and 0.4 of it, 13.595 ps, is the early delay of !A1&!A2. Each stage's arrival is the arrival before it plus its delay.
