@@ -182,9 +182,9 @@ def test_every_case_gives_opensta_a_required_time_to_compare():
 
 def test_the_early_arrival_through_b1_takes_the_fastest_state_and_the_late_the_default():
     """A hand calculation at y rising in the states case, from the four table entries around the
-    point. u2's B1 rises at 28.268 ps into Y's load of inv_1 A's fall_capacitance (2.056417 fF) and 3 fF, which lie in index_1's interval from 0.013705 to 0.037565 ns
-    and index_2's from 0.0045697 to 0.0064027 pF of a21oi_1's B1 cell_fall, and !A1&!A2 holds 0.4 of the
-    default's tables."""
+    point. u2's B1 rises at 28.268 ps into Y's load of inv_1 A's fall_capacitance (2.056417 fF) and
+    3 fF, which lie in index_1's interval from 0.013705 to 0.037565 ns and index_2's from 0.0045697 to
+    0.0064027 pF of a21oi_1's B1 cell_fall, and !A1&!A2 holds 0.4 of the default's tables."""
     reference = json.loads((FOLDER / expected.case_path("states", "states_tt_025C_1v80")).read_text())
     rise = next(item for item in reference["endpoints"] if item["edge"] == "rise")
     late, early = (next(stage for stage in rise[side]["stages"] if stage["instance"] == "u2") for side in
