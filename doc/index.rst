@@ -227,7 +227,7 @@ ngspice's first error line, the template's name and the session's load log. A pr
 during a script fails the points of that script alone; the next script of the session starts a new
 process and loads the models again (tests/test_runner.py kills one).
 
-Four whole runs of ``make`` with an empty build/char simulated every point afresh. The first (commit
+Five whole runs of ``make`` with an empty build/char simulated every point afresh. The first (commit
 bd70036, a fresh clone, eight workers on an idle machine) took 33 min 30 s, the venv included, and
 the second (commit b005962, a fresh clone, six workers while a CI run used the other two cores)
 40 min 44 s; both gave the same tables of the seven cells of that time. The third (commit 375cb42,
@@ -235,10 +235,13 @@ a fresh clone, the first with ebufn_2, ``make WORKERS=5`` held to five cores whi
 others) took 50 min 47 s and gave the tables of the libraries committed before it to the last digit.
 The fourth (commit 3d11386, the first whose scripts set ``chgtol`` and ``trtol``, ``make WORKERS=6``
 held to six cores while a CI run used the other two and short sweeps and unit tests shared the six)
-took 45 min 39 s besides the venv and again gave every table to the last digit. The run recorded in
-reports/characterise.txt and lib/*.lib is a rerun at commit 71b63b9 on the store of the fourth, which
-simulated only ebufn_2's disable points under their new measure (see Three-state arcs) and reused
-every other point. ngspice's process time is the CPU time of its processes.
+took 45 min 39 s besides the venv and again gave every table to the last digit. Reruns on its store
+then simulated only what changed: ebufn_2's disable points under their new measure (commit 71b63b9,
+see Three-state arcs) and the points that the refinement of every side state's own tables adds
+(commit 08bf752, see Side states). The fifth (commit 1160619, a fresh clone, ``make WORKERS=8`` on
+eight cores that a helper's tests shared) took 37 min 30 s with the venv, gave the tables of those
+reruns to the last digit, and is recorded in reports/characterise.txt and lib/*.lib. ngspice's
+process time is the CPU time of its processes.
 
 .. list-table::
    :header-rows: 1
@@ -346,6 +349,30 @@ every other point. ngspice's process time is the CPU time of its processes.
      - 1.06
      - 46
      - 9.2
+     - 107 (fa_2)
+   * - 1160619, tt_025C_1v80
+     - 751
+     - 5115
+     - 5613
+     - 1.10
+     - 55
+     - 9.1
+     - 96 (fa_2)
+   * - 1160619, ss_n40C_1v28
+     - 767
+     - 5269
+     - 5658
+     - 1.07
+     - 55
+     - 9.4
+     - 105 (fa_2)
+   * - 1160619, ss_n40C_1v20
+     - 701
+     - 4740
+     - 4884
+     - 1.03
+     - 55
+     - 7.9
      - 107 (fa_2)
 
 In the run at bd70036 the ngspice processes kept 94% of the eight cores busy. At tt_025C_1v80 fa_2's

@@ -20,7 +20,7 @@ The machine needs Python 3.11 or newer with its venv module (the package is test
     make          # venv under build/, characterises the configured cells at the built corners, writes lib/
     make test     # everything CI runs
 
-`make` runs up to one busy ngspice process per core. `make WORKERS=4` sets another count. Each process keeps its cell's circuit and the kit's models loaded across every stage of a corner, which saves a model load of 8 to 10 s of CPU time a stage and session. A whole run from an empty build/char, `make WORKERS=6` at commit 3d11386, took 45 min 39 s on six cores while a CI run used two others (tt_025C_1v80 854 s, ss_n40C_1v28 932 s, ss_n40C_1v20 954 s, the venv apart) and gave the tables committed before it. The run recorded in reports/characterise.txt and lib/*.lib is a rerun at commit 71b63b9 on that run's store, which simulated only ebufn_2's disable points again. Earlier whole runs took 50 min 47 s (`make WORKERS=5` at commit 375cb42), 40 min 44 s (`make WORKERS=6` at commit b005962, seven cells) and 33 min 30 s (`make WORKERS=8` at commit bd70036, seven cells, on an otherwise idle machine). `make` rewrites lib/ and reports/characterise.txt, so git shows them changed after it. `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
+`make` runs up to one busy ngspice process per core. `make WORKERS=4` sets another count. Each process keeps its cell's circuit and the kit's models loaded across every stage of a corner, which saves a model load of 8 to 10 s of CPU time a stage and session. The run recorded in reports/characterise.txt and lib/*.lib, `make WORKERS=8` in a fresh clone at commit 1160619 with the conditional groups, took 37 min 30 s on eight cores that other tests shared (tt_025C_1v80 751 s, ss_n40C_1v28 767 s, ss_n40C_1v20 701 s, the venv included in the total), simulated every point afresh and gave the tables committed before it. Earlier whole runs took 45 min 39 s (`make WORKERS=6` at commit 3d11386 while a CI run used two other cores), 50 min 47 s (`make WORKERS=5` at commit 375cb42), 40 min 44 s (`make WORKERS=6` at commit b005962, seven cells) and 33 min 30 s (`make WORKERS=8` at commit bd70036, seven cells, on an otherwise idle machine). `make` rewrites lib/ and reports/characterise.txt, so git shows them changed after it. `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
 
 ## Sign-off
 
