@@ -797,10 +797,12 @@ largest centre error over the default's tables, and for each conditional group t
 error over that state's tables.
 
 A rerun over a store of points from before the conditional tables were checked reuses every stored
-point and simulates only the splits that the states' tables add. ``sourceslew characterise --cells
-a21oi_1 --corners tt_025C_1v80`` over the store of the run in reports/characterise.txt split B1 to Y
-once more (12 by 12 to 13 by 12, 319 to 355 points a series) and simulated those 216 points alone.
-A1 and A2 to Y kept their grids.
+point and simulates only the splits that the states' tables add. ``make WORKERS=6`` at commit
+08bf752, over the store of the run at commit 71b63b9, simulated 1004, 380 and 474 timing points at
+tt_025C_1v80, ss_n40C_1v28 and ss_n40C_1v20 and reused every other, and it gave 44 tables more index
+values (a21oi_1 B1 to Y at tt_025C_1v80 from 12 by 12 to 13 by 12). Every default entry at the index
+values of before was the same to the last digit, and a fresh run at commit 1160619 gave the same
+tables again.
 
 The caps are cost limits by count, set from what the arcs need. In the make lib run recorded in
 reports/characterise.txt no arc reached a cap. The two-dimensional tables needed at most 18 points an
