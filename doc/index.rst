@@ -799,8 +799,8 @@ error over that state's tables.
 A rerun over a store of points from before the conditional tables were checked reuses every stored
 point and simulates only the splits that the states' tables add. ``make WORKERS=6`` at commit
 08bf752, over the store of the run at commit 71b63b9, simulated 1004, 380 and 474 timing points at
-tt_025C_1v80, ss_n40C_1v28 and ss_n40C_1v20 and reused every other, and it gave 44 tables more index
-values (a21oi_1 B1 to Y at tt_025C_1v80 from 12 by 12 to 13 by 12). Every default entry at the index
+tt_025C_1v80, ss_n40C_1v28 and ss_n40C_1v20 and reused every other, and 44 default tables over the
+three corners gained index values (a21oi_1 B1 to Y at tt_025C_1v80 from 12 by 12 to 13 by 12). Every default entry at the index
 values of before was the same to the last digit, and a fresh run at commit 1160619 gave the same
 tables again.
 
