@@ -428,6 +428,35 @@ def dcalc(arguments):
     return 1 if failed else 0
 
 
+def sdf_readback(arguments):
+    from sourceslew.studies import sdf as sdf_study
+
+    config = configuration.load(arguments.config)
+    corners = _corners(arguments, config)
+    for name in corners:
+        path = Path(arguments.lib_dir) / f"{library.library_name(name)}.lib"
+        if not path.is_file():
+            raise OptionError(f"--lib-dir: {path} is missing")
+        if not (Path(arguments.cases) / name).is_dir():
+            raise OptionError(f"--cases: {Path(arguments.cases) / name} is missing")
+    for path, option in ((arguments.sdf_cases, "--sdf-cases"),):
+        if not Path(path).is_dir():
+            raise OptionError(f"{option}: {path} is missing")
+    for path, option in ((arguments.design, "--design"), (arguments.sdc, "--sdc")):
+        if not Path(path).is_file():
+            raise OptionError(f"{option}: {path} is missing")
+    for tool in ("yosys", "sta"):
+        if shutil.which(tool) is None:
+            raise OptionError(f"{tool} is not on PATH")
+    outputs.folder_check(arguments.build, "--build")
+    outputs.check(arguments.report, "--report", "study sdf", arguments.folders["report"])
+    make_folders(arguments.build)
+    title = f"SDF read-back study, written by `sourceslew study sdf` at commit {commit()}"
+    failed = sdf_study.run(corners, arguments.lib_dir, arguments.cases, arguments.sdf_cases, arguments.design,
+                           arguments.top, arguments.sdc, arguments.build, Path(arguments.report), title)
+    return 1 if failed else 0
+
+
 def trial(arguments):
     from sourceslew.characterise import trial as step_trial
 
@@ -538,6 +567,11 @@ def calc(arguments):
         if arguments.report and outputs.same(arguments.json, arguments.report):
             raise OptionError(f"--json: {arguments.json} is the --report file as well")
         outputs.check(arguments.json, "--json", "calc", inputs=inputs, recorded=True)
+    if arguments.sdf:
+        for option, other in (("--report", arguments.report), ("--json", arguments.json)):
+            if other and outputs.same(arguments.sdf, other):
+                raise OptionError(f"--sdf: {arguments.sdf} is the {option} file as well")
+        outputs.check(arguments.sdf, "--sdf", "calc", inputs=inputs, recorded=True)
 
     from sourceslew.timing.netlist import read_verilog
     from sourceslew.timing.sdc import read_sdc
@@ -553,6 +587,10 @@ def calc(arguments):
         constraints = read_sdc(arguments.sdc, netlist, time_unit, capacitance_unit)
         calculation = calculator.calculate(libraries, netlist, constraints, limit)
         text = f"Timing report, written by `{command_text(arguments)}`.\n\n" + calculator.report(calculation)
+        if arguments.sdf:
+            from sourceslew.timing import sdf
+
+            delays = sdf.write(calculation, "sourceslew", version())
     finally:
         if collecting:
             gc.enable()
@@ -565,6 +603,10 @@ def calc(arguments):
         write_text(arguments.json, json.dumps(calculator.to_json(calculation), indent=1) + "\n")
         outputs.record(arguments.json, "calc")
         print(f"wrote {arguments.json}", file=sys.stderr)
+    if arguments.sdf:
+        write_text(arguments.sdf, delays)
+        outputs.record(arguments.sdf, "calc")
+        print(f"wrote {arguments.sdf}", file=sys.stderr)
     return 0
 
 
@@ -688,6 +730,21 @@ def command_line():
     place(one, "--report", "build/studies/dcalc.txt", "file for the report")
     one.set_defaults(handler=dcalc)
 
+    one = which.add_parser("sdf", help="the calculator's SDF of every dcalc case and of the mapping design, read "
+                                       "back by OpenSTA, on each library and on its copy in ps and fF")
+    one.add_argument("--corners", help="comma-separated corner names (default: the built corners)")
+    configured(one)
+    place(one, "--lib-dir", "lib", "folder of the libraries")
+    place(one, "--cases", "tests/cases/dcalc", "folder of the dcalc agreement study's cases, one folder a corner")
+    place(one, "--sdf-cases", "tests/cases/sdf", "folder of the study's own cases and the mapping design's SDC in ps "
+                                                 "and fF")
+    place(one, "--design", "tests/cases/mapping/addsel.v", "Verilog of the mapping design")
+    one.add_argument("--top", default="addsel", help="top module of the mapping design (default: addsel)")
+    place(one, "--sdc", "tests/cases/mapping/addsel.sdc", "constraints of the mapping design in ns and pF")
+    place(one, "--build", "build/studies", "folder for the runs")
+    place(one, "--report", "build/studies/sdf.txt", "file for the report")
+    one.set_defaults(handler=sdf_readback)
+
     steps = commands.add_parser("trial", help="ngspice's own step control against the fixed step, point by point")
     steps.add_argument("--ratio", type=_ratio, default=2.0,
                        help="largest step of the step control over the fixed step (default: 2)")
@@ -723,6 +780,8 @@ def command_line():
     timing.add_argument("--sdc", required=True, metavar="FILE", help="constraints (required, no default)")
     timing.add_argument("--top", metavar="NAME", help="top module (default: none, for a netlist of one module)")
     timing.add_argument("--json", metavar="FILE", help="file for the report's content as JSON (default: none)")
+    timing.add_argument("--sdf", metavar="FILE", help="file for SDF 3.0 of every cell arc's early and late delay "
+                                                      "(default: none)")
     timing.add_argument("--every-path", metavar="N", help="list every start-to-end path too, and stop with an error "
                                                           "past N of them (default: none listed)")
     timing.add_argument("--report", metavar="FILE", help="file for the text report (default: standard output)")

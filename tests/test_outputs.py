@@ -368,7 +368,7 @@ def calc(liberty, *options):
                      "--sdc", str(CALC / "ebufn_inv.sdc"), *options])
 
 
-@pytest.mark.parametrize("option", ["--report", "--json"])
+@pytest.mark.parametrize("option", ["--report", "--json", "--sdf"])
 def test_calc_refuses_to_write_over_the_library_it_reads(tmp_path, capsys, option):
     liberty = tmp_path / "tt.lib"
     shutil.copyfile(ROOT / "lib" / f"sourceslew_hd_{TT}.lib", liberty)
@@ -386,6 +386,33 @@ def test_calc_reruns_its_report_and_json_to_their_own_paths(repository, tmp_path
     assert json.loads(written.read_text())["endpoints"]
     record = json.loads((repository / "build" / "written.json").read_text())
     assert record == {str(written.resolve()): "calc"}
+
+
+def test_calc_reruns_its_sdf_to_its_own_path_and_records_it(repository, tmp_path, capsys):
+    written = tmp_path / "calc.sdf"
+    for _ in range(2):
+        assert calc(ROOT / "lib" / f"sourceslew_hd_{TT}.lib", "--report", str(tmp_path / "calc.txt"), "--sdf",
+                    str(written)) == 0, capsys.readouterr().err
+    assert written.read_text().startswith('(DELAYFILE\n (SDFVERSION "3.0")\n (DESIGN "ebufn_inv")\n')
+    record = json.loads((repository / "build" / "written.json").read_text())
+    assert record == {str(written.resolve()): "calc"}
+
+
+@pytest.mark.parametrize("other", ["--report", "--json"])
+def test_calc_sdf_on_the_path_of_another_output_is_refused(repository, tmp_path, capsys, other):
+    target = tmp_path / "calc.out"
+    assert calc(ROOT / "lib" / f"sourceslew_hd_{TT}.lib", other, str(target), "--sdf", str(target)) == 2
+    one_line(capsys, f"--sdf: {target} is the {other} file as well")
+    assert not target.exists() and not (repository / "build").exists()
+
+
+def test_calc_sdf_over_a_file_that_it_did_not_record_is_refused(repository, tmp_path, capsys):
+    target = tmp_path / "two_stage.sdf"
+    shutil.copyfile(ROOT / "tests" / "cases" / "sdf" / "hand" / "two_stage.sdf", target)
+    assert calc(ROOT / "lib" / f"sourceslew_hd_{TT}.lib", "--sdf", str(target)) == 2
+    one_line(capsys, f"--sdf: {target} was not written by sourceslew calc (the record of written files names no "
+                     "sourceslew command)")
+    assert filecmp.cmp(target, ROOT / "tests" / "cases" / "sdf" / "hand" / "two_stage.sdf", shallow=False)
 
 
 def test_calc_json_over_a_file_that_it_did_not_record_is_refused(repository, tmp_path, capsys):
