@@ -36,6 +36,7 @@ studies: venv
 	$(BIN)/sourceslew study states --sample-dir build/lib/sample
 	$(BIN)/sourceslew study mapping --sample-dir build/lib/sample --kit-corners tt_025C_1v80
 	$(BIN)/sourceslew study dcalc
+	$(BIN)/sourceslew study sdf
 	$(BIN)/sourceslew study disable --sample-dir build/lib/sample --workers $(WORKERS)
 
 signoff: venv
