@@ -50,14 +50,22 @@ ebufn_2 deck at ss_n40C_1v20.
      - One merged IOPATH for the two timing groups of mux2i_1 S or fa_2 SUM is applied by OpenSTA to
        both input edges and moves arrivals by tens of picoseconds.
      - high
-     - Edge-qualified IOPATH entries.
-     - not built: release:sdf_writer, release:study/sdf_readback
+     - Edge-qualified IOPATH entries. Where an output transition follows from both input edges of a
+       pin pair, the writer gives the pair an entry for each input edge ((posedge S) and (negedge S)).
+     - tests/test_sdf_writer.py (mux2i_1 S and fa_2 A to SUM written per input edge);
+       tests/test_sdf_study.py (a merged entry moves the arrival and misses); the SDF read-back
+       study's cases mux2i_s and fa_sum, in which S or A rises at 0.5 ns and falls at 0, at three
+       corners in both unit sets
    * - R4
      - Arrivals equal "to the digits written" fail on rounding, and net arcs are never annotated.
      - high
-     - OpenSTA's arrival must equal the sum of the written IOPATH values; annotation is counted on
-       cell arcs only.
-     - not built: release:study/sdf_readback
+     - OpenSTA's arrival must equal the start of its path plus the written IOPATH values along it,
+       within half of the last written digit a stage and OpenSTA's single precision. Annotation is
+       counted on cell arcs only, and the arcs from pins tied in the netlist, which OpenSTA counts and
+       the writer leaves out, must be the unannotated ones.
+     - the SDF read-back study in make test (every dcalc case, mux2i_s, fa_sum and the mapping design
+       at three corners in both unit sets); tests/test_sdf_study.py (the hand-written SDF of a
+       two-stage chain with its arrivals added by hand, an arrival just past its bound)
    * - R5
      - A disable deck that pulls Z through 10 kohm starts with Z off its rail, so no point can be
        measured.
@@ -132,7 +140,10 @@ ebufn_2 deck at ss_n40C_1v20.
      - high
      - Every value parsed from the SDF is also compared with the calculator's delay for its
        instance, arc, edge and min or max, within half of the last written digit.
-     - not built: release:study/sdf_readback (rule in its row)
+     - the SDF read-back study in make test; the faults sdf_halved, sdf_min_max_swapped and
+       sdf_neighbour (tests/faults), each planted by tests/test_sdf_study.py and by signoff's faults
+       check, under which every arrival still equals its written sum and the comparison with the
+       calculator misses
    * - R15
      - With 0 to Z at 100 ps and 1 to Z at 115 ps, a writer that swaps cell_rise and cell_fall of the
        disable arc stays within the 25% bound of the second simulation.

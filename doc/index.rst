@@ -1044,6 +1044,11 @@ report naming its commit and library files and exits non-zero on a miss.
      - OpenSTA 3.1.0's report_dcalc on the same Liberty, netlist and SDC, every stage and edge of the
        committed cases in both passes, on each written library and on its copy in ps and fF
      - 1% or 0.5 ps, whichever is larger
+   * - SDF read-back (``sourceslew study sdf``)
+     - OpenSTA 3.1.0 reading the calculator's SDF with the Liberty, netlist and SDC of every dcalc
+       case, two cases of two-sense pins and the mapping design, on each written library and on its
+       copy in ps and fF (see SDF read-back)
+     - half of the last written digit a value
    * - Z load (``sourceslew study zload``, after signoff)
      - every point at which signoff's arcs check judged a delay or slew of Z, simulated with the
        capacitor at index_2 less Z's capacitance, against the table; and with the capacitor at index_2,
@@ -1302,13 +1307,88 @@ report_checks at its 36 endpoint arrivals, and gave OpenSTA's worst and best arr
 Liberty, which it parses twice (once to list its cells, once for the cells used). On the written
 tt_025C_1v80 library the two took 0.21 s and 0.08 s.
 
+SDF read-back
+~~~~~~~~~~~~~
+
+``sourceslew study sdf`` writes the SDF of the calculator's run (see SDF writer) on every case of the
+dcalc agreement study, on the two cases of tests/cases/sdf and on the mapping design, which Yosys and
+ABC map onto the library of each corner as in the mapping study. mux2i_s times mux2i_1 with S from a
+port and fa_sum times fa_2 with A from a port, each followed by inv_1, and in both the input rises at
+0.5 ns and falls at 0, so that one IOPATH for both of its edges would move the late arrival (R3). The
+dcalc cases hold the chains of nine stages, ebufn_2 with TE_B from a port and inv_1 after Z, the
+two-input case whose worst and best paths start at different inputs, and the tied inputs. Every built
+corner is run on the written library and on its copy in ps and fF, each case with its SDC in the same
+units (tests/cases/sdf/addsel.ps_ff.sdc for the mapping design).
+
+sourceslew/tcl/sdf.tcl runs one OpenSTA process for each library. It reads the library once and then,
+for every case, reads the netlist, links it, reads the SDC and the SDF, and prints
+``report_annotated_delay -cell -report_unannotated`` and report_checks to every output port for each
+edge and pass, with three digits more than the SDF writes. Linking a case clears the constraints and
+annotations of the one before, as a run of two designs in one process showed. A case passes when:
+
+* read_sdf and everything after it print no Warning or Error line;
+* report_annotated_delay counts every cell arc annotated but those from a pin tied in the netlist, and
+  lists exactly those as unannotated. OpenSTA 3.1.0 keeps the arcs of a tied pin and counts them,
+  while the writer gives a tied pin no IOPATH. Net arcs are not written, so only cell arcs are counted
+  (R4);
+* every endpoint's late and early arrival in report_checks equals the start of its path (the input
+  external delay) plus the written IOPATH value of each cell arc along the path that OpenSTA reports,
+  within the bound below (R4);
+* the same arrival equals the calculator's within the bound below, counted over the longer of the two
+  paths;
+* every value parsed from the SDF equals the calculator's delay for its instance, pin pair, input edge,
+  transition and pass within half of the last written digit, and every delay of the calculator is
+  written (R14).
+
+The bound of an arrival is half of the last written digit a stage for the rounding of the written
+values, plus two single-precision steps of the arrival a stage and two for the start, plus the
+rounding of the two printed times. OpenSTA holds times as single-precision floats in seconds, whose
+step at 7.8 ns is 0.89 fs, more than half of a written digit. With half a digit a stage alone, arrivals
+of one stage from about 7.5 ns up missed their written sum at ss_n40C_1v28 and ss_n40C_1v20, by up to
+0.89 fs, 1.78 times that bound (fa_2 a_sum_12_3 with SUM rising at 17.87 ns at ss_n40C_1v20 in ps).
+
+The SDF is read by the study's own parser, which takes the header in the order written, then CELL,
+CELLTYPE, INSTANCE, DELAY, ABSOLUTE and IOPATH entries of two or six (min::max) triples with the
+written decimals, and nothing else. A garbled SDF, an SDF of another design (its DESIGN, or a CELL of
+an instance that the netlist lacks), a TIMESCALE other than the library's time_unit, an instance
+without its CELL and a second CELL of one instance each stop the study, and so do an unparsed line of
+OpenSTA's output and a missing or repeated marker. The report gives for each corner and unit set the
+cases, instances, IOPATH entries, values, annotated arcs and endpoint arrivals, and every miss on a
+``MISS`` line that names the instance, the pin pair, the input edge, the SDF transition and the pass
+(u1 A->Y fall->01 max). It ends with the totals, the worst share of each bound with its place and the
+wall time. tests/test_sdf_study.py reads a hand-written SDF of a two-stage chain
+(tests/cases/sdf/hand), whose arrivals are added by hand, through the study's parser and OpenSTA, and
+holds every refusal above.
+
+Each of the writer's faults is a patch in tests/faults. OpenSTA reads the faulty values and sums them,
+so no arrival misses its written sum, and the comparison with the calculator catches each.
+tests/test_sdf_study.py plants each in a copy and runs the copy's study at tt_025C_1v80 on chain_first,
+mux2i_s, fa_sum and the mapping design, and the clean copy passes. signoff's faults check runs the
+study at tt_025C_1v80 on every case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - planted in sourceslew/timing/sdf.py
+     - the study prints
+   * - sdf_halved
+     - every written value halved
+     - MISS ns_pf tt_025C_1v80 chain_first u1 A->Y fall->01 max: written
+   * - sdf_min_max_swapped
+     - the late delay first and the early delay last in every triple
+     - MISS ns_pf tt_025C_1v80 chain_first u7 A->COUT fall->10 max: written
+   * - sdf_neighbour
+     - each instance given the delays of the next instance of its cell
+     - MISS ns_pf tt_025C_1v80 chain_first u1 A->Y fall->01 max: written
+
 Delay calculator
 ----------------
 
 ``sourceslew calc`` times a flat netlist against any Liberty and an SDC file, in Python
 (sourceslew/timing):
 
-    sourceslew calc --liberty FILE [FILE ...] --verilog FILE --sdc FILE [--top NAME] [--json FILE] [--report FILE] [--every-path N]
+    sourceslew calc --liberty FILE [FILE ...] --verilog FILE --sdc FILE [--top NAME] [--json FILE] [--sdf FILE] [--report FILE] [--every-path N]
 
 Each Liberty file is read with its own time_unit and capacitive_load_unit, and a file without them is
 refused. A cell is taken from the first file that holds it, as OpenSTA's link does. SDC numbers are in
@@ -1499,6 +1579,88 @@ B1 of a21oi_1 rises at 28.268 ps into 5.056417 fF, and the default's cell_fall i
 The dcalc agreement study (see Studies) judges every arc of every cell at every corner against
 report_dcalc.
 
+SDF writer
+~~~~~~~~~~
+
+``--sdf FILE`` writes SDF 3.0 from the same run as the report. The header holds SDFVERSION "3.0",
+DESIGN with the top module, PROGRAM "sourceslew" and VERSION with the package version, DIVIDER / and
+TIMESCALE in the time_unit of the first library (1ns for the written libraries, 1ps for their copies
+in ps). Every instance of the netlist gets one CELL with its CELLTYPE and INSTANCE, in netlist order.
+A character of a name other than a letter, a digit or an underscore is escaped (``u\[3\]``). Each pin
+pair of an instance gets an IOPATH under DELAY ABSOLUTE with a (min::max) triple for each output
+transition, min from the early pass and max from the late pass, each at that instance's own input
+slews and loads. Nets carry no INTERCONNECT, because a lumped load has no wire delay, and a pin tied to
+1'b0 or 1'b1 gets no IOPATH from it. The file follows the output rule of ``--json``: a new path or a
+file that calc wrote, as build/written.json records it, and never an input, the ``--report`` file or
+the ``--json`` file.
+
+Where a pin pair has several timing groups, its IOPATH carries the least early delay and the greatest
+late delay over the groups that the constants leave live, with no COND. OpenSTA 3.1.0 annotates a
+plain IOPATH onto every group of the pin pair, the conditional groups included, as report_dcalc of
+mux2i_1 A0 to Y showed on a hand-written SDF. Where the constants leave no group live for a
+transition (a pin held by set_case_analysis), every group counts, so that OpenSTA still annotates the
+arc, whose delay then carries no arrival.
+
+Where two timing groups of opposite sense join one pin pair, one output transition follows from both
+input edges (mux2i_1 S to Y, fa_2 A, B and CIN to SUM). OpenSTA applies an IOPATH without an edge to
+both input edges, so such a pair gets an entry for each input edge, here from mux2i_s at
+tt_025C_1v80:
+
+.. code-block:: none
+
+    (IOPATH (posedge S) Y (0.121304::0.121304) (0.048443::0.048443))
+    (IOPATH (negedge S) Y (0.109667::0.109667) (0.089508::0.089508))
+
+With S rising at 0.5 ns and falling at 0, OpenSTA reads these back and reports y rising at
+0.610977 ns, the calculator's arrival. One merged entry with the larger delay of each transition gives
+the fall of Y the delay of S falling for S rising as well, and y rises at 0.652042 ns. On fa_sum the
+merged entry of A to SUM moves the late fall of y from 0.683418 ns to 0.924028 ns (R3,
+tests/test_sdf_study.py).
+
+Every IOPATH into Z of ebufn_2 has six triples in SDF's order, with () where the pin pair has no such
+transition. report_dcalc on the read-back SDF shows each value under its own transition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - transition
+     - A to Z
+     - TE_B to Z
+   * - 01
+     - A rising, cell_rise
+     - ()
+   * - 10
+     - A falling, cell_fall
+     - ()
+   * - 0Z
+     - ()
+     - TE_B rising, three_state_disable cell_rise
+   * - Z1
+     - ()
+     - TE_B falling, three_state_enable cell_rise
+   * - 1Z
+     - ()
+     - TE_B rising, three_state_disable cell_fall
+   * - Z0
+     - ()
+     - TE_B falling, three_state_enable cell_fall
+
+Each value is written in decimal with the decimals that keep it within half a femtosecond of the
+calculator's delay, rounded half to even: six in ns and three in ps (five and four for 100ps and
+10ps). A negative disable delay (1 to Z) is written with its sign. A table entry that the calculator
+reads on an index value can end in a seventh decimal of 5 in ns, and is then written exactly half a
+digit away from it.
+
+The SDF read-back study (see Studies) ran at commit 686cd3e on the committed libraries in 25.7 s,
+pinned to cores 4 and 5 with ``taskset -c 4,5`` while other runs shared the machine. Its 96 case runs
+(16 cases at three corners in both unit sets) compared 27,792 written values with the calculator's
+delays and 8,040 endpoint arrivals with their written sums and with the calculator, and OpenSTA
+annotated 16,080 of the 25,314 cell arcs, the other 9,234 being those from tied pins. Nothing missed.
+The worst written value lay exactly half a digit from the calculator's (fa_2 b_cout_4_0 B to COUT,
+0.3884585 ns written as 0.388458). The worst arrival against its written sum used 0.135 of its bound
+(fa_sum y rising late at ss_n40C_1v20 in ps), and the worst against the calculator 0.971 (nor3_4 a_1
+at ss_n40C_1v20, one stage whose written value lies 0.495 fs from the calculator's).
+
 Speed
 ~~~~~
 
@@ -1576,8 +1738,9 @@ Sign-off and CI
 ---------------
 
 signoff/sourceslew.toml includes the locked limits, adds the library of each built corner, the cells,
-a [[rebuilt]] entry for the sample and four [[fault]] entries (disable_swap, transposed_index,
-negative_unate_wrong_edge and time_unit_ignored, see Studies). Only a last line of SIGNOFF PASS is
+a [[rebuilt]] entry for the sample and seven [[fault]] entries (disable_swap, transposed_index,
+negative_unate_wrong_edge, time_unit_ignored, sdf_halved, sdf_min_max_swapped and sdf_neighbour, see
+Studies). Only a last line of SIGNOFF PASS is
 signed off. While the Z items of ebufn_2 stand under their 'tool:' row, signoff run ends in SIGNOFF
 OPEN.
 

@@ -30,7 +30,7 @@ The project needs the machine's `signoff` command. It re-simulates every written
 
 After `make`, the command is build/venv/bin/sourceslew. Every command runs inside the repository, which is the current folder or the nearest folder above it that holds config/library.toml. The command reads config/library.toml and signoff/sourceslew.limits.toml of that repository, and its default folders and files (lib, build, signoff/pending and the others that `--help` lists) lie in it. It can therefore be run from any subfolder, and a command installed by `pip install .` works in any checkout. A path given on the command line is taken from the current folder, and `--config` names another library configuration than config/library.toml. `sourceslew --version` prints the package version.
 
-No command writes over a file that it did not write. An output goes to a new path, to the command's own default, or over a file that the same subcommand wrote, which the file names on its first line (a library in its first comment, the JSON of `calc` in the record build/written.json). An output is never one of the command's inputs. A refused input is one line on standard error and exit status 2, and a refused run creates no folder or file. A check that fails, such as a study's miss or the guard, exits with status 1.
+No command writes over a file that it did not write. An output goes to a new path, to the command's own default, or over a file that the same subcommand wrote, which the file names on its first line (a library in its first comment, the JSON and SDF of `calc` in the record build/written.json). An output is never one of the command's inputs. A refused input is one line on standard error and exit status 2, and a refused run creates no folder or file. A check that fails, such as a study's miss or the guard, exits with status 1.
 
     sourceslew characterise [--corners tt_025C_1v80,ss_n40C_1v28] [--cells inv_1,nand2_1] [--workers N] [--report FILE] [--config FILE]
 
@@ -44,12 +44,15 @@ Every output file is checked before the first simulation as well, and so is ever
     sourceslew study states     # every default group against the largest of its conditional groups, point by point
     sourceslew study mapping    # Yosys and ABC map tests/cases/mapping/addsel.v onto each library (--kit-corners: the kit's too), OpenSTA times it
     sourceslew study disable    # disable delays against a second simulation with Z held at a quarter of the swing
+    sourceslew study sdf        # the calculator's SDF of every dcalc case, two cases of two-sense pins and the mapping design, read back by OpenSTA
     sourceslew study zload      # signoff's points on Z of ebufn_2 again, Z's own capacitance taken off the load (after signoff)
     sourceslew guard            # prints signoff/pending and refuses rows that hold an accuracy check open
     sourceslew reference        # error against the kit's tables from the last signoff run (make reference)
-    sourceslew calc --liberty FILE [FILE ...] --verilog FILE --sdc FILE [--top NAME] [--json FILE] [--report FILE] [--every-path N]
+    sourceslew calc --liberty FILE [FILE ...] --verilog FILE --sdc FILE [--top NAME] [--json FILE] [--sdf FILE] [--report FILE] [--every-path N]
 
 times a flat netlist (as Yosys or OpenROAD write it) against the libraries and the SDC, and prints for every output port and edge the latest and the earliest path, stage by stage like OpenSTA's report_checks, with every table lookup that left the grid and a summary of how far out they went. Where an output port has set_output_delay against a clock, each path also gets its required time and slack as report_checks gives them, or the reason it has none. The report's first lines name the inputs that start at a slew or an arrival of zero and the endpoints left unconstrained. SDC numbers are in the units of the first library, while the JSON is in seconds and farads. Conditional timing groups (`when`) and constants, from 1'b0 and 1'b1 in the netlist and from set_case_analysis 0 or 1 on ports and pins, are timed as OpenSTA 3.1.0 times them: both passes use every group of a pin pair, and under constants a group whose `when` is false is dropped, and the default group where some `when` is true. A stage timed by a conditional group names its `when` in the report and the JSON. A sequential arc is refused. The manual's section on the delay calculator gives its rules and its agreement with OpenSTA 3.1.0 on the committed cases.
+
+`--sdf FILE` writes SDF 3.0 from the same run, with one CELL an instance and one IOPATH a pin pair that carries the early delay as min and the late delay as max in the first library's time unit. Where both edges of a pin reach one output transition (mux2i_1 S, fa_2 A, B and CIN to SUM), the pair gets an entry for each input edge, and every IOPATH into Z of ebufn_2 carries the six transitions. Nets carry no INTERCONNECT, and a tied pin gets no IOPATH. `sourceslew study sdf` has OpenSTA read it back on every case at every corner, in ns and pF and in ps and fF, and holds every written value to the calculator's delay within half of the last written digit (the manual's section on the SDF writer).
 
     sourceslew rescale --in FILE --out FILE [--time-unit 1ps] [--capacitance-unit 1ff]
 
