@@ -220,3 +220,24 @@ def fake(late, early):
 def test_each_pass_picks_over_the_live_groups_in_either_order(late, early, largest, least):
     found = sdf.pair_delays(fake(late, early))
     assert found == {("u1", "A", "Y"): {("rise", "10"): {"max": largest, "min": least}}}
+
+
+def test_a_non_unate_pair_gets_an_entry_for_each_input_edge():
+    instance = SimpleNamespace(name="u1", cell="xor")
+    group = SimpleNamespace(related_pin="A", timing_type="combinational")
+    arc = SimpleNamespace(instance=instance, source=SimpleNamespace(pin="A"), sink=SimpleNamespace(pin="Y"), group=group)
+    edges = [("rise", "rise"), ("rise", "fall"), ("fall", "rise"), ("fall", "fall")]
+
+    def made(offset):
+        return [SimpleNamespace(arc=arc, from_edge=source, to_edge=sink, delay=offset + number, live=True)
+                for number, (source, sink) in enumerate(edges)]
+
+    output = SimpleNamespace(name="Y", direction="output", timing=[group], three_state=None)
+    model = SimpleNamespace(name="xor", pins=[SimpleNamespace(name="A", direction="input"), output])
+    calculation = SimpleNamespace(stages={"late": made(10.0), "early": made(0.0)},
+                                  netlist=SimpleNamespace(instances=[instance]),
+                                  graph=SimpleNamespace(cells={"u1": ("lib", model)}))
+    [cell] = sdf.cells(calculation)
+    assert [(entry.edge, entry.values) for entry in cell.entries] == [
+        ("rise", {"01": {"max": 10.0, "min": 0.0}, "10": {"max": 11.0, "min": 1.0}}),
+        ("fall", {"01": {"max": 12.0, "min": 2.0}, "10": {"max": 13.0, "min": 3.0}})]
