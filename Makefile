@@ -33,6 +33,7 @@ sample: venv
 studies: venv
 	$(BIN)/sourceslew study pincap --workers $(WORKERS)
 	$(BIN)/sourceslew study limits --workers $(WORKERS)
+	$(BIN)/sourceslew study otherload --workers $(WORKERS)
 	$(BIN)/sourceslew study states --sample-dir build/lib/sample
 	$(BIN)/sourceslew study mapping --sample-dir build/lib/sample --kit-corners tt_025C_1v80
 	$(BIN)/sourceslew study dcalc

@@ -313,14 +313,14 @@ def characterise(arguments):
 
 
 STUDIES = {"pincap": "pin capacitance study", "limits": "limits study", "disable": "three-state disable study",
-           "zload": "Z load study"}
+           "zload": "Z load study", "otherload": "other-output load study"}
 
 # the studies that also run on the sample libraries
 SAMPLED = ("disable",)
 
 
 def study(arguments):
-    from sourceslew.studies import disable, limits, pincap, zload
+    from sourceslew.studies import disable, limits, otherload, pincap, zload
 
     config = configuration.load(arguments.config)
     kit = Kit(**config.kit)
@@ -347,7 +347,8 @@ def study(arguments):
     make_folders(arguments.build)
     report = Path(arguments.report)
     title = f"{STUDIES[arguments.study]}, written by `sourceslew study {arguments.study}` at commit {commit()}"
-    module = {"pincap": pincap, "limits": limits, "disable": disable, "zload": zload}[arguments.study]
+    module = {"pincap": pincap, "limits": limits, "disable": disable, "zload": zload,
+              "otherload": otherload}[arguments.study]
     missed = module.run(config, kit, corners, arguments.lib_dir, arguments.workers, arguments.build, report, title,
                         **options)
     return 1 if missed else 0

@@ -49,6 +49,27 @@ def test_two_outputs_both_carry_the_point_load():
     assert unit.lines.index("alter clsum = 2e-15") < unit.lines.index("tran 1e-12 2e-09 0 1e-12")
 
 
+def test_an_output_named_in_others_carries_its_own_load():
+    """fa_2: a SUM point with COUT at 144.91 fF, the load of the other output given apart."""
+    levels = {"A": (0.0, 1.8), "B": (0.0, 0.0), "CIN": (0.0, 0.0)}
+    point = Point(0, levels, "A", 1e-10, 2e-15, 1e-12, 2e-9, "SUM", others=(("COUT", 1.4491e-13),))
+    unit = point_unit("sum", point, MEASURES, ["COUT", "SUM"], HOLD)
+    assert "alter clcout = 1.4491e-13" in unit.lines and "alter clsum = 2e-15" in unit.lines
+    with pytest.raises(ValueError, match=r"loads \['CARRY'\]"):
+        point_unit("sum", Point(0, levels, "A", 1e-10, 2e-15, 1e-12, 2e-9, "SUM", others=(("CARRY", 1e-15),)),
+                   MEASURES, ["COUT", "SUM"], HOLD)
+
+
+def test_a_timing_point_with_the_measured_output_among_the_others_is_refused():
+    planner = fa_2_planner()
+    series = Series("fa_2", "A", "SUM", "negative_unate", (("B", 0), ("CIN", 1)), "rise")
+    planner.limits["fa_2"] = {"SUM": CellLimits(8e-14, 3e-11, []), "COUT": CellLimits(1.2e-13, 3e-11, [])}
+    point = planner.timing_point("fa_2", series, 5e-12, 5e-16, others=(("COUT", 1.2e-13),))
+    assert point.others == (("COUT", 1.2e-13),) and point.load == 5e-16
+    with pytest.raises(ValueError, match="measured output SUM"):
+        planner.timing_point("fa_2", series, 5e-12, 5e-16, others=(("SUM", 1.2e-13),))
+
+
 def test_a_point_loading_an_unknown_output_is_refused():
     levels = {"A": (0.0, 1.8), "B": (0.0, 0.0), "CIN": (0.0, 0.0)}
     with pytest.raises(ValueError, match="loads output CARRY"):

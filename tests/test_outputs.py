@@ -469,6 +469,7 @@ STUDY_RUNS = {
     "limits": ("sourceslew.studies.limits", lambda arguments: (arguments[7], arguments[6])),
     "disable": ("sourceslew.studies.disable", lambda arguments: (arguments[7], arguments[6])),
     "zload": ("sourceslew.studies.zload", lambda arguments: (arguments[7], arguments[6])),
+    "otherload": ("sourceslew.studies.otherload", lambda arguments: (arguments[7], arguments[6])),
     "mapping": ("sourceslew.studies.mapping", lambda arguments: (arguments[6], arguments[5])),
     "dcalc": ("sourceslew.studies.dcalc", lambda arguments: (arguments[5], arguments[4])),
 }

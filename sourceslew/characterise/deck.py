@@ -75,6 +75,7 @@ class Point:
     stop: float = 0.0        # transient stop time (s)
     output: str = None       # output measured, None for a point that measures no output edge
     max_step: float = None   # largest step where it differs from the printing step
+    others: tuple = None     # (output, capacitor in F) of the outputs that carry a load of their own
 
 
 @dataclass
@@ -125,12 +126,15 @@ def level_lines(levels, switching, hold, ramp):
     return lines
 
 
-def load_lines(outputs, load):
-    """Lines that give every output's capacitor the load: an output that is not measured carries the
-    same load as the one that is, as signoff's arcs check loads them (R27). load is a number or the
-    name of a vector."""
+def load_lines(outputs, load, others=None):
+    """Lines that give every output's capacitor the load, or for an output named in `others`, the
+    (output, capacitor) pairs, its own. load is a number or the name of a vector."""
     value = load if isinstance(load, str) else exact(load)
-    return [f"alter {capacitor(output)} = {value}" for output in outputs]
+    own = dict(others or ())
+    unknown = sorted(set(own) - set(outputs))
+    if unknown:
+        raise ValueError(f"loads {unknown}, which are not outputs of the deck {list(outputs)}")
+    return [f"alter {capacitor(output)} = {exact(own[output]) if output in own else value}" for output in outputs]
 
 
 def end_time(point):
@@ -156,7 +160,7 @@ def point_unit(label, point, measures, outputs, hold, analysis="tran", head=()):
         raise ValueError(f"{label}: loads output {point.output}, which is not one of {list(outputs)}")
     lines = ["echo @point @0@ begin"]
     if analysis == "tran":
-        lines += level_lines(point.levels, point.pin, hold, point.ramp) + load_lines(outputs, point.load)
+        lines += level_lines(point.levels, point.pin, hold, point.ramp) + load_lines(outputs, point.load, point.others)
         lines.append(tran_line(point))
         values = {"endat": spice_number(end_time(point)), "stop": spice_number(point.stop)}
     else:

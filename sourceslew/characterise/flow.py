@@ -239,6 +239,20 @@ def script_transient_seconds(results):
     return total + last
 
 
+def run_key(series, transition, load, others):
+    """Key of one transient: the point's key and the loads of the outputs that carry their own."""
+    own = None if not others else tuple((output, spice_number(value)) for output, value in others)
+    return (*point_key(series.key, "delay", transition, load), own)
+
+
+def point_text(series, transition, load, point):
+    """A point as failures name it, with the loads of the outputs that carry their own."""
+    text = f"{series.key} at {transition * 1e12:.5g} ps, {load * 1e15:.5g} fF"
+    if point.others:
+        text += " with " + ", ".join(f"{output} at {value * 1e15:.5g} fF" for output, value in point.others)
+    return text
+
+
 def function_depends(function, pin, state):
     values = dict(state)
     return function.evaluate({**values, pin: 0}) != function.evaluate({**values, pin: 1})
@@ -264,7 +278,8 @@ class Characteriser:
             progress.next_corner(corner.name)
         self.progress = progress
         self.pool = runner.Pool(self.runs, self.plan.init, stream, progress)
-        self.samples = {}
+        self.samples = {}        # point_key -> Sample of a table point
+        self.run_samples = {}    # run_key -> Sample of one transient
         self.known = {}
         self.stats = {"transient_seconds": 0.0, "ngspice_seconds": 0.0, "points_run": 0, "points_reused": 0,
                       "prerun_points": 0, "dc_points": 0, "repeat_points": 0, "other_reused": 0,
@@ -542,20 +557,37 @@ class Characteriser:
 
         A script's points are stored when its end has been read and its quarter-step pair agreed.
         """
+        runs = {}
+        for cell, wanted in requests.items():
+            for series, transition, load in wanted:
+                if point_key(series.key, "delay", transition, load) not in self.samples:
+                    runs.setdefault(cell, []).append((series, transition, load, None))
+        failures = self.run_points(stage, runs)
+        for cell, wanted in runs.items():
+            for series, transition, load, others in wanted:
+                found = self.run_samples.get(run_key(series, transition, load, others))
+                if found is not None:
+                    self.samples[point_key(series.key, "delay", transition, load)] = found
+        return failures
+
+    def run_points(self, stage, requests):
+        """Simulate every (series, transition, load, others) of {cell: [...]} not run yet, into
+        run_samples by run_key; others are the (output, capacitor) pairs of the outputs not measured
+        that carry a load of their own, or None. Returns failures by series key."""
         scripts, layouts = [], []
         reused_failures = {}
         by_circuit = {}
         for cell, wanted in requests.items():
-            for series, transition, load in wanted:
+            for series, transition, load, others in wanted:
                 circuit = self.plan.series_circuit(cell, series)
-                by_circuit.setdefault((cell, circuit.name), (circuit, []))[1].append((series, transition, load))
+                by_circuit.setdefault((cell, circuit.name), (circuit, []))[1].append((series, transition, load, others))
         for (cell, _), (circuit, wanted) in by_circuit.items():
             candidates = {}
-            for series, transition, load in wanted:
-                key = point_key(series.key, "delay", transition, load)
-                if key in self.samples or key in candidates:
+            for series, transition, load, others in wanted:
+                key = run_key(series, transition, load, others)
+                if key in self.run_samples or key in candidates:
                     continue
-                point = self.plan.timing_point(cell, series, transition, load)
+                point = self.plan.timing_point(cell, series, transition, load, others=others)
                 candidates[key] = (series, transition, load, point, self.plan.timing_unit(cell, series, point))
             found, todo = self._stored(circuit, [item[4] for item in candidates.values()])
             for key, (series, transition, load, point, unit) in candidates.items():
@@ -565,11 +597,11 @@ class Characteriser:
                 self.stats["points_reused"] += 1
                 self._reuse(1)
                 try:
-                    self.samples[key] = series_sample(series, result.values, self.corner.vdd, self.plan.derate,
-                                                      self.config.dc["rail_pct"])
+                    self.run_samples[key] = series_sample(series, result.values, self.corner.vdd, self.plan.derate,
+                                                          self.config.dc["rail_pct"])
                 except CharacteriseError as error:
-                    reused_failures.setdefault(series.key, []).append(
-                        f"{series.key} at {transition * 1e12:.5g} ps, {load * 1e15:.5g} fF: {error}")
+                    reused_failures.setdefault(series.key, []).append(f"{point_text(series, transition, load, point)}: "
+                                                                      f"{error}")
             todo = [item for item in candidates.values() if item[4] not in found]
             if not todo:
                 continue
@@ -604,13 +636,13 @@ class Characteriser:
             self._check_convergence(timing, ids[0], fine, samples, errors)
 
             kept = {}
-            for point, (series, transition, load, _), unit in zip(ids, timing.points, timing.units):
+            for point, (series, transition, load, planned), unit in zip(ids, timing.points, timing.units):
                 kept[unit] = [results[point]]
                 if point in errors:
                     failures.setdefault(series.key, []).append(
-                        f"{series.key} at {transition * 1e12:.5g} ps, {load * 1e15:.5g} fF: {errors[point]}")
+                        f"{point_text(series, transition, load, planned)}: {errors[point]}")
                     continue
-                self.samples[point_key(series.key, "delay", transition, load)] = samples[point]
+                self.run_samples[run_key(series, transition, load, planned.others)] = samples[point]
             self._keep(script.circuit, script.slot, timing.units, kept)
 
         if scripts:

@@ -451,16 +451,22 @@ class Planner:
         edge = self.edge(cell, point.ramp, point.load, series)
         return edge if edge is not None else self.estimate(cell, point.ramp, point.load, series)
 
-    def timing_point(self, cell, series, transition, index_2, held=0.5):
+    def timing_point(self, cell, series, transition, index_2, held=0.5, others=None):
         """The point of a series at a table's transition and index_2. A disable point runs in the held
         circuit with the output at `held` of the swing and no load, on the step and window of a
-        light-load point."""
+        light-load point. others: (output, capacitor) pairs of the outputs not measured that carry a
+        load of their own; the rest carry the point's load."""
         if series.timing_type == DISABLE:
             point = self._timing_point(cell, series, transition, 0.0)
             levels = dict(point.levels)
             levels[series.output] = (held * self.corner.vdd, held * self.corner.vdd)
             return replace(point, levels=levels, output=None)
-        return self._timing_point(cell, series, transition, self.external_load(cell, series, index_2))
+        point = self._timing_point(cell, series, transition, self.external_load(cell, series, index_2))
+        if others:
+            if any(output == series.output for output, _ in others):
+                raise ValueError(f"{series.key}: the measured output {series.output} is given a load of its own")
+            point = replace(point, others=tuple(others))
+        return point
 
     def _timing_point(self, cell, series, transition, load):
         ramp = self.ramp(transition, series.input_edge)
