@@ -143,6 +143,28 @@ def ratio_text(stats):
     return f"{stats['ngspice_seconds'] / stats['transient_seconds']:.2f} times the transient time"
 
 
+def others_lines(group):
+    """A line for each table of a group of a cell with more than one output: how far its two runs
+    apart, the other outputs at either end of their range, lie at most, and the centre's share from
+    either."""
+    lines = []
+    if len(group.other_ends) != 2:
+        return lines
+    light, heavy = (dict(end) for end in group.other_ends)
+    loads = ", ".join(f"{output} at {light[output] * 1e15:.5g} and {heavy[output] * 1e15:.5g} fF" for output in light)
+    for table, spread in group.others.items():
+        x, y = spread.point
+        lines.append(f"      {table} with {loads}: the smaller run lies up to {100 * spread.share:.2f}% below the larger "
+                     f"({spread.fastest * 1e12:.5g} against {spread.slowest * 1e12:.5g} ps at {x * 1e12:.5g} ps, "
+                     f"{y * 1e15:.5g} fF); the centre lies {100 * centre_share(spread):.2f}% from either")
+    return lines
+
+
+def centre_share(spread):
+    """Share by which the centre of two values lies from either of them."""
+    return (spread.slowest - spread.fastest) / (spread.slowest + spread.fastest)
+
+
 def _summary(result, omitted):
     stats = result.stats
     lines = [f"corner {result.corner.name}",
@@ -189,6 +211,7 @@ def _summary(result, omitted):
                 lines.append(f"      {len(group.group.states)} side states, cell_{edge}: the fastest lies up to "
                              f"{100 * spread.share:.1f}% below the slowest ({spread.fastest * 1e12:.4g} against "
                              f"{spread.slowest * 1e12:.4g} ps at {x * 1e12:.5g} ps, {y * 1e15:.5g} fF)")
+            lines += others_lines(group)
     for item in omitted:
         lines.append(f"  left out: {item.key}  {item.reason}")
     return lines

@@ -160,3 +160,21 @@ def test_a_bad_sample_step_is_refused(tmp_path, line, message):
     path.write_text(text.replace("[build]\n", f"[build]\n{line}\n", 1))
     with pytest.raises(configuration.ConfigError, match=message):
         configuration.load(path)
+
+
+def test_a_point_of_a_two_output_cell_counts_twice(tmp_path):
+    """fa_2: each point runs with the other output at either end of its range. A to COUT has two side
+    states, so four series."""
+    index_1, index_2 = axis(3, 5e-12), axis(2, 5e-16)
+    values = [[1e-11 * (row + 1) + 1e-12 * column for column in range(2)] for row in range(3)]
+    tables = {name: Table(index_1, index_2, values)
+              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    pins = [Pin(name, "input", 2e-15, 2e-15, 2e-15) for name in ("A", "B", "CIN")]
+    pins.append(Pin("COUT", "output", function="(A&B)|(A&CIN)|(B&CIN)", max_capacitance=index_2[-1],
+                    timing=[TimingGroup("A", "positive_unate", **tables)]))
+    pins.append(Pin("SUM", "output", function="(A^B)^CIN", max_capacitance=index_2[-1]))
+    header = Header("sample", "tt_025C_1v80", 1.0, 1.8, 25.0, THRESHOLDS, 1.0, index_1[-1], ["test library"])
+    write_library(Library(header, [Cell("sky130_fd_sc_hd__fa_2", 20.0, pins)]),
+                  tmp_path / "sourceslew_hd_sample_tt_025C_1v80.lib")
+    count = sample_points(tmp_path, CONFIG, ["tt_025C_1v80"], 2)
+    assert count.points == 3 * 2 * 4 * 2

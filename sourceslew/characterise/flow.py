@@ -68,6 +68,8 @@ class GroupResult:
     spread: dict = field(default_factory=dict)     # rise, fall -> Spread of the side states
     steps: list = field(default_factory=list)      # grid.Step of a one-dimensional table
     conditional: dict = field(default_factory=dict)    # side state -> its own four tables, as in tables
+    others: dict = field(default_factory=dict)         # table -> Spread between the ends of the other outputs' range
+    other_ends: list = field(default_factory=list)     # the (output, capacitor) pairs of each end
     state_centres: dict = field(default_factory=dict)  # side state -> grid.Miss with the largest share
 
     @property
@@ -237,6 +239,25 @@ def script_transient_seconds(results):
             total += last
         last = seconds
     return total + last
+
+
+def centre(values):
+    """The value that lies the same share of itself from the least and the largest value: 2ab/(a+b)
+    where both are positive, so that a table holding it errs by the same share against either end;
+    the mean where either is not positive, where the absolute floor of a bound decides."""
+    if not values:
+        raise CharacteriseError("no value to take the centre of")
+    low, high = min(values), max(values)
+    if low > 0:
+        return 2.0 * low * high / (low + high)
+    return (low + high) / 2.0
+
+
+def centre_sample(samples):
+    """One Sample of a point run at each end of the other outputs' range: the centre of the delays
+    and of the transitions; a glitch at either end marks it."""
+    return Sample(centre([sample.delay for sample in samples]), centre([sample.transition for sample in samples]),
+                  any(sample.glitch for sample in samples))
 
 
 def run_key(series, transition, load, others):
@@ -555,19 +576,25 @@ class Characteriser:
     def simulate(self, stage, requests):
         """Simulate every (series, transition, load) not known yet; returns failures by series key.
 
+        A point of a cell with more than one output is run at both ends of the range of the outputs
+        that it does not measure, and takes the centre of the two (Planner.other_ends, centre_sample).
         A script's points are stored when its end has been read and its quarter-step pair agreed.
         """
-        runs = {}
+        runs, ends = {}, {}
         for cell, wanted in requests.items():
             for series, transition, load in wanted:
-                if point_key(series.key, "delay", transition, load) not in self.samples:
-                    runs.setdefault(cell, []).append((series, transition, load, None))
+                key = point_key(series.key, "delay", transition, load)
+                if key in self.samples or key in ends:
+                    continue
+                ends[key] = [run_key(series, transition, load, others)
+                             for others in self.plan.other_ends(cell, series)]
+                runs.setdefault(cell, []).extend((series, transition, load, others)
+                                                 for others in self.plan.other_ends(cell, series))
         failures = self.run_points(stage, runs)
-        for cell, wanted in runs.items():
-            for series, transition, load, others in wanted:
-                found = self.run_samples.get(run_key(series, transition, load, others))
-                if found is not None:
-                    self.samples[point_key(series.key, "delay", transition, load)] = found
+        for key, keys in ends.items():
+            found = [self.run_samples.get(item) for item in keys]
+            if all(sample is not None for sample in found):
+                self.samples[key] = centre_sample(found)
         return failures
 
     def run_points(self, stage, requests):
@@ -737,6 +764,23 @@ class Characteriser:
                                                for series in series_list] for x, y in points})
         return out
 
+    def other_spread(self, cell, group, points):
+        """{table: Spread} of a group of a cell with more than one output: where over the points and
+        series the run with the smaller value lies furthest below the run with the larger, the other
+        outputs at either end of their range; empty for a cell of one output."""
+        out = {}
+        for series in group.series():
+            ends = self.plan.other_ends(cell, series)
+            if len(ends) < 2:
+                return {}
+            edge = series.output_edge
+            for name, figure in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "transition")):
+                found = state_spread({(x, y): [getattr(self.run_samples[run_key(series, x, y, others)], figure)
+                                               for others in ends] for x, y in points})
+                if found is not None and (name not in out or found.share > out[name].share):
+                    out[name] = found
+        return {name: out[name] for name in TABLE_NAMES if name in out}
+
     def run(self):
         """The corner's result; every ngspice session is ended on the way out, whatever happened."""
         try:
@@ -795,6 +839,8 @@ class Characteriser:
                     result.tables, result.states = self.group_tables(result.group, result.plan.grid())
                     result.conditional = self.state_tables(result.group, result.plan.grid())
                     result.spread = self.group_spread(result.group, result.plan.grid())
+                    result.others = self.other_spread(cell, result.group, result.plan.grid())
+                    result.other_ends = self.plan.other_ends(cell, result.group.series()[0])
                 break
 
             missed = []
@@ -812,6 +858,8 @@ class Characteriser:
                                         for state in result.conditional}
                 result.misses = [item for item in errors if item.missed]
                 result.spread = self.group_spread(result.group, result.plan.grid())
+                result.others = self.other_spread(cell, result.group, result.plan.grid())
+                result.other_ends = self.plan.other_ends(cell, result.group.series()[0])
                 if not result.misses:
                     continue
                 if number == grid["max_passes"]:

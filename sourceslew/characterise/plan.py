@@ -197,6 +197,23 @@ class Planner:
     def outputs(self, cell):
         return list(self.config.cell(cell).outputs)
 
+    def other_ends(self, cell, series):
+        """The loads of the outputs that a timing point does not measure, one entry a transient: the
+        point's own load on every output ([None]) for a cell of one output and a disable point, else
+        every other output at the least load of the grid and every one at its own largest external
+        load, the ends of the range that NLDM gives no axis (R27)."""
+        others = [output for output in self.outputs(cell) if output != series.output]
+        if not others or series.timing_type == DISABLE:
+            return [None]
+        light = quantise(self.config.grid["min_load_ff"] * 1e-15, self.digits)
+        limits = self.limits.get(cell, {})
+        lacking = [output for output in others if output not in limits]
+        if lacking:
+            raise ValueError(f"{cell}: no largest load of {', '.join(lacking)}, which {series.key} loads at the "
+                             "end of its range")
+        return [tuple((output, light) for output in others),
+                tuple((output, limits[output].max_load) for output in others)]
+
     # DC function check
 
     def dc_units(self, cell):

@@ -66,12 +66,14 @@ def sample_points(folder, config, corners, cores):
                     table = timing.cell_rise
                     index_2 = None if table.index_2 is None else tuple(table.index_2)
                     grids.setdefault(key, set()).add((tuple(table.index_1), index_2))
-            # a conditional group is replayed from the points of its default, so it adds none
+            # a conditional group is replayed from the points of its default, so it adds none; a point of
+            # a cell with more than one output is run at both ends of the other outputs' range
+            runs = 2 if len(config.cell(cell.name).outputs) > 1 else 1
             for key, found in grids.items():
                 if len(found) != 1:
                     raise SampleError(f"{path}: the groups {key} of {cell.name} are not on one grid")
                 [(index_1, index_2)] = found
-                total += len(index_1) * (1 if index_2 is None else len(index_2)) * series[key]
+                total += len(index_1) * (1 if index_2 is None else len(index_2)) * series[key] * runs
         by_file[str(path)] = total
     circuits = sum(2 if config.cell(name).three_state else 1 for name in cells)
     return SampleCount(sum(by_file.values()), model_loads(circuits, len(corners), cores), by_file)

@@ -109,9 +109,11 @@ def corner_checks(config, kit, corner, written, characteriser, workers, build_di
     top = written.header.default_max_transition
     checks = []
 
-    # max_capacitance of each written output
+    # max_capacitance of each written output; every output's limits are set first, because a point of
+    # a cell with more than one output loads the others at the ends of their range
     for cell in written.cells:
         short = cell.name.split("__")[-1]
+        owns = {}
         for pin in cell.pins:
             if pin.direction != "output":
                 continue
@@ -122,6 +124,11 @@ def corner_checks(config, kit, corner, written, characteriser, workers, build_di
                 own = pin_load(characteriser, short, pin)
             characteriser.limits.setdefault(short, {})[pin.name] = table_limits(
                 characteriser, short, cell, pin, quantise(pin.max_capacitance - own), settings["light_share"] * top)
+            owns[pin.name] = own
+        for pin in cell.pins:
+            if pin.name not in owns:
+                continue
+            own = owns[pin.name]
             transition, series = slowest(characteriser, short, pin.name, top, pin.max_capacitance)
             included = f" ({own * 1e15:.5g} fF of it {pin.name}'s own)" if own else ""
             checks.append(Check(name, f"{short} {pin.name} max_capacitance", top, transition,
