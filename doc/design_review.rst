@@ -465,3 +465,9 @@ ebufn_2 deck at ss_n40C_1v20.
      - tests/test_disable_study.py (the floor just within and just past in both directions, at and
        near a zero second delay; edges apart by no more than the floor); the three-state disable study
        at three corners in CI
+   * - R39
+     - A review's chains show OpenSTA 3.1.0 giving mux2i_1 S and fa_2 A, B, CIN to SUM their other
+       sense's slew; a sense with one side state has no when to drop.
+     - medium
+     - Named in the path study's row.
+     - release:study/path_spice
