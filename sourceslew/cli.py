@@ -357,6 +357,12 @@ def study(arguments):
             sample = Path(sample_dir) / f"{library.library_name(name, sample=True)}.lib"
             if not sample.is_file():
                 raise OptionError(f"--sample-dir: {sample} is missing")
+    if arguments.study == "otherload":
+        from sourceslew.liberty.reader import read_library
+        paths = [Path(arguments.lib_dir) / f"{library.library_name(name)}.lib" for name in corners]
+        if not any(otherload.studied_cells(read_library(path)) for path in paths):
+            raise OptionError(f"--lib-dir: no cell of {', '.join(str(path) for path in paths)} has more than one "
+                              "output")
     kit.ngspice_init()
     runner.ngspice()
     options = {"sample_dir": sample_dir} if arguments.study in SAMPLED else {}

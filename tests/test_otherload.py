@@ -203,3 +203,14 @@ def test_an_output_without_max_capacitance_stops_the_study(monkeypatch):
     characteriser.plan.max_transition = 7.7e-10
     with pytest.raises(StudyError, match="COUT has no max_capacitance"):
         otherload.cell_results(config, cell, characteriser, "fa_2")
+
+
+def test_a_library_without_a_cell_of_two_outputs_is_refused_and_nothing_is_written(tmp_path, capsys):
+    from sourceslew import cli
+    sample = LIB / "sample" / f"sourceslew_hd_sample_{CORNER}.lib"
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / f"sourceslew_hd_{CORNER}.lib").write_text(sample.read_text())
+    code = cli.main(["study", "otherload", "--corners", CORNER, "--lib-dir", str(tmp_path / "lib"),
+                     "--build", str(tmp_path / "build"), "--report", str(tmp_path / "report.txt")])
+    assert code == 2 and "has more than one output" in capsys.readouterr().err
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["lib"]

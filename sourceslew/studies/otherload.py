@@ -204,9 +204,13 @@ def cell_results(config, written_cell, characteriser, short):
     return out
 
 
+def studied_cells(written):
+    """The cells of a library with more than one output."""
+    return [cell for cell in written.cells if sum(1 for pin in cell.pins if pin.direction == "output") > 1]
+
+
 def corner_results(config, kit, corner, written, workers, build_dir):
-    cells = [cell for cell in written.cells
-             if sum(1 for pin in cell.pins if pin.direction == "output") > 1]
+    cells = studied_cells(written)
     if not cells:
         return [], []
     shorts = [cell.name.split("__")[-1] for cell in cells]
