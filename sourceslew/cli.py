@@ -144,19 +144,21 @@ def ratio_text(stats):
 
 
 def others_lines(group):
-    """A line for each table of a group of a cell with more than one output: how far its two runs
-    apart, the other outputs at either end of their range, lie at most, and the centre's share from
-    either."""
+    """A line for each table of a group of a cell with more than one output: how far the least of a
+    point's runs, the other outputs at their loads, lies at most below the largest, and the share of
+    the centre from either."""
     lines = []
-    if len(group.other_ends) != 2:
+    if len(group.other_ends) < 2:
         return lines
-    light, heavy = (dict(end) for end in group.other_ends)
-    loads = ", ".join(f"{output} at {light[output] * 1e15:.5g} and {heavy[output] * 1e15:.5g} fF" for output in light)
+    first, last = (dict(end) for end in (group.other_ends[0], group.other_ends[-1]))
+    loads = ", ".join(f"{output} at {first[output] * 1e15:.5g} to {last[output] * 1e15:.5g} fF" for output in first)
+    runs = len(group.other_ends)
     for table, spread in group.others.items():
         x, y = spread.point
-        lines.append(f"      {table} with {loads}: the smaller run lies up to {100 * spread.share:.2f}% below the larger "
-                     f"({spread.fastest * 1e12:.5g} against {spread.slowest * 1e12:.5g} ps at {x * 1e12:.5g} ps, "
-                     f"{y * 1e15:.5g} fF); the centre lies {100 * centre_share(spread):.2f}% from either")
+        lines.append(f"      {table} with {loads} in {runs} runs: the least run lies up to {100 * spread.share:.2f}% "
+                     f"below the largest ({spread.fastest * 1e12:.5g} against {spread.slowest * 1e12:.5g} ps at "
+                     f"{x * 1e12:.5g} ps, {y * 1e15:.5g} fF); the centre lies {100 * centre_share(spread):.2f}% "
+                     "from either")
     return lines
 
 

@@ -47,11 +47,26 @@ def fa_2_planner():
     return planner
 
 
-def test_the_other_output_runs_at_the_least_load_and_at_its_own_largest():
+def test_a_switching_other_output_runs_at_five_loads_in_equal_ratios():
     planner = fa_2_planner()
-    assert planner.other_ends("fa_2", SERIES) == [(("COUT", 5e-16),), (("COUT", 1.3e-13),)]
+    # CIN falling with A low and B high: COUT falls too; 0.5 x (130 / 0.5) ** (k / 4)
+    loads = [dict(end)["COUT"] * 1e15 for end in planner.other_ends("fa_2", SERIES)]
+    assert loads == pytest.approx([0.5, 2.0078, 8.0623, 32.374, 130.0], rel=1e-9)
     cout = Series("fa_2", "A", "COUT", "positive_unate", (("B", 1), ("CIN", 0)), "rise")
-    assert planner.other_ends("fa_2", cout) == [(("SUM", 5e-16),), (("SUM", 1.4491e-13),)]
+    assert [dict(end)["SUM"] * 1e15 for end in planner.other_ends("fa_2", cout)] == pytest.approx(
+        [0.5, 2.063, 8.5121, 35.121, 144.91], rel=1e-9)
+
+
+def test_an_other_output_that_holds_its_level_runs_once_at_the_least_load():
+    planner = fa_2_planner()
+    # CIN falling with A and B low: COUT stays low, SUM falls
+    still = Series("fa_2", "CIN", "SUM", "positive_unate", (("A", 0), ("B", 0)), "fall")
+    assert planner.other_ends("fa_2", still) == [(("COUT", 5e-16),)]
+
+
+@pytest.mark.parametrize("step, expected", [(0, 0.5), (1, 2.0078), (3, 32.374), (4, 130.0)])
+def test_the_range_loads_include_both_ends(step, expected):
+    assert fa_2_planner().range_load(5e-16, 1.3e-13, step, 5) * 1e15 == pytest.approx(expected, rel=1e-9)
 
 
 def test_a_cell_of_one_output_and_a_disable_point_run_once():
@@ -69,7 +84,8 @@ def test_an_other_output_without_its_largest_load_is_refused():
 
 
 def characteriser(monkeypatch, delays):
-    """A characteriser of fa_2 whose runs give delays[end] at the light and heavy end."""
+    """A characteriser of fa_2 whose runs give delays["light"] with COUT at the least load,
+    delays["heavy"] at its largest and delays["between"] at the loads between."""
     found = Characteriser(CONFIG, KIT, CORNER, ["fa_2"], 1, "/nonexistent", None)
     found.plan.max_transition = 7.7e-10
     found.plan.limits.update(fa_2_planner().limits)
@@ -79,43 +95,53 @@ def characteriser(monkeypatch, delays):
         for cell, wanted in requests.items():
             for series, transition, load, others in wanted:
                 asked.append(others)
-                end = "heavy" if dict(others)["COUT"] > 1e-13 else "light"
+                cout = dict(others)["COUT"]
+                end = "heavy" if cout > 1e-13 else "light" if cout < 1e-15 else "between"
                 if end in delays:
                     self.run_samples[run_key(series, transition, load, others)] = Sample(delays[end], 2 * delays[end])
-        return {} if len(delays) == 2 else {SERIES.key: ["one end failed"]}
+        return {} if len(delays) == 3 else {SERIES.key: ["one run failed"]}
 
     monkeypatch.setattr(Characteriser, "run_points", run_points)
     return found, asked
 
 
 @pytest.mark.parametrize("light, heavy", [(486.9e-12, 464.3e-12), (464.3e-12, 486.9e-12)])
-def test_a_point_holds_the_centre_of_its_two_runs(monkeypatch, light, heavy):
-    found, asked = characteriser(monkeypatch, {"light": light, "heavy": heavy})
+def test_a_point_holds_the_centre_of_the_least_and_the_largest_run(monkeypatch, light, heavy):
+    found, asked = characteriser(monkeypatch, {"light": light, "heavy": heavy, "between": 470.0e-12})
     assert found.simulate("pass0", {"fa_2": [(SERIES, 1e-11, 1e-15)]}) == {}
-    assert asked == [(("COUT", 5e-16),), (("COUT", 1.3e-13),)]
+    assert asked == found.plan.other_ends("fa_2", SERIES) and len(asked) == 5
     sample = found.samples[point_key(SERIES.key, "delay", 1e-11, 1e-15)]
     # 2 x 486.9 x 464.3 / 951.2 = 475.3315 ps, 2.38% from either
     assert sample.delay * 1e12 == pytest.approx(475.33152, rel=1e-6)
     assert sample.transition * 1e12 == pytest.approx(2 * 475.33152, rel=1e-6)
     # a second request of the same point runs nothing
-    assert found.simulate("pass1", {"fa_2": [(SERIES, 1e-11, 1e-15)]}) == {} and len(asked) == 2
+    assert found.simulate("pass1", {"fa_2": [(SERIES, 1e-11, 1e-15)]}) == {} and len(asked) == 5
 
 
-def test_a_point_with_one_end_missing_holds_no_value(monkeypatch):
-    found, _ = characteriser(monkeypatch, {"light": 486.9e-12})
-    assert found.simulate("pass0", {"fa_2": [(SERIES, 1e-11, 1e-15)]}) == {SERIES.key: ["one end failed"]}
+def test_a_run_between_the_ends_above_both_sets_the_largest(monkeypatch):
+    """SUM's transition peaks where COUT's edge overlaps its own: the middle runs decide."""
+    found, _ = characteriser(monkeypatch, {"light": 100e-12, "heavy": 102e-12, "between": 110e-12})
+    found.simulate("pass0", {"fa_2": [(SERIES, 1e-11, 1e-15)]})
+    sample = found.samples[point_key(SERIES.key, "delay", 1e-11, 1e-15)]
+    # 2 x 100 x 110 / 210
+    assert sample.delay * 1e12 == pytest.approx(104.76190476, rel=1e-9)
+
+
+def test_a_point_with_one_run_missing_holds_no_value(monkeypatch):
+    found, _ = characteriser(monkeypatch, {"light": 486.9e-12, "heavy": 464.3e-12})
+    assert found.simulate("pass0", {"fa_2": [(SERIES, 1e-11, 1e-15)]}) == {SERIES.key: ["one run failed"]}
     assert point_key(SERIES.key, "delay", 1e-11, 1e-15) not in found.samples
 
 
 def test_the_report_gives_the_spread_of_the_two_runs_and_the_centre_s_share(monkeypatch):
-    found, _ = characteriser(monkeypatch, {"light": 486.9e-12, "heavy": 464.3e-12})
+    found, _ = characteriser(monkeypatch, {"light": 486.9e-12, "heavy": 464.3e-12, "between": 470.0e-12})
     group = next(item for item in found.groups["fa_2"] if item.key == "CIN-SUM-negative_unate")
     points = [(1e-11, 1e-15)]
     found.simulate("pass0", {"fa_2": [(series, x, y) for series in group.series() for x, y in points]})
     result = GroupResult(group, None)
     result.others = found.other_spread("fa_2", group, points)
-    result.other_ends = found.plan.other_ends("fa_2", group.series()[0])
+    result.other_ends = found.most_runs("fa_2", group)
     lines = cli.others_lines(result)
     assert len(lines) == 4
-    assert lines[0] == ("      cell_rise with COUT at 0.5 and 130 fF: the smaller run lies up to 4.64% below the larger "
-                        "(464.3 against 486.9 ps at 10 ps, 1 fF); the centre lies 2.38% from either")
+    assert lines[0] == ("      cell_rise with COUT at 0.5 to 130 fF in 5 runs: the least run lies up to 4.64% below the "
+                        "largest (464.3 against 486.9 ps at 10 ps, 1 fF); the centre lies 2.38% from either")

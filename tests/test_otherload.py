@@ -32,12 +32,15 @@ def test_a_grid_with_one_value_on_an_axis_is_refused():
         otherload.study_points([1e-12], [1e-15, 2e-15, 3e-15])
 
 
-def test_the_other_loads_are_the_ends_and_their_geometric_mean():
-    loads = otherload.other_loads(0.5e-15, 144.91e-15)
-    assert [value * 1e15 for value in loads] == pytest.approx([0.5, 8.5121, 144.91], rel=1e-9)
+def test_the_other_loads_are_the_ends_and_midway_between_those_of_characterisation():
+    # characterisation at 0.5 x 226.26 ** (k / 4); the study at 0.5 x 226.26 ** ((k + 0.5) / 4) and the ends
+    loads = otherload.other_loads(0.5e-15, 113.13e-15, 5)
+    assert [value * 1e15 for value in loads] == pytest.approx([0.5, 0.98468, 3.819, 14.812, 57.445, 113.13], rel=1e-9)
+    loads = otherload.other_loads(0.5e-15, 113.13e-15, 1)
+    assert [value * 1e15 for value in loads] == pytest.approx([0.5, 113.13], rel=1e-9)
     for light, heavy in ((0.5e-15, 0.5e-15), (2e-15, 1e-15), (0.0, 1e-15)):
         with pytest.raises(StudyError, match="is empty"):
-            otherload.other_loads(light, heavy)
+            otherload.other_loads(light, heavy, 5)
 
 
 @pytest.mark.parametrize("table, simulated, missed", [
@@ -161,10 +164,12 @@ def test_the_study_runs_every_state_at_three_loads_and_names_each_missed_table(t
     monkeypatch.setattr(Characteriser, "run_points", run_points)
     report = tmp_path / "otherload.txt"
     missed = otherload.run(config, Kit(**config.kit), [CORNER], LIB, 1, tmp_path / "build", report, "study")
-    # nine groups of four series, three points and three loads of the other output each
-    assert len(asked) == 9 * 4 * 3 * 3
-    assert {round(dict(others)["COUT" if key.split("-")[1] == "SUM" else "SUM"] * 1e15, 4)
-            for key, _, _, others in asked} == {0.5, 8.5121, 144.91}
+    # nine groups of four series at three points: six loads of the other output where it switches (the
+    # SUM negative_unate groups, where COUT switches, and the COUT groups), two where it holds its level
+    assert len(asked) == 6 * 4 * 3 * 6 + 3 * 4 * 3 * 2
+    loads = {key: {round(dict(others)["COUT" if key.split("-")[1] == "SUM" else "SUM"] * 1e15, 4)
+                   for name, _, _, others in asked if name.startswith(key)} for key in ("A-SUM", "A-COUT")}
+    assert loads["A-COUT"] == {0.5, 1.0156, 4.1905, 17.29, 71.34, 144.91}
     # 7% below the table at the heavy end misses every SUM negative_unate cell_rise, default and when
     names = sorted(item.name for item in missed)
     assert len(names) == 9 and all("SUM-negative_unate cell_rise" in name for name in names)
@@ -175,7 +180,7 @@ def test_the_study_runs_every_state_at_three_loads_and_names_each_missed_table(t
     assert all(item.missed == 3 for item in missed)
     assert all(item.error_pct == pytest.approx(share, rel=1e-6) for item in missed if item.when is not None)
     assert all(item.error_pct >= share * (1 - 1e-6) for item in missed if item.when is None)
-    assert "108 tables, 972 comparisons, 9 tables missed" in report.read_text()
+    assert "108 tables, 1512 comparisons, 9 tables missed" in report.read_text()
 
 
 def test_the_study_passes_where_every_run_gives_the_table(tmp_path, monkeypatch):

@@ -162,9 +162,9 @@ def test_a_bad_sample_step_is_refused(tmp_path, line, message):
         configuration.load(path)
 
 
-def test_a_point_of_a_two_output_cell_counts_twice(tmp_path):
-    """fa_2: each point runs with the other output at either end of its range. A to COUT has two side
-    states, so four series."""
+def test_a_point_of_a_two_output_cell_counts_once_a_run(tmp_path):
+    """fa_2: A to COUT has two side states, so four series, and SUM switches in each, so each point
+    runs other_load_runs (5) times, SUM at five loads."""
     index_1, index_2 = axis(3, 5e-12), axis(2, 5e-16)
     values = [[1e-11 * (row + 1) + 1e-12 * column for column in range(2)] for row in range(3)]
     tables = {name: Table(index_1, index_2, values)
@@ -177,4 +177,4 @@ def test_a_point_of_a_two_output_cell_counts_twice(tmp_path):
     write_library(Library(header, [Cell("sky130_fd_sc_hd__fa_2", 20.0, pins)]),
                   tmp_path / "sourceslew_hd_sample_tt_025C_1v80.lib")
     count = sample_points(tmp_path, CONFIG, ["tt_025C_1v80"], 2)
-    assert count.points == 3 * 2 * 4 * 2
+    assert count.points == 3 * 2 * 4 * 5

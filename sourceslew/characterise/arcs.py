@@ -167,3 +167,20 @@ def groups(cell_config):
                     out.append(Group(cell_config.name, pin, output, sense,
                                      [tuple(sorted(state.items())) for state in states]))
     return out
+
+
+def other_switches(cell_config, series):
+    """Whether an output other than the series' own changes between the start and end vectors of a
+    combinational series."""
+    start = {**dict(series.state), series.pin: 0 if series.input_edge == "rise" else 1}
+    end = {**start, series.pin: 1 - start[series.pin]}
+    return any(function.evaluate(start) != function.evaluate(end)
+               for output, function in cell_config.outputs.items() if output != series.output)
+
+
+def runs_per_point(cell_config, series, other_load_runs):
+    """Transients of one timing point of a series: other_load_runs where another output switches in a
+    combinational series, else one (Planner.other_ends)."""
+    if series.timing_type != COMBINATIONAL or len(cell_config.outputs) < 2:
+        return 1
+    return other_load_runs if other_switches(cell_config, series) else 1

@@ -69,7 +69,7 @@ class GroupResult:
     steps: list = field(default_factory=list)      # grid.Step of a one-dimensional table
     conditional: dict = field(default_factory=dict)    # side state -> its own four tables, as in tables
     others: dict = field(default_factory=dict)         # table -> Spread between the ends of the other outputs' range
-    other_ends: list = field(default_factory=list)     # the (output, capacitor) pairs of each end
+    other_ends: list = field(default_factory=list)     # the (output, capacitor) pairs of each run, where most
     state_centres: dict = field(default_factory=dict)  # side state -> grid.Miss with the largest share
 
     @property
@@ -243,8 +243,9 @@ def script_transient_seconds(results):
 
 def centre(values):
     """The value that lies the same share of itself from the least and the largest value: 2ab/(a+b)
-    where both are positive, so that a table holding it errs by the same share against either end;
-    the mean where either is not positive, where the absolute floor of a bound decides."""
+    where both are positive, so that a table holding it errs by the same share against either, and
+    against every value between; the mean where either is not positive, where the absolute floor of
+    a bound decides."""
     if not values:
         raise CharacteriseError("no value to take the centre of")
     low, high = min(values), max(values)
@@ -254,8 +255,8 @@ def centre(values):
 
 
 def centre_sample(samples):
-    """One Sample of a point run at each end of the other outputs' range: the centre of the delays
-    and of the transitions; a glitch at either end marks it."""
+    """One Sample of a point run at each load of the other outputs: the centre of the least and the
+    largest delay and of the least and the largest transition; a glitch in any run marks it."""
     return Sample(centre([sample.delay for sample in samples]), centre([sample.transition for sample in samples]),
                   any(sample.glitch for sample in samples))
 
@@ -576,8 +577,8 @@ class Characteriser:
     def simulate(self, stage, requests):
         """Simulate every (series, transition, load) not known yet; returns failures by series key.
 
-        A point of a cell with more than one output is run at both ends of the range of the outputs
-        that it does not measure, and takes the centre of the two (Planner.other_ends, centre_sample).
+        A point of a cell with more than one output is run at each load of the outputs that it does
+        not measure (Planner.other_ends) and takes the centre of its runs (centre_sample).
         A script's points are stored when its end has been read and its quarter-step pair agreed.
         """
         runs, ends = {}, {}
@@ -766,13 +767,13 @@ class Characteriser:
 
     def other_spread(self, cell, group, points):
         """{table: Spread} of a group of a cell with more than one output: where over the points and
-        series the run with the smaller value lies furthest below the run with the larger, the other
-        outputs at either end of their range; empty for a cell of one output."""
+        series the least of a point's runs, the other outputs at their loads, lies furthest below the
+        largest; series that run once are passed over, and a group with none gives {}."""
         out = {}
         for series in group.series():
             ends = self.plan.other_ends(cell, series)
             if len(ends) < 2:
-                return {}
+                continue
             edge = series.output_edge
             for name, figure in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "transition")):
                 found = state_spread({(x, y): [getattr(self.run_samples[run_key(series, x, y, others)], figure)
@@ -780,6 +781,10 @@ class Characteriser:
                 if found is not None and (name not in out or found.share > out[name].share):
                     out[name] = found
         return {name: out[name] for name in TABLE_NAMES if name in out}
+
+    def most_runs(self, cell, group):
+        """The loads of the other outputs over the runs of the group's series that run most often."""
+        return max((self.plan.other_ends(cell, series) for series in group.series()), key=len)
 
     def run(self):
         """The corner's result; every ngspice session is ended on the way out, whatever happened."""
@@ -840,7 +845,7 @@ class Characteriser:
                     result.conditional = self.state_tables(result.group, result.plan.grid())
                     result.spread = self.group_spread(result.group, result.plan.grid())
                     result.others = self.other_spread(cell, result.group, result.plan.grid())
-                    result.other_ends = self.plan.other_ends(cell, result.group.series()[0])
+                    result.other_ends = self.most_runs(cell, result.group)
                 break
 
             missed = []
@@ -859,7 +864,7 @@ class Characteriser:
                 result.misses = [item for item in errors if item.missed]
                 result.spread = self.group_spread(result.group, result.plan.grid())
                 result.others = self.other_spread(cell, result.group, result.plan.grid())
-                result.other_ends = self.plan.other_ends(cell, result.group.series()[0])
+                result.other_ends = self.most_runs(cell, result.group)
                 if not result.misses:
                     continue
                 if number == grid["max_passes"]:

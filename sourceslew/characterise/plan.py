@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass, replace
 
 from sourceslew.characterise import prerun, runner
-from sourceslew.characterise.arcs import DISABLE, EDGES, groups as cell_groups
+from sourceslew.characterise.arcs import DISABLE, EDGES, groups as cell_groups, other_switches
 from sourceslew.characterise.deck import (DECKS, Measures, Point, driver, exact, fill, node, point_unit, probe,
                                           quantise, script_head, script_text, spice_number, template_path)
 from sourceslew.liberty.function import sensitising_states, vectors
@@ -198,21 +198,39 @@ class Planner:
         return list(self.config.cell(cell).outputs)
 
     def other_ends(self, cell, series):
-        """The loads of the outputs that a timing point does not measure, one entry a transient: the
-        point's own load on every output ([None]) for a cell of one output and a disable point, else
-        every other output at the least load of the grid and every one at its own largest external
-        load, the ends of the range that NLDM gives no axis (R27)."""
-        others = [output for output in self.outputs(cell) if output != series.output]
+        """The loads of the outputs that a timing point does not measure, one entry a transient (R27).
+
+        [None], the point's own load on every output, for a cell of one output and a disable point.
+        Where another output switches in the series' vectors, NLDM has no axis for its load and the
+        measured output moves with it, not always one way (fa_2 SUM's transition peaks where COUT's
+        edge overlaps its own), so the point runs with every other output at each of the loads that
+        divide the range from the least load of the grid to that output's own largest external load
+        into equal ratios (other_load_runs of them, ends included). Where no other output switches,
+        one run with them at the least load.
+        """
+        config_cell = self.config.cell(cell)
+        others = [output for output in config_cell.outputs if output != series.output]
         if not others or series.timing_type == DISABLE:
             return [None]
         light = quantise(self.config.grid["min_load_ff"] * 1e-15, self.digits)
+        if not other_switches(config_cell, series):
+            return [tuple((output, light) for output in others)]
         limits = self.limits.get(cell, {})
         lacking = [output for output in others if output not in limits]
         if lacking:
             raise ValueError(f"{cell}: no largest load of {', '.join(lacking)}, which {series.key} loads at the "
                              "end of its range")
-        return [tuple((output, light) for output in others),
-                tuple((output, limits[output].max_load) for output in others)]
+        count = self.config.grid["other_load_runs"]
+        return [tuple((output, self.range_load(light, limits[output].max_load, step, count)) for output in others)
+                for step in range(count)]
+
+    def range_load(self, light, heavy, step, count):
+        """The step-th of `count` loads from light to heavy in equal ratios, ends included."""
+        if step == 0 or heavy <= light:
+            return light
+        if step == count - 1:
+            return heavy
+        return quantise(light * (heavy / light) ** (step / (count - 1)), self.digits)
 
     # DC function check
 

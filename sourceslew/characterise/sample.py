@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sourceslew.characterise import library
-from sourceslew.characterise.arcs import group_key, groups
+from sourceslew.characterise.arcs import group_key, groups, runs_per_point
 from sourceslew.liberty.reader import read_library
 
 
@@ -56,7 +56,10 @@ def sample_points(folder, config, corners, cores):
         total = 0
         for cell in written.cells:
             cells.add(cell.name)
-            series = {group.key: len(group.series()) for group in groups(config.cell(cell.name))}
+            # a point runs once a series, or other_load_runs times where another output switches
+            runs = config.grid["other_load_runs"]
+            series = {group.key: sum(runs_per_point(config.cell(cell.name), item, runs) for item in group.series())
+                      for group in groups(config.cell(cell.name))}
             grids = {}
             for pin in cell.pins:
                 for timing in pin.timing:
@@ -66,14 +69,12 @@ def sample_points(folder, config, corners, cores):
                     table = timing.cell_rise
                     index_2 = None if table.index_2 is None else tuple(table.index_2)
                     grids.setdefault(key, set()).add((tuple(table.index_1), index_2))
-            # a conditional group is replayed from the points of its default, so it adds none; a point of
-            # a cell with more than one output is run at both ends of the other outputs' range
-            runs = 2 if len(config.cell(cell.name).outputs) > 1 else 1
+            # a conditional group is replayed from the points of its default, so it adds none
             for key, found in grids.items():
                 if len(found) != 1:
                     raise SampleError(f"{path}: the groups {key} of {cell.name} are not on one grid")
                 [(index_1, index_2)] = found
-                total += len(index_1) * (1 if index_2 is None else len(index_2)) * series[key] * runs
+                total += len(index_1) * (1 if index_2 is None else len(index_2)) * series[key]
         by_file[str(path)] = total
     circuits = sum(2 if config.cell(name).three_state else 1 for name in cells)
     return SampleCount(sum(by_file.values()), model_loads(circuits, len(corners), cores), by_file)

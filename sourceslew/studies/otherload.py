@@ -7,17 +7,18 @@ one load of the other output only. Here, at every written corner, each timing gr
 is run at three points of its own grid: the second index value of each axis (a grid point), the
 quarter point of the first cell and the three-quarter point of the last cell (points that no
 characterisation point saw). Each state of the group runs with the measured output at the point's
-load and every other output at three loads: the least of the grid (min_load_ff), its own written
-max_capacitance, and the geometric mean of the two. A conditional group is compared with its own
-state and the default group with the largest value over its states at the same loads, each within
-the bound of [studies] otherload_error_pct and otherload_error_ps.
+load and every other output at the least load of the grid (min_load_ff), at its own written
+max_capacitance and, where another output switches in the group's series, at each load midway in
+ratio between two loads at which characterisation runs it ([grid] other_load_runs). A conditional
+group is compared with its own state and the default group with the largest value over its states
+at the same loads, each within the bound of [studies] otherload_error_pct and otherload_error_ps.
 """
 
 import math
 import sys
 from dataclasses import dataclass
 
-from sourceslew.characterise.arcs import COMBINATIONAL, DISABLE, EDGES
+from sourceslew.characterise.arcs import COMBINATIONAL, DISABLE, EDGES, other_switches
 from sourceslew.characterise.deck import quantise
 from sourceslew.characterise.flow import Characteriser, CharacteriseError, run_key
 from sourceslew.liberty.function import when_state, when_text
@@ -50,12 +51,14 @@ def study_points(index_1, index_2):
             ("last", part(index_1, len(index_1) - 2, 0.75), part(index_2, len(index_2) - 2, 0.75))]
 
 
-def other_loads(light, heavy):
-    """The loads of an output that a table does not measure: its least, the geometric mean and its
-    largest."""
+def other_loads(light, heavy, runs):
+    """The loads of an output that a table does not measure: its least, its largest and, for runs
+    above one, the loads midway in ratio between those at which a characterisation of `runs` runs
+    loads it, which lie furthest from them."""
     if not 0 < light < heavy:
         raise StudyError(f"other output's range {light * 1e15:.5g} to {heavy * 1e15:.5g} fF is empty")
-    return (light, quantise(math.sqrt(light * heavy)), heavy)
+    between = [quantise(light * (heavy / light) ** ((step + 0.5) / (runs - 1))) for step in range(runs - 1)]
+    return (light, *between, heavy) if runs > 1 else (light, heavy)
 
 
 @dataclass
@@ -165,8 +168,11 @@ def cell_results(config, written_cell, characteriser, short):
             continue
         default, states = written_groups(written_cell, group)
         others = [name for name in pins if name != group.output]
-        ranges = {name: other_loads(light, pins[name].max_capacitance) for name in others}
-        loads = [tuple((name, ranges[name][level]) for name in others) for level in range(3)]
+        # where another output switches, the loads between those of characterisation; else the ends
+        switching = any(other_switches(config.cell(short), series) for series in group.series())
+        runs = config.grid["other_load_runs"] if switching else 1
+        ranges = {name: other_loads(light, pins[name].max_capacitance, runs) for name in others}
+        loads = [tuple((name, ranges[name][level]) for name in others) for level in range(len(ranges[others[0]]))]
         grid = default.cell_rise
         if grid is None:
             raise StudyError(f"{written_cell.name} {group.key}: no cell_rise")
