@@ -10,7 +10,7 @@ from pathlib import Path
 
 # signoff checks and project tests that judge accuracy: never pending, but for the one 'tool:' row
 ACCURACY_CHECKS = ("arcs", "reference")
-ACCURACY_TESTS = re.compile(r"dcalc|path|sdf|readback|read_back|pincap|capacitance|disable|reference|median")
+ACCURACY_TESTS = re.compile(r"dcalc|path|sdf|readback|read_back|pincap|capacitance|disable|reference|median|otherload")
 TOOL_ROW = re.compile(r"^sourceslew:arcs:sky130_fd_sc_hd__ebufn_2/")
 
 

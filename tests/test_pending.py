@@ -38,7 +38,7 @@ def test_a_missing_list_fails(tmp_path):
 @pytest.mark.parametrize("key", ["sourceslew:arcs:sky130_fd_sc_hd__a21oi_1/tt_025C_1v80/delay/A1-Y/fall",
                                  "sourceslew:arcs", "sourceslew:reference:tt_025C_1v80",
                                  "miss:dcalc_agreement_chain_4", "miss:sdf_readback_mux2i",
-                                 "miss:path_spice_ebufn_2", "miss:pincap_inv_1"])
+                                 "miss:path_spice_ebufn_2", "miss:pincap_inv_1", "miss:study/otherload"])
 def test_accuracy_rows_are_refused(tmp_path, key):
     rows = _rows(tmp_path, f"{key}  not met\n")
     assert [row.key for row in pending.accuracy_rows(rows)] == [key]
