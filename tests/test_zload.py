@@ -6,7 +6,7 @@ import pytest
 
 from sourceslew import config as configuration
 from sourceslew.characterise.arcs import groups
-from sourceslew.characterise.flow import Characteriser, Sample
+from sourceslew.characterise.flow import Characteriser, Sample, run_key
 from sourceslew.characterise.kit import Kit
 from sourceslew.characterise.store import point_key
 from sourceslew.liberty.lookup import bilinear
@@ -250,3 +250,35 @@ def test_the_study_runs_each_item_both_ways_and_reports_the_miss(tmp_path, monke
                                "116.83 ps against signoff's 116.83 ps; ok")
     assert lines[4].endswith("; MISS")
     assert lines[-1] == "bound 5.0% or 2.0 ps; 2 items, 1 missed"
+
+
+def test_each_convention_gets_runs_of_its_own(tmp_path, monkeypatch, three_state_libraries):
+    """The runs beneath the samples are keyed by index_2 as well, so the second convention must not
+    take the first one's run: with the runs faked below simulate, signoff's way gives signoff's value."""
+    config = configuration.load()
+    path = three_state_libraries["tt_025C_1v80"]
+    top = read_library(path).header.default_max_transition
+    delay, _ = written_value(path, "A", "cell_fall", 37.57e-12, 5.175e-15)
+    runs = []
+
+    def prerun(self):
+        self.plan.max_transition = top
+
+    def run_points(self, stage, requests):
+        for cell, wanted in requests.items():
+            for series, transition, load, others in wanted:
+                key = run_key(series, transition, load, others)
+                if key in self.run_samples:
+                    continue
+                external = self.plan.external_load(cell, series, load)
+                runs.append(external)
+                value = 116.83e-12 if external == load else delay
+                self.run_samples[key] = Sample(value, value)
+        return {}
+
+    monkeypatch.setattr(Characteriser, "dc_check", lambda self, fanout=False: None)
+    monkeypatch.setattr(Characteriser, "prerun", prerun)
+    monkeypatch.setattr(Characteriser, "run_points", run_points)
+    missed = zload.run(config, Kit(**config.kit), ["tt_025C_1v80"], path.parent, 1, tmp_path / "build", None,
+                       "Z load study", report(tmp_path, [ENTRY]))
+    assert missed == [] and len(runs) == 2

@@ -598,6 +598,12 @@ class Characteriser:
                 self.samples[key] = centre_sample(found)
         return failures
 
+    def forget(self):
+        """Drop the samples of table points and of runs, which are keyed by index_2: a caller that
+        changes how index_2 maps to a load capacitor (Planner.pin_loads) calls it first."""
+        self.samples.clear()
+        self.run_samples.clear()
+
     def run_points(self, stage, requests):
         """Simulate every (series, transition, load, others) of {cell: [...]} not run yet, into
         run_samples by run_key; others are the (output, capacitor) pairs of the outputs not measured

@@ -193,14 +193,14 @@ def corner_results(config, kit, corner, written, items, workers, build_dir):
             timing = written_group(cell, group)
             table = lookup(timing, TABLES[(item.figure, item.edge)], item.transition, item.load)
 
-            # our convention, then signoff's, on the same sessions; a point's samples are keyed by
-            # index_2, so they are cleared in between
+            # our convention, then signoff's, on the same sessions; a point's samples and runs are
+            # keyed by index_2, so they are forgotten in between
             characteriser.plan.pin_loads = dict(own)
-            characteriser.samples.clear()
+            characteriser.forget()
             ours = slowest(characteriser, short, group, item.edge, item.figure, item.transition, item.load)
             external = characteriser.plan.external_load(short, group.series(output_edge=item.edge)[0], item.load)
             characteriser.plan.pin_loads = {}
-            characteriser.samples.clear()
+            characteriser.forget()
             theirs = slowest(characteriser, short, group, item.edge, item.figure, item.transition, item.load)
             results.append(Result(item, table, ours, theirs, external, 100.0 * abs(ours - table) / abs(table)
                                   if table else math.inf, abs(ours - table) * 1e12, bound_pct, bound_ps))
