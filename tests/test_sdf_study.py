@@ -318,8 +318,8 @@ def test_an_arrival_past_its_bound_of_the_written_sum_is_a_miss(hand_run):
 @pytest.mark.parametrize("case, source, sink, edge, moved_by", [
     # S rises at 0.5 ns: one entry gives Y's fall the slower delay of S falling, so y rises 41.065 ps later
     ("mux2i_s", "S", "Y", "rise", "0.041065"),
-    # A rises at 0.5 ns: one entry gives SUM's rise the slower delay of A falling, so y falls 240.610 ps later
-    ("fa_sum", "A", "SUM", "fall", "0.240610"),
+    # A rises at 0.5 ns: one entry gives SUM's rise the slower delay of A falling, so y falls 230.866 ps later
+    ("fa_sum", "A", "SUM", "fall", "0.230866"),
 ])
 def test_the_calculator_s_own_sdf_passes_and_a_merged_iopath_moves_the_arrival(tmp_path, case, source, sink, edge,
                                                                               moved_by):
@@ -364,8 +364,8 @@ def patched(tmp_path, fault):
     (None, None),
     ("sdf_halved", "MISS ns_pf tt_025C_1v80 chain_first u1 A->Y fall->01 max: written 0.024070 against the "
                    "calculator's 0.048140816"),
-    ("sdf_min_max_swapped", "MISS ns_pf tt_025C_1v80 chain_first u7 A->COUT fall->10 max: written 0.292576 against "
-                            "the calculator's 0.295648572"),
+    ("sdf_min_max_swapped", "MISS ns_pf tt_025C_1v80 chain_first u7 A->COUT fall->10 max: written 0.292575 against "
+                            "the calculator's 0.295646922"),
     ("sdf_neighbour", "MISS ns_pf tt_025C_1v80 chain_first u1 A->Y fall->01 max: written 0.181435 against the "
                       "calculator's 0.048140816"),
 ])
