@@ -300,10 +300,14 @@ ebufn_2 deck at ss_n40C_1v20.
        loads every output with the point's load and gave 518.9 to 520.4 ps at that grid point, so
        every SUM negative_unate table ran up to 3.7% slow of it.
      - medium
-     - Every output carries the point's load, in the timing points, the pre-run and the capacitance
-       points. NLDM has no axis for the other output's load, so a SUM that drives a heavy net while
-       COUT drives a light one, or the reverse, is timed with that error.
-     - tests/test_deck.py and tests/test_limits.py (both capacitors take the point's load)
+     - Where another output switches in a series, each timing point runs with it at five loads from
+       0.5 fF to its max_capacitance in equal ratios, and the table holds the centre of the least
+       and the largest run; elsewhere one run with it at 0.5 fF. The pre-run and the capacitance
+       points load every output with the point's load. The runs of a SUM point lie up to 8.79% apart
+       (ss_n40C_1v20, make at commit ec3973e), and the other-output load study, at points and loads
+       between those of characterisation, gives at most 4.61% (runs at commit ec3973e).
+     - tests/test_other_output.py (the loads, the centre worked out, a peak between the ends);
+       tests/test_otherload.py; tests/test_deck.py; the other-output load study at three corners in CI
    * - R28
      - The step was 1/160 of an estimate that adds 0.1 of the input ramp to the light-load transition,
        as a single stage's edge slows with its input. mux2i_1 S to Y falling with A0 high and A1 low
@@ -471,3 +475,10 @@ ebufn_2 deck at ss_n40C_1v20.
      - medium
      - Named in the path study's row.
      - release:study/path_spice
+   * - R40
+     - The other-output load study found fa_2 SUM's cell_rise, every output at the point's load, up
+       to 9.48% above a run with COUT at max_capacitance, and SUM's transition peaking between COUT's
+       ends.
+     - high
+     - R27
+     - that study

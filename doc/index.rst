@@ -123,10 +123,24 @@ Decks and runs
 
 sourceslew/decks holds one deck template per cell. Each input pin is driven by a PWL source,
 followed by a 0 V source in series with the pin that serves as a current probe, and each output
-has its load capacitor, named CL and the pin (CLY; CLCOUT and CLSUM in fa_2). Every output carries
-the point's load, whichever output the point measures, as signoff's arcs check loads a cell. The load
-of the other output matters: fa_2's SUM falls 3.7% later with COUT at 0.5 fF than with COUT at the
-same 46.6 fF (R27 of the design review). fanout.sp holds inv_1 driving its fanout for the pre-run.
+has its load capacitor, named CL and the pin (CLY; CLCOUT and CLSUM in fa_2). NLDM has no axis for
+the load of an output that a table does not measure, and it matters where that output switches too:
+fa_2's SUM switches sooner the more load COUT carries, and its transition is largest where COUT's
+edge overlaps its own, between the ends of COUT's range (R27 of the design review). A timing point of
+a series in which another output switches therefore runs five times ([grid] other_load_runs): the
+measured output carries the point's load, and every other output carries, run by run, the loads
+from the least load of the grid (0.5 fF) to its own largest external load from the pre-run (its
+max_capacitance) in equal ratios, ends included. The table holds the centre of the least and the
+largest of the runs, 2ab/(a+b) of the delays and likewise of the transitions, which lies the same
+share from both and less from every run between. A point of a series in which no other output
+switches runs once, the other outputs at 0.5 fF. In the run of reports/characterise.txt (commit
+ec3973e) the least and the largest run of a SUM point lie up to 7.58% apart at tt_025C_1v80, 8.45%
+at ss_n40C_1v28 and 8.79% at ss_n40C_1v20 (CIN to SUM cell_rise, 3574.1 against 3918.4 ps at 5 ps
+and 0.5 fF), so those tables lie within 3.94%, 4.41% and 4.60% of every run at the points
+characterised; a COUT point's runs lie at most 0.34% apart. The other-output load study measures the
+tables at points and loads that no characterisation saw (see Other-output load). The pre-run and
+the capacitance points load every output with the point's load, as signoff's arcs check does.
+fanout.sp holds inv_1 driving its fanout for the pre-run.
 ebufn_2 has two templates. ebufn_2.sp loads Z with CLZ and sets Z's initial level with
 ``.ic v(z)={zstart}``. ebufn_2_held.sp drives Z from a PWL source through its probe, as an input is
 driven, and has no load capacitor. The held circuit is a second circuit with sessions of its own.
@@ -239,9 +253,15 @@ took 45 min 39 s besides the venv and again gave every table to the last digit. 
 then simulated only what changed: ebufn_2's disable points under their new measure (commit 71b63b9,
 see Three-state arcs) and the points that the refinement of every side state's own tables adds
 (commit 08bf752, see Side states). The fifth (commit 1160619, a fresh clone, ``make WORKERS=8`` on
-eight cores that a helper's tests shared) took 37 min 30 s with the venv, gave the tables of those
-reruns to the last digit, and is recorded in reports/characterise.txt and lib/*.lib. ngspice's
-process time is the CPU time of its processes.
+eight cores that a helper's tests shared) took 37 min 30 s with the venv and gave the tables of those
+reruns to the last digit. The run recorded in reports/characterise.txt and lib/*.lib (commit
+ec3973e, ``make WORKERS=7``), the first with fa_2's five runs a point, is not a whole run: it reused
+the points of a run at commit 0446884 (two runs a point), stopped in ss_n40C_1v20 after 42 minutes,
+whose lines it left unchanged, and took 57 minutes more. Every table of the seven cells other than
+fa_2 came out as before to the last digit. A whole run from an empty build/char at commit 62ff633
+(a fresh clone, ``make WORKERS=5`` while a CI run used two other cores) gave every table and pin
+capacitance of tt_025C_1v80 to the last digit, that corner taking 39 min 18 s; its slower corners
+were not compared here. ngspice's process time is the CPU time of its processes.
 
 .. list-table::
    :header-rows: 1
@@ -374,6 +394,30 @@ process time is the CPU time of its processes.
      - 55
      - 7.9
      - 107 (fa_2)
+   * - ec3973e on a store, tt_025C_1v80
+     - 943
+     - 5556
+     - 5644
+     - 1.02
+     - 7
+     - 7.5
+     - 102 (fa_2)
+   * - ec3973e on a store, ss_n40C_1v28
+     - 849
+     - 4937
+     - 4995
+     - 1.01
+     - 7
+     - 8.6
+     - 112 (fa_2)
+   * - ec3973e on a store, ss_n40C_1v20
+     - 1479
+     - 9522
+     - 9978
+     - 1.05
+     - 50
+     - 7.5
+     - 127 (inv_1)
 
 In the run at bd70036 the ngspice processes kept 94% of the eight cores busy. At tt_025C_1v80 fa_2's
 3,460 timing points took 62% of the transient time, 0.72 s a point: their windows hold a median of 2,244 largest steps
@@ -964,7 +1008,7 @@ The sample is held by count: tests/test_sample.py sums index_1 by index_2 by the
 group of the committed sample files (index_1 alone for a disable table), adds the model loads of the
 replay (one per circuit of the sample cells, corner and core, two circuits for ebufn_2, and one per
 corner for the fanout, R30), and fails past the ngspice time that the CI budget
-allows. The budget ([budget] in config/library.toml) is 60 minutes on two cores, less 32 minutes
+allows. The budget ([budget] in config/library.toml) is 60 minutes on two cores, less 41 minutes
 planned for the other steps and a 10 minute margin, at the ngspice process time of a replayed point
 (pre-run included) and of a model load measured by ``make sample`` in .ci/run on two cores. The
 budget holds the last row below.
@@ -972,7 +1016,8 @@ budget holds the last row below.
 a21oi_1 carries the conditional groups of B1 to Y in the sample as in lib/, on the same sub-grid as
 its default. A replay simulates the series of each default once and writes its conditional groups
 from the same points, so they add no point to the count. The count refuses a conditional group whose
-index values differ from its default's, and so does the replay.
+index values differ from its default's, and so does the replay. A point of a series in which another
+output switches counts once a run, five times (see Decks and runs); the sample holds no such cell.
 
 .. list-table::
    :header-rows: 1
@@ -1032,7 +1077,7 @@ nothing through that input (R31). ``sample_steps`` in config/library.toml names 
 sub-grid and the step: every step-th index value of each axis from the first, and the last, so that
 max_capacitance stays on the grid. a21oi_1 held half of the points of the four-cell sample and is
 written on every second value. The five-cell sample holds 4,894 timing points over the three corners
-and 39 loads, 1060.9 s of ngspice time in the run of the last row against the 2,160 s that the budget
+and 39 loads, 1060.9 s of ngspice time in the run of the last row against the 1,080 s that the budget
 leaves. A model
 load took 5.2 to 8.5 s from one run to the next on the same two cores. The
 former ``sample_arcs`` option is refused by the configuration reader.
@@ -1078,6 +1123,12 @@ report naming its commit and library files and exits non-zero on a miss.
        case, two cases of two-sense pins and the mapping design, on each written library and on its
        copy in ps and fF (see SDF read-back)
      - half of the last written digit a value
+   * - other-output load (``sourceslew study otherload``)
+     - every timing table of a cell with more than one output at three points of its grid, each state
+       run with the other outputs at 0.5 fF, at their max_capacitance and, where another output
+       switches, at the four loads midway in ratio between those of characterisation (see Other-output
+       load)
+     - 5% or 2 ps
    * - Z load (``sourceslew study zload``, after signoff)
      - every point at which signoff's arcs check judged a delay or slew of Z, simulated with the
        capacitor at index_2 less Z's capacitance, against the table; and with the capacitor at index_2,
@@ -1284,6 +1335,71 @@ table was 0.79% (tt_025C_1v80 delay A-Z rise, between points) and 14 ps (0.28%, 
 TE_B-Z fall at 5924 ps), and the deck loaded as signoff loads it came within 2.4% of signoff's value
 at every item (A-Z fall at tt_025C_1v80, 37.57 ps, 5.175 fF: 116.84 ps against signoff's 116.83 ps,
 where the table and the deck at 2.2035 fF give 104.1 ps).
+
+Other-output load
+~~~~~~~~~~~~~~~~~
+
+The other-output load study judges every timing table of a written cell with more than one output
+(fa_2) against runs in which the outputs that the table does not measure carry loads of their own.
+Each timing group is taken at three points of its own grid: the second index value of each axis, a
+grid point; the point a quarter into the first interval of each axis; and the point three quarters
+into the last interval of each axis. The last two are points that no characterisation point saw,
+since every point that refinement simulates lies on an index value of the written grid in at least
+one axis or at the centre of a written cell. Each state of the group runs at each point with the
+measured output at the point's load and every other output at 0.5 fF and at its written
+max_capacitance. Where another output switches in the group's series, it also runs at the four loads
+midway in ratio between the five at which characterisation runs it (0.5 fF times the ratio of the
+range to the power 1/8, 3/8, 5/8 and 7/8), the loads furthest from those that the tables hold, so
+fa_2's 24 such series, 3 points and 6 loads and its 12 others, 3 points and 2 loads give 504 runs a
+corner. A conditional group is compared with its own state, and the default group with the largest
+value over its states at the same loads, each table within 5% or 2 ps, whichever is larger, by the
+characteriser's bilinear lookup. The runs take each series' step and window from the written tables, as the limits study
+does, so the study runs no pre-run. A missing library, a cell output without max_capacitance, a
+missing default or conditional group and a failed run each stop it.
+
+On the libraries characterised at commit 1160619, where every output carried the point's load, the
+study missed the cell_rise of every SUM negative_unate group, the default and both conditional
+groups of A, B and CIN, at each corner (9 of 108 tables): with SUM at the quarter point of its first
+load interval and COUT at its max_capacitance the table lay 6.61% above the run at tt_025C_1v80
+(353.08 against 331.19 ps, CIN to SUM when !A&B), 9.05% at ss_n40C_1v28 and 9.48% at ss_n40C_1v20
+(3932.2 against 3591.6 ps), the runs of the study at commit 1511d02. On the committed libraries,
+written with the centre of the least and the largest of five runs, the study's runs at commit
+ec3973e, one corner at a time, and its run in .ci/run at commit fee59f7 give every table within the
+bound, each table's worst the same in both. The largest share of the bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - delay (table against run)
+     - transition (table against run)
+     - missed
+   * - tt_025C_1v80
+     - -3.35%, CIN to SUM negative_unate cell_rise, 341.81 against 353.66 ps at the quarter point
+       (7.1762 ps, 0.76345 fF), COUT at 0.5 fF
+     - -3.56% (0.92 ps, within 2 ps), CIN to SUM negative_unate rise_transition, 25.014 against
+       25.938 ps at the quarter point, COUT at 17.29 fF
+     - 0 of 108 tables, 1512 comparisons
+   * - ss_n40C_1v28
+     - -4.44%, CIN to SUM negative_unate cell_rise when A&!B, 2109.8 against 2207.8 ps at the quarter
+       point (8.4912 ps, 0.7462 fF), COUT at 0.5 fF
+     - +2.57%, A to SUM negative_unate rise_transition, 101.76 against 99.212 ps at the quarter point,
+       COUT at 0.5 fF
+     - 0 of 108
+   * - ss_n40C_1v20
+     - -4.61%, CIN to SUM negative_unate cell_rise when A&!B, 3754.3 against 3935.8 ps at the quarter
+       point (9.122 ps, 0.74458 fF), COUT at 0.5 fF
+     - +3.63%, B to SUM negative_unate rise_transition when !A&CIN, 179.8 against 173.5 ps at the
+       quarter point, COUT at 0.5 fF
+     - 0 of 108
+
+Every largest error lies at the quarter point of the first cell, where SUM is light and its delay
+moves most with COUT's load. The delay falls steadily as COUT's load grows, so a table at the centre
+of its runs errs early against COUT at 0.5 fF and late against COUT at its max_capacitance by about
+the same share. The runs took 9 min 20 s at tt_025C_1v80 and 7 min 8 s at ss_n40C_1v28 on one
+worker beside a characterisation, and 2 min 36 s at ss_n40C_1v20 on four. In .ci/run at commit
+fee59f7 the study took 12 min 42 s on two cores for the three corners. A library in which no cell has
+more than one output is refused before any folder is made.
 
 Mapping
 ~~~~~~~

@@ -9,9 +9,9 @@ sourceslew characterises sky130_fd_sc_hd cells in ngspice at supplies the kit do
 | lib/sourceslew_hd_ss_n40C_1v20.lib | inv_1, a21oi_1, nand2_1, nor3_4, clkbuf_8, mux2i_1, fa_2, ebufn_2 |
 | lib/sample/sourceslew_hd_sample_CORNER.lib | inv_1, nand2_1, a21oi_1 (on every second index value), clkbuf_8, ebufn_2, the sample that CI characterises again |
 
-Cell names are those of sky130_fd_sc_hd (sky130_fd_sc_hd__inv_1 and so on). ss_n40C_1v28 is the kit's lowest shipped corner, and signoff compares the tables there and at tt_025C_1v80 with the kit's own. The cells are simulated from the kit's netlist without layout parasitics, so signoff's bound for a plain netlist applies, a median error of at most 25%. The signoff run recorded in reports/reference.txt, that of .ci/run at commit 1160619, gives 13.6% at tt_025C_1v80 and 24.4% at ss_n40C_1v28 over every default and conditional group, and the median and largest error of every cell and table kind. Everything of the design that is not built or not met is listed in signoff/pending.
+Cell names are those of sky130_fd_sc_hd (sky130_fd_sc_hd__inv_1 and so on). ss_n40C_1v28 is the kit's lowest shipped corner, and signoff compares the tables there and at tt_025C_1v80 with the kit's own. The cells are simulated from the kit's netlist without layout parasitics, so signoff's bound for a plain netlist applies, a median error of at most 25%. The signoff run recorded in reports/reference.txt, that of .ci/run at commit fee59f7, gives 13.6% at tt_025C_1v80 and 24.4% at ss_n40C_1v28 over every default and conditional group, and the median and largest error of every cell and table kind. Everything of the design that is not built or not met is listed in signoff/pending.
 
-The libraries hold timing and pin capacitance only: the delay and transition tables of every arc, the pin capacitances and max_capacitance. The three-state buffer ebufn_2 carries Z's capacitance with the driver off, and Z's index_2 is the total net capacitance, Z's own included, as OpenSTA sums it. Its disable delays (TE_B to Z, three_state_disable) are one-dimensional in the input transition and run to the time at which Z's held current counts as released, which the manual's section on three-state arcs gives. Each pin pair and sense with more than one side state (a21oi_1 B1, mux2i_1 A0 and A1, every arc of fa_2) has its default group, which holds the largest delay and transition over the states, and beside it a conditional group for each state with `when` and `sdf_cond` and that state's own tables. They hold no power or leakage groups. Times are in ns and capacitances in pF (`time_unit "1ns"`, `capacitive_load_unit (1, pf)`).
+The libraries hold timing and pin capacitance only: the delay and transition tables of every arc, the pin capacitances and max_capacitance. The three-state buffer ebufn_2 carries Z's capacitance with the driver off, and Z's index_2 is the total net capacitance, Z's own included, as OpenSTA sums it. Its disable delays (TE_B to Z, three_state_disable) are one-dimensional in the input transition and run to the time at which Z's held current counts as released, which the manual's section on three-state arcs gives. Each pin pair and sense with more than one side state (a21oi_1 B1, mux2i_1 A0 and A1, every arc of fa_2) has its default group, which holds the largest delay and transition over the states, and beside it a conditional group for each state with `when` and `sdf_cond` and that state's own tables. NLDM has no axis for the load of a cell's other output, so where fa_2's other output switches, each entry holds the centre of the least and the largest of five runs with that output at loads from 0.5 fF to its max_capacitance, and the other-output load study measures the error over that range: at most 4.61% at points and loads that characterisation did not run (the manual's section on that study). They hold no power or leakage groups. Times are in ns and capacitances in pF (`time_unit "1ns"`, `capacitive_load_unit (1, pf)`).
 
 ## Set-up
 
@@ -20,7 +20,7 @@ The machine needs Python 3.11 or newer with its venv module (the package is test
     make          # venv under build/, characterises the configured cells at the built corners, writes lib/
     make test     # everything CI runs
 
-`make` runs up to one busy ngspice process per core. `make WORKERS=4` sets another count. Each process keeps its cell's circuit and the kit's models loaded across every stage of a corner, which saves a model load of 8 to 10 s of CPU time a stage and session. The run recorded in reports/characterise.txt and lib/*.lib, `make WORKERS=8` in a fresh clone at commit 1160619 with the conditional groups, took 37 min 30 s on eight cores that other tests shared (tt_025C_1v80 751 s, ss_n40C_1v28 767 s, ss_n40C_1v20 701 s, the venv included in the total), simulated every point afresh and gave the tables committed before it. Earlier whole runs took 45 min 39 s (`make WORKERS=6` at commit 3d11386 while a CI run used two other cores), 50 min 47 s (`make WORKERS=5` at commit 375cb42), 40 min 44 s (`make WORKERS=6` at commit b005962, seven cells) and 33 min 30 s (`make WORKERS=8` at commit bd70036, seven cells, on an otherwise idle machine). `make` rewrites lib/ and reports/characterise.txt, so git shows them changed after it. `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
+`make` runs up to one busy ngspice process per core. `make WORKERS=4` sets another count. Each process keeps its cell's circuit and the kit's models loaded across every stage of a corner, which saves a model load of 8 to 10 s of CPU time a stage and session. The run recorded in reports/characterise.txt and lib/*.lib, `make WORKERS=7` at commit ec3973e, the first with fa_2's five runs a point (the manual's section on decks and runs), took 57 min on seven cores (tt_025C_1v80 943 s, ss_n40C_1v28 849 s, ss_n40C_1v20 1479 s) and reused the points of a run at commit 0446884, stopped in ss_n40C_1v20 after 42 min, whose lines it left unchanged: the runs with fa_2's other output at 0.5 fF and at its max_capacitance and every point of the other cells. Every table of the seven other cells came out as before to the last digit, and a whole run from an empty build/char (`make WORKERS=5` in a fresh clone at commit 62ff633, while a CI run used two other cores) gave every table and pin capacitance of tt_025C_1v80 to the last digit in 39 min 18 s of that corner. The last whole run from an empty build/char, `make WORKERS=8` in a fresh clone at commit 1160619 with one run a point, took 37 min 30 s on eight cores that other tests shared; earlier whole runs took 45 min 39 s (`make WORKERS=6` at commit 3d11386 while a CI run used two other cores), 50 min 47 s (`make WORKERS=5` at commit 375cb42), 40 min 44 s (`make WORKERS=6` at commit b005962, seven cells) and 33 min 30 s (`make WORKERS=8` at commit bd70036, seven cells, on an otherwise idle machine). `make` rewrites lib/ and reports/characterise.txt, so git shows them changed after it. `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
 
 ## Sign-off
 
@@ -41,6 +41,7 @@ Every output file is checked before the first simulation as well, and so is ever
     sourceslew trial [--ratio 2]   # ngspice's own step control against the fixed step, point by point (not in CI)
     sourceslew study pincap     # pin capacitances against a second simulation route
     sourceslew study limits     # max_capacitance and default_max_transition against second simulations
+    sourceslew study otherload  # each timing table of fa_2 against runs with its other output at 0.5 fF, between and at its max_capacitance
     sourceslew study states     # every default group against the largest of its conditional groups, point by point
     sourceslew study mapping    # Yosys and ABC map tests/cases/mapping/addsel.v onto each library (--kit-corners: the kit's too), OpenSTA times it
     sourceslew study disable    # disable delays against a second simulation with Z held at a quarter of the swing
