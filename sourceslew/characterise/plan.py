@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass, replace
 
 from sourceslew.characterise import prerun, runner
-from sourceslew.characterise.arcs import DISABLE, EDGES, groups as cell_groups, other_switches
+from sourceslew.characterise.arcs import COMBINATIONAL, DISABLE, EDGES, groups as cell_groups, other_switches
 from sourceslew.characterise.deck import (DECKS, Measures, Point, driver, exact, fill, node, point_unit, probe,
                                           quantise, script_head, script_text, spice_number, template_path)
 from sourceslew.liberty.function import sensitising_states, vectors
@@ -200,7 +200,8 @@ class Planner:
     def other_ends(self, cell, series):
         """The loads of the outputs that a timing point does not measure, one entry a transient (R27).
 
-        [None], the point's own load on every output, for a cell of one output and a disable point.
+        [None], the point's own load on every output, for a cell of one output and a three-state
+        point, as runs_per_point counts them.
         Where another output switches in the series' vectors, NLDM has no axis for its load and the
         measured output moves with it, not always one way (fa_2 SUM's transition peaks where COUT's
         edge overlaps its own), so the point runs with every other output at each of the loads that
@@ -210,7 +211,7 @@ class Planner:
         """
         config_cell = self.config.cell(cell)
         others = [output for output in config_cell.outputs if output != series.output]
-        if not others or series.timing_type == DISABLE:
+        if not others or series.timing_type != COMBINATIONAL:
             return [None]
         light = quantise(self.config.grid["min_load_ff"] * 1e-15, self.digits)
         if not other_switches(config_cell, series):
