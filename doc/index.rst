@@ -259,9 +259,9 @@ ec3973e, ``make WORKERS=7``), the first with fa_2's five runs a point, is not a 
 the points of a run at commit 0446884 (two runs a point), stopped in ss_n40C_1v20 after 42 minutes,
 whose lines it left unchanged, and took 57 minutes more. Every table of the seven cells other than
 fa_2 came out as before to the last digit. A whole run from an empty build/char at commit 62ff633
-(a fresh clone, ``make WORKERS=5`` while a CI run used two other cores) gave every table and pin
-capacitance of tt_025C_1v80 to the last digit, that corner taking 39 min 18 s; its slower corners
-were not compared here. ngspice's process time is the CPU time of its processes.
+(a fresh clone, ``make WORKERS=5`` while CI runs used two other cores) gave every table and pin
+capacitance of tt_025C_1v80 and of ss_n40C_1v28 to the last digit, the two corners taking 39 min 18 s
+and 36 min 47 s; it was stopped in ss_n40C_1v20. ngspice's process time is the CPU time of its processes.
 
 .. list-table::
    :header-rows: 1

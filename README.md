@@ -20,7 +20,7 @@ The machine needs Python 3.11 or newer with its venv module (the package is test
     make          # venv under build/, characterises the configured cells at the built corners, writes lib/
     make test     # everything CI runs
 
-`make` runs up to one busy ngspice process per core. `make WORKERS=4` sets another count. Each process keeps its cell's circuit and the kit's models loaded across every stage of a corner, which saves a model load of 8 to 10 s of CPU time a stage and session. The run recorded in reports/characterise.txt and lib/*.lib, `make WORKERS=7` at commit ec3973e, the first with fa_2's five runs a point (the manual's section on decks and runs), took 57 min on seven cores (tt_025C_1v80 943 s, ss_n40C_1v28 849 s, ss_n40C_1v20 1479 s) and reused the points of a run at commit 0446884, stopped in ss_n40C_1v20 after 42 min, whose lines it left unchanged: the runs with fa_2's other output at 0.5 fF and at its max_capacitance and every point of the other cells. Every table of the seven other cells came out as before to the last digit, and a whole run from an empty build/char (`make WORKERS=5` in a fresh clone at commit 62ff633, while a CI run used two other cores) gave every table and pin capacitance of tt_025C_1v80 to the last digit in 39 min 18 s of that corner. The last whole run from an empty build/char, `make WORKERS=8` in a fresh clone at commit 1160619 with one run a point, took 37 min 30 s on eight cores that other tests shared; earlier whole runs took 45 min 39 s (`make WORKERS=6` at commit 3d11386 while a CI run used two other cores), 50 min 47 s (`make WORKERS=5` at commit 375cb42), 40 min 44 s (`make WORKERS=6` at commit b005962, seven cells) and 33 min 30 s (`make WORKERS=8` at commit bd70036, seven cells, on an otherwise idle machine). `make` rewrites lib/ and reports/characterise.txt, so git shows them changed after it. `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
+`make` runs up to one busy ngspice process per core. `make WORKERS=4` sets another count. Each process keeps its cell's circuit and the kit's models loaded across every stage of a corner, which saves a model load of 8 to 10 s of CPU time a stage and session. The run recorded in reports/characterise.txt and lib/*.lib, `make WORKERS=7` at commit ec3973e, the first with fa_2's five runs a point (the manual's section on decks and runs), took 57 min on seven cores (tt_025C_1v80 943 s, ss_n40C_1v28 849 s, ss_n40C_1v20 1479 s) and reused the points of a run at commit 0446884, stopped in ss_n40C_1v20 after 42 min, whose lines it left unchanged: the runs with fa_2's other output at 0.5 fF and at its max_capacitance and every point of the other cells. Every table of the seven other cells came out as before to the last digit, and a whole run from an empty build/char (`make WORKERS=5` in a fresh clone at commit 62ff633, while CI runs used two other cores) gave every table and pin capacitance of tt_025C_1v80 and ss_n40C_1v28 to the last digit in 39 min 18 s and 36 min 47 s of those corners, and was stopped in ss_n40C_1v20. The last whole run from an empty build/char, `make WORKERS=8` in a fresh clone at commit 1160619 with one run a point, took 37 min 30 s on eight cores that other tests shared; earlier whole runs took 45 min 39 s (`make WORKERS=6` at commit 3d11386 while a CI run used two other cores), 50 min 47 s (`make WORKERS=5` at commit 375cb42), 40 min 44 s (`make WORKERS=6` at commit b005962, seven cells) and 33 min 30 s (`make WORKERS=8` at commit bd70036, seven cells, on an otherwise idle machine). `make` rewrites lib/ and reports/characterise.txt, so git shows them changed after it. `make test` replays the committed sample without refinement, runs the studies and runs `signoff run signoff/sourceslew.toml` whole.
 
 ## Sign-off
 
