@@ -1,5 +1,6 @@
-"""A point of a cell with more than one output: the other outputs at either end of their range, and the
-table's value at the centre of the two runs. Nothing here runs ngspice."""
+"""A point of a cell with more than one output: the other outputs at loads from the least of the grid to
+their largest, and the table's value at the centre of the least and the largest run. Nothing here runs
+ngspice."""
 
 import pytest
 

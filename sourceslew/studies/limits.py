@@ -110,7 +110,7 @@ def corner_checks(config, kit, corner, written, characteriser, workers, build_di
     checks = []
 
     # max_capacitance of each written output; every output's limits are set first, because a point of
-    # a cell with more than one output loads the others at the ends of their range
+    # a cell with more than one output loads the others at loads up to their largest
     for cell in written.cells:
         short = cell.name.split("__")[-1]
         owns = {}
